@@ -1,0 +1,11 @@
+// ocsel__fill_1: filler, no logic
+`timescale 1ns / 1ps
+module ocsel__fill_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+endmodule

@@ -1,0 +1,3 @@
+* ocsel__fill_4: filler, 4 site(s); rails, wells and implants only.  Hand-written schematic.
+.subckt ocsel__fill_4 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,9 @@
+// ocsel__tapvpwrvgnd_1: well tap, no logic
+`timescale 1ns / 1ps
+module ocsel__tapvpwrvgnd_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND
+`endif
+);
+endmodule

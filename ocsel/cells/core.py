@@ -1,0 +1,110 @@
+"""Row core: tap, fill and inverter cells."""
+from __future__ import annotations
+
+import gdsfactory as gf
+
+from .. import draw as D
+from ..tech import LAYER, rules as R, row
+from .frame import frame
+
+H = row.ROW_H
+LI_RAIL_LO = row.LI_RAIL_W / 2          # top of the VGND li1 rail
+LI_RAIL_HI = H - row.LI_RAIL_W / 2      # bottom of the VPWR li1 rail
+
+
+def tap(name: str = "ocsel__tapvpwrvgnd_1") -> gf.Component:
+    """One-site well tap: n-tap to VPWR in the nwell, p-tap to VGND below."""
+    c = frame(name, 1, wells="tap", body_pins=False)
+    x0 = D.snap(row.SITE_W / 2 - R.LICON / 2)
+    x1 = x0 + R.LICON
+    # p-tap: psdm encloses it by IMPLANT_ENC_DIFF, kept NWELL_S_PTAP from the well
+    py0 = row.TAP_BAND + R.IMPLANT_ENC_DIFF
+    py1 = row.TAP_SPLIT - R.IMPLANT_ENC_DIFF
+    # n-tap: nwell encloses it by NWELL_ENC_NTAP, nsdm by IMPLANT_ENC_DIFF
+    ny0 = row.NWELL_Y0 + R.NWELL_ENC_NTAP
+    ny1 = H - row.TAP_BAND - R.IMPLANT_ENC_DIFF
+    assert py1 <= row.NWELL_Y0 - R.NWELL_S_PTAP
+    for layer, y0, y1, to_rail in ((LAYER.tap, py0, py1, "lo"), (LAYER.tap, ny0, ny1, "hi")):
+        D.rect(c, layer, x0, y0, x1, y1)
+        l0, l1 = D.licon_column(c, x0, y0, y1, R.TAP_ENC_LICON_1D)
+        if to_rail == "lo":
+            D.rect(c, LAYER.li1, x0, 0, x1, l1 + R.LI_ENC_LICON_1D)
+        else:
+            D.rect(c, LAYER.li1, x0, l0 - R.LI_ENC_LICON_1D, x1, H)
+    return c
+
+
+def fill(sites: int) -> gf.Component:
+    """Filler: rails, wells and implants only."""
+    return frame(f"ocsel__fill_{sites}", sites)
+
+
+# inverter sizing per finger (um), chosen by simulation: see docs/template.md
+INV_WN = 0.74
+INV_WP = 1.08
+
+
+def inv(drive: int) -> gf.Component:
+    """Inverter of `drive` parallel fingers: S G D G S ... sharing the drains.
+
+    Input A on li1 at the first li1 track, output Y on li1 over the drain
+    column nearest the second track.
+    """
+    if drive not in (1, 2, 4):
+        raise ValueError(f"inv: drive must be 1, 2 or 4, got {drive!r}")
+    plan = "c" + "gc" * drive
+    sites = {1: 2, 2: 3, 4: 5}[drive]
+    x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + 0.03, 4: row.DIFF_EDGE + 0.03}[drive]
+    c = frame(f"ocsel__inv_{drive}", sites)
+    w = sites * row.SITE_W
+    cols = D.Columns(plan, x_off)
+    assert cols.x1 <= w - row.DIFF_EDGE + 1e-9, "inverter does not fit its sites"
+    ny0, ny1 = row.NDIFF_Y0, row.NDIFF_Y0 + INV_WN
+    py1 = row.PDIFF_Y1
+    py0 = py1 - INV_WP
+    assert ny1 <= row.NDIFF_Y1_MAX and py0 >= row.PDIFF_Y0_MIN
+    nl0, nl1 = D.fet_strip(c, cols, ny0, ny1)
+    pl0, pl1 = D.fet_strip(c, cols, py0, py1)
+    # gates: one poly line per finger across both strips
+    g = cols.gates()
+    for a, b in g:
+        D.rect(c, LAYER.poly, a, ny0 - R.POLY_EXT_GATE, b, py1 + R.POLY_EXT_GATE)
+    # input contact in the gap between the strips, on the first li1 track
+    lc_y0 = D.snap(ny1 + R.PLICON_S_DIFF)
+    lc_y1 = lc_y0 + R.LICON
+    assert lc_y1 <= py0 - R.PLICON_S_PDIFF
+    ax = row.track(0)
+    lx0 = D.snap(ax - R.LICON / 2)
+    D.rect(c, LAYER.licon1, lx0, lc_y0, lx0 + R.LICON, lc_y1)
+    D.rect(c, LAYER.poly, lx0 - R.POLY_ENC_LICON_1D, lc_y0 - R.POLY_ENC_LICON,
+           g[-1][1], lc_y1 + R.POLY_ENC_LICON)
+    D.rect(c, LAYER.npc, lx0 - R.NPC_ENC_PLICON, lc_y0 - R.NPC_ENC_PLICON,
+           lx0 + R.LICON + R.NPC_ENC_PLICON, lc_y1 + R.NPC_ENC_PLICON)
+    # li1: sources to the rails, drains joined into Y
+    conts = cols.contacts()
+    n_top = nl1 + R.LI_ENC_LICON_1D
+    p_bot = pl0 - R.LI_ENC_LICON_1D
+    for i, (a, b) in enumerate(conts):
+        if i % 2 == 0:  # source
+            D.rect(c, LAYER.li1, a, LI_RAIL_LO - 0.01, b, n_top)
+            D.rect(c, LAYER.li1, a, p_bot, b, LI_RAIL_HI + 0.01)
+        else:           # drain
+            D.rect(c, LAYER.li1, a, nl0 - R.LI_ENC_LICON_1D, b, pl1 + R.LI_ENC_LICON_1D)
+    drains = [ab for i, ab in enumerate(conts) if i % 2 == 1]
+    if len(drains) > 1:  # strap the drains together on li1 in the gap
+        D.rect(c, LAYER.li1, drains[0][0], lc_y0 - R.LI_ENC_LICON_1D, drains[-1][1],
+               lc_y1 + R.LI_ENC_LICON_1D)
+    # A pad (li1) over the poly contact, spaced LI_S from the source strips
+    pad_y0 = n_top + R.LI_S
+    pad_y1 = p_bot - R.LI_S
+    half = R.LICON / 2 + R.LI_ENC_LICON_1D
+    pad_x0, pad_x1 = D.snap(ax - half), D.snap(ax + half)
+    D.rect(c, LAYER.li1, pad_x0, pad_y0, pad_x1, pad_y1)
+    D.pin(c, "A", "li1", pad_x0, pad_y0, pad_x1, pad_y1)
+    # Y pin: the first drain strip, widened to cover the li1 track it sits on
+    ya, yb = drains[0]
+    yt = row.track(1)
+    yx0, yx1 = min(ya, yt - R.LI_W / 2), max(yb, yt + R.LI_W / 2)
+    D.rect(c, LAYER.li1, yx0, nl0 - R.LI_ENC_LICON_1D, yx1, pl1 + R.LI_ENC_LICON_1D)
+    D.pin(c, "Y", "li1", yx0, pad_y0, yx1, pad_y1)
+    return c

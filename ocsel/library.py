@@ -1,0 +1,43 @@
+"""The cell registry: every flow step iterates this table.
+
+kind: "logic" (simulated against its Verilog model, characterised),
+      "tap" / "fill" (no logic: a DC test instead).
+function: Liberty function per output pin.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str
+    build: str                   # "module:function(args)"
+    inputs: tuple = ()
+    outputs: tuple = ()
+    function: dict = field(default_factory=dict)
+
+
+CELLS = {c.name: c for c in [
+    CellSpec("ocsel__tapvpwrvgnd_1", "tap", "core:tap()"),
+    CellSpec("ocsel__fill_1", "fill", "core:fill(1)"),
+    CellSpec("ocsel__fill_2", "fill", "core:fill(2)"),
+    CellSpec("ocsel__fill_4", "fill", "core:fill(4)"),
+    CellSpec("ocsel__fill_8", "fill", "core:fill(8)"),
+    CellSpec("ocsel__inv_1", "logic", "core:inv(1)", ("A",), ("Y",), {"Y": "!A"}),
+    CellSpec("ocsel__inv_2", "logic", "core:inv(2)", ("A",), ("Y",), {"Y": "!A"}),
+]}
+
+TAP_CELL = "ocsel__tapvpwrvgnd_1"
+
+
+def spec(name: str) -> CellSpec:
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise SystemExit(f"unknown cell '{name}'; known cells: {' '.join(CELLS)}") from None
+
+
+def logic_cells():
+    return [n for n, s in CELLS.items() if s.kind == "logic"]
