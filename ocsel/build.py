@@ -17,17 +17,34 @@ def component(name: str):
     return f(*[int(a) for a in args.split(",") if a.strip()])
 
 
-def write(name: str, out: str) -> None:
+def write(name: str, out: str) -> bool:
+    """Write the cell's GDS; replace `out` only if its bytes change (so that
+    make re-signs only the cells whose layout really changed)."""
     import ocsel.tech  # noqa: F401  (activates the PDK)
     c = component(name)
     if c.name != name:
         raise SystemExit(f"generator for {name} produced a cell named {c.name}")
-    tmp = out[:-4] + ".tmp.gds"
+    tmp = out[:-4] + f".{os.getpid()}.tmp.gds"
     c.write_gds(tmp, with_metadata=False)
+    if os.path.exists(out) and open(out, "rb").read() == open(tmp, "rb").read():
+        os.remove(tmp)
+        return False
     os.replace(tmp, out)
+    return True
+
+
+def main(argv):
+    if len(argv) == 2 and argv[0] == "--all":
+        os.makedirs(argv[1], exist_ok=True)
+        for n in library.CELLS:
+            if write(n, os.path.join(argv[1], f"{n}.gds")):
+                print(f"wrote {n}")
+        return
+    if len(argv) != 2 or argv[0].startswith("-"):
+        raise SystemExit("usage: python -m ocsel.build CELL OUT.gds | --all DIR")
+    library.spec(argv[0])
+    write(argv[0], argv[1])
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python -m ocsel.build CELL OUT.gds")
-    write(sys.argv[1], sys.argv[2])
+    main(sys.argv[1:])

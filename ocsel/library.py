@@ -41,3 +41,9 @@ def spec(name: str) -> CellSpec:
 
 def logic_cells():
     return [n for n, s in CELLS.items() if s.kind == "logic"]
+
+
+if __name__ == "__main__":
+    import sys
+    kinds = sys.argv[1:] or ["logic", "tap", "fill"]
+    print(" ".join(n for n, s in CELLS.items() if s.kind in kinds))

@@ -53,6 +53,21 @@ def verdict(out: str, js: str) -> list[str]:
     return probs
 
 
+def compare_empty(layout: str, schematic: str, cell: str) -> list[str]:
+    """LVS of a cell without devices (tap, fill), which netgen does not
+    check: both netlists must hold no devices and the same set of ports."""
+    from ..spice import subckt_ports
+    probs = []
+    for f in (layout, schematic):
+        body = open(f).read()
+        if re.search(r"^\s*[XMRCDQ]\w*\s", body, re.M | re.I):
+            probs.append(f"{f}: has devices, expected none")
+    pl, ps = subckt_ports(layout, cell), subckt_ports(schematic, cell)
+    if sorted(pl) != sorted(ps):
+        probs.append(f"ports {sorted(pl)} (layout) vs {sorted(ps)} (schematic)")
+    return probs
+
+
 def run(layout: str, schematic: str, cell: str, outbase: str) -> list[str]:
     for f in (layout, schematic):
         if not os.path.exists(f):

@@ -1,0 +1,93 @@
+# Ocsel: one graph from generator source to every view and report.
+#   make          build every cell, sign each off, write the views and reports
+#   make test     the same, then the test suite (what CI runs)
+# Parallel and incremental: make -j$(nproc).  Build products go to build/.
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= sky130A
+
+CELLS   := $(shell $(PYTHON) -m ocsel.library)
+LOGIC   := $(shell $(PYTHON) -m ocsel.library logic)
+TAP     := ocsel__tapvpwrvgnd_1
+CORNERS := tt_025C_1v80
+
+GDS     := $(CELLS:%=build/gds/%.gds)
+SIGNOFF := $(CELLS:%=build/signoff/%/signoff.json)
+LEFS    := $(CELLS:%=build/lef/%.lef)
+LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
+
+PKG_SRC    := $(shell find ocsel -name '*.py' -not -path '*/signoff/*' -not -path '*/views/*' -not -path '*/char/*')
+SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
+
+.PHONY: all signoff views lib report test clean tools
+.DELETE_ON_ERROR:
+
+all: signoff views report
+
+# ---- environment: pinned Python packages in a venv --------------------------
+$(VENV)/.stamp: pyproject.toml requirements.lock
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip==23.2.1
+	$(PY) -m pip install -q -r requirements.lock
+	$(PY) -m pip install -q --no-deps -e .
+	touch $@
+
+tools:
+	@for t in magic netgen klayout ngspice iverilog sta openroad; do \
+	  command -v $$t >/dev/null || { echo "required tool '$$t' is not on PATH"; exit 1; }; done
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "PDK_ROOT=$(PDK_ROOT) holds no $(PDK)"; exit 1; }
+
+# ---- layout: all generators in one process; a GDS is rewritten only when its
+# bytes change, so only changed cells are signed off again ---------------------
+build/gds/.stamp: $(PKG_SRC) $(VENV)/.stamp
+	$(PY) -m ocsel.build --all build/gds
+	touch $@
+build/gds/%.gds: build/gds/.stamp ;
+
+# ---- per-cell sign-off: DRC x2 on framed and abutted arrays, extraction, LVS,
+# simulation against the Verilog model, XOR against the kit --------------------
+build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/%/%.spice cells/%/%.v $(SIGNOFF_SRC) | tools
+	$(PY) -m ocsel.signoff.run $* --gds $< --out build/signoff/$* --ext-dir build/ext/$*
+
+signoff: $(SIGNOFF)
+
+# ---- views -------------------------------------------------------------------
+build/lef/%.lef: build/gds/%.gds build/signoff/%/signoff.json $(wildcard ocsel/views/*.py)
+	@mkdir -p build/lef
+	$(PY) -m ocsel.views.lef $* $< $@
+	$(PY) -m ocsel.views.lefcheck $* $< $@
+
+build/lib/ocsel.lef: $(LEFS)
+	@mkdir -p build/lib
+	$(PY) -m ocsel.views.lef --merge $@ $^
+
+build/lib/ocsel.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocsel/tech/row.py
+	@mkdir -p build/lib
+	$(PY) -m ocsel.views.techlef $@
+
+build/lib/ocsel__%.lib: $(LOGIC:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py)
+	@mkdir -p build/lib
+	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LOGIC)) --netlist-dir build/ext \
+	  --corner-name $* --out $@
+
+comma := ,
+views: build/lib/ocsel.lef build/lib/ocsel.tlef $(LIBS)
+
+# copy regenerated views into lib/ for committing (tests compare the two)
+lib: views
+	cp build/lib/ocsel.lef build/lib/ocsel.tlef $(LIBS) lib/
+
+# ---- reports -----------------------------------------------------------------
+report: reports/signoff.md
+reports/signoff.md: $(SIGNOFF) ocsel/report.py
+	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
+
+test: signoff views
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

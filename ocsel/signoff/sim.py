@@ -1,0 +1,198 @@
+"""Post-extraction simulation of one cell against its Verilog model.
+
+python -m ocsel.signoff.sim CELL NETLIST VERILOG OUTDIR [--corners tt_025C_1v80,ss_100C_1v60]
+
+Logic cells: Icarus Verilog evaluates the model on every input vector;
+ngspice applies the same vectors (one session per corner) to the extracted
+netlist with parasitics and a 5 fF load on each output, and samples each
+output at the end of its vector.  Pass: every output within MARGIN x VDD
+of the rail the model asks for.
+
+Cells without logic (tap, fill): a DC test on the extracted netlist:
+supply current below 1 nA with VPWR/VPB at VDD and VGND/VNB at 0, the
+supplies and wells not shorted together, and for a tap both wells tied
+(the nwell belongs to VPWR and the substrate to VGND in Magic's .ext).
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import os
+import re
+import subprocess
+
+from .. import library, spice
+
+MARGIN = 0.10          # outputs must be within 10 % of VDD from the rail
+T_VEC = 2.0e-9         # each vector is held this long
+T_EDGE = 50e-12
+C_LOAD = 5e-15
+I_LEAK_MAX = 1e-9
+
+
+def verilog_truth(cell: str, verilog: str, inputs, outputs, rundir: str) -> dict:
+    """{input tuple: {out: 0/1}} from the Verilog model, by Icarus."""
+    os.makedirs(rundir, exist_ok=True)
+    n = len(inputs)
+    tb = [f"`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {i};" for i in inputs] + [f"  wire {o};" for o in outputs]
+    conns = ", ".join(f".{p}({p})" for p in list(inputs) + list(outputs))
+    tb += [f"  {cell} dut ({conns});", "  integer k;", "  initial begin",
+           f"    for (k = 0; k < {2 ** n}; k = k + 1) begin"]
+    tb += [f"      {i} = k[{n - 1 - j}];" for j, i in enumerate(inputs)]
+    fmt = " ".join(["%b"] * (n + len(outputs)))
+    tb += ["      #1;", f'      $display("VEC {fmt}", {", ".join(list(inputs) + list(outputs))});',
+           "    end", "    $finish;", "  end", "endmodule"]
+    tbf = os.path.join(rundir, "tb.v")
+    open(tbf, "w").write("\n".join(tb) + "\n")
+    exe = os.path.join(rundir, "tb.vvp")
+    p = subprocess.run(["iverilog", "-o", exe, tbf, verilog], capture_output=True, text=True)
+    if p.returncode:
+        raise SystemExit(f"iverilog failed on {verilog}:\n{p.stderr}")
+    out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+    truth = {}
+    for ln in out.splitlines():
+        if ln.startswith("VEC "):
+            bits = ln.split()[1:]
+            if any(b not in "01" for b in bits):
+                raise SystemExit(f"{cell}: Verilog model gives X/Z for vector {bits[:n]}")
+            truth[tuple(int(b) for b in bits[:n])] = {o: int(b) for o, b in zip(outputs, bits[n:])}
+    if len(truth) != 2 ** n:
+        raise SystemExit(f"{cell}: Verilog model produced {len(truth)} of {2 ** n} vectors")
+    return truth
+
+
+def pwl(values, vdd):
+    pts, t = [], 0.0
+    prev = values[0]
+    pts.append((0.0, prev * vdd))
+    for v in values[1:]:
+        t += T_VEC
+        pts += [(t, prev * vdd), (t + T_EDGE, v * vdd)]
+        prev = v
+    return " ".join(f"{a:.4g} {b:.4g}" for a, b in pts)
+
+
+def logic_bench(cell, netlist, inputs, outputs, truth, corner):
+    section, temp, vdd = spice.CORNERS[corner]
+    vecs = list(itertools.product([0, 1], repeat=len(inputs)))
+    # visit every vector, then revisit in reverse so each output is seen
+    # after both a rising and a falling input history
+    order = vecs + vecs[::-1][1:]
+    ports = spice.subckt_ports(netlist, cell)
+    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    nodes.update({p: p.lower() for p in list(inputs) + list(outputs)})
+    missing = [p for p in ports if p not in nodes]
+    if missing or any(p not in ports for p in list(inputs) + list(outputs)):
+        raise SystemExit(f"{netlist}: ports {ports} do not match the cell's pins")
+    lines = [f"* {cell} functional bench at {corner}",
+             f'.include "{spice.models(section)}"', f'.include "{os.path.abspath(netlist)}"',
+             f".temp {temp}", f"Vpwr vpwr 0 {vdd}",
+             f"Xdut {' '.join(nodes[p] for p in ports)} {cell}"]
+    for j, i in enumerate(inputs):
+        lines.append(f"V{i} {i.lower()} 0 PWL({pwl([v[j] for v in order], vdd)})")
+    for o in outputs:
+        lines.append(f"C{o} {o.lower()} 0 {C_LOAD}")
+    tstop = T_VEC * len(order)
+    lines += [".control", f"tran 5p {tstop:.4g}"]
+    for k in range(len(order)):
+        t = (k + 1) * T_VEC - 20e-12
+        for o in outputs:
+            lines.append(f"meas tran m_{o}_{k} FIND v({o.lower()}) AT={t:.6g}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", order, vdd
+
+
+def check_logic(cell, netlist, verilog, outdir, corners):
+    s = library.spec(cell)
+    truth = verilog_truth(cell, verilog, s.inputs, s.outputs, os.path.join(outdir, "verilog"))
+    res = {}
+    for corner in corners:
+        deck, order, vdd = logic_bench(cell, netlist, s.inputs, s.outputs, truth, corner)
+        out = spice.run(deck, os.path.join(outdir, corner), "func")
+        vals = {m.group(1): float(m.group(2)) for m in
+                re.finditer(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+        fails, worst = [], vdd
+        for k, vec in enumerate(order):
+            for o in s.outputs:
+                key = f"m_{o.lower()}_{k}"
+                if key not in vals:
+                    raise RuntimeError(f"{cell} {corner}: measurement {key} missing")
+                v, want = vals[key], truth[vec][o]
+                margin = (vdd - v) if want else v      # distance from the wanted rail
+                worst = min(worst, MARGIN * vdd - margin)
+                if margin > MARGIN * vdd:
+                    fails.append(f"{o}={v:.3f} V for {dict(zip(s.inputs, vec))}, model says {want}")
+        res[corner] = {"vectors": len(order), "pass": not fails, "fails": fails[:8],
+                       "worst_slack_V": round(worst, 4)}
+    return res
+
+
+def ext_nodes(extfile: str) -> tuple[set, str | None]:
+    nodes, sub = set(), None
+    for ln in open(extfile):
+        m = re.match(r'(node|substrate)\s+"([^"]+)"', ln)
+        if m:
+            nodes.add(m.group(2))
+            if m.group(1) == "substrate":
+                sub = m.group(2)
+    return nodes, sub
+
+
+def check_dc(cell, netlist, outdir):
+    s = library.spec(cell)
+    ports = spice.subckt_ports(netlist, cell)
+    probs = []
+    if re.search(r"^X", open(netlist).read(), re.M):
+        probs.append("cell without logic contains devices")
+    extfile = os.path.join(os.path.dirname(netlist), f"{cell}.ext")
+    nodes, sub = ext_nodes(extfile)
+    if s.kind == "tap":
+        if sub != "VGND":
+            probs.append(f"substrate belongs to {sub!r}, not VGND: p-tap not tied")
+        if nodes != {"VPWR", "VGND"}:
+            probs.append(f"nodes {sorted(nodes)}: the nwell is not tied to VPWR")
+        want = {"VPWR", "VGND"}
+    else:
+        want = {"VPWR", "VGND", "VPB", "VNB"}
+        if not want <= nodes:
+            probs.append(f"nodes {sorted(nodes)}: supplies or wells merged")
+    if set(ports) != want:
+        probs.append(f"ports {ports}, expected {sorted(want)}")
+    vdd = spice.CORNERS["tt_025C_1v80"][2]
+    volt = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+    deck = [f"* {cell} DC supply test", f'.include "{os.path.abspath(netlist)}"']
+    for p in ports:
+        deck.append(f"V{p} n_{p.lower()} 0 {volt.get(p, 0.0)}")
+    deck += [f"Xdut {' '.join('n_' + p.lower() for p in ports)} {cell}", ".control", "op"]
+    deck += [f"print i(V{p})" for p in ports] + [".endc", ".end"]
+    out = spice.run("\n".join(deck) + "\n", os.path.join(outdir, "dc"), "dc")
+    cur = [abs(float(m.group(1))) for m in re.finditer(r"^i\(v\w+\)\s*=\s*([-+0-9.eE]+)", out, re.M)]
+    if len(cur) != len(ports):
+        probs.append("supply currents not reported")
+    elif max(cur) > I_LEAK_MAX:
+        probs.append(f"supply current {max(cur):.3g} A > {I_LEAK_MAX} A")
+    return {"dc": {"pass": not probs, "fails": probs,
+                   "max_supply_current_A": max(cur) if cur else None}}
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell"); ap.add_argument("netlist"); ap.add_argument("verilog"); ap.add_argument("outdir")
+    ap.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
+    a = ap.parse_args()
+    s = library.spec(a.cell)
+    if s.kind == "logic":
+        res = check_logic(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
+    else:
+        res = check_dc(a.cell, a.netlist, a.outdir)
+    ok = all(r["pass"] for r in res.values())
+    with open(os.path.join(a.outdir, "sim.json"), "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    print(json.dumps(res, sort_keys=True))
+    raise SystemExit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

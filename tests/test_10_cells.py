@@ -1,0 +1,74 @@
+"""Tier 1: generated layout (geometry, grid, determinism, pins, errors)."""
+import hashlib
+import os
+
+import klayout.db as kdb
+import pytest
+
+from ocsel import build, library
+from ocsel.tech import LAYER, row
+
+from conftest import run
+
+CELLS = list(library.CELLS)
+
+
+def load(path):
+    ly = kdb.Layout()
+    ly.read(path)
+    (top,) = ly.top_cells()
+    return ly, top
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_frame(built_gds, cell):
+    ly, top = load(os.path.join(built_gds, f"{cell}.gds"))
+    assert top.name == cell
+    b = top.dbbox_per_layer(ly.find_layer(81, 4))
+    assert (b.left, b.bottom) == (0, 0) and abs(b.top - row.ROW_H) < 1e-9
+    sites = b.width() / row.SITE_W
+    assert abs(sites - round(sites)) < 1e-9
+    # every shape on every layer lies on the 5 nm grid
+    for li in ly.layer_indexes():
+        reg = kdb.Region(top.begin_shapes_rec(li))
+        assert reg.grid_check(5, 5).is_empty(), f"{cell}: off-grid shape on {ly.get_info(li)}"
+
+
+@pytest.mark.parametrize("cell", library.logic_cells())
+def test_signal_pins_on_li1_tracks(built_gds, cell):
+    ly, top = load(os.path.join(built_gds, f"{cell}.gds"))
+    pins = kdb.Region(top.begin_shapes_rec(ly.find_layer(67, 16)))
+    spec = library.spec(cell)
+    texts = {s.text.string: s.text for s in top.shapes(ly.find_layer(67, 5)).each() if s.is_text()}
+    assert set(texts) == set(spec.inputs) | set(spec.outputs)
+    width = top.dbbox_per_layer(ly.find_layer(81, 4)).width()
+    tracks = [row.track(k) for k in range(int(width / row.SITE_W))]
+    for name, t in texts.items():
+        shape = [p for p in pins.each() if p.bbox().contains(t.trans.disp.to_p())][0]
+        x0, x1 = shape.bbox().left * ly.dbu, shape.bbox().right * ly.dbu
+        assert any(x0 + 0.085 - 1e-9 <= x <= x1 - 0.085 + 1e-9 for x in tracks), \
+            f"{cell} pin {name} ({x0}..{x1}) holds no li1 track with a full li1 width"
+
+
+def test_rebuild_is_byte_identical(tmp_path, built_gds):
+    for cell in ("ocsel__inv_2", "ocsel__tapvpwrvgnd_1"):
+        out = tmp_path / f"{cell}.gds"
+        r = run("ocsel.build", cell, str(out))
+        assert r.returncode == 0, r.stderr
+        h = hashlib.sha256(out.read_bytes()).hexdigest()
+        assert h == hashlib.sha256(open(os.path.join(built_gds, f"{cell}.gds"), "rb").read()).hexdigest()
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    r = run("ocsel.build", "ocsel__nand9_7", str(tmp_path / "x.gds"))
+    assert r.returncode != 0 and "unknown cell 'ocsel__nand9_7'" in r.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_bad_parameters_are_refused():
+    import ocsel.tech  # noqa: F401
+    from ocsel.cells import core, frame
+    with pytest.raises(ValueError, match="drive must be"):
+        core.inv(3)
+    with pytest.raises(ValueError, match="whole number of sites"):
+        frame.frame("ocsel__bad_1", 1.5)
