@@ -20,10 +20,10 @@ SIGNOFF := $(CELLS:%=build/signoff/%/signoff.json)
 LEFS    := $(CELLS:%=build/lef/%.lef)
 LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
 
-PKG_SRC    := $(shell find ocsel -name '*.py' -not -path '*/signoff/*' -not -path '*/views/*' -not -path '*/char/*')
+PKG_SRC    := $(wildcard ocsel/tech/*.py ocsel/cells/*.py) ocsel/draw.py ocsel/build.py ocsel/library.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
-.PHONY: all signoff views lib report test clean tools
+.PHONY: all signoff signoff-gds views lib report docs test clean tools
 .DELETE_ON_ERROR:
 
 all: signoff views report
@@ -46,14 +46,20 @@ tools:
 build/gds/.stamp: $(PKG_SRC) $(VENV)/.stamp
 	$(PY) -m ocsel.build --all build/gds
 	touch $@
-build/gds/%.gds: build/gds/.stamp ;
+$(GDS): build/gds/.stamp ;
 
 # ---- per-cell sign-off: DRC x2 on framed and abutted arrays, extraction, LVS,
 # simulation against the Verilog model, XOR against the kit --------------------
-build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/%/%.spice cells/%/%.v $(SIGNOFF_SRC) | tools
+.SECONDEXPANSION:
+build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/$$*/$$*.spice cells/$$*/$$*.v $(SIGNOFF_SRC) | tools
 	$(PY) -m ocsel.signoff.run $* --gds $< --out build/signoff/$* --ext-dir build/ext/$*
 
 signoff: $(SIGNOFF)
+
+# sign off any GDS file as a given cell:  make signoff-gds CELL=ocsel__inv_1 GDS=path.gds
+signoff-gds: build/gds/$(TAP).gds | tools
+	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make signoff-gds CELL=<cell> GDS=<file.gds>"; exit 2; }
+	$(PY) -m ocsel.signoff.run $(CELL) --gds $(GDS) --out build/signoff-gds/$(CELL)
 
 # ---- views -------------------------------------------------------------------
 build/lef/%.lef: build/gds/%.gds build/signoff/%/signoff.json $(wildcard ocsel/views/*.py)
@@ -65,7 +71,7 @@ build/lib/ocsel.lef: $(LEFS)
 	@mkdir -p build/lib
 	$(PY) -m ocsel.views.lef --merge $@ $^
 
-build/lib/ocsel.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocsel/tech/row.py
+build/lib/ocsel_tech.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocsel/tech/row.py
 	@mkdir -p build/lib
 	$(PY) -m ocsel.views.techlef $@
 
@@ -75,16 +81,24 @@ build/lib/ocsel__%.lib: $(LOGIC:%=build/signoff/%/signoff.json) $(wildcard ocsel
 	  --corner-name $* --out $@
 
 comma := ,
-views: build/lib/ocsel.lef build/lib/ocsel.tlef $(LIBS)
+# OpenROAD must read the technology and cell LEFs without a warning
+build/lib/openroad_read.ok: build/lib/ocsel_tech.tlef build/lib/ocsel.lef
+	$(PY) -m ocsel.views.orcheck $^ && touch $@
+
+views: build/lib/ocsel.lef build/lib/ocsel_tech.tlef build/lib/openroad_read.ok $(LIBS)
 
 # copy regenerated views into lib/ for committing (tests compare the two)
 lib: views
-	cp build/lib/ocsel.lef build/lib/ocsel.tlef $(LIBS) lib/
+	cp build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) lib/
 
 # ---- reports -----------------------------------------------------------------
 report: reports/signoff.md
 reports/signoff.md: $(SIGNOFF) ocsel/report.py
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
+
+docs: docs/cells.png
+docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py
+	$(PY) -m ocsel.gallery build/gds $@
 
 test: signoff views
 	$(PY) -m pytest -q

@@ -1,0 +1,187 @@
+"""Characterize combinational cells into Liberty-ready tables."""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import spice
+from .boolfn import Expr, when
+from .sim import ArcJob, Bench, LeakJob, job_dir
+
+# input slew index (20-80 %, ns): the kit's sky130_fd_sc_hd del_1_7_7 index_1
+SLEW_INDEX = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+CAP_SLEW_I = 2          # pin capacitance: measured at this slew index ...
+CAP_LOAD_K = 0          # ... and this load index
+# load index: geometric series of 7 from C_MIN to max_capacitance (the kit
+# builds its index_2 the same way).  Our choice: max_capacitance =
+# C_MAX_PER_DRIVE * drive strength (the _N suffix of the cell name); the kit's
+# hd inv_1 / inv_2 use 0.181 / 0.331 pF.
+C_MIN = 0.0005
+C_MAX_PER_DRIVE = 0.18
+N_LOAD = 7
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SENSES = ("positive_unate", "negative_unate")
+
+
+def sig(x: float, n: int = 7) -> float:
+    return float(f"{x:.{n}g}")
+
+
+def corner_name(corner: str, temp: float, vdd: float) -> str:
+    """Kit style: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95."""
+    t = int(round(temp))
+    if abs(t - temp) > 1e-9:
+        raise SystemExit(f"temperature must be whole degrees, got {temp}")
+    ts = f"n{-t:02d}" if t < 0 else f"{t:03d}"
+    v = f"{vdd:.2f}".replace(".", "v")
+    return f"{corner}_{ts}C_{v}"
+
+
+def drive(cell: str) -> int:
+    m = re.search(r"_(\d+)$", cell)
+    if not m:
+        raise SystemExit(f"{cell}: no _N drive-strength suffix to scale max_capacitance from")
+    return int(m.group(1))
+
+
+def load_index(cmax: float) -> list:
+    return [sig(C_MIN * (cmax / C_MIN) ** (k / (N_LOAD - 1))) for k in range(N_LOAD)]
+
+
+def vectors(expr: Expr, inputs, pin):
+    """Sensitizing side states of `pin`: [(side dict, f0, f1, sense)]."""
+    others = [p for p in inputs if p != pin]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        f0 = expr({**side, pin: 0})
+        f1 = expr({**side, pin: 1})
+        if f0 != f1:
+            out.append((side, f0, f1, "positive_unate" if f1 > f0 else "negative_unate"))
+    return out
+
+
+def _sidename(side, inputs):
+    return "".join(f"{p}{side[p]}" for p in inputs if p in side) or "none"
+
+
+class CellPlan:
+    """Everything needed to characterize one cell at one corner."""
+
+    def __init__(self, cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
+                 cmax=None):
+        self.cell, self.spec = cell, spec
+        self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
+        if not self.inputs or not self.outputs:
+            raise SystemExit(f"{cell}: not a combinational logic cell (inputs/outputs empty)")
+        netlist = os.path.abspath(os.path.join(netlist_dir, cell, f"{cell}.rc.spice"))
+        ports = spice.subckt_ports(netlist, cell)
+        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
+        spice.port_map(ports, self.inputs, self.outputs)      # fail early
+        self.exprs = {}
+        for o in self.outputs:
+            if o not in spec.function:
+                raise SystemExit(f"{cell}: no function for output {o}")
+            e = Expr(spec.function[o])
+            extra = set(e.pins) - set(self.inputs)
+            if extra:
+                raise SystemExit(f"{cell}: function of {o} uses unknown pins {sorted(extra)}")
+            self.exprs[o] = e
+        self.cname = corner_name(corner, temp, vdd)
+        self.workdir = workdir
+        self.cmax = cmax or {o: sig(C_MAX_PER_DRIVE * drive(cell)) for o in self.outputs}
+        self.loads = {o: load_index(self.cmax[o]) for o in self.outputs}
+
+    def other_loads(self, out):
+        return {o: self.loads[o][0] for o in self.outputs if o != out}
+
+    def arc_job(self, out, pin, side, f0, f1, slew, loads, tag):
+        return ArcJob(self.bench, out, pin, side, f0, f1, slew, loads, self.cmax[out],
+                      self.other_loads(out),
+                      job_dir(self.workdir, self.cname, self.cell, tag))
+
+    def jobs(self):
+        """[(key, job)] for the full tables, plus ('leak', LeakJob)."""
+        js = []
+        for o in self.outputs:
+            for p in self.inputs:
+                for side, f0, f1, sense in vectors(self.exprs[o], self.inputs, p):
+                    sn = _sidename(side, self.inputs)
+                    for i, s in enumerate(SLEW_INDEX):
+                        js.append(((o, p, sn, sense, i),
+                                   self.arc_job(o, p, side, f0, f1, s, self.loads[o],
+                                                f"{o}_{p}_{sn}_s{i}")))
+        states = [dict(zip(self.inputs, bits))
+                  for bits in itertools.product((0, 1), repeat=len(self.inputs))]
+        self.states = states
+        js.append((("leak",), LeakJob(self.bench, states, {o: self.loads[o][0] for o in self.outputs},
+                                      job_dir(self.workdir, self.cname, self.cell, "leak"))))
+        return js
+
+    def assemble(self, res, area):
+        """Cell dict for liberty.write from {key: job result}."""
+        leak = res[("leak",)]
+        cell = {"name": self.cell, "area": area,
+                "leakage": [(when(self.inputs, st), sig(v, 6)) for st, v in zip(self.states, leak)],
+                "cell_leakage_power": sig(sum(leak) / len(leak), 6),
+                "inputs": [], "outputs": []}
+        cap = {p: {"rise": None, "fall": None} for p in self.inputs}
+        for o in self.outputs:
+            nk = len(self.loads[o])
+            timing, power = {}, {}
+            for key, r in res.items():
+                if key[0] != o:
+                    continue
+                _, p, _sn, sense, i = key
+                t = timing.setdefault((p, sense), {n: [[None] * nk for _ in SLEW_INDEX]
+                                                   for n in TABLES})
+                pw = power.setdefault(p, {n: [[None] * nk for _ in SLEW_INDEX]
+                                          for n in ("rise_power", "fall_power")})
+                for (k, e), v in r.items():
+                    d = v["out_dir"]
+                    for name, val in ((f"cell_{d}", v["delay"]), (f"{d}_transition", v["trans"])):
+                        cur = t[name][i][k]
+                        t[name][i][k] = val if cur is None else max(cur, val)
+                    cur = pw[f"{d}_power"][i][k]
+                    pw[f"{d}_power"][i][k] = v["energy"] if cur is None else max(cur, v["energy"])
+                    if i == CAP_SLEW_I and k == CAP_LOAD_K:
+                        ed = "rise" if e == "r" else "fall"
+                        c0 = cap[p][ed]
+                        cap[p][ed] = v["cap"] if c0 is None else max(c0, v["cap"])
+            for g in list(timing.values()) + list(power.values()):
+                for name, tab in g.items():
+                    for row in tab:
+                        if any(x is None for x in row):
+                            raise RuntimeError(f"{self.cell}/{o}: table {name} incomplete")
+                        row[:] = [sig(x) for x in row]
+            cell["outputs"].append({
+                "name": o, "function": self.spec.function[o], "max_capacitance": self.cmax[o],
+                "index_1": list(SLEW_INDEX), "index_2": self.loads[o],
+                "timing": [{"related_pin": p, "timing_sense": s, **timing[(p, s)]}
+                           for p in self.inputs for s in SENSES if (p, s) in timing],
+                "power": [{"related_pin": p, **power[p]} for p in self.inputs if p in power]})
+        for p in self.inputs:
+            rc, fc = cap[p]["rise"], cap[p]["fall"]
+            if rc is None or fc is None:
+                raise SystemExit(f"{self.cell}: input {p} controls no output; cannot characterize")
+            cell["inputs"].append({"name": p, "rise_capacitance": sig(rc, 6),
+                                   "fall_capacitance": sig(fc, 6),
+                                   "capacitance": sig((rc + fc) / 2, 6)})
+        return cell
+
+
+def run_jobs(jobs, n, log=None):
+    """Run [(key, job)] on n threads (each job is one ngspice process)."""
+    t0 = time.time()
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, n)) as ex:
+        futs = [(k, ex.submit(j.run)) for k, j in jobs]
+        for k, f in futs:
+            out[k] = f.result()
+    if log:
+        log(f"{len(jobs)} ngspice processes in {time.time() - t0:.1f} s on {n} jobs")
+    return out

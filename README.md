@@ -1,0 +1,47 @@
+# Ocsel
+
+Ocsel is a SKY130 standard-cell library for arithmetic in limited switch dynamic logic (LSDL) and in static CMOS,
+drawn by its own Python generators (on gdsfactory) on 3.33 um rows with a 0.48 um site of its own, and signed off
+cell by cell with the kit's own tools: Magic full DRC and the kit's KLayout deck on cells framed by taps and in
+abutment arrays, netgen LVS against hand-written schematics, ngspice on extracted netlists with parasitics against
+each cell's Verilog model, LEF and Liberty views.
+
+![the cells, between taps, second row mirrored](docs/cells.png)
+
+## Set-up and use (a fresh `chip` machine)
+
+```sh
+make -j$(nproc)          # build and sign off the library, write views and reports
+make -j$(nproc) test     # the same, then the test suite (what .ci/run runs)
+```
+
+Both create `.venv/` with the pinned Python packages (`requirements.lock`, `pyproject.toml`) on first use; the EDA
+tools (magic, netgen, klayout, ngspice, iverilog, sta, openroad) and the kit (`$PDK_ROOT/sky130A`, default
+`/opt/pdk`) are used where the machine has them. A missing tool stops the build with its name.
+
+| what | where |
+|---|---|
+| GDS of each cell (top cell = cell name) | `build/gds/<cell>.gds` |
+| sign-off of each cell: arrays, DRC reports, LVS, simulation, XOR, `signoff.json` | `build/signoff/<cell>/` |
+| extracted netlists (devices; +C; +RC) | `build/ext/<cell>/` |
+| regenerated LEF (cells, technology) and Liberty | `build/lib/`; `make lib` copies them to `lib/` for committing |
+| sign-off table (one row per cell, with the commit) | `reports/signoff.md` |
+| picture of the cells | `docs/cells.png` (`make docs`) |
+
+Sign off one GDS file, for example a damaged copy: `.venv/bin/python -m ocsel.signoff.run CELL --gds PATH --out DIR`
+(or `make signoff-gds CELL=... GDS=...`). It exits 1 and names every failed step.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `ocsel/tech/` | layer map, design rules (kit rule names), row template |
+| `ocsel/draw.py`, `ocsel/cells/` | drawing primitives; one module per cell family |
+| `ocsel/library.py` | the cell registry every flow step iterates |
+| `ocsel/signoff/`, `flow/` | sign-off steps (Python and Magic Tcl) |
+| `ocsel/views/`, `ocsel/char/` | LEF writers and checks; Liberty characterisation |
+| `cells/<cell>/` | hand-written schematic `<cell>.spice` and Verilog model `<cell>.v` |
+| `lib/`, `reports/`, `docs/` | committed views, generated reports, the template and design notes |
+| `tests/` | tiered tests; `tests/cases/` inputs we write ourselves |
+
+The row template is described in [docs/template.md](docs/template.md).
