@@ -26,7 +26,7 @@ SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tc
 .PHONY: all signoff signoff-gds views lib report docs test clean tools
 .DELETE_ON_ERROR:
 
-all: signoff views report
+all: signoff views report | $(VENV)/.stamp
 
 # ---- environment: pinned Python packages in a venv --------------------------
 $(VENV)/.stamp: pyproject.toml requirements.lock
@@ -51,56 +51,56 @@ $(GDS): build/gds/.stamp ;
 # ---- per-cell sign-off: DRC x2 on framed and abutted arrays, extraction, LVS,
 # simulation against the Verilog model, XOR against the kit --------------------
 .SECONDEXPANSION:
-build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/$$*/$$*.spice cells/$$*/$$*.v $(SIGNOFF_SRC) | tools
+build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/$$*/$$*.spice cells/$$*/$$*.v $(SIGNOFF_SRC) | tools $(VENV)/.stamp
 	$(PY) -m ocsel.signoff.run $* --gds $< --out build/signoff/$* --ext-dir build/ext/$*
 
-signoff: $(SIGNOFF)
+signoff: $(SIGNOFF) | $(VENV)/.stamp
 
 # sign off any GDS file as a given cell:  make signoff-gds CELL=ocsel__inv_1 GDS=path.gds
-signoff-gds: build/gds/$(TAP).gds | tools
+signoff-gds: build/gds/$(TAP).gds | tools $(VENV)/.stamp
 	@test -n "$(CELL)" -a -n "$(GDS)" || { echo "usage: make signoff-gds CELL=<cell> GDS=<file.gds>"; exit 2; }
 	$(PY) -m ocsel.signoff.run $(CELL) --gds $(GDS) --out build/signoff-gds/$(CELL)
 
 # ---- views -------------------------------------------------------------------
-build/lef/%.lef: build/gds/%.gds build/signoff/%/signoff.json $(wildcard ocsel/views/*.py)
+build/lef/%.lef: build/gds/%.gds build/signoff/%/signoff.json $(wildcard ocsel/views/*.py) | $(VENV)/.stamp
 	@mkdir -p build/lef
 	$(PY) -m ocsel.views.lef $* $< $@
 	$(PY) -m ocsel.views.lefcheck $* $< $@
 
-build/lib/ocsel.lef: $(LEFS)
+build/lib/ocsel.lef: $(LEFS) | $(VENV)/.stamp
 	@mkdir -p build/lib
 	$(PY) -m ocsel.views.lef --merge $@ $^
 
-build/lib/ocsel_tech.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocsel/tech/row.py
+build/lib/ocsel_tech.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocsel/tech/row.py | $(VENV)/.stamp
 	@mkdir -p build/lib
 	$(PY) -m ocsel.views.techlef $@
 
-build/lib/ocsel__%.lib: $(LOGIC:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py)
+build/lib/ocsel__%.lib: $(LOGIC:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) | $(VENV)/.stamp
 	@mkdir -p build/lib
 	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LOGIC)) --netlist-dir build/ext \
 	  --corner-name $* --out $@
 
 comma := ,
 # OpenROAD must read the technology and cell LEFs without a warning
-build/lib/openroad_read.ok: build/lib/ocsel_tech.tlef build/lib/ocsel.lef
+build/lib/openroad_read.ok: build/lib/ocsel_tech.tlef build/lib/ocsel.lef | $(VENV)/.stamp
 	$(PY) -m ocsel.views.orcheck $^ && touch $@
 
-views: build/lib/ocsel.lef build/lib/ocsel_tech.tlef build/lib/openroad_read.ok $(LIBS)
+views: build/lib/ocsel.lef build/lib/ocsel_tech.tlef build/lib/openroad_read.ok $(LIBS) | $(VENV)/.stamp
 
 # copy regenerated views into lib/ for committing (tests compare the two)
-lib: views
+lib: views | $(VENV)/.stamp
 	cp build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) lib/
 
 # ---- reports -----------------------------------------------------------------
-report: reports/signoff.md
-reports/signoff.md: $(SIGNOFF) ocsel/report.py
+report: reports/signoff.md | $(VENV)/.stamp
+reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 
-docs: docs/cells.png
-docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py
+docs: docs/cells.png | $(VENV)/.stamp
+docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
-test: signoff views
+test: signoff views | $(VENV)/.stamp
 	$(PY) -m pytest -q
 
 clean:
