@@ -54,7 +54,11 @@ $(GDS): build/gds/.stamp ;
 build/signoff/%/signoff.json: build/gds/%.gds build/gds/$(TAP).gds cells/$$*/$$*.spice cells/$$*/$$*.v $(SIGNOFF_SRC) | tools $(VENV)/.stamp
 	$(PY) -m ocsel.signoff.run $* --gds $< --out build/signoff/$* --ext-dir build/ext/$*
 
-signoff: $(SIGNOFF) | $(VENV)/.stamp
+# every cell next to every other kind of cell, both row orientations
+build/signoff/mixed/mixed.json: $(GDS) $(SIGNOFF_SRC) | tools $(VENV)/.stamp
+	$(PY) -m ocsel.signoff.mixed build/gds build/signoff/mixed
+
+signoff: $(SIGNOFF) build/signoff/mixed/mixed.json | $(VENV)/.stamp
 
 # sign off any GDS file as a given cell:  make signoff-gds CELL=ocsel__inv_1 GDS=path.gds
 signoff-gds: build/gds/$(TAP).gds | tools $(VENV)/.stamp

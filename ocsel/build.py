@@ -14,7 +14,7 @@ def component(name: str):
     mod, call = s.build.split(":")
     fn, args = re.fullmatch(r"(\w+)\((.*)\)", call).groups()
     f = getattr(importlib.import_module(f"ocsel.cells.{mod}"), fn)
-    return f(*[int(a) for a in args.split(",") if a.strip()])
+    return f(*[int(a) if a.strip().isdigit() else a.strip() for a in args.split(",") if a.strip()])
 
 
 def write(name: str, out: str) -> bool:

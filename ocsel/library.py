@@ -27,6 +27,16 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__fill_8", "fill", "core:fill(8)"),
     CellSpec("ocsel__inv_1", "logic", "core:inv(1)", ("A",), ("Y",), {"Y": "!A"}),
     CellSpec("ocsel__inv_2", "logic", "core:inv(2)", ("A",), ("Y",), {"Y": "!A"}),
+    CellSpec("ocsel__inv_4", "logic", "gates:inv4()", ("A",), ("Y",), {"Y": "!A"}),
+    CellSpec("ocsel__buf_1", "logic", "gates:buf(1)", ("A",), ("X",), {"X": "A"}),
+    CellSpec("ocsel__buf_2", "logic", "gates:buf(2)", ("A",), ("X",), {"X": "A"}),
+    CellSpec("ocsel__buf_4", "logic", "gates:buf(4)", ("A",), ("X",), {"X": "A"}),
+    CellSpec("ocsel__clkbuf_2", "logic", "gates:clkbuf(2)", ("A",), ("X",), {"X": "A"}),
+    CellSpec("ocsel__clkbuf_4", "logic", "gates:clkbuf(4)", ("A",), ("X",), {"X": "A"}),
+    CellSpec("ocsel__tiehi_1", "logic", "gates:tie(hi)", (), ("HI",), {"HI": "1"}),
+    CellSpec("ocsel__tielo_1", "logic", "gates:tie(lo)", (), ("LO",), {"LO": "0"}),
+    CellSpec("ocsel__nand2_1", "logic", "gates:nand2(1)", ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
+    CellSpec("ocsel__nor2_1", "logic", "gates:nor2(1)", ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

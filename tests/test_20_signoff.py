@@ -26,3 +26,25 @@ def test_cell_signed_off(cell):
             assert corner["pass"] and corner["vectors"] >= 2 ** len(library.spec(cell).inputs)
     else:
         assert r["sim"]["dc"]["pass"]
+
+
+def test_mixed_abutment_clean():
+    f = os.path.join(BUILD, "signoff", "mixed", "mixed.json")
+    assert os.path.exists(f), "mixed abutment not run: run through `make test`"
+    r = json.load(open(f))
+    assert r["magic_drc"] == 0 and r["klayout_drc"] == 0 and r["pass"]
+    assert r["cells"] == len(library.CELLS)
+
+
+def test_mixed_abutment_sees_a_template_fault(tmp_path, built_gds):
+    """An npc band pulled 0.1 um back from one cell's edge leaves a gap under
+    npc.2 against its neighbour's band: each cell alone is still clean."""
+    import shutil
+    from ocsel.signoff import damage
+    d = tmp_path / "gds"
+    shutil.copytree(built_gds, d)
+    src = d / "ocsel__nand2_1.gds"
+    damage.damage(str(src), str(src), "remove", ["npc"], (0.0, 1.0, 0.1, 2.0))
+    from conftest import run
+    r = run("ocsel.signoff.mixed", str(d), str(tmp_path / "out"))
+    assert r.returncode == 1 and "KLayout 0 errors" not in r.stdout, r.stdout

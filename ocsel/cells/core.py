@@ -50,11 +50,11 @@ def inv(drive: int) -> gf.Component:
     Input A on li1 at the first li1 track, output Y on li1 over the drain
     column nearest the second track.
     """
-    if drive not in (1, 2, 4):
-        raise ValueError(f"inv: drive must be 1, 2 or 4, got {drive!r}")
+    if drive not in (1, 2):
+        raise ValueError(f"inv: drive must be 1 or 2 (inv_4 is drawn by gates.inv4), got {drive!r}")
     plan = "c" + "gc" * drive
-    sites = {1: 2, 2: 3, 4: 5}[drive]
-    x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + 0.03, 4: row.DIFF_EDGE + 0.03}[drive]
+    sites = {1: 2, 2: 3}[drive]
+    x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + 0.03}[drive]
     c = frame(f"ocsel__inv_{drive}", sites)
     w = sites * row.SITE_W
     cols = D.Columns(plan, x_off)
@@ -70,16 +70,17 @@ def inv(drive: int) -> gf.Component:
     for a, b in g:
         D.rect(c, LAYER.poly, a, ny0 - R.POLY_EXT_GATE, b, py1 + R.POLY_EXT_GATE)
     # input contact in the gap between the strips, on the first li1 track
-    lc_y0 = D.snap(ny1 + R.PLICON_S_DIFF)
+    lc_y0 = D.snap(row.PAD_Y - R.LICON / 2)
     lc_y1 = lc_y0 + R.LICON
+    assert lc_y0 >= ny1 + R.PLICON_S_DIFF
     assert lc_y1 <= py0 - R.PLICON_S_PDIFF
     ax = row.track(0)
     lx0 = D.snap(ax - R.LICON / 2)
     D.rect(c, LAYER.licon1, lx0, lc_y0, lx0 + R.LICON, lc_y1)
     D.rect(c, LAYER.poly, lx0 - R.POLY_ENC_LICON_1D, lc_y0 - R.POLY_ENC_LICON,
            g[-1][1], lc_y1 + R.POLY_ENC_LICON)
-    D.rect(c, LAYER.npc, lx0 - R.NPC_ENC_PLICON, lc_y0 - R.NPC_ENC_PLICON,
-           lx0 + R.LICON + R.NPC_ENC_PLICON, lc_y1 + R.NPC_ENC_PLICON)
+    # npc: one band across the cell (see docs/template.md)
+    D.rect(c, LAYER.npc, 0, row.NPC_Y0, w, row.NPC_Y1)
     # li1: sources to the rails, drains joined into Y
     conts = cols.contacts()
     n_top = nl1 + R.LI_ENC_LICON_1D
@@ -91,9 +92,6 @@ def inv(drive: int) -> gf.Component:
         else:           # drain
             D.rect(c, LAYER.li1, a, nl0 - R.LI_ENC_LICON_1D, b, pl1 + R.LI_ENC_LICON_1D)
     drains = [ab for i, ab in enumerate(conts) if i % 2 == 1]
-    if len(drains) > 1:  # strap the drains together on li1 in the gap
-        D.rect(c, LAYER.li1, drains[0][0], lc_y0 - R.LI_ENC_LICON_1D, drains[-1][1],
-               lc_y1 + R.LI_ENC_LICON_1D)
     # A pad (li1) over the poly contact, spaced LI_S from the source strips
     pad_y0 = n_top + R.LI_S
     pad_y1 = p_bot - R.LI_S

@@ -1,5 +1,10 @@
-"""python -m ocsel.char --cells A,B --netlist-dir build/ext --corner tt --temp 25 --vdd 1.8
-       --out build/lib/ocsel__tt_025C_1v80.lib [--jobs N] [--gds-dir build/gds] [--work build/char]"""
+"""python -m ocsel.char --cells A,B --netlist-dir build/ext --corner-name tt_025C_1v80
+       --out build/lib/ocsel__tt_025C_1v80.lib [--jobs N] [--gds-dir build/gds] [--work build/char]
+       [--netlist CELL=PATH ...] [--area CELL=UM2 ...]
+
+Several corners in one run (one pool of ngspice processes for all of them):
+    --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out 'build/lib/ocsel__{corner}.lib'
+"""
 from __future__ import annotations
 
 import argparse
@@ -7,31 +12,76 @@ import os
 import sys
 import time
 
-from .. import library
 from .. import spice
-from . import charz, geom, liberty
+from . import charz, geom, liberty, seq, specs
 
 
-def build_lib(cells, netlist_dir, gds_dir, corner, temp, vdd, workdir, jobs, log):
-    models = spice.flatten_models(corner, workdir)
-    plans = []
+def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=None, cmax=None):
+    s = specs.get(cell)
+    if s.kind == "logic":
+        return charz.CellPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
+                              cmax=cmax, netlist=netlist)
+    if s.kind == "seq":
+        return seq.SeqPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
+                           cmax=cmax, netlist=netlist)
+    raise SystemExit(f"{cell}: kind {s.kind!r} has no timing to characterize")
+
+
+def _cost(key):
+    """Rough run time rank, longest first (bisection jobs, then sequential arcs)."""
+    k = key[2] if len(key) > 2 else ""
+    return {"cons": 0, "mpw": 1, "arc": 2}.get(k, 3)
+
+
+def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
+               netlists=None, areas=None):
+    """corners: [(section, temp, vdd)]; returns [lib dict] in the same order."""
+    netlists, areas = netlists or {}, dict(areas or {})
     for c in cells:
-        s = library.spec(c)
-        if s.kind != "logic":
-            raise SystemExit(f"{c}: kind {s.kind!r} has no timing to characterize")
-        plans.append(charz.CellPlan(c, s, netlist_dir, models, corner, temp, vdd, workdir))
-    areas = {c: geom.area(os.path.join(gds_dir, f"{c}.gds"), c) for c in cells}
-    alljobs = []
-    for pl in plans:
-        alljobs += [((pl.cell, *k), j) for k, j in pl.jobs()]
+        if c not in areas:
+            areas[c] = geom.area(os.path.join(gds_dir, f"{c}.gds"), c)
+    plans, alljobs = {}, []
+    for ci, (corner, temp, vdd) in enumerate(corners):
+        models = spice.flatten_models(corner, workdir)
+        for c in cells:
+            pl = make_plan(c, netlist_dir, models, corner, temp, vdd, workdir,
+                           netlist=netlists.get(c))
+            plans[(ci, c)] = pl
+            alljobs += [((ci, c, *k), j) for k, j in pl.jobs()]
+    alljobs.sort(key=lambda kj: _cost(kj[0]))          # stable: longest kinds first
     res = charz.run_jobs(alljobs, jobs, log)
-    out_cells = []
-    for pl in plans:
-        mine = {k[1:]: v for k, v in res.items() if k[0] == pl.cell}
-        out_cells.append(pl.assemble(mine, areas[pl.cell]))
-    cname = charz.corner_name(corner, temp, vdd)
-    return {"name": f"ocsel__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
-            "slew_index": list(charz.SLEW_INDEX), "n_load": charz.N_LOAD, "cells": out_cells}
+    libs = []
+    for ci, (corner, temp, vdd) in enumerate(corners):
+        out_cells = []
+        for c in cells:
+            mine = {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c}
+            out_cells.append(plans[(ci, c)].assemble(mine, areas[c]))
+        cname = charz.corner_name(corner, temp, vdd)
+        libs.append({"name": f"ocsel__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
+                     "slew_index": list(charz.SLEW_INDEX), "n_load": charz.N_LOAD,
+                     "cells": out_cells})
+    return libs
+
+
+def build_lib(cells, netlist_dir, gds_dir, corner, temp, vdd, workdir, jobs, log, **kw):
+    return build_libs(cells, netlist_dir, gds_dir, [(corner, temp, vdd)], workdir, jobs, log,
+                      **kw)[0]
+
+
+def _pairs(items, what, conv=str):
+    out = {}
+    for it in items or []:
+        for x in it.split(","):
+            if not x:
+                continue
+            if "=" not in x:
+                raise SystemExit(f"--{what} wants CELL=VALUE, got {x!r}")
+            k, v = x.split("=", 1)
+            try:
+                out[k] = conv(v)
+            except ValueError:
+                raise SystemExit(f"--{what} {x!r}: bad value") from None
+    return out
 
 
 def main(argv=None):
@@ -40,37 +90,58 @@ def main(argv=None):
     ap.add_argument("--cells", required=True, help="comma-separated cell names")
     ap.add_argument("--netlist-dir", default="build/ext",
                     help="cell X's netlist is DIR/X/X.rc.spice")
+    ap.add_argument("--netlist", action="append", metavar="CELL=PATH",
+                    help="use PATH as CELL's netlist instead (e.g. the hand schematic while "
+                         "there is no extracted layout); repeatable or comma-separated")
     ap.add_argument("--gds-dir", default="build/gds", help="cell X's layout is DIR/X.gds (area)")
-    ap.add_argument("--corner-name", help="a Liberty corner of ocsel.spice.CORNERS (tt_025C_1v80, ...): "
-                    "sets --corner, --temp and --vdd")
+    ap.add_argument("--area", action="append", metavar="CELL=UM2",
+                    help="CELL's area instead of reading its GDS (for cells without layout)")
+    ap.add_argument("--corner-name", help="Liberty corner(s) of ocsel.spice.CORNERS "
+                    "(tt_025C_1v80, ...; comma-separated): sets --corner, --temp and --vdd")
     ap.add_argument("--corner", default="tt", help="section of combined/sky130.lib.spice")
     ap.add_argument("--temp", type=float, default=25.0)
     ap.add_argument("--vdd", type=float, default=1.8)
-    ap.add_argument("--out", required=True)
+    ap.add_argument("--out", required=True,
+                    help="output file; with several corners it must contain {corner}")
     ap.add_argument("--work", default="build/char", help="scratch directory")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
     if a.corner_name:
-        if a.corner_name not in spice.CORNERS:
-            raise SystemExit(f"unknown corner {a.corner_name!r}; known: {' '.join(spice.CORNERS)}")
-        a.corner, a.temp, a.vdd = spice.CORNERS[a.corner_name]
+        corners = []
+        for n in a.corner_name.split(","):
+            if n not in spice.CORNERS:
+                raise SystemExit(f"unknown corner {n!r}; known: {' '.join(spice.CORNERS)}")
+            corners.append(spice.CORNERS[n])
+    else:
+        corners = [(a.corner, a.temp, a.vdd)]
+    if len(corners) > 1 and "{corner}" not in a.out:
+        raise SystemExit("--out must contain {corner} when several corners are given")
     cells = [c for c in a.cells.split(",") if c]
+    netlists = _pairs(a.netlist, "netlist")
+    areas = _pairs(a.area, "area", float)
+    for k in list(netlists) + list(areas):
+        if k not in cells:
+            raise SystemExit(f"--netlist/--area names {k}, which is not in --cells")
     t0 = time.time()
 
     def log(msg):
         print(f"ocsel.char: {msg}", file=sys.stderr)
 
-    lib = build_lib(cells, a.netlist_dir, a.gds_dir, a.corner, a.temp, a.vdd, a.work, a.jobs, log)
-    want = os.path.splitext(os.path.basename(a.out))[0]
-    if want != lib["name"]:
-        log(f"note: output file name {want} differs from library name {lib['name']}")
-    text = liberty.write(lib)
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    tmp = f"{a.out}.{os.getpid()}.tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, a.out)
-    log(f"wrote {a.out} ({len(cells)} cells) in {time.time() - t0:.1f} s")
+    libs = build_libs(cells, a.netlist_dir, a.gds_dir, corners, a.work, a.jobs, log,
+                      netlists=netlists, areas=areas)
+    for lib in libs:
+        out = a.out.replace("{corner}", lib["corner"])
+        want = os.path.splitext(os.path.basename(out))[0]
+        if want != lib["name"]:
+            log(f"note: output file name {want} differs from library name {lib['name']}")
+        text = liberty.write(lib)
+        os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+        tmp = f"{out}.{os.getpid()}.tmp"
+        with open(tmp, "w") as f:
+            f.write(text)
+        os.replace(tmp, out)
+        log(f"wrote {out} ({len(cells)} cells)")
+    log(f"{len(libs)} corner(s) in {time.time() - t0:.1f} s")
 
 
 if __name__ == "__main__":

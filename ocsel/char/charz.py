@@ -5,7 +5,7 @@ import itertools
 import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from .. import spice
 from .boolfn import Expr, when
@@ -22,6 +22,8 @@ CAP_LOAD_K = 0          # ... and this load index
 C_MIN = 0.0005
 C_MAX_PER_DRIVE = 0.18
 N_LOAD = 7
+
+STATE_TOL = 0.05        # DC output vs function, fraction of VDD
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")
@@ -46,6 +48,11 @@ def drive(cell: str) -> int:
     if not m:
         raise SystemExit(f"{cell}: no _N drive-strength suffix to scale max_capacitance from")
     return int(m.group(1))
+
+
+def cell_netlist(netlist_dir: str, cell: str) -> str:
+    """The netlist convention: DIR/X/X.rc.spice (magic-extracted layout)."""
+    return os.path.join(netlist_dir, cell, f"{cell}.rc.spice")
 
 
 def load_index(cmax: float) -> list:
@@ -73,12 +80,12 @@ class CellPlan:
     """Everything needed to characterize one cell at one corner."""
 
     def __init__(self, cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
-                 cmax=None):
+                 cmax=None, netlist=None):
         self.cell, self.spec = cell, spec
         self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
-        if not self.inputs or not self.outputs:
-            raise SystemExit(f"{cell}: not a combinational logic cell (inputs/outputs empty)")
-        netlist = os.path.abspath(os.path.join(netlist_dir, cell, f"{cell}.rc.spice"))
+        if not self.outputs:
+            raise SystemExit(f"{cell}: not a logic cell (no outputs)")
+        netlist = os.path.abspath(netlist or cell_netlist(netlist_dir, cell))
         ports = spice.subckt_ports(netlist, cell)
         self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
@@ -91,10 +98,21 @@ class CellPlan:
             if extra:
                 raise SystemExit(f"{cell}: function of {o} uses unknown pins {sorted(extra)}")
             self.exprs[o] = e
+        # constant outputs (tie cells, function "0"/"1"): no arcs, no loads
+        self.const = {o: e({}) for o, e in self.exprs.items() if not e.pins}
+        if not self.inputs and len(self.const) != len(self.outputs):
+            raise SystemExit(f"{cell}: no inputs but non-constant outputs")
+        if self.inputs and self.const:
+            raise SystemExit(f"{cell}: constant outputs {sorted(self.const)} next to inputs "
+                             "are not supported")
         self.cname = corner_name(corner, temp, vdd)
         self.workdir = workdir
-        self.cmax = cmax or {o: sig(C_MAX_PER_DRIVE * drive(cell)) for o in self.outputs}
-        self.loads = {o: load_index(self.cmax[o]) for o in self.outputs}
+        if self.const:
+            self.cmax = {}
+            self.loads = {o: [0.0] for o in self.outputs}
+        else:
+            self.cmax = cmax or {o: sig(C_MAX_PER_DRIVE * drive(cell)) for o in self.outputs}
+            self.loads = {o: load_index(self.cmax[o]) for o in self.outputs}
 
     def other_loads(self, out):
         return {o: self.loads[o][0] for o in self.outputs if o != out}
@@ -122,13 +140,30 @@ class CellPlan:
                                       job_dir(self.workdir, self.cname, self.cell, "leak"))))
         return js
 
+    def check_states(self, vout, vdd):
+        """The DC output of every input state must be the function's value."""
+        for st, vo in zip(self.states, vout):
+            for o, e in self.exprs.items():
+                want = e(st) * vdd
+                if abs(vo[o] - want) > STATE_TOL * vdd:
+                    raise RuntimeError(f"{self.cell}: with inputs {st or '(none)'} output {o} "
+                                       f"is {vo[o]:.4f} V at DC, function {self.spec.function[o]!r} "
+                                       f"says {want:.2f} V")
+
     def assemble(self, res, area):
         """Cell dict for liberty.write from {key: job result}."""
-        leak = res[("leak",)]
+        lr = res[("leak",)]
+        leak = lr["leak"]
+        self.check_states(lr["vout"], self.bench.vdd)
         cell = {"name": self.cell, "area": area,
-                "leakage": [(when(self.inputs, st), sig(v, 6)) for st, v in zip(self.states, leak)],
+                "leakage": ([(when(self.inputs, st), sig(v, 6))
+                             for st, v in zip(self.states, leak)] if self.inputs else []),
                 "cell_leakage_power": sig(sum(leak) / len(leak), 6),
                 "inputs": [], "outputs": []}
+        if self.const:
+            cell["outputs"] = [{"name": o, "function": self.spec.function[o], "timing": [],
+                                "power": []} for o in self.outputs]
+            return cell
         cap = {p: {"rise": None, "fall": None} for p in self.inputs}
         for o in self.outputs:
             nk = len(self.loads[o])
@@ -179,9 +214,14 @@ def run_jobs(jobs, n, log=None):
     t0 = time.time()
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, n)) as ex:
-        futs = [(k, ex.submit(j.run)) for k, j in jobs]
-        for k, f in futs:
-            out[k] = f.result()
+        futs = {ex.submit(j.run): k for k, j in jobs}
+        try:
+            for f in as_completed(futs):
+                out[futs[f]] = f.result()
+        except BaseException:
+            for f in futs:          # fail fast: drop what has not started
+                f.cancel()
+            raise
     if log:
         log(f"{len(jobs)} ngspice processes in {time.time() - t0:.1f} s on {n} jobs")
     return out

@@ -36,6 +36,13 @@ def _table(L, ind, name, template, idx1, idx2, tab):
     L.append(f"{ind}}}")
 
 
+def _ctemplate(t) -> str:
+    """Constraint template name, kit style: vio_3_3_1 (2-D), constraint_3_0_1 (1-D)."""
+    if "index_2" in t:
+        return f"vio_{len(t['index_1'])}_{len(t['index_2'])}_1"
+    return f"constraint_{len(t['index_1'])}_0_1"
+
+
 def write(lib: dict) -> str:
     """lib: name, corner, process, temp, vdd, slew_index, n_load, cells (see charz.assemble)."""
     n1, n2 = len(lib["slew_index"]), lib["n_load"]
@@ -97,6 +104,28 @@ def write(lib: dict) -> str:
          f"        index_1({placeholders1});",
          f"        index_2({placeholders2});",
          "    }"]
+    # templates of sequential cells, written only when a cell uses them
+    pins_in = [p for c in lib["cells"] for p in c["inputs"]]
+    if any("power" in p for p in pins_in):
+        L += ['    power_lut_template ("power_inputs_1") {',
+              '        variable_1 : "input_transition_time";',
+              f"        index_1({placeholders1});",
+              "    }"]
+    ctemps = {}
+    for p in pins_in:
+        for t in p.get("constraints", []):
+            ctemps[_ctemplate(t)] = t
+    for name, t in sorted(ctemps.items()):
+        L += [f'    lu_table_template ("{name}") {{',
+              '        variable_1 : "related_pin_transition";']
+        if "index_2" in t:
+            L.append('        variable_2 : "constrained_pin_transition";')
+        L.append("        index_1(" + _q(", ".join(str(i + 1) for i in range(len(t["index_1"]))))
+                 + ");")
+        if "index_2" in t:
+            L.append("        index_2(" + _q(", ".join(str(i + 1) for i in range(len(t["index_2"]))))
+                     + ");")
+        L.append("    }")
     tmpl = f"del_1_{n1}_{n2}"
     for c in lib["cells"]:
         L += ["", f"    cell ({_q(c['name'])}) {{",
@@ -107,6 +136,12 @@ def write(lib: dict) -> str:
             L += ["        leakage_power () {",
                   f"            value : {num(v)};",
                   f"            when : {_q(w)};",
+                  "        }"]
+        if "ff" in c:
+            f = c["ff"]
+            L += [f"        ff ({_q(f['names'][0])}, {_q(f['names'][1])}) {{",
+                  f"            clocked_on : {_q(f['clocked_on'])};",
+                  f"            next_state : {_q(f['next_state'])};",
                   "        }"]
         for pg, typ, extra in (("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
                                ("VNB", "pwell", 'physical_connection : "device_layer";'),
@@ -119,27 +154,53 @@ def write(lib: dict) -> str:
                   "        }"]
         for p in c["inputs"]:
             L += [f"        pin ({_q(p['name'])}) {{",
-                  '            direction : "input";',
-                  f"            capacitance : {num(p['capacitance'])};",
+                  '            direction : "input";']
+            if "clock" in p:
+                L.append(f"            clock : {_q('true' if p['clock'] else 'false')};")
+            L += [f"            capacitance : {num(p['capacitance'])};",
                   f"            rise_capacitance : {num(p['rise_capacitance'])};",
                   f"            fall_capacitance : {num(p['fall_capacitance'])};",
                   f"            max_transition : {num(max(lib['slew_index']))};",
                   '            related_ground_pin : "VGND";',
-                  '            related_power_pin : "VPWR";',
-                  "        }"]
+                  '            related_power_pin : "VPWR";']
+            if "power" in p:
+                pw = p["power"]
+                L.append("            internal_power () {")
+                for name in ("rise_power", "fall_power"):
+                    L += [f'                {name} ("power_inputs_1") {{',
+                          f"                    index_1({_list(pw['index_1'])});",
+                          f"                    values({_list(pw[name])});",
+                          "                }"]
+                L.append("            }")
+            for t in p.get("constraints", []):
+                L += ["            timing () {",
+                      f"                related_pin : {_q(t['related_pin'])};",
+                      f"                timing_type : {_q(t['timing_type'])};"]
+                for name in ("rise_constraint", "fall_constraint"):
+                    if "index_2" in t:
+                        _table(L, " " * 16, name, _ctemplate(t), t["index_1"], t["index_2"],
+                               t[name])
+                    else:
+                        L += [f'                {name} ({_q(_ctemplate(t))}) {{',
+                              f"                    index_1({_list(t['index_1'])});",
+                              f"                    values({_list(t[name])});",
+                              "                }"]
+                L.append("            }")
+            L.append("        }")
         for o in c["outputs"]:
             L += [f"        pin ({_q(o['name'])}) {{",
                   '            direction : "output";',
-                  f"            function : {_q(o['function'])};",
-                  f"            max_capacitance : {num(o['max_capacitance'])};",
-                  '            power_down_function : "(!VPWR + VGND)";',
+                  f"            function : {_q(o['function'])};"]
+            if "max_capacitance" in o:
+                L.append(f"            max_capacitance : {num(o['max_capacitance'])};")
+            L += ['            power_down_function : "(!VPWR + VGND)";',
                   '            related_ground_pin : "VGND";',
                   '            related_power_pin : "VPWR";']
             for t in o["timing"]:
                 L += ["            timing () {",
                       f"                related_pin : {_q(t['related_pin'])};",
                       f"                timing_sense : {_q(t['timing_sense'])};",
-                      '                timing_type : "combinational";']
+                      f"                timing_type : {_q(t.get('timing_type', 'combinational'))};"]
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     _table(L, " " * 16, name, tmpl, o["index_1"], o["index_2"], t[name])
                 L.append("            }")

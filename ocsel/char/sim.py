@@ -174,19 +174,23 @@ class LeakJob:
             L += ["op",
                   f"let lk{s} = -(i(vvpwr) + i(vvpb)) * {fnum(vdd)} * 1e9",
                   f"print lk{s}"]
+            for k, o in enumerate(b.outputs):
+                L += [f"let lkv{s}_{k} = v({node(o)})", f"print lkv{s}_{k}"]
         L += [".endc", ".end", ""]
         return "\n".join(L)
 
-    def run(self) -> list:
-        """Leakage power per state, nW."""
+    def run(self) -> dict:
+        """{"leak": [nW per state], "vout": [{output: V} per state]}."""
         out = spice.run(self.deck(), self.rundir)
         m = spice.results(out, "lk")
-        vals = []
+        vals, vout = [], []
         for s in range(len(self.states)):
-            if f"lk{s}" not in m:
+            need = [f"lk{s}"] + [f"lkv{s}_{k}" for k in range(len(self.bench.outputs))]
+            if any(n not in m for n in need):
                 raise RuntimeError(f"{self.rundir}: leakage op {s} failed; see deck.log")
             vals.append(m[f"lk{s}"])
-        return vals
+            vout.append({o: m[f"lkv{s}_{k}"] for k, o in enumerate(self.bench.outputs)})
+        return {"leak": vals, "vout": vout}
 
 
 def job_dir(workdir: str, corner_name: str, cell: str, name: str) -> str:

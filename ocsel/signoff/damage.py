@@ -31,14 +31,16 @@ def damage(src: str, dst: str, op: str, layers: list[str], box: tuple[float, flo
         if op == "add":
             top.shapes(li).insert(r)
         else:
-            reg = kdb.Region(top.begin_shapes_rec(li))
-            before = reg.area()
+            # materialise the polygons before the shapes they come from are cleared
+            orig = kdb.Region([p for p in kdb.Region(top.begin_shapes_rec(li)).each()])
+            cut = kdb.Region([p for p in (orig - r).each()])
+            removed = orig.area() - cut.area()
+            if removed <= 0:
+                raise SystemExit(f"damage removes nothing on {name} in {box}")
             for c in ly.each_cell():
                 c.shapes(li).clear()
-            reg -= r
-            if reg.area() == before:
-                raise SystemExit(f"damage removes nothing on {name} in {box}")
-            top.shapes(li).insert(reg)
+            top.shapes(li).insert(cut)
+            print(f"removed {removed * ly.dbu ** 2:.4f} um2 of {name}")
     opt = kdb.SaveLayoutOptions()
     opt.write_context_info = False
     ly.write(dst, opt)

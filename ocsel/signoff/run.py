@@ -56,6 +56,7 @@ def magic(script: str, cwd: str, env: dict, log: str) -> None:
 
 
 def magic_drc(gds: str, top: str, out: str) -> int:
+    gds, out = os.path.abspath(gds), os.path.abspath(out)
     d = os.path.dirname(out)
     if os.path.exists(out):
         os.remove(out)
@@ -68,6 +69,7 @@ def magic_drc(gds: str, top: str, out: str) -> int:
 
 
 def klayout_drc(gds: str, top: str, out: str) -> int:
+    gds, out = os.path.abspath(gds), os.path.abspath(out)
     deck = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
     rep = out[:-4] + ".lyrdb"
     if os.path.exists(rep):

@@ -41,6 +41,13 @@ PDIFF_Y1 = ROW_H - 0.40           # top of p-diff
 NDIFF_Y1_MAX = NWELL_Y0 - R.NWELL_S_NDIFF   # 1.325
 PDIFF_Y0_MIN = NWELL_Y0 + R.NWELL_ENC_PDIFF  # 1.845
 
+# gate contacts: one row of poly contacts (licon centres) shared by all cells,
+# and one npc band across every cell around it, so that abutted cells' npc
+# merge into a straight band (npc.1/npc.2 flag any step or gap between them)
+PAD_Y = 1.44
+NPC_Y0 = PAD_Y - R.LICON / 2 - R.NPC_ENC_PLICON     # 1.255
+NPC_Y1 = PAD_Y + R.LICON / 2 + R.NPC_ENC_PLICON     # 1.625
+
 # LSDL reservations (see docs/template.md)
 MINDER_M2_Y = 1.665       # centre of the horizontal met2 minder-bias track
 

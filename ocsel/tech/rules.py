@@ -34,6 +34,8 @@ POLY_ENC_LICON_1D = 0.08  # licon.8a  in one direction
 LICON_S_GATE = 0.055    # licon.11 diff contact to gate
 PLICON_S_DIFF = 0.19    # licon.14 poly contact to diff
 NPC_ENC_PLICON = 0.10   # licon.15 npc enclosure of poly contact
+NPC_W = 0.27           # npc.1
+NPC_S = 0.27           # npc.2
 PLICON_S_PDIFF = 0.235  # licon.9 + psd.5a (Magic) poly contact to p-diff
 
 # li1

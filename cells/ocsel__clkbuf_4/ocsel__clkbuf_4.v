@@ -1,0 +1,14 @@
+// ocsel__clkbuf_4: X = A
+`timescale 1ns / 1ps
+module ocsel__clkbuf_4 (
+    input  A,
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB,
+`endif
+    output X
+);
+  assign X = A;
+endmodule

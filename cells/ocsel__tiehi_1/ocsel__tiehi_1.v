@@ -1,0 +1,13 @@
+// ocsel__tiehi_1: HI = 1
+`timescale 1ns / 1ps
+module ocsel__tiehi_1 (
+`ifdef USE_POWER_PINS
+    inout  VPWR,
+    inout  VGND,
+    inout  VPB,
+    inout  VNB,
+`endif
+    output HI
+);
+  assign HI = 1'b1;
+endmodule

@@ -1,0 +1,459 @@
+"""Generate the build-dependent files of the Ocsel ORFS platform.
+
+python -m ocsel.block.platform BUILD_DIR [OUT_DIR]
+
+Reads BUILD_DIR/lib/ocsel.lef (the cell list), BUILD_DIR/lib/ocsel__*.lib
+(Liberty, one per corner), BUILD_DIR/lib/ocsel_tech.tlef and
+BUILD_DIR/gds/<cell>.gds, and writes into OUT_DIR (default BUILD_DIR/platform):
+
+  cells.mk        cell roles for flow/platform/config.mk: tap, fills, logic,
+                  tie high/low, smallest buffer and inverter, clock buffers,
+                  Liberty per corner, one GDS per cell
+  cells.json      the same for Python (designs, sign-off, report)
+  make_tracks.tcl routing tracks from ocsel.tech.row and the tech LEF
+  pdn.tcl         met1 follow-pins = our rails (RAIL_W on every row edge,
+                  pitch 2 x ROW_H), met4/met5 straps on site/row multiples
+  setRC.tcl       wire and via R/C derived from the kit's Magic extraction
+                  rules (sky130A.tech, nominal ngspice style) and our widths
+  ocsel.lyt       KLayout technology for the DEF->GDS merge: an explicit
+                  lefdef layer map with the KLayout 0.30 keys (see
+                  /work/shared/notes G1)
+
+Roles come from the views, never from a name list: tap = LEF CLASS CORE
+WELLTAP, fill = CORE SPACER, tie = Liberty cell without inputs whose output
+function is 1 / 0, buffer = one input, function equal to it, inverter = its
+negation; the smallest by LEF width wins.  A cell in the LEF without a GDS
+stops the generator; a logic cell without Liberty is listed in cells.json
+("no_liberty") and kept out of synthesis and resizing.
+Each file is rewritten only when its text changes.
+"""
+from __future__ import annotations
+
+import glob
+import json
+import os
+import re
+import sys
+
+from ..char import liberty
+from ..tech import row
+from ..tech.layers import LAYER
+from ..views import rules_upper as U
+from ..views import techlef
+
+MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
+TT = "tt_025C_1v80"
+
+# kit GDS numbers (SKY130 layer map, as in sky130A.tech / sky130A.lyp) of the
+# layers above met2 that ocsel.tech.layers does not hold (no cell draws them)
+UPPER = {"via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+         "via4": (71, 44), "met5": (72, 20)}
+ROUTING = ["li1", "met1", "met2", "met3", "met4", "met5"]
+CUTS = ["mcon", "via", "via2", "via3", "via4"]
+
+
+def gds_of(name: str) -> tuple[int, int]:
+    if name in UPPER:
+        return UPPER[name]
+    lay = LAYER[name]
+    return lay.layer, lay.datatype
+
+
+# ---------------------------------------------------------------- views
+
+
+def read_lef(path: str) -> dict:
+    """MACROs of a cell LEF: {name: {"class", "width", "height", "pins": {pin: (dir, use)}}}."""
+    text = open(path).read()
+    out = {}
+    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\s*$", text, re.S | re.M):
+        name, body = m.group(1), m.group(2)
+        cls = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+        pins = {}
+        for p in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", body, re.S | re.M):
+            d = re.search(r"DIRECTION\s+(\w+)", p.group(2))
+            u = re.search(r"USE\s+(\w+)", p.group(2))
+            pins[p.group(1)] = (d.group(1) if d else "INOUT", u.group(1) if u else "SIGNAL")
+        if not cls or not size:
+            raise SystemExit(f"{path}: MACRO {name} has no CLASS or SIZE")
+        out[name] = {"class": " ".join(cls.group(1).split()), "width": float(size.group(1)),
+                     "height": float(size.group(2)), "pins": pins}
+    if not out:
+        raise SystemExit(f"{path}: no MACRO")
+    return out
+
+
+def read_lib_cells(path: str) -> dict:
+    """{cell: {"inputs": [...], "outputs": {pin: function}, "clocks": [...], "seq": bool}}."""
+    lib = liberty.read(path)
+    cells = {}
+    for c in lib.sub("cell"):
+        ins, outs, clks = [], {}, []
+        for p in c.sub("pin"):
+            d = (p.attr("direction") or "").strip('"')
+            if d == "input":
+                ins.append(p.args[0])
+                if (p.attr("clock") or "").strip('"') == "true":
+                    clks.append(p.args[0])
+            elif d == "output":
+                outs[p.args[0]] = (p.attr("function") or "").strip('"')
+        seq = bool(c.sub("ff") or c.sub("latch") or c.sub("statetable"))
+        cells[c.args[0]] = {"inputs": ins, "outputs": outs, "clocks": clks, "seq": seq}
+    return cells
+
+
+def corners(libdir: str) -> dict:
+    """{corner: path} of every ocsel__<corner>.lib, tt first."""
+    found = {}
+    for p in sorted(glob.glob(os.path.join(libdir, "ocsel__*.lib"))):
+        found[os.path.basename(p)[len("ocsel__"):-len(".lib")]] = os.path.abspath(p)
+    if TT not in found:
+        raise SystemExit(f"no Liberty for the {TT} corner in {libdir} (run `make views`)")
+    return {TT: found.pop(TT), **found}
+
+
+def _norm(f: str) -> str:
+    return f.replace(" ", "").replace("(", "").replace(")", "")
+
+
+def roles(build: str) -> dict:
+    libdir, gdsdir = os.path.join(build, "lib"), os.path.join(build, "gds")
+    lef_path = os.path.join(libdir, "ocsel.lef")
+    tlef_path = os.path.join(libdir, "ocsel_tech.tlef")
+    for p in (lef_path, tlef_path):
+        if not os.path.exists(p):
+            raise SystemExit(f"{p} missing (run `make views`)")
+    macros = read_lef(lef_path)
+    libs = corners(libdir)
+    lib = read_lib_cells(libs[TT])
+    gds = {}
+    for name in macros:
+        g = os.path.join(gdsdir, f"{name}.gds")
+        if not os.path.exists(g):
+            raise SystemExit(f"{name} is in {lef_path} but {g} is missing")
+        gds[name] = os.path.abspath(g)
+    tap = sorted(n for n, m in macros.items() if m["class"] == "CORE WELLTAP")
+    fills = sorted((n for n, m in macros.items() if m["class"] == "CORE SPACER"),
+                   key=lambda n: macros[n]["width"])
+    logic = [n for n, m in macros.items() if m["class"] == "CORE"]
+    if len(tap) != 1:
+        raise SystemExit(f"{lef_path}: expected one CORE WELLTAP macro, found {tap}")
+    if not fills:
+        raise SystemExit(f"{lef_path}: no CORE SPACER (fill) macro")
+    no_lib = [n for n in logic if n not in lib]
+
+    def smallest(pred):
+        c = [n for n in logic if n in lib and pred(lib[n])]
+        return min(c, key=lambda n: (macros[n]["width"], n)) if c else None
+
+    def one_in_one_out(c, neg):
+        if len(c["inputs"]) != 1 or len(c["outputs"]) != 1 or c["seq"]:
+            return False
+        a = c["inputs"][0]
+        f = _norm(next(iter(c["outputs"].values())))
+        return f in ((f"!{a}", f"{a}'") if neg else (a,))
+
+    def tie(val):
+        def p(c):
+            return (not c["inputs"] and len(c["outputs"]) == 1 and not c["seq"]
+                    and _norm(next(iter(c["outputs"].values()))) == val)
+        return p
+
+    def port(cell):
+        if not cell:
+            return []
+        c = lib[cell]
+        return [cell, *c["inputs"], *c["outputs"]]
+
+    buf = smallest(lambda c: one_in_one_out(c, False))
+    inv = smallest(lambda c: one_in_one_out(c, True))
+    tiehi, tielo = smallest(tie("1")), smallest(tie("0"))
+    bufs = [n for n in logic if n in lib and one_in_one_out(lib[n], False)]
+    clkbufs = [n for n in bufs if re.match(r"ocsel__clkbuf_", n)]
+    return {
+        "lef": os.path.abspath(lef_path), "tech_lef": os.path.abspath(tlef_path),
+        "corners": libs, "cells": list(macros), "tap": tap[0], "fills": fills,
+        "logic": logic, "no_liberty": no_lib, "gds": gds,
+        "tiehi": port(tiehi), "tielo": port(tielo), "buf": port(buf), "inv": port(inv),
+        "buffers": bufs, "clkbufs": clkbufs,
+        "liberty": {n: lib[n] for n in logic if n in lib},
+        "width": {n: m["width"] for n, m in macros.items()},
+    }
+
+
+# ---------------------------------------------------------------- files
+
+
+def cells_mk(r: dict) -> str:
+    def v(name, val):
+        return f"export {name} := {' '.join(val) if isinstance(val, list) else val}"
+    L = ["# generated by python -m ocsel.block.platform: do not edit",
+         v("OCSEL_SITE", row.SITE_NAME), v("OCSEL_CELLS", r["cells"]), v("OCSEL_LOGIC", r["logic"]),
+         v("OCSEL_NO_LIBERTY", r["no_liberty"]), v("OCSEL_TAP", r["tap"]),
+         v("OCSEL_FILLS", r["fills"]), v("OCSEL_TECH_LEF", r["tech_lef"]),
+         v("OCSEL_LEF", r["lef"]), v("OCSEL_LIB_TT", r["corners"][TT]),
+         v("OCSEL_CORNERS", list(r["corners"])), v("OCSEL_GDS", [r["gds"][c] for c in r["cells"]]),
+         v("OCSEL_TIEHI", r["tiehi"][:1] + r["tiehi"][2:]),
+         v("OCSEL_TIELO", r["tielo"][:1] + r["tielo"][2:]),
+         v("OCSEL_BUF", r["buf"]), v("OCSEL_INV", r["inv"]),
+         v("OCSEL_BUFFERS", r["buffers"]), v("OCSEL_CLKBUFS", r["clkbufs"])]
+    return "\n".join(L) + "\n"
+
+
+def _tracks() -> dict:
+    """{layer: ((x_off, x_pitch), (y_off, y_pitch))}: the preferred direction from the
+    tech LEF (ocsel.tech.row below met3), the other from the layer below (li1: met1),
+    so that every via down to it sits on both layers' tracks."""
+    pref = {name: (d, t) for name, d, t, *_ in techlef.ROUTING}
+    out = {}
+    for i, name in enumerate(ROUTING):
+        d, t = pref[name]
+        other = pref[ROUTING[i - 1] if i else ROUTING[1]][1]
+        if name == "met5":          # 1.6 um wide: its own pitch both ways
+            other = t
+        out[name] = (t, other) if d == "VERTICAL" else (other, t)
+    return out
+
+
+def make_tracks() -> str:
+    L = ["# generated by python -m ocsel.block.platform from ocsel.tech.row and the tech LEF"]
+    for name, ((xo, xp), (yo, yp)) in _tracks().items():
+        L.append(f"make_tracks {name} -x_offset {xo} -x_pitch {xp} -y_offset {yo} -y_pitch {yp}")
+    return "\n".join(L) + "\n"
+
+
+# power straps, both 1.6 um wide (met5.1 is the wider minimum) and offset by half
+# a pitch: met4 every 24 sites (11.52 um), met5 every 4 rows (13.32 um), so that
+# a block of 30 um already gets two of each
+M4_STRAP = (1.6, 24 * row.SITE_W)
+M5_STRAP = (1.6, 4 * row.ROW_H)
+
+
+def pdn() -> str:
+    r = lambda x: f"{round(x, 4):g}"
+    w4, p4 = M4_STRAP
+    w5, p5 = M5_STRAP
+    return f"""# generated by python -m ocsel.block.platform from ocsel.tech.row
+# power pins of every cell: VPWR/VPB -> VDD, VGND/VNB -> VSS
+add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{^VPWR$}} -power
+add_global_connection -net {{VDD}} -inst_pattern {{.*}} -pin_pattern {{^VPB$}}
+add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{^VGND$}} -ground
+add_global_connection -net {{VSS}} -inst_pattern {{.*}} -pin_pattern {{^VNB$}}
+global_connect
+set_voltage_domain -name {{CORE}} -power {{VDD}} -ground {{VSS}}
+define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{met5}}
+# follow-pins = the cells' met1 rails: {r(row.RAIL_W)} um wide on every row edge
+add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{r(row.RAIL_W)}}} -pitch {{{r(2 * row.ROW_H)}}} -offset {{0}} -followpins
+add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{{r(w4)}}} -pitch {{{r(p4)}}} -offset {{{r(p4 / 2)}}}
+add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{{r(w5)}}} -pitch {{{r(p5)}}} -offset {{{r(p5 / 2)}}}
+add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
+add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
+"""
+
+
+def magic_rc(pdk_root: str) -> dict:
+    """Sheet resistance (ohm/sq), area cap (aF/um2), perimeter and sidewall cap
+    (aF/um) per metal and contact resistance (ohm) from the first (nominal)
+    ngspice extraction style of the kit's Magic technology file."""
+    path = os.path.join(pdk_root, MAGIC_TECH)
+    if not os.path.exists(path):
+        raise SystemExit(f"Magic technology file not found: {path} (is PDK_ROOT set?)")
+    text = open(path).read()
+    ext = re.search(r"^extract\s*$(.*?)^end\s*$", text, re.S | re.M).group(1)
+    styles = re.split(r"^\s*style\s+", ext, flags=re.M)
+    nominal = next(s for s in styles if s.startswith("ngspice"))
+    planes = {"li1": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3",
+              "met4": "allm4", "met5": "allm5"}
+    cuts = {"mcon": "mcon", "via": "m2c", "via2": "m3c", "via3": "via3", "via4": "via4"}
+    out = {}
+    for name, key in planes.items():
+        def val(kw):
+            m = re.search(rf"^[ \t]*{kw}[ \t]+\(?{key}\)?(?:/\w+)?[ \t]+(?:[a-z]\w*[ \t]+)?([\d.]+)",
+                          nominal, re.M)
+            if not m:
+                raise SystemExit(f"{path}: no '{kw}' for {key}")
+            return float(m.group(1))
+        out[name] = {"rsheet": val("resist") / 1000.0, "area": val("defaultareacap"),
+                     "perim": val("defaultperimeter"), "side": val("defaultsidewall")}
+    for name, key in cuts.items():
+        m = re.search(rf"^[ \t]*contact[ \t]+{key}[ \t]+([\d.]+)", nominal, re.M)
+        if not m:
+            raise SystemExit(f"{path}: no contact resistance for {key}")
+        out[name] = {"r": float(m.group(1)) / 1000.0}
+    return out
+
+
+def set_rc(pdk_root: str) -> str:
+    """OpenROAD units: kohm/um and pF/um (the Liberty units).  A minimum-width wire
+    on its own track: R = rsheet / w; C = area x w + 2 perimeter (fringe) +
+    2 sidewall (a neighbour on each side)."""
+    rc = magic_rc(pdk_root)
+    widths = {name: w for name, _, _, w, *_ in techlef.ROUTING}
+    L = ["# generated by python -m ocsel.block.platform: R/C of a minimum-width wire from",
+         f"# $PDK_ROOT/{MAGIC_TECH} (nominal ngspice style) and the tech LEF widths",
+         "# units kohm/um, pF/um, kohm"]
+    for name in ROUTING:
+        e, w = rc[name], widths[name]
+        r = e["rsheet"] / w / 1000.0
+        c = (e["area"] * w + 2 * e["perim"] + 2 * e["side"]) * 1e-6
+        L.append(f"set_layer_rc -layer {name} -resistance {r:.4e} -capacitance {c:.4e}")
+    for name in CUTS:
+        L.append(f"set_layer_rc -via {name} -resistance {rc[name]['r'] / 1000.0:.4e}")
+    L += ["set_wire_rc -signal -layer met2", "set_wire_rc -clock -layer met3"]
+    return "\n".join(L) + "\n"
+
+
+def layer_map() -> list[str]:
+    """LEF/DEF layer names (+ purpose suffix) -> kit GDS layer/datatype."""
+    from ..tech.layers import PIN
+    m = []
+    for name in ROUTING:
+        l, d = gds_of(name)
+        m.append(f"{name}.drawing : {l}/{d}")
+        if name in PIN:
+            (pl, pd), (ll, ld) = (PIN[name][0].layer, PIN[name][0].datatype), \
+                (PIN[name][1].layer, PIN[name][1].datatype)
+        else:   # kit: pin = drawing layer/16, label = /5
+            (pl, pd), (ll, ld) = (l, 16), (l, 5)
+        m.append(f"{name}.pin : {pl}/{pd}")
+        m.append(f"{name}.label : {ll}/{ld}")
+    for name in CUTS:
+        l, d = gds_of(name)
+        m.append(f"{name}.drawing : {l}/{d}")
+    m.append(f"prBoundary.boundary : {LAYER.prbndry.layer}/{LAYER.prbndry.datatype}")
+    return m
+
+
+def lyt() -> str:
+    lm = ";".join(f"'{x}'" for x in layer_map())
+    return f"""<?xml version="1.0" encoding="utf-8"?>
+<!-- generated by python -m ocsel.block.platform: DEF/LEF -> GDS layer map of the Ocsel platform -->
+<technology>
+ <name>ocsel</name>
+ <description>Ocsel cells on SKY130 (DEF to GDS merge)</description>
+ <dbu>0.001</dbu>
+ <base-path/>
+ <add-other-layers>true</add-other-layers>
+ <reader-options>
+  <gds2>
+   <box-mode>1</box-mode>
+   <allow-big-records>true</allow-big-records>
+   <allow-multi-xy-records>true</allow-multi-xy-records>
+  </gds2>
+  <common>
+   <create-other-layers>true</create-other-layers>
+   <layer-map>layer_map()</layer-map>
+   <enable-properties>true</enable-properties>
+   <enable-text-objects>true</enable-text-objects>
+  </common>
+  <lefdef>
+   <read-all-layers>false</read-all-layers>
+   <layer-map>layer_map({lm})</layer-map>
+   <dbu>0.001</dbu>
+   <produce-net-names>true</produce-net-names>
+   <net-property-name>#1</net-property-name>
+   <produce-inst-names>true</produce-inst-names>
+   <inst-property-name>#1</inst-property-name>
+   <produce-pin-names>false</produce-pin-names>
+   <pin-property-name>#1</pin-property-name>
+   <produce-cell-outlines>true</produce-cell-outlines>
+   <cell-outline-layer>prBoundary.boundary</cell-outline-layer>
+   <produce-placement-blockages>false</produce-placement-blockages>
+   <placement-blockage-layer>PLACEMENT_BLK</placement-blockage-layer>
+   <produce-regions>false</produce-regions>
+   <region-layer>REGIONS</region-layer>
+   <produce-via-geometry>true</produce-via-geometry>
+   <special-via_geometry-suffix-string>.drawing</special-via_geometry-suffix-string>
+   <special-via_geometry-datatype-string>44</special-via_geometry-datatype-string>
+   <produce-pins>true</produce-pins>
+   <special-pins-suffix-string>.pin</special-pins-suffix-string>
+   <special-pins-datatype-string>16</special-pins-datatype-string>
+   <produce-lef-pins>true</produce-lef-pins>
+   <special-lef_pins-suffix-string>.pin</special-lef_pins-suffix-string>
+   <special-lef_pins-datatype-string>16</special-lef_pins-datatype-string>
+   <produce-fills>false</produce-fills>
+   <produce-obstructions>false</produce-obstructions>
+   <produce-blockages>false</produce-blockages>
+   <produce-labels>true</produce-labels>
+   <labels-suffix>.label</labels-suffix>
+   <labels-datatype>5</labels-datatype>
+   <produce-lef-labels>true</produce-lef-labels>
+   <lef-labels-suffix>.label</lef-labels-suffix>
+   <lef-labels-datatype>5</lef-labels-datatype>
+   <produce-routing>true</produce-routing>
+   <special-routing-suffix-string>.drawing</special-routing-suffix-string>
+   <special-routing-datatype-string>20</special-routing-datatype-string>
+   <produce-special-routing>true</produce-special-routing>
+   <routing-suffix-string>.drawing</routing-suffix-string>
+   <routing-datatype-string>20</routing-datatype-string>
+   <via-cellname-prefix>VIA_</via-cellname-prefix>
+   <read-lef-with-def>true</read-lef-with-def>
+   <macro-resolution-mode>default</macro-resolution-mode>
+   <separate-groups>false</separate-groups>
+   <map-file/>
+   <lef-files>merged.lef</lef-files>
+  </lefdef>
+ </reader-options>
+ <writer-options>
+  <gds2>
+   <write-timestamps>false</write-timestamps>
+   <write-cell-properties>false</write-cell-properties>
+   <write-file-properties>false</write-file-properties>
+   <no-zero-length-paths>false</no-zero-length-paths>
+   <multi-xy-records>false</multi-xy-records>
+   <resolve-skew-arrays>false</resolve-skew-arrays>
+   <max-vertex-count>8000</max-vertex-count>
+   <max-cellname-length>32000</max-cellname-length>
+   <libname>LIB</libname>
+  </gds2>
+ </writer-options>
+</technology>
+"""
+
+
+def write_if_changed(path: str, text: str) -> bool:
+    if os.path.exists(path) and open(path).read() == text:
+        return False
+    tmp = f"{path}.{os.getpid()}.tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+    return True
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+STATIC = os.path.join(ROOT, "flow", "platform")
+
+
+def generate(build: str, out: str, pdk_root: str) -> dict:
+    os.makedirs(out, exist_ok=True)
+    r = roles(build)
+    files = {name: open(os.path.join(STATIC, name)).read() for name in sorted(os.listdir(STATIC))
+             if os.path.isfile(os.path.join(STATIC, name))}
+    files |= {"cells.mk": cells_mk(r), "cells.json": json.dumps(r, indent=1) + "\n",
+             "make_tracks.tcl": make_tracks(), "pdn.tcl": pdn(),
+             "setRC.tcl": set_rc(pdk_root), "ocsel.lyt": lyt()}
+    for name, text in files.items():
+        write_if_changed(os.path.join(out, name), text)
+    return r
+
+
+def main(argv):
+    if not 1 <= len(argv) <= 2:
+        raise SystemExit("usage: python -m ocsel.block.platform BUILD_DIR [OUT_DIR]")
+    build = os.path.abspath(argv[0])
+    out = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(build, "platform"))
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    r = generate(build, out, pdk)
+    print(f"platform: {len(r['cells'])} cells ({len(r['logic'])} logic, tap {r['tap']}, "
+          f"fills {' '.join(r['fills'])}), corners {' '.join(r['corners'])} -> {out}")
+    for k in ("tiehi", "tielo", "buf", "inv"):
+        print(f"  {k:6s} {' '.join(r[k]) or '(none in the library)'}")
+    if r["no_liberty"]:
+        print(f"  no Liberty (kept out of synthesis): {' '.join(r['no_liberty'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

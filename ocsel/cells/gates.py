@@ -1,0 +1,168 @@
+"""Static CMOS gates drawn with the column builder: inv_4, buffers, clock
+buffers, NAND2, NOR2 and the tie cells."""
+from __future__ import annotations
+
+import gdsfactory as gf
+
+from ..stack import Builder, track_x
+from ..tech import rules as R
+
+HALF = R.LICON / 2 + R.LI_ENC_LICON_1D     # half height of a gate-contact li1 pad
+
+
+def _track_pin(b: Builder, name: str, rect, k: int):
+    """Widen li1 `rect` so it holds li1 track k, and make it the pin."""
+    x = track_x(k)
+    r = (min(rect[0], x - R.LI_W / 2), rect[1], max(rect[2], x + R.LI_W / 2), rect[3])
+    b.li(*r)
+    b.pin(name, r)
+
+
+def nand2(drive: int = 1) -> gf.Component:
+    if drive != 1:
+        raise ValueError(f"nand2: drive must be 1, got {drive!r}")
+    b = Builder("ocsel__nand2_1", 3,
+                "c:VGND g:A - g:B c:Y",
+                "c:VPWR g:A c:Y g:B c:VPWR", wn=0.74, wp=1.0)
+    b.to_rail("n", 0); b.to_rail("p", 0); b.to_rail("p", 4)
+    y = b.pad_row()
+    a = b.gate_contact(1, y, xc=track_x(0))
+    bb = b.gate_contact(3, y, xc=track_x(2))
+    b.pin("A", a); b.pin("B", bb)
+    # Y: n drain (col 4) to p drain (col 2) over met1
+    n4, p2 = b.contact_li("n", 4), b.contact_li("p", 2)
+    xn, xp = b.col_center(4), b.col_center(2)
+    yn, yp = round((n4[1] + n4[3]) / 2, 3), round((p2[1] + p2[3]) / 2, 3)
+    b.mcon(xn, yn); b.mcon(xp, yp)
+    h = R.MCON / 2 + R.M1_ENC_MCON
+    b.met1(xn - h, yn - h, xn + h, yp + h)
+    b.met1(xp - h, yp - h, xn + h, yp + h)
+    _track_pin(b, "Y", p2, 1)
+    return b.finish()
+
+
+def nor2(drive: int = 1) -> gf.Component:
+    if drive != 1:
+        raise ValueError(f"nor2: drive must be 1, got {drive!r}")
+    b = Builder("ocsel__nor2_1", 3,
+                "c:Y g:A c:VGND g:B c:Y",
+                "c:VPWR g:A - g:B c:Y", wn=0.64, wp=1.0)
+    b.to_rail("n", 2); b.to_rail("p", 0)
+    y = b.pad_row()
+    a = b.gate_contact(1, y, xc=track_x(0))
+    bb = b.gate_contact(3, y, xc=track_x(2))
+    b.pin("A", a); b.pin("B", bb)
+    # Y: both n drains and the p drain (col 4) over met1
+    n0, n4, p4 = b.contact_li("n", 0), b.contact_li("n", 4), b.contact_li("p", 4)
+    x0, x4 = b.col_center(0), b.col_center(4)
+    yn, yp = round((n0[1] + n0[3]) / 2, 3), round((p4[1] + p4[3]) / 2, 3)
+    b.mcon(x0, yn); b.mcon(x4, yn); b.mcon(x4, yp)
+    h = R.MCON / 2 + R.M1_ENC_MCON
+    b.met1(x0 - h, yn - h, x4 + h, yn + h)
+    b.met1(x4 - h, yn - h, x4 + h, yp + h)
+    _track_pin(b, "Y", p4, 2)
+    return b.finish()
+
+
+def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.Component:
+    """Buffer: a one-finger input inverter (A -> M) and an output inverter of
+    `fingers` fingers (M -> X), separated by a diffusion break.  In the
+    column plans M is the middle node and Z the output X."""
+    n1, p1 = w1
+    n2, p2 = w2
+    stage2_n = "c:VGND" + " g:M:{} c:Z g:M:{} c:VGND".format(n2, n2) * (fingers // 2)
+    stage2_p = "c:VPWR" + " g:M:{} c:Z g:M:{} c:VPWR".format(p2, p2) * (fingers // 2)
+    if fingers == 1:
+        stage2_n, stage2_p = f"c:VGND g:M:{n2} c:Z", f"c:VPWR g:M:{p2} c:Z"
+    b = Builder(name, sites, f"c:VGND g:A:{n1} c:M x " + stage2_n,
+                f"c:VPWR g:A:{p1} c:M x " + stage2_p, wn=n2, wp=p2)
+    ncols = len(b.cols)
+    for i in range(0, ncols, 2):
+        for s in ("n", "p"):
+            net = getattr(b.cols[i], s)[1]
+            if net in ("VGND", "VPWR"):
+                b.to_rail(s, i)
+    y = b.pad_row()
+    a = b.gate_contact(1, y, xc=track_x(0))
+    b.pin("A", a)
+    # M: stage-1 drains joined, run right to a contact on the first X gate
+    b.join(2)
+    xg = [i for i in range(5, ncols, 2)]
+    xpad = b.gate_contact(5, y, xc=b.col_center(4))
+    x2 = b.contact_li("n", 2)
+    b.li(x2[0], xpad[1], xpad[2], xpad[3])
+    if len(xg) > 1:
+        b.poly_bar(xg, y - R.POLY_W / 2 - 0.0, y + R.POLY_W / 2)
+    # X: output drains joined, strapped in the gap above the contact row
+    ys = [i for i in range(6, ncols, 2) if b.cols[i].n[1] == "Z"]
+    for i in ys:
+        b.join(i)
+    if len(ys) > 1:
+        s0, s1 = b.contact_li("n", ys[0]), b.contact_li("n", ys[-1])
+        _, hi = b.gap()
+        b.li(s0[0], hi - R.LI_S - R.LI_W - 0.0, s1[2], hi - R.LI_S)
+    first = b.contact_li("p", ys[0])
+    k = min(range(sites), key=lambda t: abs(track_x(t) - b.col_center(ys[0])))
+    _track_pin(b, "X", (first[0], y - HALF, first[2], y + HALF), k)
+    return b.finish()
+
+
+BUF = {1: (4, (0.42, 0.64), (0.74, 1.08)),
+       2: (5, (0.52, 0.80), (0.74, 1.08)),
+       4: (7, (0.74, 1.08), (0.74, 1.08))}
+CLKBUF = {2: (5, (0.42, 0.86), (0.52, 1.08)),
+          4: (7, (0.52, 1.08), (0.52, 1.08))}
+
+
+def buf(drive: int) -> gf.Component:
+    if drive not in BUF:
+        raise ValueError(f"buf: drive must be one of {sorted(BUF)}, got {drive!r}")
+    sites, w1, w2 = BUF[drive]
+    return _two_stage(f"ocsel__buf_{drive}", sites, drive, w1, w2)
+
+
+def clkbuf(drive: int) -> gf.Component:
+    """Clock buffer: p/n about 2 in both stages for equal rise and fall."""
+    if drive not in CLKBUF:
+        raise ValueError(f"clkbuf: drive must be one of {sorted(CLKBUF)}, got {drive!r}")
+    sites, w1, w2 = CLKBUF[drive]
+    return _two_stage(f"ocsel__clkbuf_{drive}", sites, drive, w1, w2)
+
+
+def inv4() -> gf.Component:
+    b = Builder("ocsel__inv_4", 5,
+                "c:VGND g:A c:Y g:A c:VGND g:A c:Y g:A c:VGND",
+                "c:VPWR g:A c:Y g:A c:VPWR g:A c:Y g:A c:VPWR", wn=0.74, wp=1.08)
+    for i in (0, 4, 8):
+        b.to_rail("n", i); b.to_rail("p", i)
+    y = b.pad_row()
+    a = b.gate_contact(1, y, xc=track_x(0))
+    b.pin("A", a)
+    b.poly_bar([1, 3, 5, 7], y - R.POLY_W / 2, y + R.POLY_W / 2)
+    for i in (2, 6):
+        b.join(i)
+    s0, s1 = b.contact_li("n", 2), b.contact_li("n", 6)
+    b.li(s0[0], y - HALF, s1[2], y + HALF)
+    _track_pin(b, "Y", (s0[0], y - HALF, s0[2], y + HALF), 1)
+    return b.finish()
+
+
+def tie(level: str) -> gf.Component:
+    """Tie cells: the output FET's gate is held by a diode-connected FET of the
+    other type, never tied straight to a rail."""
+    if level == "hi":
+        b = Builder("ocsel__tiehi_1", 2, "c:VGND g:X c:X", "c:VPWR g:X c:HI", wn=0.42, wp=0.42)
+        keep, out, pin = "n", "p", "HI"
+    elif level == "lo":
+        b = Builder("ocsel__tielo_1", 2, "c:VGND g:X c:LO", "c:VPWR g:X c:X", wn=0.42, wp=0.42)
+        keep, out, pin = "p", "n", "LO"
+    else:
+        raise ValueError(f"tie: level must be 'hi' or 'lo', got {level!r}")
+    b.to_rail("n", 0); b.to_rail("p", 0)
+    y = b.pad_row()
+    pad = b.gate_contact(1, y, xc=b.col_center(2))
+    k = b.contact_li(keep, 2)
+    b.li(k[0], min(k[1], pad[1]), k[2], max(k[3], pad[3]))
+    o = b.contact_li(out, 2)
+    _track_pin(b, pin, o, 1)
+    return b.finish()

@@ -1,0 +1,643 @@
+"""Sequential cells: a positive-edge D flip-flop (clock pin, data pin, one output).
+
+What is measured (every time in ns, at 50 % of VDD unless said otherwise):
+
+* CLK->Q arc (timing_type rising_edge), 7x7 over CLK slew x Q load, one batch
+  ngspice process per CLK slew running one transient per load (`alter`).
+  Each transient plays a fixed sequence, each edge in its own window:
+      A CLK^ (initialise Q)  A2 CLKv  B D^  C CLK^ (Q changes)  D CLKv
+      E CLK^ (Q holds)  F CLKv  G Dv  H CLK^ (Q changes back)  I CLKv
+      K CLK^ (Q holds)  L CLKv
+  D edges use the same slew as CLK and happen while CLK is low.  C and H give
+  cell_rise/cell_fall/transitions and the output internal power (related pin
+  CLK; supply energy of the window minus 1/2 C V^2, as for combinational
+  arcs).  The CLK edges that do not switch Q (E, K rising; A2, D, F, I, L
+  falling) give the CLK pin's internal power (power_inputs_1, worst case);
+  B and G the D pin's.  Pin capacitances as for combinational cells (charge
+  of the input source over the edge window at slew index 2, load index 0;
+  worst case over the edges of that direction).
+* setup_rising / hold_rising of D to CLK, 3x3 over CLK slew (index_1,
+  related_pin_transition) x D slew (index_2, constrained_pin_transition), by
+  bisection to RES_NS with Q loaded by load index CONS_LOAD_K.  A probe
+  *passes* if Q reaches the value D had at the clock edge (final value within
+  1 % of VDD) and CLK->Q is at most (1 + DEGRADE) x the reference CLK->Q
+  (D settled long before the edge, never changing after it).
+    setup: D changes to the new value s before the clock edge (50 % points);
+           setup = smallest passing s.  rise_constraint: D rising.
+    hold:  D is at the new value long before the edge and changes back h after
+           it; hold = smallest passing h.  rise_constraint: the D edge that
+           must not come too early is rising (i.e. a 0 was captured).
+* min_pulse_width of CLK (timing group on CLK, like the kit), over CLK slew:
+  rise_constraint = shortest high pulse, fall_constraint = shortest low pulse
+  (50 % to 50 %) for which the captured value still passes the same test, by
+  bisection, worst case over both data values.  The search starts at the
+  CLK ramp time (shorter pulses do not reach the rail): if that already
+  passes, the table holds the ramp time.
+* leakage for every (CLK, D, Q) state: the state is set by a transient, then
+  the transient runs on to LEAK_T_S so that internal nodes between off
+  transistors (time constants of micro- to milliseconds) settle; the supply
+  current at the end must agree with that at half the time within LEAK_RTOL.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+from dataclasses import dataclass
+
+from .. import spice
+from ..spice import fnum, node
+from .pipe import AnalysisFailed, NgPipe
+from .sim import RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, Bench, tmax_ns
+
+CONS_INDEX = (0.01, 0.5, 1.5)     # constraint and pulse-width slews (the kit's vio_3_3_1)
+CONS_LOAD_K = 2                   # Q load (load index) while probing constraints
+DEGRADE = 0.10                    # allowed CLK->Q degradation (kit: violation_delay_degrade_pct 10)
+RES_NS = 0.001                    # bisection resolution
+Q_SETTLE_NS = 1.0                 # Q window beyond the ramp (plus the load tail)
+EDGE_SETTLE_NS = 0.6              # window beyond the ramp for edges that do not switch Q
+TAIL_FRAC = 0.1                   # last fraction of a window ...
+TAIL_TOL_PJ = 1e-4                # ... may hold at most 1 % of the window energy + this
+INIT_HOLD_NS = 0.5                # D stays this long after an initialising clock edge
+LOW_MIN_NS = 1.0                  # a comfortable clock phase (beyond the ramps)
+Q_WAIT_NS = 2.0                   # probe window after the clock edge, plus the CLK ramp
+                                  # (checked against the reference CLK->Q)
+BRACKET_NS = 1.0                  # first constraint bracket: +-(this + ramps/2)
+BRACKET_TRIES = 4                 # doublings of the bracket before giving up
+LEAK_SET_NS = 4.0                 # transient that sets each leakage state
+MPW_D_SLEW = 0.0531329            # D slew while probing pulse widths (slew index 2)
+
+
+class Wave:
+    """A PWL source built from edges given by their 50 % time (ns)."""
+
+    def __init__(self, v0: float):
+        self.pts = [(0.0, v0)]
+        self.v = v0
+
+    def edge(self, t50: float, v: float, ramp: float):
+        t0 = t50 - ramp / 2
+        last = self.pts[-1][0]
+        if t0 < last - 1e-6:
+            raise ValueError(f"edge at {t50} ns overlaps the previous one (ends {last} ns)")
+        if t0 > last + 1e-6:
+            self.pts.append((t0, self.v))
+        else:                                 # touching: a triangle (or a ramp continued)
+            t0 = last
+        self.pts.append((t0 + ramp, v))
+        self.v = v
+        return self
+
+    def pwl(self) -> str:
+        # times on a 1 fs grid: ngspice 45 has been seen to fail ("timestep too
+        # small" at tstop) on a PWL corner at a full-precision multiple of tmax/2
+        return " ".join(f"{fnum(round(t * 1e6) * 1e-15)} {fnum(v)}" for t, v in self.pts)
+
+
+def _q(info, out, iq):
+    return iq if info.polarity[out] > 0 else 1 - iq
+
+
+def seq_bench(bench: Bench, info):
+    if bench.inputs != (info.clock, info.data) and set(bench.inputs) != {info.clock, info.data}:
+        raise SystemExit(f"{bench.cell}: inputs {bench.inputs} are not clock + data")
+
+
+# ---------------------------------------------------------------------------
+# CLK -> Q arc, pin power and capacitance: one batch process per CLK slew
+
+@dataclass
+class SeqArcJob:
+    bench: Bench
+    info: object            # specs.SeqInfo
+    out: str
+    slew: float             # ns, 20-80 %, CLK and D
+    loads: list             # [C pF] of out
+    cmax: float
+    rundir: str = ""
+
+    def seq(self):
+        """[(name, pin, new value, iq after, q switches)] of the fixed sequence."""
+        c, d = self.info.clock, self.info.data
+        return [("A", c, 1, 0, None), ("A2", c, 0, 0, False), ("B", d, 1, 0, False),
+                ("C", c, 1, 1, True), ("D", c, 0, 1, False), ("E", c, 1, 1, False),
+                ("F", c, 0, 1, False), ("G", d, 0, 1, False), ("H", c, 1, 0, True),
+                ("I", c, 0, 0, False), ("K", c, 1, 0, False), ("L", c, 0, 0, False)]
+
+    def windows(self, c):
+        """[(name, pin, value, q after, q switches, t_start, t_end)], ramp."""
+        r = self.slew * RAMP_PER_SLEW
+        wq = r + Q_SETTLE_NS + TAIL_NS_AT_CMAX * c / self.cmax
+        wi = r + EDGE_SETTLE_NS
+        t, out = T0_NS, []
+        for name, pin, v, iq, sw in self.seq():
+            w = wq if sw is not False else wi
+            out.append((name, pin, v, _q(self.info, self.out, iq), sw, t, t + w))
+            t += w
+        return out, r
+
+    def deck(self) -> str:
+        b, vdd = self.bench, self.bench.vdd
+        srcs = [f"Vin_{p.lower()} {node(p)} 0 PWL(0 0 1e-9 0)" for p in b.inputs]
+        L = b.header(f"{b.cell} {self.info.clock}->{self.out} slew={self.slew}", srcs,
+                     {self.out: self.loads[0]})
+        L += [".control"]
+        on = node(self.out)
+        for k, c in enumerate(self.loads):
+            wins, r = self.windows(c)
+            waves = {p: Wave(0.0) for p in b.inputs}
+            for _n, pin, v, _q1, _sw, ts, _te in wins:
+                waves[pin].edge(ts + r / 2, v * vdd, r)
+            tm = tmax_ns(r, c)
+            for p, w in waves.items():
+                L.append(f"alter @vin_{p.lower()}[pwl] = [ {w.pwl()} ]")
+            L += [f"alter cl_{self.out.lower()} = {fnum(c * 1e-12)}",
+                  f"tran {fnum(tm * 1e-9)} {fnum((wins[-1][6] + 2 * tm) * 1e-9)} 0 {fnum(tm * 1e-9)}"]
+            for name, pin, v, q1, sw, ts, te in wins:
+                n = f"m{k}{name.lower()}"
+                ts_s, te_s = fnum(ts * 1e-9), fnum(te * 1e-9)
+                tt_s = fnum((te - TAIL_FRAC * (te - ts)) * 1e-9)
+                if sw:
+                    d = "rise" if q1 else "fall"
+                    for pct in (50, 20, 80):
+                        L.append(f"meas tran {n}_t{pct} when v({on})={fnum(pct / 100 * vdd)} "
+                                 f"{d}=1 td={ts_s}")
+                L += [f"meas tran {n}_qdd integ i(vvpwr) from={ts_s} to={te_s}",
+                      f"meas tran {n}_qtl integ i(vvpwr) from={tt_s} to={te_s}",
+                      f"meas tran {n}_qin integ i(vin_{pin.lower()}) from={ts_s} to={te_s}",
+                      f"meas tran {n}_vend find v({on}) at={te_s}"]
+            L.append("destroy all")
+        L += [".endc", ".end", ""]
+        return "\n".join(L)
+
+    def run(self) -> dict:
+        """{k: {"arc": {"rise"|"fall": {delay, trans, energy}},
+                "clk_rise"/"clk_fall"/"d_rise"/"d_fall": {"energy", "cap"}}}"""
+        out = spice.run(self.deck(), self.rundir)
+        m = spice.results(out, "m")
+        vdd = self.bench.vdd
+        res = {}
+        for k, c in enumerate(self.loads):
+            wins, r = self.windows(c)
+            arc, pins = {}, {}
+            for name, pin, v, q1, sw, ts, te in wins:
+                n = f"m{k}{name.lower()}"
+                need = ["qdd", "qtl", "qin", "vend"] + (["t50", "t20", "t80"] if sw else [])
+                miss = [q for q in need if f"{n}_{q}" not in m]
+                if miss:
+                    raise RuntimeError(f"{self.rundir}: measurement(s) {miss} of window {name} "
+                                       f"failed (load {c} pF); see deck.log")
+                vend = m[f"{n}_vend"]
+                if abs(vend - q1 * vdd) > SETTLE_TOL * vdd:
+                    raise RuntimeError(f"{self.rundir}: {self.out} at {vend:.4f} V, not "
+                                       f"{q1 * vdd} V at the end of window {name} (load {c} pF)")
+                e_sup = -vdd * m[f"{n}_qdd"] * 1e12
+                e_tail = -vdd * m[f"{n}_qtl"] * 1e12
+                if abs(e_tail) > 0.01 * abs(e_sup) + TAIL_TOL_PJ:
+                    raise RuntimeError(f"{self.rundir}: window {name} (load {c} pF) has not "
+                                       f"settled: {e_tail:.3g} pJ in its last "
+                                       f"{100 * TAIL_FRAC:.0f} % of {e_sup:.3g} pJ")
+                if sw:
+                    d = "rise" if q1 else "fall"
+                    arc[d] = {"delay": m[f"{n}_t50"] * 1e9 - (ts + r / 2),
+                              "trans": abs(m[f"{n}_t80"] - m[f"{n}_t20"]) * 1e9,
+                              "energy": e_sup - 0.5 * c * vdd * vdd}
+                    if arc[d]["delay"] <= 0:
+                        raise RuntimeError(f"{self.rundir}: window {name}: Q moved before the "
+                                           f"clock edge")
+                if sw is None:
+                    continue            # A: initialisation only
+                key = f"{'clk' if pin == self.info.clock else 'd'}_{'rise' if v else 'fall'}"
+                cap = abs(m[f"{n}_qin"]) * 1e12 / vdd
+                p = pins.setdefault(key, {"energy": None, "cap": None})
+                p["cap"] = cap if p["cap"] is None else max(p["cap"], cap)
+                if not sw:
+                    p["energy"] = e_sup if p["energy"] is None else max(p["energy"], e_sup)
+            res[k] = {"arc": arc, **pins}
+        return res
+
+
+# ---------------------------------------------------------------------------
+# constraints and pulse widths: one loaded ngspice per job, bisection in Python
+
+class Prober:
+    """A loaded ngspice with CLK/D PWL sources; probe() plays one stimulus."""
+
+    def __init__(self, bench: Bench, info, out: str, load: float, rundir: str):
+        self.b, self.info, self.out, self.vdd = bench, info, out, bench.vdd
+        srcs = [f"Vin_{p.lower()} {node(p)} 0 PWL(0 0 1e-9 0)" for p in bench.inputs]
+        deck = "\n".join(bench.header(f"{bench.cell} constraint probes", srcs, {out: load})
+                         + [".end", ""])
+        self.ng = NgPipe(deck, rundir)
+        self.count = 0
+
+    def close(self):
+        self.ng.close()
+
+    def probe(self, clk: Wave, d: Wave, t_edge: float, qv: int, t_end: float, tmax: float):
+        """Play the waves; return (Q crossed 50 % towards qv after t_edge: delay or None,
+        final Q value in V)."""
+        self.count += 1
+        c, dp = self.info.clock.lower(), self.info.data.lower()
+        on = node(self.out)
+        dirn = "rise" if qv else "fall"
+        for attempt in range(3):
+            # a failed analysis is retried with a slightly different max step
+            tm = tmax * (1, 0.93, 0.81)[attempt]
+            try:
+                out = self.ng.cmd("\n".join([
+                    f"alter @vin_{c}[pwl] = [ {clk.pwl()} ]",
+                    f"alter @vin_{dp}[pwl] = [ {d.pwl()} ]",
+                    f"tran {fnum(tm * 1e-9)} {fnum((t_end + 2 * tm) * 1e-9)} 0 {fnum(tm * 1e-9)}",
+                    f"meas tran pb_t50 when v({on})={fnum(0.5 * self.vdd)} {dirn}=1 "
+                    f"td={fnum(t_edge * 1e-9)}",
+                    f"meas tran pb_vend find v({on}) at={fnum(t_end * 1e-9)}",
+                    "destroy all"]))
+                break
+            except AnalysisFailed:
+                self.ng.cmd("destroy all")
+                if attempt == 2:
+                    raise
+        self.retries = getattr(self, "retries", 0) + attempt
+        m = spice.results(out, "pb_")
+        if "pb_vend" not in m:
+            raise RuntimeError(f"{self.ng.rundir}: probe {self.count}: no final Q value; see deck.log")
+        t50 = m.get("pb_t50")
+        return (None if t50 is None else t50 * 1e9 - t_edge), m["pb_vend"]
+
+
+def _bisect(test, lo, hi):
+    """test(x) -> bool, False at lo, True at hi; smallest passing x within RES_NS."""
+    n = 0
+    while hi - lo > RES_NS:
+        mid = 0.5 * (lo + hi)
+        if test(mid):
+            hi = mid
+        else:
+            lo = mid
+        n += 1
+    return hi, n
+
+
+@dataclass
+class ConsJob:
+    """setup and hold of one D direction at one (CLK slew, D slew) point."""
+    bench: Bench
+    info: object
+    out: str
+    clk_slew: float
+    d_slew: float
+    load: float
+    v: int                  # the value D changes to (setup) / D holds at the edge (hold)
+    rundir: str = ""
+
+    def _timeline(self, b):
+        vdd = self.bench.vdd
+        rc, rd = self.clk_slew * RAMP_PER_SLEW, self.d_slew * RAMP_PER_SLEW
+        span = b + (rc + rd) / 2
+        early = max(span, span + rd + 0.2)
+        t_a = T0_NS + rc / 2
+        t_f = t_a + rc + LOW_MIN_NS
+        t_c = max(t_f + rc + LOW_MIN_NS, t_a + rc / 2 + INIT_HOLD_NS + rd / 2 + early)
+        t_end = t_c + rc / 2 + span + rd + Q_WAIT_NS + rc
+        tmax = min(rc, rd, 0.2) / 8
+        clk = lambda: Wave(0.0).edge(t_a, vdd, rc).edge(t_f, 0.0, rc).edge(t_c, vdd, rc)  # noqa: E731
+        return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, t_end=t_end, tmax=tmax,
+                    clk=clk)
+
+    def run(self) -> dict:
+        vdd, v = self.bench.vdd, self.v
+        qv = _q(self.info, self.out, v)
+        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir)
+        try:
+            b = BRACKET_NS
+            for _ in range(BRACKET_TRIES):
+                T = self._timeline(b)
+                t_c, rd = T["t_c"], T["rd"]
+
+                def run_d(d, T=T):
+                    return pr.probe(T["clk"](), d, t_c - T["rc"] / 2, qv, T["t_end"], T["tmax"])
+
+                dly, vend = run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd))
+                if dly is None or abs(vend - qv * vdd) > SETTLE_TOL * vdd:
+                    raise RuntimeError(f"{self.rundir}: reference probe failed (Q {vend:.3f} V)")
+                if dly > (Q_WAIT_NS + T["rc"]) / 2:
+                    raise RuntimeError(f"{self.rundir}: reference CLK->Q {dly:.3f} ns is too long "
+                                       f"for the {Q_WAIT_NS + T['rc']} ns probe window")
+                ref = dly
+                lim = (1 + DEGRADE) * ref
+
+                def ok(res):
+                    d_, ve = res
+                    return d_ is not None and d_ <= lim and abs(ve - qv * vdd) <= SETTLE_TOL * vdd
+
+                def setup_ok(s):
+                    return ok(run_d(Wave((1 - v) * vdd).edge(t_c - s, v * vdd, rd)))
+
+                def hold_ok(h):
+                    return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
+                                    .edge(t_c + h, (1 - v) * vdd, rd)))
+
+                sp = T["span"]
+                if setup_ok(-sp) or not setup_ok(sp) or hold_ok(-sp) or not hold_ok(sp):
+                    b *= 2
+                    continue
+                setup, ns = _bisect(setup_ok, -sp, sp)
+                hold, nh = _bisect(hold_ok, -sp, sp)
+                return {"setup": setup, "hold": hold, "ref": ref, "probes": pr.count}
+            raise RuntimeError(f"{self.rundir}: setup/hold not bracketed within "
+                               f"+-{b / 2 + (T['rc'] + T['rd']) / 2:.2f} ns")
+        finally:
+            pr.close()
+
+
+@dataclass
+class MpwJob:
+    """Shortest CLK high ('high') or low ('low') pulse at one CLK slew, both data values."""
+    bench: Bench
+    info: object
+    out: str
+    clk_slew: float
+    load: float
+    level: str              # "high" | "low"
+    rundir: str = ""
+
+    def run(self) -> dict:
+        vdd = self.bench.vdd
+        rc, rd = self.clk_slew * RAMP_PER_SLEW, MPW_D_SLEW * RAMP_PER_SLEW
+        tmax = min(rc, rd, 0.2) / 8
+        t_a = T0_NS + rc / 2                               # initialising edge: Q = !v
+        t_d = t_a + rc / 2 + INIT_HOLD_NS + rd / 2         # D -> v while CLK is high
+        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir)
+        widths, refs = {}, {}
+        try:
+            for v in (0, 1):
+                qv = _q(self.info, self.out, v)
+
+                def play(w, v=v, qv=qv):
+                    d = Wave((1 - v) * vdd).edge(t_d, v * vdd, rd)
+                    clk = Wave(0.0).edge(t_a, vdd, rc)
+                    if self.level == "high":
+                        t_f = t_d + rd / 2 + LOW_MIN_NS + rc / 2
+                        t_c = t_f + rc + LOW_MIN_NS
+                        clk.edge(t_f, 0.0, rc).edge(t_c, vdd, rc).edge(t_c + w, 0.0, rc)
+                    else:
+                        t_f = t_d + rd / 2 + LOW_MIN_NS + rc / 2
+                        t_c = t_f + w
+                        clk.edge(t_f, 0.0, rc).edge(t_c, vdd, rc)
+                    t_end = t_c + w + rc + Q_WAIT_NS + rc
+                    return pr.probe(clk, d, t_c - rc / 2, qv, t_end, tmax)
+
+                lo, hi = rc, rc + BRACKET_NS
+                dly, vend = play(hi + LOW_MIN_NS)
+                if dly is None or abs(vend - qv * vdd) > SETTLE_TOL * vdd:
+                    raise RuntimeError(f"{self.rundir}: reference probe failed (Q {vend:.3f} V)")
+                if dly > (Q_WAIT_NS + rc) / 2:
+                    raise RuntimeError(f"{self.rundir}: reference CLK->Q {dly:.3f} ns is too long")
+                lim = (1 + DEGRADE) * dly
+                refs[v] = dly
+
+                def ok(w, play=play, qv=qv, lim=lim):
+                    d_, ve = play(w)
+                    return d_ is not None and d_ <= lim and abs(ve - qv * vdd) <= SETTLE_TOL * vdd
+
+                if ok(lo):
+                    widths[v] = lo
+                    continue
+                for _ in range(BRACKET_TRIES):
+                    if ok(hi):
+                        break
+                    hi = lo + 2 * (hi - lo)
+                else:
+                    raise RuntimeError(f"{self.rundir}: no passing {self.level} pulse up to {hi} ns")
+                widths[v], _n = _bisect(ok, lo, hi)
+            return {"width": max(widths.values()), "widths": widths, "refs": refs,
+                    "ramp": rc, "probes": pr.count}
+        finally:
+            pr.close()
+
+
+# ---------------------------------------------------------------------------
+
+@dataclass
+class SeqLeakJob:
+    """Leakage of every (CLK, D, Q) state by DC `op`.
+
+    A flop has a bistable loop whose state `op` cannot know, and the internal
+    node names differ between schematic and extracted netlists.  So one deck
+    holds one copy of the cell per state (own supplies and inputs); a short
+    transient sets every copy's state and writes all node voltages at its end;
+    a second deck runs `op` with every node `.nodeset` to those voltages, so
+    Newton settles in the set state.  Q at the op point must be the state's Q.
+    """
+    bench: Bench
+    info: object
+    out: str
+    load: float
+    rundir: str = ""
+
+    def states(self):
+        """[(clk, d, q)] in the order of the `when` strings."""
+        return list(itertools.product((0, 1), repeat=3))
+
+    def _body(self, stim):
+        b, vdd = self.bench, self.bench.vdd
+        pm = spice.port_map(b.ports, b.inputs, b.outputs)
+        L = [f'.include "{b.models}"', f'.include "{b.netlist}"', f".temp {fnum(b.temp)}",
+             ".option gmin=1e-15 abstol=1e-16"]
+        for s, st in enumerate(self.states()):
+            nm = {"vpwr": f"vpwr{s}", "vpb": f"vpb{s}", "0": "0"}
+            L += [f"Vvpwr{s} vpwr{s} 0 {fnum(vdd)}", f"Vvpb{s} vpb{s} 0 {fnum(vdd)}"]
+            for p in b.inputs:
+                L.append(f"Vin{s}_{p.lower()} {node(p)}_{s} 0 {stim(s, st, p)}")
+            conn = [nm.get(pm[p], f"{pm[p]}_{s}") for p in b.ports]
+            L.append(f"Xdut{s} " + " ".join(conn) + f" {b.cell}")
+            L.append(f"Cl{s} {node(self.out)}_{s} 0 {fnum(self.load * 1e-12)}")
+        return L
+
+    def _waves(self, st):
+        vdd, r = self.bench.vdd, 0.05
+        ck, dv, qf = st
+        iq = _q(self.info, self.out, qf)                # the map is its own inverse
+        clk = Wave(0.0).edge(0.5, vdd, r)               # capture D = iq
+        d = Wave(iq * vdd)
+        if ck:
+            d.edge(1.5, dv * vdd, r)
+        else:
+            clk.edge(1.5, 0.0, r)
+            d.edge(2.5, dv * vdd, r)
+        return {self.info.clock: clk, self.info.data: d}
+
+    def run(self) -> list:
+        """[(clk, d, q, leakage nW)]"""
+        vdd = self.bench.vdd
+        w = {s: self._waves(st) for s, st in enumerate(self.states())}
+        set_deck = ["* state setting"] + self._body(
+            lambda s, st, p: f"PWL({w[s][p].pwl()})") + [
+            ".control", "set filetype=ascii",
+            f"tran 1e-11 {fnum(LEAK_SET_NS * 1e-9)} 0 1e-11",
+            "write state.raw", ".endc", ".end", ""]
+        spice.run("\n".join(set_deck), self.rundir, name="set")
+        final = _raw_last(os.path.join(self.rundir, "state.raw"))
+        # plain nodes only: not the models' internal (#body ...) nodes
+        nodes = {k if k.startswith("v(") else f"v({k})": v for k, v in final.items()
+                 if "#" not in k}
+        if not any(k.startswith("v(xdut0.") for k in nodes):
+            raise RuntimeError(f"{self.rundir}: no internal node voltages in state.raw")
+        op_deck = ["* leakage op"] + self._body(
+            lambda s, st, p: f"DC {fnum(vdd * st[(self.info.clock, self.info.data).index(p)])}")
+        op_deck += [".nodeset " + " ".join(f"{k}={fnum(v)}" for k, v in sorted(nodes.items()))]
+        op_deck += [".control", "set numdgt=10", "op"]
+        for s in range(len(self.states())):
+            op_deck += [f"let lk{s} = -(i(vvpwr{s}) + i(vvpb{s})) * {fnum(vdd)} * 1e9",
+                        f"let lkq{s} = v({node(self.out)}_{s})", f"print lk{s} lkq{s}"]
+        op_deck += [".endc", ".end", ""]
+        out = spice.run("\n".join(op_deck), self.rundir, name="op")
+        m = spice.results(out, "lk")
+        res = []
+        for s, (ck, dv, qf) in enumerate(self.states()):
+            if f"lk{s}" not in m or f"lkq{s}" not in m:
+                raise RuntimeError(f"{self.rundir}: leakage state {s} missing; see op.log")
+            if abs(m[f"lkq{s}"] - qf * vdd) > SETTLE_TOL * vdd:
+                raise RuntimeError(f"{self.rundir}: leakage state CLK={ck} D={dv}: Q is "
+                                   f"{m[f'lkq{s}']:.3f} V at the op point, not {qf * vdd} V")
+            res.append((ck, dv, qf, m[f"lk{s}"]))
+        return res
+
+
+def _raw_last(path):
+    """{node name: voltage at the last point} of an ASCII rawfile (real data).
+
+    A point is an "index<TAB>value" line followed by one line per further vector."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    names, nv = [], 0
+    for i, ln in enumerate(lines):
+        if ln.startswith("No. Variables:"):
+            nv = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            names = [lines[i + 1 + j].split()[1:3] for j in range(nv)]
+        elif ln.startswith("Values:"):
+            vals = [ln2.split()[-1] for ln2 in lines[i + 1:] if ln2.strip()]
+            break
+    else:
+        raise RuntimeError(f"{path}: no Values section")
+    if not nv or len(vals) < nv or len(vals) % nv:
+        raise RuntimeError(f"{path}: {len(vals)} values for {nv} vectors")
+    last = [float(v) for v in vals[-nv:]]
+    return {n.lower(): v for (n, typ), v in zip(names, last) if typ == "voltage"}
+
+
+# ---------------------------------------------------------------------------
+
+class SeqPlan:
+    """Everything needed to characterize one flip-flop at one corner."""
+
+    def __init__(self, cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
+                 cmax=None, netlist=None):
+        from . import charz
+        from .specs import seq_info
+        self.cell, self.spec = cell, spec
+        self.info = seq_info(spec)
+        self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
+        self.out = self.outputs[0]
+        netlist = os.path.abspath(netlist or charz.cell_netlist(netlist_dir, cell))
+        ports = spice.subckt_ports(netlist, cell)
+        spice.port_map(ports, self.inputs, self.outputs)      # fail early
+        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
+        self.cname = charz.corner_name(corner, temp, vdd)
+        self.workdir = workdir
+        self.cmax = cmax or {self.out: charz.sig(charz.C_MAX_PER_DRIVE * charz.drive(cell))}
+        self.loads = {self.out: charz.load_index(self.cmax[self.out])}
+
+    def _dir(self, tag):
+        from .sim import job_dir
+        return job_dir(self.workdir, self.cname, self.cell, tag)
+
+    def arc_job(self, slew, loads, tag):
+        return SeqArcJob(self.bench, self.info, self.out, slew, loads, self.cmax[self.out],
+                         self._dir(tag))
+
+    def cons_job(self, i, j, v, tag=None):
+        return ConsJob(self.bench, self.info, self.out, CONS_INDEX[i], CONS_INDEX[j],
+                       self.loads[self.out][CONS_LOAD_K], v,
+                       self._dir(tag or f"cons_c{i}_d{j}_v{v}"))
+
+    def mpw_job(self, i, level, tag=None):
+        return MpwJob(self.bench, self.info, self.out, CONS_INDEX[i],
+                      self.loads[self.out][CONS_LOAD_K], level,
+                      self._dir(tag or f"mpw_{level}_c{i}"))
+
+    def jobs(self):
+        from .charz import SLEW_INDEX
+        js = []
+        for i in range(len(CONS_INDEX)):
+            for j in range(len(CONS_INDEX)):
+                for v in (0, 1):
+                    js.append((("cons", i, j, v), self.cons_job(i, j, v)))
+        for i in range(len(CONS_INDEX)):
+            for level in ("high", "low"):
+                js.append((("mpw", i, level), self.mpw_job(i, level)))
+        for i, s in enumerate(SLEW_INDEX):
+            js.append((("arc", i), self.arc_job(s, self.loads[self.out], f"arc_s{i}")))
+        js.append((("leak",), SeqLeakJob(self.bench, self.info, self.out,
+                                         self.loads[self.out][0], self._dir("leak"))))
+        return js
+
+    def assemble(self, res, area):
+        from .boolfn import when
+        from .charz import CAP_LOAD_K, CAP_SLEW_I, SLEW_INDEX, sig
+        ck, dp, out = self.info.clock, self.info.data, self.out
+        n1, n2 = len(SLEW_INDEX), len(self.loads[out])
+
+        def tab(f):
+            return [[sig(f(i, k)) for k in range(n2)] for i in range(n1)]
+
+        arc = {i: res[("arc", i)] for i in range(n1)}
+        timing = {"related_pin": ck, "timing_sense": "non_unate", "timing_type": "rising_edge",
+                  "cell_rise": tab(lambda i, k: arc[i][k]["arc"]["rise"]["delay"]),
+                  "cell_fall": tab(lambda i, k: arc[i][k]["arc"]["fall"]["delay"]),
+                  "rise_transition": tab(lambda i, k: arc[i][k]["arc"]["rise"]["trans"]),
+                  "fall_transition": tab(lambda i, k: arc[i][k]["arc"]["fall"]["trans"])}
+        power = {"related_pin": ck,
+                 "rise_power": tab(lambda i, k: arc[i][k]["arc"]["rise"]["energy"]),
+                 "fall_power": tab(lambda i, k: arc[i][k]["arc"]["fall"]["energy"])}
+
+        def pin(p, clock, constraints):
+            key = "clk" if p == ck else "d"
+            capr = arc[CAP_SLEW_I][CAP_LOAD_K][f"{key}_rise"]["cap"]
+            capf = arc[CAP_SLEW_I][CAP_LOAD_K][f"{key}_fall"]["cap"]
+            return {"name": p, "clock": clock,
+                    "rise_capacitance": sig(capr, 6), "fall_capacitance": sig(capf, 6),
+                    "capacitance": sig((capr + capf) / 2, 6),
+                    "power": {"index_1": list(SLEW_INDEX),
+                              "rise_power": [sig(arc[i][CAP_LOAD_K][f"{key}_rise"]["energy"])
+                                             for i in range(n1)],
+                              "fall_power": [sig(arc[i][CAP_LOAD_K][f"{key}_fall"]["energy"])
+                                             for i in range(n1)]},
+                    "constraints": constraints}
+
+        nc = len(CONS_INDEX)
+
+        def ctab(kind, v):
+            return [[sig(res[("cons", i, j, v)][kind]) for j in range(nc)] for i in range(nc)]
+
+        mpw = {"related_pin": ck, "timing_type": "min_pulse_width", "index_1": list(CONS_INDEX),
+               "rise_constraint": [sig(res[("mpw", i, "high")]["width"]) for i in range(nc)],
+               "fall_constraint": [sig(res[("mpw", i, "low")]["width"]) for i in range(nc)]}
+        cons = [{"related_pin": ck, "timing_type": "setup_rising",
+                 "index_1": list(CONS_INDEX), "index_2": list(CONS_INDEX),
+                 "rise_constraint": ctab("setup", 1), "fall_constraint": ctab("setup", 0)},
+                {"related_pin": ck, "timing_type": "hold_rising",
+                 "index_1": list(CONS_INDEX), "index_2": list(CONS_INDEX),
+                 "rise_constraint": ctab("hold", 0), "fall_constraint": ctab("hold", 1)}]
+        leak = res[("leak",)]
+        pins = (ck, dp, out)
+        return {"name": self.cell, "area": area,
+                "leakage": [(when(pins, dict(zip(pins, st[:3]))), sig(st[3], 6)) for st in leak],
+                "cell_leakage_power": sig(sum(st[3] for st in leak) / len(leak), 6),
+                "ff": {"names": tuple(self.info.state), "clocked_on": ck, "next_state": dp},
+                "inputs": [pin(p, p == ck, [mpw] if p == ck else cons) for p in self.inputs],
+                "outputs": [{"name": out, "function": self.spec.function[out],
+                             "max_capacitance": self.cmax[out],
+                             "index_1": list(SLEW_INDEX), "index_2": self.loads[out],
+                             "timing": [timing], "power": [power]}]}

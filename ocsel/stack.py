@@ -1,0 +1,326 @@
+"""Column builder for static CMOS cells on the Ocsel row.
+
+A cell is a row of columns shared by the n-strip (bottom) and the p-strip
+(top), alternating diffusion slots and gates:
+
+    n:  c:VGND  g:A  -     g:B  c:Y
+    p:  c:VPWR  g:A  c:Y   g:B  c:VPWR
+
+slot tokens   c:NET[:K] contact column (licons + li1 strip) on net NET;
+                      K limits it to K licons at the rail end of the strip
+              -       diffusion continues, no contact (series node)
+              x       no diffusion here (only beside absent gates)
+gate tokens   g:NET[:W]  a gate on this strip, optional width W (um)
+              x       no gate on this strip: the strip's diffusion breaks
+
+Gate x positions are the same in both strips: each gap is the largest the
+rules ask for in either strip.  The builder draws diffusion, licons, the
+li1 strips over contacts, poly (one line per column when both strips have
+the same gate net, split otherwise), and offers helpers for gate contacts,
+rail ties and wiring.  Connectivity is the author's: LVS checks it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import gdsfactory as gf
+
+from . import draw as D
+from .cells.frame import frame
+from .tech import LAYER, rules as R, row
+
+H = row.ROW_H
+LI_RAIL_LO = row.LI_RAIL_W / 2
+LI_RAIL_HI = H - row.LI_RAIL_W / 2
+GATE_L = R.FET_L_MIN
+
+# spacing (um) from the end of one feature to the start of the next, per strip
+_SP = {
+    ("c", "g"): R.LICON_S_GATE, ("g", "c"): R.LICON_S_GATE,
+    ("c", "G"): R.DIFF_ENC_LICON + R.POLY_S_DIFF, ("G", "c"): R.DIFF_ENC_LICON + R.POLY_S_DIFF,
+    ("-", "g"): R.POLY_S / 2, ("g", "-"): R.POLY_S / 2,
+    ("x", "G"): R.POLY_S / 2, ("G", "x"): R.POLY_S / 2,
+    ("x", "g"): None, ("g", "x"): None, ("-", "G"): None, ("G", "-"): None,
+}
+
+
+@dataclass
+class Col:
+    kind: str            # "slot" or "gate"
+    n: tuple             # (token, net, width)
+    p: tuple
+    x0: float = 0.0
+    x1: float = 0.0
+
+
+def _parse(tok: str, is_gate: bool):
+    parts = tok.split(":")
+    k = parts[0]
+    if is_gate:
+        if k == "x":
+            return ("G", None, None)
+        if k != "g" or len(parts) not in (2, 3):
+            raise ValueError(f"bad gate token {tok!r}")
+        return ("g", parts[1], float(parts[2]) if len(parts) == 3 else None)
+    if k == "c" and len(parts) in (2, 3):
+        return ("c", parts[1], int(parts[2]) if len(parts) == 3 else None)
+    if k in ("-", "x") and len(parts) == 1:
+        return (k, None, None)
+    raise ValueError(f"bad slot token {tok!r}")
+
+
+class Builder:
+    def __init__(self, name: str, sites: int, n: str, p: str, wn: float, wp: float,
+                 x_start: float | None = None):
+        self.c = frame(name, sites)
+        self.name, self.w = name, D.snap(sites * row.SITE_W)
+        nt, pt = n.split(), p.split()
+        if len(nt) != len(pt) or len(nt) % 2 == 0:
+            raise ValueError(f"{name}: strips need the same odd number of columns (slot gate ... slot)")
+        self.cols = [Col("gate" if i % 2 else "slot", _parse(a, i % 2 == 1), _parse(b, i % 2 == 1))
+                     for i, (a, b) in enumerate(zip(nt, pt))]
+        self.wdef = {"n": wn, "p": wp}
+        self._place(row.DIFF_EDGE + R.DIFF_ENC_LICON if x_start is None else x_start)
+        if self.cols[-1].x1 + R.DIFF_ENC_LICON > self.w - row.DIFF_EDGE + 1e-9:
+            raise ValueError(f"{name}: columns need {self.cols[-1].x1 + R.DIFF_ENC_LICON + row.DIFF_EDGE:.3f} um,"
+                             f" the cell has {self.w}")
+        self.islands = {"n": self._islands("n"), "p": self._islands("p")}
+        self.licon_span = {}
+        self._draw_strips()
+        self._draw_poly()
+        self.pads = []
+
+    # ---- placement -------------------------------------------------------
+    def _place(self, x: float) -> None:
+        prev = None
+        for col in self.cols:
+            brk = col.kind == "gate" and col.n[0] == col.p[0] == "G"   # diffusion break, no poly
+            width = (0.0 if brk else GATE_L) if col.kind == "gate" else \
+                (R.LICON if "c" in (col.n[0], col.p[0]) else 0.0)
+            if prev is not None:
+                gap = 0.0
+                slot_w = width if col.kind == "slot" else prev.x1 - prev.x0
+                for s in ("n", "p"):
+                    a, b = getattr(prev, s)[0], getattr(col, s)[0]
+                    sp = _SP.get((a, b), 0.0)
+                    if sp is None:
+                        raise ValueError(f"{self.name}: {a!r} next to {b!r} on the {s} strip")
+                    if "-" in (a, b) or "x" in (a, b):   # gate to gate across an empty slot
+                        sp = max(0.0, (R.POLY_S - slot_w) / 2)
+                    if brk or (prev.kind == "gate" and prev.n[0] == prev.p[0] == "G"):
+                        sp = R.DIFF_ENC_LICON + R.DIFF_S / 2           # plain diffusion break
+                    gap = max(gap, sp)
+                x = D.snap(round((prev.x1 + gap) / R.GRID + 0.4999) * R.GRID)
+            col.x0, col.x1 = x, D.snap(x + width)
+            prev = col
+
+    def _islands(self, s: str):
+        """Diffusion islands of a strip: (x0, x1, width, first col, last col)."""
+        out, start = [], None
+        for i, col in enumerate(self.cols):
+            tok = getattr(col, s)[0]
+            if col.kind == "slot":
+                if tok == "c" and start is None:
+                    start = i
+                elif tok == "x" and start is not None:
+                    raise ValueError(f"{self.name}: diffusion ends without a contact on {s}")
+            elif tok == "G" and start is not None:
+                out.append(self._island(s, start, i - 1))
+                start = None
+        if start is not None:
+            out.append(self._island(s, start, len(self.cols) - 1))
+        return out
+
+    def _island(self, s, i0, i1):
+        c0, c1 = self.cols[i0], self.cols[i1]
+        if getattr(c1, s)[0] != "c":
+            raise ValueError(f"{self.name}: {s} diffusion must end on a contact")
+        ws = {getattr(c, s)[2] or self.wdef[s] for c in self.cols[i0:i1 + 1] if c.kind == "gate"}
+        if not ws:
+            raise ValueError(f"{self.name}: {s} island without a gate")
+        if len(ws) != 1:
+            raise ValueError(f"{self.name}: gates of one {s} island differ in width {ws}")
+        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), ws.pop(), i0, i1)
+
+    def yspan(self, s: str, w: float):
+        if s == "n":
+            y0, y1 = row.NDIFF_Y0, D.snap(row.NDIFF_Y0 + w)
+            if y1 > row.NDIFF_Y1_MAX + 1e-9:
+                raise ValueError(f"{self.name}: n width {w} exceeds the strip")
+        else:
+            y0, y1 = D.snap(row.PDIFF_Y1 - w), row.PDIFF_Y1
+            if y0 < row.PDIFF_Y0_MIN - 1e-9:
+                raise ValueError(f"{self.name}: p width {w} exceeds the strip")
+        return y0, y1
+
+    def island_of(self, s: str, i: int):
+        for isl in self.islands[s]:
+            if isl[3] <= i <= isl[4]:
+                return isl
+        return None
+
+    # ---- drawing ---------------------------------------------------------
+    def _draw_strips(self) -> None:
+        c = self.c
+        for s in ("n", "p"):
+            for x0, x1, w, i0, i1 in self.islands[s]:
+                y0, y1 = self.yspan(s, w)
+                D.rect(c, LAYER.diff, x0, y0, x1, y1)
+                for i in range(i0, i1 + 1, 2):
+                    col = self.cols[i]
+                    if getattr(col, s)[0] == "c":
+                        k = getattr(col, s)[2]
+                        ly0, ly1 = y0, y1
+                        if k:   # K licons at the rail end only
+                            span = k * R.LICON + (k - 1) * R.LICON_S + 2 * R.DIFF_ENC_LICON_1D
+                            if s == "n":
+                                ly1 = min(y1, D.snap(y0 + span))
+                            else:
+                                ly0 = max(y0, D.snap(y1 - span))
+                        l0, l1 = D.licon_column(c, col.x0, ly0, ly1, R.DIFF_ENC_LICON_1D)
+                        self.licon_span[(s, i)] = (l0, l1)
+                        D.rect(c, LAYER.li1, col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
+
+    def gate_y(self, s: str, i: int):
+        """y span of diffusion under gate column i on strip s (None if absent)."""
+        isl = self.island_of(s, i)
+        if getattr(self.cols[i], s)[0] != "g" or isl is None:
+            return None
+        return self.yspan(s, isl[2])
+
+    def _draw_poly(self) -> None:
+        self.poly = {}
+        for i, col in enumerate(self.cols):
+            if col.kind != "gate":
+                continue
+            ny, py = self.gate_y("n", i), self.gate_y("p", i)
+            if col.n[0] == "g" and col.p[0] == "g" and col.n[1] == col.p[1]:
+                self.poly[(i, "np")] = [ny[0] - R.POLY_EXT_GATE, py[1] + R.POLY_EXT_GATE]
+            else:
+                if ny:
+                    self.poly[(i, "n")] = [ny[0] - R.POLY_EXT_GATE, ny[1] + R.POLY_EXT_GATE]
+                if py:
+                    self.poly[(i, "p")] = [py[0] - R.POLY_EXT_GATE, py[1] + R.POLY_EXT_GATE]
+
+    def gate_contact(self, i: int, y: float, half: str | None = None, li_dx: tuple = (0.0, 0.0),
+                     xc: float | None = None):
+        """Poly contact for gate column i centred at height y (in the gap),
+        at x = xc if given (a poly bridge joins it to the gate), else on the
+        gate.  Returns the li1 pad (x0, y0, x1, y1) over it.  `half` picks the
+        n or p half of a split gate; li_dx widens the li pad left/right."""
+        col = self.cols[i]
+        if col.kind != "gate":
+            raise ValueError(f"{self.name}: column {i} is not a gate")
+        key = (i, half) if half else next(k for k in ((i, "np"), (i, "n"), (i, "p")) if k in self.poly)
+        if key not in self.poly:
+            raise ValueError(f"{self.name}: no poly {key}")
+        xg = (col.x0 + col.x1) / 2
+        xc = xg if xc is None else xc
+        lx0 = D.snap(round((xc - R.LICON / 2) / R.GRID) * R.GRID)
+        ly0 = D.snap(y - R.LICON / 2)
+        D.rect(self.c, LAYER.licon1, lx0, ly0, lx0 + R.LICON, ly0 + R.LICON)
+        # poly pad: 0.05 beside, 0.08 above and below (licon.8 / licon.8a)
+        px0, px1 = lx0 - R.POLY_ENC_LICON, lx0 + R.LICON + R.POLY_ENC_LICON
+        py0, py1 = ly0 - R.POLY_ENC_LICON_1D, ly0 + R.LICON + R.POLY_ENC_LICON_1D
+        D.rect(self.c, LAYER.poly, px0, py0, px1, py1)
+        if px0 > col.x1:
+            D.rect(self.c, LAYER.poly, col.x0, py0, px1, py1)
+        elif px1 < col.x0:
+            D.rect(self.c, LAYER.poly, px0, py0, col.x1, py1)
+        seg = self.poly[key]
+        seg[0], seg[1] = min(seg[0], py0), max(seg[1], py1)
+        self.pads.append((lx0, ly0))
+        pad = (D.snap(lx0 - li_dx[0]), D.snap(ly0 - R.LI_ENC_LICON_1D),
+               D.snap(lx0 + R.LICON + li_dx[1]), D.snap(ly0 + R.LICON + R.LI_ENC_LICON_1D))
+        D.rect(self.c, LAYER.li1, *pad)
+        return pad
+
+    def poly_bar(self, cols, y0: float, y1: float) -> None:
+        """Horizontal poly in the gap joining the gates of `cols`."""
+        x0 = min(self.cols[i].x0 for i in cols)
+        x1 = max(self.cols[i].x1 for i in cols)
+        D.rect(self.c, LAYER.poly, x0, y0, x1, y1)
+        for i in cols:
+            key = next(k for k in ((i, "np"), (i, "n"), (i, "p")) if k in self.poly)
+            seg = self.poly[key]
+            seg[0], seg[1] = min(seg[0], y0), max(seg[1], y1)
+
+    def gap(self):
+        """(lo, hi): top of the n strips' li1 and bottom of the p strips' li1."""
+        lo = max(v[1] for (s, _), v in self.licon_span.items() if s == "n") + R.LI_ENC_LICON_1D
+        hi = min(v[0] for (s, _), v in self.licon_span.items() if s == "p") - R.LI_ENC_LICON_1D
+        return D.snap(lo), D.snap(hi)
+
+    def pad_row(self, k: int = 0) -> float:
+        """Centre y of gate contacts: the template's row (k=0), or k rows of
+        0.5 um above it (their npc band then rises above the shared band)."""
+        lo, hi = self.gap()
+        y = row.PAD_Y + 0.5 * k
+        ntop = max(self.yspan("n", isl[2])[1] for isl in self.islands["n"])
+        if y - R.LICON / 2 - R.LI_ENC_LICON_1D < lo + R.LI_S - 1e-9 or \
+                y - R.LICON / 2 < ntop + R.PLICON_S_DIFF - 1e-9:
+            raise ValueError(f"{self.name}: n strip too tall for the gate-contact row")
+        return y
+
+    def col_center(self, i: int) -> float:
+        return D.snap(round((self.cols[i].x0 + self.cols[i].x1) / 2 / R.GRID) * R.GRID)
+
+    def slot_x(self, i: int):
+        col = self.cols[i]
+        return col.x0, col.x1
+
+    def contact_li(self, s: str, i: int):
+        """The li1 strip over contact column i of strip s: (x0, y0, x1, y1)."""
+        l0, l1 = self.licon_span[(s, i)]
+        col = self.cols[i]
+        return (col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
+
+    def to_rail(self, s: str, i: int) -> None:
+        """Run contact column i of strip s into its rail (n: VGND, p: VPWR)."""
+        x0, y0, x1, y1 = self.contact_li(s, i)
+        if s == "n":
+            D.rect(self.c, LAYER.li1, x0, LI_RAIL_LO - 0.01, x1, y1)
+        else:
+            D.rect(self.c, LAYER.li1, x0, y0, x1, LI_RAIL_HI + 0.01)
+
+    def join(self, i: int) -> tuple:
+        """li1 from the n contact to the p contact of column i (a drain pair)."""
+        a = self.contact_li("n", i)
+        b = self.contact_li("p", i)
+        return D.rect(self.c, LAYER.li1, a[0], a[1], a[2], b[3])
+
+    def li(self, x0, y0, x1, y1):
+        return D.rect(self.c, LAYER.li1, x0, y0, x1, y1)
+
+    def mcon(self, xc: float, yc: float, m1: tuple | None = None):
+        """mcon centred at (xc, yc) with its met1 pad (0.06 enclosure along x)."""
+        h = R.MCON / 2
+        D.rect(self.c, LAYER.mcon, xc - h, yc - h, xc + h, yc + h)
+        D.rect(self.c, LAYER.met1, xc - h - R.M1_ENC_MCON_1D, yc - h - R.M1_ENC_MCON,
+               xc + h + R.M1_ENC_MCON_1D, yc + h + R.M1_ENC_MCON)
+
+    def met1(self, x0, y0, x1, y1):
+        return D.rect(self.c, LAYER.met1, x0, y0, x1, y1)
+
+    def pin(self, name: str, rect) -> None:
+        D.pin(self.c, name, "li1", *rect)
+
+    def finish(self) -> gf.Component:
+        for (i, half), (y0, y1) in self.poly.items():
+            col = self.cols[i]
+            D.rect(self.c, LAYER.poly, col.x0, y0, col.x1, y1)
+        if self.pads:
+            ys = [y for _, y in self.pads]
+            e = R.NPC_ENC_PLICON
+            # one band across the whole cell: abutting cells' bands merge
+            # instead of facing each other closer than npc.2 (docs/template.md)
+            y0 = min(row.NPC_Y0, min(ys) - e)
+            y1 = max(row.NPC_Y1, max(ys) + R.LICON + e)
+            if y1 > row.NPC_Y1 + 1e-9 and y1 - row.NPC_Y1 < R.NPC_W - 1e-9:
+                raise ValueError(f"{self.name}: npc band top {y1} makes a step under npc.1 width")
+            D.rect(self.c, LAYER.npc, 0, y0, self.w, y1)
+        return self.c
+
+
+def track_x(k: int) -> float:
+    return row.track(k, "li1")
