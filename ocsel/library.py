@@ -37,6 +37,7 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__tielo_1", "logic", "gates:tie(lo)", (), ("LO",), {"LO": "0"}),
     CellSpec("ocsel__nand2_1", "logic", "gates:nand2(1)", ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
     CellSpec("ocsel__nor2_1", "logic", "gates:nor2(1)", ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
+    CellSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"}),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

@@ -36,7 +36,7 @@ def cell_width(gds: str) -> float:
 def lvs_text(r) -> str:
     if not r["lvs"]["pass"]:
         return "MISMATCH"
-    return "netgen: match" if r["kind"] == "logic" else "no devices, ports equal"
+    return "netgen: match" if r["kind"] in ("logic", "seq") else "no devices, ports equal"
 
 
 def signoff(cells) -> str:
@@ -56,7 +56,8 @@ def signoff(cells) -> str:
             if k == "dc":
                 sims.append(f"DC test {'pass' if v['pass'] else 'FAIL'}")
             else:
-                sims.append(f"{k} {v['vectors']} vectors {'pass' if v['pass'] else 'FAIL'}")
+                what = "clocked samples" if r["kind"] == "seq" else "vectors"
+                sims.append(f"{k} {v['vectors']} {what} {'pass' if v['pass'] else 'FAIL'}")
         rows.append(f"| {c} | {w:.2f} | {round(w / 0.48)} | {r['magic_drc_framed']} / {r['magic_drc_array']} | "
                     f"{r['klayout_drc_framed']} / {r['klayout_drc_array']} | "
                     f"{lvs_text(r)} | {'; '.join(sims)} | "

@@ -71,7 +71,7 @@ def _parse(tok: str, is_gate: bool):
 
 class Builder:
     def __init__(self, name: str, sites: int, n: str, p: str, wn: float, wp: float,
-                 x_start: float | None = None):
+                 x_start: float | None = None, cg: float = R.LICON_S_GATE, gg: float = R.POLY_S):
         self.c = frame(name, sites)
         self.name, self.w = name, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
@@ -80,6 +80,9 @@ class Builder:
         self.cols = [Col("gate" if i % 2 else "slot", _parse(a, i % 2 == 1), _parse(b, i % 2 == 1))
                      for i, (a, b) in enumerate(zip(nt, pt))]
         self.wdef = {"n": wn, "p": wp}
+        # cg: contact-to-gate gap, gg: least gate-to-gate gap; cells that put
+        # li1 in the gap beside every gate widen them (see seq.py)
+        self.cg, self.gg = cg, gg
         self._place(row.DIFF_EDGE + R.DIFF_ENC_LICON if x_start is None else x_start)
         if self.cols[-1].x1 + R.DIFF_ENC_LICON > self.w - row.DIFF_EDGE + 1e-9:
             raise ValueError(f"{name}: columns need {self.cols[-1].x1 + R.DIFF_ENC_LICON + row.DIFF_EDGE:.3f} um,"
@@ -103,10 +106,12 @@ class Builder:
                 for s in ("n", "p"):
                     a, b = getattr(prev, s)[0], getattr(col, s)[0]
                     sp = _SP.get((a, b), 0.0)
+                    if (a, b) in (("c", "g"), ("g", "c")):
+                        sp = max(sp, self.cg)
                     if sp is None:
                         raise ValueError(f"{self.name}: {a!r} next to {b!r} on the {s} strip")
                     if "-" in (a, b) or "x" in (a, b):   # gate to gate across an empty slot
-                        sp = max(0.0, (R.POLY_S - slot_w) / 2)
+                        sp = max(0.0, (max(R.POLY_S, self.gg) - slot_w) / 2)
                     if brk or (prev.kind == "gate" and prev.n[0] == prev.p[0] == "G"):
                         sp = R.DIFF_ENC_LICON + R.DIFF_S / 2           # plain diffusion break
                     gap = max(gap, sp)
@@ -305,7 +310,7 @@ class Builder:
     def pin(self, name: str, rect) -> None:
         D.pin(self.c, name, "li1", *rect)
 
-    def finish(self) -> gf.Component:
+    def finish(self, npc_extra=()) -> gf.Component:
         for (i, half), (y0, y1) in self.poly.items():
             col = self.cols[i]
             D.rect(self.c, LAYER.poly, col.x0, y0, col.x1, y1)
@@ -318,6 +323,10 @@ class Builder:
             y1 = max(row.NPC_Y1, max(ys) + R.LICON + e)
             if y1 > row.NPC_Y1 + 1e-9 and y1 - row.NPC_Y1 < R.NPC_W - 1e-9:
                 raise ValueError(f"{self.name}: npc band top {y1} makes a step under npc.1 width")
+            if npc_extra:   # taller npc only where the cell asks (e.g. split gates)
+                y1 = row.NPC_Y1
+                for r in npc_extra:
+                    D.rect(self.c, LAYER.npc, *r)
             D.rect(self.c, LAYER.npc, 0, y0, self.w, y1)
         return self.c
 

@@ -20,7 +20,10 @@ def test_cell_signed_off(cell):
     for k in STEPS:
         assert r[k] == 0, k
     assert r["lvs"]["pass"] and r["xor"]["pass"]
-    if library.spec(cell).kind == "logic":
+    if library.spec(cell).kind == "seq":
+        assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
+        assert all(c["pass"] and c["vectors"] >= 10 for c in r["sim"].values())
+    elif library.spec(cell).kind == "logic":
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         for corner in r["sim"].values():
             assert corner["pass"] and corner["vectors"] >= 2 ** len(library.spec(cell).inputs)

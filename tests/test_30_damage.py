@@ -54,3 +54,12 @@ def test_wrong_verilog_model_fails_simulation(tmp_path):
     net = os.path.join(ROOT, "build/ext/ocsel__inv_1/ocsel__inv_1.rc.spice")
     r = run("ocsel.signoff.sim", "ocsel__inv_1", net, str(bad), str(tmp_path / "sim"))
     assert r.returncode == 1 and "model says" in r.stdout
+
+
+def test_wrong_flop_model_fails_simulation(tmp_path):
+    bad = tmp_path / "bad.v"
+    good = open(os.path.join(ROOT, "cells/ocsel__dfxtp_1/ocsel__dfxtp_1.v")).read()
+    bad.write_text(good.replace("posedge CLK", "negedge CLK"))
+    net = os.path.join(ROOT, "build/ext/ocsel__dfxtp_1/ocsel__dfxtp_1.rc.spice")
+    r = run("ocsel.signoff.sim", "ocsel__dfxtp_1", net, str(bad), str(tmp_path / "sim"))
+    assert r.returncode == 1 and "model says" in r.stdout

@@ -47,7 +47,8 @@ from dataclasses import dataclass
 from .. import spice
 from ..spice import fnum, node
 from .pipe import AnalysisFailed, NgPipe
-from .sim import RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, Bench, tmax_ns
+from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, Bench,
+                  leak_quantize, tmax_ns)
 
 CONS_INDEX = (0.01, 0.5, 1.5)     # constraint and pulse-width slews (the kit's vio_3_3_1)
 CONS_LOAD_K = 2                   # Q load (load index) while probing constraints
@@ -443,7 +444,7 @@ class SeqLeakJob:
         b, vdd = self.bench, self.bench.vdd
         pm = spice.port_map(b.ports, b.inputs, b.outputs)
         L = [f'.include "{b.models}"', f'.include "{b.netlist}"', f".temp {fnum(b.temp)}",
-             ".option gmin=1e-15 abstol=1e-16"]
+             f".option gmin=1e-15 abstol={LEAK_ABSTOL!r}"]
         for s, st in enumerate(self.states()):
             nm = {"vpwr": f"vpwr{s}", "vpb": f"vpb{s}", "0": "0"}
             L += [f"Vvpwr{s} vpwr{s} 0 {fnum(vdd)}", f"Vvpb{s} vpb{s} 0 {fnum(vdd)}"]
@@ -500,7 +501,7 @@ class SeqLeakJob:
             if abs(m[f"lkq{s}"] - qf * vdd) > SETTLE_TOL * vdd:
                 raise RuntimeError(f"{self.rundir}: leakage state CLK={ck} D={dv}: Q is "
                                    f"{m[f'lkq{s}']:.3f} V at the op point, not {qf * vdd} V")
-            res.append((ck, dv, qf, m[f"lk{s}"]))
+            res.append((ck, dv, qf, leak_quantize(m[f"lk{s}"], vdd)))
         return res
 
 

@@ -23,6 +23,14 @@ SETTLE_NS = 0.3        # fixed part of the window after the input ramp
 TAIL_NS_AT_CMAX = 7.2
 SETTLE_TOL = 0.01      # fraction of VDD
 RAMP_PER_SLEW = 1 / 0.6  # 0-100 % ramp time per 20-80 % slew index
+LEAK_ABSTOL = 1e-16      # A: `op` current tolerance of the leakage decks
+
+
+def leak_quantize(nw: float, vdd: float) -> float:
+    """Leakage (nW) on the grid of the op's current tolerance (abstol * VDD):
+    digits below it are solver noise (a tie cell otherwise shows -2e-8 nW)."""
+    q = LEAK_ABSTOL * vdd * 1e9
+    return round(nw / q) * q + 0.0
 
 
 def tmax_ns(ramp_ns: float, c_pf: float) -> float:
@@ -166,7 +174,7 @@ class LeakJob:
         # gmin/abstol: the default gmin (1e-12 S across every junction) adds pA,
         # as much as the leakage itself
         L = b.header(f"{b.cell} leakage", srcs, self.loads,
-                     options=".option gmin=1e-15 abstol=1e-16")
+                     options=f".option gmin=1e-15 abstol={LEAK_ABSTOL!r}")
         L += [".control", "set numdgt=10"]
         for s, st in enumerate(self.states):
             for p in b.inputs:
@@ -188,7 +196,7 @@ class LeakJob:
             need = [f"lk{s}"] + [f"lkv{s}_{k}" for k in range(len(self.bench.outputs))]
             if any(n not in m for n in need):
                 raise RuntimeError(f"{self.rundir}: leakage op {s} failed; see deck.log")
-            vals.append(m[f"lk{s}"])
+            vals.append(leak_quantize(m[f"lk{s}"], self.bench.vdd))
             vout.append({o: m[f"lkv{s}_{k}"] for k, o in enumerate(self.bench.outputs)})
         return {"leak": vals, "vout": vout}
 

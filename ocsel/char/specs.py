@@ -43,8 +43,21 @@ PENDING = {s.name: s for s in [
 
 
 def get(name: str):
+    """The registry's spec; PENDING's for cells not in it yet.  A registry seq cell
+    without the `seq` field borrows it from PENDING if the two agree on
+    everything else."""
     if name in library.CELLS:
-        return library.CELLS[name]
+        s = library.CELLS[name]
+        if s.kind == "seq" and not getattr(s, "seq", None) and name in PENDING:
+            p = PENDING[name]
+            same = (p.kind, tuple(p.inputs), tuple(p.outputs), dict(p.function)) == \
+                (s.kind, tuple(s.inputs), tuple(s.outputs), dict(s.function))
+            if not same:
+                raise SystemExit(f"{name}: registry spec {s} disagrees with the pending one "
+                                 f"{p}; add the `seq` field to the registry")
+            return PendingSpec(s.name, s.kind, s.build, tuple(s.inputs), tuple(s.outputs),
+                               dict(s.function), seq=p.seq)
+        return s
     if name in PENDING:
         return PENDING[name]
     return library.spec(name)          # raises the registry's "unknown cell" error

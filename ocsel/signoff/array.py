@@ -2,7 +2,8 @@
 
 python -m ocsel.signoff.array CELL_GDS TAP_GDS OUT.gds [--copies N]
 
-Row r = tap | N x cell | tap, abutted on the cell's areaid.standardc
+Row r = tap | N x cell | tap (more taps wherever a run of copies would pass
+row.SIGNOFF_TAP_RUN, the template's tap policy), abutted on the cell's areaid.standardc
 boundary; row 1 is mirrored about the shared VPWR rail so that wells and
 rails are shared as in a placed block.  Individual instances (no AREFs:
 Magic's ext2spice mishandles arrays).  The top cell is <cell>__array.
@@ -14,7 +15,8 @@ import os
 
 import klayout.db as kdb
 
-ROW_H = 3.33
+from ..tech.row import ROW_H, SIGNOFF_TAP_RUN
+
 BOUNDARY = (81, 4)
 
 
@@ -47,9 +49,17 @@ def build(cell_gds: str, tap_gds: str, out: str, copies: int = 4, rows: int = 2)
     tap = ly.cell(tap_name[0])
     wc, wt = width(ly, cell, cell_gds), width(ly, tap, tap_gds)
     top = ly.create_cell(f"{cell.name}__array")
+    seq, run = [tap], 0.0
+    for _ in range(copies):       # a tap wherever a run would pass the limit
+        if run + wc > SIGNOFF_TAP_RUN and run > 0:
+            seq.append(tap)
+            run = 0.0
+        seq.append(cell)
+        run += wc
+    seq.append(tap)
     for r in range(rows):
         x = 0.0
-        for inst in [tap] + [cell] * copies + [tap]:
+        for inst in seq:
             if r % 2 == 0:
                 t = kdb.DCplxTrans(1, 0, False, x, r * ROW_H)
             else:  # mirror about x axis, then move up: shares the rail at (r)*H... (r+1)*H

@@ -21,7 +21,7 @@ import klayout.db as kdb
 from .. import library
 from ..tech import row
 
-MAX_RUN = 12.0
+MAX_RUN = row.SIGNOFF_TAP_RUN
 
 
 def build(gds_dir: str, out_gds: str, rows: int = 2) -> str:

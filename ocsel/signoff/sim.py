@@ -129,6 +129,118 @@ def check_logic(cell, netlist, verilog, outdir, corners):
     return res
 
 
+T_CLK = 4.0e-9         # clock period of the sequential bench
+SEQ_PATTERN = [0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0]
+
+
+def seq_stimulus(data_inputs):
+    """Per cycle, one value per data input: every input walks SEQ_PATTERN,
+    shifted so that inputs differ from each other."""
+    return [tuple(SEQ_PATTERN[(k + 3 * j) % len(SEQ_PATTERN)] for j in range(len(data_inputs)))
+            for k in range(len(SEQ_PATTERN))]
+
+
+def verilog_seq(cell, verilog, clock, data, outputs, cycles, rundir):
+    """Outputs of the Verilog model sampled at the end of each cycle
+    (None where the model gives X).  Timing as in seq_bench."""
+    os.makedirs(rundir, exist_ok=True)
+    T = T_CLK * 1e9
+    tb = ["`timescale 1ns/1ps", "module tb;", f"  reg {clock};"]
+    tb += [f"  reg {d};" for d in data] + [f"  wire {o};" for o in outputs]
+    conns = ", ".join(f".{p}({p})" for p in [clock, *data, *outputs])
+    tb += [f"  {cell} dut ({conns});", "  initial begin", f"    {clock} = 0;"]
+    for k, vec in enumerate(cycles):
+        tb.append(f"    #{0.1 * T if k == 0 else 0.6 * T:g};")
+        tb += [f"    {d} = {v};" for d, v in zip(data, vec)]
+        tb += [f"    #{0.4 * T:g}; {clock} = 1;", f"    #{0.45 * T:g};"]
+        tb.append(f'    $display("SEQ {k} ' + " ".join(["%b"] * len(outputs)) + f'", {", ".join(outputs)});')
+        tb.append(f"    #{0.05 * T:g}; {clock} = 0;")
+    tb += ["    $finish;", "  end", "endmodule"]
+    tbf = os.path.join(rundir, "tb_seq.v")
+    open(tbf, "w").write("\n".join(tb) + "\n")
+    exe = os.path.join(rundir, "tb_seq.vvp")
+    p = subprocess.run(["iverilog", "-o", exe, tbf, verilog], capture_output=True, text=True)
+    if p.returncode:
+        raise SystemExit(f"iverilog failed on {verilog}:\n{p.stderr}")
+    out = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True).stdout
+    res = {}
+    for ln in out.splitlines():
+        if ln.startswith("SEQ "):
+            f = ln.split()
+            res[int(f[1])] = {o: (int(b) if b in "01" else None) for o, b in zip(outputs, f[2:])}
+    if len(res) != len(cycles):
+        raise SystemExit(f"{cell}: Verilog model produced {len(res)} of {len(cycles)} cycles")
+    return res
+
+
+def seq_bench(cell, netlist, clock, data, outputs, cycles, corner):
+    """Cycle k: data set at k*T + 0.1T, clock rises at k*T + 0.5T, outputs
+    sampled at k*T + 0.95T, clock falls at (k+1)*T."""
+    section, temp, vdd = spice.CORNERS[corner]
+    ports = spice.subckt_ports(netlist, cell)
+    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    nodes.update({p: p.lower() for p in [clock, *data, *outputs]})
+    if set(ports) != set(nodes):
+        raise SystemExit(f"{netlist}: ports {ports} do not match the cell's pins")
+    T, e = T_CLK, T_EDGE
+    clk = [(0.0, 0.0)]
+    for k in range(len(cycles)):
+        t = k * T
+        clk += [(t + 0.5 * T, 0.0), (t + 0.5 * T + e, vdd), (t + T, vdd), (t + T + e, 0.0)]
+    lines = [f"* {cell} clocked bench at {corner}",
+             f'.include "{spice.models(section)}"', f'.include "{os.path.abspath(netlist)}"',
+             f".temp {temp}", f"Vpwr vpwr 0 {vdd}",
+             f"Xdut {' '.join(nodes[p] for p in ports)} {cell}",
+             f"V{clock} {clock.lower()} 0 PWL(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in clk) + ")"]
+    for j, d in enumerate(data):
+        pts, prev = [(0.0, cycles[0][j] * vdd)], cycles[0][j]
+        for k, vec in enumerate(cycles[1:], 1):
+            t = k * T + 0.1 * T
+            pts += [(t, prev * vdd), (t + e, vec[j] * vdd)]
+            prev = vec[j]
+        lines.append(f"V{d} {d.lower()} 0 PWL(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in pts) + ")")
+    for o in outputs:
+        lines.append(f"C{o} {o.lower()} 0 {C_LOAD}")
+    lines += [".control", f"tran 5p {len(cycles) * T:.4g}"]
+    for k in range(len(cycles)):
+        for o in outputs:
+            lines.append(f"meas tran m_{o.lower()}_{k} FIND v({o.lower()}) AT={k * T + 0.95 * T:.6g}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+def check_seq(cell, netlist, verilog, outdir, corners):
+    s = library.spec(cell)
+    clock, data = s.inputs[0], list(s.inputs[1:])
+    cycles = seq_stimulus(data)
+    want = verilog_seq(cell, verilog, clock, data, s.outputs, cycles, os.path.join(outdir, "verilog"))
+    res = {}
+    for corner in corners:
+        deck, vdd = seq_bench(cell, netlist, clock, data, s.outputs, cycles, corner)
+        out = spice.run(deck, os.path.join(outdir, corner), "seq")
+        vals = {m.group(1): float(m.group(2)) for m in
+                re.finditer(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+        fails, worst, checked = [], vdd, 0
+        for k in range(len(cycles)):
+            for o in s.outputs:
+                w = want[k][o]
+                if w is None:
+                    continue
+                v = vals.get(f"m_{o.lower()}_{k}")
+                if v is None:
+                    raise RuntimeError(f"{cell} {corner}: measurement of {o} in cycle {k} missing")
+                checked += 1
+                margin = (vdd - v) if w else v
+                worst = min(worst, MARGIN * vdd - margin)
+                if margin > MARGIN * vdd:
+                    fails.append(f"cycle {k}: {o}={v:.3f} V, model says {w}")
+        if checked < len(cycles) - 1:
+            fails.append(f"only {checked} samples were defined by the model")
+        res[corner] = {"vectors": checked, "pass": not fails, "fails": fails[:8],
+                       "worst_slack_V": round(worst, 4)}
+    return res
+
+
 def ext_nodes(extfile: str) -> tuple[set, str | None]:
     nodes, sub = set(), None
     for ln in open(extfile):
@@ -185,6 +297,8 @@ def main():
     s = library.spec(a.cell)
     if s.kind == "logic":
         res = check_logic(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
+    elif s.kind == "seq":
+        res = check_seq(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
     else:
         res = check_dc(a.cell, a.netlist, a.outdir)
     ok = all(r["pass"] for r in res.values())

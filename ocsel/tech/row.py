@@ -53,6 +53,8 @@ MINDER_M2_Y = 1.665       # centre of the horizontal met2 minder-bias track
 
 # maximum distance of any diffusion to a tap of its own well (LU.2/LU.3)
 TAP_MAX_DIST = R.LU_TAP_DIST
+# sign-off arrays put a tap before any run of cells that would pass this
+SIGNOFF_TAP_RUN = 12.0
 
 
 def track(n: int, kind: str = "li1") -> float:

@@ -49,11 +49,16 @@ The met1 rail width equals the ORFS power-grid follow-pin stripe width (0.48), s
 | tap cell | nsdm 0 to 0.38, psdm 0.38 to 1.28, nsdm 1.28 to 2.95, psdm 2.95 to 3.33 | the swapped middle that a tap needs, but with the logic cells' implant along both row edges and the split moved 0.385 below the logic split, so no tap corner meets an opposite-implant corner of a neighbour in any row (the KLayout deck flags such corner touches as nsdm.1/.2 and psdm.1/.2) |
 | diffusion keep-out | 0.135 from all four cell edges | any abutment, in either row orientation, keeps diff/tap spacing 0.27 (difftap.3) |
 | device strips | n-diff from y 0.40 (up to 1.325 by difftap.9), p-diff down from y 2.93 (to 1.845 by difftap.8) | |
+| gate contacts and npc | one row of poly contacts, licon centred at y = 1.44 in every cell; npc as one band from y 1.255 to 1.625 across the whole cell width | abutted cells' npc merge into one straight band: a step or a gap narrower than 0.27 between two cells' npc is an npc.1/npc.2 error in the KLayout deck (the mixed-abutment sign-off found exactly that before the row was fixed). A cell that needs a second contact row (the flip-flop's split gates, 0.675 higher) adds npc over that region only, at least 0.27 taller than the band |
 | Vt layers | none in the core cells: nfet_01v8 and pfet_01v8 | hvtp is in the layer map but unused |
 
 ## Taps
 
 Cells carry no taps. `ocsel__tapvpwrvgnd_1` (one site) carries an n-tap to VPWR and a p-tap to VGND. The kit's latch-up rules ask that every n-diff lie within 15 um of a p-tap (LU.2) and every p-diff within 15 um of an n-tap (LU.3). The block flow places taps with OpenROAD's `tapcell -distance 14` (the kit's hd/hs value): a checkerboard in which a diffusion is never more than 14 um from a tap of its well, inside the 15 um limit. That the placed block is clean under LU.2/LU.3 is checked by Magic full DRC on the routed block (issue 3), not assumed. Sign-off checks this in Magic's full DRC (which carries LU.2/LU.3 and nwell.4) on every cell framed by taps and in abutment arrays; a lone cell is never the test.
+
+## How cells are drawn
+
+`ocsel/stack.py` places a cell as one sequence of columns shared by the n and p strips (contact slot, gate, slot, gate, ...), with the gaps the rules ask for in either strip; the cell author then adds gate contacts, rail ties, drain joins and met1 runs. Signal pins are li1 on a li1 track. Every cell is also signed off in a two-row array next to every other cell (`build/signoff/mixed`), taps inserted by the tap policy.
 
 ## Inverter sizing
 
