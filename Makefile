@@ -101,7 +101,7 @@ reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 
 docs: docs/cells.png | $(VENV)/.stamp
-docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py | $(VENV)/.stamp
+docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
 test: signoff views | $(VENV)/.stamp
