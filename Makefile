@@ -9,11 +9,12 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS   := $(shell $(PYTHON) -m ocsel.library)
-LOGIC   := $(shell $(PYTHON) -m ocsel.library logic)
+TIMED   := $(shell $(PYTHON) -m ocsel.library logic seq)
 TAP     := ocsel__tapvpwrvgnd_1
-CORNERS := tt_025C_1v80
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 GDS     := $(CELLS:%=build/gds/%.gds)
 SIGNOFF := $(CELLS:%=build/signoff/%/signoff.json)
@@ -26,7 +27,7 @@ SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tc
 .PHONY: all signoff signoff-gds views lib report docs test clean tools
 .DELETE_ON_ERROR:
 
-all: signoff views report | $(VENV)/.stamp
+all: signoff views block report | $(VENV)/.stamp
 
 # ---- environment: pinned Python packages in a venv --------------------------
 $(VENV)/.stamp: pyproject.toml requirements.lock
@@ -79,10 +80,14 @@ build/lib/ocsel_tech.tlef: $(wildcard ocsel/views/*.py) ocsel/tech/rules.py ocse
 	@mkdir -p build/lib
 	$(PY) -m ocsel.views.techlef $@
 
-build/lib/ocsel__%.lib: $(LOGIC:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) | $(VENV)/.stamp
+# all corners in one characterisation run (one pool of ngspice processes)
+build/lib/.libs.stamp: $(TIMED:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) ocsel/spice.py \
+		$(foreach c,$(TIMED),cells/$(c)/$(c).spice) | $(VENV)/.stamp
 	@mkdir -p build/lib
-	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LOGIC)) --netlist-dir build/ext \
-	  --corner-name $* --out $@
+	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(TIMED)) --netlist-dir build/ext \
+	  --corner-name $(subst $(eval) ,$(comma),$(CORNERS)) --out 'build/lib/ocsel__{corner}.lib'
+	touch $@
+$(LIBS): build/lib/.libs.stamp ;
 
 comma := ,
 # OpenROAD must read the technology and cell LEFs without a warning
@@ -96,7 +101,9 @@ lib: views | $(VENV)/.stamp
 	cp build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) lib/
 
 # ---- reports -----------------------------------------------------------------
-report: reports/signoff.md | $(VENV)/.stamp
+report: reports/signoff.md reports/block.md | $(VENV)/.stamp
+reports/block.md: block ocsel/block/report.py | $(VENV)/.stamp
+	$(PY) -m ocsel.block.report $@.tmp && mv $@.tmp $@
 reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 
@@ -104,8 +111,10 @@ docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
-test: signoff views | $(VENV)/.stamp
+test: signoff views block | $(VENV)/.stamp
 	$(PY) -m pytest -q
 
 clean:
 	rm -rf build
+
+include flow/block.mk

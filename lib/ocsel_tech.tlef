@@ -170,7 +170,7 @@ VIA M2M3 DEFAULT
   LAYER via2 ;
     RECT -0.1 -0.1 0.1 0.1 ;
   LAYER met3 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.365 -0.165 0.365 0.165 ;
 END M2M3
 
 VIA M2M3_R DEFAULT
@@ -179,25 +179,25 @@ VIA M2M3_R DEFAULT
   LAYER via2 ;
     RECT -0.1 -0.1 0.1 0.1 ;
   LAYER met3 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.365 -0.165 0.365 0.165 ;
 END M2M3_R
 
 VIA M3M4 DEFAULT
   LAYER met3 ;
-    RECT -0.19 -0.16 0.19 0.16 ;
+    RECT -0.375 -0.16 0.375 0.16 ;
   LAYER via3 ;
     RECT -0.1 -0.1 0.1 0.1 ;
   LAYER met4 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.165 -0.365 0.165 0.365 ;
 END M3M4
 
 VIA M3M4_R DEFAULT
   LAYER met3 ;
-    RECT -0.16 -0.19 0.16 0.19 ;
+    RECT -0.32 -0.19 0.32 0.19 ;
   LAYER via3 ;
     RECT -0.1 -0.1 0.1 0.1 ;
   LAYER met4 ;
-    RECT -0.165 -0.165 0.165 0.165 ;
+    RECT -0.165 -0.365 0.165 0.365 ;
 END M3M4_R
 
 VIA M4M5 DEFAULT
@@ -206,7 +206,7 @@ VIA M4M5 DEFAULT
   LAYER via4 ;
     RECT -0.4 -0.4 0.4 0.4 ;
   LAYER met5 ;
-    RECT -0.71 -0.71 0.71 0.71 ;
+    RECT -1.41 -0.71 1.41 0.71 ;
 END M4M5
 
 END LIBRARY

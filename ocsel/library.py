@@ -17,6 +17,9 @@ class CellSpec:
     inputs: tuple = ()
     outputs: tuple = ()
     function: dict = field(default_factory=dict)
+    # sequential cells: the Liberty ff group, {"ff": (IQ, IQN), "clocked_on": pin,
+    # "next_state": pin}; outputs' functions name IQ or IQN
+    seq: dict | None = None
 
 
 CELLS = {c.name: c for c in [
@@ -37,7 +40,8 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__tielo_1", "logic", "gates:tie(lo)", (), ("LO",), {"LO": "0"}),
     CellSpec("ocsel__nand2_1", "logic", "gates:nand2(1)", ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
     CellSpec("ocsel__nor2_1", "logic", "gates:nor2(1)", ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
-    CellSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"}),
+    CellSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"},
+             seq={"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"
@@ -54,7 +58,12 @@ def logic_cells():
     return [n for n, s in CELLS.items() if s.kind == "logic"]
 
 
+def timed_cells():
+    """Cells with a Liberty view: combinational and sequential."""
+    return [n for n, s in CELLS.items() if s.kind in ("logic", "seq")]
+
+
 if __name__ == "__main__":
     import sys
-    kinds = sys.argv[1:] or ["logic", "tap", "fill"]
+    kinds = sys.argv[1:] or ["logic", "seq", "tap", "fill"]
     print(" ".join(n for n, s in CELLS.items() if s.kind in kinds))

@@ -72,3 +72,41 @@ def test_bad_parameters_are_refused():
         core.inv(3)
     with pytest.raises(ValueError, match="whole number of sites"):
         frame.frame("ocsel__bad_1", 1.5)
+
+
+# half of each layer's spacing rule: what every cell keeps free along its
+# left and right edges so that any two cells abut cleanly (docs/template.md)
+from ocsel.tech import rules as R  # noqa: E402
+
+KEEP = {(66, 20): R.POLY_S / 2, (65, 20): R.DIFF_S / 2, (65, 44): R.DIFF_S / 2,
+        (67, 20): R.LI_S / 2, (68, 20): R.M1_S / 2, (66, 44): R.LICON_S / 2, (67, 44): R.MCON_S / 2}
+
+
+def edge_violations(path):
+    ly, top = load(path)
+    w = top.dbbox_per_layer(ly.find_layer(81, 4)).width()
+    bad = []
+    for (l, d), keep in KEEP.items():
+        li = ly.find_layer(l, d)
+        if li is None:
+            continue
+        reg = kdb.Region(top.begin_shapes_rec(li)).merged()
+        for poly in reg.each():
+            b = poly.bbox().to_dtype(ly.dbu)
+            if b.left <= 1e-9 and b.right >= w - 1e-9:
+                continue   # a rail (or the li1 rail) runs through the cell by design
+            if b.left < keep - 1e-9 or b.right > w - keep + 1e-9:
+                bad.append(f"{l}/{d} {b} within {keep} of an edge")
+    return bad
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_edge_keepout(built_gds, cell):
+    assert edge_violations(os.path.join(built_gds, f"{cell}.gds")) == []
+
+
+def test_edge_keepout_sees_a_poly_pad_at_the_edge(built_gds, tmp_path):
+    from ocsel.signoff import damage
+    dst = str(tmp_path / "inv.gds")
+    damage.damage(os.path.join(built_gds, "ocsel__inv_1.gds"), dst, "add", ["poly"], (0.05, 1.28, 0.2, 1.6))
+    assert any(v.startswith("66/20") for v in edge_violations(dst))

@@ -69,7 +69,7 @@ def test_every_cell_lef_passes_lefcheck(gds, lefs):
 def test_cell_lef_header_class_site_pins(lefs):
     for c, spec in library.CELLS.items():
         t = open(lefs[c]).read()
-        cls = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[spec.kind]
+        cls = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[spec.kind]
         assert f"\n  CLASS {cls} ;\n" in t
         assert "\n  ORIGIN 0.000 0.000 ;\n" in t
         assert "\n  SYMMETRY X Y ;\n" in t
@@ -97,7 +97,7 @@ def test_cell_lef_header_class_site_pins(lefs):
 
 def test_inv1_ports_are_the_gds_pin_shapes(lefs):
     m = _macro(lefs["ocsel__inv_1"])["ocsel__inv_1"]
-    assert m["pins"]["A"]["li1"] == [kdb.Box(75, 1275, 405, 1715)]
+    assert m["pins"]["A"]["li1"] == [kdb.Box(155, 1275, 325, 1715)]
     assert m["pins"]["VGND"]["met1"] == [kdb.Box(0, -240, 960, 240)]
     assert m["pins"]["VNB"]["pwell"] == [kdb.Box(0, 0, 960, 1665)]
     assert "li1" in m["obs"] and "met1" not in m["obs"]
@@ -258,7 +258,7 @@ def _bad_lef(lefs, tmp_path, fn, cell="ocsel__inv_1"):
 
 def test_lefcheck_pin_rect_moved_03um_fails(gds, lefs, tmp_path):
     # the A port moved 0.3 um to the right
-    bad = _bad_lef(lefs, tmp_path, lambda t: t.replace("RECT 0.075 1.275 0.405 1.715 ;",
+    bad = _bad_lef(lefs, tmp_path, lambda t: t.replace("RECT 0.155 1.275 0.325 1.715 ;",
                                                          "RECT 0.375 1.275 0.705 1.715 ;"))
     r, good = _run_many(("ocsel.views.lefcheck", "ocsel__inv_1", gds["ocsel__inv_1"], bad),
                         ("ocsel.views.lefcheck", "ocsel__inv_1", gds["ocsel__inv_1"], lefs["ocsel__inv_1"]))
@@ -275,12 +275,12 @@ def test_lefcheck_pin_rect_moved_03um_fails(gds, lefs, tmp_path):
     ("extra pin", lambda t: t.replace("  OBS\n", "  PIN Z\n    PORT\n      LAYER li1 ;\n"
                                       "        RECT 0.605 1.275 0.805 1.715 ;\n    END\n  END Z\n  OBS\n"),
      "pin Z is in the LEF but has no labelled pin shape"),
-    ("shrunk port", lambda t: t.replace("RECT 0.075 1.275 0.405 1.715 ;", "RECT 0.075 1.275 0.405 1.615 ;"),
-     "GDS li1 pin shape 0.075 1.615 0.405 1.715 is not in the LEF port"),
-    ("wrong layer", lambda t: t.replace("LAYER li1 ;\n        RECT 0.075", "LAYER met1 ;\n        RECT 0.075"),
+    ("shrunk port", lambda t: t.replace("RECT 0.155 1.275 0.325 1.715 ;", "RECT 0.155 1.275 0.325 1.615 ;"),
+     "GDS li1 pin shape 0.155 1.615 0.325 1.715 is not in the LEF port"),
+    ("wrong layer", lambda t: t.replace("LAYER li1 ;\n        RECT 0.155", "LAYER met1 ;\n        RECT 0.155"),
      "pin A: LEF RECT met1"),
-    ("pin on another net", lambda t: t.replace("RECT 0.605 1.275 0.805 1.715 ;", "RECT 0.075 1.275 0.405 1.715 ;"),
-     "pin Y: LEF RECT li1 0.075"),
+    ("pin on another net", lambda t: t.replace("RECT 0.605 1.275 0.805 1.715 ;", "RECT 0.155 1.275 0.325 1.715 ;"),
+     "pin Y: LEF RECT li1 0.155"),
     ("obs off metal", lambda t: t.replace("RECT 0.605 0.435 0.805 1.275 ;", "RECT 0.605 0.135 0.805 1.275 ;"),
      "OBS RECT li1 0.605 0.135 0.805 1.275 is not on drawn li1"),
     ("obs missing", lambda t: t.replace("      RECT 0.605 1.715 0.805 2.895 ;\n", ""),
@@ -318,8 +318,8 @@ def test_lefcheck_gds_side_damage(gds, lefs, tmp_path):
     (lambda t: t.replace("END LIBRARY\n", "MACRO"), "ends inside a statement"),
     (lambda t: t.replace("SIZE 0.960 BY 3.330 ;", "SIZE 0.960 BY 3.330"), "bad SIZE"),
     (lambda t: t.replace("SIZE 0.960 BY", "SIZE 0.96x BY"), "not a number"),
-    (lambda t: t.replace("RECT 0.075 1.275 0.405 1.715 ;", "RECT 0.075 1.275 0.405 ;"), "bad RECT"),
-    (lambda t: t.replace("RECT 0.075 1.275 0.405 1.715 ;", "POLYGON 0 0 1 0 1 1 ;"),
+    (lambda t: t.replace("RECT 0.155 1.275 0.325 1.715 ;", "RECT 0.075 1.275 0.405 ;"), "bad RECT"),
+    (lambda t: t.replace("RECT 0.155 1.275 0.325 1.715 ;", "POLYGON 0 0 1 0 1 1 ;"),
      "unsupported geometry statement POLYGON"),
     (lambda t: t.replace("  PIN Y\n", "  PIN A\n    PORT\n    END\n  END A\n  PIN Y\n"), "PIN A twice"),
     (lambda t: t.replace("  OBS\n    LAYER li1 ;", "  OBS\n    LAYER met3 ;"), "OBS on layer met3"),
@@ -400,10 +400,19 @@ def test_via_pads_meet_enclosures():
             (l0, p0), (lc, pc), (l1, p1) = list(rs.items())
             assert lc in ("mcon", "via", "via2", "via3", "via4"), v
             assert pc == (-cut / 2, -cut / 2, cut / 2, cut / 2), v
-            for pad, enc in ((p0, lo), (p1, hi)):
+            for pad, enc, lname in ((p0, lo, l0), (p1, hi, l1)):
                 assert pad[0] == -pad[2] and pad[1] == -pad[3]
+                # each enclosure at least the rule (pads may be stretched to
+                # the layer's minimum area, techlef._fit) ...
                 got = sorted([round(pad[2] - cut / 2, 4), round(pad[3] - cut / 2, 4)])
-                assert got == sorted(round(e, 4) for e in enc), (v, pad, enc)
+                assert all(g >= e - 1e-9 for g, e in zip(got, sorted(round(e, 4) for e in enc))), \
+                    (v, pad, enc)
+                # ... and every pad meets its layer's minimum area
+                if lname in techlef.STRETCH:
+                    area = {r[0]: r[5] for r in techlef.ROUTING}[lname]
+                    assert (pad[2] - pad[0]) * (pad[3] - pad[1]) >= area - 1e-9, (v, lname, pad)
+                else:
+                    assert got == sorted(round(e, 4) for e in enc), (v, pad, enc)
 
 
 # rules_upper against the kit's Magic tech file: every constant is checked.

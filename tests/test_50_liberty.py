@@ -177,3 +177,25 @@ def test_committed_lib_matches_regeneration(tmp_path):
     bad = damage(out, tmp_path / "regen_bad.lib", halve_one_cell_rise)
     p = run_mod("ocsel.char.compare", LIB, bad, "--rtol", "0.02")
     assert p.returncode == 1, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_sta_reads_each_corner_lib_without_warnings(tmp_path, corner):
+    """Every corner of ocsel.spice.CORNERS that has been built (build/lib) or
+    committed (lib/) reads in OpenSTA without a warning, under its own name."""
+    need_tool("sta")
+    from ocsel import spice
+    assert corner in spice.CORNERS
+    libs = [p for p in (REPO / "lib" / f"ocsel__{corner}.lib",
+                        REPO / "build" / "lib" / f"ocsel__{corner}.lib") if p.exists()]
+    if not libs:
+        pytest.skip(f"no ocsel__{corner}.lib in lib/ or build/lib/")
+    for lib in libs:
+        assert re.search(rf'library \("ocsel__{corner}"\)', lib.read_text()), lib
+        rc, out = sta_read(lib, tmp_path)
+        assert rc == 0 and not problems(out), f"{lib}:\n" + "\n".join(problems(out) or [out])
+        for c in lib_cells(lib):
+            assert f"Cell {c}" in out, out
+        bad = damage(lib, tmp_path / "bad.lib", drop_one_value)
+        rc, out = sta_read(bad, tmp_path)
+        assert problems(out), f"sta accepted a lib with a short table row:\n{out}"

@@ -56,7 +56,12 @@ def platform_cells(build: str) -> dict:
 def missing(name: str, build: str) -> list[str]:
     cfg, cells = config(name, build), platform_cells(build)
     have = set(cells["liberty"]) | {cells["tap"], *cells["fills"]}
-    out = [c for c in cfg.get("OCSEL_REQUIRED_CELLS", "").split() if c not in have]
+    out = []
+    for c in cfg.get("OCSEL_REQUIRED_CELLS", "").split():
+        if c not in cells["cells"]:
+            out.append(c)
+        elif c not in have:
+            out.append(f"{c} (in the LEF, no Liberty)")
     synthesised = not cfg.get("SYNTH_NETLIST_FILES")
     if synthesised:
         if not cells["tiehi"]:

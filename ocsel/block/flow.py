@@ -21,7 +21,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 
 from . import designs
@@ -81,7 +80,7 @@ def run(design: str, build: str, cores: int | None) -> dict:
     env["FLOW_HOME"] = flow_home
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
            f"DESIGN_CONFIG={os.path.join(designs.DESIGNS, design, 'config.mk')}",
-           f"OCSEL_BUILD={build}"]
+           f"OCSEL_BUILD={build}", f"WORK_HOME={os.path.join(work, 'orfs')}"]
     if cores:
         cmd.append(f"NUM_CORES={cores}")
     cmd.append("finish")
@@ -102,7 +101,9 @@ def run(design: str, build: str, cores: int | None) -> dict:
     for s, (t, _) in steps.items():
         st = STAGES.get(s[:1], "other")
         stages[st] = round(stages.get(st, 0.0) + t, 1)
-    out = {"design": design, "cores": cores or "default", "wall_s": wall, "stages": stages,
+    threads = re.findall(r"Using (\d+) thread", "".join(
+        open(f, errors="replace").read() for f in glob.glob(os.path.join(logs_dir(build, design), "*.log"))))
+    out = {"design": design, "cores": int(max(threads, key=int)) if threads else None, "wall_s": wall, "stages": stages,
            "steps": steps, "results": res, "cpus": len(os.sched_getaffinity(0))}
     with open(os.path.join(work, "flow.json"), "w") as f:
         json.dump(out, f, indent=1)

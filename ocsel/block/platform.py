@@ -4,7 +4,9 @@ python -m ocsel.block.platform BUILD_DIR [OUT_DIR]
 
 Reads BUILD_DIR/lib/ocsel.lef (the cell list), BUILD_DIR/lib/ocsel__*.lib
 (Liberty, one per corner), BUILD_DIR/lib/ocsel_tech.tlef and
-BUILD_DIR/gds/<cell>.gds, and writes into OUT_DIR (default BUILD_DIR/platform):
+BUILD_DIR/gds/<cell>.gds, copies the static platform files of flow/platform/
+(config.mk, tapcell.tcl, platform.tcl, protect_cells.tcl) and writes beside them,
+in OUT_DIR (default BUILD_DIR/platform, ORFS's PLATFORM_DIR):
 
   cells.mk        cell roles for flow/platform/config.mk: tap, fills, logic,
                   tie high/low, smallest buffer and inverter, clock buffers,
@@ -24,7 +26,8 @@ WELLTAP, fill = CORE SPACER, tie = Liberty cell without inputs whose output
 function is 1 / 0, buffer = one input, function equal to it, inverter = its
 negation; the smallest by LEF width wins.  A cell in the LEF without a GDS
 stops the generator; a logic cell without Liberty is listed in cells.json
-("no_liberty") and kept out of synthesis and resizing.
+("no_liberty") and kept out of synthesis and resizing; a combinational output
+without a timing arc from every input stops it (Yosys's ABC crashes on such a gate).
 Each file is rewritten only when its text changes.
 """
 from __future__ import annotations
@@ -38,7 +41,6 @@ import sys
 from ..char import liberty
 from ..tech import row
 from ..tech.layers import LAYER
-from ..views import rules_upper as U
 from ..views import techlef
 
 MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
@@ -89,7 +91,7 @@ def read_lib_cells(path: str) -> dict:
     lib = liberty.read(path)
     cells = {}
     for c in lib.sub("cell"):
-        ins, outs, clks = [], {}, []
+        ins, outs, clks, arcs = [], {}, [], {}
         for p in c.sub("pin"):
             d = (p.attr("direction") or "").strip('"')
             if d == "input":
@@ -98,8 +100,9 @@ def read_lib_cells(path: str) -> dict:
                     clks.append(p.args[0])
             elif d == "output":
                 outs[p.args[0]] = (p.attr("function") or "").strip('"')
+                arcs[p.args[0]] = sorted({(t.attr("related_pin") or "").strip('"') for t in p.sub("timing")})
         seq = bool(c.sub("ff") or c.sub("latch") or c.sub("statetable"))
-        cells[c.args[0]] = {"inputs": ins, "outputs": outs, "clocks": clks, "seq": seq}
+        cells[c.args[0]] = {"inputs": ins, "outputs": outs, "clocks": clks, "seq": seq, "arcs": arcs}
     return cells
 
 
@@ -142,6 +145,14 @@ def roles(build: str) -> dict:
     if not fills:
         raise SystemExit(f"{lef_path}: no CORE SPACER (fill) macro")
     no_lib = [n for n in logic if n not in lib]
+    for n in logic:
+        c = lib.get(n)
+        if not c or c["seq"]:
+            continue
+        for out, rel in c["arcs"].items():   # ABC dies (status B) on a gate with an input it cannot time
+            lacking = [i for i in c["inputs"] if i not in rel]
+            if lacking:
+                raise SystemExit(f"{libs[TT]}: {n} output {out} has no timing arc from {', '.join(lacking)}")
 
     def smallest(pred):
         c = [n for n in logic if n in lib and pred(lib[n])]

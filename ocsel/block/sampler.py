@@ -4,8 +4,8 @@ python -m ocsel.block.sampler [BUILD_DIR] OUT.v
 
 module ocsel_sampler (clk, x[7:0], y): every Liberty cell of the platform
 (build/platform/cells.json) once, its inputs on successive bits of x, its
-clock pins on clk, all its outputs XOR-ed into y, so that no instance is
-dead logic.  The counter block instantiates it as u_smp and protects those
+clock pins on clk, all its outputs OR-ed into y (an OR tree is a gate per
+output; XOR would be four), so that no instance is dead logic.  The counter block instantiates it as u_smp and protects those
 instances from the resizer, so the routed block holds every cell of the
 library; a cell added to the library is picked up without an edit.
 Instance names: s_<cell>.
@@ -44,7 +44,7 @@ def module(cells: dict) -> str:
             "module ocsel_sampler (clk, x, y);",
             "  input clk;", f"  input [{WIDTH - 1}:0] x;", "  output y;",
             f"  wire [{len(outs) - 1}:0] o;"]
-    return "\n".join(head + body + ["  assign y = ^o;", "endmodule"]) + "\n"
+    return "\n".join(head + body + ["  assign y = |o;", "endmodule"]) + "\n"
 
 
 def write(cells: dict, out: str) -> None:

@@ -12,6 +12,7 @@ the same database.  Steps (independent ones run concurrently):
   lvs      Magic extraction of the GDS against the flow's power-pin netlist
            (write_verilog -include_pwr_gnd) with cells/<cell>/<cell>.spice as
            cell netlists, netgen, ocsel.signoff.lvs strict verdict
+  kept     a structural netlist fed in under protection comes out unchanged
   cells    every instance is an Ocsel cell; the design's required cells are used;
            with OCSEL_USE_EVERY_CELL every logic cell of the library is used;
            taps and fills are placed
@@ -148,6 +149,21 @@ def cell_use(db: dict, cells: dict, cfg: dict) -> dict:
             "logic_utilisation": round(logic / core_a, 4) if core_a else None,
             "rows": db["rows"], "sites": db["sites"]}
 
+def netlist_kept(db: dict, cfg: dict) -> dict:
+    """A structural netlist fed in whole under protection (SYNTH_NETLIST_FILES with
+    PROTECT_INSTANCES = *) must come out with every instance, on the same master."""
+    files = cfg.get("SYNTH_NETLIST_FILES", "").split()
+    if not files or cfg.get("PROTECT_INSTANCES", "").strip() != "*":
+        return {"pass": True, "checked": 0, "problems": []}
+    want = {}
+    for f in files:
+        _, insts = netlist.parse(f, cfg["DESIGN_NAME"])
+        want |= {name: cell for cell, name, _ in insts}
+    have = {name: m for name, m, _, _ in db["insts"]}
+    probs = [f"{n} ({c}) is {have.get(n, 'gone')}" for n, c in sorted(want.items()) if have.get(n) != c]
+    return {"pass": not probs, "checked": len(want), "problems": probs[:20]}
+
+
 # ---------------------------------------------------------------- LVS
 
 def run_lvs(gds: str, top: str, pg: str, out: str) -> dict:
@@ -163,7 +179,8 @@ def run_lvs(gds: str, top: str, pg: str, out: str) -> dict:
     info = netlist.to_spice(pg, top, sch)
     probs = lvs.run(lay, sch, top, os.path.join(out, "lvs"))
     summary = ""
-    txt = open(os.path.join(out, "lvs.out")).read() if os.path.exists(os.path.join(out, "lvs.out")) else ""
+    txt = "".join(open(os.path.join(out, f)).read() for f in ("lvs.out", "lvs.log")
+                  if os.path.exists(os.path.join(out, f)))
     m = re.findall(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices\.\s*\n"
                    r"Circuit 1 contains (\d+) nets,\s+Circuit 2 contains (\d+) nets", txt)
     if m:
@@ -206,6 +223,37 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
 
 # ---------------------------------------------------------------- all
 
+def verdict(r: dict) -> list[str]:
+    """Every failed step of a sign-off result, named."""
+    fails = []
+    if not r["layers"]["pass"]:
+        fails.append("layers: " + "; ".join(r["layers"]["problems"]))
+    if r["magic_drc"] != 0:
+        fails.append(f"magic_drc: {r['magic_drc']} errors")
+    if r["klayout_drc"] != 0:
+        fails.append(f"klayout_drc: {r['klayout_drc']} errors")
+    if not r["lvs"]["pass"]:
+        fails.append("lvs: " + "; ".join(r["lvs"]["problems"]))
+    if not r["cells"]["pass"]:
+        fails.append("cells: " + "; ".join(r["cells"]["problems"]))
+    if not r.get("netlist_kept", {"pass": False, "problems": ["not checked"]})["pass"]:
+        fails.append("netlist_kept: " + "; ".join(r["netlist_kept"]["problems"]))
+    tt = r["sta"].get(TT, {"error": "no result"})
+    if "error" in tt:
+        fails.append(f"sta {TT}: {tt['error']}")
+    else:
+        for k in ("setup_wns", "hold_wns"):
+            if tt[k] < 0:
+                fails.append(f"sta {TT}: {k} {tt[k]} ns")
+        for k in ("slew_violations", "cap_violations"):
+            if tt[k]:
+                fails.append(f"sta {TT}: {tt[k]} {k}")
+    for c, s in r["sta"].items():
+        if "error" in s and c != TT:
+            fails.append(f"sta {c}: {s['error']}")
+    return fails
+
+
 def signoff(design: str, build: str, gds: str | None, out: str, png: bool) -> dict:
     for t in ("magic", "netgen", "klayout", "openroad", "sta"):
         cellrun.need(t)
@@ -233,6 +281,7 @@ def signoff(design: str, build: str, gds: str | None, out: str, png: bool) -> di
         sta = {c: ex.submit(_timed, run_sta, c, lib, top, out, os.path.join(res, "6_final.sdc"))
                for c, lib in cells["corners"].items()}
         r["cells"] = cell_use(db, cells, cfg)
+        r["netlist_kept"] = netlist_kept(db, cfg)
         for k, f in fut.items():
             r[k], r["seconds"][k] = f.result()
         r["sta"] = {}
@@ -242,30 +291,7 @@ def signoff(design: str, build: str, gds: str | None, out: str, png: bool) -> di
         from ..render import render
         render(gds, os.path.join(build, "block", design, "block.png"), 900)
     r["seconds"]["total"] = round(time.time() - t0, 1)
-    fails = []
-    if not r["layers"]["pass"]:
-        fails.append("layers: " + "; ".join(r["layers"]["problems"]))
-    if r["magic_drc"] != 0:
-        fails.append(f"magic_drc: {r['magic_drc']} errors")
-    if r["klayout_drc"] != 0:
-        fails.append(f"klayout_drc: {r['klayout_drc']} errors")
-    if not r["lvs"]["pass"]:
-        fails.append("lvs: " + "; ".join(r["lvs"]["problems"]))
-    if not r["cells"]["pass"]:
-        fails.append("cells: " + "; ".join(r["cells"]["problems"]))
-    tt = r["sta"].get(TT, {})
-    if "error" in tt:
-        fails.append(f"sta {TT}: {tt['error']}")
-    else:
-        for k in ("setup_wns", "hold_wns"):
-            if tt[k] < 0:
-                fails.append(f"sta {TT}: {k} {tt[k]} ns")
-        for k in ("slew_violations", "cap_violations"):
-            if tt[k]:
-                fails.append(f"sta {TT}: {tt[k]} {k}")
-    for c, s in r["sta"].items():
-        if "error" in s and c != TT:
-            fails.append(f"sta {c}: {s['error']}")
+    fails = verdict(r)
     r["fails"] = fails
     r["pass"] = not fails
     with open(os.path.join(out, "signoff.json"), "w") as f:
@@ -285,7 +311,7 @@ def main():
     r = signoff(a.design, build, a.gds, out, not a.no_png)
     print(f"block {a.design}: {'SIGNOFF PASS' if r['pass'] else 'SIGNOFF FAIL'} ({r['seconds']['total']} s)")
     for f in r["fails"]:
-        print("  " + f)
+        print("  " + (f if len(f) < 400 else f[:400] + " ..."))
     sys.exit(0 if r["pass"] else 1)
 
 if __name__ == "__main__":

@@ -77,8 +77,10 @@ def inv(drive: int) -> gf.Component:
     ax = row.track(0)
     lx0 = D.snap(ax - R.LICON / 2)
     D.rect(c, LAYER.licon1, lx0, lc_y0, lx0 + R.LICON, lc_y1)
-    D.rect(c, LAYER.poly, lx0 - R.POLY_ENC_LICON_1D, lc_y0 - R.POLY_ENC_LICON,
-           g[-1][1], lc_y1 + R.POLY_ENC_LICON)
+    # poly pad: 0.05 beside the licon, 0.08 above and below (licon.8 / .8a), so
+    # that it keeps POLY_S / 2 from the cell edge (docs/template.md)
+    D.rect(c, LAYER.poly, lx0 - R.POLY_ENC_LICON, lc_y0 - R.POLY_ENC_LICON_1D,
+           g[-1][1], lc_y1 + R.POLY_ENC_LICON_1D)
     # npc: one band across the cell (see docs/template.md)
     D.rect(c, LAYER.npc, 0, row.NPC_Y0, w, row.NPC_Y1)
     # li1: sources to the rails, drains joined into Y
@@ -95,7 +97,7 @@ def inv(drive: int) -> gf.Component:
     # A pad (li1) over the poly contact, spaced LI_S from the source strips
     pad_y0 = n_top + R.LI_S
     pad_y1 = p_bot - R.LI_S
-    half = R.LICON / 2 + R.LI_ENC_LICON_1D
+    half = R.LICON / 2    # li.5's 0.08 is taken above and below
     pad_x0, pad_x1 = D.snap(ax - half), D.snap(ax + half)
     D.rect(c, LAYER.li1, pad_x0, pad_y0, pad_x1, pad_y1)
     D.pin(c, "A", "li1", pad_x0, pad_y0, pad_x1, pad_y1)

@@ -29,38 +29,44 @@ def nand2(drive: int = 1) -> gf.Component:
     a = b.gate_contact(1, y, xc=track_x(0))
     bb = b.gate_contact(3, y, xc=track_x(2))
     b.pin("A", a); b.pin("B", bb)
-    # Y: n drain (col 4) to p drain (col 2) over met1
+    # Y: the p drain strip (col 2) runs down over the series node to the n
+    # level on li1; one straight met1 joins it to the n drain (col 4)
     n4, p2 = b.contact_li("n", 4), b.contact_li("p", 2)
     xn, xp = b.col_center(4), b.col_center(2)
-    yn, yp = round((n4[1] + n4[3]) / 2, 3), round((p2[1] + p2[3]) / 2, 3)
-    b.mcon(xn, yn); b.mcon(xp, yp)
-    h = R.MCON / 2 + R.M1_ENC_MCON
-    b.met1(xn - h, yn - h, xn + h, yp + h)
-    b.met1(xp - h, yp - h, xn + h, yp + h)
-    _track_pin(b, "Y", p2, 1)
+    yn = round((n4[1] + n4[3]) / 2, 3)
+    h = R.MCON / 2
+    b.li(p2[0], yn - h, p2[2], p2[3])
+    b.mcon(xn, yn); b.mcon(xp, yn)
+    e = R.MCON / 2 + R.M1_ENC_MCON_1D
+    b.met1(xp - e, yn - h - R.M1_ENC_MCON, xn + e, yn + h + R.M1_ENC_MCON)
+    _track_pin(b, "Y", (p2[0], y - HALF, p2[2], y + HALF), 1)
     return b.finish()
 
 
 def nor2(drive: int = 1) -> gf.Component:
+    """Four sites: B's contact sits on the fourth li1 track, clear of Y's
+    li1 join in column 4."""
     if drive != 1:
         raise ValueError(f"nor2: drive must be 1, got {drive!r}")
-    b = Builder("ocsel__nor2_1", 3,
+    b = Builder("ocsel__nor2_1", 4,
                 "c:Y g:A c:VGND g:B c:Y",
                 "c:VPWR g:A - g:B c:Y", wn=0.64, wp=1.0)
     b.to_rail("n", 2); b.to_rail("p", 0)
     y = b.pad_row()
     a = b.gate_contact(1, y, xc=track_x(0))
-    bb = b.gate_contact(3, y, xc=track_x(2))
+    bb = b.gate_contact(3, y, xc=track_x(3))
     b.pin("A", a); b.pin("B", bb)
-    # Y: both n drains and the p drain (col 4) over met1
-    n0, n4, p4 = b.contact_li("n", 0), b.contact_li("n", 4), b.contact_li("p", 4)
+    # Y: n and p drains of column 4 joined on li1 (the pin), one straight met1
+    # from there to the n drain of column 0
+    n0 = b.contact_li("n", 0)
+    j = b.join(4)
     x0, x4 = b.col_center(0), b.col_center(4)
-    yn, yp = round((n0[1] + n0[3]) / 2, 3), round((p4[1] + p4[3]) / 2, 3)
-    b.mcon(x0, yn); b.mcon(x4, yn); b.mcon(x4, yp)
+    yn = round((n0[1] + n0[3]) / 2, 3)
+    b.mcon(x0, yn); b.mcon(x4, yn)
     h = R.MCON / 2 + R.M1_ENC_MCON
-    b.met1(x0 - h, yn - h, x4 + h, yn + h)
-    b.met1(x4 - h, yn - h, x4 + h, yp + h)
-    _track_pin(b, "Y", p4, 2)
+    e = R.MCON / 2 + R.M1_ENC_MCON_1D
+    b.met1(x0 - e, yn - h, x4 + e, yn + h)
+    _track_pin(b, "Y", (j[0], y - HALF, j[2], y + HALF), 2)
     return b.finish()
 
 

@@ -1,9 +1,21 @@
-"""Liberty characterization of Ocsel combinational cells (stdlib + ngspice).
+"""Liberty characterization of Ocsel cells (stdlib + ngspice): combinational
+cells, tie cells (no inputs, constant outputs) and positive-edge D flip-flops.
 
-    python -m ocsel.char --cells ocsel__inv_1,ocsel__inv_2 --netlist-dir build/ext \
-        --corner tt --temp 25 --vdd 1.8 --out build/lib/ocsel__tt_025C_1v80.lib
+    python -m ocsel.char --cells ocsel__inv_1,ocsel__dfxtp_1 --netlist-dir build/ext \
+        --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out 'build/lib/ocsel__{corner}.lib'
+    python -m ocsel.char ... --netlist ocsel__dfxtp_1=cells/ocsel__dfxtp_1/ocsel__dfxtp_1.spice
     python -m ocsel.char.compare A.lib B.lib --rtol 0.02
-    python -m ocsel.char.resim LIB CELL --netlist-dir build/ext --seed S
+    python -m ocsel.char.resim LIB CELL --netlist-dir build/ext --seed S \
+        [--point I,J] [--cons I,J,V]
+
+Cell specs come from the registry (ocsel.library.CELLS) via ocsel.char.specs,
+which also holds the `seq` field flip-flops need until the registry has it.
+Every job is one ngspice process (batch, or `ngspice -p` driven over a pipe
+for bisection, ocsel.char.pipe) with num_threads=1; all jobs of all cells and
+corners run in one pool, longest first.  Flip-flop conventions: ocsel/char/seq.py.
+Tie cells: no arcs, no pin capacitance; their DC output must be the constant
+(every logic cell's DC output is checked against its function at each state).
+Leakage is quantized to the op's current tolerance (abstol * VDD).
 
 Conventions (copied from the kit's sky130_fd_sc_hd Liberty):
 * slew index = 20-80 % time; the stimulus is a linear ramp whose 0-100 % time is slew/0.6;

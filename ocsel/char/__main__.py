@@ -27,10 +27,10 @@ def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=Non
     raise SystemExit(f"{cell}: kind {s.kind!r} has no timing to characterize")
 
 
-def _cost(key):
-    """Rough run time rank, longest first (bisection jobs, then sequential arcs)."""
-    k = key[2] if len(key) > 2 else ""
-    return {"cons": 0, "mpw": 1, "arc": 2}.get(k, 3)
+def _cost(job):
+    """Longest first (LPT): the job's own estimate of its time steps."""
+    est = getattr(job, "est", None)
+    return -(est() if est else 0.0)
 
 
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
@@ -48,7 +48,7 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                            netlist=netlists.get(c))
             plans[(ci, c)] = pl
             alljobs += [((ci, c, *k), j) for k, j in pl.jobs()]
-    alljobs.sort(key=lambda kj: _cost(kj[0]))          # stable: longest kinds first
+    alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
     res = charz.run_jobs(alljobs, jobs, log)
     libs = []
     for ci, (corner, temp, vdd) in enumerate(corners):

@@ -1,6 +1,7 @@
 """Characterize combinational cells into Liberty-ready tables."""
 from __future__ import annotations
 
+import hashlib
 import itertools
 import os
 import re
@@ -55,6 +56,26 @@ def cell_netlist(netlist_dir: str, cell: str) -> str:
     return os.path.join(netlist_dir, cell, f"{cell}.rc.spice")
 
 
+def snapshot(netlist: str, workdir: str) -> str:
+    """Copy the netlist (by content hash) into the scratch directory and return the
+    copy's absolute path: every process of a run then simulates the same netlist
+    even if the source file is rewritten meanwhile."""
+    if not os.path.exists(netlist):
+        raise SystemExit(f"missing netlist {netlist}")
+    with open(netlist, "rb") as f:
+        data = f.read()
+    h = hashlib.sha1(data).hexdigest()[:12]
+    base = os.path.splitext(os.path.basename(netlist))[0]
+    dst = os.path.abspath(os.path.join(workdir, "netlists", f"{base}.{h}.spice"))
+    if not os.path.exists(dst):
+        os.makedirs(os.path.dirname(dst), exist_ok=True)
+        tmp = f"{dst}.{os.getpid()}.tmp"
+        with open(tmp, "wb") as f:
+            f.write(data)
+        os.replace(tmp, dst)
+    return dst
+
+
 def load_index(cmax: float) -> list:
     return [sig(C_MIN * (cmax / C_MIN) ** (k / (N_LOAD - 1))) for k in range(N_LOAD)]
 
@@ -85,7 +106,7 @@ class CellPlan:
         self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
         if not self.outputs:
             raise SystemExit(f"{cell}: not a logic cell (no outputs)")
-        netlist = os.path.abspath(netlist or cell_netlist(netlist_dir, cell))
+        netlist = snapshot(netlist or cell_netlist(netlist_dir, cell), workdir)
         ports = spice.subckt_ports(netlist, cell)
         self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
@@ -147,7 +168,8 @@ class CellPlan:
                 want = e(st) * vdd
                 if abs(vo[o] - want) > STATE_TOL * vdd:
                     raise RuntimeError(f"{self.cell}: with inputs {st or '(none)'} output {o} "
-                                       f"is {vo[o]:.4f} V at DC, function {self.spec.function[o]!r} "
+                                       f"is {vo[o]:.4f} V at DC, function "
+                                       f"{self.spec.function[o]!r} "
                                        f"says {want:.2f} V")
 
     def assemble(self, res, area):
@@ -212,9 +234,16 @@ class CellPlan:
 def run_jobs(jobs, n, log=None):
     """Run [(key, job)] on n threads (each job is one ngspice process)."""
     t0 = time.time()
-    out = {}
+    out, took = {}, {}
+
+    def timed(k, j):
+        t = time.time()
+        r = j.run()
+        took[k] = (t - t0, time.time() - t)
+        return r
+
     with ThreadPoolExecutor(max_workers=max(1, n)) as ex:
-        futs = {ex.submit(j.run): k for k, j in jobs}
+        futs = {ex.submit(timed, k, j): k for k, j in jobs}
         try:
             for f in as_completed(futs):
                 out[futs[f]] = f.result()
@@ -223,5 +252,10 @@ def run_jobs(jobs, n, log=None):
                 f.cancel()
             raise
     if log:
-        log(f"{len(jobs)} ngspice processes in {time.time() - t0:.1f} s on {n} jobs")
+        wall = time.time() - t0
+        busy = sum(d for _s, d in took.values())
+        log(f"{len(jobs)} ngspice processes in {wall:.1f} s on {n} jobs "
+            f"({busy:.0f} s of jobs, {busy / max(wall, 1e-9):.1f} busy on average)")
+        for k, (st, d) in sorted(took.items(), key=lambda kv: -kv[1][1])[:5]:
+            log(f"  longest: {' '.join(map(str, k))}: {d:.1f} s (started at {st:.1f} s)")
     return out

@@ -123,8 +123,8 @@ def write(lib: dict) -> str:
         L.append("        index_1(" + _q(", ".join(str(i + 1) for i in range(len(t["index_1"]))))
                  + ");")
         if "index_2" in t:
-            L.append("        index_2(" + _q(", ".join(str(i + 1) for i in range(len(t["index_2"]))))
-                     + ");")
+            L.append("        index_2("
+                     + _q(", ".join(str(i + 1) for i in range(len(t["index_2"])))) + ");")
         L.append("    }")
     tmpl = f"del_1_{n1}_{n2}"
     for c in lib["cells"]:

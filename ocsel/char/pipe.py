@@ -12,7 +12,10 @@ The whole exchange is logged to <rundir>/<name>.log.
 from __future__ import annotations
 
 import os
+import queue
 import subprocess
+import threading
+import time
 
 from .. import spice
 
@@ -29,7 +32,11 @@ def _write_if_changed(path: str, text: str):
 
 
 class AnalysisFailed(RuntimeError):
-    """ngspice reported a failed analysis (e.g. timestep too small); the process lives on."""
+    """ngspice reported a failed analysis (e.g. timestep too small), or took longer
+    than the command timeout (it was then killed and restarted)."""
+
+
+CMD_TIMEOUT_S = 120     # one probe takes 0.1-3 s; ngspice has been seen to spin forever
 
 
 class NgPipe:
@@ -38,29 +45,58 @@ class NgPipe:
         _write_if_changed(os.path.join(rundir, ".spiceinit"), spice.spiceinit_text())
         with open(os.path.join(rundir, f"{name}.sp"), "w") as f:
             f.write(deck)
-        self.rundir = rundir
+        self.rundir, self.name, self.ngspice = rundir, name, ngspice
         self.logf = open(os.path.join(rundir, f"{name}.log"), "w")
-        self.p = subprocess.Popen([ngspice, "-p", f"{name}.sp"], cwd=rundir,
+        self.n = 0
+        self.restarts = 0
+        self._start()
+
+    def _start(self):
+        self.p = subprocess.Popen([self.ngspice, "-p", f"{self.name}.sp"], cwd=self.rundir,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.n = 0
+        self.q = queue.Queue()
+        threading.Thread(target=self._reader, args=(self.p.stdout, self.q), daemon=True).start()
         # belt and braces: .spiceinit already sets it before the circuit is loaded
         self.cmd("set num_threads=1")
 
-    def cmd(self, text: str) -> str:
+    @staticmethod
+    def _reader(stream, q):
+        for ln in stream:
+            q.put(ln)
+        q.put(None)
+
+    def _kill(self):
+        if self.p.poll() is None:
+            self.p.kill()
+        self.p.wait()
+
+    def cmd(self, text: str, timeout: float = CMD_TIMEOUT_S) -> str:
         """Send command lines; return what ngspice printed for them."""
         self.n += 1
         tag = f"@@ocsel_done_{self.n}"
         self.logf.write(f"#### >>> {self.n}\n{text}\n#### <<<\n")
+        self.logf.flush()
         try:
             self.p.stdin.write(text.rstrip("\n") + f"\necho {tag}\n")
             self.p.stdin.flush()
         except BrokenPipeError:
             raise RuntimeError(f"ngspice in {self.rundir} has exited; see its log") from None
         out = []
+        deadline = time.monotonic() + timeout
         while True:
-            ln = self.p.stdout.readline()
-            if not ln:
+            try:
+                ln = self.q.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.logf.write("".join(out) + f"\n#### no answer in {timeout} s: killed, "
+                                "restarted\n")
+                self.logf.flush()
+                self._kill()
+                self.restarts += 1
+                self._start()
+                raise AnalysisFailed(f"ngspice in {self.rundir}: no answer in {timeout} s "
+                                     "(killed and restarted)") from None
+            if ln is None:
                 self.logf.write("".join(out))
                 self.logf.flush()
                 raise RuntimeError(f"ngspice in {self.rundir} ended unexpectedly:\n"
@@ -74,7 +110,7 @@ class NgPipe:
         low = text_out.lower()
         if "simulation interrupted" in low or "timestep too small" in low:
             raise AnalysisFailed(f"ngspice in {self.rundir}: analysis failed:\n"
-                               + "".join(out[-15:]))
+                                 + "".join(out[-15:]))
         return text_out
 
     def close(self):
@@ -88,8 +124,7 @@ class NgPipe:
             try:
                 self.p.wait(timeout=30)
             except subprocess.TimeoutExpired:
-                self.p.kill()
-                self.p.wait()
+                self._kill()
         self.logf.close()
 
     def __enter__(self):

@@ -1,6 +1,7 @@
 """Re-simulate one arc of a Liberty file at a random table point.
 
-    python -m ocsel.char.resim LIB CELL [--netlist-dir build/ext] [--seed S] [--tol 0.10]
+    python -m ocsel.char.resim LIB CELL [--netlist-dir build/ext] [--netlist PATH]
+                                        [--seed S] [--tol 0.10]
 
 The seed picks an output pin, a timing group (related pin, timing_sense) and a
 table point [i, j].  At (index_1[i], index_2[j]) read from the Liberty, every
@@ -11,7 +12,17 @@ pin's rise/fall_capacitance against a simulation at their own point.
 A value passes if |lib - sim| <= tol * max(|lib|, |sim|) + floor, with floors
 of 1 ps (times), 0.1 fJ (energies) and 0.01 fF (capacitances) so that
 near-zero entries (negative delays, energies near 0) do not make the check
-meaningless.  Exit 0 on pass, 1 on fail.
+meaningless.
+
+Flip-flops (kind "seq"): the seed picks a CLK->Q table point [i, j] (cell_rise,
+cell_fall, transitions, Q rise/fall_power, and CLK's and D's input power at
+slew i; pin capacitances at their own point) and a constraint point
+[i, j] and D direction: setup and hold there are found again by bisection
+(floor 2 ps: two bisections to 1 ps).
+Cells without inputs (tie cells): the constant output at DC and
+cell_leakage_power (floor 1e-6 nW).
+
+Exit 0 on pass, 1 on fail.
 """
 from __future__ import annotations
 
@@ -22,14 +33,39 @@ import re
 import sys
 import time
 
-from .. import library
 from .. import spice
-from . import charz, liberty
+from . import charz, liberty, seq, specs
 
-FLOOR = {"time": 0.001, "energy": 0.0001, "cap": 0.00001}
+FLOOR = {"time": 0.001, "energy": 0.0001, "cap": 0.00001, "constraint": 0.002,
+         "leak": 1e-6}
 KIND = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time",
         "fall_transition": "time", "rise_power": "energy", "fall_power": "energy",
         "rise_capacitance": "cap", "fall_capacitance": "cap"}
+
+
+def _kind(name):
+    for k, v in KIND.items():
+        if name == k or name.endswith(" " + k):
+            return v
+    if "setup" in name or "hold" in name:
+        return "constraint"
+    if "leakage" in name:
+        return "leak"
+    raise KeyError(name)
+
+
+def judge(libv, simv, tol, log):
+    """Compare {name: value}; log one line each; True if all pass."""
+    ok = True
+    for name, lv in libv.items():
+        sv = simv[name]
+        lim = tol * max(abs(lv), abs(sv)) + FLOOR[_kind(name)]
+        bad = abs(lv - sv) > lim
+        ok &= not bad
+        rel = (lv - sv) / abs(sv) if sv else (0.0 if lv == sv else float("inf"))
+        log(f"  {'FAIL' if bad else 'ok  '} {name:28s} lib {lv:.7g}  sim {sv:.7g}  "
+            f"({100 * rel:+.2f} %)")
+    return ok
 
 
 def parse_corner(name: str):
@@ -48,20 +84,30 @@ def _one(g):
     return g[0]
 
 
-def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print):
+def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=None,
+          point=None, cons_point=None):
+    """point: (i, j) of the delay table instead of a random one; cons_point: (i, j, v)
+    of the flop's constraint tables (v: the D value captured / D rising = 1)."""
     lib = liberty.read(lib_path)
     corner, temp, vdd = parse_corner(lib.args[0])
     for a, want in (("nom_temperature", temp), ("nom_voltage", vdd)):
         if abs(float(lib.attr(a)) - want) > 1e-9:
             raise SystemExit(f"{lib_path}: {a} {lib.attr(a)} disagrees with name {lib.args[0]}")
     cg = _one(lib.sub("cell", cell))
-    spec = library.spec(cell)
+    spec = specs.get(cell)
     outs = [p for p in cg.sub("pin") if p.attr("direction") == "output"]
     for p in outs:
         if p.attr("function") != spec.function.get(p.args[0]):
             raise SystemExit(f"{cell}/{p.args[0]}: Liberty function {p.attr('function')!r} "
                              f"!= registry {spec.function.get(p.args[0])!r}")
     rng = random.Random(seed)
+    models = spice.flatten_models(corner, workdir)
+    if spec.kind == "seq":
+        return resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp,
+                         vdd, tol, workdir, log, point, cons_point)
+    if not spec.inputs:
+        return resim_tie(cg, spec, netlist_dir, netlist, models, corner, temp, vdd, tol,
+                         workdir, log)
     outg = rng.choice([p for p in outs if p.sub("timing")])
     out = outg.args[0]
     tg = rng.choice(outg.sub("timing"))
@@ -69,12 +115,14 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print):
     idx1 = tg.sub("cell_rise")[0].floats("index_1")[0]
     idx2 = tg.sub("cell_rise")[0].floats("index_2")[0]
     i, j = rng.randrange(len(idx1)), rng.randrange(len(idx2))
+    if point:
+        i, j = point
     log(f"resim: {cell} {pin}->{out} {sense} point [{i},{j}] = "
         f"slew {idx1[i]} ns, load {idx2[j]} pF (seed {seed})")
 
-    models = spice.flatten_models(corner, workdir)
     cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
-    plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax)
+    plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
+                          netlist=netlist)
     # other outputs carry their first load index, as in characterization
     for p in outs:
         t = p.sub("timing")
@@ -114,17 +162,111 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print):
     ping = _one(cg.sub("pin", pin))
     for name in ("rise_capacitance", "fall_capacitance"):
         libv[name] = float(ping.attr(name))
-    ok = True
-    for name, lv in libv.items():
-        sv = simv[name]
-        lim = tol * max(abs(lv), abs(sv)) + FLOOR[KIND[name]]
-        bad = abs(lv - sv) > lim
-        ok &= not bad
-        rel = (lv - sv) / abs(sv) if sv else float("inf")
-        log(f"  {'FAIL' if bad else 'ok  '} {name:17s} lib {lv:.7g}  sim {sv:.7g}  "
-            f"({100 * rel:+.2f} %)")
+    ok = judge(libv, simv, tol, log)
     log(f"resim: {'PASS' if ok else 'FAIL'} ({len(jobs)} ngspice runs, {time.time() - t0:.1f} s)")
     return ok
+
+
+def resim_tie(cg, spec, netlist_dir, netlist, models, corner, temp, vdd, tol, workdir, log):
+    """Cells without inputs: DC output = function, and cell_leakage_power."""
+    cell = spec.name
+    plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
+                          netlist=netlist)
+    (_k, job), = [kj for kj in plan.jobs() if kj[0] == ("leak",)]
+    log(f"resim: {cell} (no inputs): DC output and leakage")
+    t0 = time.time()
+    r = job.run()
+    plan.check_states(r["vout"], vdd)          # raises if the output is not the constant
+    for o in spec.outputs:
+        log(f"  ok   {o} = {r['vout'][0][o]:.4f} V at DC (function {spec.function[o]!r})")
+    libv = {"cell_leakage_power": float(cg.attr("cell_leakage_power"))}
+    simv = {"cell_leakage_power": sum(r["leak"]) / len(r["leak"])}
+    ok = judge(libv, simv, tol, log)
+    log(f"resim: {'PASS' if ok else 'FAIL'} (1 ngspice run, {time.time() - t0:.1f} s)")
+    return ok
+
+
+def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp, vdd, tol,
+              workdir, log, point=None, cons_point=None):
+    """Flip-flop: one CLK->Q table point and one setup/hold point."""
+    cell = spec.name
+    cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
+    plan = seq.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
+                       netlist=netlist)
+    ck, dp, out = plan.info.clock, plan.info.data, plan.out
+    ff = cg.sub("ff")
+    if len(ff) != 1 or tuple(ff[0].args) != tuple(plan.info.state) \
+            or ff[0].attr("clocked_on") != ck or ff[0].attr("next_state") != dp:
+        raise SystemExit(f"{cell}: Liberty ff group does not match the spec {spec.seq}")
+    if _one(cg.sub("pin", ck)).attr("clock") != "true":
+        raise SystemExit(f"{cell}: pin {ck} is not marked as a clock")
+    outg = _one(cg.sub("pin", out))
+    tg = _one([t for t in outg.sub("timing") if t.attr("timing_type") == "rising_edge"])
+    if tg.attr("related_pin") != ck:
+        raise SystemExit(f"{cell}: rising_edge arc related to {tg.attr('related_pin')}, not {ck}")
+    idx1 = tg.sub("cell_rise")[0].floats("index_1")[0]
+    idx2 = tg.sub("cell_rise")[0].floats("index_2")[0]
+    plan.loads[out] = idx2
+    i, j = rng.randrange(len(idx1)), rng.randrange(len(idx2))
+    if point:
+        i, j = point
+    dg = _one(cg.sub("pin", dp))
+    cons = {t.attr("timing_type"): t for t in dg.sub("timing")}
+    for tt in ("setup_rising", "hold_rising"):
+        if tt not in cons or cons[tt].attr("related_pin") != ck:
+            raise SystemExit(f"{cell}: no {tt} group of {dp} related to {ck}")
+    cidx1 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_1")[0]
+    cidx2 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_2")[0]
+    ci, cj, v = rng.randrange(len(cidx1)), rng.randrange(len(cidx2)), rng.randrange(2)
+    if cons_point:
+        ci, cj, v = cons_point
+    log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF; "
+        f"{dp} {'rising' if v else 'falling'} constraint point [{ci},{cj}] = {ck} slew "
+        f"{cidx1[ci]} ns, {dp} slew {cidx2[cj]} ns (seed {seed})")
+    cap_slew = charz.SLEW_INDEX[charz.CAP_SLEW_I]
+    cap_load = idx2[charz.CAP_LOAD_K]
+    jobs = [(("pt",), plan.arc_job(idx1[i], [idx2[j]], f"resim_arc_{i}_{j}")),
+            (("cap",), plan.arc_job(cap_slew, [cap_load], "resim_arc_cap")),
+            *[((w,), seq.ConsJob(plan.bench, plan.info, out, cidx1[ci], cidx2[cj],
+                                 plan.loads[out][seq.CONS_LOAD_K], v,
+                                 plan._dir(f"resim_{w}_{ci}_{cj}_v{v}"), what=(w,)))
+              for w in ("setup", "hold")]]
+    t0 = time.time()
+    res = charz.run_jobs(jobs, len(jobs))
+    pt, cap = res[("pt",)][0], res[("cap",)][0]
+    cr = {"setup": res[("setup",)]["setup"], "hold": res[("hold",)]["hold"],
+          "probes": res[("setup",)]["probes"] + res[("hold",)]["probes"]}
+    libv, simv = {}, {}
+    for d in ("rise", "fall"):
+        libv[f"cell_{d}"] = tg.sub(f"cell_{d}")[0].floats("values")[i][j]
+        simv[f"cell_{d}"] = pt["arc"][d]["delay"]
+        libv[f"{d}_transition"] = tg.sub(f"{d}_transition")[0].floats("values")[i][j]
+        simv[f"{d}_transition"] = pt["arc"][d]["trans"]
+    pw = _one([g for g in outg.sub("internal_power") if g.attr("related_pin") == ck])
+    for d in ("rise", "fall"):
+        libv[f"{out} {d}_power"] = pw.sub(f"{d}_power")[0].floats("values")[i][j]
+        simv[f"{out} {d}_power"] = pt["arc"][d]["energy"]
+    for p, key in ((ck, "clk"), (dp, "d")):
+        pg = _one(cg.sub("pin", p))
+        ip = _one(pg.sub("internal_power"))
+        for d in ("rise", "fall"):
+            libv[f"{p} {d}_power"] = ip.sub(f"{d}_power")[0].floats("values")[0][i]
+            simv[f"{p} {d}_power"] = pt[f"{key}_{d}"]["energy"]
+            libv[f"{p} {d}_capacitance"] = float(pg.attr(f"{d}_capacitance"))
+            simv[f"{p} {d}_capacitance"] = cap[f"{key}_{d}"]["cap"]
+    # rise_constraint: D rising; setup captures v=1 on a D rise, hold keeps v=0 against one
+    setup_tab = "rise_constraint" if v == 1 else "fall_constraint"
+    hold_tab = "rise_constraint" if v == 0 else "fall_constraint"
+    libv[f"setup_rising {setup_tab}"] = \
+        cons["setup_rising"].sub(setup_tab)[0].floats("values")[ci][cj]
+    simv[f"setup_rising {setup_tab}"] = cr["setup"]
+    libv[f"hold_rising {hold_tab}"] = cons["hold_rising"].sub(hold_tab)[0].floats("values")[ci][cj]
+    simv[f"hold_rising {hold_tab}"] = cr["hold"]
+    ok = judge(libv, simv, tol, log)
+    log(f"resim: {'PASS' if ok else 'FAIL'} ({len(jobs)} ngspice processes, "
+        f"{cr['probes']} constraint probes, {time.time() - t0:.1f} s)")
+    return ok
+
 
 
 def main(argv=None):
@@ -133,11 +275,19 @@ def main(argv=None):
     ap.add_argument("lib")
     ap.add_argument("cell")
     ap.add_argument("--netlist-dir", default="build/ext")
+    ap.add_argument("--netlist", help="the cell's netlist instead of DIR/CELL/CELL.rc.spice")
     ap.add_argument("--seed", type=int, default=0)
+    ap.add_argument("--point", help="I,J: this delay-table point instead of a random one")
+    ap.add_argument("--cons", help="I,J,V: this constraint point of a flop (V=1: D rising)")
     ap.add_argument("--tol", type=float, default=0.10)
     ap.add_argument("--work", default="build/char")
     a = ap.parse_args(argv)
-    return 0 if resim(a.lib, a.cell, a.netlist_dir, a.seed, a.tol, a.work) else 1
+    point = tuple(int(x) for x in a.point.split(",")) if a.point else None
+    cons = tuple(int(x) for x in a.cons.split(",")) if a.cons else None
+    if (point and len(point) != 2) or (cons and len(cons) != 3):
+        raise SystemExit("--point wants I,J and --cons I,J,V")
+    return 0 if resim(a.lib, a.cell, a.netlist_dir, a.seed, a.tol, a.work,
+                      netlist=a.netlist, point=point, cons_point=cons) else 1
 
 
 if __name__ == "__main__":

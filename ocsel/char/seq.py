@@ -47,8 +47,8 @@ from dataclasses import dataclass
 from .. import spice
 from ..spice import fnum, node
 from .pipe import AnalysisFailed, NgPipe
-from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, Bench,
-                  leak_quantize, tmax_ns)
+from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, TAIL_TRIES,
+                  Bench, NotSettled, leak_quantize, tmax_ns)
 
 CONS_INDEX = (0.01, 0.5, 1.5)     # constraint and pulse-width slews (the kit's vio_3_3_1)
 CONS_LOAD_K = 2                   # Q load (load index) while probing constraints
@@ -59,6 +59,7 @@ EDGE_SETTLE_NS = 0.6              # window beyond the ramp for edges that do not
 TAIL_FRAC = 0.1                   # last fraction of a window ...
 TAIL_TOL_PJ = 1e-4                # ... may hold at most 1 % of the window energy + this
 INIT_HOLD_NS = 0.5                # D stays this long after an initialising clock edge
+INIT_RAMP_NS = 0.02               # ramp of the clock pulse that only sets the initial state
 LOW_MIN_NS = 1.0                  # a comfortable clock phase (beyond the ramps)
 Q_WAIT_NS = 2.0                   # probe window after the clock edge, plus the CLK ramp
                                   # (checked against the reference CLK->Q)
@@ -66,6 +67,16 @@ BRACKET_NS = 1.0                  # first constraint bracket: +-(this + ramps/2)
 BRACKET_TRIES = 4                 # doublings of the bracket before giving up
 LEAK_SET_NS = 4.0                 # transient that sets each leakage state
 MPW_D_SLEW = 0.0531329            # D slew while probing pulse widths (slew index 2)
+
+
+PROBE_TMAX_FLOOR_NS = 0.005
+
+
+def probe_tmax(rc: float, rd: float) -> float:
+    """Max timestep of constraint / pulse-width probes: ramp/8, at least 5 ps.
+    Against a 2 ps floor this moves setup/hold by at most 1 ps (= RES_NS) at
+    2-3x less cost (build/char/dev/tmax.py); delays at 50 % hardly depend on it."""
+    return max(min(rc, rd, 0.2) / 8, PROBE_TMAX_FLOOR_NS)
 
 
 class Wave:
@@ -115,26 +126,36 @@ class SeqArcJob:
     loads: list             # [C pF] of out
     cmax: float
     rundir: str = ""
+    tail_scale: float = 1.0   # doubled on a rerun when a window had not settled
 
-    def seq(self):
-        """[(name, pin, new value, iq after, q switches)] of the fixed sequence."""
+    def seq(self, full=True):
+        """[(name, pin, new value, iq after, q switches)] of the fixed sequence.
+        The pin-power windows E, F, I, K, L do not depend on the Q load: only the
+        first load's transient (full) has them."""
         c, d = self.info.clock, self.info.data
-        return [("A", c, 1, 0, None), ("A2", c, 0, 0, False), ("B", d, 1, 0, False),
-                ("C", c, 1, 1, True), ("D", c, 0, 1, False), ("E", c, 1, 1, False),
-                ("F", c, 0, 1, False), ("G", d, 0, 1, False), ("H", c, 1, 0, True),
-                ("I", c, 0, 0, False), ("K", c, 1, 0, False), ("L", c, 0, 0, False)]
+        s = [("A", c, 1, 0, None), ("A2", c, 0, 0, False), ("B", d, 1, 0, False),
+             ("C", c, 1, 1, True), ("D", c, 0, 1, False), ("E", c, 1, 1, False),
+             ("F", c, 0, 1, False), ("G", d, 0, 1, False), ("H", c, 1, 0, True),
+             ("I", c, 0, 0, False), ("K", c, 1, 0, False), ("L", c, 0, 0, False)]
+        return s if full else [w for w in s if w[0] not in ("E", "F", "I", "K", "L")]
 
-    def windows(self, c):
+    def windows(self, c, full=True):
         """[(name, pin, value, q after, q switches, t_start, t_end)], ramp."""
         r = self.slew * RAMP_PER_SLEW
-        wq = r + Q_SETTLE_NS + TAIL_NS_AT_CMAX * c / self.cmax
+        wq = r + Q_SETTLE_NS + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
         wi = r + EDGE_SETTLE_NS
         t, out = T0_NS, []
-        for name, pin, v, iq, sw in self.seq():
+        for name, pin, v, iq, sw in self.seq(full):
             w = wq if sw is not False else wi
             out.append((name, pin, v, _q(self.info, self.out, iq), sw, t, t + w))
             t += w
         return out, r
+
+    def est(self) -> float:
+        """Rough cost (time steps) for scheduling longest jobs first."""
+        r = self.slew * RAMP_PER_SLEW
+        return sum(self.windows(c, k == 0)[0][-1][6] / tmax_ns(r, c) * 2
+                   for k, c in enumerate(self.loads))
 
     def deck(self) -> str:
         b, vdd = self.bench, self.bench.vdd
@@ -144,7 +165,7 @@ class SeqArcJob:
         L += [".control"]
         on = node(self.out)
         for k, c in enumerate(self.loads):
-            wins, r = self.windows(c)
+            wins, r = self.windows(c, k == 0)
             waves = {p: Wave(0.0) for p in b.inputs}
             for _n, pin, v, _q1, _sw, ts, _te in wins:
                 waves[pin].edge(ts + r / 2, v * vdd, r)
@@ -152,7 +173,8 @@ class SeqArcJob:
             for p, w in waves.items():
                 L.append(f"alter @vin_{p.lower()}[pwl] = [ {w.pwl()} ]")
             L += [f"alter cl_{self.out.lower()} = {fnum(c * 1e-12)}",
-                  f"tran {fnum(tm * 1e-9)} {fnum((wins[-1][6] + 2 * tm) * 1e-9)} 0 {fnum(tm * 1e-9)}"]
+                  f"tran {fnum(tm * 1e-9)} {fnum((wins[-1][6] + 2 * tm) * 1e-9)} 0 "
+                  f"{fnum(tm * 1e-9)}"]
             for name, pin, v, q1, sw, ts, te in wins:
                 n = f"m{k}{name.lower()}"
                 ts_s, te_s = fnum(ts * 1e-9), fnum(te * 1e-9)
@@ -173,12 +195,21 @@ class SeqArcJob:
     def run(self) -> dict:
         """{k: {"arc": {"rise"|"fall": {delay, trans, energy}},
                 "clk_rise"/"clk_fall"/"d_rise"/"d_fall": {"energy", "cap"}}}"""
+        for attempt in range(TAIL_TRIES):
+            try:
+                return self._run_once()
+            except NotSettled:
+                if attempt == TAIL_TRIES - 1:
+                    raise
+                self.tail_scale *= 2
+
+    def _run_once(self) -> dict:
         out = spice.run(self.deck(), self.rundir)
         m = spice.results(out, "m")
         vdd = self.bench.vdd
         res = {}
         for k, c in enumerate(self.loads):
-            wins, r = self.windows(c)
+            wins, r = self.windows(c, k == 0)
             arc, pins = {}, {}
             for name, pin, v, q1, sw, ts, te in wins:
                 n = f"m{k}{name.lower()}"
@@ -189,12 +220,12 @@ class SeqArcJob:
                                        f"failed (load {c} pF); see deck.log")
                 vend = m[f"{n}_vend"]
                 if abs(vend - q1 * vdd) > SETTLE_TOL * vdd:
-                    raise RuntimeError(f"{self.rundir}: {self.out} at {vend:.4f} V, not "
+                    raise NotSettled(f"{self.rundir}: {self.out} at {vend:.4f} V, not "
                                        f"{q1 * vdd} V at the end of window {name} (load {c} pF)")
                 e_sup = -vdd * m[f"{n}_qdd"] * 1e12
                 e_tail = -vdd * m[f"{n}_qtl"] * 1e12
                 if abs(e_tail) > 0.01 * abs(e_sup) + TAIL_TOL_PJ:
-                    raise RuntimeError(f"{self.rundir}: window {name} (load {c} pF) has not "
+                    raise NotSettled(f"{self.rundir}: window {name} (load {c} pF) has not "
                                        f"settled: {e_tail:.3g} pJ in its last "
                                        f"{100 * TAIL_FRAC:.0f} % of {e_sup:.3g} pJ")
                 if sw:
@@ -261,7 +292,8 @@ class Prober:
         self.retries = getattr(self, "retries", 0) + attempt
         m = spice.results(out, "pb_")
         if "pb_vend" not in m:
-            raise RuntimeError(f"{self.ng.rundir}: probe {self.count}: no final Q value; see deck.log")
+            raise RuntimeError(f"{self.ng.rundir}: probe {self.count}: no final Q value; "
+                               "see deck.log")
         t50 = m.get("pb_t50")
         return (None if t50 is None else t50 * 1e9 - t_edge), m["pb_vend"]
 
@@ -290,20 +322,28 @@ class ConsJob:
     load: float
     v: int                  # the value D changes to (setup) / D holds at the edge (hold)
     rundir: str = ""
+    what: tuple = ("setup", "hold")
 
     def _timeline(self, b):
+        """Probe timing for bracket +-(b + ramps/2): a fast initialising clock pulse
+        (Q = !v), then the test edge at t_c (50 %)."""
         vdd = self.bench.vdd
         rc, rd = self.clk_slew * RAMP_PER_SLEW, self.d_slew * RAMP_PER_SLEW
         span = b + (rc + rd) / 2
-        early = max(span, span + rd + 0.2)
-        t_a = T0_NS + rc / 2
-        t_f = t_a + rc + LOW_MIN_NS
-        t_c = max(t_f + rc + LOW_MIN_NS, t_a + rc / 2 + INIT_HOLD_NS + rd / 2 + early)
-        t_end = t_c + rc / 2 + span + rd + Q_WAIT_NS + rc
-        tmax = min(rc, rd, 0.2) / 8
-        clk = lambda: Wave(0.0).edge(t_a, vdd, rc).edge(t_f, 0.0, rc).edge(t_c, vdd, rc)  # noqa: E731
-        return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, t_end=t_end, tmax=tmax,
-                    clk=clk)
+        early = span + rd + 0.2                 # D's first edge in hold probes
+        t_a = T0_NS + INIT_RAMP_NS / 2
+        t_f = t_a + LOW_MIN_NS
+        t_c = max(t_f + INIT_RAMP_NS / 2 + LOW_MIN_NS + rc / 2,
+                  t_a + INIT_RAMP_NS / 2 + INIT_HOLD_NS + rd / 2 + early)
+        tail = rc / 2 + Q_WAIT_NS + rc          # after the edge (or after D's last edge)
+        clk = lambda: (Wave(0.0).edge(t_a, vdd, INIT_RAMP_NS)   # noqa: E731
+                       .edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc))
+        return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, tail=tail,
+                    tmax=probe_tmax(rc, rd), clk=clk)
+
+    def est(self) -> float:
+        T = self._timeline(BRACKET_NS)
+        return 30 * (T["t_c"] + T["tail"] + T["span"] / 2) / T["tmax"]
 
     def run(self) -> dict:
         vdd, v = self.bench.vdd, self.v
@@ -315,8 +355,10 @@ class ConsJob:
                 T = self._timeline(b)
                 t_c, rd = T["t_c"], T["rd"]
 
-                def run_d(d, T=T):
-                    return pr.probe(T["clk"](), d, t_c - T["rc"] / 2, qv, T["t_end"], T["tmax"])
+                def run_d(d, t_last=0.0, T=T):
+                    """t_last: D's last edge relative to t_c (hold probes)."""
+                    t_end = t_c + max(0.0, t_last + rd / 2) + T["tail"]
+                    return pr.probe(T["clk"](), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"])
 
                 dly, vend = run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd))
                 if dly is None or abs(vend - qv * vdd) > SETTLE_TOL * vdd:
@@ -336,15 +378,15 @@ class ConsJob:
 
                 def hold_ok(h):
                     return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
-                                    .edge(t_c + h, (1 - v) * vdd, rd)))
+                                    .edge(t_c + h, (1 - v) * vdd, rd), t_last=h))
 
                 sp = T["span"]
-                if setup_ok(-sp) or not setup_ok(sp) or hold_ok(-sp) or not hold_ok(sp):
+                tests = {"setup": setup_ok, "hold": hold_ok}
+                if any(tests[w](-sp) or not tests[w](sp) for w in self.what):
                     b *= 2
                     continue
-                setup, ns = _bisect(setup_ok, -sp, sp)
-                hold, nh = _bisect(hold_ok, -sp, sp)
-                return {"setup": setup, "hold": hold, "ref": ref, "probes": pr.count}
+                res = {w: _bisect(tests[w], -sp, sp)[0] for w in self.what}
+                return {**res, "ref": ref, "probes": pr.count}
             raise RuntimeError(f"{self.rundir}: setup/hold not bracketed within "
                                f"+-{b / 2 + (T['rc'] + T['rd']) / 2:.2f} ns")
         finally:
@@ -362,12 +404,16 @@ class MpwJob:
     level: str              # "high" | "low"
     rundir: str = ""
 
+    def est(self) -> float:
+        rc, rd = self.clk_slew * RAMP_PER_SLEW, MPW_D_SLEW * RAMP_PER_SLEW
+        return 26 * (3 * rc + 2 * LOW_MIN_NS + Q_WAIT_NS + BRACKET_NS) / probe_tmax(rc, rd)
+
     def run(self) -> dict:
         vdd = self.bench.vdd
         rc, rd = self.clk_slew * RAMP_PER_SLEW, MPW_D_SLEW * RAMP_PER_SLEW
-        tmax = min(rc, rd, 0.2) / 8
-        t_a = T0_NS + rc / 2                               # initialising edge: Q = !v
-        t_d = t_a + rc / 2 + INIT_HOLD_NS + rd / 2         # D -> v while CLK is high
+        tmax = probe_tmax(rc, rd)
+        t_a = T0_NS + INIT_RAMP_NS / 2                     # initialising edge: Q = !v
+        t_d = t_a + INIT_RAMP_NS / 2 + INIT_HOLD_NS + rd / 2   # D -> v while CLK is high
         pr = Prober(self.bench, self.info, self.out, self.load, self.rundir)
         widths, refs = {}, {}
         try:
@@ -376,16 +422,20 @@ class MpwJob:
 
                 def play(w, v=v, qv=qv):
                     d = Wave((1 - v) * vdd).edge(t_d, v * vdd, rd)
-                    clk = Wave(0.0).edge(t_a, vdd, rc)
+                    clk = Wave(0.0).edge(t_a, vdd, INIT_RAMP_NS)
                     if self.level == "high":
-                        t_f = t_d + rd / 2 + LOW_MIN_NS + rc / 2
-                        t_c = t_f + rc + LOW_MIN_NS
-                        clk.edge(t_f, 0.0, rc).edge(t_c, vdd, rc).edge(t_c + w, 0.0, rc)
+                        # fast fall, a long low phase, then the pulse under test
+                        t_f = t_d + rd / 2 + INIT_RAMP_NS / 2 + 0.1
+                        t_c = t_f + INIT_RAMP_NS / 2 + LOW_MIN_NS + rc / 2
+                        clk.edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc) \
+                           .edge(t_c + w, 0.0, rc)
+                        t_end = t_c + w + rc + Q_WAIT_NS
                     else:
-                        t_f = t_d + rd / 2 + LOW_MIN_NS + rc / 2
+                        # the low pulse under test, then the capturing edge
+                        t_f = t_d + rd / 2 + rc / 2 + 0.1
                         t_c = t_f + w
                         clk.edge(t_f, 0.0, rc).edge(t_c, vdd, rc)
-                    t_end = t_c + w + rc + Q_WAIT_NS + rc
+                        t_end = t_c + rc / 2 + Q_WAIT_NS + rc
                     return pr.probe(clk, d, t_c - rc / 2, qv, t_end, tmax)
 
                 lo, hi = rc, rc + BRACKET_NS
@@ -409,7 +459,8 @@ class MpwJob:
                         break
                     hi = lo + 2 * (hi - lo)
                 else:
-                    raise RuntimeError(f"{self.rundir}: no passing {self.level} pulse up to {hi} ns")
+                    raise RuntimeError(f"{self.rundir}: no passing {self.level} pulse up to "
+                                       f"{hi} ns")
                 widths[v], _n = _bisect(ok, lo, hi)
             return {"width": max(widths.values()), "widths": widths, "refs": refs,
                     "ramp": rc, "probes": pr.count}
@@ -541,7 +592,7 @@ class SeqPlan:
         self.info = seq_info(spec)
         self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
         self.out = self.outputs[0]
-        netlist = os.path.abspath(netlist or charz.cell_netlist(netlist_dir, cell))
+        netlist = charz.snapshot(netlist or charz.cell_netlist(netlist_dir, cell), workdir)
         ports = spice.subckt_ports(netlist, cell)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
         self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)

@@ -33,6 +33,13 @@ def leak_quantize(nw: float, vdd: float) -> float:
     return round(nw / q) * q + 0.0
 
 
+TAIL_TRIES = 3          # a job whose edges have not settled is rerun with the tail doubled
+
+
+class NotSettled(RuntimeError):
+    """An edge had not settled by the end of its window."""
+
+
 def tmax_ns(ramp_ns: float, c_pf: float) -> float:
     """Max timestep: min(ramp, 10 ps + 8 kOhm * C, 200 ps) / 16.
 
@@ -86,14 +93,19 @@ class ArcJob:
     cmax: float             # max_capacitance of `out`
     other_loads: dict = field(default_factory=dict)   # other outputs -> C pF
     rundir: str = ""
+    tail_scale: float = 1.0   # doubled on a rerun when an edge had not settled (weak pull-ups)
 
     def edges(self, c):
         """Timing of one transient at load c (ns): (t_rise_start, t_fall_start, t_stop, ramp)."""
         r = self.slew * RAMP_PER_SLEW
-        w = r + SETTLE_NS + TAIL_NS_AT_CMAX * c / self.cmax
+        w = r + SETTLE_NS + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
         ta = T0_NS
         tb = ta + w
         return ta, tb, tb + w, r
+
+    def est(self) -> float:
+        """Rough cost (time steps) for scheduling longest jobs first."""
+        return sum(self.edges(c)[2] / tmax_ns(self.edges(c)[3], c) for c in self.loads)
 
     def deck(self) -> str:
         b, vdd = self.bench, self.bench.vdd
@@ -133,6 +145,15 @@ class ArcJob:
 
     def run(self) -> dict:
         """{(k, input_edge 'r'|'f'): {delay, trans, energy, cap, out_dir}} (ns, pJ, pF)."""
+        for attempt in range(TAIL_TRIES):
+            try:
+                return self._run_once()
+            except NotSettled:
+                if attempt == TAIL_TRIES - 1:
+                    raise
+                self.tail_scale *= 2
+
+    def _run_once(self) -> dict:
         out = spice.run(self.deck(), self.rundir)
         m = spice.results(out, "m")
         vdd = self.bench.vdd
@@ -148,7 +169,7 @@ class ArcJob:
                                        f"(load {c} pF, input edge {e}); see deck.log")
                 vend = m[f"{n}_vend"]
                 if abs(vend - v1 * vdd) > SETTLE_TOL * vdd:
-                    raise RuntimeError(f"{self.rundir}: {self.out} at {vend:.4f} V, not settled "
+                    raise NotSettled(f"{self.rundir}: {self.out} at {vend:.4f} V, not settled "
                                        f"to {v1 * vdd} V at window end (load {c} pF, edge {e})")
                 t50 = m[f"{n}_t50"] * 1e9
                 res[(k, e)] = {

@@ -1,12 +1,6 @@
-"""Cell specs for characterization: the registry (ocsel.library.CELLS) first.
+"""Cell specs for characterization: the registry, ocsel.library.CELLS.
 
-Cells not yet in the registry can be characterized from PENDING, which holds
-the specs proposed for it (issue 3).  Once a cell is in the registry its
-registry spec is used and the PENDING entry is ignored, so PENDING can be
-deleted entry by entry as the registry grows.
-
-Sequential cells (kind "seq") need one field beyond name/kind/build/inputs/
-outputs/function: `seq`, a dict describing the state element the Liberty
+Sequential cells (kind "seq") carry `seq`, the state element the Liberty
 `ff` group is written from:
 
     seq = {"ff": ("IQ", "IQN"),      # state variable names (Liberty ff group)
@@ -17,50 +11,16 @@ and every output's function must be one of the two state variables.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import library
 
 
-@dataclass(frozen=True)
-class PendingSpec:
-    """Same fields as ocsel.library.CellSpec plus `seq`."""
-    name: str
-    kind: str
-    build: str
-    inputs: tuple = ()
-    outputs: tuple = ()
-    function: dict = field(default_factory=dict)
-    seq: dict = None
-
-
-PENDING = {s.name: s for s in [
-    PendingSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"},
-                seq={"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
-    PendingSpec("ocsel__tiehi_1", "logic", "tie:tiehi(1)", (), ("HI",), {"HI": "1"}),
-    PendingSpec("ocsel__tielo_1", "logic", "tie:tielo(1)", (), ("LO",), {"LO": "0"}),
-]}
-
-
 def get(name: str):
-    """The registry's spec; PENDING's for cells not in it yet.  A registry seq cell
-    without the `seq` field borrows it from PENDING if the two agree on
-    everything else."""
-    if name in library.CELLS:
-        s = library.CELLS[name]
-        if s.kind == "seq" and not getattr(s, "seq", None) and name in PENDING:
-            p = PENDING[name]
-            same = (p.kind, tuple(p.inputs), tuple(p.outputs), dict(p.function)) == \
-                (s.kind, tuple(s.inputs), tuple(s.outputs), dict(s.function))
-            if not same:
-                raise SystemExit(f"{name}: registry spec {s} disagrees with the pending one "
-                                 f"{p}; add the `seq` field to the registry")
-            return PendingSpec(s.name, s.kind, s.build, tuple(s.inputs), tuple(s.outputs),
-                               dict(s.function), seq=p.seq)
-        return s
-    if name in PENDING:
-        return PENDING[name]
-    return library.spec(name)          # raises the registry's "unknown cell" error
+    s = library.spec(name)
+    if s.kind == "seq" and not s.seq:
+        raise SystemExit(f"{name}: sequential cell without a `seq` description in ocsel.library")
+    return s
 
 
 @dataclass(frozen=True)

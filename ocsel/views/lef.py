@@ -24,7 +24,7 @@ from .gds import CONDUCTORS, ViewError, read, rects, um
 HEADER = ('VERSION 5.7 ;\n'
           'BUSBITCHARS "[]" ;\n'
           'DIVIDERCHAR "/" ;\n')
-CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 POWER = {  # net -> (USE, SHAPE ABUTMENT?)
     "VPWR": ("POWER", True),
     "VGND": ("GROUND", True),

@@ -7,6 +7,7 @@ met3..met5 and via2..via4 from ocsel.views.rules_upper (kit rule values).
 """
 from __future__ import annotations
 
+import math
 import sys
 
 from ..tech import rules as R, row
@@ -47,6 +48,27 @@ def _pad(enc, direction, cut, rotate=False):
     along_x = (direction == "HORIZONTAL") != rotate
     ex, ey = (e1, e) if along_x else (e, e1)
     return cut / 2 + ex, cut / 2 + ey
+
+
+STRETCH = ("met3", "met4", "met5")
+
+
+def _fit(hx: float, hy: float, layer) -> tuple:
+    """Stretch a via pad on met3..met5 along its layer's direction until it
+    meets the layer's minimum area, so that a power-grid via stack leaves no
+    pad under met3.6 / met4.4a.  li1, met1 and met2 pads stay minimal: cell
+    pins sit 0.48 apart and the router patches those layers' areas itself."""
+    name, direction, _, _, _, area = layer
+    if name not in STRETCH:
+        return hx, hy
+    grid = 0.005
+    if 4 * hx * hy >= area - 1e-12:
+        return hx, hy
+    if direction == "HORIZONTAL":
+        hx = math.ceil(area / (4 * hy) / grid - 1e-9) * grid
+    else:
+        hy = math.ceil(area / (4 * hx) / grid - 1e-9) * grid
+    return round(hx, 3), round(hy, 3)
 
 
 def techlef() -> str:
@@ -90,9 +112,9 @@ def techlef() -> str:
                 continue        # symmetric: the rotated via is the same
             vname = VIA_NAMES[i] + ("_R" if rot else "")
             L.append(f"VIA {vname} DEFAULT")
-            for lname, hx, hy in ((lo[0], *_pad(eb, lo[1], size, rot)),
+            for lname, hx, hy in ((lo[0], *_fit(*_pad(eb, lo[1], size, rot), lo)),
                                   (cut, size / 2, size / 2),
-                                  (hi[0], *_pad(ea, hi[1], size, rot))):
+                                  (hi[0], *_fit(*_pad(ea, hi[1], size, rot), hi))):
                 L += [f"  LAYER {lname} ;", f"    RECT {n(-hx)} {n(-hy)} {n(hx)} {n(hy)} ;"]
             L += [f"END {vname}", ""]
     L.append("END LIBRARY")

@@ -1,0 +1,7 @@
+# counter: one clock, 5 ns (200 MHz); inputs and outputs against the same clock
+create_clock -name clk -period 5.0 [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_input_delay 0.5 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 0.5 -clock clk [all_outputs]
+set_load 0.005 [all_outputs]
+set_input_transition 0.1 [all_inputs]
