@@ -154,32 +154,7 @@ def test_resim_passes_on_real_lib_and_fails_on_halved_delays(tmp_path):
     assert re.search(r"FAIL\s+cell_(rise|fall)", p.stdout), p.stdout
 
 
-def test_committed_lib_matches_regeneration(tmp_path):
-    """Regenerate the committed lib's cells; compare at rtol 0.02 (it is deterministic)."""
-    need_lib()
-    need_tool("ngspice")
-    cells = lib_cells(LIB)
-    need_netlists(cells)
-    miss = [c for c in cells if not (REPO / "build/gds" / f"{c}.gds").exists()]
-    if miss:
-        pytest.skip(f"GDS missing for {miss} (python -m ocsel.build)")
-    m = re.search(r"ocsel__([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)", LIB.name)
-    corner, temp = m.group(1), (-1 if m.group(2) else 1) * int(m.group(3))
-    vdd = f"{m.group(4)}.{m.group(5)}"
-    out = tmp_path / LIB.name
-    p = run_mod("ocsel.char", "--cells", ",".join(cells), "--corner", corner, "--temp", temp,
-                "--vdd", vdd, "--out", out, "--work", tmp_path / "work",
-                "--jobs", os.cpu_count() or 1)
-    assert p.returncode == 0, p.stdout + p.stderr
-    p = run_mod("ocsel.char.compare", LIB, out, "--rtol", "0.02")
-    assert p.returncode == 0, p.stdout + p.stderr
-    # and the same compare rejects the regenerated lib with one value halved
-    bad = damage(out, tmp_path / "regen_bad.lib", halve_one_cell_rise)
-    p = run_mod("ocsel.char.compare", LIB, bad, "--rtol", "0.02")
-    assert p.returncode == 1, p.stdout + p.stderr
 
-
-@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
 def test_sta_reads_each_corner_lib_without_warnings(tmp_path, corner):
     """Every corner of ocsel.spice.CORNERS that has been built (build/lib) or
     committed (lib/) reads in OpenSTA without a warning, under its own name."""

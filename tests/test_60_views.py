@@ -21,9 +21,11 @@ def test_committed_lef_equals_regenerated(name):
         f"lib/{name} differs from the regenerated {built}: run `make lib` and commit"
 
 
-def test_committed_liberty_equals_regenerated():
-    built = os.path.join(BUILD, "lib", "ocsel__tt_025C_1v80.lib")
-    r = run("ocsel.char.compare", os.path.join(ROOT, "lib", "ocsel__tt_025C_1v80.lib"), built, "--rtol", "0.02")
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+def test_committed_liberty_equals_regenerated(corner):
+    built = os.path.join(BUILD, "lib", f"ocsel__{corner}.lib")
+    assert os.path.exists(built), "Liberty not built: run through `make test`"
+    r = run("ocsel.char.compare", os.path.join(ROOT, "lib", f"ocsel__{corner}.lib"), built, "--rtol", "0.02")
     assert r.returncode == 0, r.stdout + r.stderr
 
 
