@@ -154,7 +154,7 @@ def test_resim_passes_on_real_lib_and_fails_on_halved_delays(tmp_path):
     assert re.search(r"FAIL\s+cell_(rise|fall)", p.stdout), p.stdout
 
 
-
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
 def test_sta_reads_each_corner_lib_without_warnings(tmp_path, corner):
     """Every corner of ocsel.spice.CORNERS that has been built (build/lib) or
     committed (lib/) reads in OpenSTA without a warning, under its own name."""
