@@ -12,6 +12,8 @@ import sys
 
 import klayout.db as kdb
 
+from . import library
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -56,8 +58,12 @@ def signoff(cells) -> str:
             if k == "dc":
                 sims.append(f"DC test {'pass' if v['pass'] else 'FAIL'}")
             else:
-                what = "clocked samples" if r["kind"] == "seq" else "vectors"
-                sims.append(f"{k} {v['vectors']} {what} {'pass' if v['pass'] else 'FAIL'}")
+                if r["kind"] == "seq":
+                    what = f"{v['vectors']} clocked samples"
+                else:
+                    n = len(library.spec(r["cell"]).inputs)
+                    what = f"all {2 ** n} vectors ({v['vectors']} samples)"
+                sims.append(f"{k} {what} {'pass' if v['pass'] else 'FAIL'}")
         rows.append(f"| {c} | {w:.2f} | {round(w / 0.48)} | {r['magic_drc_framed']} / {r['magic_drc_array']} | "
                     f"{r['klayout_drc_framed']} / {r['klayout_drc_array']} | "
                     f"{lvs_text(r)} | {'; '.join(sims)} | "

@@ -26,6 +26,8 @@ tools (magic, netgen, klayout, ngspice, iverilog, sta, openroad) and the kit (`$
 | extracted netlists (devices; +C; +RC) | `build/ext/<cell>/` |
 | regenerated LEF (cells, technology) and Liberty | `build/lib/`; `make lib` copies them to `lib/` for committing |
 | sign-off table (one row per cell, with the commit) | `reports/signoff.md` |
+| ORFS platform (generated from `ocsel/tech` and the build) | `build/platform/` |
+| blocks placed and routed on our cells, signed off (DRC, LVS, STA at three corners) | `build/block/<design>/`, report `reports/block.md` |
 | picture of the cells | `docs/cells.png` (`make docs`) |
 
 Sign off one GDS file, for example a damaged copy: `.venv/bin/python -m ocsel.signoff.run CELL --gds PATH --out DIR`
@@ -40,8 +42,13 @@ Sign off one GDS file, for example a damaged copy: `.venv/bin/python -m ocsel.si
 | `ocsel/library.py` | the cell registry every flow step iterates |
 | `ocsel/signoff/`, `flow/` | sign-off steps (Python and Magic Tcl) |
 | `ocsel/views/`, `ocsel/char/` | LEF writers and checks; Liberty characterisation |
+| `ocsel/block/`, `flow/platform/`, `flow/designs/`, `flow/block.mk` | OpenROAD-flow-scripts platform and the test blocks |
 | `cells/<cell>/` | hand-written schematic `<cell>.spice` and Verilog model `<cell>.v` |
 | `lib/`, `reports/`, `docs/` | committed views, generated reports, the template and design notes |
 | `tests/` | tiered tests; `tests/cases/` inputs we write ourselves |
 
 The row template is described in [docs/template.md](docs/template.md).
+
+Cells today: `ocsel__tapvpwrvgnd_1`, `ocsel__fill_{1,2,4,8}`, `ocsel__inv_{1,2,4}`, `ocsel__buf_{1,2,4}`,
+`ocsel__clkbuf_{2,4}`, `ocsel__tiehi_1`, `ocsel__tielo_1`, `ocsel__nand2_1`, `ocsel__nor2_1`, `ocsel__dfxtp_1`;
+Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`.
