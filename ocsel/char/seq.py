@@ -47,8 +47,8 @@ from dataclasses import dataclass
 from .. import spice
 from ..spice import fnum, node
 from .pipe import AnalysisFailed, NgPipe
-from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX, TAIL_TRIES,
-                  Bench, NotSettled, leak_quantize, tmax_ns)
+from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX,
+                  Bench, NotSettled, TailRetry, leak_quantize, tmax_ns)
 
 CONS_INDEX = (0.01, 0.5, 1.5)     # constraint and pulse-width slews (the kit's vio_3_3_1)
 CONS_LOAD_K = 2                   # Q load (load index) while probing constraints
@@ -118,7 +118,7 @@ def seq_bench(bench: Bench, info):
 # CLK -> Q arc, pin power and capacitance: one batch process per CLK slew
 
 @dataclass
-class SeqArcJob:
+class SeqArcJob(TailRetry):
     bench: Bench
     info: object            # specs.SeqInfo
     out: str
@@ -195,13 +195,7 @@ class SeqArcJob:
     def run(self) -> dict:
         """{k: {"arc": {"rise"|"fall": {delay, trans, energy}},
                 "clk_rise"/"clk_fall"/"d_rise"/"d_fall": {"energy", "cap"}}}"""
-        for attempt in range(TAIL_TRIES):
-            try:
-                return self._run_once()
-            except NotSettled:
-                if attempt == TAIL_TRIES - 1:
-                    raise
-                self.tail_scale *= 2
+        return self.run_settled()
 
     def _run_once(self) -> dict:
         out = spice.run(self.deck(), self.rundir)

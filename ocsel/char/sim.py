@@ -51,6 +51,20 @@ def tmax_ns(ramp_ns: float, c_pf: float) -> float:
     return min(ramp_ns, 0.010 + 8.0 * c_pf, 0.200) / 16
 
 
+class TailRetry:
+    """Mixin for transient jobs: rerun `_run_once` with the settling tail
+    doubled (up to TAIL_TRIES times) while an edge has not settled."""
+
+    def run_settled(self) -> dict:
+        for attempt in range(TAIL_TRIES):
+            try:
+                return self._run_once()
+            except NotSettled:
+                if attempt == TAIL_TRIES - 1:
+                    raise
+                self.tail_scale *= 2
+
+
 @dataclass
 class Bench:
     """What every deck of one cell at one corner shares."""
@@ -81,7 +95,7 @@ class Bench:
 
 
 @dataclass
-class ArcJob:
+class ArcJob(TailRetry):
     bench: Bench
     out: str
     pin: str
@@ -145,13 +159,7 @@ class ArcJob:
 
     def run(self) -> dict:
         """{(k, input_edge 'r'|'f'): {delay, trans, energy, cap, out_dir}} (ns, pJ, pF)."""
-        for attempt in range(TAIL_TRIES):
-            try:
-                return self._run_once()
-            except NotSettled:
-                if attempt == TAIL_TRIES - 1:
-                    raise
-                self.tail_scale *= 2
+        return self.run_settled()
 
     def _run_once(self) -> dict:
         out = spice.run(self.deck(), self.rundir)
