@@ -19,7 +19,10 @@ def test_damage_is_caught(name, tmp_path, built_gds):
     d = CASES[name]
     src = os.path.join(built_gds, f"{d['cell']}.gds")
     dst = tmp_path / f"{d['cell']}.gds"
-    r = run("ocsel.signoff.damage", src, str(dst), d["op"], ",".join(d["layers"]), *map(str, d["box"]))
+    if d["op"] == "swap":
+        r = run("ocsel.signoff.damage", src, str(dst), "swap", *d["pins"])
+    else:
+        r = run("ocsel.signoff.damage", src, str(dst), d["op"], ",".join(d["layers"]), *map(str, d["box"]))
     assert r.returncode == 0, r.stderr
     r = run("ocsel.signoff.run", d["cell"], "--gds", str(dst), "--out", str(tmp_path / "so"))
     assert r.returncode == 1, r.stdout + r.stderr
@@ -33,6 +36,12 @@ def test_damage_that_misses_is_refused(tmp_path, built_gds):
     r = run("ocsel.signoff.damage", os.path.join(built_gds, "ocsel__inv_1.gds"), str(tmp_path / "x.gds"),
             "remove", "met2", "0", "0", "0.1", "0.1")
     assert r.returncode != 0 and "removes nothing" in r.stderr
+
+
+def test_swap_of_an_absent_pin_is_refused(tmp_path, built_gds):
+    r = run("ocsel.signoff.damage", os.path.join(built_gds, "ocsel__nand2_1.gds"), str(tmp_path / "x.gds"),
+            "swap", "A", "Q")
+    assert r.returncode != 0 and "no label Q" in r.stderr
 
 
 def test_signoff_on_missing_gds_names_it(tmp_path):

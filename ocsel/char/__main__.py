@@ -50,6 +50,14 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             alljobs += [((ci, c, *k), j) for k, j in pl.jobs()]
     alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
     res = charz.run_jobs(alljobs, jobs, log)
+    more = []                      # full tables of screened arcs (charz.SCREEN_MAX)
+    for (ci, c), pl in plans.items():
+        if hasattr(pl, "followup"):
+            more += [((ci, c, *k), j) for k, j in pl.followup(
+                {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c})]
+    if more:
+        more.sort(key=lambda kj: _cost(kj[1]))
+        res.update(charz.run_jobs(more, jobs, log))
     libs = []
     for ci, (corner, temp, vdd) in enumerate(corners):
         out_cells = []

@@ -26,6 +26,15 @@ N_LOAD = 7
 
 STATE_TOL = 0.05        # DC output vs function, fraction of VDD
 
+# Side-state screening: an arc (output, related pin, sense) with more than
+# SCREEN_MAX sensitizing side states (a 4:2 compressor's SUM has 16 per pin)
+# is first simulated for every side at slew index SCREEN_SLEW_I over all
+# loads; the full table is then built from the side with the largest mean
+# delay there (timing and power from that side only).  Arcs with up to
+# SCREEN_MAX sides keep the elementwise max over all of them.
+SCREEN_MAX = 2
+SCREEN_SLEW_I = 3
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")
 
@@ -144,21 +153,52 @@ class CellPlan:
                       job_dir(self.workdir, self.cname, self.cell, tag))
 
     def jobs(self):
-        """[(key, job)] for the full tables, plus ('leak', LeakJob)."""
+        """[(key, job)] for the full tables, plus ('leak', LeakJob); arcs with
+        many side states get only their screening jobs here (see followup)."""
         js = []
+        self.screened = {}          # (o, p, sense) -> [(side, f0, f1, sn)]
+        self.chosen = {}            # (o, p, sense) -> sn kept after screening
         for o in self.outputs:
             for p in self.inputs:
+                groups = {}
                 for side, f0, f1, sense in vectors(self.exprs[o], self.inputs, p):
-                    sn = _sidename(side, self.inputs)
-                    for i, s in enumerate(SLEW_INDEX):
-                        js.append(((o, p, sn, sense, i),
-                                   self.arc_job(o, p, side, f0, f1, s, self.loads[o],
-                                                f"{o}_{p}_{sn}_s{i}")))
+                    groups.setdefault(sense, []).append((side, f0, f1, _sidename(side, self.inputs)))
+                for sense, sides in groups.items():
+                    screen = len(sides) > SCREEN_MAX
+                    if screen:
+                        self.screened[(o, p, sense)] = sides
+                    for side, f0, f1, sn in sides:
+                        for i, s in enumerate(SLEW_INDEX):
+                            if screen and i != SCREEN_SLEW_I:
+                                continue
+                            js.append(((o, p, sn, sense, i),
+                                       self.arc_job(o, p, side, f0, f1, s, self.loads[o],
+                                                    f"{o}_{p}_{sn}_s{i}")))
         states = [dict(zip(self.inputs, bits))
                   for bits in itertools.product((0, 1), repeat=len(self.inputs))]
         self.states = states
         js.append((("leak",), LeakJob(self.bench, states, {o: self.loads[o][0] for o in self.outputs},
                                       job_dir(self.workdir, self.cname, self.cell, "leak"))))
+        return js
+
+    def followup(self, res, only=None):
+        """After the screening jobs have run (res: {key: result}): pick the
+        worst side of each screened arc (or of those (out, pin) in `only`)
+        and return its remaining table jobs."""
+        js = []
+        for (o, p, sense), sides in self.screened.items():
+            if only is not None and (o, p) not in only:
+                continue
+            def mean_delay(sn):
+                r = res[(o, p, sn, sense, SCREEN_SLEW_I)]
+                return sum(v["delay"] for v in r.values()) / len(r)
+            side, f0, f1, sn = max(sides, key=lambda t: mean_delay(t[3]))
+            self.chosen[(o, p, sense)] = sn
+            for i, s in enumerate(SLEW_INDEX):
+                if i != SCREEN_SLEW_I:
+                    js.append(((o, p, sn, sense, i),
+                               self.arc_job(o, p, side, f0, f1, s, self.loads[o],
+                                            f"{o}_{p}_{sn}_s{i}")))
         return js
 
     def check_states(self, vout, vdd):
@@ -193,7 +233,12 @@ class CellPlan:
             for key, r in res.items():
                 if key[0] != o:
                     continue
-                _, p, _sn, sense, i = key
+                _, p, sn, sense, i = key
+                kept = self.chosen.get((o, p, sense))
+                if (o, p, sense) in self.screened and sn != kept:
+                    if kept is None:
+                        raise RuntimeError(f"{self.cell}/{o}: screened arc {p} {sense} has no chosen side")
+                    continue
                 t = timing.setdefault((p, sense), {n: [[None] * nk for _ in SLEW_INDEX]
                                                    for n in TABLES})
                 pw = power.setdefault(p, {n: [[None] * nk for _ in SLEW_INDEX]

@@ -129,6 +129,18 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
         if t:
             plan.loads[p.args[0]] = t[0].sub("cell_rise")[0].floats("index_2")[0]
     vecs = charz.vectors(plan.exprs[out], plan.inputs, pin)
+    # arcs whose tables came from one screened side (charz.SCREEN_MAX): screen
+    # again the same way and keep that side only
+    allj = dict(plan.jobs())
+    scr = [(k, j) for k, j in allj.items()
+           if k[0] == out and k[1] == pin and (out, pin, k[3]) in plan.screened]
+    if scr:
+        sres = charz.run_jobs(scr, min(len(scr), os.cpu_count() or 1))
+        plan.followup(sres, only={(out, pin)})
+        keep = {(sense_, sn) for (o_, p_, sense_), sn in plan.chosen.items() if o_ == out and p_ == pin}
+        vecs = [v for v in vecs if (out, pin, v[3]) not in plan.screened
+                or (v[3], charz._sidename(v[0], plan.inputs)) in keep]
+        log(f"resim: screened {len(scr)} side states, kept {sorted(keep)}")
     jobs = []
     for n, (side, f0, f1, s) in enumerate(vecs):
         jobs.append((("pt", n, s), plan.arc_job(out, pin, side, f0, f1, idx1[i], [idx2[j]],

@@ -4,6 +4,9 @@ python -m ocsel.signoff.damage IN.gds OUT.gds OP LAYER[,LAYER..] X0 Y0 X1 Y1
   OP = add     draw the box on each layer
   OP = remove  cut the box out of each layer (all shapes flattened first)
 LAYER is a kit name from ocsel.tech.LAYER (li1, li1_pin, met1, licon1, ...).
+
+python -m ocsel.signoff.damage IN.gds OUT.gds swap PIN1 PIN2
+  exchange the texts of two pin labels (two inputs wired the wrong way round)
 """
 from __future__ import annotations
 
@@ -46,8 +49,39 @@ def damage(src: str, dst: str, op: str, layers: list[str], box: tuple[float, flo
     ly.write(dst, opt)
 
 
+def swap(src: str, dst: str, p1: str, p2: str) -> None:
+    """Exchange the label texts p1 and p2 on every layer of the top cell."""
+    if p1 == p2:
+        raise SystemExit("swap needs two different pin names")
+    ly = kdb.Layout()
+    ly.read(src)
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise SystemExit(f"{src}: expected one top cell")
+    top = tops[0]
+    found = {p1: 0, p2: 0}
+    for li in ly.layer_indexes():
+        for sh in list(top.shapes(li).each()):
+            if not sh.is_text() or sh.text_string not in found:
+                continue
+            found[sh.text_string] += 1
+            t = sh.text
+            t.string = p2 if sh.text_string == p1 else p1
+            sh.text = t
+    missing = [p for p, n in found.items() if n == 0]
+    if missing:
+        raise SystemExit(f"{src}: no label {' or '.join(missing)} to swap")
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(dst, opt)
+    print(f"swapped {p1} ({found[p1]} labels) and {p2} ({found[p2]} labels)")
+
+
 if __name__ == "__main__":
     a = sys.argv[1:]
+    if len(a) == 5 and a[2] == "swap":
+        swap(a[0], a[1], a[3], a[4])
+        raise SystemExit(0)
     if len(a) != 8:
         raise SystemExit(__doc__)
     damage(a[0], a[1], a[2], a[3].split(","), tuple(float(v) for v in a[4:8]))
