@@ -42,6 +42,13 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__nor2_1", "logic", "gates:nor2(1)", ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
     CellSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"},
              seq={"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
+    CellSpec("ocsel__fa_1", "logic", "adders:fa(1)", ("A", "B", "CIN"), ("COUT", "SUM"),
+             {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
+    CellSpec("ocsel__cmp42_1", "logic", "adders:cmp42(1)", ("X1", "X2", "X3", "X4", "CIN"),
+             ("CARRY", "COUT", "SUM"),
+             {"COUT": "(X1&X2)|(X1&X3)|(X2&X3)", "SUM": "X1^X2^X3^X4^CIN",
+              "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}),
+    CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

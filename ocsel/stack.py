@@ -71,7 +71,8 @@ def _parse(tok: str, is_gate: bool):
 
 class Builder:
     def __init__(self, name: str, sites: int, n: str, p: str, wn: float, wp: float,
-                 x_start: float | None = None, cg: float = R.LICON_S_GATE, gg: float = R.POLY_S):
+                 x_start: float | None = None, cg: float = R.LICON_S_GATE, gg: float = R.POLY_S,
+                 cg_at: dict | None = None):
         self.c = frame(name, sites)
         self.name, self.w = name, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
@@ -83,6 +84,9 @@ class Builder:
         # cg: contact-to-gate gap, gg: least gate-to-gate gap; cells that put
         # li1 in the gap beside every gate widen them (see seq.py)
         self.cg, self.gg = cg, gg
+        # cg_at: {slot column index: gap}, a wider contact-to-gate gap on both
+        # sides of only those slots (e.g. a drain join crossing the gap)
+        self.cg_at = dict(cg_at or {})
         self._place(row.DIFF_EDGE + R.DIFF_ENC_LICON if x_start is None else x_start)
         if self.cols[-1].x1 + R.DIFF_ENC_LICON > self.w - row.DIFF_EDGE + 1e-9:
             raise ValueError(f"{name}: columns need {self.cols[-1].x1 + R.DIFF_ENC_LICON + row.DIFF_EDGE:.3f} um,"
@@ -96,7 +100,7 @@ class Builder:
     # ---- placement -------------------------------------------------------
     def _place(self, x: float) -> None:
         prev = None
-        for col in self.cols:
+        for idx, col in enumerate(self.cols):
             brk = col.kind == "gate" and col.n[0] == col.p[0] == "G"   # diffusion break, no poly
             width = (0.0 if brk else GATE_L) if col.kind == "gate" else \
                 (R.LICON if "c" in (col.n[0], col.p[0]) else 0.0)
@@ -108,6 +112,8 @@ class Builder:
                     sp = _SP.get((a, b), 0.0)
                     if (a, b) in (("c", "g"), ("g", "c")):
                         sp = max(sp, self.cg)
+                        j = idx - 1 if prev.kind == "slot" else idx
+                        sp = max(sp, self.cg_at.get(j, 0.0))
                     if sp is None:
                         raise ValueError(f"{self.name}: {a!r} next to {b!r} on the {s} strip")
                     if "-" in (a, b) or "x" in (a, b):   # gate to gate across an empty slot

@@ -1,0 +1,325 @@
+"""Static arithmetic cells: the 28-transistor mirror full adder ocsel__fa_1
+and the 4:2 compressor ocsel__cmp42_1 made of two of them.
+
+Circuit (cells/ocsel__fa_1/ocsel__fa_1.spice): a carry stage makes COb =
+!(A.B + CIN.(A+B)), a sum stage SB = !(COb.(A+B+CIN) + A.B.CIN), each as a
+mirror (n and p networks of the same topology), then an inverter each
+(COb -> COUT, SB -> SUM).
+
+Column plan (one Euler order serves both strips, every poly line is shared
+by the n and p FET of the same input):
+
+  SUM [SB] GND [A] - [B] COb [CIN] n1 [A] GND [B] n1 | break |
+  GND [A] m1 [COb] SB [CIN] - [B] - [A] GND [B] m1 [CIN] GND [COb] COUT
+
+Wiring:
+  * every contact column holds one licon at the rail end (`c:NET:1`), so
+    that li1 stays out of the gap between the strips, except the two drain
+    joins COb and SB, whose li1 crosses the gap (their neighbour gates keep
+    CG_JOIN from them so that the gate pads keep li.3);
+  * gate contacts in two staggered rows (the template row at y 1.44 and a
+    second row ROW_H_Y), neighbouring gates alternate so that their poly
+    pads keep poly.2; a vertical li1 stub runs from each pad to an mcon on
+    the met1 lane of its net;
+  * horizontal runs on the seven free met1 lanes (LANE), nets whose x ranges
+    do not meet share a lane;
+  * the outputs at the cell ends (SUM, COUT) join their n and p drains with
+    a vertical met1 line next to the cell edge.
+
+The generator is reusable: `_fa_cols` returns the column list of one adder
+with its nets renamed, mirrored if asked; `_draw` draws any such list.
+"""
+from __future__ import annotations
+
+import gdsfactory as gf
+
+from .. import draw as D
+from ..stack import Builder, track_x
+from ..tech import LAYER, rules as R, row
+
+ROW_L_Y = row.PAD_Y                     # template gate-contact row (licon centre)
+ROW_H_Y = 1.98                          # second row: poly pads keep poly.2 from row L pads
+CG_JOIN = R.LICON_S_GATE + 0.125        # gate beside a drain join: pad li keeps li.3 from it
+GG = R.POLY_S + 0.06                    # gate to gate over a series node: a pad keeps poly.2
+HALF_M = R.MCON / 2
+# met1 lanes (mcon centres of the horizontal runs).  Lanes 2 and 6 sit 0.04
+# closer to the middle than the row's met1 tracks so that an li1 stub from a
+# gate pad to them keeps li.3 from the one-licon contact strips beside it.
+LANE = {1: row.track(1, "met1"), 2: 0.965, 3: row.track(3, "met1"), 4: row.track(4, "met1"),
+        5: row.track(5, "met1"), 6: 2.365, 7: row.track(7, "met1")}
+
+# widths (um): carry island (with the SUM inverter), sum island (with the COUT
+# inverter); chosen by ngspice on the schematic (see the cell's report)
+W_CARRY = (0.74, 0.63)
+W_SUM = (0.50, 0.63)
+
+
+def _fa_cols(pre: str, io: dict, mirror: bool = False, sum_join: bool = False):
+    """Columns of one full adder: slots ('s', n_net, p_net, kind) and gates
+    ('g', net, wn, wp, row).  kind: 'rail', 'int' (one licon, met1 lane 1/7),
+    'join' (n/p drains joined by li1 across the gap), 'edge' (an output at an
+    end of the adder, joined by vertical met1).  io maps A, B, CIN, SUM, COUT
+    to cell nets; internal nets get the prefix `pre`.  sum_join: SUM's drains
+    joined by li1 across the gap (an adder end inside a cell, where a met1
+    lane must pass) instead of by vertical met1."""
+    def n(x):
+        return io.get(x, pre + x)
+    wc, ws = W_CARRY, W_SUM
+    cols = [
+        ("s", n("SUM"), n("SUM"), "join" if sum_join else "edge"), ("g", n("SB"), *wc),
+        ("s", "VGND", "VPWR", "rail"), ("g", n("A"), *wc), ("s", None, None, "-"), ("g", n("B"), *wc),
+        ("s", n("COb"), n("COb"), "join"), ("g", n("CIN"), *wc), ("s", n("n1"), n("p1"), "int"),
+        ("g", n("A"), *wc), ("s", "VGND", "VPWR", "rail"), ("g", n("B"), *wc),
+        ("s", n("n1"), n("p1"), "int"),
+        ("x",),
+        ("s", "VGND", "VPWR", "rail"), ("g", n("A"), *ws), ("s", n("m1"), n("q1"), "int"),
+        ("g", n("COb"), *ws), ("s", n("SB"), n("SB"), "join"), ("g", n("CIN"), *ws),
+        ("s", None, None, "-"), ("g", n("B"), *ws), ("s", None, None, "-"), ("g", n("A"), *ws),
+        ("s", "VGND", "VPWR", "rail"), ("g", n("B"), *ws), ("s", n("m1"), n("q1"), "int"),
+        ("g", n("CIN"), *ws), ("s", "VGND", "VPWR", "rail"), ("g", n("COb"), *ws),
+        ("s", n("COUT"), n("COUT"), "edge"),
+    ]
+    return cols[::-1] if mirror else cols
+
+
+def _tokens(cols):
+    nt, pt = [], []
+    for c in cols:
+        if c[0] == "x":
+            nt.append("x"); pt.append("x")
+        elif c[0] == "g":
+            nt.append(f"g:{c[1]}:{c[2]}"); pt.append(f"g:{c[1]}:{c[3]}")
+        elif c[3] == "-":
+            nt.append("-"); pt.append("-")
+        elif c[3] == "join":
+            nt.append(f"c:{c[1]}"); pt.append(f"c:{c[2]}")
+        else:
+            nt.append(f"c:{c[1]}:1"); pt.append(f"c:{c[2]}:1")
+    return " ".join(nt), " ".join(pt)
+
+
+def _mcon(b: Builder, xc: float, yc: float, along_y: bool = False):
+    """mcon with its met1 pad: the 0.06 enclosure along x (default) or y."""
+    h = HALF_M
+    D.rect(b.c, LAYER.mcon, xc - h, yc - h, xc + h, yc + h)
+    ex, ey = (R.M1_ENC_MCON, R.M1_ENC_MCON_1D) if along_y else (R.M1_ENC_MCON_1D, R.M1_ENC_MCON)
+    return D.rect(b.c, LAYER.met1, xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+
+
+def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
+    """Draw a column list.  lanes: net -> lane number (internal n/p nets use
+    lanes 1/7 without being listed); pins: cell pin -> net; rows0: first row
+    ('L' or 'H') of the gates of each island, by the island's first gate
+    index in the gate order."""
+    nt, pt = _tokens(cols)
+    joins = [i for i, c in enumerate(cols) if c[0] == "s" and c[3] == "join"]
+    b = Builder(name, sites, nt, pt, wn=W_SUM[0], wp=W_SUM[1], gg=GG,
+                cg_at={i: CG_JOIN for i in joins})
+    yl = b.pad_row()
+    hits: dict = {}          # net -> list of (x0, x1) met1 pads on its lane
+
+    def lane_y(net):
+        return LANE[lanes[net]]
+
+    def hit(net, xc, along_y=False, y=None):
+        r = _mcon(b, xc, lane_y(net) if y is None else y, along_y)
+        hits.setdefault(net, []).append(r)
+        return r
+
+    # rails
+    for i, c in enumerate(cols):
+        if c[0] == "s" and c[3] == "rail":
+            b.to_rail("n", i); b.to_rail("p", i)
+    # internal one-licon nets: mcon on lane 1 (n) / 7 (p)
+    for i, c in enumerate(cols):
+        if c[0] == "s" and c[3] == "int":
+            x = b.col_center(i)
+            for s, net, ln in (("n", c[1], 1), ("p", c[2], 7)):
+                lanes.setdefault(net, ln)
+                hit(net, x)
+    # drain joins: li1 across the gap, mcon on the net's lane
+    for i in joins:
+        b.join(i)
+        # on the join the mcon may sit on the row's own met1 track, further
+        # from the next lane's pads at the neighbour gates
+        if cols[i][1] not in lanes:      # an output pin only: no lane
+            continue
+        ln = lanes[cols[i][1]]
+        hit(cols[i][1], b.col_center(i), y=LANE[ln] + {2: -0.04, 6: 0.04}.get(ln, 0.0))
+    # edge outputs: mcon on lanes 1 and 7 beside the slot (outward), vertical
+    # met1 joining them further out
+    edge_li = {}
+    ncol = len(cols)
+    for i, c in enumerate(cols):
+        if c[0] != "s" or c[3] != "edge":
+            continue
+        if i == 0:
+            out = -1
+        elif i == ncol - 1:
+            out = 1
+        else:
+            out = -1 if cols[i + 1][0] == "g" else 1
+        if i == 0:                       # cell edge: the mcon on the edge li1 track (the pin's)
+            xm = track_x(0)
+        elif i == ncol - 1:
+            xm = track_x(sites - 1)
+        else:
+            xm = D.snap(b.col_center(i) + 0.02 * out)
+        rects = []
+        for s, ln in (("n", 1), ("p", 7)):
+            li = b.contact_li(s, i)
+            r = (min(li[0], xm - HALF_M), li[1], max(li[2], xm + HALF_M), li[3])
+            b.li(*r)
+            rects.append(r)
+            _mcon(b, xm, LANE[ln])
+        edge_li[c[1]] = rects[0]
+        lx = (xm + 0.03, xm + 0.17) if out > 0 else (xm - 0.17, xm - 0.03)
+        b.met1(lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
+        hits.setdefault(c[1], []).append((lx[0], 0, lx[1], 0))
+    # gates: pads in alternating rows, li1 stub to the lane mcon
+    gate_idx = [i for i, c in enumerate(cols) if c[0] == "g"]
+    row_of, cur, prev_i = {}, None, None
+    for k, i in enumerate(gate_idx):
+        if prev_i is None or any(cols[j][0] == "x" for j in range(prev_i, i)):
+            cur = rows0.get(k, "L")
+        else:
+            cur = "H" if cur == "L" else "L"
+        row_of[i] = cur
+        prev_i = i
+    pads, stubs = {}, {}
+    for i in gate_idx:
+        net = cols[i][1]
+        y = yl if row_of[i] == "L" else ROW_H_Y
+        pad = b.gate_contact(i, y)
+        pads[i] = pad
+        ly = lane_y(net)
+        lo, hi = min(pad[1], ly - HALF_M), max(pad[3], ly + HALF_M)
+        stubs[i] = b.li(pad[0], lo, pad[2], hi)
+        # beside an edge join's vertical met1 the pad's long enclosure is along y
+        near_edge = any(cols[j][0] == "s" and cols[j][3] == "edge" for j in (i - 1, i + 1) if 0 <= j < ncol)
+        hit(net, b.col_center(i), along_y=near_edge)
+    # horizontal met1 runs per net, checking lane sharing
+    h = R.M1_W / 2
+    spans = {}
+    for net, rs in hits.items():
+        if net not in lanes:
+            continue
+        x0 = min(r[0] for r in rs)
+        x1 = max(r[2] for r in rs)
+        y = lane_y(net)
+        if len(rs) > 1:
+            b.met1(x0, y - h, x1, y + h)
+        spans.setdefault(lanes[net], []).append((x0, x1, net))
+    for ln, ss in spans.items():
+        ss.sort()
+        for (a0, a1, na), (b0, b1, nb) in zip(ss, ss[1:]):
+            if b0 - a1 < R.M1_S - 1e-9:
+                raise ValueError(f"{name}: nets {na} and {nb} overlap on met1 lane {ln}")
+    # pins
+    lis = _li_shapes(b, cols, joins, pads, edge_li, stubs)
+    for pin, net in pins.items():
+        if net in edge_li:
+            b.pin(pin, edge_li[net])
+            continue
+        src = [stubs[i] for i in gate_idx if cols[i][1] == net]
+        src += [(b.contact_li("n", i)[0], b.contact_li("n", i)[1], b.contact_li("n", i)[2],
+                 b.contact_li("p", i)[3]) for i in joins if cols[i][1] == net]
+        r = _pin_bar(b, sites, net, src, lis)
+        b.li(*r)
+        b.pin(pin, r)
+        lis.append((r, net))
+    # npc: the template band, and over the second row one region 0.54 taller
+    hx = [pads[i] for i in gate_idx if row_of[i] == "H"]
+    e = R.NPC_ENC_PLICON
+    top = ROW_H_Y + R.LICON / 2 + e
+    xa = min(p[0] for p in hx) - e
+    xb = max(p[2] for p in hx) + e
+    return b.finish(npc_extra=[(D.snap(xa), row.NPC_Y0, D.snap(xb), D.snap(top))]), b
+
+
+def _rdist(a, b):
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _li_shapes(b, cols, joins, pads, edge_li, stubs):
+    """li1 of the cell with its net (rails left out: nothing comes near)."""
+    out = []
+    for i, c in enumerate(cols):
+        if c[0] == "s" and c[3] in ("rail", "int", "edge", "join"):
+            n, p = b.contact_li("n", i), b.contact_li("p", i)
+            if c[3] == "rail":       # the ties run into the rails
+                n, p = (n[0], 0.0, n[2], n[3]), (p[0], p[1], p[2], row.ROW_H)
+            out.append((n, c[1]))
+            out.append((p, c[2]))
+    for i in joins:
+        n, p = b.contact_li("n", i), b.contact_li("p", i)
+        out.append(((n[0], n[1], n[2], p[3]), cols[i][1]))
+    for net, r in edge_li.items():
+        out.append((r, net))
+    for i, r in stubs.items():
+        out.append((r, cols[i][1]))
+    return out
+
+
+def _pin_bar(b, sites, net, stubs, lis):
+    """A horizontal li1 bar from a gate stub of `net` over the nearest li1
+    track it can reach keeping li.3 from every other net."""
+    best = None
+    for st in stubs:
+        xc = (st[0] + st[2]) / 2
+        for k in range(sites):
+            t = track_x(k)
+            if abs(t - xc) > 0.7:
+                continue
+            x0, x1 = D.snap(min(st[0], t - R.LI_W / 2)), D.snap(max(st[2], t + R.LI_W / 2))
+            y = st[1]
+            while y + R.LI_W <= st[3] + 1e-9:
+                r = (x0, D.snap(y), x1, D.snap(y + R.LI_W))
+                if all(n == net or _rdist(r, q) >= R.LI_S - 1e-9 for q, n in lis):
+                    cost = x1 - x0
+                    if best is None or cost < best[0]:
+                        best = (cost, r)
+                    break
+                y += R.GRID
+    if best is None:
+        raise ValueError(f"{b.name}: no room for a pin of {net} on an li1 track")
+    return best[1]
+
+
+FA_LANES = {"SB": 2, "A": 3, "B": 4, "CIN": 5, "COb": 6}
+
+
+def fa(drive: int = 1) -> gf.Component:
+    if drive != 1:
+        raise ValueError(f"fa: drive must be 1, got {drive!r}")
+    io = {k: k for k in ("A", "B", "CIN", "SUM", "COUT")}
+    cols = _fa_cols("", io)
+    c, _ = _draw("ocsel__fa_1", SITES_FA, cols, dict(FA_LANES),
+                 {p: p for p in ("A", "B", "CIN", "SUM", "COUT")}, {0: "L", 6: "L"})
+    return c
+
+
+SITES_FA = 16
+
+
+CMP_SITES = 32
+
+
+def cmp42(drive: int = 1) -> gf.Component:
+    """4:2 compressor: FA1(X1, X2, X3) -> s1, COUT; FA2(s1, X4, CIN) -> SUM,
+    CARRY.  FA1 is drawn mirrored so that its SUM end (s1, vertical met1)
+    meets FA2's SUM end (li1 join) at the diffusion break between them; s1
+    enters FA2 on its CIN lane (the fast input, next to the carry node)."""
+    if drive != 1:
+        raise ValueError(f"cmp42: drive must be 1, got {drive!r}")
+    fa1 = _fa_cols("f1_", {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "s1", "COUT": "COUT"}, mirror=True)
+    fa2 = _fa_cols("f2_", {"A": "X4", "B": "CIN", "CIN": "s1", "SUM": "SUM", "COUT": "CARRY"},
+                   sum_join=True)
+    cols = fa1 + [("x",)] + fa2
+    lanes = {"f1_SB": 2, "X1": 3, "X2": 4, "X3": 5, "f1_COb": 6,
+             "f2_SB": 2, "X4": 3, "CIN": 4, "s1": 5, "f2_COb": 6}
+    pins = {p: p for p in ("X1", "X2", "X3", "X4", "CIN", "SUM", "CARRY", "COUT")}
+    c, _ = _draw("ocsel__cmp42_1", CMP_SITES, cols, lanes, pins, {})
+    return c
