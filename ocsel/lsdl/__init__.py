@@ -1,0 +1,9 @@
+"""LSDL (limited switch dynamic logic) latches: schematic-level benches.
+
+Schematic only (issue 5 preparation): these cells are NOT in ocsel/library.py
+and have no layout yet.  Modules:
+
+  corners  the one corner table every LSDL bench uses
+  bench    netlist loading (size overrides, tree flavour) and the decks
+  size     python -m ocsel.lsdl.size: the sizing bench (tables on stdout)
+"""

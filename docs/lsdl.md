@@ -1,0 +1,97 @@
+# LSDL latches (schematic stage, issue 5 preparation)
+
+Schematic only: `cells/ocsel__lsdlmind_1`, `ocsel__lsdland2m_1`, `ocsel__lsdlkeep_1` (`.spice` + `.v`) are **not** in `ocsel/library.py` and have no layout.
+Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
+All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
+
+## Topology and nodes
+
+Ports: inputs (alphabetical) `A [B] CLK VBIAS`, then `VGND VNB VPB VPWR`, then `Q_N`.
+
+| node | meaning |
+|---|---|
+| `dyn` | dynamic node: precharged high while CLK is low, pulled low by the tree when CLK is high and f = 1 |
+| `nf` (`n1`) | foot node (between the tree devices) |
+| `out_b` | latch node = f (= !dyn during evaluate) |
+| `hn` | between predriver n and header; feedback n also pulls it |
+| `fp` | between feedback p and the cut-feedback device |
+| `mnd` / `kp` | middle of the minder / keeper stack |
+| `Q_N` | output = !f sampled at the rising CLK, held while CLK is low |
+
+The output is the complement of the tree function (dyn = !f, out_b = f, Q_N = !f). So the 1-input cell is an inverting latch and "and2" is really a NAND2 latch.
+
+| device | type | connection | role |
+|---|---|---|---|
+| XPRE | pfet | VPWR-dyn, gate CLK | precharge |
+| XEVAL_A (_B) | nfet_01v8_lvt (flavour parameter of the bench) | dyn-…-nf, gates A (B) | evaluation tree |
+| XFOOT | nfet | nf-VGND, gate CLK | foot: no evaluate during precharge |
+| XMIND_B, XMIND_G | pfet | VPWR-XMIND_B(gate VBIAS)-mnd-XMIND_G(gate VGND)-dyn | minder: constant trickle set by VPWR-VBIAS |
+| XKEEP_R, XKEEP_F | pfet | VPWR-XKEEP_R(gate VBIAS)-kp-XKEEP_F(gate out_b)-dyn | keeper form |
+| XPRED_P | pfet | VPWR-out_b, gate dyn | predriver p |
+| XPRED_N, XHDR | nfet | out_b-XPRED_N(gate dyn)-hn-XHDR(gate CLK)-VGND | predriver n; header at the rail side, so dyn rising in precharge cannot pull out_b |
+| XFB_N | nfet | hn-VGND, gate Q_N | feedback n (parallel to the header): holds out_b low while CLK is low |
+| XFB_P, XCUT | pfet | VPWR-XFB_P(gate Q_N)-fp-XCUT(gate CLK)-out_b | feedback p, cut while CLK is high so it never fights XPRED_N |
+| XOUT_N, XOUT_P | n/pfet | out_b -> Q_N | output driver (inv_1 sizes) |
+
+The bias device sits at VPWR so that its Vgs is exactly VPWR-VBIAS; that is why the window is best stated as VDD - bias.
+
+## Corner table (`ocsel/lsdl/corners.py`)
+
+| role | section / T / VDD | why (measured on the 45-point grid, first sizing, minder removed) |
+|---|---|---|
+| typ | tt / 25 / 1.80 | reporting |
+| slow | ss / -40 / 1.62 | longest evaluate delay of the grid (160 ps) |
+| slow_hot | ss / 125 / 1.62 | 156 ps, largest glitch; after the final sizing it is the slower of the two (136 vs 121 ps) |
+| fast | ff / -40 / 1.98 | shortest delay (77 ps): early mode, pulse widths |
+| fight | fs / 125 / 1.62 | strongest p against weakest tree (pfet/lvt on-current 176/355 uA/um): binds the speed edge |
+| leaky_ff | ff / 125 / 1.98 | the conventional corner of the 1 us requirement; held 1 ms without a minder (precharge off-current 206 nA/um keeps dyn up) |
+| leaky | sf / 125 / 1.62 | shortest hold without a minder (1.75 us first sizing, 4.6 us final) |
+| leaky_hv | sf / 125 / 1.98 | largest tree leakage |
+| leaky_warm | sf / 25 / 1.98 | room-temperature failure of long holds (155 us first sizing, 279 us final) |
+
+`sf` is the fast nfet / slow pfet (tt/25/1.8 per um: nfet 477 uA, pfet 183; sf 515 / 159; fs 439 / 207). Without a minder only `sf` lost the state within 1 ms; every tt, ss, ff, fs point held.
+Mismatch: use `<section>_mm` (`corners.mm()`), setseed + reset per sample. It has not been run yet.
+
+## Sizing (all L = 0.15, single fingers: n <= 0.925, p <= 1.085)
+
+Final: XPRE 0.42, XEVAL 0.64 lvt (AND2: 0.84 + 0.84), XFOOT 0.84, XPRED_P 1.08, XPRED_N 0.64, XHDR 0.64, XFB_N/XFB_P/XCUT 0.42, XOUT 0.74/1.08, minder 1.08 + 1.08, keeper 0.84 + 0.84.
+
+Measured one at a time from the first sizing (everything 0.42 except tree/foot 0.84 and output 0.74/1.08), minder removed, tt/25/1.8 dfall/drise (ss/-40/1.62):
+- base: 108.2/97.9 ps (160.4/143.5). The 3-transition delay (CLK -> Q_N falling) is dominated by **XPRED_P**: 0.64 gives 90.5 ps, 1.0 gives 80.1 ps (107.5 ss). So it is 1.08.
+- Tree+foot 0.42 gives 117.1 ps, 0.64 gives 111.2, 0.92 gives 107.5: little gain above 0.64. The 1-input tree is 0.64 and the foot 0.84; the combination with foot 0.84 and tree 0.64 measured 81.3/87.7 ps.
+- XPRED_N+XHDR 0.64: drise 97.9 -> 86.2 ps at +5 ps dfall; at 0.92, dfall gets 12 ps worse. So 0.64.
+- XPRE 0.64 only shortens precharge (80 -> 58 ps) and adds clock load and leak. It stays at 0.42; the final precharge is 229 ps at `slow` (feedback off), far inside a 1 ns low phase.
+- Feedback/cut at 0.64: slower (drise +6 ps) and a larger glitch. They stay at 0.42.
+- Tree flavour svt vs lvt: 109.6 vs 108.2 ps (tt). The flavour hardly matters for speed.
+- Glitch on a held low Q_N (header at the rail side, predriver n 0.64): at most 0.65 % of VDD (1-input), 2.4 % (AND2, fight, bias 0). The 10 % limit is far away.
+
+Minder size (`--candidates`): the window in VDD - bias (hold edge: DC dyn >= 0.9 VDD with the clock stopped; speed edge: dfall within 10 % of its minder-off value):
+
+| minder | hold edge (worst, leaky_warm) | speed edge (worst, fight) |
+|---|---|---|
+| 0.42 + 0.42 | 0.25 V | none (bias 0 still within 10 %) |
+| 0.84 + 0.84 | 0.18 V | 1.30 V |
+| **1.08 + 1.08** | 0.17 V | 1.00 V (binds also at typ 1.70, slow 1.50, slow_hot 1.10) |
+
+The minimum minder gives a window with no speed edge (the same as the findings). 1.08 + 1.08 gives a window bounded on both sides that can be measured at every slow or typical corner.
+Keeper: 0.42 L0.15 gave no speed edge, and L0.30 was weaker (hold edge 0.39 V). 0.84 + 0.84 gives 0.18 V .. 1.40 V.
+
+## Final results (`python -m ocsel.lsdl.size`)
+
+| cell | typ dfall/drise | slow_hot | fight | fast | worst glitch |
+|---|---|---|---|---|---|
+| lsdlmind_1 (bias VDD-0.4) | 91.8/82.8 ps | 136.7/115.8 | 125.4/101.2 | 67.4/63.8 | 0.65 % |
+| lsdland2m_1 | 102.9/82.8 | 156.1/115.8 | 143.0/101.2 | 74.3/63.8 | 2.4 % (bias 0) |
+| lsdlkeep_1 | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
+
+Common bias window (VDD - bias): mind_1 0.17 .. 1.00 V, and2m 0.08 .. 0.90 V, keep_1 0.18 .. 1.40 V. Per-corner edges are in the bench output.
+Operating point used by the test: VDD - 0.4 V. Minder current with dyn low at VDD-0.17 / -0.4 / -1.0: typ 0.002 / 0.037 / 19.3 uA; leaky 0.035 / 0.33 / 25.0 uA; leaky_ff 0.81 / 4.5 / 50.8 uA; fight 0.37 / 2.75 / 43.8 uA.
+
+Static hold (clock stopped high, tree off, 1 ms):
+- Without a minder: 4.58 us (leaky), 4.90 us (leaky_hv), 279 us (leaky_warm), held at leaky_ff.
+- Minder at bias VDD (off): still fails at leaky_warm (844 us), because the wide off minder leaks up.
+- VDD-0.1 and lower: held everywhere.
+- AND2, one-device-off vector A=1 B=0: same pattern (4.58 us without a minder). With A=0 B=0: 29 us.
+
+Minder response (dyn low, I at bias 0 / I at bias VDD): typ 88 uA / 0.48 nA (ratio 1.8e5), leaky 6.1e3, leaky_ff 396. The damaged case (gate open) gives a ratio of 1.0.
+The hold bench alone does not catch an open minder gate at VDD-referenced biases. The response check does, so the test uses both.
