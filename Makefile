@@ -101,9 +101,14 @@ lib: views | $(VENV)/.stamp
 	cp build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) lib/
 
 # ---- reports -----------------------------------------------------------------
-report: reports/signoff.md reports/block.md | $(VENV)/.stamp
+report: reports/signoff.md reports/block.md reports/adders.md | $(VENV)/.stamp
 reports/block.md: block ocsel/block/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.block.report $@.tmp && mv $@.tmp $@
+# our adders beside the kit's hd cells (kit extractions go to $TMPDIR/ocsel_kit_ext, outside the tree)
+ADDERS := ocsel__fa_1 ocsel__ha_1 ocsel__cmp42_1
+reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/bench/*.py) ocsel/spice.py \
+		ocsel/char/sim.py flow/magic_ext.tcl | tools $(VENV)/.stamp
+	$(PY) -m ocsel.bench.adders --out $@
 reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 

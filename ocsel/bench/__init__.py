@@ -1,0 +1,1 @@
+"""Comparison benches: our cells beside the kit's, on one testbench."""
