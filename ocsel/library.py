@@ -20,6 +20,11 @@ class CellSpec:
     # sequential cells: the Liberty ff group, {"ff": (IQ, IQN), "clocked_on": pin,
     # "next_state": pin}; outputs' functions name IQ or IQN
     seq: dict | None = None
+    # characterisation: the window (ns) an output is given to settle after an
+    # input ramp, beyond the load-dependent tail; cells of several stages in
+    # series need more than the default (ocsel.char.sim.SETTLE_NS), else every
+    # arc is simulated again with a doubled window
+    settle_ns: float | None = None
 
 
 CELLS = {c.name: c for c in [
@@ -43,12 +48,12 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__dfxtp_1", "seq", "seq:dff(1)", ("CLK", "D"), ("Q",), {"Q": "IQ"},
              seq={"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
     CellSpec("ocsel__fa_1", "logic", "adders:fa(1)", ("A", "B", "CIN"), ("COUT", "SUM"),
-             {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
+             {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}, settle_ns=1.2),
     CellSpec("ocsel__cmp42_1", "logic", "adders:cmp42(1)", ("X1", "X2", "X3", "X4", "CIN"),
              ("CARRY", "COUT", "SUM"),
              {"COUT": "(X1&X2)|(X1&X3)|(X2&X3)", "SUM": "X1^X2^X3^X4^CIN",
-              "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}),
-    CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}),
+              "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0),
+    CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from .. import spice
 from .boolfn import Expr, when
-from .sim import ArcJob, Bench, LeakJob, job_dir
+from .sim import SETTLE_NS, ArcJob, Bench, LeakJob, job_dir
 
 # input slew index (20-80 %, ns): the kit's sky130_fd_sc_hd del_1_7_7 index_1
 SLEW_INDEX = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
@@ -27,13 +27,15 @@ N_LOAD = 7
 STATE_TOL = 0.05        # DC output vs function, fraction of VDD
 
 # Side-state screening: an arc (output, related pin, sense) with more than
-# SCREEN_MAX sensitizing side states (a 4:2 compressor's SUM has 16 per pin)
-# is first simulated for every side at slew index SCREEN_SLEW_I over all
-# loads; the full table is then built from the side with the largest mean
-# delay there (timing and power from that side only).  Arcs with up to
-# SCREEN_MAX sides keep the elementwise max over all of them.
-SCREEN_MAX = 2
+# SCREEN_MAX sensitizing side states (a full adder's SUM has 2 per pin and
+# sense, a 4:2 compressor's 8)
+# is first simulated for every side at one table point (slew index
+# SCREEN_SLEW_I, load index SCREEN_LOAD_K); the full table is then built from the side with the largest mean
+# delay there (both edges; timing and power from that side only).  Arcs with one side
+# (every single-stage gate) are simulated in full directly.
+SCREEN_MAX = 1
 SCREEN_SLEW_I = 3
+SCREEN_LOAD_K = 3
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate")
@@ -117,7 +119,8 @@ class CellPlan:
             raise SystemExit(f"{cell}: not a logic cell (no outputs)")
         netlist = snapshot(netlist or cell_netlist(netlist_dir, cell), workdir)
         ports = spice.subckt_ports(netlist, cell)
-        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
+        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd,
+                           settle_ns=spec.settle_ns or SETTLE_NS)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
         self.exprs = {}
         for o in self.outputs:
@@ -171,9 +174,10 @@ class CellPlan:
                         for i, s in enumerate(SLEW_INDEX):
                             if screen and i != SCREEN_SLEW_I:
                                 continue
-                            js.append(((o, p, sn, sense, i),
-                                       self.arc_job(o, p, side, f0, f1, s, self.loads[o],
-                                                    f"{o}_{p}_{sn}_s{i}")))
+                            loads = [self.loads[o][SCREEN_LOAD_K]] if screen else self.loads[o]
+                            js.append(((o, p, sn, sense, i, "screen") if screen else (o, p, sn, sense, i),
+                                       self.arc_job(o, p, side, f0, f1, s, loads,
+                                                    f"{o}_{p}_{sn}_s{i}" + ("_screen" if screen else ""))))
         states = [dict(zip(self.inputs, bits))
                   for bits in itertools.product((0, 1), repeat=len(self.inputs))]
         self.states = states
@@ -190,13 +194,12 @@ class CellPlan:
             if only is not None and (o, p) not in only:
                 continue
             def mean_delay(sn):
-                r = res[(o, p, sn, sense, SCREEN_SLEW_I)]
+                r = res[(o, p, sn, sense, SCREEN_SLEW_I, "screen")]
                 return sum(v["delay"] for v in r.values()) / len(r)
             side, f0, f1, sn = max(sides, key=lambda t: mean_delay(t[3]))
             self.chosen[(o, p, sense)] = sn
             for i, s in enumerate(SLEW_INDEX):
-                if i != SCREEN_SLEW_I:
-                    js.append(((o, p, sn, sense, i),
+                js.append(((o, p, sn, sense, i),
                                self.arc_job(o, p, side, f0, f1, s, self.loads[o],
                                             f"{o}_{p}_{sn}_s{i}")))
         return js
@@ -232,6 +235,8 @@ class CellPlan:
             timing, power = {}, {}
             for key, r in res.items():
                 if key[0] != o:
+                    continue
+                if len(key) != 5:           # screening runs (one table point)
                     continue
                 _, p, sn, sense, i = key
                 kept = self.chosen.get((o, p, sense))

@@ -76,6 +76,7 @@ class Bench:
     models: str             # flattened corner models (absolute path)
     temp: float
     vdd: float
+    settle_ns: float = SETTLE_NS   # fixed window after an input ramp (cells of several stages: more)
 
     def header(self, title: str, sources: list, loads: dict, options: str = "") -> list:
         pm = spice.port_map(self.ports, self.inputs, self.outputs)
@@ -112,7 +113,7 @@ class ArcJob(TailRetry):
     def edges(self, c):
         """Timing of one transient at load c (ns): (t_rise_start, t_fall_start, t_stop, ramp)."""
         r = self.slew * RAMP_PER_SLEW
-        w = r + SETTLE_NS + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
+        w = r + self.tail_scale * (self.bench.settle_ns + TAIL_NS_AT_CMAX * c / self.cmax)
         ta = T0_NS
         tb = ta + w
         return ta, tb, tb + w, r
@@ -172,13 +173,16 @@ class ArcJob(TailRetry):
                 n = f"m{k}{e}"
                 need = [f"{n}_{q}" for q in ("t50", "t20", "t80", "qdd", "qin", "vend")]
                 miss = [q for q in need if q not in m]
+                vend = m.get(f"{n}_vend")
+                # an output that has not settled by the window's end (a slow
+                # multi-stage path) also leaves its crossings unmeasured: that
+                # is a too-short window, retried with a longer tail
+                if vend is not None and abs(vend - v1 * vdd) > SETTLE_TOL * vdd:
+                    raise NotSettled(f"{self.rundir}: {self.out} at {vend:.4f} V, not settled "
+                                       f"to {v1 * vdd} V at window end (load {c} pF, edge {e})")
                 if miss:
                     raise RuntimeError(f"{self.rundir}: measurement(s) {miss} failed "
                                        f"(load {c} pF, input edge {e}); see deck.log")
-                vend = m[f"{n}_vend"]
-                if abs(vend - v1 * vdd) > SETTLE_TOL * vdd:
-                    raise NotSettled(f"{self.rundir}: {self.out} at {vend:.4f} V, not settled "
-                                       f"to {v1 * vdd} V at window end (load {c} pF, edge {e})")
                 t50 = m[f"{n}_t50"] * 1e9
                 res[(k, e)] = {
                     "delay": t50 - (t_s + r / 2),

@@ -46,8 +46,10 @@ LVS and by simulation. The schematic is flat (56 devices, prefixes XFA1_ / XFA2_
 
 ## Characterisation
 
-The compressor's SUM depends on all five inputs, with 16 sensitising side states per pin and sense. Its Liberty
-tables come from one side per arc: every side is first simulated at the middle input slew over all loads, and the
-full table is built from the side with the largest mean delay there (`ocsel/char/charz.py`, `SCREEN_MAX`); arcs with
-at most two sides (every other cell) keep the elementwise maximum over all sides. `ocsel.char.resim` screens the same
-way before it checks a point.
+An adder's SUM is switched by each input under several side-input states (two per pin and sense in the full adder,
+eight in the compressor). Arcs with more than one sensitising side state get their Liberty tables from one side:
+every side is first simulated at the middle input slew over all loads, and the full table is built from the side
+with the largest mean delay there (`ocsel/char/charz.py`, `SCREEN_MAX`). Single-side arcs (every one-stage gate)
+are simulated in full directly. `ocsel.char.resim` screens the same way before it checks a point. Multi-stage cells
+carry a longer settling window in the registry (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
+2.0 ns for the compressor) so that their arcs are not all simulated twice by the settling retry.
