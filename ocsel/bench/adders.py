@@ -349,6 +349,15 @@ def write_report(path: str, entries, sides, corners, res, libfig, hs, png: str |
                                  f"({100 * (to['worst'] / tk['worst'] - 1):+.1f} %)")
             L.append(f"* {c}: CIN->COUT at hd fa_1's FO4 load {load * 1e3:.2f} fF (both cells at that load, "
                      f"worst over side states): ocsel__fa_1 vs sky130_fd_sc_hd__fa_1: " + "; ".join(parts) + ".")
+        L += ["",
+              "Why (design notes in docs/adders.md): the mirror adder's n and p networks share one Euler gate "
+              "order, so every poly line carries both FETs of an input, and staggered gate-contact rows let "
+              "neighbouring gates sit at minimum pitch: 16 sites against the hs fa_1's 18. It stays larger "
+              "than hd fa_1 because our rows are 3.33 um high against hd's 2.72 um. CIN drives the device "
+              "next to the output node in the carry stack, whose n devices are widened (0.74 um), so the "
+              "late carry sees two stages; the COUT rise is the closer race because the output p-FETs stop "
+              "at 0.63 um (the second contact row bounds the p diffusion). Leakage is far above the kit's "
+              "because our cells use pfet_01v8/nfet_01v8, where the kit's hd cells use hvt p-FETs."]
         L.append("")
     L += ["## Method", "",
           f"* Corners: " + ", ".join(f"{c} (models `{spice.CORNERS[c][0]}`, {spice.CORNERS[c][1]} C, "
