@@ -12,7 +12,7 @@ export PDK      ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS   := $(shell $(PYTHON) -m ocsel.library)
-TIMED   := $(shell $(PYTHON) -m ocsel.library logic seq)
+TIMED   := $(shell $(PYTHON) -m ocsel.library --timed)
 TAP     := ocsel__tapvpwrvgnd_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 

@@ -25,6 +25,9 @@ class CellSpec:
     # series need more than the default (ocsel.char.sim.SETTLE_NS), else every
     # arc is simulated again with a doubled window
     settle_ns: float | None = None
+    # False: no Liberty view yet (signed off, LEF, kept out of synthesis by
+    # the block platform); see the cell's note in docs/
+    liberty: bool = True
 
 
 CELLS = {c.name: c for c in [
@@ -52,7 +55,8 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__cmp42_1", "logic", "adders:cmp42(1)", ("X1", "X2", "X3", "X4", "CIN"),
              ("CARRY", "COUT", "SUM"),
              {"COUT": "(X1&X2)|(X1&X3)|(X2&X3)", "SUM": "X1^X2^X3^X4^CIN",
-              "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0),
+              "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0,
+             liberty=False),   # characterisation too slow for CI yet: docs/adders.md
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
 ]}
 
@@ -72,10 +76,13 @@ def logic_cells():
 
 def timed_cells():
     """Cells with a Liberty view: combinational and sequential."""
-    return [n for n, s in CELLS.items() if s.kind in ("logic", "seq")]
+    return [n for n, s in CELLS.items() if s.kind in ("logic", "seq") and s.liberty]
 
 
 if __name__ == "__main__":
     import sys
+    if sys.argv[1:] == ["--timed"]:
+        print(" ".join(timed_cells()))
+        raise SystemExit(0)
     kinds = sys.argv[1:] or ["logic", "seq", "tap", "fill"]
     print(" ".join(n for n, s in CELLS.items() if s.kind in kinds))

@@ -52,6 +52,6 @@ The row template is described in [docs/template.md](docs/template.md).
 Cells today: `ocsel__tapvpwrvgnd_1`, `ocsel__fill_{1,2,4,8}`, `ocsel__inv_{1,2,4}`, `ocsel__buf_{1,2,4}`,
 `ocsel__clkbuf_{2,4}`, `ocsel__tiehi_1`, `ocsel__tielo_1`, `ocsel__nand2_1`, `ocsel__nor2_1`, `ocsel__dfxtp_1`;
 static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1` (half adder), `ocsel__cmp42_1`
-(4:2 compressor of two mirror adders, routed inside the cell), measured beside the kit's hd adders in
+(4:2 compressor of two mirror adders, routed inside the cell; no Liberty view yet, see docs/adders.md), measured beside the kit's hd adders in
 [reports/adders.md](reports/adders.md) (design notes: [docs/adders.md](docs/adders.md));
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`.

@@ -53,3 +53,12 @@ with the largest mean delay there (`ocsel/char/charz.py`, `SCREEN_MAX`). Single-
 are simulated in full directly. `ocsel.char.resim` screens the same way before it checks a point. Multi-stage cells
 carry a longer settling window in the registry (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
 2.0 ns for the compressor) so that their arcs are not all simulated twice by the settling retry.
+
+**The compressor has no Liberty view yet** (`liberty=False` in `ocsel/library.py`): it is signed off (DRC, LVS,
+post-layout simulation on all 32 vectors, XOR), has its LEF and is measured in reports/adders.md, but its 21 timing
+groups of 7x7 points on a 56-device RC netlist took more than 20 minutes per corner on 8 cores, which the CI budget
+does not hold. What costs: the maximum time step is bound by the input ramp (slew/0.6/16, 1 ps at the fastest slew)
+over the whole window, and by the load (0.9 ps at the lightest) even for the 4-9 ns windows a two-adder path needs;
+and at ss the 2 ns settle window was still retried. Until the step is bounded only around the edges (and that is
+shown to keep the table accuracy), the block platform keeps the compressor out of synthesis and OpenSTA cannot time
+a path through it.
