@@ -117,6 +117,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
                 cg_at={i: CG_JOIN for i in joins})
     yl = b.pad_row()
     hits: dict = {}          # net -> list of (x0, x1) met1 pads on its lane
+    edge_m1: dict = {}       # edge output net -> its vertical met1 line
 
     def lane_y(net):
         return LANE[lanes[net]]
@@ -175,6 +176,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
         edge_li[c[1]] = rects[0]
         lx = (xm + 0.03, xm + 0.17) if out > 0 else (xm - 0.17, xm - 0.03)
         b.met1(lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
+        edge_m1[c[1]] = (lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
         hits.setdefault(c[1], []).append((lx[0], 0, lx[1], 0))
     # gates: pads in alternating rows, li1 stub to the lane mcon
     gate_idx = [i for i, c in enumerate(cols) if c[0] == "g"]
@@ -220,6 +222,8 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
     for pin, net in pins.items():
         if net in edge_li:
             b.pin(pin, edge_li[net])
+            # the vertical met1 joining the drains is pin too (router access)
+            D.pin(b.c, pin, "met1", *edge_m1[net])
             continue
         src = [stubs[i] for i in gate_idx if cols[i][1] == net]
         src += [(b.contact_li("n", i)[0], b.contact_li("n", i)[1], b.contact_li("n", i)[2],
@@ -228,6 +232,12 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
         b.li(*r)
         b.pin(pin, r)
         lis.append((r, net))
+        # the input's met1 lane run is part of the pin too: the li1 bar alone
+        # can sit between other nets' lanes where the router finds no access
+        if net in lanes and len(hits.get(net, ())) > 1:
+            rs = hits[net]
+            y = lane_y(net)
+            D.pin(b.c, pin, "met1", min(q[0] for q in rs), y - h, max(q[2] for q in rs), y + h)
     # npc: the template band, and over the second row one region 0.54 taller
     hx = [pads[i] for i in gate_idx if row_of[i] == "H"]
     e = R.NPC_ENC_PLICON

@@ -29,7 +29,7 @@ import gdsfactory as gf
 
 from .. import draw as D
 from ..stack import Builder, track_x
-from ..tech import rules as R, row
+from ..tech import LAYER, rules as R, row
 
 NPLAN = ("c:VGND g:n1:0.64 c:SUM g:COUT:0.64 c:VGND g:n2:0.64 c:COUT x "
          "c:n2 g:B - g:A c:VGND g:A c:n1 g:B c:VGND")
@@ -87,12 +87,17 @@ def ha(drive: int = 1) -> gf.Component:
     b.li(n2s[0], n2s[1], x1, top)
     b.li(p0[0], p0[1], x1, top)
     b.pin("SUM", (n2s[0], D.snap(y - 0.165), x1, D.snap(y + 0.165)))
+    # the whole riser is pin: the contact-row bar alone gives no access point
+    D.rect(b.c, LAYER.li1_pin, n2s[0], n2s[1], x1, top)
 
     # COUT: drains of col 6 joined; pin widened in the contact row to track 4
     j6 = b.join(6)
     cout_pin = (j6[0], D.snap(y - 0.165), track_x(4) + li_w / 2, D.snap(y + 0.165))
     b.li(*cout_pin)
     b.pin("COUT", cout_pin)
+    # the whole drain join is pin: the contact-row bar alone lies between the
+    # n2 and COUT met1 runs, where the router finds no access point
+    D.rect(b.c, LAYER.li1_pin, *j6)
     xj6 = b.col_center(6)
 
     # gate pads
