@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 
 from .. import spice
@@ -44,11 +43,7 @@ def need_file(path: str, what: str) -> str:
     return path
 
 
-def need_tool(tool: str) -> str:
-    p = shutil.which(tool)
-    if not p:
-        raise SystemExit(f"required tool '{tool}' is not on PATH")
-    return p
+from ..signoff.run import need as need_tool  # noqa: E402  (one tool check for every step)
 
 
 def default_scratch() -> str:

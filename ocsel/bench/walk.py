@@ -26,16 +26,12 @@ import numpy as np
 
 from .. import spice
 from ..spice import fnum, node
+from ..char.sim import NotSettled, TailRetry   # the characteriser's settle-and-retry loop
 
 RAMP_PER_SLEW = 1 / 0.6     # 0-100 % ramp per 20-80 % slew (kit convention)
 T0_NS = 0.2                 # quiet time before the first transition
 SETTLE_TOL = 0.01           # outputs within 1 % of VDD of their value at window end
-TRIES = 3                   # windows doubled on each retry
 R_TAIL_KOHM = 40.0          # window grows by 40 kOhm * load (x1 pull-up, ~5 RC)
-
-
-class NotSettled(RuntimeError):
-    pass
 
 
 class BenchError(RuntimeError):
@@ -90,7 +86,7 @@ class Dut:
 
 
 @dataclass
-class WalkJob:
+class WalkJob(TailRetry):
     dut: Dut
     corner: str             # name in spice.CORNERS
     steps: list             # [(vector, pin index)] consecutive in the walk
@@ -99,7 +95,7 @@ class WalkJob:
     base_ns: float          # window = ramp + base + 40 kOhm * max load
     rundir: str
     tag: str = ""
-    scale: float = 1.0
+    tail_scale: float = 1.0   # doubled by TailRetry while an output has not settled
     models: str = ""        # flattened model file (filled in by the caller)
 
     @property
@@ -107,7 +103,7 @@ class WalkJob:
         return self.slew * RAMP_PER_SLEW
 
     def window(self) -> float:
-        return self.scale * (self.ramp + self.base_ns + R_TAIL_KOHM * max(self.loads))  # kOhm * pF = ns
+        return self.tail_scale * (self.ramp + self.base_ns + R_TAIL_KOHM * max(self.loads))  # kOhm * pF = ns
 
     def tmax(self) -> float:
         # ramp/8 = 12.5 ps at 0.06 ns: against ramp/16 it moved no fa_1 delay by more
@@ -160,13 +156,7 @@ class WalkJob:
         return "\n".join(L)
 
     def run(self) -> dict:
-        for attempt in range(TRIES):
-            try:
-                return self._run_once()
-            except NotSettled:
-                if attempt == TRIES - 1:
-                    raise
-                self.scale *= 2
+        return self.run_settled()
 
     def _run_once(self) -> dict:
         spice.run(self.deck(), self.rundir)

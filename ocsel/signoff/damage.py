@@ -17,15 +17,25 @@ import klayout.db as kdb
 from ..tech.layers import LAYER
 
 
-def damage(src: str, dst: str, op: str, layers: list[str], box: tuple[float, float, float, float]) -> None:
-    if op not in ("add", "remove"):
-        raise SystemExit(f"unknown damage op {op!r} (add or remove)")
+def _load(src: str):
     ly = kdb.Layout()
     ly.read(src)
     tops = ly.top_cells()
     if len(tops) != 1:
         raise SystemExit(f"{src}: expected one top cell")
-    top = tops[0]
+    return ly, tops[0]
+
+
+def _save(ly, dst: str) -> None:
+    opt = kdb.SaveLayoutOptions()
+    opt.write_context_info = False
+    ly.write(dst, opt)
+
+
+def damage(src: str, dst: str, op: str, layers: list[str], box: tuple[float, float, float, float]) -> None:
+    if op not in ("add", "remove"):
+        raise SystemExit(f"unknown damage op {op!r} (add or remove)")
+    ly, top = _load(src)
     r = kdb.Region(kdb.DBox(*box).to_itype(ly.dbu))
     for name in layers:
         if name not in LAYER.__members__:
@@ -44,21 +54,14 @@ def damage(src: str, dst: str, op: str, layers: list[str], box: tuple[float, flo
                 c.shapes(li).clear()
             top.shapes(li).insert(cut)
             print(f"removed {removed * ly.dbu ** 2:.4f} um2 of {name}")
-    opt = kdb.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(dst, opt)
+    _save(ly, dst)
 
 
 def swap(src: str, dst: str, p1: str, p2: str) -> None:
     """Exchange the label texts p1 and p2 on every layer of the top cell."""
     if p1 == p2:
         raise SystemExit("swap needs two different pin names")
-    ly = kdb.Layout()
-    ly.read(src)
-    tops = ly.top_cells()
-    if len(tops) != 1:
-        raise SystemExit(f"{src}: expected one top cell")
-    top = tops[0]
+    ly, top = _load(src)
     found = {p1: 0, p2: 0}
     for li in ly.layer_indexes():
         for sh in list(top.shapes(li).each()):
@@ -71,9 +74,7 @@ def swap(src: str, dst: str, p1: str, p2: str) -> None:
     missing = [p for p, n in found.items() if n == 0]
     if missing:
         raise SystemExit(f"{src}: no label {' or '.join(missing)} to swap")
-    opt = kdb.SaveLayoutOptions()
-    opt.write_context_info = False
-    ly.write(dst, opt)
+    _save(ly, dst)
     print(f"swapped {p1} ({found[p1]} labels) and {p2} ({found[p2]} labels)")
 
 
