@@ -17,7 +17,7 @@ from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlmind_1.gate_open.spice")
+DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_open.spice")
 OP_DELTA = 0.4   # operating bias VDD - 0.4 V (docs/lsdl.md)
 
 
@@ -59,7 +59,7 @@ def _ratio(path=None):
     for r in ("typ", "leaky"):
         c = BY_ROLE[r]
         rows = b.run_decks([(f"t85_resp_{r}_{'dmg' if path else 'ok'}",
-                             b.response_deck("ocsel__lsdlmind_1", c.section, [(c.temp, c.vdd, 0, r)], path=path))])[0]
+                             b.response_deck("ocsel__lsdlinvm_1", c.section, [(c.temp, c.vdd, 0, r)], path=path))])[0]
         out[r] = b.responses(rows)[r]["ratio"]
     return out
 
@@ -79,7 +79,7 @@ def test_static_hold_needs_the_minder():
     """Clock stopped high, tree off, sf/125 C/1.62 V: without a minder Q_N flips
     within 1 ms; with the minder at the operating bias it holds."""
     c = BY_ROLE["leaky"]
-    cell = "ocsel__lsdlmind_1"
+    cell = "ocsel__lsdlinvm_1"
     pt = [(c.temp, c.vdd, round(c.vdd - OP_DELTA, 3), "x")]
     none, withm = b.run_decks([
         ("t85_hold_none", b.hold_deck(cell, c.section, pt, drop=b.FEEDBACK["minder"])),

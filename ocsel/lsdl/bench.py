@@ -26,9 +26,9 @@ SLEW = 40e-12          # clock and input edges (0-100 %)
 GMIN = 1e-15
 
 CELLS = {
-    "ocsel__lsdlmind_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
-    "ocsel__lsdland2m_1": dict(inputs=("A", "B"), form="minder", fn=lambda v: v["A"] & v["B"]),
-    "ocsel__lsdlkeep_1": dict(inputs=("A",), form="keeper", fn=lambda v: v["A"]),
+    "ocsel__lsdlinvm_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
+    "ocsel__lsdlnand2m_1": dict(inputs=("A", "B"), form="minder", fn=lambda v: v["A"] & v["B"]),
+    "ocsel__lsdlinvk_1": dict(inputs=("A",), form="keeper", fn=lambda v: v["A"]),
 }
 FEEDBACK = {"minder": ("XMIND_B", "XMIND_G"), "keeper": ("XKEEP_R", "XKEEP_F")}
 

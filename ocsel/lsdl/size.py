@@ -178,7 +178,7 @@ def print_response(cell, res):
 
 
 def grid():
-    c = "ocsel__lsdlmind_1"
+    c = "ocsel__lsdlinvm_1"
     T, V = (-40, 25, 125), (1.62, 1.8, 1.98)
     jobs = []
     for s in ("tt", "ss", "ff", "sf", "fs"):
@@ -190,7 +190,7 @@ def grid():
     for (name, _), rows in zip(jobs, b.run_decks(jobs)):
         for r in rows:
             d.setdefault(r["tag"], {})[name.split("_")[1]] = r
-    print("== corner grid (ocsel__lsdlmind_1, minder removed); device currents per um at |Vgs|=|Vds|=VDD / Vgs=0")
+    print("== corner grid (ocsel__lsdlinvm_1, minder removed); device currents per um at |Vgs|=|Vds|=VDD / Vgs=0")
     print(f"{'cond':15} {'Ion n':>6} {'lvt':>6} {'p':>6} {'Ioff n':>9} {'lvt':>9} {'p':>9} {'dfall':>7} {'drise':>7} {'glitch%':>7} {'hold':>9}")
     for t, x in d.items():
         dv, s, h = x["dev"], b.summarize(c, x["fn"]), x["hold"]
@@ -201,7 +201,7 @@ def grid():
 
 
 def candidates():
-    for cell, cands in (("ocsel__lsdlmind_1", MINDER_CANDIDATES), ("ocsel__lsdlkeep_1", KEEPER_CANDIDATES)):
+    for cell, cands in (("ocsel__lsdlinvm_1", MINDER_CANDIDATES), ("ocsel__lsdlinvk_1", KEEPER_CANDIDATES)):
         for name, sz in cands.items():
             print(f"\n#### candidate {cell} feedback {name}")
             print_window(cell, window(cell, sz))

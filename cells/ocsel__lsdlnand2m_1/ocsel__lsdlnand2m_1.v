@@ -1,9 +1,9 @@
-// ocsel__lsdland2m_1: LSDL latch, two-input AND tree, Q_N = !(A & B) sampled at the
+// ocsel__lsdlnand2m_1: LSDL latch, two-input AND tree, Q_N = !(A & B) sampled at the
 // rising edge of CLK, held while CLK is low. VBIAS is the analog minder bias (not modelled).
 // Model limit: the real cell also falls during CLK high if A & B becomes 1 after the
 // edge (footed domino evaluate); inputs are required stable before the rising edge.
 `timescale 1ns / 1ps
-module ocsel__lsdland2m_1 (
+module ocsel__lsdlnand2m_1 (
     input  A,
     input  B,
     input  CLK,

@@ -1,17 +1,16 @@
-* ocsel__lsdland2m_1: basic LSDL latch, two-input AND tree, minder form.
-* Q_N = !(A & B) sampled at the rising CLK (dyn = !(A&B), out_b = A&B), held while CLK is low.
-* Tree: dyn -> XEVAL_A (A) -> n1 -> XEVAL_B (B) -> nf -> XFOOT (CLK) -> VGND.
-* Minder: VPWR -> XMIND_B (gate VBIAS) -> XMIND_G (gate VGND) -> dyn, always trickling.
+* ocsel__lsdlinvk_1: basic LSDL latch, one-input tree, keeper form.
+* Q_N = !A sampled at the rising CLK (dyn = !A, out_b = A), held while CLK is low.
+* Keeper: VPWR -> XKEEP_R (gate VBIAS, the reference) -> XKEEP_F (gate out_b) -> dyn:
+* on only while out_b is low, i.e. while dyn should be high.
 * Hand-written schematic; sizes from python -m ocsel.lsdl.size (docs/lsdl.md).
-.subckt ocsel__lsdland2m_1 A B CLK VBIAS VGND VNB VPB VPWR Q_N
+.subckt ocsel__lsdlinvk_1 A CLK VBIAS VGND VNB VPB VPWR Q_N
 * domino front end
 XPRE dyn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XEVAL_A dyn A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
-XEVAL_B n1 B nf VNB sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+XEVAL_A dyn A nf VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XFOOT nf CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-* minder (bias device on the VPWR side: its Vgs is VPWR - VBIAS)
-XMIND_B mnd VBIAS VPWR VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
-XMIND_G dyn VGND mnd VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
+* keeper (reference device on the VPWR side)
+XKEEP_R kp VBIAS VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XKEEP_F dyn out_b kp VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * latch: predriver p/n (gate dyn), header (clocked, below the predriver n)
 XPRED_P out_b dyn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
 XPRED_N out_b dyn hn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15

@@ -1,9 +1,9 @@
-* ocsel__lsdlmind_1: basic LSDL latch, one-input tree, minder form.
+* ocsel__lsdlinvm_1: basic LSDL latch, one-input tree, minder form.
 * Q_N = !A sampled at the rising CLK (dyn = !A, out_b = A), held while CLK is low.
 * Footed domino front end + latch (predriver, header, feedback, cut feedback, output driver).
 * Minder: VPWR -> XMIND_B (gate VBIAS) -> XMIND_G (gate VGND) -> dyn, always trickling.
 * Hand-written schematic; sizes from python -m ocsel.lsdl.size (docs/lsdl.md).
-.subckt ocsel__lsdlmind_1 A CLK VBIAS VGND VNB VPB VPWR Q_N
+.subckt ocsel__lsdlinvm_1 A CLK VBIAS VGND VNB VPB VPWR Q_N
 * domino front end
 XPRE dyn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XEVAL_A dyn A nf VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15

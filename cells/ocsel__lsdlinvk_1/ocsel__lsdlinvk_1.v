@@ -1,9 +1,9 @@
-// ocsel__lsdlkeep_1: LSDL latch, one-input tree, Q_N = !A sampled at the rising edge of CLK,
+// ocsel__lsdlinvk_1: LSDL latch, one-input tree, Q_N = !A sampled at the rising edge of CLK,
 // held while CLK is low. VBIAS is the analog keeper-reference bias (not modelled).
 // Model limit: the real cell also falls during CLK high if A rises after the edge
 // (footed domino evaluate); inputs are required stable before the rising edge.
 `timescale 1ns / 1ps
-module ocsel__lsdlkeep_1 (
+module ocsel__lsdlinvk_1 (
     input  A,
     input  CLK,
     input  VBIAS,

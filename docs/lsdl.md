@@ -1,6 +1,6 @@
 # LSDL latches (schematic stage, issue 5 preparation)
 
-Schematic only: `cells/ocsel__lsdlmind_1`, `ocsel__lsdland2m_1`, `ocsel__lsdlkeep_1` (`.spice` + `.v`) are **not** in `ocsel/library.py` and have no layout.
+Schematic only: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1` (`.spice` + `.v`) are **not** in `ocsel/library.py` and have no layout.
 Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
@@ -80,9 +80,9 @@ Keeper: 0.42 L0.15 gave no speed edge, and L0.30 was weaker (hold edge 0.39 V). 
 
 | cell | typ dfall/drise | slow_hot | fight | fast | worst glitch |
 |---|---|---|---|---|---|
-| lsdlmind_1 (bias VDD-0.4) | 91.8/82.8 ps | 136.7/115.8 | 125.4/101.2 | 67.4/63.8 | 0.65 % |
-| lsdland2m_1 | 102.9/82.8 | 156.1/115.8 | 143.0/101.2 | 74.3/63.8 | 2.4 % (bias 0) |
-| lsdlkeep_1 | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
+| lsdlinvm_1 (bias VDD-0.4) | 91.8/82.8 ps | 136.7/115.8 | 125.4/101.2 | 67.4/63.8 | 0.65 % |
+| lsdlnand2m_1 | 102.9/82.8 | 156.1/115.8 | 143.0/101.2 | 74.3/63.8 | 2.4 % (bias 0) |
+| lsdlinvk_1 | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
 
 Common bias window (VDD - bias): mind_1 0.17 .. 1.00 V, and2m 0.08 .. 0.90 V, keep_1 0.18 .. 1.40 V. Per-corner edges are in the bench output.
 Operating point used by the test: VDD - 0.4 V. Minder current with dyn low at VDD-0.17 / -0.4 / -1.0: typ 0.002 / 0.037 / 19.3 uA; leaky 0.035 / 0.33 / 25.0 uA; leaky_ff 0.81 / 4.5 / 50.8 uA; fight 0.37 / 2.75 / 43.8 uA.
