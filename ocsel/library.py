@@ -56,7 +56,7 @@ CELLS = {c.name: c for c in [
              ("CARRY", "COUT", "SUM"),
              {"COUT": "(X1&X2)|(X1&X3)|(X2&X3)", "SUM": "X1^X2^X3^X4^CIN",
               "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0,
-             liberty=False),   # characterisation too slow for CI yet: docs/adders.md
+             ),
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
 ]}
 

@@ -33,6 +33,13 @@ def leak_quantize(nw: float, vdd: float) -> float:
     return round(nw / q) * q + 0.0
 
 
+FINE_DIV = 16            # pass-2 step: 1/16 of the faster of input ramp and output edge
+COARSE_PER_FINE = 4      # pass-1 step: 4x the fine step, at least COARSE_MIN_NS
+COARSE_MIN_NS = 0.02
+REFINE_TRANS = 2.0       # pass 2 runs this many 20-80 % transitions past the later crossing
+REFINE_QUIET = 0.01      # ... and past the last coarse supply current above 1 % of its peak
+REFINE_PAD_STEPS = 4     # ... plus this many coarse steps (the crossing's own uncertainty)
+
 TAIL_TRIES = 3          # a job whose edges have not settled is rerun with the tail doubled
 
 
@@ -109,6 +116,7 @@ class ArcJob(TailRetry):
     other_loads: dict = field(default_factory=dict)   # other outputs -> C pF
     rundir: str = ""
     tail_scale: float = 1.0   # doubled on a rerun when an edge had not settled (weak pull-ups)
+    refine: bool = True       # two passes (coarse window + fine edges); False: one fine pass
 
     def edges(self, c):
         """Timing of one transient at load c (ns): (t_rise_start, t_fall_start, t_stop, ramp)."""
@@ -122,7 +130,7 @@ class ArcJob(TailRetry):
         """Rough cost (time steps) for scheduling longest jobs first."""
         return sum(self.edges(c)[2] / tmax_ns(self.edges(c)[3], c) for c in self.loads)
 
-    def deck(self) -> str:
+    def deck(self, coarse: bool = False) -> str:
         b, vdd = self.bench, self.bench.vdd
         srcs = [f"Vin_{self.pin.lower()} {node(self.pin)} 0 PWL(0 0 1e-9 0)"]
         for p in b.inputs:
@@ -136,13 +144,15 @@ class ArcJob(TailRetry):
         on = node(self.out)
         for k, c in enumerate(self.loads):
             ta, tb, ts, r = self.edges(c)
-            tm = tmax_ns(r, c)
+            tm = self.coarse_tm(r, c) if coarse else tmax_ns(r, c)
             pwl = [0, 0, ta, 0, ta + r, vdd, tb, vdd, tb + r, 0]
             pwl = " ".join(fnum(v * 1e-9 if i % 2 == 0 else v) for i, v in enumerate(pwl))
             L += [f"alter @vin_{self.pin.lower()}[pwl] = [ {pwl} ]",
                   f"alter cl_{self.out.lower()} = {fnum(c * 1e-12)}",
                   # run 2 steps past the last window so that `find ... at=` the end is inside
                   f"tran {fnum(tm * 1e-9)} {fnum((ts + 2 * tm) * 1e-9)} 0 {fnum(tm * 1e-9)}"]
+            if coarse:
+                L.append(f"wrdata coarse_{k}.txt i(vvpwr) i(vin_{self.pin.lower()})")
             for e, (t_s, t_e, v_out0, v_out1) in (("r", (ta, tb, self.f0, self.f1)),
                                                   ("f", (tb, ts, self.f1, self.f0))):
                 d = "rise" if v_out1 > v_out0 else "fall"
@@ -162,14 +172,166 @@ class ArcJob(TailRetry):
         """{(k, input_edge 'r'|'f'): {delay, trans, energy, cap, out_dir}} (ns, pJ, pF)."""
         return self.run_settled()
 
-    def _run_once(self) -> dict:
-        out = spice.run(self.deck(), self.rundir)
-        m = spice.results(out, "m")
-        vdd = self.bench.vdd
-        res = {}
+    # --- two passes -------------------------------------------------------
+    # The fine step (tmax_ns) is needed only while the input ramps and the
+    # output moves; held over a whole multi-ns settling window it dominates
+    # the cost of slow multi-stage cells.  Pass 1 runs the deck above with a
+    # coarse step: it checks settling, finds where each output edge lies and
+    # integrates the quiet tail.  Pass 2 reruns each edge from its DC state
+    # with the fine step, only up to REFINE_TRANS past its coarse 20/80 %
+    # crossings; delay, transition and the charges up to there come from it.
+    # `python -m ocsel.char.refine` compares this against the reference
+    # (refine=False): the same fine edges from DC, each run over its whole window.
+    # Starting each edge from DC, not from the end of the previous edge's
+    # window, matters where a node floats (a mirror adder's stack nodes
+    # drift on leakage for microseconds): fa_1 SUM falls 2 % later from DC.
+
+    def coarse_tm(self, r, c):
+        return max(COARSE_PER_FINE * tmax_ns(r, c), COARSE_MIN_NS)
+
+    def cuts(self, m=None) -> dict:
+        """{(k, e): (end of the fine run in window time, its step) (ns)}: past
+        the coarse crossings in m, or the whole window at tmax_ns without m
+        (the reference)."""
+        out = {}
         for k, c in enumerate(self.loads):
             ta, tb, ts, r = self.edges(c)
-            for e, t_s, v1 in (("r", ta, self.f1), ("f", tb, self.f0)):
+            for e, t_s, t_e in (("r", ta, tb), ("f", tb, ts)):
+                if m is None:
+                    out[(k, e)] = (t_e, tmax_ns(r, c))
+                    continue
+                n = f"m{k}{e}"
+                x20, x80 = m[f"{n}_t20"] * 1e9, m[f"{n}_t80"] * 1e9
+                pad = REFINE_PAD_STEPS * self.coarse_tm(r, c)
+                cut = max(max(x20, x80) + REFINE_TRANS * abs(x80 - x20), t_s + r,
+                          self._quiet_from(k, t_s, t_e)) + pad
+                # the fine step resolves the input ramp and this edge's own
+                # output transition (tmax_ns guesses the latter from the load)
+                tm = min(r, abs(x80 - x20), 0.200) / FINE_DIV
+                out[(k, e)] = (min(cut, t_e), tm)
+        return out
+
+    def fine_deck(self, cuts) -> str:
+        """One fine transient per load and edge, each from the DC state before
+        its edge (the input held long, as Liberty assumes), the edge moved to
+        T0_NS, run to its cut."""
+        b, vdd = self.bench, self.bench.vdd
+        srcs = [f"Vin_{self.pin.lower()} {node(self.pin)} 0 PWL(0 0 1e-9 0)"]
+        for p in b.inputs:
+            if p != self.pin:
+                srcs.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(vdd * self.side[p])}")
+        loads = dict(self.other_loads)
+        loads[self.out] = self.loads[0]
+        L = b.header(f"{b.cell} {self.pin}->{self.out} side={self.side} slew={self.slew} fine",
+                     srcs, loads)
+        L += [".control"]
+        on = node(self.out)
+        for k, c in enumerate(self.loads):
+            ta, tb, ts, r = self.edges(c)
+            L.append(f"alter cl_{self.out.lower()} = {fnum(c * 1e-12)}")
+            for e, t_s, v_in0, v_out0, v_out1 in (("r", ta, 0, self.f0, self.f1),
+                                                  ("f", tb, vdd, self.f1, self.f0)):
+                n = f"m{k}{e}"
+                cut, tm = cuts[(k, e)]
+                a, z = T0_NS, cut - t_s + T0_NS
+                pwl = [0, v_in0, a, v_in0, a + r, vdd - v_in0]
+                pwl = " ".join(fnum(v * 1e-9 if i % 2 == 0 else v) for i, v in enumerate(pwl))
+                d = "rise" if v_out1 > v_out0 else "fall"
+                as_, zs = fnum(a * 1e-9), fnum(z * 1e-9)
+                L += [f"alter @vin_{self.pin.lower()}[pwl] = [ {pwl} ]",
+                      f"tran {fnum(tm * 1e-9)} {fnum((z + 2 * tm) * 1e-9)} 0 {fnum(tm * 1e-9)}",
+                      f"meas tran {n}_t50 when v({on})={fnum(0.5 * vdd)} {d}=1 td={as_}",
+                      f"meas tran {n}_t20 when v({on})={fnum(0.2 * vdd)} {d}=1 td={as_}",
+                      f"meas tran {n}_t80 when v({on})={fnum(0.8 * vdd)} {d}=1 td={as_}",
+                      f"meas tran {n}_qdd integ i(vvpwr) from={as_} to={zs}",
+                      f"meas tran {n}_qin integ i(vin_{self.pin.lower()}) from={as_} to={zs}",
+                      f"meas tran {n}_vend find v({on}) at={zs}",
+                      "destroy all"]
+        L += [".endc", ".end", ""]
+        return "\n".join(L)
+
+    def _run_once(self) -> dict:
+        if not self.refine:
+            cuts = self.cuts()
+            fm = spice.results(spice.run(self.fine_deck(cuts), self.rundir, name="fine"), "m")
+            return self._measure(self._shift(fm, cuts, None, False))
+        m = self._measure_raw(spice.results(spice.run(self.deck(coarse=True), self.rundir), "m"))
+        cuts = self.cuts(m)
+        fm = spice.results(spice.run(self.fine_deck(cuts), self.rundir, name="fine"), "m")
+        return self._measure(self._shift(fm, cuts, m, True))
+
+    def _shift(self, fm, cuts, m, tails):
+        """Fine-run measurements in window time, plus (tails) the coarse
+        tail charges from the cut to the window end; vend from the coarse run
+        when there is one."""
+        out = {}
+        for (k, e), (cut, _tm) in cuts.items():
+            n = f"m{k}{e}"
+            ta, tb, ts, r = self.edges(self.loads[k])
+            t_s, t_e = (ta, tb) if e == "r" else (tb, ts)
+            sh = (t_s - T0_NS) * 1e-9
+            for q in ("t50", "t20", "t80"):
+                if f"{n}_{q}" in fm:
+                    out[f"{n}_{q}"] = fm[f"{n}_{q}"] + sh
+            tail = self._tail_charges(k, cut, t_e) if tails and cut < t_e else (0.0, 0.0)
+            for j, q in enumerate(("qdd", "qin")):
+                if f"{n}_{q}" in fm:
+                    out[f"{n}_{q}"] = fm[f"{n}_{q}"] + tail[j]
+            v = (m or fm).get(f"{n}_vend")
+            if v is not None:
+                out[f"{n}_vend"] = v
+        return out
+
+    def _quiet_from(self, k, t0, t1):
+        """Last time in [t0, t1] at which the coarse supply current exceeds
+        REFINE_QUIET of its peak there: other outputs and inner nodes that
+        move after this output (a compressor's second adder) stay in pass 2."""
+        rows = [r for r in self._coarse_rows(k) if t0 <= r[0] <= t1]
+        peak = max((abs(r[1]) for r in rows), default=0.0)
+        busy = [r[0] for r in rows if abs(r[1]) > REFINE_QUIET * peak]
+        return busy[-1] if busy else t0
+
+    def _coarse_rows(self, k):
+        path = os.path.join(self.rundir, f"coarse_{k}.txt")
+        rows = []
+        with open(path) as f:
+            for line in f:
+                v = line.split()
+                if len(v) >= 4:
+                    try:
+                        rows.append((float(v[0]) * 1e9, float(v[1]), float(v[3])))
+                    except ValueError:
+                        continue
+        if not rows:
+            raise RuntimeError(f"{path}: no coarse waveform")
+        return rows
+
+    def _tail_charges(self, k, t0, t1):
+        """Trapezoid integrals of i(vvpwr) and of the input source's current
+        over [t0, t1] ns, on the coarse pass's own time points (as `meas integ`)."""
+        rows = self._coarse_rows(k)
+        path = os.path.join(self.rundir, f"coarse_{k}.txt")
+        if rows[-1][0] < t1 - 1e-6:
+            raise RuntimeError(f"{path}: coarse waveform does not reach {t1} ns")
+
+        def at(t):
+            for (ta, *va), (tb, *vb) in zip(rows, rows[1:]):
+                if ta <= t <= tb:
+                    w = 0.0 if tb == ta else (t - ta) / (tb - ta)
+                    return [x + w * (y - x) for x, y in zip(va, vb)]
+            raise RuntimeError(f"{path}: {t} ns outside the waveform")
+        pts = [(t0, *at(t0))] + [r for r in rows if t0 < r[0] < t1] + [(t1, *at(t1))]
+        q = [0.0, 0.0]
+        for (ta, *va), (tb, *vb) in zip(pts, pts[1:]):
+            for j in range(2):
+                q[j] += 0.5 * (va[j] + vb[j]) * (tb - ta) * 1e-9
+        return q
+
+    def _measure_raw(self, m):
+        """Check that every edge settled and was measured; return m."""
+        vdd = self.bench.vdd
+        for k, c in enumerate(self.loads):
+            for e, v1 in (("r", self.f1), ("f", self.f0)):
                 n = f"m{k}{e}"
                 need = [f"{n}_{q}" for q in ("t50", "t20", "t80", "qdd", "qin", "vend")]
                 miss = [q for q in need if q not in m]
@@ -182,7 +344,17 @@ class ArcJob(TailRetry):
                                        f"to {v1 * vdd} V at window end (load {c} pF, edge {e})")
                 if miss:
                     raise RuntimeError(f"{self.rundir}: measurement(s) {miss} failed "
-                                       f"(load {c} pF, input edge {e}); see deck.log")
+                                       f"(load {c} pF, input edge {e}); see the deck logs")
+        return m
+
+    def _measure(self, m) -> dict:
+        self._measure_raw(m)
+        vdd = self.bench.vdd
+        res = {}
+        for k, c in enumerate(self.loads):
+            ta, tb, ts, r = self.edges(c)
+            for e, t_s, v1 in (("r", ta, self.f1), ("f", tb, self.f0)):
+                n = f"m{k}{e}"
                 t50 = m[f"{n}_t50"] * 1e9
                 res[(k, e)] = {
                     "delay": t50 - (t_s + r / 2),
@@ -201,7 +373,7 @@ class LeakJob:
     loads: dict             # output -> C pF (no effect on `op`)
     rundir: str = ""
 
-    def deck(self) -> str:
+    def deck(self, coarse: bool = False) -> str:
         b, vdd = self.bench, self.bench.vdd
         srcs = [f"Vin_{p.lower()} {node(p)} 0 DC 0" for p in b.inputs]
         # gmin/abstol: the default gmin (1e-12 S across every junction) adds pA,
