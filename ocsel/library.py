@@ -58,6 +58,14 @@ CELLS = {c.name: c for c in [
               "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0,
              liberty=False),   # characterisation too slow for CI yet: docs/adders.md
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
+    # LSDL latches (docs/lsdl.md, docs/lsdl_layout.md): clocked dynamic
+    # front end with a bias pin on met2; no Liberty view yet
+    CellSpec("ocsel__lsdlinvm_1", "lsdl", "lsdl:lsdl(A, m)", ("A", "CLK", "VBIAS"), ("Q_N",),
+             {"Q_N": "!A"}, liberty=False),
+    CellSpec("ocsel__lsdlnand2m_1", "lsdl", "lsdl:lsdl(AB, m)", ("A", "B", "CLK", "VBIAS"), ("Q_N",),
+             {"Q_N": "!(A&B)"}, liberty=False),
+    CellSpec("ocsel__lsdlinvk_1", "lsdl", "lsdl:lsdl(A, k)", ("A", "CLK", "VBIAS"), ("Q_N",),
+             {"Q_N": "!A"}, liberty=False),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

@@ -125,7 +125,7 @@ def signoff(cell: str, gds: str, tap_gds: str, out: str, extdir: str) -> dict:
             fut[f"klayout_drc_{kind}"] = ex.submit(klayout_drc, g, top, os.path.join(out, f"klayout_drc_{kind}.txt"))
         fut["xor"] = ex.submit(run_xor, gds, cell, os.path.join(out, "xor.txt"))
         nets = extract(cell, gds, ref, extdir)
-        if spec.kind in ("logic", "seq"):
+        if spec.kind in ("logic", "seq", "lsdl"):
             probs = lvs.run(nets["lvs"], ref, cell, os.path.join(out, "lvs"))
         else:  # netgen refuses a circuit without devices ("Not checked")
             probs = lvs.compare_empty(nets["lvs"], ref, cell)

@@ -1,0 +1,343 @@
+"""LSDL latches (docs/lsdl.md): ocsel__lsdlinvm_1, ocsel__lsdlnand2m_1,
+ocsel__lsdlinvk_1, drawn by one parameterised generator.
+
+Schematics: cells/<cell>/<cell>.spice.  Devices and gate nets:
+
+    n: XEVAL_* (tree, nfet_01v8_lvt), XFOOT (CLK), XPRED_N (dyn), XHDR (CLK),
+       XFB_N (Q_N), XOUT_N (out_b)
+    p: XPRE (CLK), bias pair VPWR-[VBIAS]-mnd/kp-[VGND | out_b]-dyn
+       (minder XMIND_B/XMIND_G, keeper XKEEP_R/XKEEP_F), XPRED_P (dyn),
+       XFB_P (Q_N), XCUT (CLK), XOUT_P (out_b)
+
+Column plan of the one-input minder cell (ocsel__lsdlinvm_1, gates in [ ],
+x = no device on that strip, so its diffusion breaks there):
+
+    col:  0    1       2     3       4      5    6       7      8      9      10
+    n:  Q_N [out_b] VGND [CLK] hn:1  [x]    x   [x]     dyn   [A]  -  [CLK]  VGND [Q_N] hn [dyn] out_b
+    p:  Q_N [out_b] VPWR [CLK] dyn   [VGND] mnd [VBIAS] VPWR  [x]   out_b [CLK] fp  [Q_N] VPWR [dyn] out_b
+
+  * the five gates shared by both strips carry the same net on both halves
+    (one poly line each): out_b (OUT), CLK (HDR/PRE), CLK (FOOT/CUT), Q_N
+    (FB), dyn (PRED);
+  * the bias pair has no n partner: the n strip breaks under it, so the
+    XMIND_G gate (VGND) takes its contact low in that n gap and runs on li1
+    straight into the VGND rail, and the VBIAS contact (template row) rises
+    on li1 to a via onto the met2 bias strip at y 1.665;
+  * the lvt tree has no p partner: the p strip breaks over it.  The tree
+    keeps 0.465 um from the foot (lvtn.3b asks 0.415 in the S/D direction);
+    lvtn covers the tree gates with 0.18 um (lvtn.4b) and nothing else;
+  * hn appears twice on the n strip (HDR drain, FB_N/PRED_N node): joined on
+    met1 track 1.
+
+The two-input NAND tree adds [B] beside [A] (n only, p break); the keeper
+form has the same plan with XKEEP_R [VBIAS] and XKEEP_F [out_b] in place of
+the minder pair (its gate contact in the template row, rising on li1 to the
+out_b met1 run).
+
+Wiring: every gate contact sits CG (0.18) from the contact columns beside
+it so that an li1 stub can run over its own gate to a met1 run (as in
+seq.py).  met1: hn 0.555 (track 1), Q_N 0.925 (track 2), dyn 1.25, VBIAS
+1.665 (local, under the met2 strip), CLK 2.035 (track 5), out_b 2.405
+(track 6).  Diffusion of one island may change width at a contact column
+(the taller device owns the column) or in a series node (a step half way).
+"""
+from __future__ import annotations
+
+import gdsfactory as gf
+
+from .. import draw as D
+from ..stack import Builder, track_x
+from ..tech import LAYER, rules as R, row
+
+CG = R.LICON_S_GATE + 0.125      # contact to gate: an li1 stub on the gate keeps li.3
+LVT_SD = 0.415                   # lvtn.3b: lvt FET to other FET in the S/D direction (Magic)
+HALF_M = R.MCON / 2
+
+Y_HN = row.track(1, "met1")
+Y_QN = row.track(2, "met1")
+Y_DYN = 1.25
+Y_VB = row.MINDER_M2_Y
+Y_CLK = row.track(5, "met1")
+Y_OUTB = row.track(7, "met1")
+Y_LOWPAD = 0.60                   # the VGND-gate contact in the n gap
+
+
+class _B(Builder):
+    """Builder whose islands may hold gates of different widths."""
+
+    def _island(self, s, i0, i1):
+        c0, c1 = self.cols[i0], self.cols[i1]
+        if getattr(c1, s)[0] != "c":
+            raise ValueError(f"{self.name}: {s} diffusion must end on a contact")
+        ws = [getattr(c, s)[2] for c in self.cols[i0:i1 + 1] if c.kind == "gate"]
+        if not ws or None in ws:
+            raise ValueError(f"{self.name}: {s} island needs explicit gate widths")
+        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), max(ws), i0, i1)
+
+    def gw(self, s, i):
+        return getattr(self.cols[i], s)[2]
+
+    def gate_y(self, s, i):
+        isl = self.island_of(s, i)
+        if getattr(self.cols[i], s)[0] != "g" or isl is None:
+            return None
+        return self.yspan(s, self.gw(s, i))
+
+    def slot_w(self, s, i, i0, i1):
+        """Height of the contact at slot i: the shorter gate beside it in its island."""
+        ws = [self.gw(s, j) for j in (i - 1, i + 1) if i0 <= j <= i1 and self.cols[j].kind == "gate"]
+        return min(ws)
+
+    def _draw_strips(self) -> None:
+        c = self.c
+        E = R.DIFF_ENC_LICON
+        for s in ("n", "p"):
+            for x0, x1, _, i0, i1 in self.islands[s]:
+                for g in range(i0 + 1, i1, 2):
+                    w = self.gw(s, g)
+                    y0, y1 = self.yspan(s, w)
+                    bounds = []
+                    for j, side in ((g - 1, 0), (g + 1, 1)):
+                        col = self.cols[j]
+                        o = j - 1 if side == 0 else j + 1
+                        wo = self.gw(s, o) if i0 <= o <= i1 else None
+                        gx = self.cols[g].x0 if side == 0 else self.cols[g].x1
+                        sg = -1 if side == 0 else 1
+                        if wo is not None and wo < w:
+                            # taller than the device beyond the slot: the
+                            # step sits poly.7 past this gate (a contact
+                            # there holds licons only in the lower height)
+                            bounds.append(D.snap(gx + sg * R.DIFF_EXT_GATE))
+                        elif getattr(col, s)[0] == "c":
+                            bounds.append(col.x0 - E if side == 0 else col.x1 + E)
+                        else:   # series node, shorter device: run on under the other gate
+                            bounds.append(self.cols[o].x1 if side == 0 else self.cols[o].x0)
+                    D.rect(c, LAYER.diff, bounds[0], y0, bounds[1], y1)
+                for i in range(i0, i1 + 1, 2):
+                    col = self.cols[i]
+                    if getattr(col, s)[0] != "c":
+                        continue
+                    y0, y1 = self.yspan(s, self.slot_w(s, i, i0, i1))
+                    k = getattr(col, s)[2]
+                    ly0, ly1 = y0, y1
+                    if k:
+                        span = k * R.LICON + (k - 1) * R.LICON_S + 2 * R.DIFF_ENC_LICON_1D
+                        if s == "n":
+                            ly1 = min(y1, D.snap(y0 + span))
+                        else:
+                            ly0 = max(y0, D.snap(y1 - span))
+                    l0, l1 = D.licon_column(c, col.x0, ly0, ly1, R.DIFF_ENC_LICON_1D)
+                    self.licon_span[(s, i)] = (l0, l1)
+                    D.rect(c, LAYER.li1, col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
+
+
+def _plan(tree: list[tuple[str, float]], form: str):
+    """Column tokens (n, p) and the index of named columns."""
+    bias_g = "VGND" if form == "m" else "out_b"
+    bw = 1.08 if form == "m" else 0.84
+    mid = "mnd" if form == "m" else "kp"
+    n = ["c:Q_N", "g:out_b:0.74", "c:VGND", "g:CLK:0.64", "c:hn:1", "x", "x", "x", "c:dyn"]
+    p = ["c:Q_N", "g:out_b:1.08", "c:VPWR", "g:CLK:0.42", "c:dyn", f"g:{bias_g}:{bw}", "-",
+         f"g:VBIAS:{bw}", "c:VPWR"]
+    idx = {"Q_N": 0, "OUT": 1, "HDR": 3, "dynp": 4, "BG": 5, "VB": 7, "dynn": 8, "tree": []}
+    for k, (net, w) in enumerate(tree):
+        n.append(f"g:{net}:{w}")
+        p.append("x")
+        idx["tree"].append(len(n) - 1)
+        if k < len(tree) - 1:
+            n.append("-")
+            p.append("x")
+    n += ["-", "g:CLK:0.84", "c:VGND", "g:Q_N:0.42", "c:hn", "g:dyn:0.64", "c:out_b"]
+    p += ["c:out_b", "g:CLK:0.42", "-", "g:Q_N:0.42", "c:VPWR", "g:dyn:1.08", "c:out_b"]
+    b0 = len(n) - 7
+    idx.update({"outbp": b0, "FOOT": b0 + 1, "vg": b0 + 2, "FB": b0 + 3, "hn2": b0 + 4,
+                "PRED": b0 + 5, "outb": b0 + 6})
+    # the p strip must end on a contact before the break over the tree
+    return " ".join(n), " ".join(p), idx
+
+
+def _fix_p_tokens(n: str, p: str) -> tuple[str, str]:
+    return n, p
+
+
+def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
+    """tree: 'A' (one input) or 'AB' (two in series); form 'm' minder, 'k' keeper."""
+    if tree not in ("A", "AB") or form not in ("m", "k"):
+        raise ValueError(f"lsdl: bad tree {tree!r} or form {form!r}")
+    name = {("A", "m"): "ocsel__lsdlinvm_1", ("AB", "m"): "ocsel__lsdlnand2m_1",
+            ("A", "k"): "ocsel__lsdlinvk_1"}.get((tree, form))
+    if name is None:
+        raise ValueError(f"lsdl: no cell for tree {tree!r} form {form!r}")
+    tw = 0.64 if tree == "A" else 0.84
+    nt, pt, ix = _plan([(ch, tw) for ch in tree], form)
+    sites = sites or SITES[name]
+
+    class _P(_B):
+        def _place(self, x: float) -> None:
+            super()._place(x)
+            # extra room: the bias pair's gates (keeper: two pads side by
+            # side), the tree beside the foot (lvtn.3b)
+            extra = {}
+            # the VBIAS contact's poly pad (0.06 past its gate) keeps poly.2
+            # from the bias pair's other gate
+            extra[ix["VB"]] = max(0.0, R.POLY_S + 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
+            if form == "k":   # there both gates have a pad in the template row
+                extra[ix["VB"]] = max(0.0, R.POLY_S + 2 * 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
+            last = ix["tree"][-1]
+            gap = self.cols[ix["FOOT"]].x0 - self.cols[last].x1
+            extra[ix["FOOT"]] = max(0.0, LVT_SD - gap)
+            shift = 0.0
+            for i, col in enumerate(self.cols):
+                shift = D.snap(shift + extra.get(i, 0.0))
+                col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
+
+    b = _P(name, sites, nt, pt, wn=0.64, wp=1.08, cg=CG)
+    cols = b.cols
+    c = b.c
+    xc = b.col_center
+
+    def mcon(x, y):
+        D.rect(c, LAYER.mcon, x - HALF_M, y - HALF_M, x + HALF_M, y + HALF_M)
+        return (D.snap(x - HALF_M - R.M1_ENC_MCON_1D), D.snap(y - HALF_M - R.M1_ENC_MCON),
+                D.snap(x + HALF_M + R.M1_ENC_MCON_1D), D.snap(y + HALF_M + R.M1_ENC_MCON))
+
+    runs: dict[str, list] = {}
+
+    def hit(net, x, y):
+        r = mcon(x, y)
+        D.rect(c, LAYER.met1, *r)
+        runs.setdefault(net, []).append((r, y))
+
+    def stub(pad, y):
+        """li1 from a gate pad to an mcon at height y over the pad's x."""
+        x = D.snap((pad[0] + pad[2]) / 2)
+        b.li(pad[0], min(pad[1], y - HALF_M), pad[2], max(pad[3], y + HALF_M))
+        return x
+
+    def extend(s, i, y):
+        """Contact strip i of strip s stretched to cover an mcon at height y."""
+        r = b.contact_li(s, i)
+        b.li(r[0], min(r[1], y - HALF_M), r[2], max(r[3], y + HALF_M))
+        return xc(i)
+
+    # rails
+    for i, col in enumerate(cols):
+        if col.kind == "slot":
+            if col.n[0] == "c" and col.n[1] == "VGND":
+                b.to_rail("n", i)
+            if col.p[0] == "c" and col.p[1] == "VPWR":
+                b.to_rail("p", i)
+    # drain joins: Q_N (left edge, the output pin), out_b (right edge)
+    jq = b.join(ix["Q_N"])
+    b.join(ix["outb"])
+    yl = row.PAD_Y
+
+    # gate contacts
+    pad_out = b.gate_contact(ix["OUT"], yl)
+    pad_hdr = b.gate_contact(ix["HDR"], yl)
+    pad_vb = b.gate_contact(ix["VB"], yl)
+    pad_fb = b.gate_contact(ix["FB"], yl)
+    pad_pred = b.gate_contact(ix["PRED"], yl)
+    pad_foot = b.gate_contact(ix["FOOT"], Y_CLK)
+    tree_pads = [b.gate_contact(i, yl) for i in ix["tree"]]
+    if form == "m":
+        # VGND gate: contact low in the n gap, centred between the n islands
+        gx0 = cols[ix["BG"] - 1].x1 + R.DIFF_ENC_LICON
+        gx1 = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON
+        xg = D.snap(round((gx0 + gx1) / 2 / R.GRID) * R.GRID)
+        if xg - R.LICON / 2 - gx0 < R.PLICON_S_DIFF - 1e-9 or gx1 - xg - R.LICON / 2 < R.PLICON_S_DIFF - 1e-9:
+            raise ValueError(f"{name}: no room for the VGND gate contact in the n gap")
+        pad_bg = b.gate_contact(ix["BG"], Y_LOWPAD, xc=xg)
+        b.li(pad_bg[0], LI_RAIL_LO(), pad_bg[2], pad_bg[3])
+    else:
+        pad_bg = b.gate_contact(ix["BG"], yl)
+
+    # hn: n drain of HDR and the FB_N/PRED_N node, met1 track 1
+    hit("hn", xc(ix["HDR"] + 1), Y_HN)
+    hit("hn", xc(ix["hn2"]), Y_HN)
+    # Q_N: output join and FB gate (stub down over XFB_N), track 2
+    hit("Q_N", xc(ix["Q_N"]), Y_QN)
+    hit("Q_N", stub(pad_fb, Y_QN), Y_QN)
+    # dyn: p drain of PRE/bias pair, n drain of the tree, PRED gate
+    hit("dyn", extend("p", ix["dynp"], Y_DYN), Y_DYN)
+    hit("dyn", extend("n", ix["dynn"], Y_DYN), Y_DYN)
+    hit("dyn", stub(pad_pred, Y_DYN), Y_DYN)
+    # CLK: both clock contacts sit on track 5
+    hit("CLK", stub(pad_hdr, Y_CLK), Y_CLK)
+    hit("CLK", xc(ix["FOOT"]), Y_CLK)
+    # out_b: OUT gate (stub up over XOUT_P), CUT drain, the right join, track 6
+    hit("out_b", stub(pad_out, Y_OUTB), Y_OUTB)
+    hit("out_b", extend("p", ix["outbp"], Y_OUTB), Y_OUTB)
+    hit("out_b", xc(ix["outb"]), Y_OUTB)
+    if form == "k":
+        hit("out_b", stub(pad_bg, Y_OUTB), Y_OUTB)
+    # met1 runs
+    hw = R.M1_W / 2
+    for net, rs in runs.items():
+        y = rs[0][1]
+        b.met1(min(r[0][0] for r in rs), D.snap(y - hw), max(r[0][2] for r in rs), D.snap(y + hw))
+
+    # VBIAS: li1 stub from the contact up to an mcon + via on the met2 strip
+    xv = stub(pad_vb, Y_VB)
+    D.rect(c, LAYER.mcon, xv - HALF_M, Y_VB - HALF_M, xv + HALF_M, Y_VB + HALF_M)
+    hv = R.VIA / 2
+    D.rect(c, LAYER.via, xv - hv, Y_VB - hv, xv + hv, Y_VB + hv)
+    D.rect(c, LAYER.met1, xv - hv - R.M1_ENC_VIA_1D, Y_VB - hv - R.M1_ENC_VIA,
+           xv + hv + R.M1_ENC_VIA_1D, Y_VB + hv + R.M1_ENC_VIA)
+    D.rect(c, LAYER.met2, xv - hv - R.M2_ENC_VIA_1D, Y_VB - hv - R.M2_ENC_VIA,
+           xv + hv + R.M2_ENC_VIA_1D, Y_VB + hv + R.M2_ENC_VIA)
+    m2 = (0, D.snap(Y_VB - R.M2_W / 2), b.w, D.snap(Y_VB + R.M2_W / 2))
+    D.rect(c, LAYER.met2, *m2)
+    D.pin(c, "VBIAS", "met2", *m2)
+
+    # lvtn over the tree gates only (lvtn.4b enclosure 0.18)
+    t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
+    ty0, ty1 = b.yspan("n", tw)
+    D.rect(c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
+           t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
+
+    # pins on li1 tracks
+    def track_pin(net, r):
+        """Widen li1 rect r to hold the li1 track nearest its centre."""
+        xm = (r[0] + r[2]) / 2
+        k = min(range(sites), key=lambda t: abs(track_x(t) - xm))
+        t = track_x(k)
+        q = (min(r[0], D.snap(t - R.LI_W / 2)), r[1], max(r[2], D.snap(t + R.LI_W / 2)), r[3])
+        b.li(*q)
+        b.pin(net, q)
+
+    track_pin("Q_N", (jq[0], D.snap(yl - 0.165), jq[2], D.snap(yl + 0.165)))
+    D.rect(c, LAYER.li1_pin, *jq)
+    for net, pad in zip(tree, tree_pads):
+        track_pin(net, pad)
+    track_pin("CLK", pad_foot)
+
+    # npc: the template band, taller over the clock contacts (and low around
+    # the VGND-gate contact)
+    e = R.NPC_ENC_PLICON
+    extra = []
+    for pad in (pad_foot,):
+        extra.append((D.snap(pad[0] - e), row.NPC_Y0, D.snap(pad[2] + e),
+                      D.snap(Y_CLK + R.LICON / 2 + e)))
+    if form == "m":
+        extra.append((D.snap(pad_bg[0] - e), D.snap(Y_LOWPAD - R.LICON / 2 - e),
+                      D.snap(pad_bg[2] + e), D.snap(Y_LOWPAD + R.LICON / 2 + e)))
+    return _finish(b, extra)
+
+
+def LI_RAIL_LO():
+    return row.LI_RAIL_W / 2 - 0.01
+
+
+def _finish(b, extra):
+    """Builder.finish with extra npc regions, but without its low-pad check."""
+    pads = b.pads
+    b.pads = [(x, y) for x, y in pads if y > 1.0]
+    c = b.finish(npc_extra=[r for r in extra if r[1] >= row.NPC_Y0])
+    for r in extra:
+        if r[1] < row.NPC_Y0:
+            D.rect(c, LAYER.npc, *r)
+    return c
+
+
+SITES = {"ocsel__lsdlinvm_1": 12, "ocsel__lsdlnand2m_1": 13, "ocsel__lsdlinvk_1": 12}
