@@ -183,6 +183,9 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
             extra[ix["VB"]] = max(0.0, R.POLY_S + 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
             if form == "k":   # there both gates have a pad in the template row
                 extra[ix["VB"]] = max(0.0, R.POLY_S + 2 * 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
+            # tree gates in series: two contact pads side by side (poly.2)
+            for t in ix["tree"][1:]:
+                extra[t] = max(0.0, R.POLY_S + 2 * 0.06 - (self.cols[t].x0 - self.cols[t - 2].x1))
             last = ix["tree"][-1]
             gap = self.cols[ix["FOOT"]].x0 - self.cols[last].x1
             extra[ix["FOOT"]] = max(0.0, LVT_SD - gap)
@@ -235,11 +238,17 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     # gate contacts
     pad_out = b.gate_contact(ix["OUT"], yl)
     pad_hdr = b.gate_contact(ix["HDR"], yl)
-    pad_vb = b.gate_contact(ix["VB"], yl)
+    # VBIAS contact: licon.14 from the dyn contact's n diffusion beside it,
+    # licon.9 from the bias device's p diffusion above
+    yvb = max(yl, D.snap(b.yspan("n", tw)[1] + 0.14 + R.LICON / 2))
+    pad_vb = b.gate_contact(ix["VB"], yvb)
     pad_fb = b.gate_contact(ix["FB"], yl)
     pad_pred = b.gate_contact(ix["PRED"], yl)
     pad_foot = b.gate_contact(ix["FOOT"], Y_CLK)
-    tree_pads = [b.gate_contact(i, yl) for i in ix["tree"]]
+    # tree contacts: licon.14 from the tree's n diffusion (0.84 in the
+    # NAND tree rises above the template row); the p strip breaks above
+    ytree = max(yl, D.snap(b.yspan("n", tw)[1] + R.PLICON_S_DIFF + R.LICON / 2))
+    tree_pads = [b.gate_contact(i, ytree) for i in ix["tree"]]
     if form == "m":
         # VGND gate: contact low in the n gap, centred between the n islands
         gx0 = cols[ix["BG"] - 1].x1 + R.DIFF_ENC_LICON
@@ -319,6 +328,12 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     for pad in (pad_foot,):
         extra.append((D.snap(pad[0] - e), row.NPC_Y0, D.snap(pad[2] + e),
                       D.snap(Y_CLK + R.LICON / 2 + e)))
+    # contacts above the template row (VBIAS, tree): one raised region over
+    # all of them, so that no npc notch is left between them (npc.2)
+    hi = [p for p in tree_pads + [pad_vb] if p[3] - R.LI_ENC_LICON_1D + e > row.NPC_Y1]
+    if hi:
+        extra.append((D.snap(min(p[0] for p in hi) - e), row.NPC_Y0, D.snap(max(p[2] for p in hi) + e),
+                      D.snap(max(p[3] for p in hi) - R.LI_ENC_LICON_1D + e)))
     if form == "m":
         extra.append((D.snap(pad_bg[0] - e), D.snap(Y_LOWPAD - R.LICON / 2 - e),
                       D.snap(pad_bg[2] + e), D.snap(Y_LOWPAD + R.LICON / 2 + e)))
@@ -330,7 +345,12 @@ def LI_RAIL_LO():
 
 
 def _finish(b, extra):
-    """Builder.finish with extra npc regions, but without its low-pad check."""
+    """Builder.finish with extra npc regions, but without its low-pad check.
+    Raised regions closer than npc.2 are bridged at the lower height."""
+    up = sorted(r for r in extra if r[1] >= row.NPC_Y0)
+    for a, c in zip(up, up[1:]):
+        if 0 < c[0] - a[2] < R.NPC_S:
+            extra = list(extra) + [(a[2], row.NPC_Y0, c[0], min(a[3], c[3]))]
     pads = b.pads
     b.pads = [(x, y) for x, y in pads if y > 1.0]
     c = b.finish(npc_extra=[r for r in extra if r[1] >= row.NPC_Y0])
