@@ -3,12 +3,13 @@
 python -m ocsel.views.lef CELL GDS OUT.lef
 python -m ocsel.views.lef --merge OUT.lef A.lef B.lef ...
 
-MACRO: CLASS from the registry kind (logic CORE, tap CORE WELLTAP, fill
-CORE SPACER), ORIGIN 0 0, SIZE from the 81/4 boundary, SYMMETRY X Y, SITE
+MACRO: CLASS from the registry kind (logic, seq and lsdl CORE, tap CORE
+WELLTAP, fill CORE SPACER), ORIGIN 0 0, SIZE from the 81/4 boundary, SYMMETRY X Y, SITE
 from the row template.  PIN ports are the pin-purpose shapes of each net
 (li1/met1/met2/nwell/pwell); signal DIRECTION comes from ocsel.library.
 Power pins follow the kit's sky130_fd_sc_hs convention: DIRECTION INOUT;
 VPWR/VPB USE POWER, VGND/VNB USE GROUND; the rails also SHAPE ABUTMENT.
+The LSDL bias pin VBIAS (met2 strip, docs/template.md) is USE ANALOG.
 OBS: every li1/met1/met2 conductor not covered by a pin shape.
 """
 from __future__ import annotations
@@ -24,7 +25,9 @@ from .gds import CONDUCTORS, ViewError, read, rects, um
 HEADER = ('VERSION 5.7 ;\n'
           'BUSBITCHARS "[]" ;\n'
           'DIVIDERCHAR "/" ;\n')
-CLASS = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASS = {"logic": "CORE", "seq": "CORE", "lsdl": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+# signal pins that carry an analog level, not logic (LSDL minder/keeper bias)
+ANALOG = {"VBIAS"}
 POWER = {  # net -> (USE, SHAPE ABUTMENT?)
     "VPWR": ("POWER", True),
     "VGND": ("GROUND", True),
@@ -63,7 +66,8 @@ def macro(cell: str, gds: str) -> str:
                 L.append("    SHAPE ABUTMENT ;")
         else:
             d = "INPUT" if net in spec.inputs else "OUTPUT"
-            L += [f"    DIRECTION {d} ;", "    USE SIGNAL ;"]
+            use = "ANALOG" if net in ANALOG else "SIGNAL"
+            L += [f"    DIRECTION {d} ;", f"    USE {use} ;"]
         L.append("    PORT")
         for lname in LAYER_ORDER:
             if lname in v.pins[net]:
