@@ -8,6 +8,10 @@ netlist with parasitics and a 5 fF load on each output, and samples each
 output at the end of its vector.  Pass: every output within MARGIN x VDD
 of the rail the model asks for.
 
+LSDL latches: the clocked bench of the sequential cells with VBIAS held
+at VPWR - 0.5 V; Q_N checked after each rising clock and again while it
+holds in the next clock-low phase.
+
 Cells without logic (tap, fill): a DC test on the extracted netlist:
 supply current below 1 nA with VPWR/VPB at VDD and VGND/VNB at 0, the
 supplies and wells not shorted together, and for a tap both wells tied
@@ -173,13 +177,16 @@ def verilog_seq(cell, verilog, clock, data, outputs, cycles, rundir):
     return res
 
 
-def seq_bench(cell, netlist, clock, data, outputs, cycles, corner):
+def seq_bench(cell, netlist, clock, data, outputs, cycles, corner, bias=None, hold=False):
     """Cycle k: data set at k*T + 0.1T, clock rises at k*T + 0.5T, outputs
-    sampled at k*T + 0.95T, clock falls at (k+1)*T."""
+    sampled at k*T + 0.95T, clock falls at (k+1)*T.  bias: {pin: volts
+    below VPWR} held constant (LSDL VBIAS); hold: also sample each output at
+    k*T + 0.45T (clock low, inputs already changed) as m_<out>_h<k>."""
     section, temp, vdd = spice.CORNERS[corner]
+    bias = bias or {}
     ports = spice.subckt_ports(netlist, cell)
     nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-    nodes.update({p: p.lower() for p in [clock, *data, *outputs]})
+    nodes.update({p: p.lower() for p in [clock, *data, *outputs, *bias]})
     if set(ports) != set(nodes):
         raise SystemExit(f"{netlist}: ports {ports} do not match the cell's pins")
     T, e = T_CLK, T_EDGE
@@ -192,6 +199,8 @@ def seq_bench(cell, netlist, clock, data, outputs, cycles, corner):
              f".temp {temp}", f"Vpwr vpwr 0 {vdd}",
              f"Xdut {' '.join(nodes[p] for p in ports)} {cell}",
              f"V{clock} {clock.lower()} 0 PWL(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in clk) + ")"]
+    for b, dv in bias.items():
+        lines.append(f"V{b} {b.lower()} 0 {vdd - dv:.4g}")
     for j, d in enumerate(data):
         pts, prev = [(0.0, cycles[0][j] * vdd)], cycles[0][j]
         for k, vec in enumerate(cycles[1:], 1):
@@ -205,6 +214,8 @@ def seq_bench(cell, netlist, clock, data, outputs, cycles, corner):
     for k in range(len(cycles)):
         for o in outputs:
             lines.append(f"meas tran m_{o.lower()}_{k} FIND v({o.lower()}) AT={k * T + 0.95 * T:.6g}")
+            if hold and k:
+                lines.append(f"meas tran m_{o.lower()}_h{k} FIND v({o.lower()}) AT={k * T + 0.45 * T:.6g}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", vdd
 
@@ -238,6 +249,48 @@ def check_seq(cell, netlist, verilog, outdir, corners):
             fails.append(f"only {checked} samples were defined by the model")
         res[corner] = {"vectors": checked, "pass": not fails, "fails": fails[:8],
                        "worst_slack_V": round(worst, 4)}
+    return res
+
+
+LSDL_BIAS = 0.5        # VBIAS = VPWR - 0.5 V: inside every cell's window (docs/lsdl.md)
+
+
+def check_lsdl(cell, netlist, verilog, outdir, corners):
+    """LSDL latch: clocked bench as check_seq with VBIAS held at VPWR -
+    LSDL_BIAS.  Q_N is compared with the model after each rising clock
+    (k*T + 0.95T) and again late in the following clock-low phase
+    (k*T + 0.45T, inputs already changed), where it must still hold."""
+    s = library.spec(cell)
+    clock = "CLK"
+    data = [i for i in s.inputs if i not in (clock, "VBIAS")]
+    cycles = seq_stimulus(data)
+    want = verilog_seq(cell, verilog, clock, data, s.outputs, cycles, os.path.join(outdir, "verilog"))
+    res = {}
+    for corner in corners:
+        deck, vdd = seq_bench(cell, netlist, clock, data, s.outputs, cycles, corner,
+                              bias={"VBIAS": LSDL_BIAS}, hold=True)
+        out = spice.run(deck, os.path.join(outdir, corner), "lsdl")
+        vals = {m.group(1): float(m.group(2)) for m in
+                re.finditer(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+        fails, worst, checked = [], vdd, 0
+        for k in range(len(cycles)):
+            for o in s.outputs:
+                for key, w, what in ((f"m_{o.lower()}_{k}", want[k][o], "after the edge"),
+                                     (f"m_{o.lower()}_h{k}", want[k - 1][o] if k else None, "held")):
+                    if w is None:
+                        continue
+                    v = vals.get(key)
+                    if v is None:
+                        raise RuntimeError(f"{cell} {corner}: measurement {key} missing")
+                    checked += 1
+                    margin = (vdd - v) if w else v
+                    worst = min(worst, MARGIN * vdd - margin)
+                    if margin > MARGIN * vdd:
+                        fails.append(f"cycle {k} {what}: {o}={v:.3f} V, model says {w}")
+        if checked < 2 * (len(cycles) - 1):
+            fails.append(f"only {checked} samples were defined by the model")
+        res[corner] = {"vectors": checked, "pass": not fails, "fails": fails[:8],
+                       "worst_slack_V": round(worst, 4), "vbias_below_vpwr_V": LSDL_BIAS}
     return res
 
 
@@ -299,6 +352,8 @@ def main():
         res = check_logic(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
     elif s.kind == "seq":
         res = check_seq(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
+    elif s.kind == "lsdl":
+        res = check_lsdl(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
     else:
         res = check_dc(a.cell, a.netlist, a.outdir)
     ok = all(r["pass"] for r in res.values())
