@@ -229,3 +229,37 @@ def test_lsdl_signoff_drc_lvs(cell):
         assert r[k] == 0, k
     assert r["lvs"]["pass"], r["lvs"]["problems"]
     assert r["xor"]["pass"]
+
+
+def check_li1_pins(path, spec):
+    """Every signal pin except VBIAS is li1 holding a full li1 track."""
+    ly, top = load(path)
+    pins = reg(ly, top, "li1_pin")
+    want = (set(spec.inputs) | set(spec.outputs)) - {"VBIAS"}
+    t = texts(ly, top, "li1_label")
+    probs = [f"li1 pin labels {sorted(t)}, expected {sorted(want)}"] if set(t) != want else []
+    tracks = [row.track(k) for k in range(int(round(width(ly, top) / row.SITE_W)))]
+    for name, pts in t.items():
+        shapes = [p for p in pins.each() if p.bbox().contains(pts[0])]
+        if not shapes:
+            probs.append(f"{name}: label on no li1 pin shape")
+            continue
+        b = shapes[0].bbox().to_dtype(ly.dbu)
+        if not any(b.left + 0.085 - 1e-9 <= x <= b.right - 0.085 + 1e-9 for x in tracks):
+            probs.append(f"{name} ({b.left}..{b.right}) holds no li1 track")
+    return probs
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_signal_pins_on_li1_tracks(built_gds, cell, tmp_path):
+    src = gds(built_gds, cell)
+    spec = library.spec(cell)
+    assert check_li1_pins(src, spec) == []
+    # damaged: the CLK pin shape trimmed to 0.1 um wide (no track fits)
+    ly, top = load(src)
+    t = texts(ly, top, "li1_label")["CLK"][0]
+    x = t.x * ly.dbu
+    bad = str(tmp_path / "pin.gds")
+    damage.damage(src, bad, "remove", ["li1_pin"], (x - 0.5, 0, x - 0.05, row.ROW_H))
+    damage.damage(bad, bad, "remove", ["li1_pin"], (x + 0.05, 0, x + 0.5, row.ROW_H))
+    assert check_li1_pins(bad, spec)

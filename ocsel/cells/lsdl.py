@@ -50,6 +50,7 @@ from ..stack import Builder, track_x
 from ..tech import LAYER, rules as R, row
 
 CG = R.LICON_S_GATE + 0.125      # contact to gate: an li1 stub on the gate keeps li.3
+CG_MIN = 0.08                    # contact to gate elsewhere: two gate pads across a contact keep poly.2
 LVT_SD = 0.415                   # lvtn.3b: lvt FET to other FET in the S/D direction (Magic)
 HALF_M = R.MCON / 2
 
@@ -172,29 +173,37 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     nt, pt, ix = _plan([(ch, tw) for ch in tree], form)
     sites = sites or SITES[name]
 
+    # contact-to-gate gaps that must be CG (an li1 stub or a stretched
+    # contact strip passes beside the pad); all others are CG_MIN
+    need_l = {2, ix["dynp"], ix["dynn"], ix["hn2"], ix["outb"]}      # slot's gap to its left gate
+    need_r = {0, ix["dynn"], ix["vg"]}                                # slot's gap to its right gate
+    if form == "k":
+        need_r.add(ix["dynp"])     # the keeper gate's stub rises to out_b
+
     class _P(_B):
         def _place(self, x: float) -> None:
             super()._place(x)
-            # extra room: the bias pair's gates (keeper: two pads side by
-            # side), the tree beside the foot (lvtn.3b)
-            extra = {}
-            # the VBIAS contact's poly pad (0.06 past its gate) keeps poly.2
-            # from the bias pair's other gate
-            extra[ix["VB"]] = max(0.0, R.POLY_S + 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
-            if form == "k":   # there both gates have a pad in the template row
-                extra[ix["VB"]] = max(0.0, R.POLY_S + 2 * 0.06 - (self.cols[ix["VB"]].x0 - self.cols[ix["BG"]].x1))
-            # tree gates in series: two contact pads side by side (poly.2)
-            for t in ix["tree"][1:]:
-                extra[t] = max(0.0, R.POLY_S + 2 * 0.06 - (self.cols[t].x0 - self.cols[t - 2].x1))
-            last = ix["tree"][-1]
-            gap = self.cols[ix["FOOT"]].x0 - self.cols[last].x1
-            extra[ix["FOOT"]] = max(0.0, LVT_SD - gap)
+            cols = self.cols
             shift = 0.0
-            for i, col in enumerate(self.cols):
-                shift = D.snap(shift + extra.get(i, 0.0))
+            for i in range(1, len(cols)):
+                col, prev = cols[i], cols[i - 1]
+                x0 = col.x0 + shift
+                need = 0.0
+                if col.kind == "slot" and i in need_l or col.kind == "gate" and i - 1 in need_r:
+                    need = CG - (x0 - prev.x1)
+                if i == ix["VB"]:
+                    # the VBIAS pad (0.06 past its gate) keeps poly.2 from the
+                    # bias pair's other gate (keeper: both have a pad in the row)
+                    k = 2 if form == "k" else 1
+                    need = R.POLY_S + k * 0.06 - (x0 - cols[i - 2].x1)
+                if i in ix["tree"][1:]:   # series tree: two pads side by side
+                    need = R.POLY_S + 2 * 0.06 - (x0 - cols[i - 2].x1)
+                if i == ix["FOOT"]:       # lvtn.3b
+                    need = LVT_SD - (x0 - cols[i - 2].x1)
+                shift = D.snap(shift + max(0.0, need))
                 col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
 
-    b = _P(name, sites, nt, pt, wn=0.64, wp=1.08, cg=CG)
+    b = _P(name, sites, nt, pt, wn=0.64, wp=1.08, cg=CG_MIN)
     cols = b.cols
     c = b.c
     xc = b.col_center
@@ -317,8 +326,19 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
 
     track_pin("Q_N", (jq[0], D.snap(yl - 0.165), jq[2], D.snap(yl + 0.165)))
     D.rect(c, LAYER.li1_pin, *jq)
-    for net, pad in zip(tree, tree_pads):
-        track_pin(net, pad)
+    if len(tree) == 1:
+        track_pin(tree[0], tree_pads[0])
+    else:
+        # B holds the track right of its pad; A rises over the p-strip break
+        # and turns right above B's pad to the track between the two gates
+        track_pin(tree[1], tree_pads[1])
+        pa, pb = tree_pads
+        yb = D.snap(pb[3] + R.LI_S + 0.02)
+        k = min(t for t in range(sites) if track_x(t) - R.LI_W / 2 >= pa[2] - 1e-9)
+        bar = (pa[0], yb, D.snap(track_x(k) + R.LI_W / 2), D.snap(yb + R.LI_W))
+        b.li(pa[0], pa[1], pa[2], bar[3])
+        b.li(*bar)
+        b.pin(tree[0], bar)
     track_pin("CLK", pad_foot)
 
     # npc: the template band, taller over the clock contacts (and low around
@@ -360,4 +380,4 @@ def _finish(b, extra):
     return c
 
 
-SITES = {"ocsel__lsdlinvm_1": 12, "ocsel__lsdlnand2m_1": 13, "ocsel__lsdlinvk_1": 12}
+SITES = {"ocsel__lsdlinvm_1": 11, "ocsel__lsdlnand2m_1": 12, "ocsel__lsdlinvk_1": 12}
