@@ -12,9 +12,10 @@ Schematics: cells/<cell>/<cell>.spice.  Devices and gate nets:
 Column plan of the one-input minder cell (ocsel__lsdlinvm_1, gates in [ ],
 x = no device on that strip, so its diffusion breaks there):
 
-    col:  0    1       2     3       4      5    6       7      8      9      10
-    n:  Q_N [out_b] VGND [CLK] hn:1  [x]    x   [x]     dyn   [A]  -  [CLK]  VGND [Q_N] hn [dyn] out_b
-    p:  Q_N [out_b] VPWR [CLK] dyn   [VGND] mnd [VBIAS] VPWR  [x]   out_b [CLK] fp  [Q_N] VPWR [dyn] out_b
+    (slot 4 n: one licon at the rail end; the p slot after [CLK] is fp)
+    n:  Q_N [out_b] VGND [CLK] hn:1 [x]    x   [x]     dyn  [A]  -     [CLK] VGND [Q_N] hn   [dyn] out_b
+    p:  Q_N [out_b] VPWR [CLK] dyn  [VGND] mnd [VBIAS] VPWR [x]  out_b [CLK] -    [Q_N] VPWR [dyn] out_b
+                                                                        (fp)
 
   * the five gates shared by both strips carry the same net on both halves
     (one poly line each): out_b (OUT), CLK (HDR/PRE), CLK (FOOT/CUT), Q_N
@@ -23,9 +24,11 @@ x = no device on that strip, so its diffusion breaks there):
     XMIND_G gate (VGND) takes its contact low in that n gap and runs on li1
     straight into the VGND rail, and the VBIAS contact (template row) rises
     on li1 to a via onto the met2 bias strip at y 1.665;
-  * the lvt tree has no p partner: the p strip breaks over it.  The tree
-    keeps 0.465 um from the foot (lvtn.3b asks 0.415 in the S/D direction);
+  * the lvt tree has no p partner: the p strip breaks over it.  The last tree
+    gate keeps 0.415 um from the foot (lvtn.3b, S/D direction, in Magic);
     lvtn covers the tree gates with 0.18 um (lvtn.4b) and nothing else;
+  * the foot/cut clock contact sits at y 2.035 (over the 0.84 foot), with
+    its own npc region; every other contact is in the template row;
   * hn appears twice on the n strip (HDR drain, FB_N/PRED_N node): joined on
     met1 track 1.
 
@@ -34,12 +37,19 @@ form has the same plan with XKEEP_R [VBIAS] and XKEEP_F [out_b] in place of
 the minder pair (its gate contact in the template row, rising on li1 to the
 out_b met1 run).
 
-Wiring: every gate contact sits CG (0.18) from the contact columns beside
-it so that an li1 stub can run over its own gate to a met1 run (as in
-seq.py).  met1: hn 0.555 (track 1), Q_N 0.925 (track 2), dyn 1.25, VBIAS
-1.665 (local, under the met2 strip), CLK 2.035 (track 5), out_b 2.405
-(track 6).  Diffusion of one island may change width at a contact column
-(the taller device owns the column) or in a series node (a step half way).
+Wiring: a gate contact sits CG (0.18) from a contact column where an li1
+stub runs over its gate to a met1 run, or where that column's li1 is
+stretched past the pad (OUT, FB, PRED's right side, the tree beside dyn,
+VBIAS beside dyn, the clock header beside dyn; the keeper gate); everywhere
+else CG_MIN (0.08: two pads across a contact keep poly.2).  met1: hn 0.555
+(track 1), Q_N 0.925 (track 2), dyn 1.25, VBIAS 1.665 (local, under the met2
+strip), CLK 2.035 (track 5), out_b 2.775 (track 7).  Diffusion of one island
+may change width at a contact column (the taller device's diffusion stops
+poly.7 past its gate; the contact holds licons in the shorter height) or in
+a series node (the step sits poly.7 in front of the taller gate).
+
+Widths: lsdlinvm_1 11 sites, lsdlnand2m_1 12, lsdlinvk_1 12
+(docs/lsdl_layout.md says what binds each).
 """
 from __future__ import annotations
 
@@ -155,10 +165,6 @@ def _plan(tree: list[tuple[str, float]], form: str):
                 "PRED": b0 + 5, "outb": b0 + 6})
     # the p strip must end on a contact before the break over the tree
     return " ".join(n), " ".join(p), idx
-
-
-def _fix_p_tokens(n: str, p: str) -> tuple[str, str]:
-    return n, p
 
 
 def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
