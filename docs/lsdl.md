@@ -1,6 +1,6 @@
 # LSDL latches (schematic stage, issue 5 preparation)
 
-Schematic only: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1` (`.spice` + `.v`) are **not** in `ocsel/library.py` and have no layout.
+Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
 Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
