@@ -92,5 +92,5 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["--timed"]:
         print(" ".join(timed_cells()))
         raise SystemExit(0)
-    kinds = sys.argv[1:] or ["logic", "seq", "tap", "fill"]
+    kinds = sys.argv[1:] or ["logic", "seq", "lsdl", "tap", "fill"]
     print(" ".join(n for n, s in CELLS.items() if s.kind in kinds))

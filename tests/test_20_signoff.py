@@ -20,7 +20,7 @@ def test_cell_signed_off(cell):
     for k in STEPS:
         assert r[k] == 0, k
     assert r["lvs"]["pass"] and r["xor"]["pass"]
-    if library.spec(cell).kind == "seq":
+    if library.spec(cell).kind in ("seq", "lsdl"):
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         assert all(c["pass"] and c["vectors"] >= 10 for c in r["sim"].values())
     elif library.spec(cell).kind == "logic":

@@ -69,7 +69,8 @@ def test_every_cell_lef_passes_lefcheck(gds, lefs):
 def test_cell_lef_header_class_site_pins(lefs):
     for c, spec in library.CELLS.items():
         t = open(lefs[c]).read()
-        cls = {"logic": "CORE", "seq": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}[spec.kind]
+        cls = {"logic": "CORE", "seq": "CORE", "lsdl": "CORE", "tap": "CORE WELLTAP",
+               "fill": "CORE SPACER"}[spec.kind]
         assert f"\n  CLASS {cls} ;\n" in t
         assert "\n  ORIGIN 0.000 0.000 ;\n" in t
         assert "\n  SYMMETRY X Y ;\n" in t
@@ -85,7 +86,9 @@ def test_cell_lef_header_class_site_pins(lefs):
             assert set(m["pins"]["VPB"]) == {"nwell"} and set(m["pins"]["VNB"]) == {"pwell"}
         blk = {p: re.search(rf"  PIN {p}\n(.*?)  END {p}\n", t, re.S).group(1) for p in want}
         for p in spec.inputs:
-            assert "DIRECTION INPUT ;" in blk[p] and "USE SIGNAL ;" in blk[p]
+            # the LSDL minder/keeper bias: an analog input on its met2 strip
+            use = "ANALOG" if spec.kind == "lsdl" and p == "VBIAS" else "SIGNAL"
+            assert "DIRECTION INPUT ;" in blk[p] and f"USE {use} ;" in blk[p], (c, p)
         for p in spec.outputs:
             assert "DIRECTION OUTPUT ;" in blk[p] and "USE SIGNAL ;" in blk[p]
         assert "USE POWER ;" in blk["VPWR"] and "SHAPE ABUTMENT ;" in blk["VPWR"]

@@ -29,12 +29,6 @@ def need_tools():
         pytest.skip("PDK_ROOT holds no sky130A")
 
 
-def test_not_in_registry():
-    """No layout yet: the LSDL cells must stay out of the sign-off registry."""
-    text = open(os.path.join(ROOT, "ocsel", "library.py")).read()
-    assert "lsdl" not in text
-
-
 def test_function_tt():
     """Every cell, every vector of its sequence (1-input: all four transitions
     0->1, 1->1, 1->0, 0->0; AND2: all four input vectors), feedback off and at the
