@@ -24,7 +24,7 @@ LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
 PKG_SRC    := $(wildcard ocsel/tech/*.py ocsel/cells/*.py) ocsel/draw.py ocsel/build.py ocsel/library.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
-.PHONY: all signoff signoff-gds views lib report docs test clean tools
+.PHONY: all signoff signoff-gds lefviews views libcheck lib report docs test clean tools
 .DELETE_ON_ERROR:
 
 all: signoff views block report | $(VENV)/.stamp
@@ -94,7 +94,32 @@ comma := ,
 build/lib/openroad_read.ok: build/lib/ocsel_tech.tlef build/lib/ocsel.lef | $(VENV)/.stamp
 	$(PY) -m ocsel.views.orcheck $^ && touch $@
 
-views: build/lib/ocsel.lef build/lib/ocsel_tech.tlef build/lib/openroad_read.ok $(LIBS) | $(VENV)/.stamp
+lefviews: build/lib/ocsel.lef build/lib/ocsel_tech.tlef build/lib/openroad_read.ok | $(VENV)/.stamp
+views: lefviews $(LIBS) | $(VENV)/.stamp
+
+# ---- the committed Liberty checked against this build ------------------------
+# A full characterisation (above) takes hours of ngspice on two cores; the test
+# graph instead re-simulates LIBCHECK_SEEDS random table points of every timed
+# cell at every corner of lib/ on this build's extracted netlists (the
+# characteriser's own jobs, ocsel.char.resim, 2 %), and the block is built from
+# the checked copies.  `make lib` regenerates lib/ in full; test_60 compares
+# the two whenever build/lib holds a full run.
+LIBCHECK_SEEDS ?= 0 1
+CHECKED := $(CORNERS:%=build/libcheck/ocsel__%.lib)
+define libcheck_rule
+build/libcheck/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py | $(VENV)/.stamp
+	@mkdir -p build/libcheck/$(1)
+	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel__$(1).lib $(2) --seed $$$$s \
+	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(1) || exit 1; done > $$@.log
+	mv $$@.log $$@
+endef
+$(foreach c,$(CORNERS),$(foreach x,$(TIMED),$(eval $(call libcheck_rule,$(c),$(x)))))
+define libcopy_rule
+build/libcheck/ocsel__$(1).lib: lib/ocsel__$(1).lib $(TIMED:%=build/libcheck/$(1)/%.ok) | $(VENV)/.stamp
+	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(TIMED)) --copy $$@
+endef
+$(foreach c,$(CORNERS),$(eval $(call libcopy_rule,$(c))))
+libcheck: $(CHECKED)
 
 # copy regenerated views into lib/ for committing (tests compare the two)
 lib: views | $(VENV)/.stamp
@@ -116,7 +141,7 @@ docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
-test: signoff views block | $(VENV)/.stamp
+test: signoff lefviews libcheck block | $(VENV)/.stamp
 	$(PY) -m pytest -q
 
 clean:

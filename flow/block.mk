@@ -22,9 +22,9 @@ block-check-env:
 	  command -v $$t >/dev/null || { echo "required tool '$$t' is not on PATH"; exit 1; }; done
 
 # the platform: static files of flow/platform/ plus those derived from the build
-build/platform/.stamp: build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) $(wildcard build/lib/ocsel__*.lib) \
-                       $(GDS) $(wildcard flow/platform/*) ocsel/block/platform.py | views $(VENV)/.stamp
-	$(PY) -m ocsel.block.platform build
+build/platform/.stamp: build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(CHECKED) \
+                       $(GDS) $(wildcard flow/platform/*) ocsel/block/platform.py | lefviews $(VENV)/.stamp
+	$(PY) -m ocsel.block.platform build --liberty build/libcheck
 	touch $@
 
 # place and route one design (from scratch: ORFS reruns every stage anyway

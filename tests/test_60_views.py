@@ -23,8 +23,13 @@ def test_committed_lef_equals_regenerated(name):
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
 def test_committed_liberty_equals_regenerated(corner):
+    """Only after a full characterisation (`make lib` or `make views`): the
+    test graph checks the committed Liberty by re-simulation instead (libcheck)."""
     built = os.path.join(BUILD, "lib", f"ocsel__{corner}.lib")
-    assert os.path.exists(built), "Liberty not built: run through `make test`"
+    if not os.path.exists(os.path.join(BUILD, "lib", ".libs.stamp")):
+        pytest.skip("no full characterisation in this build (make views); "
+                    "the committed Liberty was re-simulated by `make libcheck`")
+    assert os.path.exists(built), "Liberty not built: run `make views`"
     r = run("ocsel.char.compare", os.path.join(ROOT, "lib", f"ocsel__{corner}.lib"), built, "--rtol", "0.02")
     assert r.returncode == 0, r.stdout + r.stderr
 

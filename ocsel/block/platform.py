@@ -120,7 +120,8 @@ def _norm(f: str) -> str:
     return f.replace(" ", "").replace("(", "").replace(")", "")
 
 
-def roles(build: str) -> dict:
+def roles(build: str, liberty: str | None = None) -> dict:
+    """liberty: the folder of the corner Liberty files (default BUILD/lib)."""
     libdir, gdsdir = os.path.join(build, "lib"), os.path.join(build, "gds")
     lef_path = os.path.join(libdir, "ocsel.lef")
     tlef_path = os.path.join(libdir, "ocsel_tech.tlef")
@@ -128,7 +129,7 @@ def roles(build: str) -> dict:
         if not os.path.exists(p):
             raise SystemExit(f"{p} missing (run `make views`)")
     macros = read_lef(lef_path)
-    libs = corners(libdir)
+    libs = corners(liberty or libdir)
     lib = read_lib_cells(libs[TT])
     gds = {}
     for name in macros:
@@ -437,9 +438,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 STATIC = os.path.join(ROOT, "flow", "platform")
 
 
-def generate(build: str, out: str, pdk_root: str) -> dict:
+def generate(build: str, out: str, pdk_root: str, liberty: str | None = None) -> dict:
     os.makedirs(out, exist_ok=True)
-    r = roles(build)
+    r = roles(build, liberty)
     files = {name: open(os.path.join(STATIC, name)).read() for name in sorted(os.listdir(STATIC))
              if os.path.isfile(os.path.join(STATIC, name))}
     files |= {"cells.mk": cells_mk(r), "cells.json": json.dumps(r, indent=1) + "\n",
@@ -451,12 +452,19 @@ def generate(build: str, out: str, pdk_root: str) -> dict:
 
 
 def main(argv):
+    liberty = None
+    if "--liberty" in argv:
+        i = argv.index("--liberty")
+        if i + 1 >= len(argv):
+            raise SystemExit("--liberty wants a folder")
+        liberty = os.path.abspath(argv[i + 1])
+        argv = argv[:i] + argv[i + 2:]
     if not 1 <= len(argv) <= 2:
-        raise SystemExit("usage: python -m ocsel.block.platform BUILD_DIR [OUT_DIR]")
+        raise SystemExit("usage: python -m ocsel.block.platform BUILD_DIR [OUT_DIR] [--liberty DIR]")
     build = os.path.abspath(argv[0])
     out = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(build, "platform"))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    r = generate(build, out, pdk)
+    r = generate(build, out, pdk, liberty)
     print(f"platform: {len(r['cells'])} cells ({len(r['logic'])} logic, tap {r['tap']}, "
           f"fills {' '.join(r['fills'])}), corners {' '.join(r['corners'])} -> {out}")
     for k in ("tiehi", "tielo", "buf", "inv"):

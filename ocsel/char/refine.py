@@ -1,4 +1,4 @@
-"""Check the two-pass arc transient against the one-pass fine reference.
+"""Check the two-pass arc transient against a one-pass reference at 4x its finest step.
 
     python -m ocsel.char.refine --cells ocsel__inv_1,ocsel__cmp42_1 [--corner-name tt_025C_1v80] [--jobs N]
         [--slews 0,3,6] [--work build/char/refine_check] [--tol 0.5]

@@ -33,6 +33,7 @@ def leak_quantize(nw: float, vdd: float) -> float:
     return round(nw / q) * q + 0.0
 
 
+REF_FINER = 4           # the one-pass reference (refine=False) steps 4x finer than tmax_ns
 FINE_DIV = 16            # pass-2 step: 1/16 of the faster of input ramp and output edge
 COARSE_PER_FINE = 4      # pass-1 step: 4x the fine step, at least COARSE_MIN_NS
 COARSE_MIN_NS = 0.02
@@ -181,7 +182,10 @@ class ArcJob(TailRetry):
     # with the fine step, only up to REFINE_TRANS past its coarse 20/80 %
     # crossings; delay, transition and the charges up to there come from it.
     # `python -m ocsel.char.refine` compares this against the reference
-    # (refine=False): the same fine edges from DC, each run over its whole window.
+    # (refine=False): the same edges from DC, each over its whole window at
+    # tmax_ns / REF_FINER (the old one-pass bound tmax_ns alone left buf_4's
+    # 45 ps output edge 1.7 % long; the two passes agree with the finer
+    # reference to 0.07 % there).
     # Starting each edge from DC, not from the end of the previous edge's
     # window, matters where a node floats (a mirror adder's stack nodes
     # drift on leakage for microseconds): fa_1 SUM falls 2 % later from DC.
@@ -198,7 +202,7 @@ class ArcJob(TailRetry):
             ta, tb, ts, r = self.edges(c)
             for e, t_s, t_e in (("r", ta, tb), ("f", tb, ts)):
                 if m is None:
-                    out[(k, e)] = (t_e, tmax_ns(r, c))
+                    out[(k, e)] = (t_e, tmax_ns(r, c) / REF_FINER)
                     continue
                 n = f"m{k}{e}"
                 x20, x80 = m[f"{n}_t20"] * 1e9, m[f"{n}_t80"] * 1e9

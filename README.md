@@ -11,9 +11,15 @@ each cell's Verilog model, LEF and Liberty views.
 ## Set-up and use (a fresh `chip` machine)
 
 ```sh
-make -j$(nproc)          # build and sign off the library, write views and reports
-make -j$(nproc) test     # the same, then the test suite (what .ci/run runs)
+make -j$(nproc)          # build and sign off the library, characterise it in full, write views and reports
+make -j$(nproc) test     # build and sign off, check the committed Liberty, blocks, then the test suite (.ci/run)
 ```
+
+The test command does not characterise the library in full (hours of ngspice on two cores): it re-simulates two
+random table points of every timed cell at every corner of the committed `lib/` Liberty on this build's extracted
+netlists, at 2 % (`make libcheck`, `ocsel.char.resim`), checks that `lib/` holds exactly the registry's timed
+cells with their areas (`ocsel.char.libcheck`), and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;
+`make lib` copies that to `lib/` for committing, and once it exists `make test` also compares the two at 2 % (test_60).
 
 Both create `.venv/` with the pinned Python packages (`requirements.lock`, `pyproject.toml`) on first use; the EDA
 tools (magic, netgen, klayout, ngspice, iverilog, sta, openroad) and the kit (`$PDK_ROOT/sky130A`, default
@@ -52,6 +58,9 @@ The row template is described in [docs/template.md](docs/template.md).
 Cells today: `ocsel__tapvpwrvgnd_1`, `ocsel__fill_{1,2,4,8}`, `ocsel__inv_{1,2,4}`, `ocsel__buf_{1,2,4}`,
 `ocsel__clkbuf_{2,4}`, `ocsel__tiehi_1`, `ocsel__tielo_1`, `ocsel__nand2_1`, `ocsel__nor2_1`, `ocsel__dfxtp_1`;
 static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1` (half adder), `ocsel__cmp42_1`
-(4:2 compressor of two mirror adders, routed inside the cell; no Liberty view yet, see docs/adders.md), measured beside the kit's hd adders in
+(4:2 compressor of two mirror adders, routed inside the cell), measured beside the kit's hd adders in
 [reports/adders.md](reports/adders.md) (design notes: [docs/adders.md](docs/adders.md));
-Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`.
+LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md): `ocsel__lsdlinvm_1` (one-input
+tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper); Q_N is the complement of
+the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell.
+Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/` (the LSDL latches not yet).

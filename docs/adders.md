@@ -54,11 +54,17 @@ are simulated in full directly. `ocsel.char.resim` screens the same way before i
 carry a longer settling window in the registry (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
 2.0 ns for the compressor) so that their arcs are not all simulated twice by the settling retry.
 
-**The compressor has no Liberty view yet** (`liberty=False` in `ocsel/library.py`): it is signed off (DRC, LVS,
-post-layout simulation on all 32 vectors, XOR), has its LEF and is measured in reports/adders.md, but its 21 timing
-groups of 7x7 points on a 56-device RC netlist took more than 20 minutes per corner on 8 cores, which the CI budget
-does not hold. What costs: the maximum time step is bound by the input ramp (slew/0.6/16, 1 ps at the fastest slew)
-over the whole window, and by the load (0.9 ps at the lightest) even for the 4-9 ns windows a two-adder path needs;
-and at ss the 2 ns settle window was still retried. Until the step is bounded only around the edges (and that is
-shown to keep the table accuracy), the block platform keeps the compressor out of synthesis and OpenSTA cannot time
-a path through it.
+**Transient cost.** Every arc job runs two passes (`ocsel/char/sim.py`, `ArcJob`). Pass 1 runs the whole settling
+window of both input edges at a coarse step (4x the fine bound, at least 20 ps): it checks that every edge settled,
+finds where the output edge lies, and keeps the supply and input currents. Pass 2 reruns each edge from the DC state
+before it at the fine step (1/16 of the faster of the input ramp and the output's own 20-80 % time from pass 1), only
+until two output transitions past the later crossing and past the last moment the coarse supply current exceeds 1 % of
+its peak (the compressor's second adder keeps switching after COUT has moved); the charge after that comes from pass 1.
+Before, one pass held the fine step over 4-9 ns windows, and the compressor's 21 timing groups took more than 20 minutes
+per corner on 8 cores. `python -m ocsel.char.refine` compares the two passes with a one-pass fine reference (the same
+edges from DC over the whole window): on inv_1, nand2_1, buf_4, ha_1, fa_1 and cmp42_1 at slews 0, 3 and 6 delays
+agree within 0.13 %, transitions within 0.4 % (buf_4 at slew 3: 1.6 % with a 50 ps coarse floor, hence 20 ps),
+energies within 0.1 % of the job's largest and input capacitance (the mean Liberty gives) within 0.5 %;
+`tests/test_62_refine.py` runs it on inv_1 and ha_1 and shows that a pass 2 at the coarse step fails it.
+Starting each edge from DC rather than from the end of the previous edge's window matters where a node floats: the
+mirror adder's stack nodes drift on leakage for microseconds, and fa_1's SUM falls 2 % later from DC.
