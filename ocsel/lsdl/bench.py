@@ -38,13 +38,22 @@ def cell_path(cell: str) -> str:
 
 
 def load(cell: str, path: str | None = None, sizes: dict | None = None,
-         flavour: str = "lvt", drop=(), rename: str | None = None) -> str:
+         flavour: str = "lvt", drop=(), rename: str | None = None,
+         expose: str | None = None) -> str:
     """Subckt text of `cell` (from `path`, default cells/<cell>/<cell>.spice) with
     device sizes overridden ({'XFOOT': (w, l)} or {'XFOOT': w}), the tree flavour
     set ('lvt' -> nfet_01v8_lvt, 'svt' -> nfet_01v8 on every XEVAL_*), devices in
-    `drop` removed, and the subckt renamed to `rename` if given."""
+    `drop` removed, the subckt renamed to `rename` if given, and the internal
+    node `expose` appended to the port list of `.subckt <cell>` (so a bench can
+    probe it or inject into it whatever it is called: extracted netlists have
+    no `dyn`).  A bare `.end` (extracted netlists end with one) is dropped.
+    Size overrides and the flavour apply by device name, i.e. to the hand
+    schematics only."""
     with open(path or cell_path(cell)) as f:
         lines = f.read().splitlines()
+    lines = [ln for ln in lines if ln.strip().lower() != ".end"]
+    if expose:
+        _expose(lines, cell, expose, path or cell_path(cell))
     sizes = dict(sizes or {})
     out, seen = [], set()
     for ln in lines:
@@ -70,6 +79,41 @@ def load(cell: str, path: str | None = None, sizes: dict | None = None,
     if missing:
         raise SystemExit(f"{cell}: no devices {sorted(missing)}")
     return "\n".join(out) + "\n"
+
+
+def _expose(lines, cell, node, src):
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            j = i
+            while j + 1 < len(lines) and lines[j + 1].startswith("+"):
+                j += 1
+            body = []
+            for ln2 in lines[j + 1:]:
+                if ln2.split()[:1] and ln2.split()[0].lower() == ".ends":
+                    break
+                body.append(ln2)
+            if not any(node in ln2.split() for ln2 in body if not ln2.startswith("*")):
+                raise SystemExit(f"{src}: no node '{node}' in .subckt {cell} (give it with --node dyn=NAME)")
+            ports = " ".join(ln2 for ln2 in lines[i:j + 1]).split()
+            if node in ports:
+                raise SystemExit(f"{src}: '{node}' is already a port of {cell}")
+            lines[j] = lines[j] + " " + node
+            return
+    raise SystemExit(f"{src}: no '.subckt {cell}'")
+
+
+DYNP = "dynp"          # top-level node the exposed dynamic node is wired to
+
+
+def dut(cell, path=None, dyn="dyn", **load_kw):
+    """(subckt text, instance line) of the device under test; with `dyn` given,
+    that internal node is exposed as an extra port wired to node DYNP."""
+    sub = load(cell, path, expose=dyn, **load_kw)
+    inst = _instance(cell, path)
+    if dyn:
+        inst = inst.replace(f" {cell}\n", f" {DYNP} {cell}\n")
+    return sub, inst
 
 
 def devices(cell: str, path: str | None = None) -> dict:
@@ -146,12 +190,14 @@ def _points(points):
                                     f"option temp={temp}\n")
 
 
-def function_deck(cell, section, points, path=None, **load_kw) -> str:
+def function_deck(cell, section, points, path=None, vec=None, dyn="dyn", **load_kw) -> str:
     """Clocked transient over `vectors(cell)`; per point prints, per cycle k,
     q<k> (Q_N sampled at the end of evaluate), h<k> (at the end of the next
     precharge), the CLK->Q_N delays dfall<k>/drise<k> where Q_N moves, the
-    glitch g<k> (fraction of VDD) where Q_N stays, and the supply charge."""
-    vec = vectors(cell)
+    glitch g<k> (fraction of VDD) where Q_N stays, and the supply charge.
+    `vec`: input vectors per cycle (default `vectors(cell)`); `dyn`: the
+    dynamic node's name in the netlist (None: no precharge measurement)."""
+    vec = vec or vectors(cell)
     ins = CELLS[cell]["inputs"]
     fn = CELLS[cell]["fn"]
     T, n = PERIOD, len(vec)
@@ -166,8 +212,8 @@ def function_deck(cell, section, points, path=None, **load_kw) -> str:
         src.append(f"V{p.lower()} in_{p.lower()} 0 {_pwl(pts)}")
     src.append(f"Vclk clk 0 PULSE(0 {{vdd}} {T/2!r} {SLEW!r} {SLEW!r} {T/2 - SLEW!r} {T!r})")
     src.append(f"Cl q_n 0 {CLOAD!r}")
-    sub = load(cell, path, **load_kw)
-    deck = _header(section, sub + "\n".join(src), _instance(cell, path), 1.8, 0.0)
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0)
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
@@ -192,11 +238,11 @@ def function_deck(cell, section, points, path=None, **load_kw) -> str:
                 ctl.append(f"meas tran gx{k} {mm} v(q_n) FROM={te!r} TO={te + T!r}")
                 ctl.append(f"let g{k} = {'gx%d/%r' % (k, vdd) if exp == 0 else '(%r-gx%d)/%r' % (vdd, k, vdd)}")
                 names.append(f"g{k}")
-            if fn(vec[k]):                   # dyn fell: time to precharge it again
+            if fn(vec[k]) and dyn:           # dyn fell: time to precharge it again
                 tf = te + T / 2
                 ctl.append(f"let pre{k}=-1")
                 ctl.append(f"meas tran pre{k} TRIG v(clk) VAL={h!r} TD={tf - 0.1e-9!r} FALL=1 "
-                           f"TARG v(xdut.dyn) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
+                           f"TARG v({DYNP}) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
                 names.append(f"pre{k}")
         ctl.append(f"meas tran qvdd INTEG i(vvpwr) FROM={T/2!r} TO={tstop!r}")
         names.append("qvdd")
@@ -206,10 +252,10 @@ def function_deck(cell, section, points, path=None, **load_kw) -> str:
     return deck + "\n".join(ctl) + "\n"
 
 
-def check_function(cell, row) -> list:
+def check_function(cell, row, vec=None) -> list:
     """Failures of a function_deck row: Q_N must be within 10 % of the expected
     rail at the end of every evaluate and every following precharge."""
-    vec, fn = vectors(cell), CELLS[cell]["fn"]
+    vec, fn = vec or vectors(cell), CELLS[cell]["fn"]
     bad = []
     vdd = row["vdd"]
     for k in range(1, len(vec)):
@@ -221,22 +267,23 @@ def check_function(cell, row) -> list:
     return bad
 
 
-def summarize(cell, row) -> dict:
+def summarize(cell, row, vec=None) -> dict:
     """dfall (3-transition: CLK->Q_N falling), drise (2-transition), glitch (worst
     excursion of a held Q_N, fraction of VDD), precharge (CLK fall -> dyn at 0.9 VDD),
     energy (supply energy over the whole vector run)."""
     df = [v for k, v in row.items() if k.startswith("dfall") and isinstance(v, float)]
     dr = [v for k, v in row.items() if k.startswith("drise") and isinstance(v, float)]
     g = [v for k, v in row.items() if re.fullmatch(r"g\d+", k) and isinstance(v, float)]
-    return dict(fail=check_function(cell, row),
+    pre = [v for k, v in row.items() if k.startswith("pre") and isinstance(v, float)]
+    return dict(fail=check_function(cell, row, vec),
                 dfall=max(df) if df and min(df) > 0 else float("nan"),
                 drise=max(dr) if dr and min(dr) > 0 else float("nan"),
                 glitch=max(g) if g else float("nan"),
-                precharge=max(v for k, v in row.items() if k.startswith("pre") and isinstance(v, float)),
+                precharge=max(pre) if pre and min(pre) > 0 else float("nan"),
                 energy=-row.get("qvdd", float("nan")) * row["vdd"])
 
 
-def hold_deck(cell, section, points, tmax=1e-3, vec=None, path=None, **load_kw) -> str:
+def hold_deck(cell, section, points, tmax=1e-3, vec=None, path=None, dyn="dyn", **load_kw) -> str:
     """Clock stopped high after one rising edge with the tree off (`vec`, default
     all inputs 0): hold = time until Q_N falls through VDD/2 (-1: held to tmax);
     also dyn at tmax."""
@@ -245,40 +292,44 @@ def hold_deck(cell, section, points, tmax=1e-3, vec=None, path=None, **load_kw) 
     src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
     src.append(f"Vclk clk 0 PWL(0 0 1e-9 0 {1e-9 + SLEW!r} {{vdd}})")
     src.append(f"Cl q_n 0 {CLOAD!r}")
-    sub = load(cell, path, **load_kw)
-    deck = _header(section, sub + "\n".join(src), _instance(cell, path), 1.8, 0.0)
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0)
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"tran 1n {tmax!r} 0 {tmax/200!r}")
+        ctl.append("let dynend=-1\nlet dynmin=-1")
         ctl.append("meas tran q0 FIND v(q_n) AT=3e-9")
         ctl.append("let hold=-1")
         ctl.append(f"meas tran hold WHEN v(q_n)={vdd/2!r} TD=2e-9 FALL=1")
-        ctl.append(f"meas tran dynend FIND v(xdut.dyn) AT={tmax*0.999!r}")
-        ctl.append(f"meas tran dynmin MIN v(xdut.dyn) FROM=2e-9 TO={tmax!r}")
+        if dyn:
+            ctl.append(f"meas tran dynend FIND v({DYNP}) AT={tmax*0.999!r}")
+            ctl.append(f"meas tran dynmin MIN v({DYNP}) FROM=2e-9 TO={tmax!r}")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tmax={tmax!r} "
                    "q0=$&q0 hold=$&hold dynend=$&dynend dynmin=$&dynmin\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
 
 
-def dc_deck(cell, section, points, vec=None, step=0.01, path=None, **load_kw) -> str:
+def dc_deck(cell, section, points, vec=None, step=0.01, path=None, dyn="dyn", **load_kw) -> str:
     """Static (clock stopped high, tree off, infinite time) operating point of dyn
     and Q_N against VBIAS swept 0..VDD; per point prints the highest bias at which
-    dyn stays >= 0.9 VDD (`vbmax`, -1 if none) and dyn/idd at bias 0 and VDD.
+    dyn stays >= 0.9 VDD (`vbmax`, -1 if none) and dyn/Q_N at bias 0 and VDD.
+    With dyn=None the criterion is Q_N >= 0.9 VDD instead (dyn_* print -1).
     `vb` of the points is ignored."""
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
     src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
     src.append("Vclk clk 0 {vdd}")
-    sub = load(cell, path, **load_kw)
-    deck = _header(section, sub + "\n".join(src), _instance(cell, path), 1.8, 0.0,
-                   extra=".nodeset v(xdut.dyn)=1.8\n")
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    probe = f"v({DYNP})" if dyn else "v(q_n)"
+    ns = f".nodeset v(q_n)=1.8{f' v({DYNP})=1.8' if dyn else ''}\n"
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0, extra=ns)
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"dc vvbias 0 {vdd!r} {step!r}")
-        ctl.append(f"let ok = v(xdut.dyn) ge {0.9*vdd!r}")
+        ctl.append(f"let ok = {probe} ge {0.9*vdd!r}")
         ctl.append("let vbmax = -1")
         ctl.append("let j = 0")
         ctl.append("while j < length(ok)")
@@ -288,8 +339,8 @@ def dc_deck(cell, section, points, vec=None, step=0.01, path=None, **load_kw) ->
         ctl.append("  let j = j + 1")
         ctl.append("end")
         ctl.append("let n1 = length(ok) - 1")
-        ctl.append("let dyn0 = v(xdut.dyn)[0]")
-        ctl.append("let dyn1 = v(xdut.dyn)[n1]")
+        ctl.append(f"let dyn0 = {'v(%s)[0]' % DYNP if dyn else '-1'}")
+        ctl.append(f"let dyn1 = {'v(%s)[n1]' % DYNP if dyn else '-1'}")
         ctl.append("let qn0 = v(q_n)[0]")
         ctl.append("let qn1 = v(q_n)[n1]")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} "
@@ -298,15 +349,15 @@ def dc_deck(cell, section, points, vec=None, step=0.01, path=None, **load_kw) ->
     return deck + "\n".join(ctl) + "\n"
 
 
-def response_deck(cell, section, points, path=None, **load_kw) -> str:
+def response_deck(cell, section, points, path=None, dyn="dyn", **load_kw) -> str:
     """Minder response: CLK high, tree on (all inputs 1) so dyn is low; supply
     current at VBIAS = 0 and VBIAS = VDD (op).  A working minder: ratio >> 10;
     a minder whose gate does not follow VBIAS: ratio ~ 1."""
     ins = CELLS[cell]["inputs"]
     src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd}}" for p in ins]
     src.append("Vclk clk 0 {vdd}")
-    sub = load(cell, path, **load_kw)
-    deck = _header(section, sub + "\n".join(src), _instance(cell, path), 1.8, 0.0,
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
                    extra=".option rshunt=1e12\n")
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
@@ -315,7 +366,7 @@ def response_deck(cell, section, points, path=None, **load_kw) -> str:
             ctl.append(f"alter vvbias dc={v!r}")
             ctl.append("op")
             ctl.append("let i = -i(vvpwr)")
-            ctl.append("let d = v(xdut.dyn)")
+            ctl.append(f"let d = {'v(%s)' % DYNP if dyn else '-1'}")
             ctl.append("echo \"R " + f"tag={tag} part={part} temp={temp} vdd={vdd} i=$&i dyn=$&d\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
