@@ -16,7 +16,7 @@ from .. import spice
 
 ROOT = spice.ROOT
 WORK = os.environ.get("OCSEL_LSDL_WORK", "/tmp/ocsel_lsdl")
-MAX_PROCS = 3          # the machine is shared with builds
+MAX_PROCS = int(os.environ.get("OCSEL_LSDL_PROCS", "3"))   # the machine is shared with builds
 CLOAD = 5e-15          # load on Q_N (about an inv_4 input plus wire)
 PERIOD = 2e-9          # 500 MHz, 50 % duty
 SLEW = 40e-12          # clock and input edges (0-100 %)
@@ -184,24 +184,21 @@ def vectors(cell: str) -> list:
 
 
 def _points(points):
-    """points: list of (temp, vdd, vb, tag) -> control prologue per point."""
-    for temp, vdd, vb, tag in points:
+    """points: list of (temp, vdd, vb, tag[, extra control lines]) -> control
+    prologue per point (the extra lines run after the reset, e.g. `alter`s)."""
+    for pt in points:
+        temp, vdd, vb, tag = pt[:4]
+        extra = pt[4] if len(pt) > 4 else ""
         yield temp, vdd, vb, tag, (f"alterparam vdd={vdd!r}\nalterparam vb={vb!r}\nreset\n"
-                                    f"option temp={temp}\n")
+                                    f"option temp={temp}\n" + (extra + "\n" if extra else ""))
 
 
-def function_deck(cell, section, points, path=None, vec=None, dyn="dyn", **load_kw) -> str:
-    """Clocked transient over `vectors(cell)`; per point prints, per cycle k,
-    q<k> (Q_N sampled at the end of evaluate), h<k> (at the end of the next
-    precharge), the CLK->Q_N delays dfall<k>/drise<k> where Q_N moves, the
-    glitch g<k> (fraction of VDD) where Q_N stays, and the supply charge.
-    `vec`: input vectors per cycle (default `vectors(cell)`); `dyn`: the
-    dynamic node's name in the netlist (None: no precharge measurement)."""
-    vec = vec or vectors(cell)
-    ins = CELLS[cell]["inputs"]
-    fn = CELLS[cell]["fn"]
+def cycle_sources(ins, vec, series_dc=False) -> list:
+    """Input PWL sources (each input changes 0.2 ns into the precharge phase of
+    its cycle) and the 50 % duty clock of PERIOD.  With series_dc every input
+    and the clock get a series DC source `vdc_<name>` (0 V) that a control
+    block can `alter` to force a static state for an `op`."""
     T, n = PERIOD, len(vec)
-    tstop = (n + 0.5) * T
     src = []
     for p in ins:
         pts = [(0.0, f"{{vdd*{vec[0][p]}}}")]
@@ -209,43 +206,81 @@ def function_deck(cell, section, points, path=None, vec=None, dyn="dyn", **load_
             if vec[k][p] != vec[k - 1][p]:
                 t0 = k * T + 0.2e-9
                 pts += [(t0, f"{{vdd*{vec[k-1][p]}}}"), (t0 + SLEW, f"{{vdd*{vec[k][p]}}}")]
-        src.append(f"V{p.lower()} in_{p.lower()} 0 {_pwl(pts)}")
-    src.append(f"Vclk clk 0 PULSE(0 {{vdd}} {T/2!r} {SLEW!r} {SLEW!r} {T/2 - SLEW!r} {T!r})")
+        nd = f"in_{p.lower()}"
+        if series_dc:
+            src.append(f"V{p.lower()} {nd} s_{p.lower()} {_pwl(pts)}")
+            src.append(f"Vdc_{p.lower()} s_{p.lower()} 0 DC 0")
+        else:
+            src.append(f"V{p.lower()} {nd} 0 {_pwl(pts)}")
+    clk = f"PULSE(0 {{vdd}} {T/2!r} {SLEW!r} {SLEW!r} {T/2 - SLEW!r} {T!r})"
+    if series_dc:
+        src += [f"Vclk clk s_clk {clk}", "Vdc_clk s_clk 0 DC 0"]
+    else:
+        src.append(f"Vclk clk 0 {clk}")
     src.append(f"Cl q_n 0 {CLOAD!r}")
+    return src
+
+
+def cycle_meas(cell, vec, vdd, dyn="dyn"):
+    """Control lines measuring every cycle k >= 1 of a cycle_sources run and
+    the names they define: q<k>/h<k> (Q_N at the end of evaluate / of the next
+    precharge), dfall<k>/drise<k> (CLK->Q_N where Q_N moves, -1 if it does
+    not), g<k> (glitch of a held Q_N, fraction of VDD), pre<k> (CLK fall -> dyn
+    at 0.9 VDD after dyn fell; only with dyn), qvdd (supply charge)."""
+    fn = CELLS[cell]["fn"]
+    T, n = PERIOD, len(vec)
+    tstop = (n + 0.5) * T
+    h = vdd / 2
+    ctl, names = [], []
+    for k in range(1, n):
+        te = k * T + T / 2               # rising CLK (start of the edge)
+        exp = 1 - fn(vec[k])             # Q_N = !f
+        prev = 1 - fn(vec[k - 1])
+        ctl.append(f"meas tran q{k} FIND v(q_n) AT={te + T/2 - 0.05e-9!r}")
+        ctl.append(f"meas tran h{k} FIND v(q_n) AT={te + T - 0.05e-9!r}")
+        names += [f"q{k}", f"h{k}"]
+        if exp != prev:
+            d = "dfall" if exp == 0 else "drise"
+            ctl.append(f"let {d}{k}=-1")
+            ctl.append(f"meas tran {d}{k} TRIG v(clk) VAL={h!r} TD={te - 0.1e-9!r} RISE=1 "
+                       f"TARG v(q_n) VAL={h!r} TD={te - 0.1e-9!r} {'FALL' if exp == 0 else 'RISE'}=1")
+            names.append(f"{d}{k}")
+        else:
+            mm = "MAX" if exp == 0 else "MIN"
+            ctl.append(f"meas tran gx{k} {mm} v(q_n) FROM={te!r} TO={te + T!r}")
+            ctl.append(f"let g{k} = {'gx%d/%r' % (k, vdd) if exp == 0 else '(%r-gx%d)/%r' % (vdd, k, vdd)}")
+            names.append(f"g{k}")
+        if fn(vec[k]) and dyn:           # dyn fell: time to precharge it again
+            tf = te + T / 2
+            ctl.append(f"let pre{k}=-1")
+            ctl.append(f"meas tran pre{k} TRIG v(clk) VAL={h!r} TD={tf - 0.1e-9!r} FALL=1 "
+                       f"TARG v({DYNP}) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
+            names.append(f"pre{k}")
+    ctl.append(f"meas tran qvdd INTEG i(vvpwr) FROM={T/2!r} TO={tstop!r}")
+    names.append("qvdd")
+    return ctl, names
+
+
+def function_deck(cell, section, points, path=None, vec=None, dyn="dyn", extra="", **load_kw) -> str:
+    """Clocked transient over `vectors(cell)`; per point prints, per cycle k,
+    q<k> (Q_N sampled at the end of evaluate), h<k> (at the end of the next
+    precharge), the CLK->Q_N delays dfall<k>/drise<k> where Q_N moves, the
+    glitch g<k> (fraction of VDD) where Q_N stays, and the supply charge.
+    `vec`: input vectors per cycle (default `vectors(cell)`); `dyn`: the
+    dynamic node's name in the netlist (None: no precharge measurement);
+    `extra`: more netlist lines (e.g. a current source into DYNP)."""
+    vec = vec or vectors(cell)
+    ins = CELLS[cell]["inputs"]
+    tstop = (len(vec) + 0.5) * PERIOD
+    src = cycle_sources(ins, vec)
     sub, inst = dut(cell, path, dyn, **load_kw)
-    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0, extra=extra)
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"tran 2p {tstop!r}")
-        h = vdd / 2
-        names = []
-        for k in range(1, n):
-            te = k * T + T / 2               # rising CLK (start of the edge)
-            exp = 1 - fn(vec[k])             # Q_N = !f
-            prev = 1 - fn(vec[k - 1])
-            ctl.append(f"meas tran q{k} FIND v(q_n) AT={te + T/2 - 0.05e-9!r}")
-            ctl.append(f"meas tran h{k} FIND v(q_n) AT={te + T - 0.05e-9!r}")
-            names += [f"q{k}", f"h{k}"]
-            if exp != prev:
-                d = "dfall" if exp == 0 else "drise"
-                ctl.append(f"let {d}{k}=-1")
-                ctl.append(f"meas tran {d}{k} TRIG v(clk) VAL={h!r} TD={te - 0.1e-9!r} RISE=1 "
-                           f"TARG v(q_n) VAL={h!r} TD={te - 0.1e-9!r} {'FALL' if exp == 0 else 'RISE'}=1")
-                names.append(f"{d}{k}")
-            else:
-                mm = "MAX" if exp == 0 else "MIN"
-                ctl.append(f"meas tran gx{k} {mm} v(q_n) FROM={te!r} TO={te + T!r}")
-                ctl.append(f"let g{k} = {'gx%d/%r' % (k, vdd) if exp == 0 else '(%r-gx%d)/%r' % (vdd, k, vdd)}")
-                names.append(f"g{k}")
-            if fn(vec[k]) and dyn:           # dyn fell: time to precharge it again
-                tf = te + T / 2
-                ctl.append(f"let pre{k}=-1")
-                ctl.append(f"meas tran pre{k} TRIG v(clk) VAL={h!r} TD={tf - 0.1e-9!r} FALL=1 "
-                           f"TARG v({DYNP}) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
-                names.append(f"pre{k}")
-        ctl.append(f"meas tran qvdd INTEG i(vvpwr) FROM={T/2!r} TO={tstop!r}")
-        names.append("qvdd")
+        m, names = cycle_meas(cell, vec, vdd, dyn)
+        ctl += m
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} "
                    + " ".join(f"{x}=$&{x}" for x in names) + "\"")
     ctl += ["quit", ".endc", ".end"]
@@ -412,5 +447,172 @@ def device_deck(section, points) -> str:
                    "let inoff = -i(vdo)\nlet iloff = -i(vdl)\nlet ipoff = i(vdq)")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} "
                    "ion_n=$&inon ion_lvt=$&ilon ion_p=$&ipon ioff_n=$&inoff ioff_lvt=$&iloff ioff_p=$&ipoff\"")
+    ctl += ["quit", ".endc", ".end"]
+    return deck + "\n".join(ctl) + "\n"
+
+
+# ---- decks of the margin benches (python -m ocsel.lsdl.margins) --------------
+
+SETTLE = 10e-9          # long-evaluate dyn checks start this long after the clock edge
+
+
+def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn", **load_kw) -> str:
+    """One precharge, then an evaluate phase `tlong` long with the tree off
+    (`vec`, default all inputs 0), then two ordinary cycles of PERIOD: the
+    first with `vec` (Q_N must come back high), the second with every input 1
+    (Q_N must fall: the latch still evaluates after the long hold).
+    Per point: qflip (first time Q_N falls through VDD/2, seconds after
+    the start of the long evaluate; compare with tlong), dyndrop (first time dyn
+    falls through 0.9 VDD from SETTLE into the evaluate on, ditto; negative:
+    never; only with dyn), dynmin over the long evaluate from SETTLE on, dynend, q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
+    ins = CELLS[cell]["inputs"]
+    vec = vec or {p: 0 for p in ins}
+    T = PERIOD
+    t0 = 1e-9                              # rising CLK of the long evaluate
+    t1 = t0 + SLEW + tlong                 # its falling edge
+    t2, t3, t4, t5 = t1 + T / 2, t1 + T, t1 + 1.5 * T, t1 + 2 * T
+    clk = [(0.0, 0), (t0, 0), (t0 + SLEW, "{vdd}"), (t1, "{vdd}"), (t1 + SLEW, 0),
+           (t2, 0), (t2 + SLEW, "{vdd}"), (t3, "{vdd}"), (t3 + SLEW, 0),
+           (t4, 0), (t4 + SLEW, "{vdd}"), (t5, "{vdd}"), (t5 + SLEW, 0)]
+    tin = t3 + T / 4                       # inputs go to 1 in the second cycle's precharge
+    src = [f"V{p.lower()} in_{p.lower()} 0 "
+           + _pwl([(0.0, f"{{vdd*{vec[p]}}}"), (tin, f"{{vdd*{vec[p]}}}"), (tin + SLEW, "{vdd}")])
+           for p in ins]
+    src.append(f"Vclk clk 0 {_pwl(clk)}")
+    src.append(f"Cl q_n 0 {CLOAD!r}")
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0)
+    tend = t5 + T / 2
+    ctl = [".control", "set noaskquit"]
+    for temp, vdd, vb, tag, pro in _points(points):
+        ctl.append(pro)
+        ctl.append(f"tran 1p {tend!r} 0 {min(tlong / 200, 20e-9)!r}")
+        ctl.append("let qf=-1\nlet dd=-1\nlet dynmin=-1\nlet dyndrop=-1\nlet dynend=-1")
+        ctl.append(f"meas tran qf WHEN v(q_n)={vdd/2!r} TD={t0!r} FALL=1")
+        ctl.append(f"let qflip = qf - {t0 + SLEW / 2!r}")
+        if dyn:   # from SETTLE on: the first ns is charge sharing and clock coupling
+            ctl.append(f"meas tran dd WHEN v({DYNP})={0.9*vdd!r} TD={t0 + SETTLE!r} FALL=1")
+            ctl.append(f"let dyndrop = dd - {t0 + SLEW / 2!r}")
+            ctl.append(f"meas tran dynmin MIN v({DYNP}) FROM={t0 + SETTLE!r} TO={t1!r}")
+            ctl.append(f"meas tran dynend FIND v({DYNP}) AT={t1 - 1e-12!r}")
+        ctl.append(f"meas tran q1 FIND v(q_n) AT={t1 - 1e-12!r}")
+        ctl.append(f"meas tran qa FIND v(q_n) AT={t4 - 0.05e-9!r}")
+        ctl.append(f"meas tran qb FIND v(q_n) AT={tend - 0.05e-9!r}")
+        ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tlong={tlong!r} "
+                   "qflip=$&qflip dyndrop=$&dyndrop dynmin=$&dynmin dynend=$&dynend q1=$&q1 qa=$&qa qb=$&qb\"")
+    ctl += ["quit", ".endc", ".end"]
+    return deck + "\n".join(ctl) + "\n"
+
+
+def mc_deck(cell, section_mm, temp, vdd, vb, n, seed, vec, hold_vecs, path=None, dyn="dyn",
+            **load_kw) -> str:
+    """Mismatch Monte Carlo in one ngspice process: `setseed seed`, then per
+    sample a `reset` (fresh per-instance draw of the `<section>_mm` models) and,
+    on that same draw: the clocked run over `vec` with the feedback off
+    (bias VDD, part=off) and at bias `vb` (part=op), then per tree-off vector of
+    `hold_vecs` the static hold at `vb` (clock forced high, op: dyn and Q_N;
+    part=hold<i>)."""
+    ins = CELLS[cell]["inputs"]
+    tstop = (len(vec) + 0.5) * PERIOD
+    src = cycle_sources(ins, vec, series_dc=True)
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    ns = f".nodeset v(q_n)={vdd!r}{f' v({DYNP})={vdd!r}' if dyn else ''}\n"
+    deck = _header(section_mm, sub + "\n".join(src), inst, vdd, vdd, extra=ns)
+    m, names = cycle_meas(cell, vec, vdd, dyn)
+    ctl = [".control", "set noaskquit", f"setseed {int(seed)}",
+           "let k = 0", f"while k < {int(n)}", "reset", f"option temp={temp}"]
+    for part, b in (("off", vdd), ("op", vb)):
+        ctl.append(f"alter vvbias dc={b!r}")
+        ctl.append(f"tran 2p {tstop!r}")
+        ctl += m
+        ctl.append("echo \"R " + f"part={part} k=$&k " + " ".join(f"{x}=$&{x}" for x in names) + "\"")
+    ctl.append(f"alter vdc_clk dc={vdd!r}")
+    for i, hv in enumerate(hold_vecs):
+        for p in ins:
+            ctl.append(f"alter vdc_{p.lower()} dc={vdd * hv[p] - vdd * vec[0][p]!r}")
+        ctl.append("op")
+        ctl.append(f"let hd = {'v(%s)' % DYNP if dyn else '-1'}")
+        ctl.append("let hq = v(q_n)")
+        ctl.append("echo \"R " + f"part=hold{i} k=$&k dyn=$&hd qn=$&hq\"")
+    ctl += [f"alter vdc_clk dc=0"] + [f"alter vdc_{p.lower()} dc=0" for p in ins]
+    ctl += ["let k = k + 1", "end", "quit", ".endc", ".end"]
+    return deck + "\n".join(ctl) + "\n"
+
+
+def inject_dc_deck(cell, section, points, currents, vec=None, path=None, dyn="dyn", **load_kw) -> str:
+    """Clock stopped high, tree off (`vec`), bias per point, an ideal current
+    `I` from VPWR into the dynamic node; op per current of `currents`:
+    prints dyn and Q_N (keeper-strength bench, hold side)."""
+    if not dyn:
+        raise SystemExit(f"{cell}: the current-injection bench needs the dynamic node (--node)")
+    ins = CELLS[cell]["inputs"]
+    vec = vec or {p: 0 for p in ins}
+    src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
+    src.append("Vclk clk 0 {vdd}")
+    src.append(f"Iinj vpwr {DYNP} DC 0")
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
+                   extra=f".nodeset v(q_n)=1.8 v({DYNP})=1.8\n")
+    ctl = [".control", "set noaskquit"]
+    for temp, vdd, vb, tag, pro in _points(points):
+        ctl.append(pro)
+        for j, i in enumerate(currents):
+            ctl.append(f"alter iinj dc={i!r}")
+            ctl.append("op")
+            ctl.append(f"let d = v({DYNP})")
+            ctl.append("let q = v(q_n)")
+            ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} j={j} i={i!r} dyn=$&d qn=$&q\"")
+    ctl += ["quit", ".endc", ".end"]
+    return deck + "\n".join(ctl) + "\n"
+
+
+PULSE_SLOT = 1.5e-9     # one clock cycle of the pulse-width bench
+PULSE_TD = 0.5e-9       # clock edge offset inside the slot
+
+
+def pulse_deck(cell, section, points, widths, mode, vec=None, path=None, dyn="dyn", **load_kw) -> str:
+    """Minimum clock pulse width.  Cycles of PULSE_SLOT; the pulse under test
+    has width `tw` at 50 % of VDD (flat top tw - SLEW, SLEW edges, so tw >= SLEW):
+      mode 'high': CLK low, rising PULSE_TD into the slot, high for tw (the
+                   evaluate pulse); inputs change at the start of the slot
+                   (setup PULSE_TD); Q_N sampled at the end of the slot (held);
+      mode 'low':  CLK high, falling PULSE_TD into the slot, low for tw (the
+                   precharge pulse); inputs change at the 50 % point of the
+                   falling edge; Q_N sampled at the end of the slot (evaluated).
+    Per point and width: q<k> for every cycle k >= 1."""
+    vec = vec or vectors(cell)
+    ins = CELLS[cell]["inputs"]
+    S, n = PULSE_SLOT, len(vec)
+    src = []
+    for p in ins:
+        pts = [(0.0, f"{{vdd*{vec[0][p]}}}")]
+        for k in range(1, n):
+            if vec[k][p] != vec[k - 1][p]:
+                tc = k * S + (0.05e-9 if mode == "high" else PULSE_TD + SLEW / 2)
+                pts += [(tc, f"{{vdd*{vec[k-1][p]}}}"), (tc + SLEW, f"{{vdd*{vec[k][p]}}}")]
+        src.append(f"V{p.lower()} in_{p.lower()} 0 {_pwl(pts)}")
+    if mode == "high":
+        src.append(f"Vclk clk 0 PULSE(0 {{vdd}} {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {S!r})")
+    elif mode == "low":
+        # starts high: cycle 0 evaluates with the precharge of the initial state
+        src.append(f"Vclk clk 0 PULSE({{vdd}} 0 {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {S!r})")
+    else:
+        raise ValueError(mode)
+    src.append(f"Cl q_n 0 {CLOAD!r}")
+    src.append(".param tw=1e-9")
+    sub, inst = dut(cell, path, dyn, **load_kw)
+    deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
+                   extra=f".ic v(q_n)=1.8{f' v({DYNP})=1.8' if dyn else ''}\n" if mode == "low" else "")
+    ctl = [".control", "set noaskquit"]
+    for temp, vdd, vb, tag, pro in _points(points):
+        for w in widths:
+            ctl.append(pro.replace("reset\n", f"alterparam tw={w!r}\nreset\n"))
+            ctl.append(f"tran 2p {n * S!r}")
+            names = []
+            for k in range(1, n):
+                ctl.append(f"meas tran q{k} FIND v(q_n) AT={(k + 1) * S - 0.03e-9!r}")
+                names.append(f"q{k}")
+            ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tw={w!r} "
+                       + " ".join(f"{x}=$&{x}" for x in names) + "\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
