@@ -457,26 +457,33 @@ SETTLE = 10e-9          # long-evaluate dyn checks start this long after the clo
 
 
 def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn", **load_kw) -> str:
-    """One precharge, then an evaluate phase `tlong` long with the tree off
-    (`vec`, default all inputs 0), then two ordinary cycles of PERIOD: the
-    first with `vec` (Q_N must come back high), the second with every input 1
-    (Q_N must fall: the latch still evaluates after the long hold).
+    """A cycle with every input 1 (Q_N low, out_b high: the next evaluate then
+    pulls out_b down and couples dyn down, the worst start for a hold), its
+    precharge, then an evaluate phase `tlong` long with the tree off (`vec`,
+    default all inputs 0), then two ordinary cycles of PERIOD: the first with
+    `vec` (Q_N must stay high), the second with every input 1 (Q_N must fall:
+    the latch still evaluates after the long hold).
     Per point: qflip (first time Q_N falls through VDD/2, seconds after
     the start of the long evaluate; compare with tlong), dyndrop (first time dyn
     falls through 0.9 VDD from SETTLE into the evaluate on, ditto; negative:
-    never; only with dyn), dynmin over the long evaluate from SETTLE on, dynend, q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
+    never; only with dyn), dynmin over the long evaluate from SETTLE on, dynend,
+    q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
     T = PERIOD
-    t0 = 1e-9                              # rising CLK of the long evaluate
+    tp = 1e-9                              # rising CLK of the all-1 cycle
+    t0 = tp + T                            # rising CLK of the long evaluate
     t1 = t0 + SLEW + tlong                 # its falling edge
     t2, t3, t4, t5 = t1 + T / 2, t1 + T, t1 + 1.5 * T, t1 + 2 * T
-    clk = [(0.0, 0), (t0, 0), (t0 + SLEW, "{vdd}"), (t1, "{vdd}"), (t1 + SLEW, 0),
+    clk = [(0.0, 0), (tp, 0), (tp + SLEW, "{vdd}"), (tp + T / 2, "{vdd}"), (tp + T / 2 + SLEW, 0),
+           (t0, 0), (t0 + SLEW, "{vdd}"), (t1, "{vdd}"), (t1 + SLEW, 0),
            (t2, 0), (t2 + SLEW, "{vdd}"), (t3, "{vdd}"), (t3 + SLEW, 0),
            (t4, 0), (t4 + SLEW, "{vdd}"), (t5, "{vdd}"), (t5 + SLEW, 0)]
+    tv = tp + T / 2 + 0.2e-9               # inputs go to `vec` in the precharge before the long evaluate
     tin = t3 + T / 4                       # inputs go to 1 in the second cycle's precharge
     src = [f"V{p.lower()} in_{p.lower()} 0 "
-           + _pwl([(0.0, f"{{vdd*{vec[p]}}}"), (tin, f"{{vdd*{vec[p]}}}"), (tin + SLEW, "{vdd}")])
+           + _pwl([(0.0, "{vdd}"), (tv, "{vdd}"), (tv + SLEW, f"{{vdd*{vec[p]}}}"),
+                   (tin, f"{{vdd*{vec[p]}}}"), (tin + SLEW, "{vdd}")])
            for p in ins]
     src.append(f"Vclk clk 0 {_pwl(clk)}")
     src.append(f"Cl q_n 0 {CLOAD!r}")

@@ -1,0 +1,181 @@
+"""LSDL margin benches (python -m ocsel.lsdl.margins): every pass/fail check
+passes on the hand schematic and fails on a damaged copy (tests/cases/lsdl/,
+each file says what was damaged), at one or two corners each; plus the CLI on
+an extracted-style netlist (other port order, generated node names, parasitics).
+
+Schematic stand-ins only (no layout yet).  Needs ngspice and PDK_ROOT; each
+test well under a minute (about 2.5 min in all with 3 ngspice processes).
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from ocsel.lsdl import bench as b
+from ocsel.lsdl import margins as m
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "lsdl")
+INVM, NAND, INVK = "ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def need_tools(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.skip("ngspice not on PATH")
+    if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A")):
+        pytest.skip("PDK_ROOT holds no sky130A")
+    old = b.WORK
+    b.WORK = str(tmp_path_factory.mktemp("lsdl_work"))
+    yield
+    b.WORK = old
+
+
+def case(cell, name):
+    p = os.path.join(CASES, f"{cell}.{name}.spice")
+    assert os.path.exists(p), p
+    return p
+
+
+def bench(name, cell, path=None, dyn="dyn", **cfg):
+    """Run one bench on one netlist with a reduced configuration -> that cell's result."""
+    ctx = m.Ctx({cell: path or b.cell_path(cell)}, {cell: dyn}, "ci", "/nonexistent")
+    ctx.cfg = dict(ctx.cfg, **cfg)
+    return getattr(m, f"bench_{name}")(ctx)["cells"][cell]
+
+
+def test_all_pairs_covers_every_transition():
+    for cell in b.CELLS:
+        vec = m.all_pairs(cell)
+        pairs = {(m.vs(a), m.vs(c)) for a, c in zip(vec, vec[1:])}
+        n = 2 ** len(b.CELLS[cell]["inputs"])
+        assert len(pairs) == n * n and len(vec) == n * n + 1
+
+
+def test_function_and_glitch_good():
+    for cell in (INVM, NAND):
+        r = bench("function", cell, function=("typ", "slow_hot"))
+        assert r["pass"], r
+        g = bench("glitch", cell, function=("typ", "slow_hot"))
+        assert g["pass"], g
+
+
+def test_function_fails_when_the_tree_never_evaluates():
+    r = bench("function", INVM, case(INVM, "tree_off"), function=("typ",))
+    assert not r["pass"] and r["corners"]["typ"]["fail_op"]
+
+
+def test_glitch_fails_on_a_slow_tree():
+    """The slow tree still gives the right Q_N (function passes) but the held-low
+    Q_N glitches far beyond 10 % of VDD."""
+    p = case(INVM, "slow_tree")
+    assert bench("function", INVM, p, function=("typ",))["pass"]
+    g = bench("glitch", INVM, p, function=("typ",))
+    assert not g["pass"] and g["corners"]["typ"]["glitch_op"] > m.GLITCH_LIMIT
+
+
+def test_hold_good_minder_and_keeper():
+    for cell in (INVM, INVK):
+        r = bench("hold", cell, hold=("leaky", "leaky_ff"))
+        assert r["pass"], r
+
+
+def test_hold_fails_without_minder():
+    r = bench("hold", INVM, case(INVM, "no_minder"), hold=("leaky",))
+    assert not r["pass"]
+    x = r["corners"]["leaky"]["0"]
+    assert not x["pass_"] and x["hold"] < m.CONFIGS["ci"]["tlong"]
+
+
+def test_hold_fails_with_minder_gate_open():
+    """The open minder gate holds the 20 us evaluate (as the findings said) but the
+    minder no longer answers its bias: the hold bench's response check fails."""
+    r = bench("hold", INVM, case(INVM, "gate_open"), hold=("leaky",))
+    assert not r["pass"]
+    assert all(not x["pass_"] for x in r["response"].values())
+
+
+def test_hold_fails_with_weak_keeper():
+    r = bench("hold", INVK, case(INVK, "weak_keeper"), hold=("leaky",))
+    assert not r["pass"] and not r["corners"]["leaky"]["0"]["pass_"]
+
+
+def test_hold_judged_from_q_n_alone_still_fails_without_minder():
+    r = bench("hold", INVM, case(INVM, "no_minder"), dyn=None, hold=("leaky",))
+    assert not r["pass"]
+
+
+def test_window_good_and_damaged():
+    cfg = dict(window=("fight", "leaky"), window_step=0.2)
+    good = bench("window", INVK, **cfg)
+    assert good["pass"] and good["common"], good
+    # without a minder the stopped latch never holds at the leaky corner
+    nom = bench("window", INVM, case(INVM, "no_minder"), window=("leaky",), window_step=0.4)
+    assert not nom["pass"] and nom["corners"]["leaky"]["hold_edge"] == float("inf")
+    # a too-strong keeper slows evaluation beyond 10 % at the operating bias
+    strong = bench("window", INVK, case(INVK, "strong_keeper"), window=("fight",), window_step=0.2)
+    assert not strong["pass"] and strong["corners"]["fight"]["speed_edge"] < m.OP_DELTA
+
+
+def test_mc_good_and_damaged():
+    good = bench("mc", INVM, mc=("leaky",), mc_n=4)
+    assert good["pass"] and good["corners"]["leaky"]["samples"] == 4
+    bad = bench("mc", INVM, case(INVM, "no_minder"), mc=("leaky",), mc_n=4)
+    assert not bad["pass"] and bad["corners"]["leaky"]["hold_pass"] == 0
+    strong = bench("mc", INVK, case(INVK, "strong_keeper"), mc=("fight",), mc_n=4)
+    assert not strong["pass"] and strong["corners"]["fight"]["speed_pass"] == 0
+
+
+def test_mc_draws_are_fresh_and_reproducible():
+    """setseed + reset: samples differ from each other, the same seed repeats them."""
+    c = m.BY_ROLE["typ"]
+    vec = m.short_vectors(INVM)
+    deck = b.mc_deck(INVM, "tt_mm", c.temp, c.vdd, c.vdd - 0.4, 3, 7, vec, m.off_vectors(INVM))
+    r1, r2 = b.run_decks([("mc_a", deck), ("mc_b", deck)])
+    d1 = [x["dfall1"] for x in r1 if x["part"] == "off"]
+    d2 = [x["dfall1"] for x in r2 if x["part"] == "off"]
+    assert d1 == d2 and len(set(d1)) == 3
+
+
+def test_keeper_margin_good_and_bridged():
+    cfg = dict(keeper_hold=("leaky",), keeper_eval=("fight",))
+    good = bench("keeper", INVK, **cfg)
+    assert good["pass"] and good["margin"] >= m.KEEPER_MARGIN
+    bad = bench("keeper", INVM, case(INVM, "bridge"), **cfg)
+    assert not bad["pass"] and bad["margin"] < m.KEEPER_MARGIN
+
+
+def test_pulse_good_too_short_and_weak_precharge():
+    good = bench("pulse", INVM, pulse=("slow",))
+    assert good["pass"]
+    # only pulses shorter than the latch needs: no passing width at all
+    short = bench("pulse", INVM, pulse=("slow",), widths=[40e-12, 50e-12])
+    assert not short["pass"] and short["corners"]["slow"]["min_low"] is None
+    weak = bench("pulse", INVM, case(INVM, "weak_precharge"), pulse=("slow",))
+    assert not weak["pass"]
+
+
+def test_cli_extracted_style_netlist(tmp_path):
+    """The CLI on a netlist with Magic-like port order, generated node names and
+    parasitics: passes with --node dyn=<name>; the minder-less schematic fails
+    (exit status 1) and its JSON says why."""
+    ext = case(INVM, "extracted_style")
+    out = tmp_path / "ext"
+    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "function,hold",
+                        "--netlist", f"{INVM}={ext}", "--node", "dyn=a_112_47#", "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+    j = json.load(open(out / "hold.json"))
+    assert j["pass"] and j["netlists"][INVM]["kind"] == "variant" and j["netlists"][INVM]["dyn"] == "a_112_47#"
+    assert (out / "hold.png").stat().st_size > 1000
+    out2 = tmp_path / "bad"
+    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "hold",
+                        "--netlist", f"{INVM}={case(INVM, 'no_minder')}", "--out", str(out2)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert p.returncode == 1 and "FAIL" in p.stdout
+    assert not json.load(open(out2 / "hold.json"))["pass"]
