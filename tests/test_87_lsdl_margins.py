@@ -163,7 +163,7 @@ def test_pulse_good_too_short_and_weak_precharge():
 def test_cli_extracted_style_netlist(tmp_path):
     """The CLI on a netlist with Magic-like port order, generated node names and
     parasitics: passes with --node dyn=<name>; the minder-less schematic fails
-    (exit status 1) and its JSON says why."""
+    (exit status 3) and its JSON says why."""
     ext = case(INVM, "extracted_style")
     out = tmp_path / "ext"
     p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "function,hold",
@@ -177,5 +177,5 @@ def test_cli_extracted_style_netlist(tmp_path):
     p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "hold",
                         "--netlist", f"{INVM}={case(INVM, 'no_minder')}", "--out", str(out2)],
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert p.returncode == 1 and "FAIL" in p.stdout
+    assert p.returncode == 3 and "FAIL" in p.stdout, p.stdout + p.stderr
     assert not json.load(open(out2 / "hold.json"))["pass"]

@@ -18,7 +18,7 @@ Benches (definitions and limits: docs/lsdl_margins.md):
 Each bench prints PASS/FAIL per cell and corner against its limit and writes
 <out>/<bench>.json and <out>/<bench>.png.  `python -m ocsel.lsdl.report`
 turns them into reports/lsdl_latch.md.  At most MAX_PROCS ngspice processes.
-Exit status 1 if any bench fails.
+Exit status 3 if any bench fails (0 if all pass; anything else: an error).
 """
 from __future__ import annotations
 
@@ -786,14 +786,15 @@ def main(argv=None):
         ctx.cfg = dict(ctx.cfg, mc_n=a.mc_n)
     kinds = {c: kind(c, p) for c, p in netlists.items()}
     label = "/".join(sorted(set(kinds.values()))) + f" netlists, --{a.mode}"
-    print(f"LSDL margins ({label}); commit {git_rev()}; operating bias VDD - {a.op_delta} V")
+    rev = git_rev()     # once, at the start: the code that ran
+    print(f"LSDL margins ({label}); commit {rev}; operating bias VDD - {a.op_delta} V")
     for c in netlists:
         print(f"  {c}: {kinds[c]} {os.path.relpath(netlists[c], ROOT)} dyn={nodes[c] or '(unknown: judged from Q_N)'}")
     allok = True
     for name in benches:
         t0 = time.time()
         res = globals()[f"bench_{name}"](ctx)
-        res.update(bench=name, mode=a.mode, commit=git_rev(), op_delta=a.op_delta, label=label,
+        res.update(bench=name, mode=a.mode, commit=rev, op_delta=a.op_delta, label=label,
                    wall_s=round(time.time() - t0, 1),
                    netlists={c: dict(path=os.path.relpath(p, ROOT), kind=kinds[c], dyn=nodes[c])
                              for c, p in netlists.items()},
@@ -809,7 +810,7 @@ def main(argv=None):
                                                          else v) for k, v in d.items()}),
              os.path.join(a.out, f"{name}.png"))
         print(f"== {name}: {_mark(res['pass'])}  ({res['wall_s']:.0f} s)  limit: {res['limit']}\n", flush=True)
-    return 0 if allok else 1
+    return 0 if allok else 3
 
 
 if __name__ == "__main__":
