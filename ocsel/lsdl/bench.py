@@ -466,7 +466,9 @@ def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn",
     Per point: qflip (first time Q_N falls through VDD/2, seconds after
     the start of the long evaluate; compare with tlong), dyndrop (first time dyn
     falls through 0.9 VDD from SETTLE into the evaluate on, ditto; negative:
-    never; only with dyn), dynmin over the long evaluate from SETTLE on, dynend,
+    never; only with dyn), dynrec (first time dyn rises through 0.9 VDD after
+    the edge: the end of the coupling dip; ditto), dynmin over the long
+    evaluate from SETTLE on, dynend,
     q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
@@ -494,7 +496,7 @@ def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn",
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"tran 1p {tend!r} 0 {min(tlong / 200, 20e-9)!r}")
-        ctl.append("let qf=-1\nlet dd=-1\nlet dynmin=-1\nlet dyndrop=-1\nlet dynend=-1")
+        ctl.append("let qf=-1\nlet dd=-1\nlet dynmin=-1\nlet dyndrop=-1\nlet dynend=-1\nlet dynrec=-1")
         ctl.append(f"meas tran qf WHEN v(q_n)={vdd/2!r} TD={t0!r} FALL=1")
         ctl.append(f"let qflip = qf - {t0 + SLEW / 2!r}")
         if dyn:   # from SETTLE on: the first ns is charge sharing and clock coupling
@@ -502,11 +504,14 @@ def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn",
             ctl.append(f"let dyndrop = dd - {t0 + SLEW / 2!r}")
             ctl.append(f"meas tran dynmin MIN v({DYNP}) FROM={t0 + SETTLE!r} TO={t1!r}")
             ctl.append(f"meas tran dynend FIND v({DYNP}) AT={t1 - 1e-12!r}")
+            ctl.append("let dr=-1")
+            ctl.append(f"meas tran dr WHEN v({DYNP})={0.9*vdd!r} TD={t0 + 2 * SLEW!r} RISE=1")
+            ctl.append(f"let dynrec = dr - {t0 + SLEW / 2!r}")
         ctl.append(f"meas tran q1 FIND v(q_n) AT={t1 - 1e-12!r}")
         ctl.append(f"meas tran qa FIND v(q_n) AT={t4 - 0.05e-9!r}")
         ctl.append(f"meas tran qb FIND v(q_n) AT={tend - 0.05e-9!r}")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tlong={tlong!r} "
-                   "qflip=$&qflip dyndrop=$&dyndrop dynmin=$&dynmin dynend=$&dynend q1=$&q1 qa=$&qa qb=$&qb\"")
+                   "qflip=$&qflip dyndrop=$&dyndrop dynrec=$&dynrec dynmin=$&dynmin dynend=$&dynend q1=$&q1 qa=$&qa qb=$&qb\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
 

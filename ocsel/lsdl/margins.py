@@ -263,26 +263,29 @@ def bench_hold(ctx):
         for row in rows:
             vdd = row["vdd"]
             flip = row["qflip"] if 0 < row["qflip"] < tl else None
-            drop = None
-            if ctx.nodes[cell]:
-                if 0 < row["dyndrop"] < tl:
-                    drop = row["dyndrop"]
-                elif row["dynmin"] < HOLD_LEVEL * vdd:
-                    drop = b.SETTLE
             fails = []
             if flip is not None:
                 fails.append(f"Q_N flipped after {_fmt_s(flip)}")
-            if drop is not None:
-                fails.append(f"dyn below 0.9 VDD after {_fmt_s(drop)}")
+            dyn_fail = None
+            if ctx.nodes[cell]:
+                if 0 < row["dyndrop"] < tl:
+                    dyn_fail = row["dyndrop"]
+                    fails.append(f"dyn fell below 0.9 VDD after {_fmt_s(dyn_fail)}")
+                elif row["dynmin"] < HOLD_LEVEL * vdd:
+                    # below 0.9 VDD already SETTLE after the edge: the coupling dip
+                    rec = row["dynrec"]
+                    dyn_fail = b.SETTLE
+                    fails.append(f"dyn below 0.9 VDD from the clock edge "
+                                 + (f"until {_fmt_s(rec)} (recovered)" if 0 < rec < tl else "on (never recovered)"))
             if row["q1"] < HOLD_LEVEL * vdd:
                 fails.append(f"Q_N {row['q1']:.2f} V at the end of the long evaluate")
             if row["qa"] < HOLD_LEVEL * vdd:
                 fails.append(f"next cycle (tree off) Q_N {row['qa']:.2f} V")
             if row["qb"] > (1 - HOLD_LEVEL) * vdd:
                 fails.append(f"cycle after (all 1) Q_N {row['qb']:.2f} V")
-            held = min([x for x in (flip, drop) if x is not None], default=None)
             cd["corners"].setdefault(row["tag"], {})[v] = dict(
-                pass_=not fails, fails=fails, hold=held if held is not None else tl, held_full=held is None,
+                pass_=not fails, fails=fails, hold=flip if flip is not None else tl, held_full=flip is None,
+                dyn_fail=dyn_fail, dynrec=row["dynrec"] if ctx.nodes[cell] and row["dynrec"] > 0 else None,
                 dynmin=row["dynmin"] if ctx.nodes[cell] else None,
                 dynend=row["dynend"] if ctx.nodes[cell] else None, q1=row["q1"])
     rr = {}
@@ -293,7 +296,7 @@ def bench_hold(ctx):
         for r, per in cd["corners"].items():
             for v, x in per.items():
                 ok &= x["pass_"]
-                hs = (">= " if x["held_full"] else "") + _fmt_s(x["hold"])
+                hs = "Q_N " + (">= " if x["held_full"] else "") + _fmt_s(x["hold"])
                 dm = "" if x["dynmin"] is None else f" dyn min {x['dynmin']:.3f} V"
                 print(f"hold     {cell:20} {r:10} {tag(BY_ROLE[r]):18} in={v} {_mark(x['pass_'])}  held {hs}{dm}"
                       + ("" if x["pass_"] else f"  {x['fails']}"))
@@ -304,7 +307,9 @@ def bench_hold(ctx):
                 ok &= x["pass_"]
                 print(f"hold     {cell:20} {r:10} minder response I(b=0)/I(b=VDD) = {x['ratio']:.3g} "
                       f"{_mark(x['pass_'])} (limit > {RESPONSE_LIMIT:.0f})")
+        # Q_N kept its state this long at every corner and vector (the run length if it always held)
         cd["longest_hold"] = min(x["hold"] for per in cd["corners"].values() for x in per.values())
+        cd["longest_hold_full"] = all(x["held_full"] for per in cd["corners"].values() for x in per.values())
         cd["pass"] = ok
     return out
 

@@ -136,18 +136,23 @@ def render(data, img_rel):
             for r, per in cd["corners"].items():
                 for v, x in per.items():
                     rows.append([c, r, cond(j, r), v, (">= " if x["held_full"] else "") + t(x["hold"]),
+                                 t(x.get("dynrec")),
                                  "-" if x["dynmin"] is None else f"{x['dynmin']:.3f}",
                                  "-" if x["dynend"] is None else f"{x['dynend']:.3f}",
                                  ok(x["pass"]) + ("" if x["pass"] else " " + "; ".join(x["fails"]))])
-        L.append(table(["cell", "corner", "condition", "inputs", "held", f"dyn min from {10} ns (V)",
+        L.append(table(["cell", "corner", "condition", "inputs", "Q_N held", "dyn back at 0.9 VDD after",
+                        "dyn min from 10 ns (V)",
                         "dyn at end (V)", "result"], rows))
         rows = [[c, r, t(x["i_b0"], "A"), t(x["i_bvdd"], "A"), f"{x['ratio']:.3g}", ok(x["pass"])]
                 for c, cd in j["cells"].items() for r, x in cd.get("response", {}).items()]
         if rows:
             L.append("Minder response (CLK high, tree on, dyn low):\n")
             L.append(table(["cell", "corner", "I(bias 0)", "I(bias VDD)", "ratio", "result"], rows))
-        L.append("Longest hold measured (shortest over corners and vectors; `>=` = held for the whole run): "
-                 + ", ".join(f"{c} {t(cd['longest_hold'])}" for c, cd in j["cells"].items()) + ".\n")
+        L.append("Longest hold measured (Q_N kept its state; shortest over corners and vectors; `>=` = held for "
+                 "the whole run): " + ", ".join(f"{c} {'>= ' if cd.get('longest_hold_full') else ''}"
+                                                f"{t(cd['longest_hold'])}" for c, cd in j["cells"].items())
+                 + ". \"dyn back at 0.9 VDD after\": when dyn, pulled down at the clock edge by out_b, "
+                 "rose through 0.9 VDD again (- = never below it).\n")
     j = sect("window", "4. Minder/keeper bias window")
     if j:
         rows = []
@@ -167,6 +172,14 @@ def render(data, img_rel):
             else:
                 L.append(f"- `{c}`: **no common window**: gap {cd['gap']:.2f} V "
                          f"(largest hold edge {cd['common_lo']:.2f} V > smallest speed edge {edge(cd['common_hi'])} V).")
+        if len(j["cells"]) > 1:     # one VBIAS for every cell
+            lo = max(cd["common_lo"] for cd in j["cells"].values())
+            hi = min(cd["common_hi"] for cd in j["cells"].values())
+            if lo <= hi:
+                mid = f"; middle VDD - {(lo + hi) / 2:.2f} V" if math.isfinite(hi) else ""
+                L.append(f"- all cells: common window VDD - bias {lo:.2f} .. {edge(hi)} V{mid}.")
+            else:
+                L.append(f"- all cells: **no common window**, gap {lo - hi:.2f} V.")
         L.append("")
     j = sect("mc", "5. Mismatch Monte Carlo at the operating bias")
     if j:
