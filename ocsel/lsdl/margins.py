@@ -285,7 +285,7 @@ def bench_hold(ctx):
                 fails.append(f"cycle after (all 1) Q_N {row['qb']:.2f} V")
             cd["corners"].setdefault(row["tag"], {})[v] = dict(
                 pass_=not fails, fails=fails, hold=flip if flip is not None else tl, held_full=flip is None,
-                dyn_fail=dyn_fail, dynrec=row["dynrec"] if ctx.nodes[cell] and row["dynrec"] > 0 else None,
+                dyn_fail=dyn_fail, dynrec=row["dynrec"] if ctx.nodes[cell] and 0 < row["dynrec"] < tl else None,
                 dynmin=row["dynmin"] if ctx.nodes[cell] else None,
                 dynend=row["dynend"] if ctx.nodes[cell] else None, q1=row["q1"])
     rr = {}

@@ -136,7 +136,7 @@ def render(data, img_rel):
             for r, per in cd["corners"].items():
                 for v, x in per.items():
                     rows.append([c, r, cond(j, r), v, (">= " if x["held_full"] else "") + t(x["hold"]),
-                                 t(x.get("dynrec")),
+                                 t(x["dynrec"]) if x.get("dynrec") and x["dynrec"] < j["tlong"] else "-",
                                  "-" if x["dynmin"] is None else f"{x['dynmin']:.3f}",
                                  "-" if x["dynend"] is None else f"{x['dynend']:.3f}",
                                  ok(x["pass"]) + ("" if x["pass"] else " " + "; ".join(x["fails"]))])
