@@ -149,22 +149,24 @@ clean:
 
 # ---- LSDL latch margins (benches 1-7 of the LSDL issue; NOT in all/test yet) --
 #   make lsdl-margins      full sweep -> build/lsdl/*.json|png -> reports/lsdl_latch.md
-#   make lsdl-margins-ci   reduced sweep -> build/lsdl-ci/ (what CI/tests call)
-#   LSDL_VIEW=extracted    use build/ext/<cell>/<cell>.rc.spice instead of the hand
-#                          schematics; LSDL_NODES='--node <cell>:dyn=<extracted name> ...'
+#   make lsdl-margins-ci   reduced sweep -> build/lsdl-ci/
+# On the extracted netlists of the layouts' sign-off (build/ext/<cell>/), the
+# dynamic node found by connectivity (ocsel.lsdl.nodes).  LSDL_VIEW=schematic
+# runs the hand schematics instead (dyn by name).
 LSDL_CELLS := ocsel__lsdlinvm_1 ocsel__lsdlnand2m_1 ocsel__lsdlinvk_1
-LSDL_VIEW  ?= schematic
+LSDL_VIEW  ?= extracted
 ifeq ($(LSDL_VIEW),extracted)
 LSDL_NET    = build/ext/$(1)/$(1).rc.spice
-# hook: the extraction comes from the layout's sign-off (build/signoff/<cell>/ writes
-# build/ext/<cell>/); wire these to build/signoff/<cell>/signoff.json once the layouts exist
-$(foreach c,$(LSDL_CELLS),build/ext/$(c)/$(c).rc.spice):
-	@echo "no extracted netlist $@: sign off the layout first"; exit 1
+LSDL_FILES := $(LSDL_CELLS:%=build/signoff/%/signoff.json)
+LSDL_FIND   = $(PY) -m ocsel.lsdl.nodes $(foreach c,$(LSDL_CELLS),$(c)=$(call LSDL_NET,$(c)))
+LSDL_NODES  = $$($(LSDL_FIND))
+LSDL_PRE    = $(LSDL_FIND) >/dev/null &&
 else
 LSDL_NET    = cells/$(1)/$(1).spice
-endif
-LSDL_NODES ?=
 LSDL_FILES := $(foreach c,$(LSDL_CELLS),$(call LSDL_NET,$(c)))
+LSDL_NODES  =
+LSDL_PRE    =
+endif
 LSDL_ARGS   = $(foreach c,$(LSDL_CELLS),--netlist $(c)=$(call LSDL_NET,$(c))) $(LSDL_NODES)
 LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/spice.py
 .PHONY: lsdl-margins lsdl-margins-ci
@@ -172,7 +174,7 @@ LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/spice.py
 # exit status 3 = some bench failed: the report is still written, the target then fails
 build/lsdl/.full.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl && rm -f build/lsdl/FAILED
-	$(PY) -m ocsel.lsdl.margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
+	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
 	  if [ $$rc -eq 3 ]; then touch build/lsdl/FAILED; elif [ $$rc -ne 0 ]; then exit $$rc; fi
 	touch $@
 reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/lsdl/report.py | $(VENV)/.stamp
@@ -182,7 +184,7 @@ lsdl-margins: reports/lsdl_latch.md
 
 lsdl-margins-ci: $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl-ci
-	$(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci
+	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci
 	$(PY) -m ocsel.lsdl.report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
 
 include flow/block.mk

@@ -9,14 +9,14 @@ from conftest import BUILD
 
 from ocsel.char import refine, sim
 
-CELLS = "ocsel__inv_1,ocsel__ha_1"
+CELLS = "ocsel__inv_1,ocsel__buf_4"
 
 
 def _args(tmp_path):
     for c in CELLS.split(","):
         if not os.path.exists(os.path.join(BUILD, "ext", c, f"{c}.rc.spice")):
             pytest.skip("extracted netlists not built: run through `make test`")
-    return ["--cells", CELLS, "--slews", "3", "--netlist-dir", os.path.join(BUILD, "ext"),
+    return ["--cells", CELLS, "--slews", "0,3", "--netlist-dir", os.path.join(BUILD, "ext"),
             "--work", str(tmp_path), "--jobs", str(min(4, os.cpu_count() or 1))]
 
 

@@ -61,10 +61,13 @@ before it at the fine step (1/16 of the faster of the input ramp and the output'
 until two output transitions past the later crossing and past the last moment the coarse supply current exceeds 1 % of
 its peak (the compressor's second adder keeps switching after COUT has moved); the charge after that comes from pass 1.
 Before, one pass held the fine step over 4-9 ns windows, and the compressor's 21 timing groups took more than 20 minutes
-per corner on 8 cores. `python -m ocsel.char.refine` compares the two passes with a one-pass fine reference (the same
-edges from DC over the whole window): on inv_1, nand2_1, buf_4, ha_1, fa_1 and cmp42_1 at slews 0, 3 and 6 delays
-agree within 0.13 %, transitions within 0.4 % (buf_4 at slew 3: 1.6 % with a 50 ps coarse floor, hence 20 ps),
-energies within 0.1 % of the job's largest and input capacitance (the mean Liberty gives) within 0.5 %;
-`tests/test_62_refine.py` runs it on inv_1 and ha_1 and shows that a pass 2 at the coarse step fails it.
+per corner on 8 cores. `python -m ocsel.char.refine` compares the two passes with a one-pass reference (the same
+edges from DC over the whole window at a quarter of the old bound `tmax_ns`): on inv_1, nand2_1, buf_4 and ha_1 at
+slews 0, 3 and 6 and on every fa_1 arc group at slew 3 (39 jobs, all loads), delays agree within 0.13 %, transitions
+within 0.37 %, energies within 0.03 % of the job's largest and the input capacitance (the mean Liberty gives) within
+0.33 %, for 584 s of ngspice against the reference's 3624 s. The old one-pass bound itself left buf_4's 45 ps output
+edge 1.7 % long against that reference. The compressor was compared at slew 3 (its 21 groups) with a reference at the
+old bound only: delays within 0.06 %, transitions 0.21 %, energies 0.1 %, capacitance 0.18 %, at half the time.
+`tests/test_62_refine.py` runs it on inv_1 and buf_4 and shows that a pass 2 at the coarse step fails it.
 Starting each edge from DC rather than from the end of the previous edge's window matters where a node floats: the
 mirror adder's stack nodes drift on leakage for microseconds, and fa_1's SUM falls 2 % later from DC.
