@@ -179,3 +179,23 @@ def test_cli_extracted_style_netlist(tmp_path):
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 3 and "FAIL" in p.stdout, p.stdout + p.stderr
     assert not json.load(open(out2 / "hold.json"))["pass"]
+
+
+def test_dynamic_node_found_in_extracted_netlists(tmp_path):
+    """ocsel.lsdl.nodes finds exactly one precharge drain in each extracted
+    latch, and refuses a netlist without one (precharge device removed)."""
+    from ocsel.lsdl import nodes
+    for cell in ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"):
+        net = os.path.join(ROOT, "build", "ext", cell, f"{cell}.rc.spice")
+        if not os.path.exists(net):
+            pytest.fail(f"{net} missing: run the tests through `make test`")
+        name = nodes.dyn_node(net, cell)
+        assert name.split(".")[0] not in ("VPWR", "VGND", "CLK", "Q_N")
+        text = open(net).read()
+        pre = [ln for ln in text.splitlines() if ln.startswith("X") and "pfet" in ln
+               and ln.split()[2].startswith("CLK.") and "VPWR" in " ".join(ln.split()[1:4:2])]
+        assert len(pre) == 1, pre
+        bad = tmp_path / f"{cell}.spice"
+        bad.write_text(text.replace(pre[0] + "\n", ""))
+        with pytest.raises(SystemExit, match="expected one precharge pfet"):
+            nodes.dyn_node(str(bad), cell)
