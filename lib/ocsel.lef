@@ -1495,6 +1495,398 @@ MACRO ocsel__inv_4
   END
 END ocsel__inv_4
 
+MACRO ocsel__lsdlinvk_1
+  CLASS CORE ;
+  FOREIGN ocsel__lsdlinvk_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.760 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ocsel_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.935 1.275 3.205 1.605 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.500 1.870 3.685 2.200 ;
+    END
+  END CLK
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.435 0.345 2.895 ;
+        RECT 0.155 1.275 0.175 1.605 ;
+    END
+  END Q_N
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.595 5.760 1.735 ;
+    END
+  END VBIAS
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.760 1.665 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.665 5.760 3.330 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 5.760 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.760 0.085 ;
+      RECT 0.855 0.085 1.025 1.055 ;
+      RECT 3.740 0.085 3.910 0.775 ;
+      RECT 1.435 0.380 1.605 0.710 ;
+      RECT 2.595 0.385 2.765 1.335 ;
+      RECT 5.000 0.385 5.170 2.895 ;
+      RECT 4.420 0.445 4.590 0.775 ;
+      RECT 4.080 0.840 4.250 1.605 ;
+      RECT 1.435 1.165 1.605 2.885 ;
+      RECT 4.660 1.165 4.830 1.605 ;
+      RECT 0.515 1.275 0.685 2.860 ;
+      RECT 1.095 1.275 1.265 2.120 ;
+      RECT 1.775 1.275 1.945 2.860 ;
+      RECT 2.255 1.275 2.425 1.750 ;
+      RECT 2.595 2.175 2.765 3.245 ;
+      RECT 0.855 2.555 1.025 3.245 ;
+      RECT 3.210 2.555 3.380 2.885 ;
+      RECT 4.420 2.555 4.590 3.245 ;
+      RECT 0.000 3.245 5.760 3.415 ;
+    LAYER met1 ;
+      RECT 1.375 0.440 1.665 0.485 ;
+      RECT 4.360 0.440 4.650 0.670 ;
+      RECT 1.375 0.485 4.360 0.625 ;
+      RECT 1.375 0.625 1.665 0.670 ;
+      RECT 0.115 0.810 0.405 0.855 ;
+      RECT 4.020 0.810 4.310 1.040 ;
+      RECT 0.115 0.855 4.020 0.995 ;
+      RECT 0.115 0.995 0.405 1.040 ;
+      RECT 1.375 1.135 1.665 1.180 ;
+      RECT 2.535 1.135 2.825 1.180 ;
+      RECT 4.600 1.135 4.890 1.365 ;
+      RECT 1.375 1.180 4.600 1.320 ;
+      RECT 1.375 1.320 1.665 1.365 ;
+      RECT 2.535 1.320 2.825 1.365 ;
+      RECT 2.180 1.535 2.500 1.795 ;
+      RECT 1.035 1.920 1.325 1.965 ;
+      RECT 3.440 1.920 3.730 2.150 ;
+      RECT 1.035 1.965 3.440 2.105 ;
+      RECT 1.035 2.105 1.325 2.150 ;
+      RECT 0.455 2.660 0.745 2.705 ;
+      RECT 1.715 2.660 2.005 2.705 ;
+      RECT 3.150 2.660 3.440 2.705 ;
+      RECT 4.940 2.660 5.230 2.890 ;
+      RECT 0.455 2.705 4.940 2.845 ;
+      RECT 0.455 2.845 0.745 2.890 ;
+      RECT 1.715 2.845 2.005 2.890 ;
+      RECT 3.150 2.845 3.440 2.890 ;
+    LAYER met2 ;
+      RECT 2.180 1.535 2.500 1.595 ;
+      RECT 2.180 1.735 2.500 1.795 ;
+  END
+END ocsel__lsdlinvk_1
+
+MACRO ocsel__lsdlinvm_1
+  CLASS CORE ;
+  FOREIGN ocsel__lsdlinvm_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.280 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ocsel_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.810 1.275 3.205 1.605 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.375 1.870 3.685 2.200 ;
+    END
+  END CLK
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.435 0.345 2.895 ;
+        RECT 0.155 1.275 0.175 1.605 ;
+    END
+  END Q_N
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.595 5.280 1.735 ;
+    END
+  END VBIAS
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.280 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.280 1.665 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.665 5.280 3.330 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 5.280 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.280 0.085 ;
+      RECT 0.855 0.085 1.025 1.055 ;
+      RECT 1.955 0.085 2.125 0.765 ;
+      RECT 3.615 0.085 3.785 0.775 ;
+      RECT 1.435 0.380 1.605 0.710 ;
+      RECT 2.470 0.385 2.640 1.335 ;
+      RECT 4.875 0.385 5.045 2.895 ;
+      RECT 4.295 0.445 4.465 0.775 ;
+      RECT 3.955 0.840 4.125 1.605 ;
+      RECT 1.435 1.165 1.605 2.885 ;
+      RECT 4.535 1.165 4.705 1.605 ;
+      RECT 0.515 1.275 0.685 2.860 ;
+      RECT 1.095 1.275 1.265 2.120 ;
+      RECT 2.130 1.275 2.300 1.750 ;
+      RECT 2.470 1.885 2.640 3.245 ;
+      RECT 0.855 2.555 1.025 3.245 ;
+      RECT 3.085 2.555 3.255 2.885 ;
+      RECT 4.295 2.555 4.465 3.245 ;
+      RECT 0.000 3.245 5.280 3.415 ;
+    LAYER met1 ;
+      RECT 1.375 0.440 1.665 0.485 ;
+      RECT 4.235 0.440 4.525 0.670 ;
+      RECT 1.375 0.485 4.235 0.625 ;
+      RECT 1.375 0.625 1.665 0.670 ;
+      RECT 0.115 0.810 0.405 0.855 ;
+      RECT 3.895 0.810 4.185 1.040 ;
+      RECT 0.115 0.855 3.895 0.995 ;
+      RECT 0.115 0.995 0.405 1.040 ;
+      RECT 1.375 1.135 1.665 1.180 ;
+      RECT 2.410 1.135 2.700 1.180 ;
+      RECT 4.475 1.135 4.765 1.365 ;
+      RECT 1.375 1.180 4.475 1.320 ;
+      RECT 1.375 1.320 1.665 1.365 ;
+      RECT 2.410 1.320 2.700 1.365 ;
+      RECT 2.055 1.535 2.375 1.795 ;
+      RECT 1.035 1.920 1.325 1.965 ;
+      RECT 3.315 1.920 3.605 2.150 ;
+      RECT 1.035 1.965 3.315 2.105 ;
+      RECT 1.035 2.105 1.325 2.150 ;
+      RECT 0.455 2.660 0.745 2.705 ;
+      RECT 3.025 2.660 3.315 2.705 ;
+      RECT 4.815 2.660 5.105 2.890 ;
+      RECT 0.455 2.705 4.815 2.845 ;
+      RECT 0.455 2.845 0.745 2.890 ;
+      RECT 3.025 2.845 3.315 2.890 ;
+    LAYER met2 ;
+      RECT 2.055 1.535 2.375 1.595 ;
+      RECT 2.055 1.735 2.375 1.795 ;
+  END
+END ocsel__lsdlinvm_1
+
+MACRO ocsel__lsdlnand2m_1
+  CLASS CORE ;
+  FOREIGN ocsel__lsdlnand2m_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.760 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE ocsel_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.810 1.870 3.205 2.040 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.290 1.350 3.685 1.680 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.855 1.870 4.165 2.200 ;
+    END
+  END CLK
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.435 0.345 2.895 ;
+        RECT 0.155 1.275 0.175 1.605 ;
+    END
+  END Q_N
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 1.595 5.760 1.735 ;
+    END
+  END VBIAS
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.760 1.665 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.665 5.760 3.330 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.090 5.760 3.570 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.760 0.085 ;
+      RECT 0.855 0.085 1.025 1.055 ;
+      RECT 1.955 0.085 2.125 0.765 ;
+      RECT 4.095 0.085 4.265 0.775 ;
+      RECT 1.435 0.380 1.605 0.710 ;
+      RECT 5.355 0.385 5.525 2.895 ;
+      RECT 4.775 0.445 4.945 0.775 ;
+      RECT 2.470 0.485 2.640 1.335 ;
+      RECT 4.435 0.840 4.605 1.605 ;
+      RECT 1.435 1.165 1.605 2.885 ;
+      RECT 5.015 1.165 5.185 1.605 ;
+      RECT 0.515 1.275 0.685 2.860 ;
+      RECT 1.095 1.275 1.265 2.120 ;
+      RECT 2.130 1.300 2.300 1.750 ;
+      RECT 2.810 1.350 2.980 1.870 ;
+      RECT 2.470 1.885 2.640 3.245 ;
+      RECT 0.855 2.555 1.025 3.245 ;
+      RECT 3.565 2.555 3.735 2.885 ;
+      RECT 4.775 2.555 4.945 3.245 ;
+      RECT 0.000 3.245 5.760 3.415 ;
+    LAYER met1 ;
+      RECT 1.375 0.440 1.665 0.485 ;
+      RECT 4.715 0.440 5.005 0.670 ;
+      RECT 1.375 0.485 4.715 0.625 ;
+      RECT 1.375 0.625 1.665 0.670 ;
+      RECT 0.115 0.810 0.405 0.855 ;
+      RECT 4.375 0.810 4.665 1.040 ;
+      RECT 0.115 0.855 4.375 0.995 ;
+      RECT 0.115 0.995 0.405 1.040 ;
+      RECT 1.375 1.135 1.665 1.180 ;
+      RECT 2.410 1.135 2.700 1.180 ;
+      RECT 4.955 1.135 5.245 1.365 ;
+      RECT 1.375 1.180 4.955 1.320 ;
+      RECT 1.375 1.320 1.665 1.365 ;
+      RECT 2.410 1.320 2.700 1.365 ;
+      RECT 2.055 1.535 2.375 1.795 ;
+      RECT 1.035 1.920 1.325 1.965 ;
+      RECT 3.795 1.920 4.085 2.150 ;
+      RECT 1.035 1.965 3.795 2.105 ;
+      RECT 1.035 2.105 1.325 2.150 ;
+      RECT 0.455 2.660 0.745 2.705 ;
+      RECT 3.505 2.660 3.795 2.705 ;
+      RECT 5.295 2.660 5.585 2.890 ;
+      RECT 0.455 2.705 5.295 2.845 ;
+      RECT 0.455 2.845 0.745 2.890 ;
+      RECT 3.505 2.845 3.795 2.890 ;
+    LAYER met2 ;
+      RECT 2.055 1.535 2.375 1.595 ;
+      RECT 2.055 1.735 2.375 1.795 ;
+  END
+END ocsel__lsdlnand2m_1
+
 MACRO ocsel__nand2_1
   CLASS CORE ;
   FOREIGN ocsel__nand2_1 ;
