@@ -128,26 +128,34 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
         t = p.sub("timing")
         if t:
             plan.loads[p.args[0]] = t[0].sub("cell_rise")[0].floats("index_2")[0]
-    vecs = charz.vectors(plan.exprs[out], plan.inputs, pin)
-    # arcs whose tables came from one screened side (charz.SCREEN_MAX): screen
-    # again the same way and keep that side only
+    # the Liberty's pin capacitance is the largest over every output's arcs
+    # from this pin at (CAP_SLEW_I, CAP_LOAD_K) (charz.assemble): the cap jobs
+    # cover all outputs, the table point only `out`.  Arcs whose tables came
+    # from one screened side (charz.SCREEN_MAX): screen again the same way and
+    # keep that side only
     allj = dict(plan.jobs())
     scr = [(k, j) for k, j in allj.items()
-           if k[0] == out and k[1] == pin and (out, pin, k[3]) in plan.screened]
+           if k[0] != "leak" and k[1] == pin and (k[0], pin, k[3]) in plan.screened]
+    keep = None
     if scr:
         sres = charz.run_jobs(scr, min(len(scr), os.cpu_count() or 1))
-        plan.followup(sres, only={(out, pin)})
-        keep = {(sense_, sn) for (o_, p_, sense_), sn in plan.chosen.items() if o_ == out and p_ == pin}
-        vecs = [v for v in vecs if (out, pin, v[3]) not in plan.screened
-                or (v[3], charz._sidename(v[0], plan.inputs)) in keep]
+        plan.followup(sres, only={(o, pin) for o in plan.outputs})
+        keep = {(o_, sense_, sn) for (o_, p_, sense_), sn in plan.chosen.items() if p_ == pin}
         log(f"resim: screened {len(scr)} side states, kept {sorted(keep)}")
+
+    def kept(o):
+        vs = charz.vectors(plan.exprs[o], plan.inputs, pin)
+        return [v for v in vs if (o, pin, v[3]) not in plan.screened
+                or (o, v[3], charz._sidename(v[0], plan.inputs)) in keep]
     jobs = []
-    for n, (side, f0, f1, s) in enumerate(vecs):
+    for n, (side, f0, f1, s) in enumerate(kept(out)):
         jobs.append((("pt", n, s), plan.arc_job(out, pin, side, f0, f1, idx1[i], [idx2[j]],
                                                 f"resim_{out}_{pin}_{n}_pt")))
-        jobs.append((("cap", n, s), plan.arc_job(
-            out, pin, side, f0, f1, charz.SLEW_INDEX[charz.CAP_SLEW_I],
-            [plan.loads[out][charz.CAP_LOAD_K]], f"resim_{out}_{pin}_{n}_cap")))
+    for o in plan.outputs:
+        for n, (side, f0, f1, s) in enumerate(kept(o)):
+            jobs.append((("cap", f"{o}{n}", s), plan.arc_job(
+                o, pin, side, f0, f1, charz.SLEW_INDEX[charz.CAP_SLEW_I],
+                [plan.loads[o][charz.CAP_LOAD_K]], f"resim_{o}_{pin}_{n}_cap")))
     t0 = time.time()
     res = charz.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
     simv = {}

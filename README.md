@@ -15,7 +15,7 @@ make -j$(nproc)          # build and sign off the library, characterise it in fu
 make -j$(nproc) test     # build and sign off, check the committed Liberty, blocks, then the test suite (.ci/run)
 ```
 
-The test command does not characterise the library in full (hours of ngspice on two cores): it re-simulates two
+The test command does not characterise the library in full (about 69500 s of ngspice, docs/adders.md): it re-simulates two
 random table points of every timed cell at every corner of the committed `lib/` Liberty on this build's extracted
 netlists, at 2 % (`make libcheck`, `ocsel.char.resim`), checks that `lib/` holds exactly the registry's timed
 cells with their areas (`ocsel.char.libcheck`), and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;

@@ -71,3 +71,9 @@ old bound only: delays within 0.06 %, transitions 0.21 %, energies 0.1 %, capaci
 `tests/test_62_refine.py` runs it on inv_1 and buf_4 and shows that a pass 2 at the coarse step fails it.
 Starting each edge from DC rather than from the end of the previous edge's window matters where a node floats: the
 mirror adder's stack nodes drift on leakage for microseconds, and fa_1's SUM falls 2 % later from DC.
+
+**Cost of the whole Liberty** (16 cells, 3 corners, `make views`, this machine's 8 cores shared with three other
+ngspice jobs): 8703 s. The first pass (every table but the screened arcs', plus their screening points) ran 1005
+ngspice processes in 944 s; the full tables of the screened arcs (fa_1 and cmp42_1) ran 630 processes in 7755 s, 62018 s of ngspice, most of
+it the compressor. About 69500 s of ngspice in all, some 9.7 hours on two cores (inflated by the shared machine), so CI does not regenerate the Liberty: `make test` re-simulates random table
+points of the committed `lib/` on its own extraction (`make libcheck`, README).
