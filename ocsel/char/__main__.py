@@ -2,6 +2,10 @@
        --out build/lib/ocsel__tt_025C_1v80.lib [--jobs N] [--gds-dir build/gds] [--work build/char]
        [--netlist CELL=PATH ...] [--area CELL=UM2 ...]
 
+Sequential cells only, reduced tables for development and tests (constraint
+index 0 and 1, slew index 2 and 3; the Liberty says so in a comment):
+    --quick
+
 Several corners in one run (one pool of ngspice processes for all of them):
     --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out 'build/lib/ocsel__{corner}.lib'
 """
@@ -33,10 +37,18 @@ def _cost(job):
     return -(est() if est else 0.0)
 
 
+QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (seq.SeqPlan.jobs)
+
+
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
-               netlists=None, areas=None):
-    """corners: [(section, temp, vdd)]; returns [lib dict] in the same order."""
+               netlists=None, areas=None, quick=False):
+    """corners: [(section, temp, vdd)]; returns [lib dict] in the same order.
+    quick: reduced tables (QUICK), sequential cells only."""
     netlists, areas = netlists or {}, dict(areas or {})
+    if quick:
+        other = [c for c in cells if specs.get(c).kind != "seq"]
+        if other:
+            raise SystemExit(f"--quick is for sequential cells only, not {other}")
     for c in cells:
         if c not in areas:
             areas[c] = geom.area(os.path.join(gds_dir, f"{c}.gds"), c)
@@ -47,7 +59,8 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             pl = make_plan(c, netlist_dir, models, corner, temp, vdd, workdir,
                            netlist=netlists.get(c))
             plans[(ci, c)] = pl
-            alljobs += [((ci, c, *k), j) for k, j in pl.jobs()]
+            alljobs += [((ci, c, *k), j) for k, j in (pl.jobs(**QUICK) if quick
+                                                        else pl.jobs())]
     alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
     res = charz.run_jobs(alljobs, jobs, log)
     more = []                      # full tables of screened arcs (charz.SCREEN_MAX)
@@ -65,9 +78,14 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             mine = {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c}
             out_cells.append(plans[(ci, c)].assemble(mine, areas[c]))
         cname = charz.corner_name(corner, temp, vdd)
+        slews = list(charz.SLEW_INDEX)
+        if quick:
+            slews = [slews[i] for i in QUICK["slew_index"]]
         libs.append({"name": f"ocsel__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
-                     "slew_index": list(charz.SLEW_INDEX), "n_load": charz.N_LOAD,
-                     "cells": out_cells})
+                     "slew_index": slews, "n_load": charz.N_LOAD,
+                     "cells": out_cells,
+                     **({"note": "REDUCED TABLES (--quick): development and tests only"}
+                        if quick else {})})
     return libs
 
 
@@ -113,6 +131,8 @@ def main(argv=None):
                     help="output file; with several corners it must contain {corner}")
     ap.add_argument("--work", default="build/char", help="scratch directory")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--quick", action="store_true",
+                    help="sequential cells only: reduced tables (development and tests)")
     a = ap.parse_args(argv)
     if a.corner_name:
         corners = []
@@ -136,7 +156,7 @@ def main(argv=None):
         print(f"ocsel.char: {msg}", file=sys.stderr)
 
     libs = build_libs(cells, a.netlist_dir, a.gds_dir, corners, a.work, a.jobs, log,
-                      netlists=netlists, areas=areas)
+                      netlists=netlists, areas=areas, quick=a.quick)
     for lib in libs:
         out = a.out.replace("{corner}", lib["corner"])
         want = os.path.splitext(os.path.basename(out))[0]

@@ -67,6 +67,15 @@ BRACKET_NS = 1.0                  # first constraint bracket: +-(this + ramps/2)
 BRACKET_TRIES = 4                 # doublings of the bracket before giving up
 LEAK_SET_NS = 4.0                 # transient that sets each leakage state
 MPW_D_SLEW = 0.0531329            # D slew while probing pulse widths (slew index 2)
+# domino cells (docs/lsdl_liberty.md)
+DOMINO_GAP_NS = 0.05              # D's first edge starts this long after the init pulse ends
+HOLD_HIGH_NS = 1.0                # hold_falling probes: CLK high at least this beyond its ramp
+GLITCH_TOL = 0.10                 # ... and Q may move at most this x VDD after the capture
+                                  # (the held-output glitch limit of docs/lsdl.md)
+BIAS_STEP_V = 0.1                 # bias pin capacitance: step of the bias source (V)
+BIAS_WIN_NS = 1.0                 # ... window after each step's ramp
+BIAS_CAP_MIN = 5e-5               # pF: a bias pin drawing less is connected to no gate
+                                  # (a tenth of the smallest gate, 0.42 x 0.15 um, ~0.5 fF)
 
 
 PROBE_TMAX_FLOOR_NS = 0.005
@@ -109,6 +118,22 @@ def _q(info, out, iq):
     return iq if info.polarity[out] > 0 else 1 - iq
 
 
+def sources(bench: Bench, info, side=None) -> list:
+    """Input sources: PWL (set by `alter` per run) for the clock and the data
+    pins under test, DC for the bias pins (info.bias) and for data pins held at
+    a side value (side: {pin: 0/1})."""
+    vdd, bv, side = bench.vdd, info.bias_v(bench.vdd), side or {}
+    out = []
+    for p in bench.inputs:
+        if p in bv:
+            out.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(bv[p])}")
+        elif p in side:
+            out.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(side[p] * vdd)}")
+        else:
+            out.append(f"Vin_{p.lower()} {node(p)} 0 PWL(0 0 1e-9 0)")
+    return out
+
+
 def seq_bench(bench: Bench, info):
     if bench.inputs != (info.clock, info.data) and set(bench.inputs) != {info.clock, info.data}:
         raise SystemExit(f"{bench.cell}: inputs {bench.inputs} are not clock + data")
@@ -127,12 +152,18 @@ class SeqArcJob(TailRetry):
     cmax: float
     rundir: str = ""
     tail_scale: float = 1.0   # doubled on a rerun when a window had not settled
+    dpin: str = ""            # the data pin that switches (default info.data) ...
+    side: dict = None         # ... while the others are held here (info.side)
+
+    @property
+    def d(self):
+        return self.dpin or self.info.data
 
     def seq(self, full=True):
         """[(name, pin, new value, iq after, q switches)] of the fixed sequence.
         The pin-power windows E, F, I, K, L do not depend on the Q load: only the
         first load's transient (full) has them."""
-        c, d = self.info.clock, self.info.data
+        c, d = self.info.clock, self.d
         s = [("A", c, 1, 0, None), ("A2", c, 0, 0, False), ("B", d, 1, 0, False),
              ("C", c, 1, 1, True), ("D", c, 0, 1, False), ("E", c, 1, 1, False),
              ("F", c, 0, 1, False), ("G", d, 0, 1, False), ("H", c, 1, 0, True),
@@ -159,14 +190,14 @@ class SeqArcJob(TailRetry):
 
     def deck(self) -> str:
         b, vdd = self.bench, self.bench.vdd
-        srcs = [f"Vin_{p.lower()} {node(p)} 0 PWL(0 0 1e-9 0)" for p in b.inputs]
+        srcs = sources(b, self.info, self.side)
         L = b.header(f"{b.cell} {self.info.clock}->{self.out} slew={self.slew}", srcs,
                      {self.out: self.loads[0]})
         L += [".control"]
         on = node(self.out)
         for k, c in enumerate(self.loads):
             wins, r = self.windows(c, k == 0)
-            waves = {p: Wave(0.0) for p in b.inputs}
+            waves = {p: Wave(0.0) for p in b.inputs if p in (self.info.clock, self.d)}
             for _n, pin, v, _q1, _sw, ts, _te in wins:
                 waves[pin].edge(ts + r / 2, v * vdd, r)
             tm = tmax_ns(r, c)
@@ -248,9 +279,11 @@ class SeqArcJob(TailRetry):
 class Prober:
     """A loaded ngspice with CLK/D PWL sources; probe() plays one stimulus."""
 
-    def __init__(self, bench: Bench, info, out: str, load: float, rundir: str):
+    def __init__(self, bench: Bench, info, out: str, load: float, rundir: str,
+                 dpin: str = "", side: dict = None):
         self.b, self.info, self.out, self.vdd = bench, info, out, bench.vdd
-        srcs = [f"Vin_{p.lower()} {node(p)} 0 PWL(0 0 1e-9 0)" for p in bench.inputs]
+        self.dpin = dpin or info.data
+        srcs = sources(bench, info, side)
         deck = "\n".join(bench.header(f"{bench.cell} constraint probes", srcs, {out: load})
                          + [".end", ""])
         self.ng = NgPipe(deck, rundir)
@@ -259,11 +292,13 @@ class Prober:
     def close(self):
         self.ng.close()
 
-    def probe(self, clk: Wave, d: Wave, t_edge: float, qv: int, t_end: float, tmax: float):
+    def probe(self, clk: Wave, d: Wave, t_edge: float, qv: int, t_end: float, tmax: float,
+              ext_from: float = None):
         """Play the waves; return (Q crossed 50 % towards qv after t_edge: delay or None,
-        final Q value in V)."""
+        final Q value in V); with ext_from (ns) also the extreme of Q away from qv
+        (its minimum if qv = 1, else its maximum) from ext_from to t_end."""
         self.count += 1
-        c, dp = self.info.clock.lower(), self.info.data.lower()
+        c, dp = self.info.clock.lower(), self.dpin.lower()
         on = node(self.out)
         dirn = "rise" if qv else "fall"
         for attempt in range(3):
@@ -277,6 +312,9 @@ class Prober:
                     f"meas tran pb_t50 when v({on})={fnum(0.5 * self.vdd)} {dirn}=1 "
                     f"td={fnum(t_edge * 1e-9)}",
                     f"meas tran pb_vend find v({on}) at={fnum(t_end * 1e-9)}",
+                    *([] if ext_from is None else [
+                        f"meas tran pb_ext {'min' if qv else 'max'} v({on}) "
+                        f"from={fnum(ext_from * 1e-9)} to={fnum(t_end * 1e-9)}"]),
                     "destroy all"]))
                 break
             except AnalysisFailed:
@@ -289,7 +327,13 @@ class Prober:
             raise RuntimeError(f"{self.ng.rundir}: probe {self.count}: no final Q value; "
                                "see deck.log")
         t50 = m.get("pb_t50")
-        return (None if t50 is None else t50 * 1e9 - t_edge), m["pb_vend"]
+        dly = None if t50 is None else t50 * 1e9 - t_edge
+        if ext_from is None:
+            return dly, m["pb_vend"]
+        if "pb_ext" not in m:
+            raise RuntimeError(f"{self.ng.rundir}: probe {self.count}: no Q extreme; "
+                               "see deck.log")
+        return dly, m["pb_vend"], m["pb_ext"]
 
 
 def _bisect(test, lo, hi):
@@ -307,7 +351,14 @@ def _bisect(test, lo, hi):
 
 @dataclass
 class ConsJob:
-    """setup and hold of one D direction at one (CLK slew, D slew) point."""
+    """setup and hold of one D direction at one (CLK slew, D slew) point.
+
+    Domino cells (info.domino): D's edges are kept in the CLK low phase (an
+    input rising while CLK is high evaluates at once), and "hold_falling"
+    replaces "hold" for v = 0: D rises h after the *falling* CLK edge (50 %
+    points) following a capture of 0; it passes if Q is captured as for the
+    other probes and then never moves more than GLITCH_TOL x VDD towards the
+    other value up to the end of the probe (CLK low again, the latch holding)."""
     bench: Bench
     info: object
     out: str
@@ -317,10 +368,13 @@ class ConsJob:
     v: int                  # the value D changes to (setup) / D holds at the edge (hold)
     rundir: str = ""
     what: tuple = ("setup", "hold")
+    dpin: str = ""          # the constrained data pin (default info.data) ...
+    side: dict = None       # ... while the others are held here (info.side)
 
     def _timeline(self, b):
         """Probe timing for bracket +-(b + ramps/2): a fast initialising clock pulse
-        (Q = !v), then the test edge at t_c (50 %)."""
+        (Q = !v), then the test edge at t_c (50 %); for hold_falling the CLK
+        falls again at t_cf (50 %)."""
         vdd = self.bench.vdd
         rc, rd = self.clk_slew * RAMP_PER_SLEW, self.d_slew * RAMP_PER_SLEW
         span = b + (rc + rd) / 2
@@ -329,10 +383,16 @@ class ConsJob:
         t_f = t_a + LOW_MIN_NS
         t_c = max(t_f + INIT_RAMP_NS / 2 + LOW_MIN_NS + rc / 2,
                   t_a + INIT_RAMP_NS / 2 + INIT_HOLD_NS + rd / 2 + early)
+        if self.info.domino:                    # D's first edge after the init pulse
+            t_c = max(t_c, t_f + INIT_RAMP_NS / 2 + early + rd / 2 + DOMINO_GAP_NS)
+        t_cf = t_c + max(HOLD_HIGH_NS + rc, early + rc / 2)
         tail = rc / 2 + Q_WAIT_NS + rc          # after the edge (or after D's last edge)
-        clk = lambda: (Wave(0.0).edge(t_a, vdd, INIT_RAMP_NS)   # noqa: E731
-                       .edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc))
-        return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, tail=tail,
+
+        def clk(fall=False):
+            w = (Wave(0.0).edge(t_a, vdd, INIT_RAMP_NS)
+                 .edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc))
+            return w.edge(t_cf, 0.0, rc) if fall else w
+        return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, t_cf=t_cf, tail=tail,
                     tmax=probe_tmax(rc, rd), clk=clk)
 
     def est(self) -> float:
@@ -342,7 +402,8 @@ class ConsJob:
     def run(self) -> dict:
         vdd, v = self.bench.vdd, self.v
         qv = _q(self.info, self.out, v)
-        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir)
+        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir, self.dpin,
+                    self.side)
         try:
             b = BRACKET_NS
             for _ in range(BRACKET_TRIES):
@@ -364,7 +425,7 @@ class ConsJob:
                 lim = (1 + DEGRADE) * ref
 
                 def ok(res):
-                    d_, ve = res
+                    d_, ve = res[:2]
                     return d_ is not None and d_ <= lim and abs(ve - qv * vdd) <= SETTLE_TOL * vdd
 
                 def setup_ok(s):
@@ -374,15 +435,30 @@ class ConsJob:
                     return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
                                     .edge(t_c + h, (1 - v) * vdd, rd), t_last=h))
 
+                # hold_falling: Q must have settled before the falling edge starts
+                t_from = t_c - T["rc"] / 2 + 2 * ref + 0.1
+                if "hold_falling" in self.what and t_from > T["t_cf"] - T["rc"] / 2:
+                    raise RuntimeError(f"{self.rundir}: CLK->Q {ref:.3f} ns leaves no settled "
+                                       "high phase for the hold_falling probes")
+
+                def hold_falling_ok(h, T=T):
+                    t_cf = T["t_cf"]
+                    d = (Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
+                         .edge(t_cf + h, (1 - v) * vdd, rd))
+                    t_end = t_cf + max(T["rc"] / 2, h + rd / 2) + T["tail"]
+                    r = pr.probe(T["clk"](True), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"],
+                                 ext_from=t_from)
+                    return ok(r) and abs(r[2] - qv * vdd) <= GLITCH_TOL * vdd
+
                 sp = T["span"]
-                tests = {"setup": setup_ok, "hold": hold_ok}
+                tests = {"setup": setup_ok, "hold": hold_ok, "hold_falling": hold_falling_ok}
                 if any(tests[w](-sp) or not tests[w](sp) for w in self.what):
                     b *= 2
                     continue
                 res = {w: _bisect(tests[w], -sp, sp)[0] for w in self.what}
                 return {**res, "ref": ref, "probes": pr.count}
-            raise RuntimeError(f"{self.rundir}: setup/hold not bracketed within "
-                               f"+-{b / 2 + (T['rc'] + T['rd']) / 2:.2f} ns")
+            raise RuntimeError(f"{self.rundir}: {'/'.join(self.what)} of {self.dpin or self.info.data} "
+                               f"not bracketed within +-{b / 2 + (T['rc'] + T['rd']) / 2:.2f} ns")
         finally:
             pr.close()
 
@@ -397,6 +473,15 @@ class MpwJob:
     load: float
     level: str              # "high" | "low"
     rundir: str = ""
+    dpin: str = ""          # the data pin that switches (default info.data) ...
+    side: dict = None       # ... while the others are held here (info.side)
+
+    def values(self):
+        """Captured values probed.  Domino: a low pulse only has to precharge the
+        dynamic node, which matters only after a 1 was evaluated, so the low pulse
+        is probed capturing 0 after 1 (D falls while CLK is high, which a domino
+        tree ignores); a 1 after 0 would need D to rise inside the low pulse."""
+        return (0,) if self.info.domino and self.level == "low" else (0, 1)
 
     def est(self) -> float:
         rc, rd = self.clk_slew * RAMP_PER_SLEW, MPW_D_SLEW * RAMP_PER_SLEW
@@ -408,16 +493,26 @@ class MpwJob:
         tmax = probe_tmax(rc, rd)
         t_a = T0_NS + INIT_RAMP_NS / 2                     # initialising edge: Q = !v
         t_d = t_a + INIT_RAMP_NS / 2 + INIT_HOLD_NS + rd / 2   # D -> v while CLK is high
-        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir)
+        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir, self.dpin,
+                    self.side)
         widths, refs = {}, {}
         try:
-            for v in (0, 1):
+            for v in self.values():
                 qv = _q(self.info, self.out, v)
 
                 def play(w, v=v, qv=qv):
                     d = Wave((1 - v) * vdd).edge(t_d, v * vdd, rd)
                     clk = Wave(0.0).edge(t_a, vdd, INIT_RAMP_NS)
-                    if self.level == "high":
+                    if self.level == "high" and self.info.domino:
+                        # D changes in the low phase after the initialising pulse
+                        t_f = t_a + INIT_RAMP_NS + INIT_HOLD_NS
+                        t_dd = t_f + INIT_RAMP_NS / 2 + 0.1 + rd / 2
+                        d = Wave((1 - v) * vdd).edge(t_dd, v * vdd, rd)
+                        t_c = t_dd + rd / 2 + LOW_MIN_NS + rc / 2
+                        clk.edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc) \
+                           .edge(t_c + w, 0.0, rc)
+                        t_end = t_c + w + rc + Q_WAIT_NS
+                    elif self.level == "high":
                         # fast fall, a long low phase, then the pulse under test
                         t_f = t_d + rd / 2 + INIT_RAMP_NS / 2 + 0.1
                         t_c = t_f + INIT_RAMP_NS / 2 + LOW_MIN_NS + rc / 2
@@ -466,7 +561,7 @@ class MpwJob:
 
 @dataclass
 class SeqLeakJob:
-    """Leakage of every (CLK, D, Q) state by DC `op`.
+    """Leakage of every (CLK, D..., Q) state by DC `op`.
 
     A flop has a bistable loop whose state `op` cannot know, and the internal
     node names differ between schematic and extracted netlists.  So one deck
@@ -474,6 +569,10 @@ class SeqLeakJob:
     transient sets every copy's state and writes all node voltages at its end;
     a second deck runs `op` with every node `.nodeset` to those voltages, so
     Newton settles in the set state.  Q at the op point must be the state's Q.
+
+    Domino cells: with CLK high the tree decides the state (a discharged node
+    with the tree off is pulled up by the minder, so the only DC state is
+    Q = that of next_state): those states only; bias pins at their DC value.
     """
     bench: Bench
     info: object
@@ -481,12 +580,20 @@ class SeqLeakJob:
     load: float
     rundir: str = ""
 
+    def pins(self):
+        return (self.info.clock, *self.info.datas)
+
     def states(self):
-        """[(clk, d, q)] in the order of the `when` strings."""
-        return list(itertools.product((0, 1), repeat=3))
+        """[(clk, d..., q)] in the order of the `when` strings."""
+        st = list(itertools.product((0, 1), repeat=len(self.pins()) + 1))
+        if self.info.domino:
+            st = [s for s in st if not s[0] or s[-1] == _q(
+                self.info, self.out, self.info.f(dict(zip(self.info.datas, s[1:-1]))))]
+        return st
 
     def _body(self, stim):
         b, vdd = self.bench, self.bench.vdd
+        bv = self.info.bias_v(vdd)
         pm = spice.port_map(b.ports, b.inputs, b.outputs)
         L = [f'.include "{b.models}"', f'.include "{b.netlist}"', f".temp {fnum(b.temp)}",
              f".option gmin=1e-15 abstol={LEAK_ABSTOL!r}"]
@@ -494,7 +601,8 @@ class SeqLeakJob:
             nm = {"vpwr": f"vpwr{s}", "vpb": f"vpb{s}", "0": "0"}
             L += [f"Vvpwr{s} vpwr{s} 0 {fnum(vdd)}", f"Vvpb{s} vpb{s} 0 {fnum(vdd)}"]
             for p in b.inputs:
-                L.append(f"Vin{s}_{p.lower()} {node(p)}_{s} 0 {stim(s, st, p)}")
+                src = f"DC {fnum(bv[p])}" if p in bv else stim(s, st, p)
+                L.append(f"Vin{s}_{p.lower()} {node(p)}_{s} 0 {src}")
             conn = [nm.get(pm[p], f"{pm[p]}_{s}") for p in b.ports]
             L.append(f"Xdut{s} " + " ".join(conn) + f" {b.cell}")
             L.append(f"Cl{s} {node(self.out)}_{s} 0 {fnum(self.load * 1e-12)}")
@@ -502,19 +610,30 @@ class SeqLeakJob:
 
     def _waves(self, st):
         vdd, r = self.bench.vdd, 0.05
-        ck, dv, qf = st
+        ck, dv, qf = st[0], st[1:-1], st[-1]
         iq = _q(self.info, self.out, qf)                # the map is its own inverse
-        clk = Wave(0.0).edge(0.5, vdd, r)               # capture D = iq
-        d = Wave(iq * vdd)
-        if ck:
-            d.edge(1.5, dv * vdd, r)
-        else:
-            clk.edge(1.5, 0.0, r)
-            d.edge(2.5, dv * vdd, r)
-        return {self.info.clock: clk, self.info.data: d}
+        if not self.info.domino:
+            clk = Wave(0.0).edge(0.5, vdd, r)           # capture D = iq
+            d = Wave(iq * vdd)
+            if ck:
+                d.edge(1.5, dv[0] * vdd, r)
+            else:
+                clk.edge(1.5, 0.0, r)
+                d.edge(2.5, dv[0] * vdd, r)
+            return {self.info.clock: clk, self.info.data: d}
+        # domino: data only change while CLK is low
+        clk = Wave(0.0).edge(0.5, vdd, r)
+        if ck:                                          # evaluate dv itself (q = f(dv))
+            return {self.info.clock: clk,
+                    **{p: Wave(x * vdd) for p, x in zip(self.info.datas, dv)}}
+        cap = self.info.vector(iq)
+        clk.edge(1.5, 0.0, r)
+        return {self.info.clock: clk,
+                **{p: Wave(cap[p] * vdd).edge(2.5, x * vdd, r) if cap[p] != x
+                   else Wave(x * vdd) for p, x in zip(self.info.datas, dv)}}
 
     def run(self) -> list:
-        """[(clk, d, q, leakage nW)]"""
+        """[(clk, d..., q, leakage nW)]"""
         vdd = self.bench.vdd
         w = {s: self._waves(st) for s, st in enumerate(self.states())}
         set_deck = ["* state setting"] + self._body(
@@ -529,8 +648,9 @@ class SeqLeakJob:
                  if "#" not in k}
         if not any(k.startswith("v(xdut0.") for k in nodes):
             raise RuntimeError(f"{self.rundir}: no internal node voltages in state.raw")
+        pins = self.pins()
         op_deck = ["* leakage op"] + self._body(
-            lambda s, st, p: f"DC {fnum(vdd * st[(self.info.clock, self.info.data).index(p)])}")
+            lambda s, st, p: f"DC {fnum(vdd * st[pins.index(p)])}")
         op_deck += [".nodeset " + " ".join(f"{k}={fnum(v)}" for k, v in sorted(nodes.items()))]
         op_deck += [".control", "set numdgt=10", "op"]
         for s in range(len(self.states())):
@@ -540,13 +660,117 @@ class SeqLeakJob:
         out = spice.run("\n".join(op_deck), self.rundir, name="op")
         m = spice.results(out, "lk")
         res = []
-        for s, (ck, dv, qf) in enumerate(self.states()):
+        for s, st in enumerate(self.states()):
+            qf = st[-1]
             if f"lk{s}" not in m or f"lkq{s}" not in m:
                 raise RuntimeError(f"{self.rundir}: leakage state {s} missing; see op.log")
             if abs(m[f"lkq{s}"] - qf * vdd) > SETTLE_TOL * vdd:
-                raise RuntimeError(f"{self.rundir}: leakage state CLK={ck} D={dv}: Q is "
+                sn = " ".join(f"{p}={x}" for p, x in zip(pins, st))
+                raise RuntimeError(f"{self.rundir}: leakage state {sn}: {self.out} is "
                                    f"{m[f'lkq{s}']:.3f} V at the op point, not {qf * vdd} V")
-            res.append((ck, dv, qf, leak_quantize(m[f"lk{s}"], vdd)))
+            res.append((*st, leak_quantize(m[f"lk{s}"], vdd)))
+        return res
+
+
+@dataclass
+class BiasCapJob:
+    """Capacitance of the bias pins (held at DC in every other run): the charge
+    the bias source delivers over a BIAS_STEP_V step (ramp of slew index
+    CAP_SLEW_I) up, and back down, divided by the step, in three states: CLK
+    low (precharged, holding), CLK high having evaluated 0, CLK high having
+    evaluated 1 (dynamic node low).  rise/fall = worst (largest) over states;
+    each window must settle like the arc windows.  A bias pin that draws less
+    than BIAS_CAP_MIN is reported as an error (a gate not connected)."""
+    bench: Bench
+    info: object
+    out: str
+    load: float
+    rundir: str = ""
+
+    def plan(self):
+        """[(state name, t_step_up, t_step_down)] and the waves (ns)."""
+        from .charz import CAP_SLEW_I, SLEW_INDEX
+        vdd, r = self.bench.vdd, SLEW_INDEX[CAP_SLEW_I] * RAMP_PER_SLEW
+        w = r + BIAS_WIN_NS
+        v0, v1 = self.info.vector(0), self.info.vector(1)
+        clk = Wave(0.0)
+        dw = {p: Wave(v0[p] * vdd) for p in self.info.datas}
+        steps = []
+        t = T0_NS + 0.5
+        clk.edge(t, vdd, INIT_RAMP_NS)                      # evaluate 0 ...
+        t += 0.5
+        steps.append(("CLK high, evaluated 0", t, t + w))
+        t += 2 * w
+        clk.edge(t, 0.0, INIT_RAMP_NS)                      # ... precharge
+        for p in self.info.datas:                           # D -> next_state 1 (CLK low)
+            if v1[p] != v0[p]:
+                dw[p].edge(t + 0.2, v1[p] * vdd, INIT_RAMP_NS)
+        t += 0.5
+        steps.append(("CLK low, holding", t, t + w))
+        t += 2 * w
+        clk.edge(t, vdd, INIT_RAMP_NS)                      # evaluate 1 (node low)
+        t += 0.5
+        steps.append(("CLK high, evaluated 1", t, t + w))
+        t += 2 * w
+        return steps, clk, dw, r, w, t
+
+    def run(self) -> dict:
+        """{pin: {"rise": pF, "fall": pF, "states": {state: (rise, fall)}}}"""
+        b, vdd = self.bench, self.bench.vdd
+        steps, clk, dw, r, w, t_end = self.plan()
+        bv = self.info.bias_v(vdd)
+        res = {}
+        for bp in bv:
+            srcs = []
+            for p in b.inputs:
+                if p == bp:
+                    wb = Wave(bv[p])
+                    for _n, tu, td in steps:
+                        wb.edge(tu + r / 2, bv[p] + BIAS_STEP_V, r).edge(td + r / 2, bv[p], r)
+                    srcs.append(f"Vin_{p.lower()} {node(p)} 0 PWL({wb.pwl()})")
+                elif p in bv:
+                    srcs.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(bv[p])}")
+                else:
+                    wv = clk if p == self.info.clock else dw[p]
+                    srcs.append(f"Vin_{p.lower()} {node(p)} 0 PWL({wv.pwl()})")
+            L = b.header(f"{b.cell} bias pin {bp} capacitance", srcs, {self.out: self.load})
+            tm = probe_tmax(r, r)
+            L += [".control", f"tran {fnum(tm * 1e-9)} {fnum((t_end + 2 * tm) * 1e-9)} 0 "
+                  f"{fnum(tm * 1e-9)}"]
+            for k, (_n, tu, td) in enumerate(steps):
+                for e, ts in (("u", tu), ("d", td)):
+                    n = f"bc{k}{e}"
+                    te = ts + w
+                    tt = te - TAIL_FRAC * w
+                    L += [f"meas tran {n}_q integ i(vin_{bp.lower()}) from={fnum(ts * 1e-9)} "
+                          f"to={fnum(te * 1e-9)}",
+                          f"meas tran {n}_qt integ i(vin_{bp.lower()}) from={fnum(tt * 1e-9)} "
+                          f"to={fnum(te * 1e-9)}"]
+            L += [".endc", ".end", ""]
+            out = spice.run("\n".join(L), os.path.join(self.rundir, bp.lower()))
+            m = spice.results(out, "bc")
+            states = {}
+            for k, (name, _tu, _td) in enumerate(steps):
+                c = []
+                for e in ("u", "d"):
+                    n = f"bc{k}{e}"
+                    if f"{n}_q" not in m or f"{n}_qt" not in m:
+                        raise RuntimeError(f"{self.rundir}: bias pin {bp}: measurement of "
+                                           f"{name} failed; see deck.log")
+                    q, qt = abs(m[f"{n}_q"]), abs(m[f"{n}_qt"])
+                    if qt > 0.01 * q + 1e-18:
+                        raise RuntimeError(f"{self.rundir}: bias pin {bp}, {name}: the charge "
+                                           f"has not settled ({qt:.3g} C in the last "
+                                           f"{100 * TAIL_FRAC:.0f} % of {q:.3g} C)")
+                    c.append(q / BIAS_STEP_V * 1e12)
+                states[name] = tuple(c)
+            rise = max(c[0] for c in states.values())
+            fall = max(c[1] for c in states.values())
+            if min(rise, fall) < BIAS_CAP_MIN:
+                raise RuntimeError(f"{self.rundir}: bias pin {bp} draws almost no charge "
+                                   f"({min(rise, fall) * 1e3:.4f} fF for a {BIAS_STEP_V} V "
+                                   "step): is it connected to a gate?")
+            res[bp] = {"rise": rise, "fall": fall, "states": states}
         return res
 
 
@@ -599,91 +823,152 @@ class SeqPlan:
         from .sim import job_dir
         return job_dir(self.workdir, self.cname, self.cell, tag)
 
-    def arc_job(self, slew, loads, tag):
+    def arc_job(self, slew, loads, tag, dpin=""):
+        dpin = dpin or self.info.data
         return SeqArcJob(self.bench, self.info, self.out, slew, loads, self.cmax[self.out],
-                         self._dir(tag))
+                         self._dir(tag), dpin=dpin, side=self.info.side(dpin))
 
-    def cons_job(self, i, j, v, tag=None):
+    def _ptag(self, p):
+        """Job directory suffix of data pin p (none for a single data pin)."""
+        return "" if len(self.info.datas) == 1 else f"_{p}"
+
+    def cons_what(self, v):
+        """What a constraint job of captured value v measures (see ConsJob)."""
+        if self.info.domino and v == 0:
+            return ("setup", "hold_falling")
+        return ("setup", "hold")
+
+    def cons_job(self, i, j, v, tag=None, dpin=""):
+        dpin = dpin or self.info.data
         return ConsJob(self.bench, self.info, self.out, CONS_INDEX[i], CONS_INDEX[j],
                        self.loads[self.out][CONS_LOAD_K], v,
-                       self._dir(tag or f"cons_c{i}_d{j}_v{v}"))
+                       self._dir(tag or f"cons_c{i}_d{j}_v{v}{self._ptag(dpin)}"),
+                       what=self.cons_what(v), dpin=dpin, side=self.info.side(dpin))
 
     def mpw_job(self, i, level, tag=None):
         return MpwJob(self.bench, self.info, self.out, CONS_INDEX[i],
                       self.loads[self.out][CONS_LOAD_K], level,
-                      self._dir(tag or f"mpw_{level}_c{i}"))
+                      self._dir(tag or f"mpw_{level}_c{i}"), dpin=self.info.data,
+                      side=self.info.side(self.info.data))
 
-    def jobs(self):
+    def jobs(self, cons_index=None, slew_index=None):
+        """cons_index / slew_index: reduced tables (tests); default the full ones."""
         from .charz import SLEW_INDEX
+        ci = range(len(CONS_INDEX)) if cons_index is None else cons_index
+        si = range(len(SLEW_INDEX)) if slew_index is None else slew_index
         js = []
-        for i in range(len(CONS_INDEX)):
-            for j in range(len(CONS_INDEX)):
-                for v in (0, 1):
-                    js.append((("cons", i, j, v), self.cons_job(i, j, v)))
-        for i in range(len(CONS_INDEX)):
+        for p in self.info.datas:
+            for i in ci:
+                for j in ci:
+                    for v in (0, 1):
+                        js.append((("cons", p, i, j, v), self.cons_job(i, j, v, dpin=p)))
+        for i in ci:
             for level in ("high", "low"):
                 js.append((("mpw", i, level), self.mpw_job(i, level)))
-        for i, s in enumerate(SLEW_INDEX):
-            js.append((("arc", i), self.arc_job(s, self.loads[self.out], f"arc_s{i}")))
+        for p in self.info.datas:
+            for i in si:
+                js.append((("arc", p, i), self.arc_job(SLEW_INDEX[i], self.loads[self.out],
+                                                       f"arc_s{i}{self._ptag(p)}", p)))
         js.append((("leak",), SeqLeakJob(self.bench, self.info, self.out,
                                          self.loads[self.out][0], self._dir("leak"))))
+        if self.info.bias:
+            js.append((("biascap",), BiasCapJob(self.bench, self.info, self.out,
+                                                self.loads[self.out][0], self._dir("biascap"))))
         return js
 
     def assemble(self, res, area):
         from .boolfn import when
         from .charz import CAP_LOAD_K, CAP_SLEW_I, SLEW_INDEX, sig
-        ck, dp, out = self.info.clock, self.info.data, self.out
-        n1, n2 = len(SLEW_INDEX), len(self.loads[out])
+        info, ck, out = self.info, self.info.clock, self.out
+        # the tables present (all, or the reduced set of jobs(cons_index, slew_index))
+        si = sorted({k[2] for k in res if k[0] == "arc"})
+        ci = sorted({k[2] for k in res if k[0] == "cons"})
+        slews, cidx = [SLEW_INDEX[i] for i in si], [CONS_INDEX[i] for i in ci]
+        n2 = len(self.loads[out])
+        if CAP_SLEW_I not in si:
+            raise RuntimeError(f"{self.cell}: pin capacitances need slew index {CAP_SLEW_I}")
 
         def tab(f):
-            return [[sig(f(i, k)) for k in range(n2)] for i in range(n1)]
+            return [[sig(f(i, k)) for k in range(n2)] for i in si]
 
-        arc = {i: res[("arc", i)] for i in range(n1)}
+        def arc(i, k, d, q):
+            """Worst case (largest) over the data pins' CLK->Q runs."""
+            return max(res[("arc", p, i)][k]["arc"][d][q] for p in info.datas)
+
         timing = {"related_pin": ck, "timing_sense": "non_unate", "timing_type": "rising_edge",
-                  "cell_rise": tab(lambda i, k: arc[i][k]["arc"]["rise"]["delay"]),
-                  "cell_fall": tab(lambda i, k: arc[i][k]["arc"]["fall"]["delay"]),
-                  "rise_transition": tab(lambda i, k: arc[i][k]["arc"]["rise"]["trans"]),
-                  "fall_transition": tab(lambda i, k: arc[i][k]["arc"]["fall"]["trans"])}
+                  "cell_rise": tab(lambda i, k: arc(i, k, "rise", "delay")),
+                  "cell_fall": tab(lambda i, k: arc(i, k, "fall", "delay")),
+                  "rise_transition": tab(lambda i, k: arc(i, k, "rise", "trans")),
+                  "fall_transition": tab(lambda i, k: arc(i, k, "fall", "trans"))}
         power = {"related_pin": ck,
-                 "rise_power": tab(lambda i, k: arc[i][k]["arc"]["rise"]["energy"]),
-                 "fall_power": tab(lambda i, k: arc[i][k]["arc"]["fall"]["energy"])}
+                 "rise_power": tab(lambda i, k: arc(i, k, "rise", "energy")),
+                 "fall_power": tab(lambda i, k: arc(i, k, "fall", "energy"))}
+
+        def pinval(p, i, d, q):
+            if p == ck:           # the clock: worst over the data pins' runs
+                return max(res[("arc", dp, i)][CAP_LOAD_K][f"clk_{d}"][q] for dp in info.datas)
+            return res[("arc", p, i)][CAP_LOAD_K][f"d_{d}"][q]
 
         def pin(p, clock, constraints):
-            key = "clk" if p == ck else "d"
-            capr = arc[CAP_SLEW_I][CAP_LOAD_K][f"{key}_rise"]["cap"]
-            capf = arc[CAP_SLEW_I][CAP_LOAD_K][f"{key}_fall"]["cap"]
+            capr, capf = pinval(p, CAP_SLEW_I, "rise", "cap"), pinval(p, CAP_SLEW_I, "fall", "cap")
             return {"name": p, "clock": clock,
                     "rise_capacitance": sig(capr, 6), "fall_capacitance": sig(capf, 6),
                     "capacitance": sig((capr + capf) / 2, 6),
-                    "power": {"index_1": list(SLEW_INDEX),
-                              "rise_power": [sig(arc[i][CAP_LOAD_K][f"{key}_rise"]["energy"])
-                                             for i in range(n1)],
-                              "fall_power": [sig(arc[i][CAP_LOAD_K][f"{key}_fall"]["energy"])
-                                             for i in range(n1)]},
+                    "power": {"index_1": slews,
+                              "rise_power": [sig(pinval(p, i, "rise", "energy")) for i in si],
+                              "fall_power": [sig(pinval(p, i, "fall", "energy")) for i in si]},
                     "constraints": constraints}
 
-        nc = len(CONS_INDEX)
+        def ctab(p, kind, v):
+            return [[sig(res[("cons", p, i, j, v)][kind]) for j in ci] for i in ci]
 
-        def ctab(kind, v):
-            return [[sig(res[("cons", i, j, v)][kind]) for j in range(nc)] for i in range(nc)]
+        mpw = {"related_pin": ck, "timing_type": "min_pulse_width", "index_1": cidx,
+               "rise_constraint": [sig(res[("mpw", i, "high")]["width"]) for i in ci],
+               "fall_constraint": [sig(res[("mpw", i, "low")]["width"]) for i in ci]}
 
-        mpw = {"related_pin": ck, "timing_type": "min_pulse_width", "index_1": list(CONS_INDEX),
-               "rise_constraint": [sig(res[("mpw", i, "high")]["width"]) for i in range(nc)],
-               "fall_constraint": [sig(res[("mpw", i, "low")]["width"]) for i in range(nc)]}
-        cons = [{"related_pin": ck, "timing_type": "setup_rising",
-                 "index_1": list(CONS_INDEX), "index_2": list(CONS_INDEX),
-                 "rise_constraint": ctab("setup", 1), "fall_constraint": ctab("setup", 0)},
-                {"related_pin": ck, "timing_type": "hold_rising",
-                 "index_1": list(CONS_INDEX), "index_2": list(CONS_INDEX),
-                 "rise_constraint": ctab("hold", 0), "fall_constraint": ctab("hold", 1)}]
+        def cons(p):
+            c = {"related_pin": ck, "index_1": cidx, "index_2": cidx}
+            out_ = [{**c, "timing_type": "setup_rising",
+                     "rise_constraint": ctab(p, "setup", 1), "fall_constraint": ctab(p, "setup", 0)}]
+            if info.domino:
+                # D falling after the edge (a 1 captured): ordinary hold.  D rising
+                # (a 0 captured) would still discharge the node until CLK falls:
+                # a hold to the falling edge, rise_constraint only (docs/lsdl_liberty.md)
+                out_ += [{**c, "timing_type": "hold_rising",
+                          "fall_constraint": ctab(p, "hold", 1)},
+                         {**c, "timing_type": "hold_falling",
+                          "rise_constraint": ctab(p, "hold_falling", 0)}]
+            else:
+                out_.append({**c, "timing_type": "hold_rising",
+                             "rise_constraint": ctab(p, "hold", 0),
+                             "fall_constraint": ctab(p, "hold", 1)})
+            return out_
+
+        bias = res.get(("biascap",), {})
+
+        def biaspin(p):
+            r, f = bias[p]["rise"], bias[p]["fall"]
+            return {"name": p, "rise_capacitance": sig(r, 6), "fall_capacitance": sig(f, 6),
+                    "capacitance": sig((r + f) / 2, 6)}
+
         leak = res[("leak",)]
-        pins = (ck, dp, out)
+        pins = (ck, *info.datas, out)
+        inputs = []
+        for p in self.inputs:
+            if p == ck:
+                inputs.append(pin(p, True, [mpw]))
+            elif p in bias:
+                inputs.append(biaspin(p))
+            else:
+                inputs.append(pin(p, False, cons(p)))
         return {"name": self.cell, "area": area,
-                "leakage": [(when(pins, dict(zip(pins, st[:3]))), sig(st[3], 6)) for st in leak],
-                "cell_leakage_power": sig(sum(st[3] for st in leak) / len(leak), 6),
-                "ff": {"names": tuple(self.info.state), "clocked_on": ck, "next_state": dp},
-                "inputs": [pin(p, p == ck, [mpw] if p == ck else cons) for p in self.inputs],
+                "leakage": [(when(pins, dict(zip(pins, st[:-1]))), sig(st[-1], 6))
+                            for st in leak],
+                "cell_leakage_power": sig(sum(st[-1] for st in leak) / len(leak), 6),
+                "ff": {"names": tuple(info.state), "clocked_on": ck,
+                       "next_state": info.next_state},
+                "inputs": inputs,
                 "outputs": [{"name": out, "function": self.spec.function[out],
                              "max_capacitance": self.cmax[out],
-                             "index_1": list(SLEW_INDEX), "index_2": self.loads[out],
+                             "index_1": slews, "index_2": self.loads[out],
                              "timing": [timing], "power": [power]}]}

@@ -8,16 +8,42 @@ Sequential cells (kind "seq") carry `seq`, the state element the Liberty
            "next_state": "D"}        # an input pin: the value captured
 
 and every output's function must be one of the two state variables.
+
+Optional fields (the LSDL latches, docs/lsdl_liberty.md):
+
+    "next_state": "A&B"              # may be a function of several data pins
+    "bias": {"VBIAS": -0.5}          # analog pins held at VPWR + this (V) in every run
+    "domino": True                   # footed domino front end: the state can only
+                                     # go to next_state = 1 during CLK high, so an input
+                                     # rising after the edge upsets it (hold_falling)
+
+Cells that are characterized but not (yet) in the registry, ocsel.library.CELLS,
+are listed in EXTRA below (kept out of the library flow: liberty=False).
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 from .. import library
+from .boolfn import Expr
+
+# Characterizable cells kept out of ocsel/library.py until they have a layout
+# (tests/test_85_lsdl_schematic.py keeps the registry free of them); the same
+# CellSpec fields.  Q_N = IQN, the complement of the tree function f:
+# dyn = !f, the latch node out_b = f (docs/lsdl.md).
+_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -0.5},
+             "domino": True}
+EXTRA = {c.name: c for c in [
+    library.CellSpec(f"ocsel__lsdl{n}_1", "seq", "schematic", (*ins, "CLK", "VBIAS"),
+                     ("Q_N",), {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": f},
+                     liberty=False)
+    for n, ins, f in (("invm", ("A",), "A"), ("nand2m", ("A", "B"), "A&B"),
+                      ("invk", ("A",), "A"))]}
 
 
 def get(name: str):
-    s = library.spec(name)
+    s = EXTRA[name] if name in EXTRA else library.spec(name)
     if s.kind == "seq" and not s.seq:
         raise SystemExit(f"{name}: sequential cell without a `seq` description in ocsel.library")
     return s
@@ -26,9 +52,38 @@ def get(name: str):
 @dataclass(frozen=True)
 class SeqInfo:
     clock: str
-    data: str
+    data: str                    # the first data pin
     state: tuple                 # (IQ, IQN)
     polarity: dict               # output -> +1 (follows IQ) / -1 (follows IQN)
+    datas: tuple = ()            # every data pin (inputs of next_state)
+    next_state: str = ""         # Liberty next_state
+    bias: tuple = ()             # ((pin, V relative to VPWR), ...): DC in every run
+    domino: bool = False
+
+    def f(self, vec: dict) -> int:
+        """next_state at a data vector {pin: 0/1}."""
+        return Expr(self.next_state)(vec)
+
+    def side(self, pin) -> dict:
+        """Values of the other data pins at which next_state follows pin (for a
+        domino tree: the non-controlling values); the first such vector."""
+        others = [p for p in self.datas if p != pin]
+        for bits in itertools.product((1, 0), repeat=len(others)):
+            s = dict(zip(others, bits))
+            if self.f({**s, pin: 0}) != self.f({**s, pin: 1}):
+                return s
+        raise SystemExit(f"next_state {self.next_state!r} does not depend on {pin}")
+
+    def vector(self, iq) -> dict:
+        """A data vector at which next_state is iq (the first, all-ones first)."""
+        for bits in itertools.product((1, 0), repeat=len(self.datas)):
+            v = dict(zip(self.datas, bits))
+            if self.f(v) == iq:
+                return v
+        raise SystemExit(f"next_state {self.next_state!r} is never {iq}")
+
+    def bias_v(self, vdd) -> dict:
+        return {p: vdd + dv for p, dv in self.bias}
 
 
 def seq_info(spec) -> SeqInfo:
@@ -41,19 +96,34 @@ def seq_info(spec) -> SeqInfo:
         state, clk, d = tuple(s["ff"]), s["clocked_on"], s["next_state"]
     except KeyError as e:
         raise SystemExit(f"{spec.name}: seq field lacks {e}") from None
+    unknown = set(s) - {"ff", "clocked_on", "next_state", "bias", "domino"}
+    if unknown:
+        raise SystemExit(f"{spec.name}: unknown seq field(s) {sorted(unknown)}")
     if len(state) != 2:
         raise SystemExit(f"{spec.name}: seq ff needs two state names (IQ, IQN), got {state}")
     ins = tuple(spec.inputs)
     if clk not in ins:
         raise SystemExit(f"{spec.name}: clocked_on {clk!r} is not an input pin "
                          "(only a plain rising-edge clock pin is supported)")
-    if d not in ins or d == clk:
-        raise SystemExit(f"{spec.name}: next_state {d!r} must be an input pin other than the "
-                         "clock (expressions are not supported yet)")
-    extra = [p for p in ins if p not in (clk, d)]
+    bias = dict(s.get("bias") or {})
+    for p, dv in bias.items():
+        if p not in ins or p == clk:
+            raise SystemExit(f"{spec.name}: bias pin {p!r} must be an input pin other than "
+                             "the clock")
+        if not isinstance(dv, (int, float)) or dv > 0:
+            raise SystemExit(f"{spec.name}: bias {p} = VPWR + {dv!r} V: want a number <= 0")
+    try:
+        expr = Expr(d)
+    except ValueError as e:
+        raise SystemExit(f"{spec.name}: next_state {d!r}: {e}") from None
+    datas = tuple(p for p in ins if p in expr.pins)
+    if set(expr.pins) - set(datas) or clk in expr.pins or set(bias) & set(expr.pins):
+        raise SystemExit(f"{spec.name}: next_state {d!r} must be a function of input pins "
+                         "other than the clock and the bias pins")
+    extra = [p for p in ins if p not in (clk, *datas, *bias)]
     if extra:
-        raise SystemExit(f"{spec.name}: inputs {extra} besides clock and data are not supported "
-                         "(no set/reset/enable yet)")
+        raise SystemExit(f"{spec.name}: inputs {extra} besides clock, data and bias are not "
+                         "supported (no set/reset/enable yet)")
     if len(spec.outputs) != 1:
         raise SystemExit(f"{spec.name}: sequential cells with {len(spec.outputs)} outputs are not "
                          "supported yet (one output, e.g. Q)")
@@ -67,4 +137,14 @@ def seq_info(spec) -> SeqInfo:
         else:
             raise SystemExit(f"{spec.name}: output {o} function {f!r} is neither {state[0]} "
                              f"nor {state[1]}")
-    return SeqInfo(clk, d, state, pol)
+    info = SeqInfo(clk, datas[0], state, pol, datas, d, tuple(bias.items()),
+                   bool(s.get("domino")))
+    if info.domino:
+        # an n-FET tree: next_state rises with every data pin (positive unate)
+        for p in datas:
+            for bits in itertools.product((0, 1), repeat=len(datas) - 1):
+                sv = dict(zip([x for x in datas if x != p], bits))
+                if info.f({**sv, p: 0}) > info.f({**sv, p: 1}):
+                    raise SystemExit(f"{spec.name}: domino next_state {d!r} must be positive "
+                                     f"unate in {p} (an n-FET evaluation tree)")
+    return info
