@@ -220,6 +220,25 @@ def write(lib: dict) -> str:
     return "\n".join(L)
 
 
+def merge(texts, name: str) -> str:
+    """One library named `name` from several written by `write` at the same
+    corner (e.g. one run per cell): their headers (everything before the first
+    cell, library name aside) must agree; the cells are concatenated."""
+    heads, cells = [], []
+    for tx in texts:
+        i = tx.find("\n    cell (")
+        if i < 0 or not tx.rstrip().endswith("}"):
+            raise ValueError("not a library written by ocsel.char.liberty.write")
+        h = re.sub(r'library \("[^"]*"\)', "library ()", tx[:i])
+        h = re.sub(r"^/\* ocsel__\S+:", "/* :", h)
+        heads.append(h)
+        cells.append(tx[i:tx.rstrip().rindex("}")].rstrip("\n"))
+    if any(h != heads[0] for h in heads[1:]):
+        raise ValueError("libraries differ outside their cells (corner, units or templates)")
+    head = heads[0].replace("library ()", f"library ({_q(name)})", 1).replace("/* :", f"/* {name}:", 1)
+    return head + "".join(cells) + "\n}\n"
+
+
 # ---------------------------------------------------------------------------
 # reader: a generic Liberty syntax tree (groups, simple and complex attributes)
 
@@ -336,3 +355,12 @@ def parse(text: str) -> Group:
 def read(path: str) -> Group:
     with open(path) as f:
         return parse(f.read())
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) < 5 or sys.argv[1] != "merge":
+        raise SystemExit("usage: python -m ocsel.char.liberty merge OUT.lib LIBNAME IN.lib ...")
+    texts = [open(p).read() for p in sys.argv[4:]]
+    with open(sys.argv[2], "w") as f:
+        f.write(merge(texts, sys.argv[3]))

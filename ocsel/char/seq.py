@@ -173,7 +173,8 @@ class SeqArcJob(TailRetry):
     def windows(self, c, full=True):
         """[(name, pin, value, q after, q switches, t_start, t_end)], ramp."""
         r = self.slew * RAMP_PER_SLEW
-        wq = r + Q_SETTLE_NS + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
+        wq = (r + max(Q_SETTLE_NS, self.bench.settle_ns)
+              + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax)
         wi = r + EDGE_SETTLE_NS
         t, out = T0_NS, []
         for name, pin, v, iq, sw in self.seq(full):
@@ -240,6 +241,12 @@ class SeqArcJob(TailRetry):
                 n = f"m{k}{name.lower()}"
                 need = ["qdd", "qtl", "qin", "vend"] + (["t50", "t20", "t80"] if sw else [])
                 miss = [q for q in need if f"{n}_{q}" not in m]
+                if sw and f"{n}_t50" in miss:
+                    raise RuntimeError(
+                        f"{self.rundir}: {self.out} never crossed 50 % towards {q1} after "
+                        f"{self.info.clock} rose in window {name} (load {c} pF): the netlist "
+                        f"does not capture next_state = {self.info.next_state} = "
+                        f"{_q(self.info, self.out, q1)}; see deck.log")
                 if miss:
                     raise RuntimeError(f"{self.rundir}: measurement(s) {miss} of window {name} "
                                        f"failed (load {c} pF); see deck.log")
@@ -399,66 +406,80 @@ class ConsJob:
         T = self._timeline(BRACKET_NS)
         return 30 * (T["t_c"] + T["tail"] + T["span"] / 2) / T["tmax"]
 
-    def run(self) -> dict:
+    def _tests(self, pr, b):
+        """Run the reference probe for bracket b; return ({kind: pass(x)}, span)."""
         vdd, v = self.bench.vdd, self.v
         qv = _q(self.info, self.out, v)
+        T = self._timeline(b)
+        t_c, rd = T["t_c"], T["rd"]
+
+        def run_d(d, t_last=0.0):
+            """t_last: D's last edge relative to t_c (hold probes)."""
+            t_end = t_c + max(0.0, t_last + rd / 2) + T["tail"]
+            return pr.probe(T["clk"](), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"])
+
+        dly, vend = run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd))
+        if dly is None or abs(vend - qv * vdd) > SETTLE_TOL * vdd:
+            raise RuntimeError(f"{self.rundir}: reference probe failed (Q {vend:.3f} V)")
+        if dly > (Q_WAIT_NS + T["rc"]) / 2:
+            raise RuntimeError(f"{self.rundir}: reference CLK->Q {dly:.3f} ns is too long "
+                               f"for the {Q_WAIT_NS + T['rc']} ns probe window")
+        ref = dly
+        lim = (1 + DEGRADE) * ref
+
+        def ok(res):
+            d_, ve = res[:2]
+            return d_ is not None and d_ <= lim and abs(ve - qv * vdd) <= SETTLE_TOL * vdd
+
+        def setup_ok(s):
+            return ok(run_d(Wave((1 - v) * vdd).edge(t_c - s, v * vdd, rd)))
+
+        def hold_ok(h):
+            return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
+                            .edge(t_c + h, (1 - v) * vdd, rd), t_last=h))
+
+        # hold_falling: Q must have settled before the falling edge starts
+        t_from = t_c - T["rc"] / 2 + 2 * ref + 0.1
+        if "hold_falling" in self.what and t_from > T["t_cf"] - T["rc"] / 2:
+            raise RuntimeError(f"{self.rundir}: CLK->Q {ref:.3f} ns leaves no settled "
+                               "high phase for the hold_falling probes")
+
+        def hold_falling_ok(h):
+            t_cf = T["t_cf"]
+            d = (Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
+                 .edge(t_cf + h, (1 - v) * vdd, rd))
+            t_end = t_cf + max(T["rc"] / 2, h + rd / 2) + T["tail"]
+            r = pr.probe(T["clk"](True), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"],
+                         ext_from=t_from)
+            return ok(r) and abs(r[2] - qv * vdd) <= GLITCH_TOL * vdd
+
+        self.ref = ref
+        return {"setup": setup_ok, "hold": hold_ok, "hold_falling": hold_falling_ok}, T["span"]
+
+    def probe_one(self, kind, x, b=BRACKET_NS) -> bool:
+        """One probe (tests): does `kind` ("setup", "hold", "hold_falling") pass at x ns?"""
+        pr = Prober(self.bench, self.info, self.out, self.load, self.rundir, self.dpin,
+                    self.side)
+        try:
+            return self._tests(pr, b)[0][kind](x)
+        finally:
+            pr.close()
+
+    def run(self) -> dict:
         pr = Prober(self.bench, self.info, self.out, self.load, self.rundir, self.dpin,
                     self.side)
         try:
             b = BRACKET_NS
             for _ in range(BRACKET_TRIES):
-                T = self._timeline(b)
-                t_c, rd = T["t_c"], T["rd"]
-
-                def run_d(d, t_last=0.0, T=T):
-                    """t_last: D's last edge relative to t_c (hold probes)."""
-                    t_end = t_c + max(0.0, t_last + rd / 2) + T["tail"]
-                    return pr.probe(T["clk"](), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"])
-
-                dly, vend = run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd))
-                if dly is None or abs(vend - qv * vdd) > SETTLE_TOL * vdd:
-                    raise RuntimeError(f"{self.rundir}: reference probe failed (Q {vend:.3f} V)")
-                if dly > (Q_WAIT_NS + T["rc"]) / 2:
-                    raise RuntimeError(f"{self.rundir}: reference CLK->Q {dly:.3f} ns is too long "
-                                       f"for the {Q_WAIT_NS + T['rc']} ns probe window")
-                ref = dly
-                lim = (1 + DEGRADE) * ref
-
-                def ok(res):
-                    d_, ve = res[:2]
-                    return d_ is not None and d_ <= lim and abs(ve - qv * vdd) <= SETTLE_TOL * vdd
-
-                def setup_ok(s):
-                    return ok(run_d(Wave((1 - v) * vdd).edge(t_c - s, v * vdd, rd)))
-
-                def hold_ok(h):
-                    return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
-                                    .edge(t_c + h, (1 - v) * vdd, rd), t_last=h))
-
-                # hold_falling: Q must have settled before the falling edge starts
-                t_from = t_c - T["rc"] / 2 + 2 * ref + 0.1
-                if "hold_falling" in self.what and t_from > T["t_cf"] - T["rc"] / 2:
-                    raise RuntimeError(f"{self.rundir}: CLK->Q {ref:.3f} ns leaves no settled "
-                                       "high phase for the hold_falling probes")
-
-                def hold_falling_ok(h, T=T):
-                    t_cf = T["t_cf"]
-                    d = (Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
-                         .edge(t_cf + h, (1 - v) * vdd, rd))
-                    t_end = t_cf + max(T["rc"] / 2, h + rd / 2) + T["tail"]
-                    r = pr.probe(T["clk"](True), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"],
-                                 ext_from=t_from)
-                    return ok(r) and abs(r[2] - qv * vdd) <= GLITCH_TOL * vdd
-
-                sp = T["span"]
-                tests = {"setup": setup_ok, "hold": hold_ok, "hold_falling": hold_falling_ok}
+                tests, sp = self._tests(pr, b)
                 if any(tests[w](-sp) or not tests[w](sp) for w in self.what):
                     b *= 2
                     continue
                 res = {w: _bisect(tests[w], -sp, sp)[0] for w in self.what}
-                return {**res, "ref": ref, "probes": pr.count}
-            raise RuntimeError(f"{self.rundir}: {'/'.join(self.what)} of {self.dpin or self.info.data} "
-                               f"not bracketed within +-{b / 2 + (T['rc'] + T['rd']) / 2:.2f} ns")
+                return {**res, "ref": self.ref, "probes": pr.count}
+            raise RuntimeError(f"{self.rundir}: {'/'.join(self.what)} of "
+                               f"{self.dpin or self.info.data} not bracketed within "
+                               f"+-{sp:.2f} ns")
         finally:
             pr.close()
 
@@ -700,18 +721,18 @@ class BiasCapJob:
         clk.edge(t, vdd, INIT_RAMP_NS)                      # evaluate 0 ...
         t += 0.5
         steps.append(("CLK high, evaluated 0", t, t + w))
-        t += 2 * w
+        t += 2 * w + 0.5                                    # quiet before the next edge
         clk.edge(t, 0.0, INIT_RAMP_NS)                      # ... precharge
         for p in self.info.datas:                           # D -> next_state 1 (CLK low)
             if v1[p] != v0[p]:
                 dw[p].edge(t + 0.2, v1[p] * vdd, INIT_RAMP_NS)
         t += 0.5
         steps.append(("CLK low, holding", t, t + w))
-        t += 2 * w
+        t += 2 * w + 0.5                                    # quiet before the next edge
         clk.edge(t, vdd, INIT_RAMP_NS)                      # evaluate 1 (node low)
         t += 0.5
         steps.append(("CLK high, evaluated 1", t, t + w))
-        t += 2 * w
+        t += 2 * w + 0.5                                    # quiet before the next edge
         return steps, clk, dw, r, w, t
 
     def run(self) -> dict:
@@ -813,7 +834,8 @@ class SeqPlan:
         netlist = charz.snapshot(netlist or charz.cell_netlist(netlist_dir, cell), workdir)
         ports = spice.subckt_ports(netlist, cell)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
-        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd)
+        self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd,
+                           **({"settle_ns": spec.settle_ns} if spec.settle_ns else {}))
         self.cname = charz.corner_name(corner, temp, vdd)
         self.workdir = workdir
         self.cmax = cmax or {self.out: charz.sig(charz.C_MAX_PER_DRIVE * charz.drive(cell))}

@@ -34,12 +34,17 @@ from .boolfn import Expr
 # dyn = !f, the latch node out_b = f (docs/lsdl.md).
 _LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -0.5},
              "domino": True}
+# settle_ns: the keeper form's dynamic node droops at a capture of 0 (the
+# predriver's gate coupling as out_b falls: to ~1.25 V at tt) and the weak
+# keeper (reference at VDD - 0.5 V) restores it over tens of ns while the
+# predriver p-FET conducts, so its CLK->Q windows are 30 ns (tt, ss settle;
+# ff_n40C does not within 100 ns: docs/lsdl_liberty.md).
 EXTRA = {c.name: c for c in [
     library.CellSpec(f"ocsel__lsdl{n}_1", "seq", "schematic", (*ins, "CLK", "VBIAS"),
                      ("Q_N",), {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": f},
-                     liberty=False)
-    for n, ins, f in (("invm", ("A",), "A"), ("nand2m", ("A", "B"), "A&B"),
-                      ("invk", ("A",), "A"))]}
+                     settle_ns=s, liberty=False)
+    for n, ins, f, s in (("invm", ("A",), "A", None), ("nand2m", ("A", "B"), "A&B", None),
+                         ("invk", ("A",), "A", 30.0))]}
 
 
 def get(name: str):
