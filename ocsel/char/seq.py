@@ -1,4 +1,10 @@
-"""Sequential cells: a positive-edge D flip-flop (clock pin, data pin, one output).
+"""Sequential cells: a positive-edge D flip-flop (clock pin, data pin, one output),
+and its generalisation (specs.SeqInfo): next_state a function of several data
+pins (each switches in turn, the others held at a value where it matters),
+bias pins held at DC in every run (capacitance by BiasCapJob, no timing), and
+domino latches (the LSDL cells: data edges in the CLK low phase, hold of a
+rising input to the falling edge, static evaluate current out of the window
+energy); docs/lsdl_liberty.md.  The flip-flop's decks are unchanged.
 
 What is measured (every time in ns, at 50 % of VDD unless said otherwise):
 
@@ -72,6 +78,7 @@ DOMINO_GAP_NS = 0.05              # D's first edge starts this long after the in
 HOLD_HIGH_NS = 1.0                # hold_falling probes: CLK high at least this beyond its ramp
 GLITCH_TOL = 0.10                 # ... and Q may move at most this x VDD after the capture
                                   # (the held-output glitch limit of docs/lsdl.md)
+STATIC_RTOL = 0.01                # CLK->Q windows: a steady (static) supply current
 BIAS_STEP_V = 0.1                 # bias pin capacitance: step of the bias source (V)
 BIAS_WIN_NS = 1.0                 # ... window after each step's ramp
 BIAS_CAP_MIN = 5e-5               # pF: a bias pin drawing less is connected to no gate
@@ -220,6 +227,9 @@ class SeqArcJob(TailRetry):
                       f"meas tran {n}_qtl integ i(vvpwr) from={tt_s} to={te_s}",
                       f"meas tran {n}_qin integ i(vin_{pin.lower()}) from={ts_s} to={te_s}",
                       f"meas tran {n}_vend find v({on}) at={te_s}"]
+                if self.info.domino:      # the static current the window ends in
+                    L += [f"meas tran {n}_iend find i(vvpwr) at={te_s}",
+                          f"meas tran {n}_imid find i(vvpwr) at={fnum((ts + r + te) / 2 * 1e-9)}"]
             L.append("destroy all")
         L += [".endc", ".end", ""]
         return "\n".join(L)
@@ -241,6 +251,14 @@ class SeqArcJob(TailRetry):
                 n = f"m{k}{name.lower()}"
                 need = ["qdd", "qtl", "qin", "vend"] + (["t50", "t20", "t80"] if sw else [])
                 miss = [q for q in need if f"{n}_{q}" not in m]
+                if f"{n}_vend" in m and abs(m[f"{n}_vend"] - q1 * vdd) > 0.5 * vdd:
+                    what = ("hold its state" if sw is False else
+                            f"capture next_state = {self.info.next_state} = "
+                            f"{_q(self.info, self.out, q1)}")
+                    raise RuntimeError(
+                        f"{self.rundir}: {self.out} is at {m[f'{n}_vend']:.3f} V at the end of "
+                        f"window {name} (load {c} pF), on the wrong side of 50 % (want {q1}): "
+                        f"the netlist does not {what}; see deck.log")
                 if sw and f"{n}_t50" in miss:
                     raise RuntimeError(
                         f"{self.rundir}: {self.out} never crossed 50 % towards {q1} after "
@@ -256,6 +274,22 @@ class SeqArcJob(TailRetry):
                                        f"{q1 * vdd} V at the end of window {name} (load {c} pF)")
                 e_sup = -vdd * m[f"{n}_qdd"] * 1e12
                 e_tail = -vdd * m[f"{n}_qtl"] * 1e12
+                if self.info.domino:
+                    # a domino cell evaluating 1 keeps drawing a static current
+                    # (minder against the tree: the leakage_power of that state).
+                    # If the supply current is steady over the second half of the
+                    # window after the ramp (within STATIC_RTOL), it is that static current: it
+                    # is taken out of the window's energy from the edge's 50 %
+                    # point on, and out of the tail before the settling test.  A
+                    # current still changing (a node recovering) stays in both.
+                    if f"{n}_iend" not in m or f"{n}_imid" not in m:
+                        raise RuntimeError(f"{self.rundir}: no supply current in window "
+                                           f"{name}; see deck.log")
+                    i_end, i_mid = m[f"{n}_iend"], m[f"{n}_imid"]
+                    if abs(i_end - i_mid) <= STATIC_RTOL * abs(i_end):
+                        p_st = -vdd * i_end * 1e12 * 1e-9        # pJ per ns
+                        e_sup -= p_st * (te - (ts + r / 2))
+                        e_tail -= p_st * TAIL_FRAC * (te - ts)
                 if abs(e_tail) > 0.01 * abs(e_sup) + TAIL_TOL_PJ:
                     raise NotSettled(f"{self.rundir}: window {name} (load {c} pF) has not "
                                        f"settled: {e_tail:.3g} pJ in its last "
