@@ -228,8 +228,8 @@ class SeqArcJob(TailRetry):
                       f"meas tran {n}_qin integ i(vin_{pin.lower()}) from={ts_s} to={te_s}",
                       f"meas tran {n}_vend find v({on}) at={te_s}"]
                 if self.info.domino:      # the static current the window ends in
-                    L += [f"meas tran {n}_iend find i(vvpwr) at={te_s}",
-                          f"meas tran {n}_imid find i(vvpwr) at={fnum((ts + r + te) / 2 * 1e-9)}"]
+                    L.append(f"meas tran {n}_imid find i(vvpwr) "
+                             f"at={fnum((ts + r + te) / 2 * 1e-9)}")
             L.append("destroy all")
         L += [".endc", ".end", ""]
         return "\n".join(L)
@@ -277,17 +277,19 @@ class SeqArcJob(TailRetry):
                 if self.info.domino:
                     # a domino cell evaluating 1 keeps drawing a static current
                     # (minder against the tree: the leakage_power of that state).
-                    # If the supply current is steady over the second half of the
-                    # window after the ramp (within STATIC_RTOL), it is that static current: it
-                    # is taken out of the window's energy from the edge's 50 %
-                    # point on, and out of the tail before the settling test.  A
-                    # current still changing (a node recovering) stays in both.
-                    if f"{n}_iend" not in m or f"{n}_imid" not in m:
+                    # If the mean supply current over the window's last
+                    # TAIL_FRAC equals the current half way between the ramp's
+                    # end and the window's end (within STATIC_RTOL), it is that
+                    # static current: it is taken out of the window's energy from
+                    # the edge's 50 % point on, and the window has settled.  A
+                    # current still changing (a node recovering) stays in the
+                    # energy, and the tail test below applies to it.
+                    if f"{n}_imid" not in m:
                         raise RuntimeError(f"{self.rundir}: no supply current in window "
                                            f"{name}; see deck.log")
-                    i_end, i_mid = m[f"{n}_iend"], m[f"{n}_imid"]
-                    if abs(i_end - i_mid) <= STATIC_RTOL * abs(i_end):
-                        p_st = -vdd * i_end * 1e12 * 1e-9        # pJ per ns
+                    i_tail = m[f"{n}_qtl"] / (TAIL_FRAC * (te - ts) * 1e-9)
+                    if abs(i_tail - m[f"{n}_imid"]) <= STATIC_RTOL * abs(i_tail):
+                        p_st = -vdd * i_tail * 1e12 * 1e-9        # pJ per ns
                         e_sup -= p_st * (te - (ts + r / 2))
                         e_tail -= p_st * TAIL_FRAC * (te - ts)
                 if abs(e_tail) > 0.01 * abs(e_sup) + TAIL_TOL_PJ:
