@@ -1,0 +1,340 @@
+"""Clocked Liberty view of the LSDL latches (docs/lsdl_liberty.md): the view has
+the groups OpenSTA needs (ff with next_state/clocked_on, CLK->Q_N rising_edge
+arcs, setup_rising for every data pin, hold_rising for a falling input,
+hold_falling for a rising one, min_pulse_width, the VBIAS capacitance), OpenSTA
+times a path through each latch, and damaged netlists (tree or header device
+removed, minder bias gate open) make characterization fail with a clear error.
+Every check is also run on a damaged input to show that it fails.
+
+The lib under test: $OCSEL_TEST_LSDL_LIB if set (e.g. the full tables in
+build/lsdl_lib/), else one characterized here with reduced tables (--quick,
+tt only) from the hand schematics into build/char/test88/ (about 2 min with
+3 ngspice processes; reused while the schematics and ocsel/char/ are
+unchanged).  Needs ngspice, PDK_ROOT and (for the STA tests) `sta`.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "lsdl"
+CELLS = ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1")
+CORNER = "tt_025C_1v80"
+LIBNAME = f"ocsel_lsdl__{CORNER}"
+BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"
+JOBS = 3
+
+
+def need_tool(t):
+    if shutil.which(t) is None:
+        pytest.skip(f"{t} not on PATH")
+
+
+def schematic(cell):
+    return REPO / "cells" / cell / f"{cell}.spice"
+
+
+def _stamp():
+    h = hashlib.sha1()
+    for c in CELLS:
+        h.update(c.encode() + schematic(c).read_bytes())
+    for f in sorted((REPO / "ocsel" / "char").glob("*.py")):
+        h.update(f.name.encode() + f.read_bytes())
+    return h.hexdigest()
+
+
+@pytest.fixture(scope="session")
+def lsdl_lib():
+    need_tool("ngspice")
+    env = os.environ.get("OCSEL_TEST_LSDL_LIB")
+    if env:
+        return Path(env).resolve()
+    work = REPO / "build" / "char" / "test88"
+    out = work / f"{LIBNAME}.lib"
+    stamp = work / "stamp.json"
+    key = _stamp()
+    if out.exists() and stamp.exists() and json.loads(stamp.read_text()).get("key") == key:
+        return out
+    raw = work / f"ocsel__{CORNER}.lib"
+    p = subprocess.run(
+        [sys.executable, "-m", "ocsel.char", "--cells", ",".join(CELLS), "--corner-name", CORNER,
+         "--out", raw, "--work", work, "--jobs", str(JOBS), "--quick",
+         "--netlist", ",".join(f"{c}={schematic(c)}" for c in CELLS),
+         # area is not under test (no layout yet)
+         "--area", ",".join(f"{c}=0" for c in CELLS)],
+        cwd=REPO, capture_output=True, text=True, timeout=1200)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run([sys.executable, "-m", "ocsel.char.liberty", "merge", out, LIBNAME, raw],
+                       cwd=REPO, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    stamp.write_text(json.dumps({"key": key}))
+    return out
+
+
+def damage(text, fn):
+    t2 = fn(text)
+    assert t2 != text, "damage did not change the text"
+    return t2
+
+
+def cell_span(t, cell):
+    a = t.index(f'cell ("{cell}")')
+    b = t.find("\n    cell (", a + 1)
+    return a, (len(t) if b < 0 else b)
+
+
+def in_cell(cell, fn):
+    def f(t):
+        a, b = cell_span(t, cell)
+        return t[:a] + fn(t[a:b]) + t[b:]
+    return f
+
+
+def drop_group(kind):
+    """Remove every timing group of timing_type `kind` (a damaged view)."""
+    def f(t):
+        out, pos = [], 0
+        for m in re.finditer(r"\n\s*timing \(\) \{", t):
+            if m.start() < pos:
+                continue
+            depth, i = 0, m.end() - 1
+            while True:
+                depth += {"{": 1, "}": -1}.get(t[i], 0)
+                if depth == 0:
+                    break
+                i += 1
+            if f'timing_type : "{kind}"' in t[m.start():i]:
+                out.append(t[pos:m.start()])
+                pos = i + 1
+        return "".join(out) + t[pos:]
+    return f
+
+
+# ---------------------------------------------------------------------------
+# the view's groups
+
+def view_problems(text):
+    """What the clocked view of every LSDL cell lacks (empty: complete)."""
+    from ocsel.char import liberty, specs
+    lib = liberty.parse(text)
+    probs = []
+    for cell in CELLS:
+        info = specs.seq_info(specs.get(cell))
+        cg = lib.sub("cell", cell)
+        if len(cg) != 1:
+            probs.append(f"{cell}: {len(cg)} cell groups")
+            continue
+        cg = cg[0]
+        ff = cg.sub("ff")
+        if len(ff) != 1 or tuple(ff[0].args) != ("IQ", "IQN") \
+                or ff[0].attr("clocked_on") != "CLK" \
+                or ff[0].attr("next_state") != info.next_state:
+            probs.append(f"{cell}: ff group wrong or missing")
+        pins = {p.args[0]: p for p in cg.sub("pin")}
+        q = pins.get("Q_N")
+        if q is None or q.attr("function") != "IQN":
+            probs.append(f"{cell}: Q_N function is not IQN")
+        else:
+            arcs = [t for t in q.sub("timing") if t.attr("timing_type") == "rising_edge"
+                    and t.attr("related_pin") == "CLK"]
+            if len(arcs) != 1 or arcs[0].attr("timing_sense") != "non_unate" or not all(
+                    arcs[0].sub(n) for n in ("cell_rise", "cell_fall", "rise_transition",
+                                             "fall_transition")):
+                probs.append(f"{cell}: no complete CLK->Q_N rising_edge arc")
+        ck = pins.get("CLK")
+        if ck is None or ck.attr("clock") != "true":
+            probs.append(f"{cell}: CLK is not a clock pin")
+        else:
+            mpw = [t for t in ck.sub("timing") if t.attr("timing_type") == "min_pulse_width"]
+            if len(mpw) != 1 or not (mpw[0].sub("rise_constraint")
+                                     and mpw[0].sub("fall_constraint")):
+                probs.append(f"{cell}: no min_pulse_width (high and low) on CLK")
+        # data pins: setup both directions; hold: falling input to the rising
+        # edge, rising input to the falling edge (domino)
+        want = {"setup_rising": ("rise_constraint", "fall_constraint"),
+                "hold_rising": ("fall_constraint",), "hold_falling": ("rise_constraint",)}
+        for d in info.datas:
+            g = pins.get(d)
+            have = {} if g is None else {t.attr("timing_type"): t for t in g.sub("timing")}
+            for tt, tabs in want.items():
+                t = have.get(tt)
+                if t is None or t.attr("related_pin") != "CLK" or not all(t.sub(x) for x in tabs):
+                    probs.append(f"{cell}: pin {d} lacks {tt} {'/'.join(tabs)}")
+            if "hold_rising" in have and have["hold_rising"].sub("rise_constraint"):
+                probs.append(f"{cell}: pin {d} has a hold_rising rise_constraint (a rising "
+                             "input is held to the falling edge)")
+        vb = pins.get("VBIAS")
+        if vb is None or vb.attr("direction") != "input":
+            probs.append(f"{cell}: no VBIAS input pin")
+        else:
+            if not float(vb.attr("capacitance", 0)) > 0:
+                probs.append(f"{cell}: VBIAS has no capacitance")
+            if vb.sub("timing") or vb.attr("clock") == "true":
+                probs.append(f"{cell}: VBIAS has timing or is a clock")
+    return probs
+
+
+def test_view_groups(lsdl_lib):
+    text = Path(lsdl_lib).read_text()
+    assert view_problems(text) == []
+    for cell, fn, what in [
+            (CELLS[0], drop_group("hold_falling"), "lacks hold_falling"),
+            (CELLS[1], lambda x: x.replace('pin ("B")', 'pin ("BX")', 1), "pin B lacks setup"),
+            (CELLS[2], lambda x: re.sub(r'(pin \("VBIAS"\) \{.*?capacitance : )\S+;',
+                                        r"\g<1>0.0;", x, count=1, flags=re.S),
+             "VBIAS has no capacitance"),
+            (CELLS[0], lambda x: x.replace('next_state : "A"', 'next_state : "!A"'), "ff group"),
+            (CELLS[1], drop_group("min_pulse_width"), "min_pulse_width"),
+            (CELLS[2], lambda x: x.replace('timing_type : "rising_edge"',
+                                           'timing_type : "combinational"'), "rising_edge arc")]:
+        bad = damage(text, in_cell(cell, fn))
+        probs = view_problems(bad)
+        assert any(what in p for p in probs), (cell, what, probs)
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA: a path through each latch
+
+def sta(libs, tmp_path, body):
+    tcl = tmp_path / "t.tcl"
+    tcl.write_text("".join(f"read_liberty {x}\n" for x in libs)
+                   + f"read_verilog {CASES / 'lsdl_top.v'}\nlink_design lsdl_top\n"
+                   + f"read_sdc {CASES / 'lsdl_top.sdc'}\n" + body)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                       capture_output=True, text=True, timeout=60)
+    return p.returncode, p.stdout + p.stderr
+
+
+def problems(out):
+    return [ln for ln in out.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
+
+
+REPORT = """puts "== check_setup"
+check_setup -verbose -unconstrained_endpoints
+puts "== end"
+report_checks -path_delay max -to [get_pins {L}/{D}] -digits 4
+report_checks -path_delay min -to [get_pins {L}/{D}] -digits 4
+report_checks -path_delay max -through [get_pins {L}/Q_N] -digits 4
+report_check_types -min_pulse_width -max_count 20 -digits 4
+"""
+
+
+@pytest.mark.parametrize("inst,cell,pin", [("l1", CELLS[0], "A"), ("l2", CELLS[1], "B"),
+                                           ("l3", CELLS[2], "A")])
+def test_sta_path_through_latch(lsdl_lib, tmp_path, inst, cell, pin):
+    need_tool("sta")
+    if not BASE_LIB.exists():
+        pytest.skip(f"{BASE_LIB} missing")
+    body = REPORT.format(L=inst, D=pin)
+    rc, out = sta([BASE_LIB, lsdl_lib], tmp_path, body)
+    assert rc == 0, out
+    assert not problems(out), "\n".join(problems(out))
+    ok_path(out, inst, pin)
+    # damaged: the latch's setup groups removed -> no setup check at its pin
+    bad = tmp_path / "nosetup.lib"
+    bad.write_text(damage(Path(lsdl_lib).read_text(), in_cell(cell, drop_group("setup_rising"))))
+    rc, out2 = sta([BASE_LIB, bad], tmp_path, body)
+    with pytest.raises(AssertionError):
+        ok_path(out2, inst, pin)
+    # damaged: no min_pulse_width group -> no pulse width check on the latch clock
+    bad.write_text(damage(Path(lsdl_lib).read_text(), in_cell(cell, drop_group("min_pulse_width"))))
+    rc, out3 = sta([BASE_LIB, bad], tmp_path, body)
+    with pytest.raises(AssertionError):
+        ok_path(out3, inst, pin)
+
+
+def ok_path(out, inst, pin):
+    """A setup check at inst/pin, its hold check to the falling edge, the CLK->Q_N
+    arc launching a path, pulse width checks of inst/CLK, no unconstrained pins."""
+    chk = out[out.index("== check_setup"):out.index("== end")]
+    assert f"{inst}/" not in chk, chk
+    setup, hold, launch = (out.split("Startpoint:") + ["", "", ""])[1:4]
+    edge = f"Endpoint: {inst} (rising edge-triggered flip-flop clocked by clk)"
+    assert edge in setup and f"{inst}/{pin} (ocsel__lsdl" in setup, setup
+    assert "library setup time" in setup, setup
+    # hold of the rising input: to the falling clock edge (hold_falling)
+    assert edge in hold and "library hold time" in hold, hold
+    assert re.search(rf"v {inst}/CLK", hold) and "clock clk (fall edge)" in hold, hold
+    # the latch launches: CLK -> Q_N arc
+    assert launch.lstrip().startswith(f"{inst} (rising edge-triggered flip-flop"), launch
+    assert re.search(rf"\^ {inst}/CLK .*\n.*[v^] {inst}/Q_N \(ocsel__lsdl", launch), launch
+    for level in ("high", "low"):
+        assert re.search(rf"^{inst}/CLK \({level}\)\s+\d+\.\d+\s+\d+\.\d+\s+\d+\.\d+ \(MET\)",
+                         out, re.M), out
+
+
+# ---------------------------------------------------------------------------
+# damaged netlists: characterization fails with a clear error
+
+@pytest.fixture(scope="module")
+def plan():
+    need_tool("ngspice")
+    from ocsel import spice
+    from ocsel.char import seq, specs
+    section, temp, vdd = spice.CORNERS[CORNER]
+    work = str(REPO / "build" / "char" / "test88" / "damaged")
+    models = spice.flatten_models(section, work)
+
+    def make(cell, netlist):
+        return seq.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
+                           netlist=str(netlist))
+    return make
+
+
+def test_damaged_netlists_fail(plan):
+    from ocsel.char import charz, seq
+    cell = CELLS[0]
+    good = plan(cell, schematic(cell))
+    r = good.arc_job(charz.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t88_good").run()
+    assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
+    for case, q in (("no_tree", 0), ("no_header", 1)):
+        bad = plan(cell, CASES / f"{cell}.{case}.spice")
+        with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
+                                               rf"(towards|\(want) {q}.*does not capture "
+                                               r"next_state"):
+            bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{case}").run()
+    # the minder bias gate left open (the case of test_85): VBIAS draws no charge
+    bc = seq.BiasCapJob(good.bench, good.info, "Q_N", good.loads["Q_N"][0],
+                        good._dir("t88_bias_good")).run()
+    assert bc["VBIAS"]["rise"] > seq.BIAS_CAP_MIN and bc["VBIAS"]["fall"] > seq.BIAS_CAP_MIN
+    bad = plan(cell, CASES / f"{cell}.gate_open.spice")
+    with pytest.raises(RuntimeError, match="VBIAS draws almost no charge"):
+        seq.BiasCapJob(bad.bench, bad.info, "Q_N", bad.loads["Q_N"][0],
+                       bad._dir("t88_bias_open")).run()
+
+
+def test_hold_falling_probe(plan):
+    """A rising input is harmless after the falling edge, not inside the high phase."""
+    cell = CELLS[0]
+    pl = plan(cell, schematic(cell))
+    job = pl.cons_job(0, 0, 0, tag="t88_hf")
+    assert job.what == ("setup", "hold_falling")
+    assert job.probe_one("hold_falling", 0.3)          # A rises 0.3 ns after CLK falls
+    assert not job.probe_one("hold_falling", -0.3)     # ... 0.3 ns before: Q_N upset
+
+
+def test_slow_recovery_is_not_settled(plan):
+    """The keeper cell's dynamic node recovers over tens of ns after a capture of 0
+    (docs/lsdl_liberty.md): with the default 1 ns CLK->Q windows, instead of its
+    30 ns ones, the window-settling check refuses it (the damaged input of that
+    check, and of the static-current rule, which must not take a recovering
+    current for a static one)."""
+    import dataclasses
+
+    from ocsel.char import charz, seq, specs
+    from ocsel.char.sim import NotSettled
+    cell = CELLS[2]
+    assert specs.get(cell).settle_ns == 30.0
+    pl = plan(cell, schematic(cell))
+    pl.bench = dataclasses.replace(pl.bench, settle_ns=seq.Q_SETTLE_NS)
+    with pytest.raises(NotSettled, match="window H .*has not settled"):
+        pl.arc_job(charz.SLEW_INDEX[2], [pl.loads["Q_N"][0]], "t88_keeper_1ns").run()
