@@ -51,7 +51,7 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 
 ## Limits and findings
 
-- **Corners: only tt is complete.** At ss and ff the two minder cells stop with clear errors (below), so no ss or ff Liberty is written for them. `ocsel__lsdlinvk_1` completes tt and ss; its ff result is in the report.
+- **Corners: only tt is complete.** At ss and ff the two minder cells stop with clear errors (below), so no ss or ff Liberty is written for them. `ocsel__lsdlinvk_1` completes tt and ss; at ff_n40C it stops with "window H has not settled" (the slow recovery below).
 - **Minder cells: a falling input is not harmless for long.** When the tree turns off during CLK high, the minder recharges the discharged node, and Q_N follows the falling input after a recharge time T_rec. Measured from the input edge to dyn at 50 %, CLK held high, VBIAS = VDD - 0.5 V:
 
   | cell | tt | ss_100C | ff_n40C |
