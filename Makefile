@@ -13,6 +13,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS   := $(shell $(PYTHON) -m ocsel.library)
 TIMED   := $(shell $(PYTHON) -m ocsel.library --timed)
+LSDL    := $(shell $(PYTHON) -m ocsel.library --lsdl)
 TAP     := ocsel__tapvpwrvgnd_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
@@ -20,11 +21,12 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 SIGNOFF := $(CELLS:%=build/signoff/%/signoff.json)
 LEFS    := $(CELLS:%=build/lef/%.lef)
 LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
+LSDL_LIBS := $(CORNERS:%=build/lib/ocsel_lsdl__%.lib)
 
 PKG_SRC    := $(wildcard ocsel/tech/*.py ocsel/cells/*.py) ocsel/draw.py ocsel/build.py ocsel/library.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
-.PHONY: all signoff signoff-gds views lib report docs test clean tools
+.PHONY: all signoff signoff-gds views lib lsdl-lib report docs test clean tools
 .DELETE_ON_ERROR:
 
 all: signoff views block report | $(VENV)/.stamp
@@ -47,7 +49,7 @@ tools:
 build/gds/.stamp: $(PKG_SRC) $(VENV)/.stamp
 	$(PY) -m ocsel.build --all build/gds
 	touch $@
-$(GDS): build/gds/.stamp ;
+$(GDS) $(LSDL:%=build/gds/%.gds): build/gds/.stamp ;
 
 # ---- per-cell sign-off: DRC x2 on framed and abutted arrays, extraction, LVS,
 # simulation against the Verilog model, XOR against the kit --------------------
@@ -90,6 +92,23 @@ build/lib/.libs.stamp: $(TIMED:%=build/signoff/%/signoff.json) $(wildcard ocsel/
 $(LIBS): build/lib/.libs.stamp ;
 
 comma := ,
+
+# the LSDL latches' own Liberty (docs/lsdl_liberty.md), from the extracted
+# netlists; kept out of `all` and `test` for now.  Not in the main Liberty:
+# Yosys' dfflibmap would map flip-flops onto them.  At most LSDL_JOBS ngspice.
+LSDL_JOBS ?= 3
+build/lib/.lsdl_libs.stamp: $(LSDL:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) ocsel/spice.py \
+		ocsel/library.py | $(VENV)/.stamp
+	@mkdir -p build/lib
+	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LSDL)) --netlist-dir build/ext \
+	  --lib-prefix ocsel_lsdl --jobs $(LSDL_JOBS) --work build/char_lsdl \
+	  --corner-name $(subst $(eval) ,$(comma),$(CORNERS)) --out 'build/lib/ocsel_lsdl__{corner}.lib'
+	touch $@
+$(LSDL_LIBS): build/lib/.lsdl_libs.stamp ;
+
+# copy into lib/ for committing
+lsdl-lib: $(LSDL_LIBS) | $(VENV)/.stamp
+	cp $(LSDL_LIBS) lib/
 # OpenROAD must read the technology and cell LEFs without a warning
 build/lib/openroad_read.ok: build/lib/ocsel_tech.tlef build/lib/ocsel.lef | $(VENV)/.stamp
 	$(PY) -m ocsel.views.orcheck $^ && touch $@

@@ -1,6 +1,8 @@
 """The cell registry: every flow step iterates this table.
 
 kind: "logic" (simulated against its Verilog model, characterised),
+      "seq" (flip-flop: the same, with a `seq` description),
+      "lsdl" (LSDL latch: clocked bench with VBIAS; `seq` for its own Liberty),
       "tap" / "fill" (no logic: a DC test instead).
 function: Liberty function per output pin.
 """
@@ -30,6 +32,9 @@ class CellSpec:
     liberty: bool = True
 
 
+# the LSDL latches' common `seq` fields (ocsel/char/specs.py explains them)
+_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -0.5}, "domino": True}
+
 CELLS = {c.name: c for c in [
     CellSpec("ocsel__tapvpwrvgnd_1", "tap", "core:tap()"),
     CellSpec("ocsel__fill_1", "fill", "core:fill(1)"),
@@ -58,14 +63,28 @@ CELLS = {c.name: c for c in [
               "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0,
              ),
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
-    # LSDL latches (docs/lsdl.md, docs/lsdl_layout.md): clocked dynamic
-    # front end with a bias pin on met2; no Liberty view yet
+    # LSDL latches (docs/lsdl.md, docs/lsdl_layout.md): clocked dynamic front
+    # end with a bias pin on met2.  Q_N = IQN: IQ is the latch node out_b = f,
+    # the tree function (dyn = !f).  seq: VBIAS held at VPWR - 0.5 V in every
+    # characterisation run; domino (data change only while CLK is low, a rising
+    # input is held to the falling CLK edge); recharge (minder form: the
+    # minder recharges a discharged dynamic node while CLK is high once the
+    # tree turns off, so a falling input is held to the falling edge too).
+    # liberty=False: not in the main Liberty (Yosys' dfflibmap would map
+    # flip-flops onto them); their own Liberty is lib/ocsel_lsdl__<corner>.lib
+    # (make lsdl-lib, docs/lsdl_liberty.md).
     CellSpec("ocsel__lsdlinvm_1", "lsdl", "lsdl:lsdl(A, m)", ("A", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "!A"}, liberty=False),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A", "recharge": True},
+             liberty=False),
     CellSpec("ocsel__lsdlnand2m_1", "lsdl", "lsdl:lsdl(AB, m)", ("A", "B", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "!(A&B)"}, liberty=False),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A&B", "recharge": True},
+             liberty=False),
+    # settle_ns: the keeper form's dynamic node droops at a capture of 0 and
+    # recovers over tens of ns (docs/lsdl_liberty.md), so its CLK->Q windows
+    # are long
     CellSpec("ocsel__lsdlinvk_1", "lsdl", "lsdl:lsdl(A, k)", ("A", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "!A"}, liberty=False),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A"}, settle_ns=30.0,
+             liberty=False),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"
@@ -82,6 +101,11 @@ def logic_cells():
     return [n for n, s in CELLS.items() if s.kind == "logic"]
 
 
+def lsdl_cells():
+    """The LSDL latches: characterised into their own Liberty (make lsdl-lib)."""
+    return [n for n, s in CELLS.items() if s.kind == "lsdl"]
+
+
 def timed_cells():
     """Cells with a Liberty view: combinational and sequential."""
     return [n for n, s in CELLS.items() if s.kind in ("logic", "seq") and s.liberty]
@@ -91,6 +115,9 @@ if __name__ == "__main__":
     import sys
     if sys.argv[1:] == ["--timed"]:
         print(" ".join(timed_cells()))
+        raise SystemExit(0)
+    if sys.argv[1:] == ["--lsdl"]:
+        print(" ".join(lsdl_cells()))
         raise SystemExit(0)
     kinds = sys.argv[1:] or ["logic", "seq", "tap", "fill"]
     print(" ".join(n for n, s in CELLS.items() if s.kind in kinds))

@@ -6,6 +6,9 @@ Sequential cells only, reduced tables for development and tests (constraint
 index 0 and 1, slew index 2 and 3; the Liberty says so in a comment):
     --quick
 
+The LSDL latches' own Liberty (make lsdl-lib):
+    --cells ocsel__lsdlinvm_1,... --lib-prefix ocsel_lsdl --out 'build/lib/ocsel_lsdl__{corner}.lib'
+
 Several corners in one run (one pool of ngspice processes for all of them):
     --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out 'build/lib/ocsel__{corner}.lib'
 """
@@ -25,7 +28,7 @@ def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=Non
     if s.kind == "logic":
         return charz.CellPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
                               cmax=cmax, netlist=netlist)
-    if s.kind == "seq":
+    if s.kind in specs.SEQ_KINDS:
         return seq.SeqPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
                            cmax=cmax, netlist=netlist)
     raise SystemExit(f"{cell}: kind {s.kind!r} has no timing to characterize")
@@ -41,12 +44,13 @@ QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (seq.SeqPlan.jo
 
 
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
-               netlists=None, areas=None, quick=False):
+               netlists=None, areas=None, quick=False, prefix="ocsel"):
     """corners: [(section, temp, vdd)]; returns [lib dict] in the same order.
-    quick: reduced tables (QUICK), sequential cells only."""
+    quick: reduced tables (QUICK), sequential cells only.  prefix: library
+    name prefix (<prefix>__<corner>)."""
     netlists, areas = netlists or {}, dict(areas or {})
     if quick:
-        other = [c for c in cells if specs.get(c).kind != "seq"]
+        other = [c for c in cells if specs.get(c).kind not in specs.SEQ_KINDS]
         if other:
             raise SystemExit(f"--quick is for sequential cells only, not {other}")
     for c in cells:
@@ -81,7 +85,7 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
         slews = list(charz.SLEW_INDEX)
         if quick:
             slews = [slews[i] for i in QUICK["slew_index"]]
-        libs.append({"name": f"ocsel__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
+        libs.append({"name": f"{prefix}__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
                      "slew_index": slews, "n_load": charz.N_LOAD,
                      "cells": out_cells,
                      **({"note": "REDUCED TABLES (--quick): development and tests only"}
@@ -131,6 +135,8 @@ def main(argv=None):
                     help="output file; with several corners it must contain {corner}")
     ap.add_argument("--work", default="build/char", help="scratch directory")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--lib-prefix", default="ocsel",
+                    help="library name <prefix>__<corner> (the LSDL Liberty: ocsel_lsdl)")
     ap.add_argument("--quick", action="store_true",
                     help="sequential cells only: reduced tables (development and tests)")
     a = ap.parse_args(argv)
@@ -156,7 +162,8 @@ def main(argv=None):
         print(f"ocsel.char: {msg}", file=sys.stderr)
 
     libs = build_libs(cells, a.netlist_dir, a.gds_dir, corners, a.work, a.jobs, log,
-                      netlists=netlists, areas=areas, quick=a.quick)
+                      netlists=netlists, areas=areas, quick=a.quick,
+                      prefix=a.lib_prefix)
     for lib in libs:
         out = a.out.replace("{corner}", lib["corner"])
         want = os.path.splitext(os.path.basename(out))[0]

@@ -17,8 +17,13 @@ Optional fields (the LSDL latches, docs/lsdl_liberty.md):
                                      # go to next_state = 1 during CLK high, so an input
                                      # rising after the edge upsets it (hold_falling)
 
-Cells that are characterized but not (yet) in the registry, ocsel.library.CELLS,
-are listed in EXTRA below (kept out of the library flow: liberty=False).
+    "recharge": True                 # domino with a minder: a discharged dynamic node is
+                                     # recharged while CLK is high once the tree turns off,
+                                     # so a falling input is held to the falling CLK edge
+                                     # too (hold_falling fall_constraint)
+
+The LSDL latches (kind "lsdl" in ocsel.library) carry the same `seq`; they are
+characterized like kind "seq" (ocsel.char.seq.SeqPlan) into their own Liberty.
 """
 from __future__ import annotations
 
@@ -28,28 +33,12 @@ from dataclasses import dataclass
 from .. import library
 from .boolfn import Expr
 
-# Characterizable cells kept out of ocsel/library.py until they have a layout
-# (tests/test_85_lsdl_schematic.py keeps the registry free of them); the same
-# CellSpec fields.  Q_N = IQN, the complement of the tree function f:
-# dyn = !f, the latch node out_b = f (docs/lsdl.md).
-_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -0.5},
-             "domino": True}
-# settle_ns: the keeper form's dynamic node droops at a capture of 0 (the
-# predriver's gate coupling as out_b falls: to ~1.25 V at tt) and the weak
-# keeper (reference at VDD - 0.5 V) restores it over tens of ns while the
-# predriver p-FET conducts, so its CLK->Q windows are 30 ns (tt, ss settle;
-# ff_n40C does not within 100 ns: docs/lsdl_liberty.md).
-EXTRA = {c.name: c for c in [
-    library.CellSpec(f"ocsel__lsdl{n}_1", "seq", "schematic", (*ins, "CLK", "VBIAS"),
-                     ("Q_N",), {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": f},
-                     settle_ns=s, liberty=False)
-    for n, ins, f, s in (("invm", ("A",), "A", None), ("nand2m", ("A", "B"), "A&B", None),
-                         ("invk", ("A",), "A", 30.0))]}
+SEQ_KINDS = ("seq", "lsdl")        # characterized by ocsel.char.seq.SeqPlan
 
 
 def get(name: str):
-    s = EXTRA[name] if name in EXTRA else library.spec(name)
-    if s.kind == "seq" and not s.seq:
+    s = library.spec(name)
+    if s.kind in SEQ_KINDS and not s.seq:
         raise SystemExit(f"{name}: sequential cell without a `seq` description in ocsel.library")
     return s
 
@@ -64,6 +53,7 @@ class SeqInfo:
     next_state: str = ""         # Liberty next_state
     bias: tuple = ()             # ((pin, V relative to VPWR), ...): DC in every run
     domino: bool = False
+    recharge: bool = False       # domino + minder: hold_falling of a falling input too
 
     def f(self, vec: dict) -> int:
         """next_state at a data vector {pin: 0/1}."""
@@ -101,7 +91,8 @@ def seq_info(spec) -> SeqInfo:
         state, clk, d = tuple(s["ff"]), s["clocked_on"], s["next_state"]
     except KeyError as e:
         raise SystemExit(f"{spec.name}: seq field lacks {e}") from None
-    unknown = set(s) - {"ff", "clocked_on", "next_state", "bias", "domino"}
+    unknown = set(s) - {"ff", "clocked_on", "next_state", "bias", "domino",
+                         "recharge"}
     if unknown:
         raise SystemExit(f"{spec.name}: unknown seq field(s) {sorted(unknown)}")
     if len(state) != 2:
@@ -143,7 +134,9 @@ def seq_info(spec) -> SeqInfo:
             raise SystemExit(f"{spec.name}: output {o} function {f!r} is neither {state[0]} "
                              f"nor {state[1]}")
     info = SeqInfo(clk, datas[0], state, pol, datas, d, tuple(bias.items()),
-                   bool(s.get("domino")))
+                   bool(s.get("domino")), bool(s.get("recharge")))
+    if info.recharge and not info.domino:
+        raise SystemExit(f"{spec.name}: seq recharge needs domino")
     if info.domino:
         # an n-FET tree: next_state rises with every data pin (positive unate)
         for p in datas:
