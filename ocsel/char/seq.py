@@ -78,6 +78,12 @@ DOMINO_GAP_NS = 0.05              # D's first edge starts this long after the in
 HOLD_HIGH_NS = 1.0                # hold_falling probes: CLK high at least this beyond its ramp
 GLITCH_TOL = 0.10                 # ... and Q may move at most this x VDD after the capture
                                   # (the held-output glitch limit of docs/lsdl.md)
+HF_BRACKET_MAX_NS = 300.0         # recharge cells: hold_falling of a falling input searched
+                                  # down to this much before the falling CLK edge
+HF_TMAX_FLOOR_NS = 0.025          # ... with probes' max timestep at least this (the floor
+                                  # of the 0.5 / 1.5 ns slew probes; against 5 ps it moved
+                                  # invm tt c0/d0 by 52 ps of -39.5 ns, 5x faster)
+DOMINO_SETTLE_MAX_NS = 120.0      # domino CLK->Q windows grow (x2 per retry) up to this
 STATIC_RTOL = 0.01                # CLK->Q windows: a steady (static) supply current
 BIAS_STEP_V = 0.1                 # bias pin capacitance: step of the bias source (V)
 BIAS_WIN_NS = 1.0                 # ... window after each step's ramp
@@ -161,6 +167,7 @@ class SeqArcJob(TailRetry):
     tail_scale: float = 1.0   # doubled on a rerun when a window had not settled
     dpin: str = ""            # the data pin that switches (default info.data) ...
     side: dict = None         # ... while the others are held here (info.side)
+    corner: str = ""          # for error messages
 
     @property
     def d(self):
@@ -180,8 +187,13 @@ class SeqArcJob(TailRetry):
     def windows(self, c, full=True):
         """[(name, pin, value, q after, q switches, t_start, t_end)], ramp."""
         r = self.slew * RAMP_PER_SLEW
-        wq = (r + max(Q_SETTLE_NS, self.bench.settle_ns)
-              + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax)
+        settle = max(Q_SETTLE_NS, self.bench.settle_ns)
+        if self.info.domino:
+            # a domino cell's slow internal recovery (the keeper form's dynamic
+            # node, docs/lsdl_liberty.md) does not scale with the load: its
+            # retries lengthen the whole window
+            settle *= self.tail_scale
+        wq = r + settle + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
         wi = r + EDGE_SETTLE_NS
         t, out = T0_NS, []
         for name, pin, v, iq, sw in self.seq(full):
@@ -220,6 +232,8 @@ class SeqArcJob(TailRetry):
                 tt_s = fnum((te - TAIL_FRAC * (te - ts)) * 1e-9)
                 if sw:
                     d = "rise" if q1 else "fall"
+                    if self.info.domino:     # Q where the CLK ramp begins
+                        L.append(f"meas tran {n}_vst find v({on}) at={ts_s}")
                     for pct in (50, 20, 80):
                         L.append(f"meas tran {n}_t{pct} when v({on})={fnum(pct / 100 * vdd)} "
                                  f"{d}=1 td={ts_s}")
@@ -237,9 +251,27 @@ class SeqArcJob(TailRetry):
     def run(self) -> dict:
         """{k: {"arc": {"rise"|"fall": {delay, trans, energy}},
                 "clk_rise"/"clk_fall"/"d_rise"/"d_fall": {"energy", "cap"}}}"""
-        return self.run_settled()
+        if not self.info.domino:
+            return self.run_settled()
+        try:
+            return self.run_settled()
+        except NotSettled as e:
+            r = self.slew * RAMP_PER_SLEW
+            w = max(Q_SETTLE_NS, self.bench.settle_ns) * self.tail_scale
+            raise NotSettled(f"{self.bench.cell} at {self.corner or '?'}: the CLK->Q windows "
+                             f"did not settle even at {w:g} ns beyond the {r:g} ns ramp (no "
+                             f"Liberty is written for this cell and corner): {e}") from None
 
     def _run_once(self) -> dict:
+        if self.info.domino:
+            r = self.slew * RAMP_PER_SLEW
+            w = max(Q_SETTLE_NS, self.bench.settle_ns) * self.tail_scale
+            if w > DOMINO_SETTLE_MAX_NS:
+                raise NotSettled(f"{self.rundir}: window of {w:g} ns is beyond "
+                                 f"DOMINO_SETTLE_MAX_NS = {DOMINO_SETTLE_MAX_NS:g} ns")
+        return self._run_once_()
+
+    def _run_once_(self) -> dict:
         out = spice.run(self.deck(), self.rundir)
         m = spice.results(out, "m")
         vdd = self.bench.vdd
@@ -301,7 +333,21 @@ class SeqArcJob(TailRetry):
                     arc[d] = {"delay": m[f"{n}_t50"] * 1e9 - (ts + r / 2),
                               "trans": abs(m[f"{n}_t80"] - m[f"{n}_t20"]) * 1e9,
                               "energy": e_sup - 0.5 * c * vdd * vdd}
-                    if arc[d]["delay"] <= 0:
+                    if self.info.domino:
+                        # a domino latch with a slow CLK ramp may switch Q before
+                        # CLK reaches 50 % (the foot turns on near the n-FET
+                        # threshold): a negative 50-50 delay is physical.  What
+                        # must hold is that Q is still at its old value (within
+                        # GLITCH_TOL x VDD) where the CLK ramp begins, and that it
+                        # crosses 50 % after that (the t50 search starts there).
+                        vst = m.get(f"{n}_vst")
+                        if vst is None or abs(vst - (1 - q1) * vdd) > GLITCH_TOL * vdd:
+                            raise RuntimeError(
+                                f"{self.rundir}: window {name} (load {c} pF): {self.out} is at "
+                                f"{'?' if vst is None else f'{vst:.3f}'} V where the "
+                                f"{self.info.clock} ramp begins, not at its old value "
+                                f"{(1 - q1) * vdd} V: Q moved before the clock edge")
+                    elif arc[d]["delay"] <= 0:
                         raise RuntimeError(f"{self.rundir}: window {name}: Q moved before the "
                                            f"clock edge")
                 if sw is None:
@@ -413,6 +459,7 @@ class ConsJob:
     what: tuple = ("setup", "hold")
     dpin: str = ""          # the constrained data pin (default info.data) ...
     side: dict = None       # ... while the others are held here (info.side)
+    tmax_floor: float = 0.0  # ns: a larger floor for the probes' max timestep
 
     def _timeline(self, b):
         """Probe timing for bracket +-(b + ramps/2): a fast initialising clock pulse
@@ -436,9 +483,12 @@ class ConsJob:
                  .edge(t_f, 0.0, INIT_RAMP_NS).edge(t_c, vdd, rc))
             return w.edge(t_cf, 0.0, rc) if fall else w
         return dict(rc=rc, rd=rd, span=span, early=early, t_c=t_c, t_cf=t_cf, tail=tail,
-                    tmax=probe_tmax(rc, rd), clk=clk)
+                    tmax=max(probe_tmax(rc, rd), self.tmax_floor), clk=clk)
 
     def est(self) -> float:
+        if self.what == ("hold_falling",) and self.v == 1:      # long probes (recharge)
+            T = self._timeline(HF_BRACKET_MAX_NS / 4)
+            return 30 * (T["t_cf"] + T["tail"]) / T["tmax"]
         T = self._timeline(BRACKET_NS)
         return 30 * (T["t_c"] + T["tail"] + T["span"] / 2) / T["tmax"]
 
@@ -471,23 +521,34 @@ class ConsJob:
             return ok(run_d(Wave((1 - v) * vdd).edge(t_c - s, v * vdd, rd)))
 
         def hold_ok(h):
+            if self.info.recharge and v == 1:
+                # the minder would recharge the node (and Q follows) if CLK
+                # stayed high: the captured value is what Q holds once CLK is
+                # low, so this probe has the falling edge too (as hold_falling)
+                return fall_probe(t_c + h)
             return ok(run_d(Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
                             .edge(t_c + h, (1 - v) * vdd, rd), t_last=h))
 
         # hold_falling: Q must have settled before the falling edge starts
         t_from = t_c - T["rc"] / 2 + 2 * ref + 0.1
-        if "hold_falling" in self.what and t_from > T["t_cf"] - T["rc"] / 2:
+        if (("hold_falling" in self.what or self.info.recharge and v == 1)
+                and t_from > T["t_cf"] - T["rc"] / 2):
             raise RuntimeError(f"{self.rundir}: CLK->Q {ref:.3f} ns leaves no settled "
                                "high phase for the hold_falling probes")
 
-        def hold_falling_ok(h):
+        def fall_probe(t_d):
+            """D back to 1 - v at t_d (50 %); CLK falls at t_cf: Q captured, then
+            within GLITCH_TOL x VDD of it up to the end (CLK low, holding)."""
             t_cf = T["t_cf"]
             d = (Wave((1 - v) * vdd).edge(t_c - T["early"], v * vdd, rd)
-                 .edge(t_cf + h, (1 - v) * vdd, rd))
-            t_end = t_cf + max(T["rc"] / 2, h + rd / 2) + T["tail"]
+                 .edge(t_d, (1 - v) * vdd, rd))
+            t_end = t_cf + max(T["rc"] / 2, t_d - t_cf + rd / 2) + T["tail"]
             r = pr.probe(T["clk"](True), d, t_c - T["rc"] / 2, qv, t_end, T["tmax"],
                          ext_from=t_from)
             return ok(r) and abs(r[2] - qv * vdd) <= GLITCH_TOL * vdd
+
+        def hold_falling_ok(h):
+            return fall_probe(T["t_cf"] + h)
 
         self.ref = ref
         return {"setup": setup_ok, "hold": hold_ok, "hold_falling": hold_falling_ok}, T["span"]
@@ -501,10 +562,36 @@ class ConsJob:
         finally:
             pr.close()
 
+    def _run_recharge(self, pr) -> dict:
+        """hold_falling of a falling input (a 1 captured) in a recharge cell: the
+        input may fall up to about the node's recharge time before CLK falls.
+        The bracket (and with it the CLK high phase of the probes) doubles until
+        the input falling sp before CLK falls upsets Q, up to HF_BRACKET_MAX_NS."""
+        b = BRACKET_NS
+        while True:
+            tests, sp = self._tests(pr, b)
+            t = tests["hold_falling"]
+            if not t(-sp):
+                if not t(sp):
+                    raise RuntimeError(f"{self.rundir}: hold_falling of falling "
+                                       f"{self.dpin or self.info.data}: fails even with the "
+                                       f"input falling {sp:.2f} ns after CLK falls")
+                return {"hold_falling": _bisect(t, -sp, sp)[0], "ref": self.ref,
+                        "probes": pr.count}
+            if 2 * sp > HF_BRACKET_MAX_NS:
+                raise RuntimeError(
+                    f"{self.rundir}: hold_falling of falling {self.dpin or self.info.data}: "
+                    f"Q still holds with the input falling {sp:.1f} ns before CLK falls "
+                    "(no recharge of the dynamic node within HF_BRACKET_MAX_NS = "
+                    f"{HF_BRACKET_MAX_NS:g} ns: is the minder missing?)")
+            b *= 2
+
     def run(self) -> dict:
         pr = Prober(self.bench, self.info, self.out, self.load, self.rundir, self.dpin,
                     self.side)
         try:
+            if self.what == ("hold_falling",) and self.v == 1:
+                return self._run_recharge(pr)
             b = BRACKET_NS
             for _ in range(BRACKET_TRIES):
                 tests, sp = self._tests(pr, b)
@@ -884,7 +971,8 @@ class SeqPlan:
     def arc_job(self, slew, loads, tag, dpin=""):
         dpin = dpin or self.info.data
         return SeqArcJob(self.bench, self.info, self.out, slew, loads, self.cmax[self.out],
-                         self._dir(tag), dpin=dpin, side=self.info.side(dpin))
+                         self._dir(tag), dpin=dpin, side=self.info.side(dpin),
+                         corner=self.cname)
 
     def _ptag(self, p):
         """Job directory suffix of data pin p (none for a single data pin)."""
@@ -896,12 +984,20 @@ class SeqPlan:
             return ("setup", "hold_falling")
         return ("setup", "hold")
 
-    def cons_job(self, i, j, v, tag=None, dpin=""):
+    def cons_job(self, i, j, v, tag=None, dpin="", what=None):
         dpin = dpin or self.info.data
         return ConsJob(self.bench, self.info, self.out, CONS_INDEX[i], CONS_INDEX[j],
                        self.loads[self.out][CONS_LOAD_K], v,
                        self._dir(tag or f"cons_c{i}_d{j}_v{v}{self._ptag(dpin)}"),
-                       what=self.cons_what(v), dpin=dpin, side=self.info.side(dpin))
+                       what=what or self.cons_what(v), dpin=dpin, side=self.info.side(dpin))
+
+    def hf_job(self, i, j, tag=None, dpin=""):
+        """Recharge cells: hold_falling of a falling input (a 1 captured)."""
+        dpin = dpin or self.info.data
+        job = self.cons_job(i, j, 1, tag or f"hf_c{i}_d{j}{self._ptag(dpin)}", dpin,
+                            what=("hold_falling",))
+        job.tmax_floor = HF_TMAX_FLOOR_NS
+        return job
 
     def mpw_job(self, i, level, tag=None):
         return MpwJob(self.bench, self.info, self.out, CONS_INDEX[i],
@@ -920,6 +1016,8 @@ class SeqPlan:
                 for j in ci:
                     for v in (0, 1):
                         js.append((("cons", p, i, j, v), self.cons_job(i, j, v, dpin=p)))
+                    if self.info.recharge:
+                        js.append((("hf", p, i, j), self.hf_job(i, j, dpin=p)))
         for i in ci:
             for level in ("high", "low"):
                 js.append((("mpw", i, level), self.mpw_job(i, level)))
@@ -980,6 +1078,9 @@ class SeqPlan:
         def ctab(p, kind, v):
             return [[sig(res[("cons", p, i, j, v)][kind]) for j in ci] for i in ci]
 
+        def hftab(p):
+            return [[sig(res[("hf", p, i, j)]["hold_falling"]) for j in ci] for i in ci]
+
         mpw = {"related_pin": ck, "timing_type": "min_pulse_width", "index_1": cidx,
                "rise_constraint": [sig(res[("mpw", i, "high")]["width"]) for i in ci],
                "fall_constraint": [sig(res[("mpw", i, "low")]["width"]) for i in ci]}
@@ -992,10 +1093,15 @@ class SeqPlan:
                 # D falling after the edge (a 1 captured): ordinary hold.  D rising
                 # (a 0 captured) would still discharge the node until CLK falls:
                 # a hold to the falling edge, rise_constraint only (docs/lsdl_liberty.md)
+                # With a minder (recharge), a falling input is held to the
+                # falling edge too: the node is recharged (and Q follows) once
+                # the tree is off for about the recharge time while CLK is high
+                hf = {**c, "timing_type": "hold_falling",
+                      "rise_constraint": ctab(p, "hold_falling", 0)}
+                if info.recharge:
+                    hf["fall_constraint"] = hftab(p)
                 out_ += [{**c, "timing_type": "hold_rising",
-                          "fall_constraint": ctab(p, "hold", 1)},
-                         {**c, "timing_type": "hold_falling",
-                          "rise_constraint": ctab(p, "hold_falling", 0)}]
+                          "fall_constraint": ctab(p, "hold", 1)}, hf]
             else:
                 out_.append({**c, "timing_type": "hold_rising",
                              "rise_constraint": ctab(p, "hold", 0),
