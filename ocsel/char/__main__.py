@@ -44,10 +44,11 @@ QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (seq.SeqPlan.jo
 
 
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
-               netlists=None, areas=None, quick=False, prefix="ocsel"):
+               netlists=None, areas=None, quick=False, prefix="ocsel", keep_going=False):
     """corners: [(section, temp, vdd)]; returns [lib dict] in the same order.
     quick: reduced tables (QUICK), sequential cells only.  prefix: library
-    name prefix (<prefix>__<corner>)."""
+    name prefix (<prefix>__<corner>).  keep_going: a cell with a failed job is
+    left out of that corner's library, which names it (lib["missing"])."""
     netlists, areas = netlists or {}, dict(areas or {})
     if quick:
         other = [c for c in cells if specs.get(c).kind not in specs.SEQ_KINDS]
@@ -66,30 +67,46 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             alljobs += [((ci, c, *k), j) for k, j in (pl.jobs(**QUICK) if quick
                                                         else pl.jobs())]
     alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
-    res = charz.run_jobs(alljobs, jobs, log)
+    failed = {} if keep_going else None
+    res = charz.run_jobs(alljobs, jobs, log, failed=failed)
     more = []                      # full tables of screened arcs (charz.SCREEN_MAX)
+    bad = {}                       # (ci, cell) -> first error
+    for k, e in (failed or {}).items():
+        bad.setdefault((k[0], k[1]), e)
     for (ci, c), pl in plans.items():
+        if (ci, c) in bad:
+            continue
         if hasattr(pl, "followup"):
             more += [((ci, c, *k), j) for k, j in pl.followup(
                 {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c})]
     if more:
         more.sort(key=lambda kj: _cost(kj[1]))
-        res.update(charz.run_jobs(more, jobs, log))
+        res.update(charz.run_jobs(more, jobs, log, failed=failed))
+        for k, e in (failed or {}).items():
+            bad.setdefault((k[0], k[1]), e)
     libs = []
     for ci, (corner, temp, vdd) in enumerate(corners):
-        out_cells = []
+        out_cells, missing = [], []
         for c in cells:
+            if (ci, c) in bad:
+                e = bad[(ci, c)]
+                missing.append((c, f"{type(e).__name__}: {e}"))
+                continue
             mine = {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c}
             out_cells.append(plans[(ci, c)].assemble(mine, areas[c]))
         cname = charz.corner_name(corner, temp, vdd)
         slews = list(charz.SLEW_INDEX)
         if quick:
             slews = [slews[i] for i in QUICK["slew_index"]]
+        notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
+        if missing:
+            notes.append("INCOMPLETE: characterization failed for "
+                         + " ".join(c for c, _e in missing) + "; these cells are missing: "
+                         + "; ".join(f"{c}: {e}".replace("*/", "* /") for c, e in missing))
         libs.append({"name": f"{prefix}__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
                      "slew_index": slews, "n_load": charz.N_LOAD,
-                     "cells": out_cells,
-                     **({"note": "REDUCED TABLES (--quick): development and tests only"}
-                        if quick else {})})
+                     "cells": out_cells, "missing": [c for c, _e in missing],
+                     **({"note": "\n   ".join(notes)} if notes else {})})
     return libs
 
 
@@ -137,6 +154,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--lib-prefix", default="ocsel",
                     help="library name <prefix>__<corner> (the LSDL Liberty: ocsel_lsdl)")
+    ap.add_argument("--keep-going", action="store_true",
+                    help="a cell whose characterization fails is left out of the library "
+                         "(named in it and on stderr; exit status 1)")
     ap.add_argument("--quick", action="store_true",
                     help="sequential cells only: reduced tables (development and tests)")
     a = ap.parse_args(argv)
@@ -163,7 +183,7 @@ def main(argv=None):
 
     libs = build_libs(cells, a.netlist_dir, a.gds_dir, corners, a.work, a.jobs, log,
                       netlists=netlists, areas=areas, quick=a.quick,
-                      prefix=a.lib_prefix)
+                      prefix=a.lib_prefix, keep_going=a.keep_going)
     for lib in libs:
         out = a.out.replace("{corner}", lib["corner"])
         want = os.path.splitext(os.path.basename(out))[0]
@@ -175,8 +195,11 @@ def main(argv=None):
         with open(tmp, "w") as f:
             f.write(text)
         os.replace(tmp, out)
-        log(f"wrote {out} ({len(cells)} cells)")
+        log(f"wrote {out} ({len(lib['cells'])} cells"
+            + (f"; MISSING {' '.join(lib['missing'])}" if lib["missing"] else "") + ")")
     log(f"{len(libs)} corner(s) in {time.time() - t0:.1f} s")
+    if any(lib["missing"] for lib in libs):
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":

@@ -281,14 +281,24 @@ class CellPlan:
         return cell
 
 
-def run_jobs(jobs, n, log=None):
-    """Run [(key, job)] on n threads (each job is one ngspice process)."""
+def run_jobs(jobs, n, log=None, failed=None):
+    """Run [(key, job)] on n threads (each job is one ngspice process).
+    failed: a dict: a job's exception is stored there under its key and the
+    other jobs go on (else the first failure stops everything)."""
     t0 = time.time()
     out, took = {}, {}
 
     def timed(k, j):
         t = time.time()
-        r = j.run()
+        try:
+            r = j.run()
+        except Exception as e:
+            if failed is None:
+                raise
+            failed[k] = e
+            r = None
+            if log:
+                log(f"FAILED {' '.join(map(str, k))}: {type(e).__name__}: {e}")
         took[k] = (t - t0, time.time() - t)
         return r
 
@@ -296,7 +306,9 @@ def run_jobs(jobs, n, log=None):
         futs = {ex.submit(timed, k, j): k for k, j in jobs}
         try:
             for f in as_completed(futs):
-                out[futs[f]] = f.result()
+                r = f.result()
+                if failed is None or futs[f] not in failed:
+                    out[futs[f]] = r
         except BaseException:
             for f in futs:          # fail fast: drop what has not started
                 f.cancel()

@@ -194,7 +194,9 @@ class SeqArcJob(TailRetry):
             # retries lengthen the whole window
             settle *= self.tail_scale
         wq = r + settle + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
-        wi = r + EDGE_SETTLE_NS
+        # domino: slow charge sharing in the tree (an input rising while CLK is
+        # low) also lengthens the windows of edges that do not switch Q
+        wi = r + EDGE_SETTLE_NS * (self.tail_scale if self.info.domino else 1)
         t, out = T0_NS, []
         for name, pin, v, iq, sw in self.seq(full):
             w = wq if sw is not False else wi
@@ -258,9 +260,10 @@ class SeqArcJob(TailRetry):
         except NotSettled as e:
             r = self.slew * RAMP_PER_SLEW
             w = max(Q_SETTLE_NS, self.bench.settle_ns) * self.tail_scale
-            raise NotSettled(f"{self.bench.cell} at {self.corner or '?'}: the CLK->Q windows "
-                             f"did not settle even at {w:g} ns beyond the {r:g} ns ramp (no "
-                             f"Liberty is written for this cell and corner): {e}") from None
+            raise NotSettled(f"{self.bench.cell} at {self.corner or '?'}: a window of the "
+                             f"CLK->Q run has not settled even with the windows lengthened "
+                             f"{self.tail_scale:g}x (Q windows {w:g} ns beyond the {r:g} ns "
+                             f"ramp); no Liberty for this cell and corner: {e}") from None
 
     def _run_once(self) -> dict:
         if self.info.domino:
