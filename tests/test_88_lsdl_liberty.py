@@ -6,11 +6,13 @@ times a path through each latch, and damaged netlists (tree or header device
 removed, minder bias gate open) make characterization fail with a clear error.
 Every check is also run on a damaged input to show that it fails.
 
-The lib under test: $OCSEL_TEST_LSDL_LIB if set (e.g. the full tables in
-build/lsdl_lib/), else one characterized here with reduced tables (--quick,
-tt only) from the hand schematics into build/char/test88/ (about 2 min with
-3 ngspice processes; reused while the schematics and ocsel/char/ are
-unchanged).  Needs ngspice, PDK_ROOT and (for the STA tests) `sta`.
+The lib under test: $OCSEL_TEST_LSDL_LIB if set, else the committed
+lib/ocsel_lsdl__tt_025C_1v80.lib (make lsdl-lib: extracted netlists, full
+tables), else (OCSEL_TEST_LSDL_QUICK=1, or no committed file) one characterized
+here with reduced tables (--quick, tt only) from the hand schematics into
+build/char/test88/ (a few minutes with 3 ngspice processes; reused while the
+schematics and ocsel/char/ are unchanged).  Needs ngspice, PDK_ROOT and (for
+the STA tests) `sta`.
 """
 from __future__ import annotations
 
@@ -31,6 +33,7 @@ CELLS = ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1")
 CORNER = "tt_025C_1v80"
 LIBNAME = f"ocsel_lsdl__{CORNER}"
 BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"
+COMMITTED = REPO / "lib" / f"{LIBNAME}.lib"
 JOBS = 3
 
 
@@ -54,10 +57,12 @@ def _stamp():
 
 @pytest.fixture(scope="session")
 def lsdl_lib():
-    need_tool("ngspice")
     env = os.environ.get("OCSEL_TEST_LSDL_LIB")
     if env:
         return Path(env).resolve()
+    if COMMITTED.exists() and not os.environ.get("OCSEL_TEST_LSDL_QUICK"):
+        return COMMITTED
+    need_tool("ngspice")
     work = REPO / "build" / "char" / "test88"
     out = work / f"{LIBNAME}.lib"
     stamp = work / "stamp.json"
@@ -119,6 +124,43 @@ def drop_group(kind):
     return f
 
 
+def _groups_of(t, kind):
+    """[(start, end)] of the timing groups of timing_type `kind` in t."""
+    spans = []
+    for m in re.finditer(r"\n\s*timing \(\) \{", t):
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(t[i], 0)
+            if depth == 0:
+                break
+            i += 1
+        if f'timing_type : "{kind}"' in t[m.start():i]:
+            spans.append((m.start(), i + 1))
+    return spans
+
+
+def _in_groups(kind, fn):
+    def f(t):
+        for a, b in reversed(_groups_of(t, kind)):
+            t = t[:a] + fn(t[a:b]) + t[b:]
+        return t
+    return f
+
+
+def drop_fall_constraint(kind):
+    """Remove the fall_constraint tables of the `kind` groups."""
+    return _in_groups(kind, lambda g: re.sub(r"\n\s*fall_constraint \([^)]*\) \{[^}]*\}", "",
+                                             g))
+
+
+def flip_fall_constraint(kind):
+    """Make every value of the `kind` groups' fall_constraint tables positive."""
+    def one(g):
+        return re.sub(r"(fall_constraint \([^)]*\) \{[^}]*\})",
+                      lambda m: re.sub(r"(?<=[\s\",])-(?=\d)", "", m.group(1)), g)
+    return _in_groups(kind, one)
+
+
 # ---------------------------------------------------------------------------
 # the view's groups
 
@@ -127,6 +169,8 @@ def view_problems(text):
     from ocsel.char import liberty, specs
     lib = liberty.parse(text)
     probs = []
+    if f"library ({LIBNAME})" not in text.replace('"', ""):
+        probs.append(f"library is not named {LIBNAME}")
     for cell in CELLS:
         info = specs.seq_info(specs.get(cell))
         cg = lib.sub("cell", cell)
@@ -160,8 +204,11 @@ def view_problems(text):
                 probs.append(f"{cell}: no min_pulse_width (high and low) on CLK")
         # data pins: setup both directions; hold: falling input to the rising
         # edge, rising input to the falling edge (domino)
+        # with a minder (recharge) a falling input is held to the falling edge too
         want = {"setup_rising": ("rise_constraint", "fall_constraint"),
-                "hold_rising": ("fall_constraint",), "hold_falling": ("rise_constraint",)}
+                "hold_rising": ("fall_constraint",),
+                "hold_falling": ("rise_constraint",) + (("fall_constraint",)
+                                                        if info.recharge else ())}
         for d in info.datas:
             g = pins.get(d)
             have = {} if g is None else {t.attr("timing_type"): t for t in g.sub("timing")}
@@ -172,6 +219,19 @@ def view_problems(text):
             if "hold_rising" in have and have["hold_rising"].sub("rise_constraint"):
                 probs.append(f"{cell}: pin {d} has a hold_rising rise_constraint (a rising "
                              "input is held to the falling edge)")
+            hf = have.get("hold_falling")
+            if hf is not None and info.recharge and hf.sub("fall_constraint"):
+                vals = [float(x) for x in re.findall(
+                    r"-?\d+\.?\d*(?:e-?\d+)?", " ".join(
+                        " ".join(map(str, g.cattr("values") or [])) for g in
+                        hf.sub("fall_constraint")))]
+                if not vals or max(vals) >= 0:
+                    probs.append(f"{cell}: pin {d} hold_falling fall_constraint not negative "
+                                 "(a falling input may fall about the recharge time before "
+                                 "CLK falls)")
+            if hf is not None and not info.recharge and hf.sub("fall_constraint"):
+                probs.append(f"{cell}: pin {d} has a hold_falling fall_constraint without a "
+                             "minder")
         vb = pins.get("VBIAS")
         if vb is None or vb.attr("direction") != "input":
             probs.append(f"{cell}: no VBIAS input pin")
@@ -188,6 +248,10 @@ def test_view_groups(lsdl_lib):
     assert view_problems(text) == []
     for cell, fn, what in [
             (CELLS[0], drop_group("hold_falling"), "lacks hold_falling"),
+            (CELLS[1], drop_fall_constraint("hold_falling"),
+             "lacks hold_falling rise_constraint/fall_constraint"),
+            (CELLS[0], flip_fall_constraint("hold_falling"), "fall_constraint not negative"),
+            (CELLS[0], lambda x: x, f"not named {LIBNAME}"),
             (CELLS[1], lambda x: x.replace('pin ("B")', 'pin ("BX")', 1), "pin B lacks setup"),
             (CELLS[2], lambda x: re.sub(r'(pin \("VBIAS"\) \{.*?capacitance : )\S+;',
                                         r"\g<1>0.0;", x, count=1, flags=re.S),
@@ -196,7 +260,9 @@ def test_view_groups(lsdl_lib):
             (CELLS[1], drop_group("min_pulse_width"), "min_pulse_width"),
             (CELLS[2], lambda x: x.replace('timing_type : "rising_edge"',
                                            'timing_type : "combinational"'), "rising_edge arc")]:
-        bad = damage(text, in_cell(cell, fn))
+        bad = (text.replace(f'library ("{LIBNAME}")', 'library ("ocsel__x")', 1)
+               if what.startswith("not named") else damage(text, in_cell(cell, fn)))
+        assert bad != text
         probs = view_problems(bad)
         assert any(what in p for p in probs), (cell, what, probs)
 
@@ -338,3 +404,113 @@ def test_slow_recovery_is_not_settled(plan):
     pl.bench = dataclasses.replace(pl.bench, settle_ns=seq.Q_SETTLE_NS)
     with pytest.raises(NotSettled, match="window H .*has not settled"):
         pl.arc_job(charz.SLEW_INDEX[2], [pl.loads["Q_N"][0]], "t88_keeper_1ns").run()
+
+
+def test_recharge_hold_falling_probe(plan, tmp_path):
+    """Minder cells: a falling input is harmless only while the minder has not yet
+    recharged the node, i.e. up to about the recharge time before CLK falls
+    (hold_falling fall_constraint).  Without the minder (damaged) the node is
+    never recharged and the search stops with a clear error."""
+    cell = CELLS[0]
+    pl = plan(cell, schematic(cell))
+    job = pl.hf_job(2, 2, tag="t88_hf_fall")
+    assert job.what == ("hold_falling",) and job.v == 1
+    assert job.probe_one("hold_falling", -3.0, b=64)       # falls 3 ns before CLK falls: ok
+    assert not job.probe_one("hold_falling", -60.0, b=64)  # 60 ns before: Q_N follows it
+    src = schematic(cell).read_text()
+    bad = tmp_path / f"{cell}.no_minder.spice"
+    bad.write_text(damage(src, lambda t: re.sub(r"^XMIND_B .*$", "", t, flags=re.M)))
+    bpl = plan(cell, bad)
+    with pytest.raises(RuntimeError, match="Q still holds .* is the minder missing"):
+        bpl.hf_job(2, 2, tag="t88_hf_nominder").run()
+
+
+def test_domino_negative_delay_rule(tmp_path):
+    """ff_n40C, slowest CLK slew: a domino latch may switch Q_N before CLK reaches
+    50 % (negative delay, accepted), but a wrong capture still stops the run
+    (tree or header removed), and Q_N away from its old value where the CLK
+    ramp begins is refused (a damaged measurement)."""
+    need_tool("ngspice")
+    from ocsel import spice
+    from ocsel.char import charz, seq, specs
+    corner = "ff_n40C_1v95"
+    section, temp, vdd = spice.CORNERS[corner]
+    work = str(REPO / "build" / "char" / "test88" / "ff")
+    models = spice.flatten_models(section, work)
+    cell = CELLS[0]
+
+    def job(netlist, tag):
+        pl = seq.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
+                         netlist=str(netlist))
+        return pl.arc_job(charz.SLEW_INDEX[6], [pl.loads["Q_N"][0]], tag)
+
+    good = job(schematic(cell), "t88_ff_good")
+    seen = {}
+    real_run = spice.run
+
+    def keep(deck, rundir, *a, **k):
+        seen["out"] = real_run(deck, rundir, *a, **k)
+        return seen["out"]
+    seq.spice.run = keep
+    try:
+        r = good.run()
+    finally:
+        seq.spice.run = real_run
+    d = r[0]["arc"]
+    r_ns = charz.SLEW_INDEX[6] * seq.RAMP_PER_SLEW
+    assert -r_ns / 2 < min(d["rise"]["delay"], d["fall"]["delay"]), d
+    for case, q in (("no_tree", 0), ("no_header", 1)):
+        with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
+                                               rf"(towards|\(want) {q}.*does not capture "):
+            job(CASES / f"{cell}.{case}.spice", f"t88_ff_{case}").run()
+    # damaged measurement: Q_N not at its old value where the CLK ramp of window C begins
+    out = seen["out"]
+    m = re.search(r"^\s*(m0c_vst\s*=\s*)(\S+)", out, re.M)
+    assert m, "no m0c_vst in the output"
+    bad = out[:m.start(2)] + repr(0.5 * vdd) + out[m.end(2):]
+    seq.spice.run = lambda *a, **k: bad
+    try:
+        with pytest.raises(RuntimeError, match="Q moved before the clock edge"):
+            job(schematic(cell), "t88_ff_vst")._run_once_()
+    finally:
+        seq.spice.run = real_run
+
+
+FALL_REPORT = """report_checks -path_delay min -fall_to [get_pins {L}/{D}] -digits 4 \\
+    -group_path_count 5 -endpoint_path_count 5
+"""
+
+
+def fall_hold_to_falling_edge(out, inst):
+    """The library hold time of a hold check of a falling input at the falling
+    CLK edge (None: no such check)."""
+    for p in out.split("Startpoint:")[1:]:
+        if "clock clk (fall edge)" in p.split("data arrival time")[1] \
+                and re.search(rf"v {inst}/CLK", p):
+            m = re.search(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+library hold time", p, re.M)
+            return float(m.group(1)) if m else None
+    return None
+
+
+@pytest.mark.parametrize("inst,cell,pin", [("l1", CELLS[0], "A"), ("l2", CELLS[1], "B"),
+                                           ("l3", CELLS[2], "A")])
+def test_sta_falling_input_hold(lsdl_lib, tmp_path, inst, cell, pin):
+    """Minder cells: a falling input is also checked against the falling CLK edge
+    (hold_falling fall_constraint, a large negative number); the keeper cell has
+    no such check.  Damaged: without the fall_constraint the check is gone."""
+    need_tool("sta")
+    if not BASE_LIB.exists():
+        pytest.skip(f"{BASE_LIB} missing")
+    body = FALL_REPORT.format(L=inst, D=pin)
+    rc, out = sta([BASE_LIB, lsdl_lib], tmp_path, body)
+    assert rc == 0 and not problems(out), out
+    h = fall_hold_to_falling_edge(out, inst)
+    if inst == "l3":
+        assert h is None, out
+        return
+    assert h is not None and h < -1.0, out
+    bad = tmp_path / "nofall.lib"
+    bad.write_text(damage(Path(lsdl_lib).read_text(),
+                          in_cell(cell, drop_fall_constraint("hold_falling"))))
+    rc, out2 = sta([BASE_LIB, bad], tmp_path, body)
+    assert fall_hold_to_falling_edge(out2, inst) is None, out2

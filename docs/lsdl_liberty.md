@@ -1,36 +1,47 @@
 # LSDL latches: clocked Liberty view
 
-Cells: `ocsel__lsdlinvm_1` (minder), `ocsel__lsdlnand2m_1` (minder, two-input tree), `ocsel__lsdlinvk_1` (keeper); topology in `docs/lsdl.md`.
-Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (the D flip-flop Liberty it writes is byte-identical to before).
-Schematic stage: no layout yet, so development runs on the hand schematics. The areas are placeholders, so **no LSDL Liberty is committed**.
+Cells: `ocsel__lsdlinvm_1` (minder), `ocsel__lsdlnand2m_1` (minder, two-input tree), `ocsel__lsdlinvk_1` (keeper); topology in `docs/lsdl.md`, layouts in `docs/lsdl_layout.md`.
+Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (the D flip-flop decks are unchanged).
+
+**Their own Liberty**: `lib/ocsel_lsdl__<corner>.lib` (library `ocsel_lsdl__<corner>`), from the extracted netlists `build/ext/<cell>/<cell>.rc.spice` and the areas of `build/gds`:
 
 ```
-python -m ocsel.char --cells ocsel__lsdlinvm_1 --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 \
-    --out 'build/lsdl_lib/ocsel__lsdlinvm_1.{corner}.lib' --jobs 3 \
-    --netlist ocsel__lsdlinvm_1=cells/ocsel__lsdlinvm_1/ocsel__lsdlinvm_1.spice --area ocsel__lsdlinvm_1=1   # placeholder area
-python -m ocsel.char.liberty merge build/lsdl_lib/ocsel_lsdl__tt_025C_1v80.lib ocsel_lsdl__tt_025C_1v80 build/lsdl_lib/*.tt_025C_1v80.lib
+make lsdl-lib        # signs the three cells off, characterizes all corners (3 ngspice), copies to lib/
+# by hand:
+python -m ocsel.char --cells ocsel__lsdlinvm_1,ocsel__lsdlnand2m_1,ocsel__lsdlinvk_1 --netlist-dir build/ext \
+    --lib-prefix ocsel_lsdl --jobs 3 --keep-going --corner-name tt_025C_1v80 --out 'build/lib/ocsel_lsdl__{corner}.lib'
 ```
-Once the layouts exist, drop `--netlist` (it reads `build/ext/<cell>/<cell>.rc.spice`) and `--area` (it reads the GDS).
+The target is outside `all` and `test` for now. The cells are **not** in the main Liberty (`liberty=False` in `ocsel/library.py`, so `python -m ocsel.library --timed` is unchanged): Yosys' `dfflibmap` would map flip-flops onto them.
+`--keep-going`: a cell whose characterization fails is left out of that corner's file, which names it and the error in a comment at the top (`INCOMPLETE: ...`); the run exits with status 1.
 `--quick` gives reduced tables (constraint index 0,1; slew index 2,3), marked as such in the file. It is for tests only.
-Test: `tests/test_88_lsdl_liberty.py` (`OCSEL_TEST_LSDL_LIB=<lib>` tests a given file; otherwise it runs a `--quick` characterization, about 2 min).
+Test: `tests/test_88_lsdl_liberty.py` (the committed tt file; `OCSEL_TEST_LSDL_LIB=<lib>` tests another, `OCSEL_TEST_LSDL_QUICK=1` a `--quick` characterization of the schematics).
 
 ## Spec
 
-The cells are not in `ocsel/library.py` (`tests/test_85` keeps the registry free of them until they have a layout). They are in `ocsel/char/specs.py: EXTRA` with `liberty=False`, so `python -m ocsel.library --timed` is unchanged:
+In the registry, `ocsel/library.py` (kind `lsdl`, `liberty=False`):
 
 ```
 seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "A&B",
-       "bias": {"VBIAS": -0.5}, "domino": True};   function Q_N = "IQN"
+       "bias": {"VBIAS": -0.5}, "domino": True, "recharge": True};   function Q_N = "IQN"
 ```
 IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 `bias` holds VBIAS at VPWR - 0.5 V (DC) in every run at every corner. That is the minder working point, inside every measured window of `docs/lsdl.md`. The keeper form uses the same offset.
+`recharge` (the two minder cells, not the keeper cell): a discharged dynamic node is recharged by the minder while CLK is high once the tree turns off (below).
+`ocsel__lsdlinvk_1` has `settle_ns=30` (its slow recovery, below).
 
 ## What is measured (as for the flip-flop unless said)
 
 - **CLK->Q_N** `rising_edge`, `non_unate`, 7x7 (CLK slew x load). Each data pin in turn switches while the other pins are held at their non-controlling value (1 for the AND tree). The table is the worst case over the pins. Data edges fall in the CLK low phase.
+  - **Negative delays are allowed for these cells.** With a slow CLK ramp (2.5 ns at the 1.5 ns slew point) the foot turns on near the n-FET threshold, well before CLK reaches 50 %, so Q_N may cross 50 % before CLK does. Liberty allows negative delays. What a domino cell must still satisfy: Q_N is at its old value (within 10 % of VDD) where the CLK ramp begins, it crosses 50 % only after that (the crossing is searched from there), and it ends on the right side of 50 % and settled. A wrong capture still stops the run: at ff_n40C and the slowest CLK slew, the damaged netlists `no_tree` and `no_header` (`tests/cases/lsdl/`) fail with "never crossed / wrong side of 50 % ... does not capture next_state", and a Q_N away from its old value at the ramp start gives "Q moved before the clock edge" (`tests/test_88`, `test_domino_negative_delay_rule`). The flip-flop keeps its check (delay <= 0 is an error).
+  - **Window length.** When a window has not settled, the job is rerun with its windows doubled (the Q windows and, for these cells, the windows of edges that do not switch Q), up to two times; `DOMINO_SETTLE_MAX_NS` = 120 ns bounds the Q windows. A cell that still has not settled stops with an error naming the cell and the corner, and `--keep-going` leaves that cell out of that corner's file.
 - **setup_rising**: rise and fall tables for every data pin, 3x3, found by bisection. A probe passes when Q_N gets the captured value within 110 % of the reference CLK->Q_N and holds it.
 - **Hold (domino treatment).** During CLK high the dynamic node can only fall, so the two input directions are different:
-  - **Falling input** (tree turning off, after a 1 was captured): `hold_rising`, `fall_constraint` only. Once the node has discharged, the input no longer matters.
+  - **Falling input** (tree turning off, after a 1 was captured): `hold_rising`, `fall_constraint`. Once the node has discharged, the input no longer matters to the evaluation.
+  - **Falling input, minder cells (`recharge`)**: also **`hold_falling`, `fall_constraint`**. With the tree off during CLK high, the minder recharges the discharged node, and Q_N follows the falling input after a recharge time. So a falling input is bounded by the falling CLK edge too: the input falls h after CLK falls (50 % points), and the probe passes when Q_N is captured and then never moves more than 10 % of VDD until the end of the probe (CLK low again). The result is a large negative number (the input may fall up to about the recharge time before CLK falls); that is the physics of the minder, not a numerical artefact. For the flip-flop-like STA it means: the CLK high phase after a falling input must end within |hold_falling|.
+    - The search doubles the bracket (and with it the CLK high phase of the probes) until the input falling that long before CLK falls upsets Q_N, up to 300 ns (`HF_BRACKET_MAX_NS`). If Q_N never moves, the run stops ("is the minder missing?": the damaged netlist without `XMIND_B` in `tests/test_88` shows it).
+    - These probes are long (up to ~300 ns), so their max time step has a 25 ps floor (`HF_TMAX_FLOOR_NS`, the floor the 0.5 / 1.5 ns slew probes have anyway). Against 5 ps it moved invm tt (slew 0.01/0.01) from -39.474 to -39.526 ns (52 ps, 0.13 %), at 1/5 of the time.
+    - The `hold_rising` probes of a falling input in these cells include the falling CLK edge and the same 10 % glitch test (what counts is what Q_N holds once CLK is low): with CLK held high through the probe, the recharge itself made the probe fail at ss_100C (the earlier "not bracketed" error).
+    - The keeper cell has no `hold_falling` `fall_constraint`: its keeper is off while out_b is high, so nothing recharges the node (its dynamic hold time is that of `docs/lsdl.md`).
   - **Rising input** (tree turning on, after a 0 was captured): it would still discharge the node at any time while CLK is high. So the check is **`hold_falling`**, `rise_constraint` only, measured against the falling CLK edge. The input rises h after CLK falls (50 % points). It passes when Q_N is captured as above and then never moves more than 10 % of VDD (the held-output glitch limit of `docs/lsdl.md`) until the end of the probe, with CLK low again.
   - The number is relative to the falling edge, so it does not depend on the clock high width. In the probes the high phase lasts at least 1 ns beyond the ramp.
   - Negative values mean the input may rise that much before CLK falls.
@@ -64,10 +75,23 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
   - At ss_100C, T_rec is shorter than the hold probes themselves (with the 2.5 ns ramps of the 1.5 ns slew point), so the `hold_rising` bisection finds no passing point. Characterization stops with "setup/hold of A not bracketed" rather than write a number.
 - **ff_n40C, slowest clock slew (1.5 ns).** Q_N rises before CLK reaches 50 %, because the header turns on near the n-FET threshold. The characterizer's "Q moved before the clock edge" check (delay <= 0) stops the minder cells there. A negative 50 %-to-50 % delay is physical for such a ramp, but the check is left as it is for now.
 
-- **Keeper form, slow recovery of the dynamic node.** When a 0 is captured after a held 1, out_b falls and couples the dynamic node down through the predriver gates: to about 1.25 V at tt for the keeper form (1.63 V for the minder form). With the reference at VDD - 0.5 V the keeper restores it over tens of ns, and meanwhile the predriver p-FET conducts (about 1.8 uA at first).
-  - So `ocsel__lsdlinvk_1` gets 30 ns CLK->Q windows (`settle_ns`, tt and ss settle), and its energies include the recovery.
-  - At ff_n40C the recovery takes longer than 100 ns: characterization stops with a "has not settled" error rather than write a wrong energy.
-  - This is a design question (keeper reference or predriver sizing), not a characterization one. It is left to the designer.
+- **Keeper form: droop and slow recovery of the dynamic node** (bench `build/droop2/run.py`, not committed; hold 1, then capture 0 with CLK held high; VBIAS = VDD - 0.5 V; Q_N 2 fF; dyn minimum, and time from the CLK edge until dyn is back at 99 % of VDD):
+
+  | netlist | corner | keeper cell: dyn min / t99 | minder cell (invm): dyn min / t99 |
+  |---|---|---|---|
+  | schematic | tt | 1.249 V / 79 ns | 1.625 V / 37 ns |
+  | extracted | tt | 1.426 V / 95 ns | 1.686 V / 37 ns |
+  | extracted | ss_100C | 1.317 V (of 1.60) / 12 ns | 1.518 V / 4.5 ns |
+  | extracted | ff_n40C | 1.49 V (of 1.95); 1.70 V at 400 ns | 1.812 V; 1.899 V at 400 ns |
+  | schematic | ff_n40C | 1.341 V; 1.713 V at 400 ns | |
+
+  **Cause**, schematic variants of the keeper cell at tt (same bench):
+  1. **out_b falling couples into dyn through the predriver** (XPRED_P and XPRED_N have gate dyn and drain out_b; XPRED_N is on, so its channel follows out_b and hn down). With the keeper device XKEEP_F removed, dyn still drops to **1.392 V** (and stays there, nothing restores it). Both forms have this.
+  2. **The keeper's own switching device**: XKEEP_F (gate out_b, between kp and dyn) turns on while out_b falls, and its channel charge and gate overlap come out of dyn and kp: **1.392 -> 1.249 V**. kp falls with dyn (kp minimum = dyn minimum, 1.249 V), so XKEEP_R has to recharge both. With XKEEP_F's gate held at 0 instead (always on, no gate swing, kp tied to dyn all the time), dyn drops only to 1.598 V.
+  3. **Why the minder droops less**: its XMIND_G (gate VGND) is always on, so the minder's middle node and channel are part of dyn's capacitance and the minder current flows from the first moment: 1.625 V.
+  4. **Why the recovery is slow**: it is set by XKEEP_R alone, a 0.84 um p-FET with |Vgs| = 0.5 V (near or below threshold; at -40 C further below). With VBIAS = VDD - 0.7 V the same netlist recovers in 4.5 ns (t99) instead of 79 ns. At ff_n40C kp had not even recovered from the previous capture of 1 (1.39 V in the extracted netlist when the next capture starts). While dyn is low the predriver p-FET conducts against the predriver n and the header (-2.4 uA supply current at ff_n40C, schematic), which is what the window-energy settling check sees.
+  - **Possible device changes (not made; for the designer)**, measured on schematic variants: XKEEP_F 0.42 um: 1.316 V, t99 58 ns at tt (at ff_n40C still 1.77 V at 400 ns); XKEEP_R 1.08 um: t99 75 ns; XKEEP_R w=1.68 (as one device; the layout would need two fingers): t99 64 ns, ff_n40C 1.753 V at 400 ns. None of these makes ff_n40C settle within 100 ns; the reference voltage does (VBIAS = VDD - 0.7 V at ff_n40C: t99 28 ns after the edge). So the fix is a stronger reference path (a lower keeper VBIAS or a longer, stronger XKEEP_R at a lower |Vgs|), or an always-on element like the minder's; the sizes are left as they are.
+  - **Characterization**: the keeper cell has 30 ns CLK->Q windows (`settle_ns`); a window that has not settled is rerun with 60 and then 120 ns (`DOMINO_SETTLE_MAX_NS`). Its energies include the recovery.
 - Q_N `fall_power` is negative at large loads. That is the library's convention (window energy minus 1/2 C V^2 for both edges), and `ocsel__dfxtp_1` shows the same.
 - Arcs and constraints assume VBIAS at its working point. The view does not model the bias window; `docs/lsdl.md` has it.
 - The Verilog models are plain posedge flops: they do not model the evaluate-while-high behaviour that hold_falling covers.
