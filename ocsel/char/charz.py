@@ -284,12 +284,15 @@ class CellPlan:
 def run_jobs(jobs, n, log=None, failed=None):
     """Run [(key, job)] on n threads (each job is one ngspice process).
     failed: a dict: a job's exception is stored there under its key and the
-    other jobs go on (else the first failure stops everything)."""
+    other jobs go on, except those whose key starts with the same two items
+    (corner, cell) as a failed one (else the first failure stops everything)."""
     t0 = time.time()
     out, took = {}, {}
 
     def timed(k, j):
         t = time.time()
+        if failed is not None and any(fk[:2] == k[:2] for fk in list(failed)):
+            return None             # a job of the same (corner, cell) failed: skip
         try:
             r = j.run()
         except Exception as e:
@@ -307,7 +310,7 @@ def run_jobs(jobs, n, log=None, failed=None):
         try:
             for f in as_completed(futs):
                 r = f.result()
-                if failed is None or futs[f] not in failed:
+                if failed is None or (futs[f] not in failed and r is not None):
                     out[futs[f]] = r
         except BaseException:
             for f in futs:          # fail fast: drop what has not started
