@@ -62,19 +62,25 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 
 ## Limits and findings
 
-- **Corners: only tt is complete.** At ss and ff the two minder cells stop with clear errors (below), so no ss or ff Liberty is written for them. `ocsel__lsdlinvk_1` completes tt and ss; at ff_n40C it stops with "window H has not settled" (the slow recovery below).
-- **Minder cells: a falling input is not harmless for long.** When the tree turns off during CLK high, the minder recharges the discharged node, and Q_N follows the falling input after a recharge time T_rec. Measured from the input edge to dyn at 50 %, CLK held high, VBIAS = VDD - 0.5 V:
+- **Corners** (extracted netlists, `lib/ocsel_lsdl__<corner>.lib`; 3 ngspice processes on a shared machine):
 
-  | cell | tt | ss_100C | ff_n40C |
+  | corner | cells | wall time |
+  |---|---|---|
+  | tt_025C_1v80 | all three | 721 s |
+  | ss_100C_1v60 | all three | 646 s |
+  | ff_n40C_1v95 | invm, nand2m; **`ocsel__lsdlinvk_1` missing** (the file says so) | 1932 s (of which ~2100 s of job time on the keeper cell's failing retries, before `--keep-going` skipped a failed cell's other jobs) |
+
+  The keeper cell at ff_n40C stops with "ocsel__lsdlinvk_1 at ff_n40C_1v95: a window of the CLK->Q run has not settled even with the windows lengthened 4x (Q windows 120 ns ...): window H ... has not settled": its dynamic node recovers over more than 400 ns there (below). No numbers are written for it.
+- **Minder cells: hold_falling of a falling input** (extracted, `fall_constraint`, ns; table point [1][1] = 0.5 ns CLK and data slew, and the range over the 3x3 table):
+
+  | cell, pin | tt | ss_100C | ff_n40C |
   |---|---|---|---|
-  | invm | 26 ns | 6 ns | 105 ns |
-  | nand2m | 28 ns | 7 ns | 112 ns |
+  | invm A | -36.8 (-40.0 .. -36.6) | -9.8 (-10.6 .. -9.8) | -131.6 (-141.5 .. -121.3) |
+  | nand2m A | -38.9 (-43.4 .. -38.6) | -10.4 (-11.5 .. -10.4) | -138.5 (-152.8 .. -128.7) |
+  | nand2m B | -51.3 (-55.5 .. -51.0) | -13.6 (-14.6 .. -13.5) | -182.5 (-195.5 .. -178.7) |
 
-  The keeper form is never recharged (its keeper is off while out_b is high).
-  - So the minder cells' `hold_rising` `fall_constraint` (the tt table) is valid only for CLK high phases shorter than T_rec. The honest model is a second, falling-input `hold_falling` check whose value is about -T_rec; that is **not implemented yet**.
-  - At ss_100C, T_rec is shorter than the hold probes themselves (with the 2.5 ns ramps of the 1.5 ns slew point), so the `hold_rising` bisection finds no passing point. Characterization stops with "setup/hold of A not bracketed" rather than write a number.
-- **ff_n40C, slowest clock slew (1.5 ns).** Q_N rises before CLK reaches 50 %, because the header turns on near the n-FET threshold. The characterizer's "Q moved before the clock edge" check (delay <= 0) stops the minder cells there. A negative 50 %-to-50 % delay is physical for such a ramp, but the check is left as it is for now.
-
+  So at ss_100C the CLK high phase may last only about 10 ns after a falling input before the minder has recharged the node and Q_N has followed it. These are physics, not artefacts: the earlier schematic bench measured the recharge time (input edge to dyn at 50 %, CLK held high) as invm 26 / 6 / 105 ns and nand2m 28 / 7 / 112 ns at tt / ss / ff. B, the tree device next to the foot, gives longer times than A.
+- **Negative CLK->Q_N at ff_n40C**: on the schematic, invm at the 1.5 ns CLK slew gives CLK->Q_N rise -0.0096 ns (now accepted). The extracted netlists are slower (+0.101 ns for the same point), so the committed ff tables have no negative delay.
 - **Keeper form: droop and slow recovery of the dynamic node** (bench `build/droop2/run.py`, not committed; hold 1, then capture 0 with CLK held high; VBIAS = VDD - 0.5 V; Q_N 2 fF; dyn minimum, and time from the CLK edge until dyn is back at 99 % of VDD):
 
   | netlist | corner | keeper cell: dyn min / t99 | minder cell (invm): dyn min / t99 |
@@ -90,9 +96,9 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
   2. **The keeper's own switching device**: XKEEP_F (gate out_b, between kp and dyn) turns on while out_b falls, and its channel charge and gate overlap come out of dyn and kp: **1.392 -> 1.249 V**. kp falls with dyn (kp minimum = dyn minimum, 1.249 V), so XKEEP_R has to recharge both. With XKEEP_F's gate held at 0 instead (always on, no gate swing, kp tied to dyn all the time), dyn drops only to 1.598 V.
   3. **Why the minder droops less**: its XMIND_G (gate VGND) is always on, so the minder's middle node and channel are part of dyn's capacitance and the minder current flows from the first moment: 1.625 V.
   4. **Why the recovery is slow**: it is set by XKEEP_R alone, a 0.84 um p-FET with |Vgs| = 0.5 V (near or below threshold; at -40 C further below). With VBIAS = VDD - 0.7 V the same netlist recovers in 4.5 ns (t99) instead of 79 ns. At ff_n40C kp had not even recovered from the previous capture of 1 (1.39 V in the extracted netlist when the next capture starts). While dyn is low the predriver p-FET conducts against the predriver n and the header (-2.4 uA supply current at ff_n40C, schematic), which is what the window-energy settling check sees.
-  - **Possible device changes (not made; for the designer)**, measured on schematic variants: XKEEP_F 0.42 um: 1.316 V, t99 58 ns at tt (at ff_n40C still 1.77 V at 400 ns); XKEEP_R 1.08 um: t99 75 ns; XKEEP_R w=1.68 (as one device; the layout would need two fingers): t99 64 ns, ff_n40C 1.753 V at 400 ns. None of these makes ff_n40C settle within 100 ns; the reference voltage does (VBIAS = VDD - 0.7 V at ff_n40C: t99 28 ns after the edge). So the fix is a stronger reference path (a lower keeper VBIAS or a longer, stronger XKEEP_R at a lower |Vgs|), or an always-on element like the minder's; the sizes are left as they are.
+  - **Possible device changes (not made; for the designer)**, measured on schematic variants: XKEEP_F 0.42 um: 1.316 V, t99 58 ns at tt (at ff_n40C still 1.77 V at 400 ns); XKEEP_R 1.08 um: t99 75 ns; XKEEP_R w=1.68 (as one device; the layout would need two fingers): t99 64 ns, ff_n40C 1.753 V at 400 ns. None of these makes ff_n40C settle within 100 ns; the reference voltage does (VBIAS = VDD - 0.7 V at ff_n40C: t99 28 ns after the edge). So within single-finger sizes no size change alone fixes ff_n40C; what does is more keeper current at the reference (a lower keeper VBIAS, inside the keeper window 0.18 .. 1.40 V of `docs/lsdl.md`), or an always-on element on dyn like the minder's. The schematic and layout are left as they are.
   - **Characterization**: the keeper cell has 30 ns CLK->Q windows (`settle_ns`); a window that has not settled is rerun with 60 and then 120 ns (`DOMINO_SETTLE_MAX_NS`). Its energies include the recovery.
 - Q_N `fall_power` is negative at large loads. That is the library's convention (window energy minus 1/2 C V^2 for both edges), and `ocsel__dfxtp_1` shows the same.
 - Arcs and constraints assume VBIAS at its working point. The view does not model the bias window; `docs/lsdl.md` has it.
 - The Verilog models are plain posedge flops: they do not model the evaluate-while-high behaviour that hold_falling covers.
-- Mismatch, extracted parasitics and real areas: later, with the layouts.
+- The committed files use the extracted netlists and the GDS areas. Mismatch: not yet.
