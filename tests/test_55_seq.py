@@ -330,7 +330,7 @@ def test_characterizer_refuses_wrong_netlists(tmp_path):
     # ... the flop with Q = !D does not
     bad = seq.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
                       netlist=str(CASES / "dfxtp_inverted_q.spice"))
-    with pytest.raises(RuntimeError, match=r"not .* V at the end of window"):
+    with pytest.raises(RuntimeError, match=r"Q is at .* V at the end of window .*wrong side of 50 %"):
         bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q"][0]], "bad").run()
     # a tie cell's DC output must be its constant
     for nl, ok in ((netlist(HI), True), (CASES / "tiehi_gives_0.spice", False)):
