@@ -2,6 +2,13 @@
        --out build/lib/ocsel__tt_025C_1v80.lib [--jobs N] [--gds-dir build/gds] [--work build/char]
        [--netlist CELL=PATH ...] [--area CELL=UM2 ...]
 
+Sequential cells only, reduced tables for development and tests (constraint
+index 0 and 1, slew index 2 and 3; the Liberty says so in a comment):
+    --quick
+
+The LSDL latches' own Liberty (make lsdl-lib):
+    --cells ocsel__lsdlinvm_1,... --lib-prefix ocsel_lsdl --out 'build/lib/ocsel_lsdl__{corner}.lib'
+
 Several corners in one run (one pool of ngspice processes for all of them):
     --corner-name tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95 --out 'build/lib/ocsel__{corner}.lib'
 """
@@ -21,7 +28,7 @@ def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=Non
     if s.kind == "logic":
         return charz.CellPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
                               cmax=cmax, netlist=netlist)
-    if s.kind == "seq":
+    if s.kind in specs.SEQ_KINDS:
         return seq.SeqPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
                            cmax=cmax, netlist=netlist)
     raise SystemExit(f"{cell}: kind {s.kind!r} has no timing to characterize")
@@ -33,10 +40,20 @@ def _cost(job):
     return -(est() if est else 0.0)
 
 
+QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (seq.SeqPlan.jobs)
+
+
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
-               netlists=None, areas=None):
-    """corners: [(section, temp, vdd)]; returns [lib dict] in the same order."""
+               netlists=None, areas=None, quick=False, prefix="ocsel", keep_going=False):
+    """corners: [(section, temp, vdd)]; returns [lib dict] in the same order.
+    quick: reduced tables (QUICK), sequential cells only.  prefix: library
+    name prefix (<prefix>__<corner>).  keep_going: a cell with a failed job is
+    left out of that corner's library, which names it (lib["missing"])."""
     netlists, areas = netlists or {}, dict(areas or {})
+    if quick:
+        other = [c for c in cells if specs.get(c).kind not in specs.SEQ_KINDS]
+        if other:
+            raise SystemExit(f"--quick is for sequential cells only, not {other}")
     for c in cells:
         if c not in areas:
             areas[c] = geom.area(os.path.join(gds_dir, f"{c}.gds"), c)
@@ -47,27 +64,49 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             pl = make_plan(c, netlist_dir, models, corner, temp, vdd, workdir,
                            netlist=netlists.get(c))
             plans[(ci, c)] = pl
-            alljobs += [((ci, c, *k), j) for k, j in pl.jobs()]
+            alljobs += [((ci, c, *k), j) for k, j in (pl.jobs(**QUICK) if quick
+                                                        else pl.jobs())]
     alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
-    res = charz.run_jobs(alljobs, jobs, log)
+    failed = {} if keep_going else None
+    res = charz.run_jobs(alljobs, jobs, log, failed=failed)
     more = []                      # full tables of screened arcs (charz.SCREEN_MAX)
+    bad = {}                       # (ci, cell) -> first error
+    for k, e in (failed or {}).items():
+        bad.setdefault((k[0], k[1]), e)
     for (ci, c), pl in plans.items():
+        if (ci, c) in bad:
+            continue
         if hasattr(pl, "followup"):
             more += [((ci, c, *k), j) for k, j in pl.followup(
                 {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c})]
     if more:
         more.sort(key=lambda kj: _cost(kj[1]))
-        res.update(charz.run_jobs(more, jobs, log))
+        res.update(charz.run_jobs(more, jobs, log, failed=failed))
+        for k, e in (failed or {}).items():
+            bad.setdefault((k[0], k[1]), e)
     libs = []
     for ci, (corner, temp, vdd) in enumerate(corners):
-        out_cells = []
+        out_cells, missing = [], []
         for c in cells:
+            if (ci, c) in bad:
+                e = bad[(ci, c)]
+                missing.append((c, f"{type(e).__name__}: {e}"))
+                continue
             mine = {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c}
             out_cells.append(plans[(ci, c)].assemble(mine, areas[c]))
         cname = charz.corner_name(corner, temp, vdd)
-        libs.append({"name": f"ocsel__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
-                     "slew_index": list(charz.SLEW_INDEX), "n_load": charz.N_LOAD,
-                     "cells": out_cells})
+        slews = list(charz.SLEW_INDEX)
+        if quick:
+            slews = [slews[i] for i in QUICK["slew_index"]]
+        notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
+        if missing:
+            notes.append("INCOMPLETE: characterization failed for "
+                         + " ".join(c for c, _e in missing) + "; these cells are missing: "
+                         + "; ".join(f"{c}: {e}".replace("*/", "* /") for c, e in missing))
+        libs.append({"name": f"{prefix}__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
+                     "slew_index": slews, "n_load": charz.N_LOAD,
+                     "cells": out_cells, "missing": [c for c, _e in missing],
+                     **({"note": "\n   ".join(notes)} if notes else {})})
     return libs
 
 
@@ -113,6 +152,13 @@ def main(argv=None):
                     help="output file; with several corners it must contain {corner}")
     ap.add_argument("--work", default="build/char", help="scratch directory")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--lib-prefix", default="ocsel",
+                    help="library name <prefix>__<corner> (the LSDL Liberty: ocsel_lsdl)")
+    ap.add_argument("--keep-going", action="store_true",
+                    help="a cell whose characterization fails is left out of the library "
+                         "(named in it and on stderr; exit status 1)")
+    ap.add_argument("--quick", action="store_true",
+                    help="sequential cells only: reduced tables (development and tests)")
     a = ap.parse_args(argv)
     if a.corner_name:
         corners = []
@@ -136,7 +182,8 @@ def main(argv=None):
         print(f"ocsel.char: {msg}", file=sys.stderr)
 
     libs = build_libs(cells, a.netlist_dir, a.gds_dir, corners, a.work, a.jobs, log,
-                      netlists=netlists, areas=areas)
+                      netlists=netlists, areas=areas, quick=a.quick,
+                      prefix=a.lib_prefix, keep_going=a.keep_going)
     for lib in libs:
         out = a.out.replace("{corner}", lib["corner"])
         want = os.path.splitext(os.path.basename(out))[0]
@@ -148,8 +195,11 @@ def main(argv=None):
         with open(tmp, "w") as f:
             f.write(text)
         os.replace(tmp, out)
-        log(f"wrote {out} ({len(cells)} cells)")
+        log(f"wrote {out} ({len(lib['cells'])} cells"
+            + (f"; MISSING {' '.join(lib['missing'])}" if lib["missing"] else "") + ")")
     log(f"{len(libs)} corner(s) in {time.time() - t0:.1f} s")
+    if any(lib["missing"] for lib in libs):
+        raise SystemExit(1)
 
 
 if __name__ == "__main__":
