@@ -160,13 +160,13 @@ docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
-test: signoff lefviews libcheck block | $(VENV)/.stamp
+test: signoff lefviews libcheck block lsdl-margins-ci | $(VENV)/.stamp
 	$(PY) -m pytest -q
 
 clean:
 	rm -rf build
 
-# ---- LSDL latch margins (benches 1-7 of the LSDL issue; NOT in all/test yet) --
+# ---- LSDL latch margins (benches 1-7 of the LSDL issue; the reduced sweep is in `test`) --
 #   make lsdl-margins      full sweep -> build/lsdl/*.json|png -> reports/lsdl_latch.md
 #   make lsdl-margins-ci   reduced sweep -> build/lsdl-ci/
 # On the extracted netlists of the layouts' sign-off (build/ext/<cell>/), the
@@ -201,9 +201,14 @@ reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/lsdl/report.py | $(VENV)/.st
 lsdl-margins: reports/lsdl_latch.md
 	@test ! -e build/lsdl/FAILED || { echo "LSDL margins: some bench FAILED (reports/lsdl_latch.md)"; exit 1; }
 
-lsdl-margins-ci: $(LSDL_FILES) | $(VENV)/.stamp
-	@mkdir -p build/lsdl-ci
-	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci
+# the reduced sweep runs in the test graph; tests/test_87 reads its results
+# (exit status 3, a failing bench, is left for the test to report)
+lsdl-margins-ci: build/lsdl-ci/.stamp
+build/lsdl-ci/.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
+	@mkdir -p build/lsdl-ci && rm -f build/lsdl-ci/*.json
+	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci; rc=$$?; \
+	  if [ $$rc -ne 0 ] && [ $$rc -ne 3 ]; then exit $$rc; fi
 	$(PY) -m ocsel.lsdl.report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
+	touch $@
 
 include flow/block.mk

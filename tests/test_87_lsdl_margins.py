@@ -199,3 +199,22 @@ def test_dynamic_node_found_in_extracted_netlists(tmp_path):
         bad.write_text(text.replace(pre[0] + "\n", ""))
         with pytest.raises(SystemExit, match="expected one precharge pfet"):
             nodes.dyn_node(str(bad), cell)
+
+
+BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_ci_sweep_on_extracted_netlists_passes(bench):
+    """`make lsdl-margins-ci` (in the test graph) ran every bench on the three
+    latches' extracted netlists with their found dynamic nodes, and each
+    passed its limit at the corners of the reduced sweep (docs/lsdl_margins.md;
+    the full sweep's verdicts are in reports/lsdl_latch.md)."""
+    f = os.path.join(ROOT, "build", "lsdl-ci", f"{bench}.json")
+    if not os.path.exists(f):
+        pytest.fail(f"{f} missing: run the tests through `make test`")
+    d = json.load(open(f))
+    assert d["mode"] == "ci" and d["label"].startswith("extracted"), d["label"]
+    assert set(d["cells"]) == {"ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"}
+    bad = [c for c, v in d["cells"].items() if not v.get("pass")]
+    assert not bad and d.get("pass"), f"{bench} failed for {bad}: see build/lsdl-ci/lsdl_latch.md"
