@@ -151,7 +151,9 @@ def roles(build: str, liberty: str | None = None) -> dict:
         if not c or c["seq"]:
             continue
         for out, rel in c["arcs"].items():   # ABC dies (status B) on a gate with an input it cannot time
-            lacking = [i for i in c["inputs"] if i not in rel]
+            # inputs the output's function reads (the compressor's COUT reads X1..X3 only)
+            used = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", c["outputs"][out]))
+            lacking = [i for i in c["inputs"] if i in used and i not in rel]
             if lacking:
                 raise SystemExit(f"{libs[TT]}: {n} output {out} has no timing arc from {', '.join(lacking)}")
 
