@@ -63,4 +63,7 @@ static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1
 LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md): `ocsel__lsdlinvm_1` (one-input
 tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper); Q_N is the complement of
 the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell.
-Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/` (the LSDL latches not yet).
+Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
+files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; at ff_n40C without `ocsel__lsdlinvk_1`,
+named in the file), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
+`make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.
