@@ -218,3 +218,26 @@ def test_ci_sweep_on_extracted_netlists_passes(bench):
     assert set(d["cells"]) == {"ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"}
     bad = [c for c, v in d["cells"].items() if not v.get("pass")]
     assert not bad and d.get("pass"), f"{bench} failed for {bad}: see build/lsdl-ci/lsdl_latch.md"
+
+
+def test_planted_fault_minder_gate_contact_fails_hold(tmp_path, built_gds):
+    """Planted fault 1 of the issue, on the layout: the minder bias device's
+    only gate contact removed (tests/cases/damages.json), the copy extracted,
+    and the hold bench (reduced sweep) run on it: it must fail, on the minder
+    response (the bias no longer reaches the minder); the intact cell passes
+    the same bench in test_ci_sweep_on_extracted_netlists_passes."""
+    from ocsel.lsdl import nodes
+    from ocsel.signoff import damage
+    from ocsel.signoff.run import extract
+    d = json.load(open(os.path.join(ROOT, "tests", "cases", "damages.json")))["lsdl_minder_gate_contact"]
+    cell = d["cell"]
+    bad = str(tmp_path / f"{cell}.gds")
+    damage.damage(os.path.join(built_gds, f"{cell}.gds"), bad, d["op"], d["layers"], tuple(d["box"]))
+    net = extract(cell, bad, os.path.join(ROOT, "cells", cell, f"{cell}.spice"),
+                  str(tmp_path / "ext"))["rc"]
+    dyn = nodes.dyn_node(net, cell)
+    r = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "hold",
+                        "--netlist", f"{cell}={net}", "--node", f"{cell}:dyn={dyn}",
+                        "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 3, r.stdout[-2000:] + r.stderr[-2000:]
+    assert "minder response" in r.stdout and "FAIL" in r.stdout
