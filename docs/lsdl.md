@@ -1,4 +1,6 @@
-# LSDL latches (schematic stage, issue 5 preparation)
+# LSDL latches: circuit and sizing
+
+The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
 
 Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
 Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
