@@ -5,6 +5,7 @@ that was not built is skipped with the reason.  Damaged copies of a routed
 block (a routing wire moved, a met1 sliver, a shape on a layer nobody maps)
 and damaged inputs of the other checks must fail sign-off.
 """
+import glob
 import json
 import os
 import re
@@ -141,9 +142,20 @@ def test_timing_violations_fail_signoff(tmp_path):
         assert f"sta {platform.TT}:" in fails and k in fails, fails
 
 
-def test_platform_refuses_a_cell_without_gds(tmp_path):
+def _build_copy(tmp_path):
+    """A copy of the build the platform reads: LEFs of build/lib, the checked
+    Liberty the test graph releases (build/libcheck), the GDS."""
     shutil.copytree(os.path.join(BUILD, "lib"), tmp_path / "lib")
+    libs = glob.glob(os.path.join(BUILD, "libcheck", "ocsel__*.lib"))
+    if not libs:
+        pytest.fail("build/libcheck holds no Liberty: run the tests through `make test`")
+    for f in libs:
+        shutil.copy(f, tmp_path / "lib")
     shutil.copytree(os.path.join(BUILD, "gds"), tmp_path / "gds")
+
+
+def test_platform_refuses_a_cell_without_gds(tmp_path):
+    _build_copy(tmp_path)
     os.remove(tmp_path / "gds" / "ocsel__inv_1.gds")
     r = run("ocsel.block.platform", str(tmp_path))
     assert r.returncode != 0 and "ocsel__inv_1" in r.stderr and "missing" in r.stderr
@@ -179,8 +191,7 @@ def test_platform_files_follow_the_row_template():
 
 def test_platform_refuses_a_gate_without_all_timing_arcs(tmp_path):
     """Yosys's ABC crashes ("failed with status B") on a gate it cannot time from every input."""
-    shutil.copytree(os.path.join(BUILD, "lib"), tmp_path / "lib")
-    shutil.copytree(os.path.join(BUILD, "gds"), tmp_path / "gds")
+    _build_copy(tmp_path)
     lib = tmp_path / "lib" / f"ocsel__{platform.TT}.lib"
     text = lib.read_text()
     i = text.index('cell ("ocsel__inv_1")')
