@@ -49,7 +49,7 @@ tools:
 build/gds/.stamp: $(PKG_SRC) $(VENV)/.stamp
 	$(PY) -m ocsel.build --all build/gds
 	touch $@
-$(GDS) $(LSDL:%=build/gds/%.gds): build/gds/.stamp ;
+$(GDS): build/gds/.stamp ;
 
 # ---- per-cell sign-off: DRC x2 on framed and abutted arrays, extraction, LVS,
 # simulation against the Verilog model, XOR against the kit --------------------
