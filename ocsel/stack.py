@@ -178,19 +178,24 @@ class Builder:
                 y0, y1 = self.yspan(s, w)
                 D.rect(c, LAYER.diff, x0, y0, x1, y1)
                 for i in range(i0, i1 + 1, 2):
-                    col = self.cols[i]
-                    if getattr(col, s)[0] == "c":
-                        k = getattr(col, s)[2]
-                        ly0, ly1 = y0, y1
-                        if k:   # K licons at the rail end only
-                            span = k * R.LICON + (k - 1) * R.LICON_S + 2 * R.DIFF_ENC_LICON_1D
-                            if s == "n":
-                                ly1 = min(y1, D.snap(y0 + span))
-                            else:
-                                ly0 = max(y0, D.snap(y1 - span))
-                        l0, l1 = D.licon_column(c, col.x0, ly0, ly1, R.DIFF_ENC_LICON_1D)
-                        self.licon_span[(s, i)] = (l0, l1)
-                        D.rect(c, LAYER.li1, col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
+                    if getattr(self.cols[i], s)[0] == "c":
+                        self.contact_column(s, i, y0, y1)
+
+    def contact_column(self, s: str, i: int, y0: float, y1: float) -> None:
+        """Licons and their li1 in contact column i of strip s over diffusion
+        y0..y1; a column that asks for K licons gets them at the rail end only."""
+        col = self.cols[i]
+        k = getattr(col, s)[2]
+        ly0, ly1 = y0, y1
+        if k:
+            span = k * R.LICON + (k - 1) * R.LICON_S + 2 * R.DIFF_ENC_LICON_1D
+            if s == "n":
+                ly1 = min(y1, D.snap(y0 + span))
+            else:
+                ly0 = max(y0, D.snap(y1 - span))
+        l0, l1 = D.licon_column(self.c, col.x0, ly0, ly1, R.DIFF_ENC_LICON_1D)
+        self.licon_span[(s, i)] = (l0, l1)
+        D.rect(self.c, LAYER.li1, col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
 
     def gate_y(self, s: str, i: int):
         """y span of diffusion under gate column i on strip s (None if absent)."""

@@ -125,21 +125,8 @@ class _B(Builder):
                             bounds.append(self.cols[o].x1 if side == 0 else self.cols[o].x0)
                     D.rect(c, LAYER.diff, bounds[0], y0, bounds[1], y1)
                 for i in range(i0, i1 + 1, 2):
-                    col = self.cols[i]
-                    if getattr(col, s)[0] != "c":
-                        continue
-                    y0, y1 = self.yspan(s, self.slot_w(s, i, i0, i1))
-                    k = getattr(col, s)[2]
-                    ly0, ly1 = y0, y1
-                    if k:
-                        span = k * R.LICON + (k - 1) * R.LICON_S + 2 * R.DIFF_ENC_LICON_1D
-                        if s == "n":
-                            ly1 = min(y1, D.snap(y0 + span))
-                        else:
-                            ly0 = max(y0, D.snap(y1 - span))
-                    l0, l1 = D.licon_column(c, col.x0, ly0, ly1, R.DIFF_ENC_LICON_1D)
-                    self.licon_span[(s, i)] = (l0, l1)
-                    D.rect(c, LAYER.li1, col.x0, l0 - R.LI_ENC_LICON_1D, col.x1, l1 + R.LI_ENC_LICON_1D)
+                    if getattr(self.cols[i], s)[0] == "c":
+                        self.contact_column(s, i, *self.yspan(s, self.slot_w(s, i, i0, i1)))
 
 
 def _plan(tree: list[tuple[str, float]], form: str):

@@ -131,7 +131,9 @@ class ArcJob(TailRetry):
         """Rough cost (time steps) for scheduling longest jobs first."""
         return sum(self.edges(c)[2] / tmax_ns(self.edges(c)[3], c) for c in self.loads)
 
-    def deck(self, coarse: bool = False) -> str:
+    def _head(self, tag: str) -> list:
+        """Deck up to .control: the switching input's PWL (set per run by
+        `alter`), the side inputs at DC, the loads."""
         b, vdd = self.bench, self.bench.vdd
         srcs = [f"Vin_{self.pin.lower()} {node(self.pin)} 0 PWL(0 0 1e-9 0)"]
         for p in b.inputs:
@@ -139,9 +141,12 @@ class ArcJob(TailRetry):
                 srcs.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(vdd * self.side[p])}")
         loads = dict(self.other_loads)
         loads[self.out] = self.loads[0]
-        L = b.header(f"{b.cell} {self.pin}->{self.out} side={self.side} slew={self.slew}",
-                     srcs, loads)
-        L += [".control"]
+        return b.header(f"{b.cell} {self.pin}->{self.out} side={self.side} slew={self.slew}{tag}",
+                        srcs, loads) + [".control"]
+
+    def deck(self, coarse: bool = False) -> str:
+        b, vdd = self.bench, self.bench.vdd
+        L = self._head("")
         on = node(self.out)
         for k, c in enumerate(self.loads):
             ta, tb, ts, r = self.edges(c)
@@ -220,15 +225,7 @@ class ArcJob(TailRetry):
         its edge (the input held long, as Liberty assumes), the edge moved to
         T0_NS, run to its cut."""
         b, vdd = self.bench, self.bench.vdd
-        srcs = [f"Vin_{self.pin.lower()} {node(self.pin)} 0 PWL(0 0 1e-9 0)"]
-        for p in b.inputs:
-            if p != self.pin:
-                srcs.append(f"Vin_{p.lower()} {node(p)} 0 DC {fnum(vdd * self.side[p])}")
-        loads = dict(self.other_loads)
-        loads[self.out] = self.loads[0]
-        L = b.header(f"{b.cell} {self.pin}->{self.out} side={self.side} slew={self.slew} fine",
-                     srcs, loads)
-        L += [".control"]
+        L = self._head(" fine")
         on = node(self.out)
         for k, c in enumerate(self.loads):
             ta, tb, ts, r = self.edges(c)

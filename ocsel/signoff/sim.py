@@ -220,35 +220,49 @@ def seq_bench(cell, netlist, clock, data, outputs, cycles, corner, bias=None, ho
     return "\n".join(lines) + "\n", vdd
 
 
-def check_seq(cell, netlist, verilog, outdir, corners):
+def check_seq(cell, netlist, verilog, outdir, corners, clock=None, data=None, bias=None,
+              hold=False, tag="seq"):
+    """Clocked bench against the Verilog model: Q after each rising clock
+    (k*T + 0.95T); with `hold`, again late in the following clock-low phase
+    (k*T + 0.45T, inputs already changed), where it must still hold.  `bias`:
+    {pin: volts below VPWR} held at DC."""
     s = library.spec(cell)
-    clock, data = s.inputs[0], list(s.inputs[1:])
+    if clock is None:
+        clock, data = s.inputs[0], list(s.inputs[1:])
     cycles = seq_stimulus(data)
     want = verilog_seq(cell, verilog, clock, data, s.outputs, cycles, os.path.join(outdir, "verilog"))
     res = {}
     for corner in corners:
-        deck, vdd = seq_bench(cell, netlist, clock, data, s.outputs, cycles, corner)
-        out = spice.run(deck, os.path.join(outdir, corner), "seq")
+        deck, vdd = seq_bench(cell, netlist, clock, data, s.outputs, cycles, corner,
+                              bias=bias, hold=hold)
+        out = spice.run(deck, os.path.join(outdir, corner), tag)
         vals = {m.group(1): float(m.group(2)) for m in
                 re.finditer(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
         fails, worst, checked = [], vdd, 0
         for k in range(len(cycles)):
             for o in s.outputs:
-                w = want[k][o]
-                if w is None:
-                    continue
-                v = vals.get(f"m_{o.lower()}_{k}")
-                if v is None:
-                    raise RuntimeError(f"{cell} {corner}: measurement of {o} in cycle {k} missing")
-                checked += 1
-                margin = (vdd - v) if w else v
-                worst = min(worst, MARGIN * vdd - margin)
-                if margin > MARGIN * vdd:
-                    fails.append(f"cycle {k}: {o}={v:.3f} V, model says {w}")
-        if checked < len(cycles) - 1:
+                samples = [(f"m_{o.lower()}_{k}", want[k][o], "")]
+                if hold:
+                    samples[0] = (samples[0][0], samples[0][1], " after the edge")
+                    samples.append((f"m_{o.lower()}_h{k}", want[k - 1][o] if k else None, " held"))
+                for key, w, what in samples:
+                    if w is None:
+                        continue
+                    v = vals.get(key)
+                    if v is None:
+                        raise RuntimeError(f"{cell} {corner}: measurement {key} of {o} in cycle {k} missing")
+                    checked += 1
+                    margin = (vdd - v) if w else v
+                    worst = min(worst, MARGIN * vdd - margin)
+                    if margin > MARGIN * vdd:
+                        fails.append(f"cycle {k}{what}: {o}={v:.3f} V, model says {w}")
+        need = 2 * (len(cycles) - 1) if hold else len(cycles) - 1
+        if checked < need:
             fails.append(f"only {checked} samples were defined by the model")
         res[corner] = {"vectors": checked, "pass": not fails, "fails": fails[:8],
                        "worst_slack_V": round(worst, 4)}
+        if bias:
+            res[corner].update({f"{p.lower()}_below_vpwr_V": v for p, v in bias.items()})
     return res
 
 
@@ -256,42 +270,12 @@ LSDL_BIAS = 0.5        # VBIAS = VPWR - 0.5 V: inside every cell's window (docs/
 
 
 def check_lsdl(cell, netlist, verilog, outdir, corners):
-    """LSDL latch: clocked bench as check_seq with VBIAS held at VPWR -
-    LSDL_BIAS.  Q_N is compared with the model after each rising clock
-    (k*T + 0.95T) and again late in the following clock-low phase
-    (k*T + 0.45T, inputs already changed), where it must still hold."""
+    """LSDL latch: check_seq with VBIAS held at VPWR - LSDL_BIAS and the
+    output checked again late in the next clock-low phase."""
     s = library.spec(cell)
-    clock = "CLK"
-    data = [i for i in s.inputs if i not in (clock, "VBIAS")]
-    cycles = seq_stimulus(data)
-    want = verilog_seq(cell, verilog, clock, data, s.outputs, cycles, os.path.join(outdir, "verilog"))
-    res = {}
-    for corner in corners:
-        deck, vdd = seq_bench(cell, netlist, clock, data, s.outputs, cycles, corner,
-                              bias={"VBIAS": LSDL_BIAS}, hold=True)
-        out = spice.run(deck, os.path.join(outdir, corner), "lsdl")
-        vals = {m.group(1): float(m.group(2)) for m in
-                re.finditer(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
-        fails, worst, checked = [], vdd, 0
-        for k in range(len(cycles)):
-            for o in s.outputs:
-                for key, w, what in ((f"m_{o.lower()}_{k}", want[k][o], "after the edge"),
-                                     (f"m_{o.lower()}_h{k}", want[k - 1][o] if k else None, "held")):
-                    if w is None:
-                        continue
-                    v = vals.get(key)
-                    if v is None:
-                        raise RuntimeError(f"{cell} {corner}: measurement {key} missing")
-                    checked += 1
-                    margin = (vdd - v) if w else v
-                    worst = min(worst, MARGIN * vdd - margin)
-                    if margin > MARGIN * vdd:
-                        fails.append(f"cycle {k} {what}: {o}={v:.3f} V, model says {w}")
-        if checked < 2 * (len(cycles) - 1):
-            fails.append(f"only {checked} samples were defined by the model")
-        res[corner] = {"vectors": checked, "pass": not fails, "fails": fails[:8],
-                       "worst_slack_V": round(worst, 4), "vbias_below_vpwr_V": LSDL_BIAS}
-    return res
+    data = [i for i in s.inputs if i not in ("CLK", "VBIAS")]
+    return check_seq(cell, netlist, verilog, outdir, corners, clock="CLK", data=data,
+                     bias={"VBIAS": LSDL_BIAS}, hold=True, tag="lsdl")
 
 
 def ext_nodes(extfile: str) -> tuple[set, str | None]:
