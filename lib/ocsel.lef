@@ -1583,8 +1583,8 @@ MACRO ocsel__lsdlinvk_1
       RECT 4.660 1.165 4.830 1.605 ;
       RECT 0.515 1.275 0.685 2.860 ;
       RECT 1.095 1.275 1.265 2.120 ;
-      RECT 1.775 1.275 1.945 2.860 ;
-      RECT 2.255 1.275 2.425 1.750 ;
+      RECT 1.775 1.275 1.945 1.750 ;
+      RECT 2.255 1.275 2.425 2.860 ;
       RECT 2.595 2.175 2.765 3.245 ;
       RECT 0.855 2.555 1.025 3.245 ;
       RECT 3.210 2.555 3.380 2.885 ;
@@ -1605,22 +1605,22 @@ MACRO ocsel__lsdlinvk_1
       RECT 1.375 1.180 4.600 1.320 ;
       RECT 1.375 1.320 1.665 1.365 ;
       RECT 2.535 1.320 2.825 1.365 ;
-      RECT 2.180 1.535 2.500 1.795 ;
+      RECT 1.700 1.535 2.020 1.795 ;
       RECT 1.035 1.920 1.325 1.965 ;
       RECT 3.440 1.920 3.730 2.150 ;
       RECT 1.035 1.965 3.440 2.105 ;
       RECT 1.035 2.105 1.325 2.150 ;
       RECT 0.455 2.660 0.745 2.705 ;
-      RECT 1.715 2.660 2.005 2.705 ;
+      RECT 2.195 2.660 2.485 2.705 ;
       RECT 3.150 2.660 3.440 2.705 ;
       RECT 4.940 2.660 5.230 2.890 ;
       RECT 0.455 2.705 4.940 2.845 ;
       RECT 0.455 2.845 0.745 2.890 ;
-      RECT 1.715 2.845 2.005 2.890 ;
+      RECT 2.195 2.845 2.485 2.890 ;
       RECT 3.150 2.845 3.440 2.890 ;
     LAYER met2 ;
-      RECT 2.180 1.535 2.500 1.595 ;
-      RECT 2.180 1.735 2.500 1.795 ;
+      RECT 1.700 1.535 2.020 1.595 ;
+      RECT 1.700 1.735 2.020 1.795 ;
   END
 END ocsel__lsdlinvk_1
 

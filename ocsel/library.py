@@ -32,8 +32,14 @@ class CellSpec:
     liberty: bool = True
 
 
+# The LSDL latches' one operating bias, minder and keeper alike: VBIAS =
+# VPWR - LSDL_BIAS_DELTA.  Every view and bench uses it: the sign-off sim,
+# the Liberty, the margin benches (docs/lsdl.md says why this value).
+LSDL_BIAS_DELTA = 0.6
+
 # the LSDL latches' common `seq` fields (ocsel/char/specs.py explains them)
-_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -0.5}, "domino": True}
+_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -LSDL_BIAS_DELTA},
+             "domino": True}
 
 CELLS = {c.name: c for c in [
     CellSpec("ocsel__tapvpwrvgnd_1", "tap", "core:tap()"),
@@ -65,7 +71,7 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
     # LSDL latches (docs/lsdl.md, docs/lsdl_layout.md): clocked dynamic front
     # end with a bias pin on met2.  Q_N = IQN: IQ is the latch node out_b = f,
-    # the tree function (dyn = !f).  seq: VBIAS held at VPWR - 0.5 V in every
+    # the tree function (dyn = !f).  seq: VBIAS held at VPWR - LSDL_BIAS_DELTA in every
     # characterisation run; domino (data change only while CLK is low, a rising
     # input is held to the falling CLK edge); recharge (minder form: the
     # minder recharges a discharged dynamic node while CLK is high once the

@@ -13,12 +13,13 @@ import shutil
 
 import pytest
 
+from ocsel.library import LSDL_BIAS_DELTA
 from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_open.spice")
-OP_DELTA = 0.4   # operating bias VDD - 0.4 V (docs/lsdl.md)
+OP_DELTA = LSDL_BIAS_DELTA   # the library's operating bias, VDD - OP_DELTA
 
 
 @pytest.fixture(scope="module", autouse=True)

@@ -5,8 +5,8 @@ Schematics: cells/<cell>/<cell>.spice.  Devices and gate nets:
 
     n: XEVAL_* (tree, nfet_01v8_lvt), XFOOT (CLK), XPRED_N (dyn), XHDR (CLK),
        XFB_N (Q_N), XOUT_N (out_b)
-    p: XPRE (CLK), bias pair VPWR-[VBIAS]-mnd/kp-[VGND | out_b]-dyn
-       (minder XMIND_B/XMIND_G, keeper XKEEP_R/XKEEP_F), XPRED_P (dyn),
+    p: XPRE (CLK), minder VPWR-XMIND_B[VBIAS]-mnd-XMIND_G[VGND]-dyn,
+       keeper VPWR-XKEEP_F[out_b]-kp-XKEEP_R[VBIAS]-dyn, XPRED_P (dyn),
        XFB_P (Q_N), XCUT (CLK), XOUT_P (out_b)
 
 Column plan of the one-input minder cell (ocsel__lsdlinvm_1, gates in [ ],
@@ -33,9 +33,10 @@ x = no device on that strip, so its diffusion breaks there):
     met1 track 1.
 
 The two-input NAND tree adds [B] beside [A] (n only, p break); the keeper
-form has the same plan with XKEEP_R [VBIAS] and XKEEP_F [out_b] in place of
-the minder pair (its gate contact in the template row, rising on li1 to the
-out_b met1 run).
+form has the same plan with XKEEP_R [VBIAS] beside dyn and XKEEP_F [out_b]
+at the VPWR contact, in place of the minder pair: the VBIAS contact is in the
+template row beside dyn and rises on li1 to the met2 strip, the out_b contact
+(raised like the minder's VBIAS) rises on li1 to the out_b met1 run.
 
 Wiring: a gate contact sits CG (0.18) from a contact column where an li1
 stub runs over its gate to a met1 run, or where that column's li1 is
@@ -131,12 +132,14 @@ class _B(Builder):
 
 def _plan(tree: list[tuple[str, float]], form: str):
     """Column tokens (n, p) and the index of named columns."""
-    bias_g = "VGND" if form == "m" else "out_b"
+    # gates of the bias pair, dyn side first: minder dyn-[VGND]-mnd-[VBIAS]-VPWR,
+    # keeper dyn-[VBIAS]-kp-[out_b]-VPWR (the switched device at the rail, so
+    # its channel charge never reaches dyn; docs/lsdl.md)
+    g5, g7 = ("VGND", "VBIAS") if form == "m" else ("VBIAS", "out_b")
     bw = 1.08 if form == "m" else 0.84
-    mid = "mnd" if form == "m" else "kp"
     n = ["c:Q_N", "g:out_b:0.74", "c:VGND", "g:CLK:0.64", "c:hn:1", "x", "x", "x", "c:dyn"]
-    p = ["c:Q_N", "g:out_b:1.08", "c:VPWR", "g:CLK:0.42", "c:dyn", f"g:{bias_g}:{bw}", "-",
-         f"g:VBIAS:{bw}", "c:VPWR"]
+    p = ["c:Q_N", "g:out_b:1.08", "c:VPWR", "g:CLK:0.42", "c:dyn", f"g:{g5}:{bw}", "-",
+         f"g:{g7}:{bw}", "c:VPWR"]
     idx = {"Q_N": 0, "OUT": 1, "HDR": 3, "dynp": 4, "BG": 5, "VB": 7, "dynn": 8, "tree": []}
     for k, (net, w) in enumerate(tree):
         n.append(f"g:{net}:{w}")
@@ -171,7 +174,7 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     need_l = {2, ix["dynp"], ix["dynn"], ix["hn2"], ix["outb"]}      # slot's gap to its left gate
     need_r = {0, ix["dynn"], ix["vg"]}                                # slot's gap to its right gate
     if form == "k":
-        need_r.add(ix["dynp"])     # the keeper gate's stub rises to out_b
+        need_r.add(ix["dynp"])     # the keeper's VBIAS stub rises beside the dyn contact
 
     class _P(_B):
         def _place(self, x: float) -> None:
@@ -281,7 +284,7 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     hit("out_b", extend("p", ix["outbp"], Y_OUTB), Y_OUTB)
     hit("out_b", xc(ix["outb"]), Y_OUTB)
     if form == "k":
-        hit("out_b", stub(pad_bg, Y_OUTB), Y_OUTB)
+        hit("out_b", stub(pad_vb, Y_OUTB), Y_OUTB)      # XKEEP_F, the rail-side gate
     # met1 runs
     hw = R.M1_W / 2
     for net, rs in runs.items():
@@ -289,7 +292,7 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
         b.met1(min(r[0][0] for r in rs), D.snap(y - hw), max(r[0][2] for r in rs), D.snap(y + hw))
 
     # VBIAS: li1 stub from the contact up to an mcon + via on the met2 strip
-    xv = stub(pad_vb, Y_VB)
+    xv = stub(pad_vb if form == "m" else pad_bg, Y_VB)
     D.rect(c, LAYER.mcon, xv - HALF_M, Y_VB - HALF_M, xv + HALF_M, Y_VB + HALF_M)
     hv = R.VIA / 2
     D.rect(c, LAYER.via, xv - hv, Y_VB - hv, xv + hv, Y_VB + hv)

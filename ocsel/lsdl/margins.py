@@ -31,12 +31,13 @@ import subprocess
 import sys
 import time
 
+from ..library import LSDL_BIAS_DELTA
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
-OP_DELTA = 0.4          # operating bias VDD - 0.4 V (docs/lsdl.md)
+OP_DELTA = LSDL_BIAS_DELTA   # the library's one operating bias, VDD - OP_DELTA (ocsel/library.py)
 GLITCH_LIMIT = 0.10     # fraction of VDD (the paper's limit)
 SPEED_LIMIT = 1.10      # speed side: dfall <= 1.10 x its feedback-off value
 HOLD_LEVEL = 0.90       # dyn (or Q_N) >= 0.9 VDD

@@ -24,10 +24,11 @@ import math
 import sys
 import time
 
+from ..library import LSDL_BIAS_DELTA
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
 
-OP_DELTA = 0.4          # operating bias: VDD - 0.4 V (see the window table)
+OP_DELTA = LSDL_BIAS_DELTA   # the library's operating bias (ocsel/library.py)
 DELTAS = [round(0.1 * i, 2) for i in range(0, 20)]
 HOLD_DELTAS = (None, 0.0, 0.1, 0.2, 0.3, 0.4)   # None: minder/keeper removed
 MINDER_CANDIDATES = {

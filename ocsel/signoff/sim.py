@@ -9,7 +9,7 @@ output at the end of its vector.  Pass: every output within MARGIN x VDD
 of the rail the model asks for.
 
 LSDL latches: the clocked bench of the sequential cells with VBIAS held
-at VPWR - 0.5 V; Q_N checked after each rising clock and again while it
+at VPWR - library.LSDL_BIAS_DELTA; Q_N checked after each rising clock and again while it
 holds in the next clock-low phase.
 
 Cells without logic (tap, fill): a DC test on the extracted netlist:
@@ -266,7 +266,7 @@ def check_seq(cell, netlist, verilog, outdir, corners, clock=None, data=None, bi
     return res
 
 
-LSDL_BIAS = 0.5        # VBIAS = VPWR - 0.5 V: inside every cell's window (docs/lsdl.md)
+LSDL_BIAS = library.LSDL_BIAS_DELTA    # VBIAS = VPWR - this, the library's one operating bias
 
 
 def check_lsdl(cell, netlist, verilog, outdir, corners):
