@@ -138,7 +138,24 @@ build/libcheck/ocsel__$(1).lib: lib/ocsel__$(1).lib $(TIMED:%=build/libcheck/$(1
 	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(TIMED)) --copy $$@
 endef
 $(foreach c,$(CORNERS),$(eval $(call libcopy_rule,$(c))))
-libcheck: $(CHECKED)
+# the LSDL latches' Liberty (lib/ocsel_lsdl__<corner>.lib) the same way: resim
+# also checks that the file was made at the registry's bias (its BIAS header
+# line), and libcheck that it holds exactly the LSDL cells (none missing)
+LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
+define lsdlcheck_rule
+build/libcheck/lsdl/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel_lsdl__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
+	@mkdir -p build/libcheck/lsdl/$(1)
+	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel_lsdl__$(1).lib $(2) --seed $$$$s \
+	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/lsdl_$(1) || exit 1; done > $$@.log
+	mv $$@.log $$@
+endef
+$(foreach c,$(CORNERS),$(foreach x,$(LSDL),$(eval $(call lsdlcheck_rule,$(c),$(x)))))
+define lsdlcopy_rule
+build/libcheck/ocsel_lsdl__$(1).lib: lib/ocsel_lsdl__$(1).lib $(LSDL:%=build/libcheck/lsdl/$(1)/%.ok) | $(VENV)/.stamp
+	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(LSDL)) --copy $$@
+endef
+$(foreach c,$(CORNERS),$(eval $(call lsdlcopy_rule,$(c))))
+libcheck: $(CHECKED) $(LSDL_CHECKED)
 
 # copy regenerated views into lib/ for committing (tests compare the two)
 lib: views | $(VENV)/.stamp

@@ -85,12 +85,8 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__lsdlnand2m_1", "lsdl", "lsdl:lsdl(AB, m)", ("A", "B", "CLK", "VBIAS"), ("Q_N",),
              {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A&B", "recharge": True},
              liberty=False),
-    # settle_ns: the keeper form's dynamic node droops at a capture of 0 and
-    # recovers over tens of ns (docs/lsdl_liberty.md), so its CLK->Q windows
-    # are long
     CellSpec("ocsel__lsdlinvk_1", "lsdl", "lsdl:lsdl(A, k)", ("A", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A"}, settle_ns=30.0,
-             liberty=False),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A"}, liberty=False),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

@@ -389,21 +389,31 @@ def test_hold_falling_probe(plan):
 
 
 def test_slow_recovery_is_not_settled(plan):
-    """The keeper cell's dynamic node recovers over tens of ns after a capture of 0
-    (docs/lsdl_liberty.md): with the default 1 ns CLK->Q windows, instead of its
-    30 ns ones, the window-settling check refuses it (the damaged input of that
-    check, and of the static-current rule, which must not take a recovering
-    current for a static one)."""
-    import dataclasses
-
+    """The window-settling check on a node that recovers slowly: the keeper in its
+    first order (switched device at dyn, tests/cases/lsdl/...keeper_at_dyn) with
+    VBIAS at VPWR - 0.4 V dips dyn at a capture of 0 and recovers over tens of ns,
+    so the default 1 ns CLK->Q windows are refused; the cell as drawn now
+    (switched device at VPWR, the library's bias) settles in the same windows
+    (docs/lsdl_liberty.md).  Also the damaged input of the
+    static-current rule, which must not take a recovering current for a static one."""
     from ocsel.char import charz, seq, specs
     from ocsel.char.sim import NotSettled
     cell = CELLS[2]
-    assert specs.get(cell).settle_ns == 30.0
-    pl = plan(cell, schematic(cell))
-    pl.bench = dataclasses.replace(pl.bench, settle_ns=seq.Q_SETTLE_NS)
+    assert specs.get(cell).settle_ns is None
+    good = plan(cell, schematic(cell))
+    good.arc_job(charz.SLEW_INDEX[2], [good.loads["Q_N"][0]], "t88_keeper_1ns").run()
+    # at the library's bias the first order recovers within 1 ns at tt too; at
+    # VPWR - 0.4 V (the first operating point) it takes tens of ns
+    import dataclasses
+    from ocsel import spice
+    spec = specs.get(cell)
+    weak = dataclasses.replace(spec, seq={**spec.seq, "bias": {"VBIAS": -0.4}})
+    section, temp, vdd = spice.CORNERS[CORNER]
+    work = str(REPO / "build" / "char" / "test88" / "damaged")
+    bad = seq.SeqPlan(cell, weak, None, spice.flatten_models(section, work), section, temp, vdd, work,
+                      netlist=str(CASES / f"{cell}.keeper_at_dyn.spice"))
     with pytest.raises(NotSettled, match="window H .*has not settled"):
-        pl.arc_job(charz.SLEW_INDEX[2], [pl.loads["Q_N"][0]], "t88_keeper_1ns").run()
+        bad.arc_job(charz.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t88_keeper_at_dyn_1ns").run()
 
 
 def test_recharge_hold_falling_probe(plan, tmp_path):
@@ -514,3 +524,66 @@ def test_sta_falling_input_hold(lsdl_lib, tmp_path, inst, cell, pin):
                           in_cell(cell, drop_fall_constraint("hold_falling"))))
     rc, out2 = sta([BASE_LIB, bad], tmp_path, body)
     assert fall_hold_to_falling_edge(out2, inst) is None, out2
+
+
+# ---------------------------------------------------------------------------
+# re-simulation of the committed file on this build's extraction (make libcheck)
+
+def _resim(lib, cell, tmp_path, *extra):
+    return subprocess.run([sys.executable, "-m", "ocsel.char.resim", str(lib), cell,
+                           "--netlist-dir", str(REPO / "build" / "ext"), "--tol", "0.02",
+                           "--work", str(tmp_path / "w"), *extra],
+                          cwd=REPO, capture_output=True, text=True, timeout=900)
+
+
+def _scale(names, k=1.0, add=0.0):
+    """Multiply by k and add `add` to every value of the named tables."""
+    def f(t):
+        for name in names:
+            out, last = [], 0
+            for m in re.finditer(rf"\b{name} \(", t):
+                i = t.index("values(", m.end()) + len("values(")
+                e = t.index(");", i)
+                out += [t[last:i], re.sub(r"-?\d+\.\d+(?:e-?\d+)?",
+                                          lambda x: f"{float(x.group(0)) * k + add:.10f}", t[i:e])]
+                last = e
+            t = "".join(out) + t[last:]
+        return t
+    return f
+
+
+@pytest.mark.parametrize("cons", ["1,2,0", "2,0,1"])
+def test_resim_committed_lsdl_lib(tmp_path, cons):
+    """resim of the two-input cell (worst over both data pins' CLK->Q runs, as
+    assembled) at one table point, with a captured 0 (setup fall, hold_falling rise)
+    and a captured 1 (setup rise, hold_rising fall): the committed file agrees at
+    2 %; the same file with halved CLK->Q delays and constraints moved by 0.1 ns
+    fails on each, and one made at another bias is refused."""
+    need_tool("ngspice")
+    cell = CELLS[1]
+    if not (REPO / "build" / "ext" / cell / f"{cell}.rc.spice").exists():
+        pytest.skip("no extracted netlist (make signoff)")
+    p = _resim(COMMITTED, cell, tmp_path, "--point", "3,2", "--cons", cons)
+    msg = p.stdout + p.stderr
+    assert p.returncode == 0 and "resim: PASS" in p.stdout, msg
+    hold = "hold_falling rise_constraint" if cons.endswith("0") else "hold_rising fall_constraint"
+    for name in ("cell_rise", "cell_fall", "setup_rising", hold, "VBIAS rise_capacitance",
+                 "CLK rise_capacitance", "B fall_capacitance"):
+        assert re.search(rf"ok\s+{name}", p.stdout), (name, msg)
+    bad = tmp_path / f"{LIBNAME}.lib"
+    bad.write_text(damage(COMMITTED.read_text(), in_cell(cell, lambda x: _scale(
+        ["rise_constraint", "fall_constraint"], add=0.1)(_scale(["cell_rise", "cell_fall"], k=0.5)(x)))))
+    p = _resim(bad, cell, tmp_path, "--point", "3,2", "--cons", cons)
+    assert p.returncode == 1, p.stdout + p.stderr
+    for name in ("cell_rise", "cell_fall", "setup_rising", hold):
+        assert re.search(rf"FAIL\s+{name}", p.stdout), (name, p.stdout)
+    if cons.endswith("0"):
+        other = tmp_path / "other_bias" / f"{LIBNAME}.lib"
+        other.parent.mkdir()
+        from ocsel.char.__main__ import bias_note
+        from ocsel.library import LSDL_BIAS_DELTA
+        note = bias_note("VBIAS", -LSDL_BIAS_DELTA)
+        other.write_text(damage(COMMITTED.read_text(), lambda t: t.replace(
+            note, bias_note("VBIAS", -LSDL_BIAS_DELTA + 0.1), 1)))
+        p = _resim(other, cell, tmp_path, "--point", "3,2", "--cons", cons)
+        assert p.returncode != 0 and "another bias" in p.stderr, p.stdout + p.stderr

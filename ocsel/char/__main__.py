@@ -99,6 +99,10 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
         if quick:
             slews = [slews[i] for i in QUICK["slew_index"]]
         notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
+        # analog bias pins: the DC level every run held them at (resim checks it)
+        biases = sorted({(p, dv) for c in cells for p, dv in
+                         (getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or {}).items()})
+        notes += [bias_note(p, dv) for p, dv in biases]
         if missing:
             notes.append("INCOMPLETE: characterization failed for "
                          + " ".join(c for c, _e in missing) + "; these cells are missing: "
@@ -108,6 +112,11 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                      "cells": out_cells, "missing": [c for c, _e in missing],
                      **({"note": "\n   ".join(notes)} if notes else {})})
     return libs
+
+
+def bias_note(pin, dv):
+    """The Liberty header line that records a bias pin's DC level."""
+    return f"BIAS: {pin} held at VPWR {dv:+.3f} V (DC) in every run"
 
 
 def build_lib(cells, netlist_dir, gds_dir, corner, temp, vdd, workdir, jobs, log, **kw):

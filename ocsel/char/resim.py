@@ -69,9 +69,9 @@ def judge(libv, simv, tol, log):
 
 
 def parse_corner(name: str):
-    m = re.fullmatch(r"ocsel__([a-z_]+?)_(n?)(\d+)C_(\d+)v(\d+)", name)
+    m = re.fullmatch(r"ocsel(?:_[a-z]+)?__([a-z_]+?)_(n?)(\d+)C_(\d+)v(\d+)", name)
     if not m:
-        raise SystemExit(f"library name {name!r} is not ocsel__<corner>_<temp>C_<v>v<mv>")
+        raise SystemExit(f"library name {name!r} is not ocsel[_<family>]__<corner>_<temp>C_<v>v<mv>")
     corner = m.group(1)
     temp = -int(m.group(3)) if m.group(2) else int(m.group(3))
     vdd = float(f"{m.group(4)}.{m.group(5)}")
@@ -102,6 +102,9 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
                              f"!= registry {spec.function.get(p.args[0])!r}")
     rng = random.Random(seed)
     models = spice.flatten_models(corner, workdir)
+    if spec.kind == "lsdl":
+        return resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, models,
+                            corner, temp, vdd, tol, workdir, log, point, cons_point)
     if spec.kind == "seq":
         return resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp,
                          vdd, tol, workdir, log, point, cons_point)
@@ -287,6 +290,111 @@ def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, t
         f"{cr['probes']} constraint probes, {time.time() - t0:.1f} s)")
     return ok
 
+
+
+def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner,
+                 temp, vdd, tol, workdir, log, point=None, cons_point=None):
+    """LSDL latch (kind lsdl, docs/lsdl_liberty.md): the Liberty's bias level must
+    be the spec's; one CLK->Q table point (worst over the data pins' runs, as
+    assembled), the pin capacitances, the bias pin's capacitance, and one
+    constraint point of one data pin: captured 1 (D rising) -> setup_rising
+    rise_constraint and hold_rising fall_constraint; captured 0 -> setup_rising
+    fall_constraint and hold_falling rise_constraint (held to the falling edge).
+    The minder cells' hold_falling fall_constraint (recharge probes of up to
+    300 ns) is not re-simulated here."""
+    from ..char.__main__ import bias_note
+    cell = spec.name
+    head = open(lib_path).read(4000)
+    for p, dv in (spec.seq.get("bias") or {}).items():
+        if bias_note(p, dv) not in head:
+            raise SystemExit(f"{lib_path}: its header does not say {bias_note(p, dv)!r}: the "
+                             f"Liberty was made at another bias than the registry's "
+                             f"(regenerate it: make lsdl-lib)")
+    cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
+    plan = seq.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
+                       netlist=netlist)
+    info, ck, out = plan.info, plan.info.clock, plan.out
+    ff = cg.sub("ff")
+    if len(ff) != 1 or tuple(ff[0].args) != tuple(info.state) \
+            or ff[0].attr("clocked_on") != ck or ff[0].attr("next_state") != info.next_state:
+        raise SystemExit(f"{cell}: Liberty ff group does not match the spec {spec.seq}")
+    if _one(cg.sub("pin", ck)).attr("clock") != "true":
+        raise SystemExit(f"{cell}: pin {ck} is not marked as a clock")
+    outg = _one(cg.sub("pin", out))
+    tg = _one([t for t in outg.sub("timing") if t.attr("timing_type") == "rising_edge"])
+    idx1 = tg.sub("cell_rise")[0].floats("index_1")[0]
+    idx2 = tg.sub("cell_rise")[0].floats("index_2")[0]
+    plan.loads[out] = idx2
+    i, j = rng.randrange(len(idx1)), rng.randrange(len(idx2))
+    if point:
+        i, j = point
+    datas = list(info.datas)
+    dp = rng.choice(datas)
+    cons = {t.attr("timing_type"): t for t in _one(cg.sub("pin", dp)).sub("timing")}
+    for tt in ("setup_rising", "hold_rising", "hold_falling"):
+        if tt not in cons or cons[tt].attr("related_pin") != ck:
+            raise SystemExit(f"{cell}: no {tt} group of {dp} related to {ck}")
+    cidx1 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_1")[0]
+    cidx2 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_2")[0]
+    ci, cj, v = rng.randrange(len(cidx1)), rng.randrange(len(cidx2)), rng.randrange(2)
+    if cons_point:
+        ci, cj, v = cons_point
+    hw = "hold" if v == 1 else "hold_falling"
+    log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF "
+        f"(data pins {' '.join(datas)}); {dp} captures {v}: setup and {hw} at [{ci},{cj}] = "
+        f"{ck} slew {cidx1[ci]} ns, {dp} slew {cidx2[cj]} ns (seed {seed})")
+    cap_slew = charz.SLEW_INDEX[charz.CAP_SLEW_I]
+    cap_load = idx2[charz.CAP_LOAD_K]
+    jobs = []
+    for p in datas:
+        jobs.append((("pt", p), plan.arc_job(idx1[i], [idx2[j]], f"resim_arc_{p}_{i}_{j}", p)))
+        jobs.append((("cap", p), plan.arc_job(cap_slew, [cap_load], f"resim_arc_{p}_cap", p)))
+    for w in ("setup", hw):
+        jobs.append(((w,), seq.ConsJob(plan.bench, info, out, cidx1[ci], cidx2[cj],
+                                       plan.loads[out][seq.CONS_LOAD_K], v,
+                                       plan._dir(f"resim_{w}_{dp}_{ci}_{cj}_v{v}"), what=(w,),
+                                       dpin=dp, side=info.side(dp))))
+    if info.bias:
+        jobs.append((("biascap",), seq.BiasCapJob(plan.bench, info, out, idx2[0],
+                                                  plan._dir("resim_biascap"))))
+    t0 = time.time()
+    res = charz.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
+    libv, simv = {}, {}
+    for d in ("rise", "fall"):
+        for q, name in (("delay", f"cell_{d}"), ("trans", f"{d}_transition")):
+            libv[name] = tg.sub(name)[0].floats("values")[i][j]
+            simv[name] = max(res[("pt", p)][0]["arc"][d][q] for p in datas)
+    pw = _one([g for g in outg.sub("internal_power") if g.attr("related_pin") == ck])
+    for d in ("rise", "fall"):
+        libv[f"{out} {d}_power"] = pw.sub(f"{d}_power")[0].floats("values")[i][j]
+        simv[f"{out} {d}_power"] = max(res[("pt", p)][0]["arc"][d]["energy"] for p in datas)
+    for p in [ck, *datas]:
+        pg = _one(cg.sub("pin", p))
+        for d in ("rise", "fall"):
+            libv[f"{p} {d}_capacitance"] = float(pg.attr(f"{d}_capacitance"))
+            simv[f"{p} {d}_capacitance"] = (
+                max(res[("cap", x)][0][f"clk_{d}"]["cap"] for x in datas) if p == ck
+                else res[("cap", p)][0][f"d_{d}"]["cap"])
+    for p in info.bias:
+        pg = _one(cg.sub("pin", p))
+        for d in ("rise", "fall"):
+            libv[f"{p} {d}_capacitance"] = float(pg.attr(f"{d}_capacitance"))
+            simv[f"{p} {d}_capacitance"] = res[("biascap",)][p][d]
+    setup_tab = "rise_constraint" if v == 1 else "fall_constraint"
+    libv[f"setup_rising {setup_tab}"] = \
+        cons["setup_rising"].sub(setup_tab)[0].floats("values")[ci][cj]
+    simv[f"setup_rising {setup_tab}"] = res[("setup",)]["setup"]
+    if v == 1:
+        name, tab = "hold_rising", "fall_constraint"
+    else:
+        name, tab = "hold_falling", "rise_constraint"
+    libv[f"{name} {tab}"] = cons[name].sub(tab)[0].floats("values")[ci][cj]
+    simv[f"{name} {tab}"] = res[(hw,)][hw]
+    ok = judge(libv, simv, tol, log)
+    probes = res[("setup",)]["probes"] + res[(hw,)]["probes"]
+    log(f"resim: {'PASS' if ok else 'FAIL'} ({len(jobs)} ngspice processes, "
+        f"{probes} constraint probes, {time.time() - t0:.1f} s)")
+    return ok
 
 
 def main(argv=None):

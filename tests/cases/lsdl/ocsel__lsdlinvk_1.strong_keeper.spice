@@ -3,7 +3,7 @@
 * at the fight corner at the operating bias.
 * ocsel__lsdlinvk_1: basic LSDL latch, one-input tree, keeper form.
 * Q_N = !A sampled at the rising CLK (dyn = !A, out_b = A), held while CLK is low.
-* Keeper: VPWR -> XKEEP_R (gate VBIAS, the reference) -> XKEEP_F (gate out_b) -> dyn:
+* Keeper: VPWR -> XKEEP_F (gate out_b) -> kp -> XKEEP_R (gate VBIAS, the reference) -> dyn:
 * on only while out_b is low, i.e. while dyn should be high.
 * Hand-written schematic; sizes from python -m ocsel.lsdl.size (docs/lsdl.md).
 .subckt ocsel__lsdlinvk_1 A CLK VBIAS VGND VNB VPB VPWR Q_N
@@ -11,9 +11,9 @@
 XPRE dyn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XEVAL_A dyn A nf VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XFOOT nf CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-* keeper (reference device on the VPWR side)
-XKEEP_R kp VBIAS VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=5.000 l=0.350
-XKEEP_F dyn out_b kp VPB sky130_fd_pr__pfet_01v8_lvt w=5.000 l=0.350
+* keeper (switched device on the VPWR side, reference device at dyn)
+XKEEP_F kp out_b VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=5.000 l=0.350
+XKEEP_R dyn VBIAS kp VPB sky130_fd_pr__pfet_01v8_lvt w=5.000 l=0.350
 * latch: predriver p/n (gate dyn), header (clocked, below the predriver n)
 XPRED_P out_b dyn VPWR VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
 XPRED_N out_b dyn hn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
