@@ -32,14 +32,17 @@ class CellSpec:
     liberty: bool = True
 
 
-# The LSDL latches' one operating bias, minder and keeper alike: VBIAS =
-# VPWR - LSDL_BIAS_DELTA.  Every view and bench uses it: the sign-off sim,
-# the Liberty, the margin benches (docs/lsdl.md says why this value).
-LSDL_BIAS_DELTA = 0.6
+# The LSDL latches' operating bias, one per form: VBIAS = VPWR - delta, the
+# minder bias 0.5 V below VPWR, the keeper reference 0.7 V below (two nets in
+# a block).  Every view and bench takes it from here through lsdl_bias(): the
+# sign-off sim, the Liberty (the cells' seq "bias"), the margin benches
+# (docs/lsdl.md, "Keeper order and the operating bias", says why these values).
+LSDL_BIAS_DELTA = {"minder": 0.5, "keeper": 0.7}
 
 # the LSDL latches' common `seq` fields (ocsel/char/specs.py explains them)
-_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "bias": {"VBIAS": -LSDL_BIAS_DELTA},
-             "domino": True}
+_LSDL_SEQ = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True}
+_MINDER = {"VBIAS": -LSDL_BIAS_DELTA["minder"]}
+_KEEPER = {"VBIAS": -LSDL_BIAS_DELTA["keeper"]}
 
 CELLS = {c.name: c for c in [
     CellSpec("ocsel__tapvpwrvgnd_1", "tap", "core:tap()"),
@@ -71,7 +74,7 @@ CELLS = {c.name: c for c in [
     CellSpec("ocsel__ha_1", "logic", "halfadder:ha(1)", ("A", "B"), ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
     # LSDL latches (docs/lsdl.md, docs/lsdl_layout.md): clocked dynamic front
     # end with a bias pin on met2.  Q_N = IQN: IQ is the latch node out_b = f,
-    # the tree function (dyn = !f).  seq: VBIAS held at VPWR - LSDL_BIAS_DELTA in every
+    # the tree function (dyn = !f).  seq: VBIAS held at VPWR - lsdl_bias(cell) in every
     # characterisation run; domino (data change only while CLK is low, a rising
     # input is held to the falling CLK edge); recharge (minder form: the
     # minder recharges a discharged dynamic node while CLK is high once the
@@ -80,16 +83,24 @@ CELLS = {c.name: c for c in [
     # flip-flops onto them); their own Liberty is lib/ocsel_lsdl__<corner>.lib
     # (make lsdl-lib, docs/lsdl_liberty.md).
     CellSpec("ocsel__lsdlinvm_1", "lsdl", "lsdl:lsdl(A, m)", ("A", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A", "recharge": True},
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "bias": _MINDER, "next_state": "A", "recharge": True},
              liberty=False),
     CellSpec("ocsel__lsdlnand2m_1", "lsdl", "lsdl:lsdl(AB, m)", ("A", "B", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A&B", "recharge": True},
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "bias": _MINDER, "next_state": "A&B", "recharge": True},
              liberty=False),
     CellSpec("ocsel__lsdlinvk_1", "lsdl", "lsdl:lsdl(A, k)", ("A", "CLK", "VBIAS"), ("Q_N",),
-             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "next_state": "A"}, liberty=False),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "bias": _KEEPER, "next_state": "A"}, liberty=False),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"
+
+
+def lsdl_bias(cell: str) -> float:
+    """An LSDL cell's operating bias as VPWR - VBIAS (V), from its registry spec."""
+    s = CELLS.get(cell)
+    if s is None or s.kind != "lsdl":
+        raise KeyError(f"{cell!r} is not an LSDL cell of the registry")
+    return -s.seq["bias"]["VBIAS"]
 
 
 def spec(name: str) -> CellSpec:

@@ -100,9 +100,8 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             slews = [slews[i] for i in QUICK["slew_index"]]
         notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
         # analog bias pins: the DC level every run held them at (resim checks it)
-        biases = sorted({(p, dv) for c in cells for p, dv in
-                         (getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or {}).items()})
-        notes += [bias_note(p, dv) for p, dv in biases]
+        notes += [bias_note(c, p, dv) for c in cells for p, dv in
+                  sorted((getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or {}).items())]
         if missing:
             notes.append("INCOMPLETE: characterization failed for "
                          + " ".join(c for c, _e in missing) + "; these cells are missing: "
@@ -114,9 +113,9 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
     return libs
 
 
-def bias_note(pin, dv):
-    """The Liberty header line that records a bias pin's DC level."""
-    return f"BIAS: {pin} held at VPWR {dv:+.3f} V (DC) in every run"
+def bias_note(cell, pin, dv):
+    """The Liberty header line that records a cell's bias pin DC level."""
+    return f"BIAS: {cell} {pin} held at VPWR {dv:+.3f} V (DC) in every run"
 
 
 def build_lib(cells, netlist_dir, gds_dir, corner, temp, vdd, workdir, jobs, log, **kw):

@@ -306,8 +306,8 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
     cell = spec.name
     head = open(lib_path).read(4000)
     for p, dv in (spec.seq.get("bias") or {}).items():
-        if bias_note(p, dv) not in head:
-            raise SystemExit(f"{lib_path}: its header does not say {bias_note(p, dv)!r}: the "
+        if bias_note(cell, p, dv) not in head:
+            raise SystemExit(f"{lib_path}: its header does not say {bias_note(cell, p, dv)!r}: the "
                              f"Liberty was made at another bias than the registry's "
                              f"(regenerate it: make lsdl-lib)")
     cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}

@@ -31,13 +31,14 @@ import subprocess
 import sys
 import time
 
-from ..library import LSDL_BIAS_DELTA
+from ..library import lsdl_bias
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
-OP_DELTA = LSDL_BIAS_DELTA   # the library's one operating bias, VDD - OP_DELTA (ocsel/library.py)
+# operating bias VDD - delta: per cell from the registry (library.lsdl_bias:
+# minder 0.5 V, keeper 0.7 V), unless --op-delta sets one for all cells
 GLITCH_LIMIT = 0.10     # fraction of VDD (the paper's limit)
 SPEED_LIMIT = 1.10      # speed side: dfall <= 1.10 x its feedback-off value
 HOLD_LEVEL = 0.90       # dyn (or Q_N) >= 0.9 VDD
@@ -121,17 +122,22 @@ def vs(v):
 class Ctx:
     """What every bench needs: netlists, probed node, corners, configuration."""
 
-    def __init__(self, netlists, nodes, mode, out, op_delta=OP_DELTA, seed=MC_SEED):
+    def __init__(self, netlists, nodes, mode, out, op_delta=None, seed=MC_SEED):
         self.netlists, self.nodes, self.mode, self.out = netlists, nodes, mode, out
         self.cfg = CONFIGS[mode]
-        self.op_delta, self.seed = op_delta, seed
+        self.op_delta = {c: (lsdl_bias(c) if op_delta is None else op_delta) for c in netlists}
+        self.seed = seed
         self._fn = None
 
     def kw(self, cell):
         return dict(path=self.netlists[cell], dyn=self.nodes[cell])
 
-    def vb(self, c):
-        return round(c.vdd - self.op_delta, 4)
+    def vb(self, c, cell):
+        """VBIAS of `cell` at corner c (its operating bias)."""
+        return round(c.vdd - self.op_delta[cell], 4)
+
+    def op_text(self):
+        return ", ".join(f"{c.replace('ocsel__', '')} VDD - {d} V" for c, d in self.op_delta.items())
 
 
 def kind(cell, path):
@@ -178,7 +184,7 @@ def _function_rows(ctx):
         vec = all_pairs(cell)
         for r in ctx.cfg["function"]:
             c = BY_ROLE[r]
-            pts = [(c.temp, c.vdd, ctx.vb(c), "op"), (c.temp, c.vdd, c.vdd, "off")]
+            pts = [(c.temp, c.vdd, ctx.vb(c, cell), "op"), (c.temp, c.vdd, c.vdd, "off")]
             jobs.append((f"fn_{cell}_{r}", b.function_deck(cell, c.section, pts, vec=vec, **ctx.kw(cell))))
             keys.append((cell, r))
     res = {}
@@ -238,7 +244,7 @@ def bench_hold(ctx):
     for cell in ctx.netlists:
         for v in off_vectors(cell):
             for sec in sorted({BY_ROLE[r].section for r in ctx.cfg["hold"]}):
-                pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, ctx.vb(BY_ROLE[r]), r)
+                pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, ctx.vb(BY_ROLE[r], cell), r)
                        for r in ctx.cfg["hold"] if BY_ROLE[r].section == sec]
                 jobs.append((f"hold_{cell}_{vs(v)}_{sec}",
                              b.long_eval_deck(cell, sec, pts, tl, vec=v, **ctx.kw(cell))))
@@ -380,7 +386,7 @@ def bench_window(ctx):
     roles = ctx.cfg["window"]
     step = ctx.cfg["window_step"]
     speed, hold = window_rows(ctx, roles, step)
-    out = {"limit": f"the operating bias (VDD - {ctx.op_delta} V) inside the window of every corner run; "
+    out = {"limit": f"the operating bias ({ctx.op_text()}) inside the window of every corner run; "
                     f"window = [hold edge, speed edge] in VDD - bias: hold edge = smallest VDD - bias at which the "
                     f"stopped latch (CLK high, tree off, every tree-off vector, DC = infinite time) keeps dyn "
                     f">= 0.9 VDD (Q_N if the dynamic node is not known); speed edge = largest VDD - bias up to "
@@ -393,19 +399,20 @@ def bench_window(ctx):
         for r in roles:
             c = BY_ROLE[r]
             he, se, fe = edges(speed[cell][r], hold[cell][r], c.vdd)
-            inside = he <= ctx.op_delta <= se
+            od = ctx.op_delta[cell]
+            inside = he <= od <= se
             cd["corners"][r] = dict(hold_edge=he, speed_edge=se, func_edge=fe, vdd=c.vdd,
                                     bias_lo=c.vdd - se if math.isfinite(se) else (0.0 if se > 0 else None),
                                     bias_hi=c.vdd - he if math.isfinite(he) else None,
                                     dfall_off=speed[cell][r][0.0]["dfall"],
-                                    dfall_op=min(speed[cell][r].items(), key=lambda kv: abs(kv[0] - ctx.op_delta))[1]["dfall"],
+                                    dfall_op=min(speed[cell][r].items(), key=lambda kv: abs(kv[0] - od))[1]["dfall"],
                                     window=he <= se, pass_=inside)
             lo, hi = max(lo, he), min(hi, se)
 
             def f(x):
                 return "VDD (bias 0 ok)" if x == math.inf else ("never" if x == -math.inf else f"{x:.2f}")
             print(f"window   {cell:20} {r:10} {tag(c):18} VDD-bias {f(he)} .. {f(se)} V "
-                  f"(functional to {f(fe)})  op {ctx.op_delta} {_mark(inside)}")
+                  f"(functional to {f(fe)})  op {od} {_mark(inside)}")
         common = lo <= hi
         cd.update(common_lo=lo, common_hi=hi, common=common,
                   gap=None if common else lo - hi,
@@ -427,7 +434,7 @@ def bench_mc(ctx):
         for r in ctx.cfg["mc"]:
             c = BY_ROLE[r]
             seed = ctx.seed + 1000 * list(b.CELLS).index(cell) + ALL.index(r)
-            jobs.append((f"mc_{cell}_{r}", b.mc_deck(cell, c.section + "_mm", c.temp, c.vdd, ctx.vb(c), n, seed,
+            jobs.append((f"mc_{cell}_{r}", b.mc_deck(cell, c.section + "_mm", c.temp, c.vdd, ctx.vb(c, cell), n, seed,
                                                      short_vectors(cell), off_vectors(cell), **ctx.kw(cell))))
             keys.append((cell, r, seed))
     out = {"limit": "every sample passes both window sides at the operating bias: hold = static dyn (Q_N) >= "
@@ -596,7 +603,7 @@ def bench_pulse(ctx):
         for r in ctx.cfg["pulse"]:
             c = BY_ROLE[r]
             for mode in ("high", "low"):
-                jobs.append((f"pw_{cell}_{r}_{mode}", b.pulse_deck(cell, c.section, [(c.temp, c.vdd, ctx.vb(c), r)],
+                jobs.append((f"pw_{cell}_{r}_{mode}", b.pulse_deck(cell, c.section, [(c.temp, c.vdd, ctx.vb(c, cell), r)],
                                                                    widths, mode, **ctx.kw(cell))))
                 keys.append((cell, r, mode))
     out = {"limit": f"shortest clock-high and clock-low pulse (width at VDD/2, {b.SLEW*1e12:.0f} ps edges) from "
@@ -683,7 +690,9 @@ def plot(name, data, path):
                     ax.plot([lo, hi], [y, y], lw=4, color=f"C{j}", label=short[c] if i == 0 else None)
                 else:
                     ax.plot([lo if math.isfinite(lo) else 0], [y], "x", color=f"C{j}")
-        ax.axvline(data["op_delta"], color="r", ls="--", lw=1, label="operating")
+        ods = data["op_delta"] if isinstance(data["op_delta"], dict) else {"": data["op_delta"]}
+        for k, od in enumerate(sorted(set(ods.values()))):
+            ax.axvline(od, color="r", ls="--", lw=1, label="operating" if k == 0 else None)
         ax.set_yticks(range(len(roles)))
         ax.set_yticklabels(roles, fontsize=8)
         ax.set_xlabel("VDD - bias (V): hold edge .. speed edge")
@@ -751,7 +760,8 @@ def parse_args(argv):
     g.add_argument("--ci", action="store_const", dest="mode", const="ci")
     ap.add_argument("--bench", default=",".join(BENCHES), help="comma list of " + ",".join(BENCHES))
     ap.add_argument("--out", default=os.path.join("build", "lsdl"))
-    ap.add_argument("--op-delta", type=float, default=OP_DELTA, help="operating bias VDD - bias (V)")
+    ap.add_argument("--op-delta", type=float, default=None,
+                    help="operating bias VDD - bias (V) for every cell (default: each cell's from the registry)")
     ap.add_argument("--seed", type=int, default=MC_SEED)
     ap.add_argument("--mc-n", type=int, default=None, help="override the Monte Carlo sample count")
     a = ap.parse_args(argv)
@@ -793,14 +803,14 @@ def main(argv=None):
     kinds = {c: kind(c, p) for c, p in netlists.items()}
     label = "/".join(sorted(set(kinds.values()))) + f" netlists, --{a.mode}"
     rev = git_rev()     # once, at the start: the code that ran
-    print(f"LSDL margins ({label}); commit {rev}; operating bias VDD - {a.op_delta} V")
+    print(f"LSDL margins ({label}); commit {rev}; operating bias {ctx.op_text()}")
     for c in netlists:
         print(f"  {c}: {kinds[c]} {os.path.relpath(netlists[c], ROOT)} dyn={nodes[c] or '(unknown: judged from Q_N)'}")
     allok = True
     for name in benches:
         t0 = time.time()
         res = globals()[f"bench_{name}"](ctx)
-        res.update(bench=name, mode=a.mode, commit=rev, op_delta=a.op_delta, label=label,
+        res.update(bench=name, mode=a.mode, commit=rev, op_delta=ctx.op_delta, label=label,
                    wall_s=round(time.time() - t0, 1),
                    netlists={c: dict(path=os.path.relpath(p, ROOT), kind=kinds[c], dyn=nodes[c])
                              for c, p in netlists.items()},

@@ -80,6 +80,13 @@ def edge(x):
     return f"{x:.2f}"
 
 
+def _op(od):
+    """The operating bias of the JSON: one number (older runs, --op-delta) or per cell."""
+    if isinstance(od, dict):
+        return ", ".join(f"`{c}` VDD - {d} V" for c, d in od.items())
+    return f"VDD - {od} V"
+
+
 def render(data, img_rel):
     any_j = next(iter(data.values()))
     kinds = sorted({n["kind"] for j in data.values() for n in j["netlists"].values()})
@@ -87,7 +94,7 @@ def render(data, img_rel):
     modes = sorted({j["mode"] for j in data.values()})
     L = [f"# LSDL latch margins (benches 1-7)\n",
          f"Commit {git_rev()} (report written); benches ran at {', '.join(commits)}; "
-         f"sweep --{'/'.join(modes)}; netlists: **{', '.join(kinds)}**; operating bias VDD - {any_j['op_delta']} V.\n"]
+         f"sweep --{'/'.join(modes)}; netlists: **{', '.join(kinds)}**; operating bias {_op(any_j['op_delta'])}.\n"]
     if "extracted" not in kinds:
         L.append("> **Draft on the hand schematics (no parasitics), not on extracted layouts.** "
                  "Rerun on build/ext/<cell>/<cell>.rc.spice when the layouts exist (docs/lsdl_margins.md).\n")

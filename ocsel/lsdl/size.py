@@ -24,11 +24,11 @@ import math
 import sys
 import time
 
-from ..library import LSDL_BIAS_DELTA
+from ..library import lsdl_bias
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
 
-OP_DELTA = LSDL_BIAS_DELTA   # the library's operating bias (ocsel/library.py)
+# operating bias: each cell's from the registry (library.lsdl_bias)
 DELTAS = [round(0.1 * i, 2) for i in range(0, 20)]
 HOLD_DELTAS = (None, 0.0, 0.1, 0.2, 0.3, 0.4)   # None: minder/keeper removed
 MINDER_CANDIDATES = {
@@ -116,11 +116,11 @@ def print_window(cell, res):
     return lo, hi
 
 
-def print_speed(cell, speed, deltas=(0.0, OP_DELTA, None)):
+def print_speed(cell, speed):
     print(f"\n== {cell}: function and timing (CLK->Q_N, {b.CLOAD*1e15:.0f} fF, {b.PERIOD*1e9:.0f} ns clock)")
     print(f"{'corner':11} {'VDD-bias':>8} {'func':>5} {'dfall ps':>8} {'drise ps':>8} {'glitch %':>8} {'prech ps':>8}")
     for r, s in speed.items():
-        for d in (0.0, OP_DELTA, max(s)):
+        for d in (0.0, lsdl_bias(cell), max(s)):
             m = s[d]
             print(f"{r:11} {d:8.2f} {'ok' if not m['fail'] else 'FAIL':>5} {ps(m['dfall']):>8} {ps(m['drise']):>8} "
                   f"{m['glitch']*100:8.2f} {ps(m['precharge']):>8}")

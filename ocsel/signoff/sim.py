@@ -9,7 +9,7 @@ output at the end of its vector.  Pass: every output within MARGIN x VDD
 of the rail the model asks for.
 
 LSDL latches: the clocked bench of the sequential cells with VBIAS held
-at VPWR - library.LSDL_BIAS_DELTA; Q_N checked after each rising clock and again while it
+at VPWR - library.lsdl_bias(cell); Q_N checked after each rising clock and again while it
 holds in the next clock-low phase.
 
 Cells without logic (tap, fill): a DC test on the extracted netlist:
@@ -266,16 +266,13 @@ def check_seq(cell, netlist, verilog, outdir, corners, clock=None, data=None, bi
     return res
 
 
-LSDL_BIAS = library.LSDL_BIAS_DELTA    # VBIAS = VPWR - this, the library's one operating bias
-
-
 def check_lsdl(cell, netlist, verilog, outdir, corners):
-    """LSDL latch: check_seq with VBIAS held at VPWR - LSDL_BIAS and the
+    """LSDL latch: check_seq with VBIAS held at VPWR - library.lsdl_bias(cell) and the
     output checked again late in the next clock-low phase."""
     s = library.spec(cell)
     data = [i for i in s.inputs if i not in ("CLK", "VBIAS")]
     return check_seq(cell, netlist, verilog, outdir, corners, clock="CLK", data=data,
-                     bias={"VBIAS": LSDL_BIAS}, hold=True, tag="lsdl")
+                     bias={"VBIAS": library.lsdl_bias(cell)}, hold=True, tag="lsdl")
 
 
 def ext_nodes(extfile: str) -> tuple[set, str | None]:
