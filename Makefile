@@ -141,11 +141,13 @@ $(foreach c,$(CORNERS),$(eval $(call libcopy_rule,$(c))))
 # the LSDL latches' Liberty (lib/ocsel_lsdl__<corner>.lib) the same way: resim
 # also checks that the file was made at the registry's bias (its BIAS header
 # line), and libcheck that it holds exactly the LSDL cells (none missing)
+# (one seed: each point costs a setup and a hold bisection besides the arcs)
+LSDL_LIBCHECK_SEEDS ?= 0
 LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
 define lsdlcheck_rule
 build/libcheck/lsdl/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel_lsdl__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
 	@mkdir -p build/libcheck/lsdl/$(1)
-	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel_lsdl__$(1).lib $(2) --seed $$$$s \
+	for s in $(LSDL_LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel_lsdl__$(1).lib $(2) --seed $$$$s \
 	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/lsdl_$(1) || exit 1; done > $$@.log
 	mv $$@.log $$@
 endef

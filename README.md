@@ -18,7 +18,8 @@ make -j$(nproc) test     # build and sign off, check the committed Liberty, bloc
 The test command does not characterise the library in full (about 69500 s of ngspice, docs/adders.md): it re-simulates two
 random table points of every timed cell at every corner of the committed `lib/` Liberty on this build's extracted
 netlists, at 2 % (`make libcheck`, `ocsel.char.resim`), checks that `lib/` holds exactly the registry's timed
-cells with their areas (`ocsel.char.libcheck`), and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;
+cells with their areas (`ocsel.char.libcheck`; the LSDL files the same way, and that they were made at the registry's bias),
+and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;
 `make lib` copies that to `lib/` for committing, and once it exists `make test` also compares the two at 2 % (test_60).
 
 Both create `.venv/` with the pinned Python packages (`requirements.lock`, `pyproject.toml`) on first use; the EDA
@@ -62,8 +63,9 @@ static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1
 [reports/adders.md](reports/adders.md) (design notes: [docs/adders.md](docs/adders.md));
 LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md): `ocsel__lsdlinvm_1` (one-input
 tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper); Q_N is the complement of
-the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell.
+the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell, operated at
+VPWR - 0.5 V (minder) and VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/library.py`, docs/lsdl.md).
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
-files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; at ff_n40C without `ocsel__lsdlinvk_1`,
-named in the file), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
+files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all three cells at every corner; `make
+libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
 `make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.

@@ -28,14 +28,15 @@ The output is the complement of the tree function (dyn = !f, out_b = f, Q_N = !f
 | XEVAL_A (_B) | nfet_01v8_lvt (flavour parameter of the bench) | dyn-…-nf, gates A (B) | evaluation tree |
 | XFOOT | nfet | nf-VGND, gate CLK | foot: no evaluate during precharge |
 | XMIND_B, XMIND_G | pfet | VPWR-XMIND_B(gate VBIAS)-mnd-XMIND_G(gate VGND)-dyn | minder: constant trickle set by VPWR-VBIAS |
-| XKEEP_R, XKEEP_F | pfet | VPWR-XKEEP_R(gate VBIAS)-kp-XKEEP_F(gate out_b)-dyn | keeper form |
+| XKEEP_F, XKEEP_R | pfet | VPWR-XKEEP_F(gate out_b)-kp-XKEEP_R(gate VBIAS)-dyn | keeper form (order: below) |
 | XPRED_P | pfet | VPWR-out_b, gate dyn | predriver p |
 | XPRED_N, XHDR | nfet | out_b-XPRED_N(gate dyn)-hn-XHDR(gate CLK)-VGND | predriver n; header at the rail side, so dyn rising in precharge cannot pull out_b |
 | XFB_N | nfet | hn-VGND, gate Q_N | feedback n (parallel to the header): holds out_b low while CLK is low |
 | XFB_P, XCUT | pfet | VPWR-XFB_P(gate Q_N)-fp-XCUT(gate CLK)-out_b | feedback p, cut while CLK is high so it never fights XPRED_N |
 | XOUT_N, XOUT_P | n/pfet | out_b -> Q_N | output driver (inv_1 sizes) |
 
-The bias device sits at VPWR so that its Vgs is exactly VPWR-VBIAS; that is why the window is best stated as VDD - bias.
+The minder's bias device sits at VPWR so that its Vgs is exactly VPWR-VBIAS; that is why the window is best stated as VDD - bias.
+In the keeper the order is the other way round (switched device at VPWR, reference device at dyn; see "Keeper order and the operating bias").
 
 ## Corner table (`ocsel/lsdl/corners.py`)
 
@@ -87,7 +88,7 @@ Keeper: 0.42 L0.15 gave no speed edge, and L0.30 was weaker (hold edge 0.39 V). 
 | lsdlinvk_1 | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
 
 Common bias window (VDD - bias): mind_1 0.17 .. 1.00 V, and2m 0.08 .. 0.90 V, keep_1 0.18 .. 1.40 V. Per-corner edges are in the bench output.
-Operating point used by the test: VDD - 0.4 V. Minder current with dyn low at VDD-0.17 / -0.4 / -1.0: typ 0.002 / 0.037 / 19.3 uA; leaky 0.035 / 0.33 / 25.0 uA; leaky_ff 0.81 / 4.5 / 50.8 uA; fight 0.37 / 2.75 / 43.8 uA.
+Operating point of this sizing run: VDD - 0.4 V (the library's operating biases are now VDD - 0.5 V for the minder and VDD - 0.7 V for the keeper reference, below). Minder current with dyn low at VDD-0.17 / -0.4 / -1.0: typ 0.002 / 0.037 / 19.3 uA; leaky 0.035 / 0.33 / 25.0 uA; leaky_ff 0.81 / 4.5 / 50.8 uA; fight 0.37 / 2.75 / 43.8 uA.
 
 Static hold (clock stopped high, tree off, 1 ms):
 - Without a minder: 4.58 us (leaky), 4.90 us (leaky_hv), 279 us (leaky_warm), held at leaky_ff.
@@ -97,3 +98,38 @@ Static hold (clock stopped high, tree off, 1 ms):
 
 Minder response (dyn low, I at bias 0 / I at bias VDD): typ 88 uA / 0.48 nA (ratio 1.8e5), leaky 6.1e3, leaky_ff 396. The damaged case (gate open) gives a ratio of 1.0.
 The hold bench alone does not catch an open minder gate at VDD-referenced biases. The response check does, so the test uses both.
+
+## Keeper order and the operating bias
+
+The operating bias is one number per form, in the registry (`LSDL_BIAS_DELTA` and `lsdl_bias(cell)` in
+`ocsel/library.py`), and every view and bench takes it from there (the sign-off sim, the Liberty, the margin benches,
+`ocsel.lsdl.size`): **minder bias VBIAS = VPWR - 0.5 V**, **keeper reference VBIAS = VPWR - 0.7 V**. Both are inside every
+measured window of their cells; in a block the two forms' VBIAS pins go to two nets.
+
+Why the keeper cell changed. The first keeper, VPWR-XKEEP_R[VBIAS]-kp-XKEEP_F[out_b]-dyn, failed the hold bench's dyn
+criterion at leaky_warm (sf/25C/1.98V): when out_b falls at the clock edge it couples dyn down through the predriver (both
+forms) and XKEEP_F's channel charge comes out of dyn (keeper only); the subthreshold reference device then needs hundreds
+of ns to restore dyn (docs/lsdl_liberty.md has the cause split). With the switched device at VPWR
+(VPWR-XKEEP_F[out_b]-kp-XKEEP_R[VBIAS]-dyn) XKEEP_F draws that charge from VPWR and kp, and XKEEP_R, whose gate sits at DC,
+separates kp from dyn. What is left is the predriver coupling, which a stronger reference restores faster.
+Measured with `python -m ocsel.lsdl.margins --full --bench hold --op-delta D` (1 ms evaluate, the four leaky corners),
+worst corner leaky_warm; the dyn minimum is from 10 ns after the edge (the limit is 0.9 VDD = 1.782 V):
+
+| keeper netlist | D = 0.4 | 0.5 | 0.6 | 0.7 |
+|---|---|---|---|---|
+| schematic, first order (`tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice`) | FAIL, dyn back after 1.01 us | | FAIL, 57.3 ns | |
+| schematic, switched device at VPWR | FAIL, 398 ns | FAIL, 92.1 ns | FAIL, 22.9 ns | pass, 1.978 V |
+| extracted, first order (reports/lsdl_latch.md at 8e97313) | FAIL, 846 ns | | | |
+| extracted, switched device at VPWR | FAIL, 145 ns | FAIL, 33 ns | pass, 1.817 V | **pass, 1.969 V** |
+
+Why two numbers and not one. A single bias of VDD - 0.6 V (tried first: it passes every hold bench on the extracted cells)
+makes the minder recharge a discharged node within a few ns at ss_100C once the tree turns off while CLK is high; the
+Liberty's setup/hold probe of a captured 1 in a minder cell (`ocsel/char/seq.py`, whose CLK high phase grows with the
+bracket) then never brackets ("setup/hold of A not bracketed within +-10.50 ns", invm, ss_100C, slowest slews), and the
+hold_falling limit of a falling input (docs/lsdl_liberty.md: -9.8 ns at ss_100C and VDD - 0.5 V) would shrink to a few ns.
+The minder's strength is a hold-time trade; the keeper's reference is not (the keeper is off while out_b is high, so it
+never recharges a discharged node). So the minder stays at VDD - 0.5 V (inside its window 0.17/0.18 .. 1.00/0.90 V, near
+the middle), and the keeper reference is VDD - 0.7 V: the hold margin of the table above, inside the new keeper's window
+(reports/lsdl_latch.md). With the new order the keeper cell's CLK->Q windows settle at ff_n40C too (the first order never
+did, docs/lsdl_liberty.md), so its Liberty is complete and it no longer needs long characterisation windows (`settle_ns`
+removed).

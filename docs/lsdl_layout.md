@@ -23,7 +23,7 @@ p:  Q_N [out_b] VPWR [CLK] dyn  [VGND] mnd [VBIAS] VPWR [x]  out_b [CLK] fp   [Q
 - The lvt tree has no p partner: the p strip breaks over it. lvtn covers only the tree gates, with 0.18 of enclosure (lvtn.4b). The last tree gate keeps 0.415 from the foot (Magic's lvtn.3b in the S/D direction).
 - `hn` appears twice on the n strip (header drain, feedback/predriver node) and is joined on met1 track 1. Other runs: Q_N on 0.925, dyn on 1.25, CLK on 2.035 (track 5), out_b on 2.775 (track 7), and VBIAS locally at 1.665 under the strip.
 - NAND: `[A] - [B]` (both 0.84, lvt) in place of `[A]`. Their contacts sit above the template row (y 1.52, licon.14 from the 0.84 diffusion), 0.33 apart. B's pin holds the track to its right. A's pin rises over the p-strip break and turns right above B's pad to the track between the gates.
-- Keeper: `[VBIAS] kp [out_b]` (0.84 each) in place of the minder pair. Both pads are in the template row, so those two gates are 0.33 apart, and the keeper gate's li1 stub rises to the out_b run.
+- Keeper: `dyn [VBIAS] kp [out_b] VPWR` (0.84 each) in place of the minder pair: the reference device beside dyn, the switched device at the VPWR contact (docs/lsdl.md says why). The VBIAS pad is in the template row beside the dyn contact and its li1 stub rises to the met2 strip; the out_b pad is raised like the minder's VBIAS pad and its li1 stub rises beside the VPWR contact to the out_b run. The two gates are 0.33 apart.
 - A diffusion island may change height. At a contact, the taller device's diffusion stops 0.25 past its gate (poly.7) and the contact holds licons only in the shorter height. In a series node (tree 0.64 to foot 0.84), the step sits 0.25 in front of the taller gate.
 
 ## What binds the width
@@ -32,11 +32,11 @@ The width is the column sequence: 8 gate columns (9 in the NAND), two of them ov
 
 - invm: the columns need 5.22 um, so 11 sites (5.28).
 - nand2m: the columns need 5.70 um, so 12 sites.
-- invk: the columns need 5.345 um, 0.065 over 11 sites. The keeper gate needs a pad in the row (0.33 to the VBIAS gate instead of 0.27) and a stub to out_b (0.18 beside dyn). Reaching 11 sites would take a different place for the keeper gate contact; it is not tried yet.
+- invk: the columns need 5.345 um, 0.065 over 11 sites. Both keeper gates need a pad (0.33 apart instead of 0.27) and each a stub beside a contact column (0.18). Reaching 11 sites would take a different place for the keeper gate contact; it is not tried yet.
 
 ## Sign-off
 
-Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/sim.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at VPWR - 0.5 V. Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
+Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/sim.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at the cell's operating bias (VPWR - 0.5 V minder, VPWR - 0.7 V keeper). Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
 
 Tests: `tests/test_86_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the tree only, li1 pins on tracks, each also run on a damaged copy that must fail).
 

@@ -25,9 +25,9 @@ seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "A&B",
        "bias": {"VBIAS": -0.5}, "domino": True, "recharge": True};   function Q_N = "IQN"
 ```
 IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
-`bias` holds VBIAS at VPWR - 0.5 V (DC) in every run at every corner. That is the minder working point, inside every measured window of `docs/lsdl.md`. The keeper form uses the same offset.
+`bias` holds VBIAS at the cell's operating bias (DC) in every run at every corner: VPWR - 0.5 V for the minder cells, VPWR - 0.7 V for the keeper cell (`LSDL_BIAS_DELTA` in `ocsel/library.py`; docs/lsdl.md says why). Each file says so in its header, one line per cell (`BIAS: ocsel__lsdlinvk_1 VBIAS held at VPWR -0.700 V (DC) in every run`); `ocsel.char.resim` refuses a file whose line differs from the registry.
 `recharge` (the two minder cells, not the keeper cell): a discharged dynamic node is recharged by the minder while CLK is high once the tree turns off (below).
-`ocsel__lsdlinvk_1` has `settle_ns=30` (its slow recovery, below).
+The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones, below).
 
 ## What is measured (as for the flip-flop unless said)
 
@@ -58,7 +58,7 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
   - Each window must settle (less than 1 % of the charge in its last 10 %).
   - A bias pin that draws less than 0.05 fF is an error (the bias gate is not connected). `tests/cases/lsdl/ocsel__lsdlinvm_1.gate_open.spice` shows this.
   - This small-signal capacitance is what a bias generator drives. The charge that switching internal nodes couple into VBIAS each cycle is not in the Liberty.
-- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell with 1 ns windows still fails this check.
+- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell in its first form (below) with 1 ns windows failed this check (`tests/test_88`, `test_slow_recovery_is_not_settled`, on `tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice` at VPWR - 0.4 V); the cell as drawn now passes it.
 
 ## Limits and findings
 
@@ -81,7 +81,7 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 
   So at ss_100C the CLK high phase may last only about 10 ns after a falling input before the minder has recharged the node and Q_N has followed it. These are physics, not artefacts: the earlier schematic bench measured the recharge time (input edge to dyn at 50 %, CLK held high) as invm 26 / 6 / 105 ns and nand2m 28 / 7 / 112 ns at tt / ss / ff. B, the tree device next to the foot, gives longer times than A.
 - **Negative CLK->Q_N at ff_n40C**: on the schematic, invm at the 1.5 ns CLK slew gives CLK->Q_N rise -0.0096 ns (now accepted). The extracted netlists are slower (+0.101 ns for the same point), so the committed ff tables have no negative delay.
-- **Keeper form: droop and slow recovery of the dynamic node** (bench `build/droop2/run.py`, not committed; hold 1, then capture 0 with CLK held high; VBIAS = VDD - 0.5 V; Q_N 2 fF; dyn minimum, and time from the CLK edge until dyn is back at 99 % of VDD):
+- **Keeper form, first order (VPWR-XKEEP_R[VBIAS]-kp-XKEEP_F[out_b]-dyn, before ece9845): droop and slow recovery of the dynamic node.** This is why the keeper stack was turned round and its reference set to VDD - 0.7 V (docs/lsdl.md, "Keeper order and the operating bias"); the figures below are of the first order (bench `build/droop2/run.py`, not committed; hold 1, then capture 0 with CLK held high; VBIAS = VDD - 0.5 V; Q_N 2 fF; dyn minimum, and time from the CLK edge until dyn is back at 99 % of VDD):
 
   | netlist | corner | keeper cell: dyn min / t99 | minder cell (invm): dyn min / t99 |
   |---|---|---|---|
@@ -96,8 +96,8 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
   2. **The keeper's own switching device**: XKEEP_F (gate out_b, between kp and dyn) turns on while out_b falls, and its channel charge and gate overlap come out of dyn and kp: **1.392 -> 1.249 V**. kp falls with dyn (kp minimum = dyn minimum, 1.249 V), so XKEEP_R has to recharge both. With XKEEP_F's gate held at 0 instead (always on, no gate swing, kp tied to dyn all the time), dyn drops only to 1.598 V.
   3. **Why the minder droops less**: its XMIND_G (gate VGND) is always on, so the minder's middle node and channel are part of dyn's capacitance and the minder current flows from the first moment: 1.625 V.
   4. **Why the recovery is slow**: it is set by XKEEP_R alone, a 0.84 um p-FET with |Vgs| = 0.5 V (near or below threshold; at -40 C further below). With VBIAS = VDD - 0.7 V the same netlist recovers in 4.5 ns (t99) instead of 79 ns. At ff_n40C kp had not even recovered from the previous capture of 1 (1.39 V in the extracted netlist when the next capture starts). While dyn is low the predriver p-FET conducts against the predriver n and the header (-2.4 uA supply current at ff_n40C, schematic), which is what the window-energy settling check sees.
-  - **Possible device changes (not made; for the designer)**, measured on schematic variants: XKEEP_F 0.42 um: 1.316 V, t99 58 ns at tt (at ff_n40C still 1.77 V at 400 ns); XKEEP_R 1.08 um: t99 75 ns; XKEEP_R w=1.68 (as one device; the layout would need two fingers): t99 64 ns, ff_n40C 1.753 V at 400 ns. None of these makes ff_n40C settle within 100 ns; the reference voltage does (VBIAS = VDD - 0.7 V at ff_n40C: t99 28 ns after the edge). So within single-finger sizes no size change alone fixes ff_n40C; what does is more keeper current at the reference (a lower keeper VBIAS, inside the keeper window 0.18 .. 1.40 V of `docs/lsdl.md`), or an always-on element on dyn like the minder's. The schematic and layout are left as they are.
-  - **Characterization**: the keeper cell has 30 ns CLK->Q windows (`settle_ns`); a window that has not settled is rerun with 60 and then 120 ns (`DOMINO_SETTLE_MAX_NS`). Its energies include the recovery.
+  - **Possible device changes (not made; for the designer)**, measured on schematic variants: XKEEP_F 0.42 um: 1.316 V, t99 58 ns at tt (at ff_n40C still 1.77 V at 400 ns); XKEEP_R 1.08 um: t99 75 ns; XKEEP_R w=1.68 (as one device; the layout would need two fingers): t99 64 ns, ff_n40C 1.753 V at 400 ns. None of these makes ff_n40C settle within 100 ns; the reference voltage does (VBIAS = VDD - 0.7 V at ff_n40C: t99 28 ns after the edge). So within single-finger sizes no size change alone fixed ff_n40C. What was done: the switched device moved to VPWR (removes cause 2) and the keeper reference became VDD - 0.7 V (faster recovery from cause 1); the keeper cell then characterises at ff_n40C (alone, with its old 30 ns windows, at VDD - 0.6 and - 0.7 V: 166 s and 164 s) and with the default windows (the committed files).
+  - **Characterization of the first order**: it had 30 ns CLK->Q windows (`settle_ns`); a window that had not settled was rerun with 60 and then 120 ns (`DOMINO_SETTLE_MAX_NS`).
 - Q_N `fall_power` is negative at large loads. That is the library's convention (window energy minus 1/2 C V^2 for both edges), and `ocsel__dfxtp_1` shows the same.
 - Arcs and constraints assume VBIAS at its working point. The view does not model the bias window; `docs/lsdl.md` has it.
 - The Verilog models are plain posedge flops: they do not model the evaluate-while-high behaviour that hold_falling covers.
