@@ -108,7 +108,7 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
 |---|---|---|
 | function | tree gate on VGND (`tree_off`) | Q_N wrong |
 | glitch | tree device at L 1.0 (`slow_tree`): function still right | glitch far above 10 % |
-| hold | minder removed (`no_minder`), also judged from Q_N only; keeper at W 0.42 / L 4 (`weak_keeper`) | Q_N flips within 20 us at leaky |
+| hold | minder removed (`no_minder`), also judged from Q_N only; keeper at W 0.42 / L 20 (`weak_keeper`) | Q_N flips (no minder), dyn falls below 0.9 VDD after 5.3 us (weak keeper) at leaky |
 | hold (response) | minder gate floating (`gate_open`) | ratio about 1 |
 | window | `no_minder` (hold edge: never), lvt keeper W 5 (`strong_keeper`) | operating bias outside the window |
 | mc | `no_minder` (no sample holds), `strong_keeper` (no sample fast enough) | yield 0 |
