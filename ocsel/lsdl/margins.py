@@ -60,7 +60,7 @@ CONFIGS = {
                                                   300, 400, 500)],
     ),
     "ci": dict(
-        function=("typ", "slow_hot", "fast", "fight", "leaky"), hold=("leaky_ff", "leaky"), tlong=20e-6,
+        function=("typ", "slow_hot", "fast", "fight", "leaky"), hold=("leaky_ff", "leaky", "leaky_warm"), tlong=20e-6,
         window=("typ", "fight", "leaky", "leaky_warm"), window_step=0.2,
         mc=("fight", "leaky"), mc_n=10,
         keeper_hold=LEAKY, keeper_eval=("fight",), keeper_per_decade=4,

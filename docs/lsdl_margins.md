@@ -41,7 +41,7 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
 | bench | --full | --ci |
 |---|---|---|
 | function, glitch | all 9 | typ, slow_hot, fast, fight, leaky |
-| hold | the 4 leaky corners, 1 ms evaluate | leaky_ff, leaky, 20 us evaluate |
+| hold | the 4 leaky corners, 1 ms evaluate | leaky_ff, leaky, leaky_warm (where the first keeper failed), 20 us evaluate |
 | window | all 9, bias step 0.05 V | typ, fight, leaky, leaky_warm, step 0.2 V |
 | mc | all 9, 100 samples | fight, leaky, 10 samples |
 | keeper | hold side 4 leaky, speed side slow/slow_hot/fight, 8 points per decade | 4 leaky / fight, 4 per decade |
