@@ -85,7 +85,10 @@ Keeper: 0.42 L0.15 gave no speed edge, and L0.30 was weaker (hold edge 0.39 V). 
 |---|---|---|---|---|---|
 | lsdlinvm_1 (bias VDD-0.4) | 91.8/82.8 ps | 136.7/115.8 | 125.4/101.2 | 67.4/63.8 | 0.65 % |
 | lsdlnand2m_1 | 102.9/82.8 | 156.1/115.8 | 143.0/101.2 | 74.3/63.8 | 2.4 % (bias 0) |
-| lsdlinvk_1 | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
+| lsdlinvk_1 (first keeper order) | 97.1/92.8 | 142.7/133.2 | 130.1/118.9 | 72.0/69.7 | 0.47 % |
+
+These are the schematic numbers of the sizing run (bias VDD - 0.4 V, the keeper in its first order); the extracted figures
+at the operating biases are in reports/lsdl_latch.md.
 
 Common bias window (VDD - bias): mind_1 0.17 .. 1.00 V, and2m 0.08 .. 0.90 V, keep_1 0.18 .. 1.40 V. Per-corner edges are in the bench output.
 Operating point of this sizing run: VDD - 0.4 V (the library's operating biases are now VDD - 0.5 V for the minder and VDD - 0.7 V for the keeper reference, below). Minder current with dyn low at VDD-0.17 / -0.4 / -1.0: typ 0.002 / 0.037 / 19.3 uA; leaky 0.035 / 0.33 / 25.0 uA; leaky_ff 0.81 / 4.5 / 50.8 uA; fight 0.37 / 2.75 / 43.8 uA.
