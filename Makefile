@@ -141,8 +141,8 @@ $(foreach c,$(CORNERS),$(eval $(call libcopy_rule,$(c))))
 # the LSDL latches' Liberty (lib/ocsel_lsdl__<corner>.lib) the same way: resim
 # also checks that the file was made at the registry's bias (its BIAS header
 # line), and libcheck that it holds exactly the LSDL cells (none missing)
-# (one seed: each point costs a setup and a hold bisection besides the arcs)
-LSDL_LIBCHECK_SEEDS ?= 0
+# (each point: the CLK->Q runs of every data pin, a setup and a hold bisection)
+LSDL_LIBCHECK_SEEDS ?= 0 1
 LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
 define lsdlcheck_rule
 build/libcheck/lsdl/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel_lsdl__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp

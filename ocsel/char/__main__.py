@@ -100,8 +100,8 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             slews = [slews[i] for i in QUICK["slew_index"]]
         notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
         # analog bias pins: the DC level every run held them at (resim checks it)
-        notes += [bias_note(c, p, dv) for c in cells for p, dv in
-                  sorted((getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or {}).items())]
+        notes += [bias_note(c, p, dv) for c in cells
+                  for p, dv in sorted(getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or ())]
         if missing:
             notes.append("INCOMPLETE: characterization failed for "
                          + " ".join(c for c, _e in missing) + "; these cells are missing: "

@@ -375,7 +375,7 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
             simv[f"{p} {d}_capacitance"] = (
                 max(res[("cap", x)][0][f"clk_{d}"]["cap"] for x in datas) if p == ck
                 else res[("cap", p)][0][f"d_{d}"]["cap"])
-    for p in info.bias:
+    for p, _dv in info.bias:
         pg = _one(cg.sub("pin", p))
         for d in ("rise", "fall"):
             libv[f"{p} {d}_capacitance"] = float(pg.attr(f"{d}_capacitance"))
