@@ -810,7 +810,7 @@ def main(argv=None):
     for name in benches:
         t0 = time.time()
         res = globals()[f"bench_{name}"](ctx)
-        res.update(bench=name, mode=a.mode, commit=rev, op_delta=ctx.op_delta, label=label,
+        res.update(bench=name, mode=a.mode, commit=rev, op_delta=ctx.op_delta, label=label, procs=b.MAX_PROCS,
                    wall_s=round(time.time() - t0, 1),
                    netlists={c: dict(path=os.path.relpath(p, ROOT), kind=kinds[c], dyn=nodes[c])
                              for c, p in netlists.items()},

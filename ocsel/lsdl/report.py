@@ -80,6 +80,11 @@ def edge(x):
     return f"{x:.2f}"
 
 
+def _procs(data):
+    """The ngspice process limit the benches ran with (recorded since 54e6724; 3 before)."""
+    return max(j.get("procs", 3) for j in data.values())
+
+
 def _op(od):
     """The operating bias of the JSON: one number (older runs, --op-delta) or per cell."""
     if isinstance(od, dict):
@@ -224,7 +229,7 @@ def render(data, img_rel):
         L.append("`<=`: the shortest pulse tested passed (40 ps at VDD/2 is a triangle with 40 ps edges).\n")
     L.append("## Runtimes\n")
     L.append(", ".join(f"{b} {j['wall_s']:.0f} s" for b, j in data.items())
-             + f"; total {sum(j['wall_s'] for j in data.values()):.0f} s (at most 3 ngspice processes).\n")
+             + f"; total {sum(j['wall_s'] for j in data.values()):.0f} s (at most {_procs(data)} ngspice processes).\n")
     return "\n".join(L)
 
 

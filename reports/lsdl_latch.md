@@ -1,12 +1,12 @@
 # LSDL latch margins (benches 1-7)
 
-Commit affac3c+dirty (report written); benches ran at 7056244+dirty; sweep --full; netlists: **extracted**; operating bias VDD - 0.4 V.
+Commit f753772+dirty (report written); benches ran at 0580f92; sweep --full; netlists: **extracted**; operating bias `ocsel__lsdlinvm_1` VDD - 0.5 V, `ocsel__lsdlnand2m_1` VDD - 0.5 V, `ocsel__lsdlinvk_1` VDD - 0.7 V.
 
 Netlists:
 
 - `ocsel__lsdlinvm_1`: extracted `build/ext/ocsel__lsdlinvm_1/ocsel__lsdlinvm_1.rc.spice`, dynamic node `a_251_502.t1`
 - `ocsel__lsdlnand2m_1`: extracted `build/ext/ocsel__lsdlnand2m_1/ocsel__lsdlnand2m_1.rc.spice`, dynamic node `a_251_502.t0`
-- `ocsel__lsdlinvk_1`: extracted `build/ext/ocsel__lsdlinvk_1/ocsel__lsdlinvk_1.rc.spice`, dynamic node `a_251_502.t1`
+- `ocsel__lsdlinvk_1`: extracted `build/ext/ocsel__lsdlinvk_1/ocsel__lsdlinvk_1.rc.spice`, dynamic node `a_251_502.t0`
 
 Regenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-margins-ci`. Definitions, limits and why: docs/lsdl_margins.md. Corners (ocsel/lsdl/corners.py):
 
@@ -26,13 +26,13 @@ Regenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-mar
 
 | bench | result | per cell | wall |
 |---|---|---|---|
-| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 102 s |
+| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 31 s |
 | glitch | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 0 s |
-| hold | **FAIL** | invm_1 pass, nand2m_1 pass, invk_1 **FAIL** | 159 s |
-| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 1318 s |
-| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 2577 s |
+| hold | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 55 s |
+| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 527 s |
+| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 2395 s |
 | keeper | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 104 s |
-| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 356 s |
+| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 276 s |
 
 ## 1. Function
 
@@ -44,33 +44,33 @@ Vectors: every ordered pair (ocsel__lsdlinvm_1: 0 0 1 1 0; ocsel__lsdlnand2m_1: 
 
 | cell | corner | condition | CLK->Q_N fall (op) | CLK->Q_N rise (op) | precharge (op) | fall, feedback off | result |
 |---|---|---|---|---|---|---|---|
-| ocsel__lsdlinvm_1 | typ | tt/25C/1.80V | 155 ps | 146 ps | 250 ps | 155 ps | pass |
-| ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | 213 ps | 208 ps | 358 ps | 213 ps | pass |
-| ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | 226 ps | 202 ps | 323 ps | 226 ps | pass |
+| ocsel__lsdlinvm_1 | typ | tt/25C/1.80V | 155 ps | 146 ps | 248 ps | 155 ps | pass |
+| ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | 213 ps | 208 ps | 357 ps | 213 ps | pass |
+| ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | 227 ps | 202 ps | 315 ps | 226 ps | pass |
 | ocsel__lsdlinvm_1 | fast | ff/-40C/1.98V | 114 ps | 111 ps | 188 ps | 114 ps | pass |
-| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | 204 ps | 175 ps | 231 ps | 203 ps | pass |
-| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 128 ps | 115 ps | 177 ps | 128 ps | pass |
-| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 180 ps | 168 ps | 315 ps | 180 ps | pass |
-| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 141 ps | 131 ps | 258 ps | 141 ps | pass |
-| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 133 ps | 130 ps | 269 ps | 133 ps | pass |
-| ocsel__lsdlnand2m_1 | typ | tt/25C/1.80V | 173 ps | 148 ps | 295 ps | 173 ps | pass |
+| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | 205 ps | 176 ps | 220 ps | 203 ps | pass |
+| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 128 ps | 115 ps | 169 ps | 128 ps | pass |
+| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 180 ps | 168 ps | 308 ps | 180 ps | pass |
+| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 141 ps | 131 ps | 254 ps | 141 ps | pass |
+| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 133 ps | 130 ps | 268 ps | 133 ps | pass |
+| ocsel__lsdlnand2m_1 | typ | tt/25C/1.80V | 173 ps | 148 ps | 293 ps | 173 ps | pass |
 | ocsel__lsdlnand2m_1 | slow | ss/-40C/1.62V | 236 ps | 211 ps | 424 ps | 236 ps | pass |
-| ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | 258 ps | 204 ps | 380 ps | 258 ps | pass |
+| ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | 258 ps | 205 ps | 371 ps | 258 ps | pass |
 | ocsel__lsdlnand2m_1 | fast | ff/-40C/1.98V | 126 ps | 113 ps | 233 ps | 126 ps | pass |
-| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | 233 ps | 178 ps | 270 ps | 231 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 144 ps | 117 ps | 226 ps | 143 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 205 ps | 170 ps | 373 ps | 205 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 159 ps | 133 ps | 305 ps | 159 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 148 ps | 132 ps | 319 ps | 148 ps | pass |
-| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 167 ps | 162 ps | 199 ps | 167 ps | pass |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 231 ps | 230 ps | 295 ps | 231 ps | pass |
-| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 240 ps | 227 ps | 258 ps | 240 ps | pass |
-| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 124 ps | 121 ps | 145 ps | 124 ps | pass |
-| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 216 ps | 200 ps | 180 ps | 215 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 136 ps | 128 ps | 143 ps | 136 ps | pass |
-| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 193 ps | 186 ps | 252 ps | 193 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 151 ps | 145 ps | 206 ps | 151 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 143 ps | 142 ps | 220 ps | 143 ps | pass |
+| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | 234 ps | 178 ps | 256 ps | 231 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 144 ps | 117 ps | 218 ps | 143 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 205 ps | 170 ps | 365 ps | 205 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 159 ps | 133 ps | 301 ps | 159 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 148 ps | 132 ps | 318 ps | 148 ps | pass |
+| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 160 ps | 161 ps | 197 ps | 159 ps | pass |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 223 ps | 229 ps | 293 ps | 223 ps | pass |
+| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 231 ps | 225 ps | 259 ps | 226 ps | pass |
+| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 120 ps | 122 ps | 144 ps | 119 ps | pass |
+| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 209 ps | 196 ps | 196 ps | 202 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 131 ps | 127 ps | 145 ps | 129 ps | pass |
+| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 186 ps | 185 ps | 253 ps | 183 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 144 ps | 144 ps | 206 ps | 143 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 138 ps | 142 ps | 218 ps | 137 ps | pass |
 
 ## 2. Glitch
 
@@ -81,32 +81,32 @@ Limit: largest excursion of a Q_N that must stay put (held high or low through a
 | cell | corner | condition | glitch op (% VDD) | glitch off (% VDD) | result |
 |---|---|---|---|---|---|
 | ocsel__lsdlinvm_1 | typ | tt/25C/1.80V | 1.12 | 1.12 | pass |
-| ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | 1.14 | 1.14 | pass |
+| ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | 1.15 | 1.14 | pass |
 | ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | 1.22 | 1.21 | pass |
 | ocsel__lsdlinvm_1 | fast | ff/-40C/1.98V | 1.07 | 1.07 | pass |
 | ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | 1.24 | 1.22 | pass |
 | ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 1.16 | 1.13 | pass |
 | ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 1.17 | 1.16 | pass |
-| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 1.13 | 1.12 | pass |
-| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 1.10 | 1.10 | pass |
+| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 1.14 | 1.12 | pass |
+| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 1.09 | 1.10 | pass |
 | ocsel__lsdlnand2m_1 | typ | tt/25C/1.80V | 1.12 | 1.12 | pass |
 | ocsel__lsdlnand2m_1 | slow | ss/-40C/1.62V | 1.14 | 1.14 | pass |
 | ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | 1.22 | 1.21 | pass |
 | ocsel__lsdlnand2m_1 | fast | ff/-40C/1.98V | 1.06 | 1.06 | pass |
 | ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | 1.23 | 1.22 | pass |
-| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 1.46 | 1.44 | pass |
+| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 1.47 | 1.44 | pass |
 | ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 1.16 | 1.16 | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 1.13 | 1.13 | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 1.14 | 1.13 | pass |
 | ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 1.09 | 1.09 | pass |
-| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 1.12 | 1.12 | pass |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 1.14 | 1.14 | pass |
-| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 1.22 | 1.21 | pass |
-| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 1.07 | 1.07 | pass |
-| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 1.24 | 1.23 | pass |
-| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 1.16 | 1.14 | pass |
-| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 1.16 | 1.16 | pass |
-| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 1.14 | 1.13 | pass |
-| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 1.10 | 1.10 | pass |
+| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 1.13 | 1.10 | pass |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 1.12 | 1.12 | pass |
+| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 1.19 | 1.18 | pass |
+| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 1.07 | 1.05 | pass |
+| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 1.22 | 1.20 | pass |
+| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 1.15 | 1.12 | pass |
+| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 1.15 | 1.14 | pass |
+| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 1.13 | 1.10 | pass |
+| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 1.09 | 1.08 | pass |
 
 ## 3. Hold
 
@@ -118,24 +118,24 @@ Limit: evaluate phase of 1 ms with the tree off at the operating bias: Q_N never
 |---|---|---|---|---|---|---|---|---|
 | ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 0 | >= 1 ms | - | 1.980 | 1.980 | pass |
 | ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 0 | >= 1 ms | - | 1.619 | 1.620 | pass |
-| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | - | 1.970 | 1.979 | pass |
-| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | - | 1.838 | 1.979 | pass |
+| ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | - | 1.848 | 1.980 | pass |
 | ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 00 | >= 1 ms | - | 1.980 | 1.980 | pass |
 | ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 01 | >= 1 ms | - | 1.980 | 1.980 | pass |
 | ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 10 | >= 1 ms | - | 1.980 | 1.980 | pass |
-| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 00 | >= 1 ms | - | 1.618 | 1.620 | pass |
+| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 00 | >= 1 ms | - | 1.619 | 1.620 | pass |
 | ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 01 | >= 1 ms | - | 1.619 | 1.620 | pass |
-| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 10 | >= 1 ms | - | 1.617 | 1.620 | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 00 | >= 1 ms | - | 1.970 | 1.980 | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 01 | >= 1 ms | - | 1.968 | 1.979 | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 10 | >= 1 ms | - | 1.964 | 1.979 | pass |
-| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 00 | >= 1 ms | - | 1.841 | 1.980 | pass |
-| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 01 | >= 1 ms | - | 1.841 | 1.979 | pass |
-| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 10 | >= 1 ms | - | 1.826 | 1.980 | pass |
-| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 0 | >= 1 ms | 1.9 ns | 1.973 | 1.980 | pass |
-| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0 | >= 1 ms | 11.9 ns | 1.513 | 1.619 | pass |
-| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | 15.1 ns | 1.782 | 1.979 | **FAIL** dyn below 0.9 VDD from the clock edge until 15.1 ns (recovered) |
-| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | 846 ns | 1.585 | 1.979 | **FAIL** dyn below 0.9 VDD from the clock edge until 846 ns (recovered) |
+| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 10 | >= 1 ms | - | 1.619 | 1.620 | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 00 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 01 | >= 1 ms | - | 1.980 | 1.980 | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 10 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 00 | >= 1 ms | - | 1.851 | 1.980 | pass |
+| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 01 | >= 1 ms | - | 1.850 | 1.980 | pass |
+| ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 10 | >= 1 ms | - | 1.837 | 1.980 | pass |
+| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 0 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0 | >= 1 ms | - | 1.620 | 1.620 | pass |
+| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | 2.04 ns | 1.969 | 1.980 | pass |
 
 Minder response (CLK high, tree on, dyn low):
 
@@ -152,7 +152,7 @@ Longest hold measured (Q_N kept its state; shortest over corners and vectors; `>
 
 ## 4. Minder/keeper bias window
 
-Limit: the operating bias (VDD - 0.4 V) inside the window of every corner run; window = [hold edge, speed edge] in VDD - bias: hold edge = smallest VDD - bias at which the stopped latch (CLK high, tree off, every tree-off vector, DC = infinite time) keeps dyn >= 0.9 VDD (Q_N if the dynamic node is not known); speed edge = largest VDD - bias up to which every vector is right and CLK->Q_N falling <= 1.10 x its value with the feedback off (bias = VDD); resolution 0.05 V.
+Limit: the operating bias (lsdlinvm_1 VDD - 0.5 V, lsdlnand2m_1 VDD - 0.5 V, lsdlinvk_1 VDD - 0.7 V) inside the window of every corner run; window = [hold edge, speed edge] in VDD - bias: hold edge = smallest VDD - bias at which the stopped latch (CLK high, tree off, every tree-off vector, DC = infinite time) keeps dyn >= 0.9 VDD (Q_N if the dynamic node is not known); speed edge = largest VDD - bias up to which every vector is right and CLK->Q_N falling <= 1.10 x its value with the feedback off (bias = VDD); resolution 0.05 V.
 
 ![window](lsdl/window.png)
 
@@ -176,19 +176,19 @@ Limit: the operating bias (VDD - 0.4 V) inside the window of every corner run; w
 | ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 0.04 | 1.10 | VDD (bias 0 ok) | 0.52 .. 1.58 | 205 ps | pass |
 | ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 0.06 | 1.30 | VDD (bias 0 ok) | 0.68 .. 1.92 | 159 ps | pass |
 | ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 0.18 | 1.55 | VDD (bias 0 ok) | 0.43 .. 1.80 | 148 ps | pass |
-| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 0.00 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.80 | 167 ps | pass |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 0.06 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.56 | 231 ps | pass |
-| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 0.00 | 1.45 | VDD (bias 0 ok) | 0.17 .. 1.62 | 240 ps | pass |
-| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 0.04 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.94 | 124 ps | pass |
-| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 0.00 | 1.35 | VDD (bias 0 ok) | 0.27 .. 1.62 | 215 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 0.00 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.98 | 136 ps | pass |
-| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0.05 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.57 | 193 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0.06 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.92 | 151 ps | pass |
-| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0.18 | VDD (bias 0 ok) | VDD (bias 0 ok) | 0.00 .. 1.80 | 143 ps | pass |
+| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 0.00 | 1.50 | VDD (bias 0 ok) | 0.30 .. 1.80 | 159 ps | pass |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 0.07 | 1.50 | VDD (bias 0 ok) | 0.12 .. 1.55 | 223 ps | pass |
+| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 0.00 | 1.15 | VDD (bias 0 ok) | 0.47 .. 1.62 | 226 ps | pass |
+| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 0.04 | 1.85 | VDD (bias 0 ok) | 0.13 .. 1.94 | 119 ps | pass |
+| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 0.00 | 1.05 | VDD (bias 0 ok) | 0.57 .. 1.62 | 202 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | 0.00 | 1.45 | VDD (bias 0 ok) | 0.53 .. 1.98 | 129 ps | pass |
+| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0.05 | 1.30 | VDD (bias 0 ok) | 0.32 .. 1.57 | 183 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0.06 | 1.55 | VDD (bias 0 ok) | 0.43 .. 1.92 | 143 ps | pass |
+| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0.18 | 1.75 | VDD (bias 0 ok) | 0.23 .. 1.80 | 137 ps | pass |
 
 - `ocsel__lsdlinvm_1`: common window VDD - bias 0.17 .. 1.00 V; a bias inside every corner's window: VDD - 0.58 V.
 - `ocsel__lsdlnand2m_1`: common window VDD - bias 0.18 .. 0.90 V; a bias inside every corner's window: VDD - 0.54 V.
-- `ocsel__lsdlinvk_1`: common window VDD - bias 0.18 .. 1.35 V; a bias inside every corner's window: VDD - 0.77 V.
+- `ocsel__lsdlinvk_1`: common window VDD - bias 0.18 .. 1.05 V; a bias inside every corner's window: VDD - 0.61 V.
 - all cells: common window VDD - bias 0.18 .. 0.90 V; middle VDD - 0.54 V.
 
 ## 5. Mismatch Monte Carlo at the operating bias
@@ -201,31 +201,31 @@ Limit: every sample passes both window sides at the operating bias: hold = stati
 |---|---|---|---|---|---|---|---|---|---|---|
 | ocsel__lsdlinvm_1 | typ | tt/25C/1.80V | tt_mm | 100 | 20240501 | 100/100 | 100 | 100 | 1.000 | pass |
 | ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | ss_mm | 100 | 20240502 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20240503 | 100/100 | 100 | 100 | 1.001 | pass |
+| ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20240503 | 100/100 | 100 | 100 | 1.003 | pass |
 | ocsel__lsdlinvm_1 | fast | ff/-40C/1.98V | ff_mm | 100 | 20240504 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20240505 | 100/100 | 100 | 100 | 1.005 | pass |
-| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20240506 | 100/100 | 100 | 100 | 1.003 | pass |
-| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20240507 | 100/100 | 100 | 100 | 1.001 | pass |
+| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20240505 | 100/100 | 100 | 100 | 1.011 | pass |
+| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20240506 | 100/100 | 100 | 100 | 1.006 | pass |
+| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20240507 | 100/100 | 100 | 100 | 1.002 | pass |
 | ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20240508 | 100/100 | 100 | 100 | 1.001 | pass |
 | ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20240509 | 100/100 | 100 | 100 | 1.000 | pass |
 | ocsel__lsdlnand2m_1 | typ | tt/25C/1.80V | tt_mm | 100 | 20241501 | 100/100 | 100 | 100 | 1.000 | pass |
 | ocsel__lsdlnand2m_1 | slow | ss/-40C/1.62V | ss_mm | 100 | 20241502 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20241503 | 100/100 | 100 | 100 | 1.002 | pass |
+| ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20241503 | 100/100 | 100 | 100 | 1.004 | pass |
 | ocsel__lsdlnand2m_1 | fast | ff/-40C/1.98V | ff_mm | 100 | 20241504 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20241505 | 100/100 | 100 | 100 | 1.007 | pass |
-| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20241506 | 100/100 | 100 | 100 | 1.003 | pass |
-| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20241507 | 100/100 | 100 | 100 | 1.001 | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20241508 | 100/100 | 100 | 100 | 1.001 | pass |
+| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20241505 | 100/100 | 100 | 100 | 1.015 | pass |
+| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20241506 | 100/100 | 100 | 100 | 1.007 | pass |
+| ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20241507 | 100/100 | 100 | 100 | 1.002 | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20241508 | 100/100 | 100 | 100 | 1.002 | pass |
 | ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20241509 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | tt_mm | 100 | 20242501 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | ss_mm | 100 | 20242502 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20242503 | 100/100 | 100 | 100 | 1.001 | pass |
-| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | ff_mm | 100 | 20242504 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20242505 | 100/100 | 100 | 100 | 1.003 | pass |
-| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20242506 | 100/100 | 100 | 100 | 1.001 | pass |
-| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20242507 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20242508 | 100/100 | 100 | 100 | 1.000 | pass |
-| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20242509 | 100/100 | 100 | 100 | 1.000 | pass |
+| ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | tt_mm | 100 | 20242501 | 100/100 | 100 | 100 | 1.010 | pass |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | ss_mm | 100 | 20242502 | 100/100 | 100 | 100 | 1.002 | pass |
+| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20242503 | 100/100 | 100 | 100 | 1.026 | pass |
+| ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | ff_mm | 100 | 20242504 | 100/100 | 100 | 100 | 1.006 | pass |
+| ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20242505 | 100/100 | 100 | 100 | 1.042 | pass |
+| ocsel__lsdlinvk_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20242506 | 100/100 | 100 | 100 | 1.024 | pass |
+| ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20242507 | 100/100 | 100 | 100 | 1.019 | pass |
+| ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20242508 | 100/100 | 100 | 100 | 1.015 | pass |
+| ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20242509 | 100/100 | 100 | 100 | 1.005 | pass |
 
 ## 6. Keeper strength (current injected into dyn)
 
@@ -253,13 +253,13 @@ Limit: I_eval_max / I_hold_min >= 10, with the cell's own feedback off (bias = V
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 422 pA |  |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 562 pA |  |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 17.8 pA |  |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V |  | 10 uA |
-| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V |  | 10 uA |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V |  | 13.3 uA |
+| ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V |  | 13.3 uA |
 | ocsel__lsdlinvk_1 | fight | fs/125C/1.62V |  | 13.3 uA |
 
 - `ocsel__lsdlinvm_1`: I_hold_min 562 pA (worst leaky), I_eval_max 10 uA (worst slow): margin 1.78e+04 -> pass
 - `ocsel__lsdlnand2m_1`: I_hold_min 750 pA (worst leaky), I_eval_max 7.5 uA (worst slow): margin 1e+04 -> pass
-- `ocsel__lsdlinvk_1`: I_hold_min 562 pA (worst leaky), I_eval_max 10 uA (worst slow): margin 1.78e+04 -> pass
+- `ocsel__lsdlinvk_1`: I_hold_min 562 pA (worst leaky), I_eval_max 13.3 uA (worst slow): margin 2.37e+04 -> pass
 
 ## 7. Minimum clock pulse widths
 
@@ -273,22 +273,22 @@ Limit: shortest clock-high and clock-low pulse (width at VDD/2, 40 ps edges) fro
 | ocsel__lsdlinvm_1 | slow | ss/-40C/1.62V | 120 ps | 200 ps | pass |
 | ocsel__lsdlinvm_1 | slow_hot | ss/125C/1.62V | 120 ps | 170 ps | pass |
 | ocsel__lsdlinvm_1 | fast | ff/-40C/1.98V | 60 ps | 90 ps | pass |
-| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | 120 ps | 120 ps | pass |
-| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 70 ps | 70 ps | pass |
-| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 90 ps | 170 ps | pass |
+| ocsel__lsdlinvm_1 | fight | fs/125C/1.62V | 120 ps | 80 ps | pass |
+| ocsel__lsdlinvm_1 | leaky_ff | ff/125C/1.98V | 70 ps | 50 ps | pass |
+| ocsel__lsdlinvm_1 | leaky | sf/125C/1.62V | 90 ps | 140 ps | pass |
 | ocsel__lsdlinvm_1 | leaky_hv | sf/125C/1.98V | 70 ps | 120 ps | pass |
 | ocsel__lsdlinvm_1 | leaky_warm | sf/25C/1.98V | 70 ps | 120 ps | pass |
 | ocsel__lsdlnand2m_1 | typ | tt/25C/1.80V | 90 ps | 170 ps | pass |
 | ocsel__lsdlnand2m_1 | slow | ss/-40C/1.62V | 120 ps | 300 ps | pass |
 | ocsel__lsdlnand2m_1 | slow_hot | ss/125C/1.62V | 140 ps | 250 ps | pass |
 | ocsel__lsdlnand2m_1 | fast | ff/-40C/1.98V | 70 ps | 120 ps | pass |
-| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | 140 ps | 140 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 80 ps | 90 ps | pass |
+| ocsel__lsdlnand2m_1 | fight | fs/125C/1.62V | 140 ps | 120 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky_ff | ff/125C/1.98V | 80 ps | 70 ps | pass |
 | ocsel__lsdlnand2m_1 | leaky | sf/125C/1.62V | 120 ps | 200 ps | pass |
-| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 90 ps | 170 ps | pass |
+| ocsel__lsdlnand2m_1 | leaky_hv | sf/125C/1.98V | 90 ps | 140 ps | pass |
 | ocsel__lsdlnand2m_1 | leaky_warm | sf/25C/1.98V | 70 ps | 170 ps | pass |
 | ocsel__lsdlinvk_1 | typ | tt/25C/1.80V | 90 ps | 120 ps | pass |
-| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 140 ps | 200 ps | pass |
+| ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V | 120 ps | 200 ps | pass |
 | ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V | 140 ps | 170 ps | pass |
 | ocsel__lsdlinvk_1 | fast | ff/-40C/1.98V | 70 ps | 90 ps | pass |
 | ocsel__lsdlinvk_1 | fight | fs/125C/1.62V | 140 ps | 120 ps | pass |
@@ -301,4 +301,4 @@ Limit: shortest clock-high and clock-low pulse (width at VDD/2, 40 ps edges) fro
 
 ## Runtimes
 
-function 102 s, glitch 0 s, hold 159 s, window 1318 s, mc 2577 s, keeper 104 s, pulse 356 s; total 4615 s (at most 3 ngspice processes).
+function 31 s, glitch 0 s, hold 55 s, window 527 s, mc 2395 s, keeper 104 s, pulse 276 s; total 3389 s (at most 4 ngspice processes).
