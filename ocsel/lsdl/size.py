@@ -15,7 +15,10 @@ ocsel.lsdl.corners, at most 3 ngspice processes at a time, and prints:
   4. the minder-response check (supply current with dyn low, bias 0 / bias VDD).
 
 Options: --grid (the 45-point corner grid behind corners.py), --candidates
-(minder and keeper size candidates behind the chosen sizes), --cells a,b.
+(minder and keeper size candidates behind the chosen sizes), --flavour (the
+tree's threshold flavour, nfet_01v8_lvt against nfet_01v8: off current, hold
+without the minder/keeper, the window's hold edge and the evaluate delay),
+--cells a,b.
 """
 from __future__ import annotations
 
@@ -208,10 +211,78 @@ def candidates():
             print_window(cell, window(cell, sz))
 
 
+FLAVOURS = ("lvt", "svt")
+
+
+def flavour_study(cells):
+    """The leakage study of the tree flavour (schematics): per flavour and corner,
+    the tree device's off current per um, the static hold with the minder/keeper
+    removed (the leakage the feedback has to cover), the window's hold edge
+    (DC, at the operating feedback device sizes) and CLK->Q_N falling at the
+    operating bias and with the feedback off."""
+    leaky = [BY_ROLE[r] for r in LEAKY]
+    speed = [BY_ROLE[r] for r in SPEED]
+    jobs, keys = [], []
+    for sec in sorted({c.section for c in leaky}):
+        pts = [(c.temp, c.vdd, c.vdd, c.role) for c in leaky if c.section == sec]
+        jobs.append((f"fl_dev_{sec}", b.device_deck(sec, pts)))
+        keys.append(("dev", None, None))
+    for cell in cells:
+        form = b.CELLS[cell]["form"]
+        for fl in FLAVOURS:
+            for sec in sorted({c.section for c in leaky}):
+                pts = [(c.temp, c.vdd, c.vdd, c.role) for c in leaky if c.section == sec]
+                jobs.append((f"fl_hold_{cell}_{fl}_{sec}",
+                             b.hold_deck(cell, sec, pts, drop=b.FEEDBACK[form], flavour=fl)))
+                keys.append(("hold", cell, fl))
+                jobs.append((f"fl_dc_{cell}_{fl}_{sec}", b.dc_deck(cell, sec, pts, flavour=fl)))
+                keys.append(("dc", cell, fl))
+            for c in speed:
+                d = lsdl_bias(cell)
+                pts = [(c.temp, c.vdd, round(c.vdd - d, 3), f"{c.role}|op"), (c.temp, c.vdd, c.vdd, f"{c.role}|off")]
+                jobs.append((f"fl_sp_{cell}_{fl}_{c.role}", b.function_deck(cell, c.section, pts, flavour=fl)))
+                keys.append(("speed", cell, fl))
+    res = {}
+    for k, rows in zip(keys, b.run_decks(jobs)):
+        for row in rows:
+            res.setdefault(k, {})[row["tag"]] = row
+    print("\n== tree flavour: off current per um (Vgs = 0, Vds = VDD), 1/0.15 um")
+    print(f"{'corner':11} {'cond':18} {'nfet_01v8':>10} {'nfet_01v8_lvt':>13} {'lvt/svt':>8}")
+    dev = res[("dev", None, None)]
+    for c in leaky:
+        r = dev[c.role]
+        print(f"{c.role:11} {tag(c):18} {r['ioff_n']:10.3e} {r['ioff_lvt']:13.3e} {r['ioff_lvt']/r['ioff_n']:8.1f}")
+    for cell in cells:
+        print(f"\n== {cell}: tree flavour (hold: clock stopped high, tree off, feedback removed, 1 ms max;"
+              " hold edge: smallest VDD - bias with static dyn >= 0.9 VDD)")
+        print(f"{'corner':11} {'cond':18} " + " ".join(f"{'hold ' + fl:>11} {'edge ' + fl:>8}" for fl in FLAVOURS))
+        for c in leaky:
+            cols = []
+            for fl in FLAVOURS:
+                h = res[("hold", cell, fl)][c.role]
+                dc = res[("dc", cell, fl)][c.role]
+                hs = ("no start" if not isinstance(h.get("q0"), float) or h["q0"] < 0.9 * h["vdd"]
+                      else "held" if h["hold"] < 0 else f"{h['hold']*1e6:.2f}us")
+                es = "never" if dc["vbmax"] < 0 else f"{c.vdd - dc['vbmax']:.2f}"
+                cols.append(f"{hs:>11} {es:>8}")
+            print(f"{c.role:11} {tag(c):18} " + " ".join(cols))
+        print(f"{'corner':11} {'cond':18} " + " ".join(f"{'fall op ' + fl:>12} {'off ' + fl:>8}" for fl in FLAVOURS))
+        for c in speed:
+            cols = []
+            for fl in FLAVOURS:
+                sp = res[("speed", cell, fl)]
+                op, off = b.summarize(cell, sp[f"{c.role}|op"]), b.summarize(cell, sp[f"{c.role}|off"])
+                bad = " FAIL" if op["fail"] or off["fail"] else ""
+                cols.append(f"{ps(op['dfall']):>12} {ps(off['dfall']):>8}{bad}")
+            print(f"{c.role:11} {tag(c):18} " + " ".join(cols))
+    return res
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.size")
     ap.add_argument("--grid", action="store_true")
     ap.add_argument("--candidates", action="store_true")
+    ap.add_argument("--flavour", action="store_true")
     ap.add_argument("--cells", default=",".join(b.CELLS))
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -219,6 +290,8 @@ def main(argv=None):
         grid()
     elif a.candidates:
         candidates()
+    elif a.flavour:
+        flavour_study(a.cells.split(","))
     else:
         for cell in a.cells.split(","):
             print(f"\n######## {cell}")

@@ -53,7 +53,7 @@ In the keeper the order is the other way round (switched device at VPWR, referen
 | leaky_warm | sf / 25 / 1.98 | room-temperature failure of long holds (155 us first sizing, 279 us final) |
 
 `sf` is the fast nfet / slow pfet (tt/25/1.8 per um: nfet 477 uA, pfet 183; sf 515 / 159; fs 439 / 207). Without a minder only `sf` lost the state within 1 ms; every tt, ss, ff, fs point held.
-Mismatch: use `<section>_mm` (`corners.mm()`), setseed + reset per sample. It has not been run yet.
+Mismatch: `<section>_mm` (`corners.mm()`), setseed + reset per sample; the yield at the operating bias is bench 5 of reports/lsdl_latch.md.
 
 ## Sizing (all L = 0.15, single fingers: n <= 0.925, p <= 1.085)
 
@@ -65,7 +65,7 @@ Measured one at a time from the first sizing (everything 0.42 except tree/foot 0
 - XPRED_N+XHDR 0.64: drise 97.9 -> 86.2 ps at +5 ps dfall; at 0.92, dfall gets 12 ps worse. So 0.64.
 - XPRE 0.64 only shortens precharge (80 -> 58 ps) and adds clock load and leak. It stays at 0.42; the final precharge is 229 ps at `slow` (feedback off), far inside a 1 ns low phase.
 - Feedback/cut at 0.64: slower (drise +6 ps) and a larger glitch. They stay at 0.42.
-- Tree flavour svt vs lvt: 109.6 vs 108.2 ps (tt). The flavour hardly matters for speed.
+- Tree flavour svt vs lvt (first sizing): 109.6 vs 108.2 ps (tt). At the final sizing the lvt tree is 3-9 % faster (next section).
 - Glitch on a held low Q_N (header at the rail side, predriver n 0.64): at most 0.65 % of VDD (1-input), 2.4 % (AND2, fight, bias 0). The 10 % limit is far away.
 
 Minder size (`--candidates`): the window in VDD - bias (hold edge: DC dyn >= 0.9 VDD with the clock stopped; speed edge: dfall within 10 % of its minder-off value):
@@ -101,6 +101,45 @@ Static hold (clock stopped high, tree off, 1 ms):
 
 Minder response (dyn low, I at bias 0 / I at bias VDD): typ 88 uA / 0.48 nA (ratio 1.8e5), leaky 6.1e3, leaky_ff 396. The damaged case (gate open) gives a ratio of 1.0.
 The hold bench alone does not catch an open minder gate at VDD-referenced biases. The response check does, so the test uses both.
+
+## Tree flavour: the leakage study (`python -m ocsel.lsdl.size --flavour`, about 1 min)
+
+The tree's flavour is a parameter of every bench deck (`flavour=` of `ocsel.lsdl.bench.load`: `lvt` = nfet_01v8_lvt,
+`svt` = nfet_01v8 on every XEVAL_*). Schematics, final sizes, operating biases (minder VDD - 0.5 V, keeper VDD - 0.7 V).
+Off current of a 1/0.15 um device (Vgs = 0, Vds = VDD), nfet_01v8 / nfet_01v8_lvt:
+
+| corner | nfet_01v8 | nfet_01v8_lvt | lvt / svt |
+|---|---|---|---|
+| leaky_ff ff/125/1.98 | 203 pA | 1.92 nA | 9.5 |
+| leaky sf/125/1.62 | 116 pA | 1.06 nA | 9.1 |
+| leaky_hv sf/125/1.98 | 149 pA | 1.48 nA | 9.9 |
+| leaky_warm sf/25/1.98 | 1.23 pA | 24.1 pA | 19.5 |
+
+Static hold with the minder/keeper removed (clock stopped high, tree off, 1 ms) and the window's hold edge (smallest
+VDD - bias with static dyn >= 0.9 VDD, minder/keeper in place), lvt / svt:
+
+| cell | corner | hold, no feedback | hold edge |
+|---|---|---|---|
+| lsdlinvm_1 | leaky | 4.58 us / held | 0.03 / 0.00 V |
+| lsdlinvm_1 | leaky_hv | 4.90 us / held | 0.05 / 0.00 V |
+| lsdlinvm_1 | leaky_warm | 279 us / held | 0.17 / 0.06 V |
+| lsdlnand2m_1 | leaky | 29.3 us / held | 0.00 / 0.00 V |
+| lsdlnand2m_1 | leaky_hv | 37.1 us / held | 0.00 / 0.00 V |
+| lsdlnand2m_1 | leaky_warm | held / held | 0.08 / 0.00 V |
+| lsdlinvk_1 | leaky | 4.58 us / held | 0.05 / 0.00 V |
+| lsdlinvk_1 | leaky_hv | 4.90 us / held | 0.06 / 0.00 V |
+| lsdlinvk_1 | leaky_warm | 279 us / held | 0.18 / 0.07 V |
+
+(leaky_ff holds 1 ms in both flavours without feedback: its precharge p-FET leaks more than the tree.)
+CLK->Q_N falling at the operating bias, lvt / svt: invm typ 91.8 / 96.3 ps, slow_hot 136.8 / 144.4, fight 125.8 / 135.0;
+nand2m typ 102.9 / 109.3, slow_hot 156.3 / 167.9, fight 143.7 / 156.4; invk typ 93.0 / 96.1, fight 124.6 / 131.5.
+
+So the flavour is where the leakage is decided: with an svt tree the latch holds 1 ms at every leaky corner even with
+no minder or keeper, with the lvt tree it loses the state in under 5 us at sf/125 C without one. It costs the svt tree
+3-9 % of the evaluate delay (most at `fight`). The cells are built with the lvt tree: the minder/keeper covers its
+leakage with room (hold edge at most 0.18 V against operating points of 0.5 and 0.7 V; bench 3 holds 1 ms on the
+extracted cells), the faster tree is what LSDL is for, and the study above is the case for an svt variant where a
+block wants leakage margin over speed. No svt layout is drawn yet.
 
 ## Keeper order and the operating bias
 
