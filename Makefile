@@ -191,7 +191,7 @@ clean:
 # On the extracted netlists of the layouts' sign-off (build/ext/<cell>/), the
 # dynamic node found by connectivity (ocsel.lsdl.nodes).  LSDL_VIEW=schematic
 # runs the hand schematics instead (dyn by name).
-LSDL_CELLS := ocsel__lsdlinvm_1 ocsel__lsdlnand2m_1 ocsel__lsdlinvk_1
+LSDL_CELLS := $(LSDL)
 LSDL_VIEW  ?= extracted
 ifeq ($(LSDL_VIEW),extracted)
 LSDL_NET    = build/ext/$(1)/$(1).rc.spice

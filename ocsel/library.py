@@ -90,6 +90,11 @@ CELLS = {c.name: c for c in [
              liberty=False),
     CellSpec("ocsel__lsdlinvk_1", "lsdl", "lsdl:lsdl(A, k)", ("A", "CLK", "VBIAS"), ("Q_N",),
              {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "bias": _KEEPER, "next_state": "A"}, liberty=False),
+    # the one-input minder cell with an nfet_01v8 tree: the threshold-flavour
+    # pair of ocsel__lsdlinvm_1 for the leakage study (docs/lsdl.md)
+    CellSpec("ocsel__lsdlinvmsvt_1", "lsdl", "lsdl:lsdl(A, m, svt)", ("A", "CLK", "VBIAS"), ("Q_N",),
+             {"Q_N": "IQN"}, seq={**_LSDL_SEQ, "bias": _MINDER, "next_state": "A", "recharge": True},
+             liberty=False),
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"

@@ -17,7 +17,10 @@ from ocsel.tech import LAYER, row
 from conftest import BUILD
 
 CELLS = [n for n, s in library.CELLS.items() if s.kind == "lsdl"]
-TREE = {"ocsel__lsdlinvm_1": ("A",), "ocsel__lsdlnand2m_1": ("A", "B"), "ocsel__lsdlinvk_1": ("A",)}
+TREE = {"ocsel__lsdlinvm_1": ("A",), "ocsel__lsdlnand2m_1": ("A", "B"), "ocsel__lsdlinvk_1": ("A",),
+        "ocsel__lsdlinvmsvt_1": ("A",)}
+# the tree's threshold flavour: lvt trees sit under lvtn, svt trees have none
+LVT = {c: "svt" not in c for c in TREE}
 
 
 def load(path):
@@ -189,7 +192,7 @@ def test_vbias_not_tied_to_rails(built_gds, cell, tmp_path):
     assert any("same net as VPWR" in p for p in check_vbias_isolated(bad))
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if LVT[c]])
 def test_lvtn_covers_exactly_the_tree(built_gds, cell, tmp_path):
     src = gds(built_gds, cell)
     tree = TREE[cell]
@@ -204,6 +207,36 @@ def test_lvtn_covers_exactly_the_tree(built_gds, cell, tmp_path):
     bad2 = str(tmp_path / "wide.gds")
     damage.damage(src, bad2, "add", ["lvtn"], (lv.left, lv.bottom, lv.right + 0.6, lv.top))
     assert check_lvtn(bad2, tree)
+
+
+def check_no_lvtn(path):
+    """An svt cell: no lvtn at all, so every n-FET extracts as nfet_01v8."""
+    ly, top = load(path)
+    lv = reg(ly, top, "lvtn")
+    return [] if lv.is_empty() else [f"lvtn present ({lv.count()} shapes) in an svt cell"]
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if not LVT[c]])
+def test_svt_cell_has_no_lvtn(built_gds, cell, tmp_path):
+    src = gds(built_gds, cell)
+    assert check_no_lvtn(src) == []
+    # damaged: lvtn drawn over the tree gate (as in the lvt pair)
+    ly, top = load(src)
+    tree_x = texts(ly, top, "li1_label")[TREE[cell][0]][0].x * ly.dbu
+    bad = str(tmp_path / "lvt.gds")
+    damage.damage(src, bad, "add", ["lvtn"], (tree_x - 0.5, 0.2, tree_x + 0.5, 1.2))
+    assert check_no_lvtn(bad)
+
+
+def test_flavour_pair_shares_the_footprint(built_gds):
+    """The svt cell is the lvt cell's pair: same width, same pins."""
+    for c in CELLS:
+        if LVT[c] or c.replace("svt", "") not in CELLS:
+            continue
+        lvt = c.replace("svt", "")
+        (la, ta), (lb, tb) = load(gds(built_gds, c)), load(gds(built_gds, lvt))
+        assert width(la, ta) == width(lb, tb)
+        assert set(texts(la, ta, "li1_label")) == set(texts(lb, tb, "li1_label"))
 
 
 def test_vbias_never_on_a_static_cell_line(built_gds):

@@ -16,7 +16,7 @@ import sys
 
 import pytest
 
-from ocsel.library import lsdl_bias
+from ocsel.library import lsdl_bias, lsdl_cells
 from ocsel.lsdl import bench as b
 from ocsel.lsdl import margins as m
 
@@ -186,7 +186,7 @@ def test_dynamic_node_found_in_extracted_netlists(tmp_path):
     """ocsel.lsdl.nodes finds exactly one precharge drain in each extracted
     latch, and refuses a netlist without one (precharge device removed)."""
     from ocsel.lsdl import nodes
-    for cell in ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"):
+    for cell in lsdl_cells():
         net = os.path.join(ROOT, "build", "ext", cell, f"{cell}.rc.spice")
         if not os.path.exists(net):
             pytest.fail(f"{net} missing: run the tests through `make test`")
@@ -216,7 +216,7 @@ def test_ci_sweep_on_extracted_netlists_passes(bench):
         pytest.fail(f"{f} missing: run the tests through `make test`")
     d = json.load(open(f))
     assert d["mode"] == "ci" and d["label"].startswith("extracted"), d["label"]
-    assert set(d["cells"]) == {"ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"}
+    assert set(d["cells"]) == set(lsdl_cells())
     bad = [c for c, v in d["cells"].items() if not v.get("pass")]
     assert not bad and d.get("pass"), f"{bench} failed for {bad}: see build/lsdl-ci/lsdl_latch.md"
 

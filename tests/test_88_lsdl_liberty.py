@@ -29,7 +29,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
-CELLS = ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1")
+CELLS = ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1", "ocsel__lsdlinvmsvt_1")
 CORNER = "tt_025C_1v80"
 LIBNAME = f"ocsel_lsdl__{CORNER}"
 BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"

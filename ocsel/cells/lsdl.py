@@ -1,5 +1,7 @@
 """LSDL latches (docs/lsdl.md): ocsel__lsdlinvm_1, ocsel__lsdlnand2m_1,
-ocsel__lsdlinvk_1, drawn by one parameterised generator.
+ocsel__lsdlinvk_1 and ocsel__lsdlinvmsvt_1 (the one-input minder cell with an
+nfet_01v8 tree, for the leakage study: docs/lsdl.md), drawn by one
+parameterised generator.
 
 Schematics: cells/<cell>/<cell>.spice.  Devices and gate nets:
 
@@ -157,14 +159,19 @@ def _plan(tree: list[tuple[str, float]], form: str):
     return " ".join(n), " ".join(p), idx
 
 
-def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
-    """tree: 'A' (one input) or 'AB' (two in series); form 'm' minder, 'k' keeper."""
-    if tree not in ("A", "AB") or form not in ("m", "k"):
-        raise ValueError(f"lsdl: bad tree {tree!r} or form {form!r}")
-    name = {("A", "m"): "ocsel__lsdlinvm_1", ("AB", "m"): "ocsel__lsdlnand2m_1",
-            ("A", "k"): "ocsel__lsdlinvk_1"}.get((tree, form))
+CELL_NAMES = {("A", "m", "lvt"): "ocsel__lsdlinvm_1", ("AB", "m", "lvt"): "ocsel__lsdlnand2m_1",
+              ("A", "k", "lvt"): "ocsel__lsdlinvk_1", ("A", "m", "svt"): "ocsel__lsdlinvmsvt_1"}
+
+
+def lsdl(tree: str = "A", form: str = "m", vt: str = "lvt", sites: int = 0) -> gf.Component:
+    """tree: 'A' (one input) or 'AB' (two in series); form 'm' minder, 'k' keeper;
+    vt: the tree's threshold flavour, 'lvt' (nfet_01v8_lvt, under lvtn) or 'svt'
+    (nfet_01v8: no lvtn; the same plan, so the same footprint as the lvt cell)."""
+    if tree not in ("A", "AB") or form not in ("m", "k") or vt not in ("lvt", "svt"):
+        raise ValueError(f"lsdl: bad tree {tree!r}, form {form!r} or vt {vt!r}")
+    name = CELL_NAMES.get((tree, form, vt))
     if name is None:
-        raise ValueError(f"lsdl: no cell for tree {tree!r} form {form!r}")
+        raise ValueError(f"lsdl: no cell for tree {tree!r} form {form!r} vt {vt!r}")
     tw = 0.64 if tree == "A" else 0.84
     nt, pt, ix = _plan([(ch, tw) for ch in tree], form)
     sites = sites or SITES[name]
@@ -304,11 +311,12 @@ def lsdl(tree: str = "A", form: str = "m", sites: int = 0) -> gf.Component:
     D.rect(c, LAYER.met2, *m2)
     D.pin(c, "VBIAS", "met2", *m2)
 
-    # lvtn over the tree gates only (lvtn.4b enclosure 0.18)
-    t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
-    ty0, ty1 = b.yspan("n", tw)
-    D.rect(c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
-           t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
+    # lvtn over the tree gates only (lvtn.4b enclosure 0.18); none for svt
+    if vt == "lvt":
+        t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
+        ty0, ty1 = b.yspan("n", tw)
+        D.rect(c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
+               t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
 
     # pins on li1 tracks
     def track_pin(net, r):
@@ -376,4 +384,4 @@ def _finish(b, extra):
     return c
 
 
-SITES = {"ocsel__lsdlinvm_1": 11, "ocsel__lsdlnand2m_1": 12, "ocsel__lsdlinvk_1": 12}
+SITES = {"ocsel__lsdlinvm_1": 11, "ocsel__lsdlnand2m_1": 12, "ocsel__lsdlinvk_1": 12, "ocsel__lsdlinvmsvt_1": 11}

@@ -29,6 +29,7 @@ CELLS = {
     "ocsel__lsdlinvm_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
     "ocsel__lsdlnand2m_1": dict(inputs=("A", "B"), form="minder", fn=lambda v: v["A"] & v["B"]),
     "ocsel__lsdlinvk_1": dict(inputs=("A",), form="keeper", fn=lambda v: v["A"]),
+    "ocsel__lsdlinvmsvt_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
 }
 FEEDBACK = {"minder": ("XMIND_B", "XMIND_G"), "keeper": ("XKEEP_R", "XKEEP_F")}
 
