@@ -291,7 +291,8 @@ def main(argv=None):
     elif a.candidates:
         candidates()
     elif a.flavour:
-        flavour_study(a.cells.split(","))
+        # the svt cell is the flavour pair of lsdlinvm_1: the study sets both flavours itself
+        flavour_study([c for c in a.cells.split(",") if "svt" not in c])
     else:
         for cell in a.cells.split(","):
             print(f"\n######## {cell}")

@@ -62,10 +62,11 @@ static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1
 (4:2 compressor of two mirror adders, routed inside the cell), measured beside the kit's hd adders in
 [reports/adders.md](reports/adders.md) (design notes: [docs/adders.md](docs/adders.md));
 LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md): `ocsel__lsdlinvm_1` (one-input
-tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper); Q_N is the complement of
+tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper), `ocsel__lsdlinvmsvt_1` (the one-input minder cell with an
+nfet_01v8 tree instead of nfet_01v8_lvt: the flavour pair of the leakage study); Q_N is the complement of
 the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell, operated at
 VPWR - 0.5 V (minder) and VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/library.py`, docs/lsdl.md).
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
-files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all three cells at every corner; `make
+files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all four cells at every corner; `make
 libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
 `make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.

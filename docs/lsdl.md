@@ -2,7 +2,7 @@
 
 The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
 
-Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
+Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
 Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
@@ -138,8 +138,10 @@ So the flavour is where the leakage is decided: with an svt tree the latch holds
 no minder or keeper, with the lvt tree it loses the state in under 5 us at sf/125 C without one. It costs the svt tree
 3-9 % of the evaluate delay (most at `fight`). The cells are built with the lvt tree: the minder/keeper covers its
 leakage with room (hold edge at most 0.18 V against operating points of 0.5 and 0.7 V; bench 3 holds 1 ms on the
-extracted cells), the faster tree is what LSDL is for, and the study above is the case for an svt variant where a
-block wants leakage margin over speed. No svt layout is drawn yet.
+extracted cells), and the faster tree is what LSDL is for. Where the flavour matters, both are built: the one-input
+minder cell also exists with an svt tree, `ocsel__lsdlinvmsvt_1` (same footprint and pins; docs/lsdl_layout.md), so that
+the pair, side by side on a shuttle, measures the tree leakage the minder covers. Its extracted margins are in
+reports/lsdl_latch.md beside its lvt pair.
 
 ## Keeper order and the operating bias
 

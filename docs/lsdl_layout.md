@@ -1,14 +1,21 @@
 # LSDL latch layouts
 
-Generator: `ocsel/cells/lsdl.py` (`lsdl(tree, form)`), registry kind `lsdl` in `ocsel/library.py` (not in `python -m ocsel.library`'s default list yet, no Liberty). Schematics (the LVS reference): `cells/<cell>/<cell>.spice`; the circuit is described in [lsdl.md](lsdl.md).
+Generator: `ocsel/cells/lsdl.py` (`lsdl(tree, form, vt)`), registry kind `lsdl` in `ocsel/library.py`; their clocked Liberty is `lib/ocsel_lsdl__<corner>.lib` ([lsdl_liberty.md](lsdl_liberty.md)). Schematics (the LVS reference): `cells/<cell>/<cell>.spice`; the circuit is described in [lsdl.md](lsdl.md).
 
 | cell | sites | width x height | area |
 |---|---|---|---|
 | `ocsel__lsdlinvm_1` (one input, minder) | 11 | 5.28 x 3.33 um | 17.58 um2 |
 | `ocsel__lsdlnand2m_1` (two-input series tree, minder) | 12 | 5.76 x 3.33 um | 19.18 um2 |
 | `ocsel__lsdlinvk_1` (one input, keeper) | 12 | 5.76 x 3.33 um | 19.18 um2 |
+| `ocsel__lsdlinvmsvt_1` (one input, minder, nfet_01v8 tree) | 11 | 5.28 x 3.33 um | 17.58 um2 |
 
 Every device of the schematics is drawn at its schematic W/L (single fingers, L 0.15); no schematic was changed.
+
+The tree's threshold flavour is the generator's `vt` parameter: `lvt` (nfet_01v8_lvt under lvtn) or `svt` (nfet_01v8, no lvtn).
+`ocsel__lsdlinvmsvt_1` is `ocsel__lsdlinvm_1` drawn with `vt='svt'`: the same column plan (the 0.415 tree-to-foot gap is kept,
+so the pair has one footprint and one pin set, and can be swapped in place) without the lvtn shape. It is the leakage study's
+pair (docs/lsdl.md, "Tree flavour"). Netgen tells the flavours apart: the svt layout against the lvt schematic fails LVS
+(an nfet_01v8 where the schematic has nfet_01v8_lvt).
 
 ## Column plan (`ocsel__lsdlinvm_1`)
 
@@ -38,6 +45,6 @@ The width is the column sequence: 8 gate columns (9 in the NAND), two of them ov
 
 Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/sim.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at the cell's operating bias (VPWR - 0.5 V minder, VPWR - 0.7 V keeper). Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
 
-Tests: `tests/test_86_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the tree only, li1 pins on tracks, each also run on a damaged copy that must fail).
+Tests: `tests/test_86_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the lvt tree only, no lvtn in the svt cell, li1 pins on tracks, each also run on a damaged copy that must fail; the flavour pair's width and pins equal).
 
-Renders: `docs/lsdl_invm_1.png`, `docs/lsdl_nand2m_1.png`, `docs/lsdl_invk_1.png` (`python -m ocsel.render build/gds/CELL.gds PNG 900`).
+Renders: `docs/lsdl_invm_1.png`, `docs/lsdl_nand2m_1.png`, `docs/lsdl_invk_1.png`, `docs/lsdl_invmsvt_1.png` (`python -m ocsel.render build/gds/CELL.gds PNG 900`).
