@@ -38,7 +38,7 @@ def cell_width(gds: str) -> float:
 def lvs_text(r) -> str:
     if not r["lvs"]["pass"]:
         return "MISMATCH"
-    return "netgen: match" if r["kind"] in ("logic", "seq") else "no devices, ports equal"
+    return "netgen: match" if r["kind"] in ("logic", "seq", "lsdl") else "no devices, ports equal"
 
 
 def signoff(cells) -> str:
