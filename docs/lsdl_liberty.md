@@ -6,7 +6,7 @@ Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (t
 **Their own Liberty**: `lib/ocsel_lsdl__<corner>.lib` (library `ocsel_lsdl__<corner>`), from the extracted netlists `build/ext/<cell>/<cell>.rc.spice` and the areas of `build/gds`:
 
 ```
-make lsdl-lib        # signs the three cells off, characterizes all corners (3 ngspice), copies to lib/
+make lsdl-lib        # signs the LSDL cells off, characterizes all corners (LSDL_JOBS ngspice, default 3), copies to lib/
 # by hand:
 python -m ocsel.char --cells ocsel__lsdlinvm_1,ocsel__lsdlnand2m_1,ocsel__lsdlinvk_1 --netlist-dir build/ext \
     --lib-prefix ocsel_lsdl --jobs 3 --keep-going --corner-name tt_025C_1v80 --out 'build/lib/ocsel_lsdl__{corner}.lib'
@@ -62,15 +62,21 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
 
 ## Limits and findings
 
-- **Corners** (extracted netlists, `lib/ocsel_lsdl__<corner>.lib`; 3 ngspice processes on a shared machine):
+- **Corners** (extracted netlists, `lib/ocsel_lsdl__<corner>.lib`, all four cells at every corner, each at its
+  registry bias, named in the file's BIAS header lines): `make lsdl-lib LSDL_JOBS=6` wrote the three files in 987 s
+  (579 ngspice processes, 5901 s of job time, on 8 cores shared with the full margin sweep; log of the run that made
+  the committed files). The longest jobs are the NAND's hold_falling bisections (up to 103 s each).
 
-  | corner | cells | wall time |
+  | cell | CLK->Q_N fall / rise, first table point, tt / ss_100C / ff_n40C (ps) | min pulse CLK high / low, first point, tt / ss / ff (ps) |
   |---|---|---|
-  | tt_025C_1v80 | all three | 721 s |
-  | ss_100C_1v60 | all three | 646 s |
-  | ff_n40C_1v95 | invm, nand2m; **`ocsel__lsdlinvk_1` missing** (the file says so) | 1932 s (of which ~2100 s of job time on the keeper cell's failing retries, before `--keep-going` skipped a failed cell's other jobs) |
+  | invm | 133/110, 198/163, 99/82 | 84/167, 125/240, 61/119 |
+  | nand2m | 151/112, 229/166, 110/84 | 89/174, 142/252, 63/124 |
+  | invk | 137/123, 201/184, 104/92 | 97/133, 145/192, 70/98 |
+  | invmsvt | 140/110, 211/163, 103/82 | 84/169, 128/243, 61/121 |
 
-  The keeper cell at ff_n40C stops with "ocsel__lsdlinvk_1 at ff_n40C_1v95: a window of the CLK->Q run has not settled even with the windows lengthened 4x (Q windows 120 ns ...): window H ... has not settled": its dynamic node recovers over more than 400 ns there (below). No numbers are written for it.
+  The svt tree costs its cell 5-7 % of CLK->Q_N falling against the lvt pair (invm) and nothing in the rise, which the
+  tree does not drive. The first keeper order never settled at ff_n40C (below); the keeper as drawn now characterises
+  at every corner with the default windows.
 - **Minder cells: hold_falling of a falling input** (extracted, `fall_constraint`, ns; table point [1][1] = 0.5 ns CLK and data slew, and the range over the 3x3 table):
 
   | cell, pin | tt | ss_100C | ff_n40C |
@@ -78,6 +84,7 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
   | invm A | -36.8 (-40.0 .. -36.6) | -9.8 (-10.6 .. -9.8) | -131.6 (-141.5 .. -121.3) |
   | nand2m A | -38.9 (-43.4 .. -38.6) | -10.4 (-11.5 .. -10.4) | -138.5 (-152.8 .. -128.7) |
   | nand2m B | -51.3 (-55.5 .. -51.0) | -13.6 (-14.6 .. -13.5) | -182.5 (-195.5 .. -178.7) |
+  | invmsvt A | -37.4 (-40.7 .. -37.1) | -10.0 (-10.8 .. -9.9) | -133.8 (-144.5 .. -123.5) |
 
   So at ss_100C the CLK high phase may last only about 10 ns after a falling input before the minder has recharged the node and Q_N has followed it. These are physics, not artefacts: the earlier schematic bench measured the recharge time (input edge to dyn at 50 %, CLK held high) as invm 26 / 6 / 105 ns and nand2m 28 / 7 / 112 ns at tt / ss / ff. B, the tree device next to the foot, gives longer times than A.
 - **Negative CLK->Q_N at ff_n40C**: on the schematic, invm at the 1.5 ns CLK slew gives CLK->Q_N rise -0.0096 ns (now accepted). The extracted netlists are slower (+0.101 ns for the same point), so the committed ff tables have no negative delay.
