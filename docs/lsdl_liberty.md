@@ -1,6 +1,6 @@
 # LSDL latches: clocked Liberty view
 
-Cells: `ocsel__lsdlinvm_1` (minder), `ocsel__lsdlnand2m_1` (minder, two-input tree), `ocsel__lsdlinvk_1` (keeper); topology in `docs/lsdl.md`, layouts in `docs/lsdl_layout.md`.
+Cells: `ocsel__lsdlinvm_1` (minder), `ocsel__lsdlnand2m_1` (minder, two-input tree), `ocsel__lsdlinvk_1` (keeper), `ocsel__lsdlinvmsvt_1` (minder, nfet_01v8 tree); topology in `docs/lsdl.md`, layouts in `docs/lsdl_layout.md`.
 Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (the D flip-flop decks are unchanged).
 
 **Their own Liberty**: `lib/ocsel_lsdl__<corner>.lib` (library `ocsel_lsdl__<corner>`), from the extracted netlists `build/ext/<cell>/<cell>.rc.spice` and the areas of `build/gds`:
@@ -8,10 +8,10 @@ Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (t
 ```
 make lsdl-lib        # signs the LSDL cells off, characterizes all corners (LSDL_JOBS ngspice, default 3), copies to lib/
 # by hand:
-python -m ocsel.char --cells ocsel__lsdlinvm_1,ocsel__lsdlnand2m_1,ocsel__lsdlinvk_1 --netlist-dir build/ext \
+python -m ocsel.char --cells $(python -m ocsel.library --lsdl | tr ' ' ,) --netlist-dir build/ext \
     --lib-prefix ocsel_lsdl --jobs 3 --keep-going --corner-name tt_025C_1v80 --out 'build/lib/ocsel_lsdl__{corner}.lib'
 ```
-The target is outside `all` and `test` for now. The cells are **not** in the main Liberty (`liberty=False` in `ocsel/library.py`, so `python -m ocsel.library --timed` is unchanged): Yosys' `dfflibmap` would map flip-flops onto them.
+The target is outside `all` and `test`: `make test` re-simulates the committed files instead (`make libcheck`). The cells are **not** in the main Liberty (`liberty=False` in `ocsel/library.py`, so `python -m ocsel.library --timed` is unchanged): Yosys' `dfflibmap` would map flip-flops onto them.
 `--keep-going`: a cell whose characterization fails is left out of that corner's file, which names it and the error in a comment at the top (`INCOMPLETE: ...`); the run exits with status 1.
 `--quick` gives reduced tables (constraint index 0,1; slew index 2,3), marked as such in the file. It is for tests only.
 Test: `tests/test_88_lsdl_liberty.py` (the committed tt file; `OCSEL_TEST_LSDL_LIB=<lib>` tests another, `OCSEL_TEST_LSDL_QUICK=1` a `--quick` characterization of the schematics).
