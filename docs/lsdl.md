@@ -141,7 +141,10 @@ leakage with room (hold edge at most 0.18 V against operating points of 0.5 and 
 extracted cells), and the faster tree is what LSDL is for. Where the flavour matters, both are built: the one-input
 minder cell also exists with an svt tree, `ocsel__lsdlinvmsvt_1` (same footprint and pins; docs/lsdl_layout.md), so that
 the pair, side by side on a shuttle, measures the tree leakage the minder covers. Its extracted margins are in
-reports/lsdl_latch.md beside its lvt pair.
+reports/lsdl_latch.md beside its lvt pair. On the extracted pair (full sweep at 534d52f): common window VDD - bias
+0.17 .. 1.00 V (lvt) against 0.06 .. 0.90 V (svt); keeper-strength margin I_eval_max / I_hold_min 1.8e4 (lvt, I_hold_min
+562 pA at sf/125/1.98) against 7.5e6 (svt, 1 pA at sf/25/1.98 and none needed at 125 C); CLK->Q_N falling at tt 155 against
+163 ps.
 
 ## Keeper order and the operating bias
 

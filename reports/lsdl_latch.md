@@ -1,12 +1,13 @@
 # LSDL latch margins (benches 1-7)
 
-Commit f753772+dirty (report written); benches ran at 0580f92; sweep --full; netlists: **extracted**; operating bias `ocsel__lsdlinvm_1` VDD - 0.5 V, `ocsel__lsdlnand2m_1` VDD - 0.5 V, `ocsel__lsdlinvk_1` VDD - 0.7 V.
+Commit bb02f11+dirty (report written); benches ran at 534d52f; sweep --full; netlists: **extracted**; operating bias `ocsel__lsdlinvm_1` VDD - 0.5 V, `ocsel__lsdlnand2m_1` VDD - 0.5 V, `ocsel__lsdlinvk_1` VDD - 0.7 V, `ocsel__lsdlinvmsvt_1` VDD - 0.5 V.
 
 Netlists:
 
 - `ocsel__lsdlinvm_1`: extracted `build/ext/ocsel__lsdlinvm_1/ocsel__lsdlinvm_1.rc.spice`, dynamic node `a_251_502.t1`
 - `ocsel__lsdlnand2m_1`: extracted `build/ext/ocsel__lsdlnand2m_1/ocsel__lsdlnand2m_1.rc.spice`, dynamic node `a_251_502.t0`
 - `ocsel__lsdlinvk_1`: extracted `build/ext/ocsel__lsdlinvk_1/ocsel__lsdlinvk_1.rc.spice`, dynamic node `a_251_502.t0`
+- `ocsel__lsdlinvmsvt_1`: extracted `build/ext/ocsel__lsdlinvmsvt_1/ocsel__lsdlinvmsvt_1.rc.spice`, dynamic node `a_251_502.t1`
 
 Regenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-margins-ci`. Definitions, limits and why: docs/lsdl_margins.md. Corners (ocsel/lsdl/corners.py):
 
@@ -26,13 +27,13 @@ Regenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-mar
 
 | bench | result | per cell | wall |
 |---|---|---|---|
-| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 31 s |
-| glitch | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 0 s |
-| hold | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 55 s |
-| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 527 s |
-| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 2395 s |
-| keeper | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 104 s |
-| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass | 276 s |
+| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 27 s |
+| glitch | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 0 s |
+| hold | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 51 s |
+| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 507 s |
+| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 1697 s |
+| keeper | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 80 s |
+| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 233 s |
 
 ## 1. Function
 
@@ -40,7 +41,7 @@ Limit: Q_N within 10 % of VDD of !f at the end of every evaluate phase and of th
 
 ![function](lsdl/function.png)
 
-Vectors: every ordered pair (ocsel__lsdlinvm_1: 0 0 1 1 0; ocsel__lsdlnand2m_1: 00 00 01 00 10 00 11 01 01 10 01 11 10 10 11 11 00; ocsel__lsdlinvk_1: 0 0 1 1 0).
+Vectors: every ordered pair (ocsel__lsdlinvm_1: 0 0 1 1 0; ocsel__lsdlnand2m_1: 00 00 01 00 10 00 11 01 01 10 01 11 10 10 11 11 00; ocsel__lsdlinvk_1: 0 0 1 1 0; ocsel__lsdlinvmsvt_1: 0 0 1 1 0).
 
 | cell | corner | condition | CLK->Q_N fall (op) | CLK->Q_N rise (op) | precharge (op) | fall, feedback off | result |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +72,15 @@ Vectors: every ordered pair (ocsel__lsdlinvm_1: 0 0 1 1 0; ocsel__lsdlnand2m_1: 
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 186 ps | 185 ps | 253 ps | 183 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 144 ps | 144 ps | 206 ps | 143 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 138 ps | 142 ps | 218 ps | 137 ps | pass |
+| ocsel__lsdlinvmsvt_1 | typ | tt/25C/1.80V | 163 ps | 146 ps | 250 ps | 163 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V | 223 ps | 208 ps | 361 ps | 223 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V | 239 ps | 202 ps | 318 ps | 238 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fast | ff/-40C/1.98V | 118 ps | 111 ps | 189 ps | 118 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V | 220 ps | 176 ps | 222 ps | 217 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 134 ps | 115 ps | 170 ps | 133 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 189 ps | 168 ps | 310 ps | 189 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 147 ps | 131 ps | 255 ps | 147 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 138 ps | 130 ps | 270 ps | 137 ps | pass |
 
 ## 2. Glitch
 
@@ -107,6 +117,15 @@ Limit: largest excursion of a Q_N that must stay put (held high or low through a
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 1.15 | 1.14 | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 1.13 | 1.10 | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 1.09 | 1.08 | pass |
+| ocsel__lsdlinvmsvt_1 | typ | tt/25C/1.80V | 1.12 | 1.12 | pass |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V | 1.14 | 1.14 | pass |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V | 1.22 | 1.23 | pass |
+| ocsel__lsdlinvmsvt_1 | fast | ff/-40C/1.98V | 1.07 | 1.07 | pass |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V | 1.25 | 1.23 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 1.17 | 1.13 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 1.16 | 1.17 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 1.14 | 1.13 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 1.09 | 1.10 | pass |
 
 ## 3. Hold
 
@@ -136,6 +155,10 @@ Limit: evaluate phase of 1 ms with the tree off at the operating bias: Q_N never
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0 | >= 1 ms | - | 1.620 | 1.620 | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | - | 1.979 | 1.980 | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | 2.04 ns | 1.969 | 1.980 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 0 | >= 1 ms | - | 1.980 | 1.980 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 0 | >= 1 ms | - | 1.619 | 1.620 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 0 | >= 1 ms | - | 1.979 | 1.980 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 0 | >= 1 ms | - | 1.849 | 1.980 | pass |
 
 Minder response (CLK high, tree on, dyn low):
 
@@ -147,12 +170,15 @@ Minder response (CLK high, tree on, dyn low):
 | ocsel__lsdlnand2m_1 | typ | 82.1 uA | 540 pA | 1.52e+05 | pass |
 | ocsel__lsdlnand2m_1 | leaky | 61.6 uA | 10.8 nA | 5.69e+03 | pass |
 | ocsel__lsdlnand2m_1 | leaky_ff | 124 uA | 336 nA | 370 | pass |
+| ocsel__lsdlinvmsvt_1 | typ | 82.5 uA | 540 pA | 1.53e+05 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | 62 uA | 10.8 nA | 5.73e+03 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | 125 uA | 336 nA | 372 | pass |
 
-Longest hold measured (Q_N kept its state; shortest over corners and vectors; `>=` = held for the whole run): ocsel__lsdlinvm_1 >= 1 ms, ocsel__lsdlnand2m_1 >= 1 ms, ocsel__lsdlinvk_1 >= 1 ms. "dyn back at 0.9 VDD after": when dyn, pulled down at the clock edge by out_b, rose through 0.9 VDD again (- = never below it).
+Longest hold measured (Q_N kept its state; shortest over corners and vectors; `>=` = held for the whole run): ocsel__lsdlinvm_1 >= 1 ms, ocsel__lsdlnand2m_1 >= 1 ms, ocsel__lsdlinvk_1 >= 1 ms, ocsel__lsdlinvmsvt_1 >= 1 ms. "dyn back at 0.9 VDD after": when dyn, pulled down at the clock edge by out_b, rose through 0.9 VDD again (- = never below it).
 
 ## 4. Minder/keeper bias window
 
-Limit: the operating bias (lsdlinvm_1 VDD - 0.5 V, lsdlnand2m_1 VDD - 0.5 V, lsdlinvk_1 VDD - 0.7 V) inside the window of every corner run; window = [hold edge, speed edge] in VDD - bias: hold edge = smallest VDD - bias at which the stopped latch (CLK high, tree off, every tree-off vector, DC = infinite time) keeps dyn >= 0.9 VDD (Q_N if the dynamic node is not known); speed edge = largest VDD - bias up to which every vector is right and CLK->Q_N falling <= 1.10 x its value with the feedback off (bias = VDD); resolution 0.05 V.
+Limit: the operating bias (lsdlinvm_1 VDD - 0.5 V, lsdlnand2m_1 VDD - 0.5 V, lsdlinvk_1 VDD - 0.7 V, lsdlinvmsvt_1 VDD - 0.5 V) inside the window of every corner run; window = [hold edge, speed edge] in VDD - bias: hold edge = smallest VDD - bias at which the stopped latch (CLK high, tree off, every tree-off vector, DC = infinite time) keeps dyn >= 0.9 VDD (Q_N if the dynamic node is not known); speed edge = largest VDD - bias up to which every vector is right and CLK->Q_N falling <= 1.10 x its value with the feedback off (bias = VDD); resolution 0.05 V.
 
 ![window](lsdl/window.png)
 
@@ -185,10 +211,20 @@ Limit: the operating bias (lsdlinvm_1 VDD - 0.5 V, lsdlnand2m_1 VDD - 0.5 V, lsd
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 0.05 | 1.30 | VDD (bias 0 ok) | 0.32 .. 1.57 | 183 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 0.06 | 1.55 | VDD (bias 0 ok) | 0.43 .. 1.92 | 143 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 0.18 | 1.75 | VDD (bias 0 ok) | 0.23 .. 1.80 | 137 ps | pass |
+| ocsel__lsdlinvmsvt_1 | typ | tt/25C/1.80V | 0.00 | 1.30 | VDD (bias 0 ok) | 0.50 .. 1.80 | 163 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V | 0.06 | 1.30 | VDD (bias 0 ok) | 0.32 .. 1.56 | 223 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V | 0.00 | 1.00 | VDD (bias 0 ok) | 0.62 .. 1.62 | 238 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fast | ff/-40C/1.98V | 0.00 | 1.70 | VDD (bias 0 ok) | 0.28 .. 1.98 | 118 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V | 0.00 | 0.90 | VDD (bias 0 ok) | 0.72 .. 1.62 | 217 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 0.00 | 1.30 | VDD (bias 0 ok) | 0.68 .. 1.98 | 133 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 0.00 | 1.15 | VDD (bias 0 ok) | 0.47 .. 1.62 | 189 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 0.00 | 1.35 | VDD (bias 0 ok) | 0.63 .. 1.98 | 147 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 0.06 | 1.60 | VDD (bias 0 ok) | 0.38 .. 1.92 | 137 ps | pass |
 
 - `ocsel__lsdlinvm_1`: common window VDD - bias 0.17 .. 1.00 V; a bias inside every corner's window: VDD - 0.58 V.
 - `ocsel__lsdlnand2m_1`: common window VDD - bias 0.18 .. 0.90 V; a bias inside every corner's window: VDD - 0.54 V.
 - `ocsel__lsdlinvk_1`: common window VDD - bias 0.18 .. 1.05 V; a bias inside every corner's window: VDD - 0.61 V.
+- `ocsel__lsdlinvmsvt_1`: common window VDD - bias 0.06 .. 0.90 V; a bias inside every corner's window: VDD - 0.48 V.
 - all cells: common window VDD - bias 0.18 .. 0.90 V; middle VDD - 0.54 V.
 
 ## 5. Mismatch Monte Carlo at the operating bias
@@ -226,6 +262,15 @@ Limit: every sample passes both window sides at the operating bias: hold = stati
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20242507 | 100/100 | 100 | 100 | 1.019 | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20242508 | 100/100 | 100 | 100 | 1.015 | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20242509 | 100/100 | 100 | 100 | 1.005 | pass |
+| ocsel__lsdlinvmsvt_1 | typ | tt/25C/1.80V | tt_mm | 100 | 20243501 | 100/100 | 100 | 100 | 1.000 | pass |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V | ss_mm | 100 | 20243502 | 100/100 | 100 | 100 | 1.000 | pass |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V | ss_mm | 100 | 20243503 | 100/100 | 100 | 100 | 1.004 | pass |
+| ocsel__lsdlinvmsvt_1 | fast | ff/-40C/1.98V | ff_mm | 100 | 20243504 | 100/100 | 100 | 100 | 1.000 | pass |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V | fs_mm | 100 | 20243505 | 100/100 | 100 | 100 | 1.015 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | ff_mm | 100 | 20243506 | 100/100 | 100 | 100 | 1.007 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | sf_mm | 100 | 20243507 | 100/100 | 100 | 100 | 1.002 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | sf_mm | 100 | 20243508 | 100/100 | 100 | 100 | 1.002 | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | sf_mm | 100 | 20243509 | 100/100 | 100 | 100 | 1.000 | pass |
 
 ## 6. Keeper strength (current injected into dyn)
 
@@ -256,10 +301,18 @@ Limit: I_eval_max / I_hold_min >= 10, with the cell's own feedback off (bias = V
 | ocsel__lsdlinvk_1 | slow | ss/-40C/1.62V |  | 13.3 uA |
 | ocsel__lsdlinvk_1 | slow_hot | ss/125C/1.62V |  | 13.3 uA |
 | ocsel__lsdlinvk_1 | fight | fs/125C/1.62V |  | 13.3 uA |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 0 |  |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 0 |  |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 0 |  |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 1 pA |  |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V |  | 10 uA |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V |  | 7.5 uA |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V |  | 10 uA |
 
 - `ocsel__lsdlinvm_1`: I_hold_min 562 pA (worst leaky), I_eval_max 10 uA (worst slow): margin 1.78e+04 -> pass
 - `ocsel__lsdlnand2m_1`: I_hold_min 750 pA (worst leaky), I_eval_max 7.5 uA (worst slow): margin 1e+04 -> pass
 - `ocsel__lsdlinvk_1`: I_hold_min 562 pA (worst leaky), I_eval_max 13.3 uA (worst slow): margin 2.37e+04 -> pass
+- `ocsel__lsdlinvmsvt_1`: I_hold_min 1 pA (worst leaky), I_eval_max 7.5 uA (worst slow): margin 7.5e+06 -> pass
 
 ## 7. Minimum clock pulse widths
 
@@ -296,9 +349,18 @@ Limit: shortest clock-high and clock-low pulse (width at VDD/2, 40 ps edges) fro
 | ocsel__lsdlinvk_1 | leaky | sf/125C/1.62V | 100 ps | 140 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_hv | sf/125C/1.98V | 80 ps | 120 ps | pass |
 | ocsel__lsdlinvk_1 | leaky_warm | sf/25C/1.98V | 70 ps | 120 ps | pass |
+| ocsel__lsdlinvmsvt_1 | typ | tt/25C/1.80V | 90 ps | 120 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow | ss/-40C/1.62V | 120 ps | 200 ps | pass |
+| ocsel__lsdlinvmsvt_1 | slow_hot | ss/125C/1.62V | 140 ps | 170 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fast | ff/-40C/1.98V | 60 ps | 90 ps | pass |
+| ocsel__lsdlinvmsvt_1 | fight | fs/125C/1.62V | 140 ps | 80 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_ff | ff/125C/1.98V | 80 ps | 50 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky | sf/125C/1.62V | 100 ps | 140 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_hv | sf/125C/1.98V | 80 ps | 120 ps | pass |
+| ocsel__lsdlinvmsvt_1 | leaky_warm | sf/25C/1.98V | 70 ps | 120 ps | pass |
 
 `<=`: the shortest pulse tested passed (40 ps at VDD/2 is a triangle with 40 ps edges).
 
 ## Runtimes
 
-function 31 s, glitch 0 s, hold 55 s, window 527 s, mc 2395 s, keeper 104 s, pulse 276 s; total 3389 s (at most 4 ngspice processes).
+function 27 s, glitch 0 s, hold 51 s, window 507 s, mc 1697 s, keeper 80 s, pulse 233 s; total 2594 s (at most 4 ngspice processes).
