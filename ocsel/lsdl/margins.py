@@ -752,7 +752,7 @@ def _json_safe(x):
 def parse_args(argv):
     ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.margins", description=__doc__.split("\n\n")[0])
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
-                    help="netlist of a cell (repeat; default: the three hand schematics)")
+                    help="netlist of a cell (repeat; default: every LSDL cell's hand schematic)")
     ap.add_argument("--node", action="append", default=[], metavar="[CELL:]dyn=NAME",
                     help="name of the dynamic node in the netlist (empty NAME: unknown, judge from Q_N)")
     g = ap.add_mutually_exclusive_group()

@@ -9,7 +9,7 @@ Code: `ocsel/lsdl/margins.py` (benches, criteria, CLI), decks in `ocsel/lsdl/ben
 
 | make target | what |
 |---|---|
-| `make lsdl-margins` | `--full` on the three cells -> `build/lsdl/` -> `reports/lsdl_latch.md` (the report is written even if a bench fails; the target then fails) |
+| `make lsdl-margins` | `--full` on the LSDL cells of the registry -> `build/lsdl/` -> `reports/lsdl_latch.md` (the report is written even if a bench fails; the target then fails) |
 | `make reports/lsdl_latch.md` | the same report target |
 | `make lsdl-margins-ci` | `--ci` -> `build/lsdl-ci/` and `build/lsdl-ci/lsdl_latch.md` (not committed) |
 | `LSDL_VIEW=extracted` | use `build/ext/<cell>/<cell>.rc.spice` instead of the schematics; `LSDL_NODES='--node <cell>:dyn=<name>'` |
