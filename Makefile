@@ -125,38 +125,28 @@ views: lefviews $(LIBS) | $(VENV)/.stamp
 # the two whenever build/lib holds a full run.
 LIBCHECK_SEEDS ?= 0 1
 CHECKED := $(CORNERS:%=build/libcheck/ocsel__%.lib)
-define libcheck_rule
-build/libcheck/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py | $(VENV)/.stamp
-	@mkdir -p build/libcheck/$(1)
-	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel__$(1).lib $(2) --seed $$$$s \
-	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(1) || exit 1; done > $$@.log
-	mv $$@.log $$@
-endef
-$(foreach c,$(CORNERS),$(foreach x,$(TIMED),$(eval $(call libcheck_rule,$(c),$(x)))))
-define libcopy_rule
-build/libcheck/ocsel__$(1).lib: lib/ocsel__$(1).lib $(TIMED:%=build/libcheck/$(1)/%.ok) | $(VENV)/.stamp
-	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(TIMED)) --copy $$@
-endef
-$(foreach c,$(CORNERS),$(eval $(call libcopy_rule,$(c))))
 # the LSDL latches' Liberty (lib/ocsel_lsdl__<corner>.lib) the same way: resim
 # also checks that the file was made at the registry's bias (its BIAS header
 # line), and libcheck that it holds exactly the LSDL cells (none missing)
 # (each point: the CLK->Q runs of every data pin, a setup and a hold bisection)
-LSDL_LIBCHECK_SEEDS ?= 0 1
 LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
-define lsdlcheck_rule
-build/libcheck/lsdl/$(1)/$(2).ok: build/signoff/$(2)/signoff.json lib/ocsel_lsdl__$(1).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
-	@mkdir -p build/libcheck/lsdl/$(1)
-	for s in $(LSDL_LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/ocsel_lsdl__$(1).lib $(2) --seed $$$$s \
-	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/lsdl_$(1) || exit 1; done > $$@.log
+# $(1) library prefix (lib/$(1)__<corner>.lib), $(2) its folder below
+# build/libcheck ("" or "lsdl/"), $(3) corner, $(4) cell (libcopy: the cells)
+define libcheck_rule
+build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
+	@mkdir -p build/libcheck/$(2)$(3)
+	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/$(1)__$(3).lib $(4) --seed $$$$s \
+	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(2)$(3) || exit 1; done > $$@.log
 	mv $$@.log $$@
 endef
-$(foreach c,$(CORNERS),$(foreach x,$(LSDL),$(eval $(call lsdlcheck_rule,$(c),$(x)))))
-define lsdlcopy_rule
-build/libcheck/ocsel_lsdl__$(1).lib: lib/ocsel_lsdl__$(1).lib $(LSDL:%=build/libcheck/lsdl/$(1)/%.ok) | $(VENV)/.stamp
-	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(LSDL)) --copy $$@
+define libcopy_rule
+build/libcheck/$(1)__$(3).lib: lib/$(1)__$(3).lib $(4:%=build/libcheck/$(2)$(3)/%.ok) | $(VENV)/.stamp
+	$(PY) -m ocsel.char.libcheck $$< --cells $(subst $(eval) ,$(comma),$(4)) --copy $$@
 endef
-$(foreach c,$(CORNERS),$(eval $(call lsdlcopy_rule,$(c))))
+$(foreach c,$(CORNERS),$(foreach x,$(TIMED),$(eval $(call libcheck_rule,ocsel,,$(c),$(x)))))
+$(foreach c,$(CORNERS),$(foreach x,$(LSDL),$(eval $(call libcheck_rule,ocsel_lsdl,lsdl/,$(c),$(x)))))
+$(foreach c,$(CORNERS),$(eval $(call libcopy_rule,ocsel,,$(c),$(TIMED))))
+$(foreach c,$(CORNERS),$(eval $(call libcopy_rule,ocsel_lsdl,lsdl/,$(c),$(LSDL))))
 libcheck: $(CHECKED) $(LSDL_CHECKED)
 
 # copy regenerated views into lib/ for committing (tests compare the two)

@@ -3,18 +3,14 @@ from __future__ import annotations
 
 import importlib
 import os
-import re
 import sys
 
 from . import library
 
 
 def component(name: str):
-    s = library.spec(name)
-    mod, call = s.build.split(":")
-    fn, args = re.fullmatch(r"(\w+)\((.*)\)", call).groups()
-    f = getattr(importlib.import_module(f"ocsel.cells.{mod}"), fn)
-    return f(*[int(a) if a.strip().isdigit() else a.strip() for a in args.split(",") if a.strip()])
+    mod, fn, args = library.build_call(name)
+    return getattr(importlib.import_module(f"ocsel.cells.{mod}"), fn)(*args)
 
 
 def write(name: str, out: str) -> bool:

@@ -8,6 +8,7 @@ function: Liberty function per output pin.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
 
@@ -98,6 +99,24 @@ CELLS = {c.name: c for c in [
 ]}
 
 TAP_CELL = "ocsel__tapvpwrvgnd_1"
+
+
+def build_call(name: str):
+    """(module, function, positional args) of a cell's generator call, from the
+    registry's build string, e.g. "lsdl:lsdl(A, m, svt)" -> ("lsdl", "lsdl", ["A", "m", "svt"])."""
+    mod, call = spec(name).build.split(":")
+    fn, args = re.fullmatch(r"(\w+)\((.*)\)", call).groups()
+    return mod, fn, [int(a) if a.strip().isdigit() else a.strip() for a in args.split(",") if a.strip()]
+
+
+def lsdl_params(cell: str) -> dict:
+    """An LSDL cell's generator parameters from the registry: tree (the series
+    inputs, e.g. "AB"), form ("minder" or "keeper") and vt ("lvt" or "svt")."""
+    mod, fn, args = build_call(cell)
+    if (mod, fn) != ("lsdl", "lsdl"):
+        raise KeyError(f"{cell!r} is not an LSDL cell of the registry")
+    tree, form, vt = (list(args) + ["lvt"])[:3]
+    return dict(tree=tree, form={"m": "minder", "k": "keeper"}[form], vt=vt)
 
 
 def lsdl_bias(cell: str) -> float:

@@ -16,11 +16,11 @@ from ocsel.tech import LAYER, row
 
 from conftest import BUILD
 
-CELLS = [n for n, s in library.CELLS.items() if s.kind == "lsdl"]
-TREE = {"ocsel__lsdlinvm_1": ("A",), "ocsel__lsdlnand2m_1": ("A", "B"), "ocsel__lsdlinvk_1": ("A",),
-        "ocsel__lsdlinvmsvt_1": ("A",)}
+CELLS = library.lsdl_cells()
+PARAMS = {c: library.lsdl_params(c) for c in CELLS}
+TREE = {c: tuple(p["tree"]) for c, p in PARAMS.items()}
 # the tree's threshold flavour: lvt trees sit under lvtn, svt trees have none
-LVT = {c: "svt" not in c for c in TREE}
+LVT = {c: p["vt"] == "lvt" for c, p in PARAMS.items()}
 
 
 def load(path):
@@ -230,10 +230,10 @@ def test_svt_cell_has_no_lvtn(built_gds, cell, tmp_path):
 
 def test_flavour_pair_shares_the_footprint(built_gds):
     """The svt cell is the lvt cell's pair: same width, same pins."""
-    for c in CELLS:
-        if LVT[c] or c.replace("svt", "") not in CELLS:
-            continue
-        lvt = c.replace("svt", "")
+    pairs = [(c, l) for c in CELLS if not LVT[c] for l in CELLS
+             if LVT[l] and (PARAMS[l]["tree"], PARAMS[l]["form"]) == (PARAMS[c]["tree"], PARAMS[c]["form"])]
+    assert pairs, "no svt cell with an lvt pair"
+    for c, lvt in pairs:
         (la, ta), (lb, tb) = load(gds(built_gds, c)), load(gds(built_gds, lvt))
         assert width(la, ta) == width(lb, tb)
         assert set(texts(la, ta, "li1_label")) == set(texts(lb, tb, "li1_label"))

@@ -27,9 +27,11 @@ from pathlib import Path
 
 import pytest
 
+from ocsel.library import lsdl_cells
+
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
-CELLS = ("ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1", "ocsel__lsdlinvmsvt_1")
+CELLS = tuple(lsdl_cells())      # registry order: invm, nand2m, invk, invmsvt
 CORNER = "tt_025C_1v80"
 LIBNAME = f"ocsel_lsdl__{CORNER}"
 BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"
@@ -580,7 +582,7 @@ def test_resim_committed_lsdl_lib(tmp_path, cons):
     if cons.endswith("0"):
         other = tmp_path / "other_bias" / f"{LIBNAME}.lib"
         other.parent.mkdir()
-        from ocsel.char.__main__ import bias_note
+        from ocsel.char.seq import bias_note
         from ocsel.library import lsdl_bias
         note = bias_note(cell, "VBIAS", -lsdl_bias(cell))
         other.write_text(damage(COMMITTED.read_text(), lambda t: t.replace(

@@ -100,7 +100,7 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
             slews = [slews[i] for i in QUICK["slew_index"]]
         notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
         # analog bias pins: the DC level every run held them at (resim checks it)
-        notes += [bias_note(c, p, dv) for c in cells
+        notes += [seq.bias_note(c, p, dv) for c in cells
                   for p, dv in sorted(getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or ())]
         if missing:
             notes.append("INCOMPLETE: characterization failed for "
@@ -111,11 +111,6 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                      "cells": out_cells, "missing": [c for c, _e in missing],
                      **({"note": "\n   ".join(notes)} if notes else {})})
     return libs
-
-
-def bias_note(cell, pin, dv):
-    """The Liberty header line that records a cell's bias pin DC level."""
-    return f"BIAS: {cell} {pin} held at VPWR {dv:+.3f} V (DC) in every run"
 
 
 def build_lib(cells, netlist_dir, gds_dir, corner, temp, vdd, workdir, jobs, log, **kw):

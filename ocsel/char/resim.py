@@ -209,33 +209,44 @@ def resim_tie(cg, spec, netlist_dir, netlist, models, corner, temp, vdd, tol, wo
     return ok
 
 
-def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp, vdd, tol,
-              workdir, log, point=None, cons_point=None):
-    """Flip-flop: one CLK->Q table point and one setup/hold point."""
+def _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, workdir):
+    """The characteriser's plan of a clocked cell, after checking the Liberty's
+    ff group, clock pin and rising_edge arc against the spec: (plan, output pin
+    group, its rising_edge timing group)."""
     cell = spec.name
     cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
     plan = seq.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
                        netlist=netlist)
-    ck, dp, out = plan.info.clock, plan.info.data, plan.out
+    info, ck = plan.info, plan.info.clock
     ff = cg.sub("ff")
-    if len(ff) != 1 or tuple(ff[0].args) != tuple(plan.info.state) \
-            or ff[0].attr("clocked_on") != ck or ff[0].attr("next_state") != dp:
+    if len(ff) != 1 or tuple(ff[0].args) != tuple(info.state) \
+            or ff[0].attr("clocked_on") != ck or ff[0].attr("next_state") != info.next_state:
         raise SystemExit(f"{cell}: Liberty ff group does not match the spec {spec.seq}")
     if _one(cg.sub("pin", ck)).attr("clock") != "true":
         raise SystemExit(f"{cell}: pin {ck} is not marked as a clock")
-    outg = _one(cg.sub("pin", out))
+    outg = _one(cg.sub("pin", plan.out))
     tg = _one([t for t in outg.sub("timing") if t.attr("timing_type") == "rising_edge"])
     if tg.attr("related_pin") != ck:
         raise SystemExit(f"{cell}: rising_edge arc related to {tg.attr('related_pin')}, not {ck}")
+    return plan, outg, tg
+
+
+def _table_point(tg, rng, point=None):
+    """(index_1, index_2, i, j): a random CLK->Q table point, or `point`."""
     idx1 = tg.sub("cell_rise")[0].floats("index_1")[0]
     idx2 = tg.sub("cell_rise")[0].floats("index_2")[0]
-    plan.loads[out] = idx2
     i, j = rng.randrange(len(idx1)), rng.randrange(len(idx2))
     if point:
         i, j = point
-    dg = _one(cg.sub("pin", dp))
-    cons = {t.attr("timing_type"): t for t in dg.sub("timing")}
-    for tt in ("setup_rising", "hold_rising"):
+    return idx1, idx2, i, j
+
+
+def _cons_point(cg, cell, dp, ck, types, rng, cons_point=None):
+    """(timing groups of data pin dp by type, index_1, index_2, ci, cj, v): a random
+    constraint point and captured value v, or `cons_point`; every group of
+    `types` must be there, related to the clock."""
+    cons = {t.attr("timing_type"): t for t in _one(cg.sub("pin", dp)).sub("timing")}
+    for tt in types:
         if tt not in cons or cons[tt].attr("related_pin") != ck:
             raise SystemExit(f"{cell}: no {tt} group of {dp} related to {ck}")
     cidx1 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_1")[0]
@@ -243,6 +254,19 @@ def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, t
     ci, cj, v = rng.randrange(len(cidx1)), rng.randrange(len(cidx2)), rng.randrange(2)
     if cons_point:
         ci, cj, v = cons_point
+    return cons, cidx1, cidx2, ci, cj, v
+
+
+def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp, vdd, tol,
+              workdir, log, point=None, cons_point=None):
+    """Flip-flop: one CLK->Q table point and one setup/hold point."""
+    cell = spec.name
+    plan, outg, tg = _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, workdir)
+    ck, dp, out = plan.info.clock, plan.info.data, plan.out
+    idx1, idx2, i, j = _table_point(tg, rng, point)
+    plan.loads[out] = idx2
+    cons, cidx1, cidx2, ci, cj, v = _cons_point(cg, cell, dp, ck, ("setup_rising", "hold_rising"),
+                                                rng, cons_point)
     log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF; "
         f"{dp} {'rising' if v else 'falling'} constraint point [{ci},{cj}] = {ck} slew "
         f"{cidx1[ci]} ns, {dp} slew {cidx2[cj]} ns (seed {seed})")
@@ -302,43 +326,21 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
     fall_constraint and hold_falling rise_constraint (held to the falling edge).
     The minder cells' hold_falling fall_constraint (recharge probes of up to
     300 ns) is not re-simulated here."""
-    from ..char.__main__ import bias_note
     cell = spec.name
     head = open(lib_path).read(4000)
     for p, dv in (spec.seq.get("bias") or {}).items():
-        if bias_note(cell, p, dv) not in head:
-            raise SystemExit(f"{lib_path}: its header does not say {bias_note(cell, p, dv)!r}: the "
+        if seq.bias_note(cell, p, dv) not in head:
+            raise SystemExit(f"{lib_path}: its header does not say {seq.bias_note(cell, p, dv)!r}: the "
                              f"Liberty was made at another bias than the registry's "
                              f"(regenerate it: make lsdl-lib)")
-    cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
-    plan = seq.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
-                       netlist=netlist)
+    plan, outg, tg = _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, workdir)
     info, ck, out = plan.info, plan.info.clock, plan.out
-    ff = cg.sub("ff")
-    if len(ff) != 1 or tuple(ff[0].args) != tuple(info.state) \
-            or ff[0].attr("clocked_on") != ck or ff[0].attr("next_state") != info.next_state:
-        raise SystemExit(f"{cell}: Liberty ff group does not match the spec {spec.seq}")
-    if _one(cg.sub("pin", ck)).attr("clock") != "true":
-        raise SystemExit(f"{cell}: pin {ck} is not marked as a clock")
-    outg = _one(cg.sub("pin", out))
-    tg = _one([t for t in outg.sub("timing") if t.attr("timing_type") == "rising_edge"])
-    idx1 = tg.sub("cell_rise")[0].floats("index_1")[0]
-    idx2 = tg.sub("cell_rise")[0].floats("index_2")[0]
+    idx1, idx2, i, j = _table_point(tg, rng, point)
     plan.loads[out] = idx2
-    i, j = rng.randrange(len(idx1)), rng.randrange(len(idx2))
-    if point:
-        i, j = point
     datas = list(info.datas)
     dp = rng.choice(datas)
-    cons = {t.attr("timing_type"): t for t in _one(cg.sub("pin", dp)).sub("timing")}
-    for tt in ("setup_rising", "hold_rising", "hold_falling"):
-        if tt not in cons or cons[tt].attr("related_pin") != ck:
-            raise SystemExit(f"{cell}: no {tt} group of {dp} related to {ck}")
-    cidx1 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_1")[0]
-    cidx2 = cons["setup_rising"].sub("rise_constraint")[0].floats("index_2")[0]
-    ci, cj, v = rng.randrange(len(cidx1)), rng.randrange(len(cidx2)), rng.randrange(2)
-    if cons_point:
-        ci, cj, v = cons_point
+    cons, cidx1, cidx2, ci, cj, v = _cons_point(
+        cg, cell, dp, ck, ("setup_rising", "hold_rising", "hold_falling"), rng, cons_point)
     hw = "hold" if v == 1 else "hold_falling"
     log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF "
         f"(data pins {' '.join(datas)}); {dp} captures {v}: setup and {hw} at [{ci},{cj}] = "

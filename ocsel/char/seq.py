@@ -91,6 +91,13 @@ BIAS_CAP_MIN = 5e-5               # pF: a bias pin drawing less is connected to 
                                   # (a tenth of the smallest gate, 0.42 x 0.15 um, ~0.5 fF)
 
 
+def bias_note(cell, pin, dv):
+    """The Liberty header line that records a cell's bias pin DC level (VPWR + dv):
+    written by python -m ocsel.char, checked by ocsel.char.resim."""
+    return f"BIAS: {cell} {pin} held at VPWR {dv:+.3f} V (DC) in every run"
+
+
+
 PROBE_TMAX_FLOOR_NS = 0.005
 
 

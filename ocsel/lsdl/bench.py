@@ -13,6 +13,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import spice
+from ..library import lsdl_cells, lsdl_params
 
 ROOT = spice.ROOT
 WORK = os.environ.get("OCSEL_LSDL_WORK", "/tmp/ocsel_lsdl")
@@ -25,12 +26,14 @@ SLEW = 40e-12          # clock and input edges (0-100 %)
 # floating dyn to mid-rail within a millisecond.  Keep it far below leakage.
 GMIN = 1e-15
 
-CELLS = {
-    "ocsel__lsdlinvm_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
-    "ocsel__lsdlnand2m_1": dict(inputs=("A", "B"), form="minder", fn=lambda v: v["A"] & v["B"]),
-    "ocsel__lsdlinvk_1": dict(inputs=("A",), form="keeper", fn=lambda v: v["A"]),
-    "ocsel__lsdlinvmsvt_1": dict(inputs=("A",), form="minder", fn=lambda v: v["A"]),
-}
+def _bench_cell(cell):
+    """inputs (the series tree's gates), form, and the tree function f (dyn = !f)."""
+    p = lsdl_params(cell)
+    ins = tuple(p["tree"])
+    return dict(inputs=ins, form=p["form"], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
+
+
+CELLS = {c: _bench_cell(c) for c in lsdl_cells()}
 FEEDBACK = {"minder": ("XMIND_B", "XMIND_G"), "keeper": ("XKEEP_R", "XKEEP_F")}
 
 

@@ -27,7 +27,7 @@ import math
 import sys
 import time
 
-from ..library import lsdl_bias
+from ..library import lsdl_bias, lsdl_params
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
 
@@ -50,12 +50,13 @@ def ps(x):
     return "   fail" if not isinstance(x, float) or math.isnan(x) or x < 0 else f"{x*1e12:7.1f}"
 
 
-def speed_rows(cell, sizes=None, roles=SPEED, deltas=DELTAS):
+def speed_rows(cell, sizes=None, roles=SPEED, deltas=DELTAS, **load_kw):
+    """role -> delta (VDD - bias) -> summarize() of the function run (load_kw: e.g. flavour)."""
     jobs = []
     for r in roles:
         c = BY_ROLE[r]
         pts = [(c.temp, c.vdd, round(c.vdd - d, 3), f"{r}|{d}") for d in deltas if d <= c.vdd + 1e-9]
-        jobs.append((f"sp_{cell}_{r}", b.function_deck(cell, c.section, pts, sizes=sizes)))
+        jobs.append((f"sp_{cell}_{r}", b.function_deck(cell, c.section, pts, sizes=sizes, **load_kw)))
     out = {}
     for (name, _), rows in zip(jobs, b.run_decks(jobs)):
         for row in rows:
@@ -64,11 +65,11 @@ def speed_rows(cell, sizes=None, roles=SPEED, deltas=DELTAS):
     return out
 
 
-def dc_rows(cell, sizes=None, roles=tuple(c.role for c in CORNERS)):
+def dc_rows(cell, sizes=None, roles=tuple(c.role for c in CORNERS), **load_kw):
     jobs = []
     for sec in sorted({BY_ROLE[r].section for r in roles}):
         pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, 0.0, r) for r in roles if BY_ROLE[r].section == sec]
-        jobs.append((f"dc_{cell}_{sec}", b.dc_deck(cell, sec, pts, sizes=sizes)))
+        jobs.append((f"dc_{cell}_{sec}", b.dc_deck(cell, sec, pts, sizes=sizes, **load_kw)))
     return {row["tag"]: row for rows in b.run_decks(jobs) for row in rows}
 
 
@@ -218,34 +219,27 @@ def flavour_study(cells):
     """The leakage study of the tree flavour (schematics): per flavour and corner,
     the tree device's off current per um, the static hold with the minder/keeper
     removed (the leakage the feedback has to cover), the window's hold edge
-    (DC, at the operating feedback device sizes) and CLK->Q_N falling at the
-    operating bias and with the feedback off."""
+    (dc_rows, at the operating feedback device sizes) and CLK->Q_N falling at the
+    operating bias and with the feedback off (speed_rows)."""
     leaky = [BY_ROLE[r] for r in LEAKY]
-    speed = [BY_ROLE[r] for r in SPEED]
-    jobs, keys = [], []
-    for sec in sorted({c.section for c in leaky}):
-        pts = [(c.temp, c.vdd, c.vdd, c.role) for c in leaky if c.section == sec]
-        jobs.append((f"fl_dev_{sec}", b.device_deck(sec, pts)))
-        keys.append(("dev", None, None))
+    pts = {sec: [(c.temp, c.vdd, c.vdd, c.role) for c in leaky if c.section == sec]
+           for sec in sorted({c.section for c in leaky})}
+    jobs = [(f"fl_dev_{sec}", b.device_deck(sec, p)) for sec, p in pts.items()]
+    keys = [("dev", None, None)] * len(jobs)
     for cell in cells:
-        form = b.CELLS[cell]["form"]
         for fl in FLAVOURS:
-            for sec in sorted({c.section for c in leaky}):
-                pts = [(c.temp, c.vdd, c.vdd, c.role) for c in leaky if c.section == sec]
-                jobs.append((f"fl_hold_{cell}_{fl}_{sec}",
-                             b.hold_deck(cell, sec, pts, drop=b.FEEDBACK[form], flavour=fl)))
+            for sec, p in pts.items():
+                jobs.append((f"fl_hold_{cell}_{fl}_{sec}", b.hold_deck(
+                    cell, sec, p, drop=b.FEEDBACK[b.CELLS[cell]["form"]], flavour=fl)))
                 keys.append(("hold", cell, fl))
-                jobs.append((f"fl_dc_{cell}_{fl}_{sec}", b.dc_deck(cell, sec, pts, flavour=fl)))
-                keys.append(("dc", cell, fl))
-            for c in speed:
-                d = lsdl_bias(cell)
-                pts = [(c.temp, c.vdd, round(c.vdd - d, 3), f"{c.role}|op"), (c.temp, c.vdd, c.vdd, f"{c.role}|off")]
-                jobs.append((f"fl_sp_{cell}_{fl}_{c.role}", b.function_deck(cell, c.section, pts, flavour=fl)))
-                keys.append(("speed", cell, fl))
     res = {}
     for k, rows in zip(keys, b.run_decks(jobs)):
         for row in rows:
             res.setdefault(k, {})[row["tag"]] = row
+    for cell in cells:
+        for fl in FLAVOURS:
+            res[("dc", cell, fl)] = dc_rows(cell, roles=LEAKY, flavour=fl)
+            res[("speed", cell, fl)] = speed_rows(cell, deltas=(0.0, lsdl_bias(cell)), flavour=fl)
     print("\n== tree flavour: off current per um (Vgs = 0, Vds = VDD), 1/0.15 um")
     print(f"{'corner':11} {'cond':18} {'nfet_01v8':>10} {'nfet_01v8_lvt':>13} {'lvt/svt':>8}")
     dev = res[("dev", None, None)]
@@ -267,14 +261,14 @@ def flavour_study(cells):
                 cols.append(f"{hs:>11} {es:>8}")
             print(f"{c.role:11} {tag(c):18} " + " ".join(cols))
         print(f"{'corner':11} {'cond':18} " + " ".join(f"{'fall op ' + fl:>12} {'off ' + fl:>8}" for fl in FLAVOURS))
-        for c in speed:
+        for r in SPEED:
             cols = []
             for fl in FLAVOURS:
-                sp = res[("speed", cell, fl)]
-                op, off = b.summarize(cell, sp[f"{c.role}|op"]), b.summarize(cell, sp[f"{c.role}|off"])
+                sp = res[("speed", cell, fl)][r]
+                op, off = sp[lsdl_bias(cell)], sp[0.0]
                 bad = " FAIL" if op["fail"] or off["fail"] else ""
                 cols.append(f"{ps(op['dfall']):>12} {ps(off['dfall']):>8}{bad}")
-            print(f"{c.role:11} {tag(c):18} " + " ".join(cols))
+            print(f"{r:11} {tag(BY_ROLE[r]):18} " + " ".join(cols))
     return res
 
 
@@ -291,8 +285,8 @@ def main(argv=None):
     elif a.candidates:
         candidates()
     elif a.flavour:
-        # the svt cell is the flavour pair of lsdlinvm_1: the study sets both flavours itself
-        flavour_study([c for c in a.cells.split(",") if "svt" not in c])
+        # an svt cell is the flavour pair of an lvt cell: the study sets both flavours itself
+        flavour_study([c for c in a.cells.split(",") if lsdl_params(c)["vt"] == "lvt"])
     else:
         for cell in a.cells.split(","):
             print(f"\n######## {cell}")
