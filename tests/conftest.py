@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -21,3 +22,21 @@ def built_gds():
     if not os.path.exists(os.path.join(d, ".stamp")):
         pytest.fail("build/gds is missing: run the tests through `make test`")
     return d
+
+
+def scale_tables(names, k=None, add=0.0):
+    """Liberty text edit for damaged inputs: multiply by k and/or add `add` to every
+    value of the named tables (test_55, test_88)."""
+    def f(t):
+        for name in names:
+            out, last = [], 0
+            for m in re.finditer(rf"\b{name} \(", t):
+                i = t.index("values(", m.end()) + len("values(")
+                e = t.index(");", i)
+                blk = re.sub(r"-?\d+\.\d+(?:e-?\d+)?",
+                             lambda x: f"{float(x.group(0)) * (k or 1) + add:.10f}", t[i:e])
+                out += [t[last:i], blk]
+                last = e
+            t = "".join(out) + t[last:]
+        return t
+    return f

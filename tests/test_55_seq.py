@@ -27,6 +27,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import scale_tables
+
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
 CASES = REPO / "tests" / "cases" / "char"
@@ -115,23 +117,6 @@ def in_cell(cell, fn):
     def f(t):
         a, b = cell_text(t, cell)
         return t[:a] + fn(t[a:b]) + t[b:]
-    return f
-
-
-def scale_tables(names, k=None, add=0.0):
-    """Multiply by k and/or add to every value of the named tables."""
-    def f(t):
-        for name in names:
-            out, last = [], 0
-            for m in re.finditer(rf"\b{name} \(", t):
-                i = t.index("values(", m.end()) + len("values(")
-                e = t.index(");", i)
-                blk = re.sub(r"-?\d+\.\d+(?:e-?\d+)?",
-                             lambda x: f"{float(x.group(0)) * (k or 1) + add:.10f}", t[i:e])
-                out += [t[last:i], blk]
-                last = e
-            t = "".join(out) + t[last:]
-        return t
     return f
 
 

@@ -29,6 +29,8 @@ import pytest
 
 from ocsel.library import lsdl_cells
 
+from conftest import scale_tables
+
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
 CELLS = tuple(lsdl_cells())      # registry order: invm, nand2m, invk, invmsvt
@@ -538,22 +540,6 @@ def _resim(lib, cell, tmp_path, *extra):
                           cwd=REPO, capture_output=True, text=True, timeout=900)
 
 
-def _scale(names, k=1.0, add=0.0):
-    """Multiply by k and add `add` to every value of the named tables."""
-    def f(t):
-        for name in names:
-            out, last = [], 0
-            for m in re.finditer(rf"\b{name} \(", t):
-                i = t.index("values(", m.end()) + len("values(")
-                e = t.index(");", i)
-                out += [t[last:i], re.sub(r"-?\d+\.\d+(?:e-?\d+)?",
-                                          lambda x: f"{float(x.group(0)) * k + add:.10f}", t[i:e])]
-                last = e
-            t = "".join(out) + t[last:]
-        return t
-    return f
-
-
 @pytest.mark.parametrize("cons", ["1,2,0", "2,0,1"])
 def test_resim_committed_lsdl_lib(tmp_path, cons):
     """resim of the two-input cell (worst over both data pins' CLK->Q runs, as
@@ -573,8 +559,8 @@ def test_resim_committed_lsdl_lib(tmp_path, cons):
                  "CLK rise_capacitance", "B fall_capacitance"):
         assert re.search(rf"ok\s+{name}", p.stdout), (name, msg)
     bad = tmp_path / f"{LIBNAME}.lib"
-    bad.write_text(damage(COMMITTED.read_text(), in_cell(cell, lambda x: _scale(
-        ["rise_constraint", "fall_constraint"], add=0.1)(_scale(["cell_rise", "cell_fall"], k=0.5)(x)))))
+    bad.write_text(damage(COMMITTED.read_text(), in_cell(cell, lambda x: scale_tables(
+        ["rise_constraint", "fall_constraint"], add=0.1)(scale_tables(["cell_rise", "cell_fall"], k=0.5)(x)))))
     p = _resim(bad, cell, tmp_path, "--point", "3,2", "--cons", cons)
     assert p.returncode == 1, p.stdout + p.stderr
     for name in ("cell_rise", "cell_fall", "setup_rising", hold):
