@@ -14,6 +14,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 CELLS   := $(shell $(PYTHON) -m ocsel.library)
 TIMED   := $(shell $(PYTHON) -m ocsel.library --timed)
 LSDL    := $(shell $(PYTHON) -m ocsel.library --lsdl)
+# an empty list is an error, never a build of nothing
+$(foreach v,CELLS TIMED LSDL,$(if $(strip $($(v))),,$(error $(v) is empty: \
+  `$(PYTHON) -m ocsel.library` listed no cell (is ocsel/library.py readable by $(PYTHON)?))))
 TAP     := ocsel__tapvpwrvgnd_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
@@ -26,21 +29,33 @@ LSDL_LIBS := $(CORNERS:%=build/lib/ocsel_lsdl__%.lib)
 PKG_SRC    := $(wildcard ocsel/tech/*.py ocsel/cells/*.py) ocsel/draw.py ocsel/build.py ocsel/library.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
-.PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools
+.PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools release unmet
 .DELETE_ON_ERROR:
 
 all: signoff views block report | $(VENV)/.stamp
 
 # ---- environment: pinned Python packages in a venv --------------------------
-$(VENV)/.stamp: pyproject.toml requirements.lock
+$(VENV)/.stamp: pyproject.toml requirements.lock | tools
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip==23.2.1
 	$(PY) -m pip install -q -r requirements.lock
 	$(PY) -m pip install -q --no-deps -e .
 	touch $@
 
+# system commands the flow and ORFS call, as command:Debian package.  A missing
+# one is installed by name with apt-get (as root; otherwise the build stops
+# naming the packages).  The EDA tools and the kit are the machine's own (not
+# Debian's builds): a missing one stops the build with its name.
+APT_TOOLS := make:make git:git /usr/bin/time:time awk:gawk sed:sed stdbuf:coreutils nproc:coreutils \
+             tclsh:tcl find:findutils xargs:findutils
+EDA_TOOLS := magic netgen klayout ngspice iverilog vvp sta openroad yosys
 tools:
-	@for t in magic netgen klayout ngspice iverilog sta openroad; do \
+	@miss=""; for p in $(APT_TOOLS); do command -v $${p%%:*} >/dev/null || miss="$$miss $${p##*:}"; done; \
+	if [ -n "$$miss" ]; then \
+	  if [ "$$(id -u)" != 0 ]; then echo "missing Debian packages:$$miss (apt-get install them as root)"; exit 1; fi; \
+	  echo "apt-get install$$miss"; apt-get update -q >/dev/null && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $$miss >/dev/null || exit 1; fi
+	@for t in $(EDA_TOOLS); do \
 	  command -v $$t >/dev/null || { echo "required tool '$$t' is not on PATH"; exit 1; }; done
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "PDK_ROOT=$(PDK_ROOT) holds no $(PDK)"; exit 1; }
 
@@ -169,8 +184,17 @@ docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
 	$(PY) -m ocsel.gallery build/gds $@
 
+# the suite, then the list of figures not yet met, always last (unmet.toml)
 test: signoff lefviews libcheck block lsdl-margins-ci | $(VENV)/.stamp
-	$(PY) -m pytest -q
+	@rc=0; $(PY) -m pytest -q || rc=$$?; $(PY) -m ocsel.unmet || { [ $$rc -ne 0 ] || rc=2; }; exit $$rc
+
+unmet: | $(VENV)/.stamp
+	@$(PY) -m ocsel.unmet
+
+# tag vVERSION (pyproject.toml) and stamp it into the headers of lib/*.lib and
+# lib/*.lef; refused while unmet.toml holds a row or the tree is not clean
+release: | $(VENV)/.stamp
+	$(PY) -m ocsel.release
 
 clean:
 	rm -rf build

@@ -15,9 +15,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import input_env
+
 REPO = Path(__file__).resolve().parents[1]
 # OCSEL_TEST_LIB: check another lib file (e.g. a fresh build/lib one) the same way
-LIB = Path(os.environ.get("OCSEL_TEST_LIB", REPO / "lib" / "ocsel__tt_025C_1v80.lib")).resolve()
+LIB = Path(input_env("OCSEL_TEST_LIB") or REPO / "lib" / "ocsel__tt_025C_1v80.lib").resolve()
 PY = sys.executable
 
 

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import scale_tables
+from conftest import input_env, scale_tables
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
@@ -75,7 +75,7 @@ def _stamp():
 @pytest.fixture(scope="session")
 def seqlib():
     need_tool("ngspice")
-    env = os.environ.get("OCSEL_TEST_SEQ_LIB")
+    env = input_env("OCSEL_TEST_SEQ_LIB")
     if env:
         return Path(env).resolve()
     for cand in (REPO / "lib" / f"{LIBNAME}.lib", REPO / "build" / "lib" / f"{LIBNAME}.lib"):

@@ -6,7 +6,7 @@ times a path through each latch, and damaged netlists (tree or header device
 removed, minder bias gate open) make characterization fail with a clear error.
 Every check is also run on a damaged input to show that it fails.
 
-The lib under test: $OCSEL_TEST_LSDL_LIB if set, else the committed
+The lib under test: $OCSEL_TEST_LSDL_LIB if set (never read under CI=true), else the committed
 lib/ocsel_lsdl__tt_025C_1v80.lib (make lsdl-lib: extracted netlists, full
 tables), else (OCSEL_TEST_LSDL_QUICK=1, or no committed file) one characterized
 here with reduced tables (--quick, tt only) from the hand schematics into
@@ -29,7 +29,7 @@ import pytest
 
 from ocsel.library import lsdl_cells
 
-from conftest import scale_tables
+from conftest import input_env, scale_tables
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
@@ -61,10 +61,10 @@ def _stamp():
 
 @pytest.fixture(scope="session")
 def lsdl_lib():
-    env = os.environ.get("OCSEL_TEST_LSDL_LIB")
+    env = input_env("OCSEL_TEST_LSDL_LIB")
     if env:
         return Path(env).resolve()
-    if COMMITTED.exists() and not os.environ.get("OCSEL_TEST_LSDL_QUICK"):
+    if COMMITTED.exists() and not input_env("OCSEL_TEST_LSDL_QUICK"):
         return COMMITTED
     need_tool("ngspice")
     work = REPO / "build" / "char" / "test88"

@@ -1,8 +1,9 @@
 """The block designs in flow/designs/ and whether the library can build them.
 
 python -m ocsel.block.designs list                 every design
-python -m ocsel.block.designs ready [BUILD_DIR]    designs the build can make now; the
-                                                   others are named on stderr with what they lack
+python -m ocsel.block.designs ready [BUILD_DIR]    every design, when the build can make all of them;
+                                                   otherwise exit 1 naming each design that cannot
+                                                   be built and what it lacks (nothing is dropped)
 python -m ocsel.block.designs prepare NAME [BUILD_DIR]
                                                    exit 1 naming every missing cell or role;
                                                    otherwise write the design's generated sources
@@ -93,14 +94,14 @@ def main(argv):
         return 0
     if argv[0] == "ready":
         build = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build"))
-        ok = []
-        for n in names():
-            miss = missing(n, build)
-            if miss:
-                print(f"block {n}: not built, the library lacks {', '.join(miss)}", file=sys.stderr)
-            else:
-                ok.append(n)
-        print(" ".join(ok))
+        bad = {n: m for n in names() if (m := missing(n, build))}
+        for n, miss in bad.items():
+            print(f"block {n} cannot be built: the library lacks {', '.join(miss)}", file=sys.stderr)
+        if bad or not names():
+            if not names():
+                print(f"no block design in {DESIGNS}", file=sys.stderr)
+            return 1
+        print(" ".join(names()))
         return 0
     if len(argv) < 2:
         raise SystemExit("usage: python -m ocsel.block.designs prepare NAME [BUILD_DIR]")

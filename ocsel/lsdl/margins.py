@@ -487,7 +487,7 @@ def bench_keeper(ctx):
     i_hold = [0.0] + _logspace(1e-12, 1e-5, pd)
     i_eval = [0.0] + _logspace(1e-7, 1e-3, pd)
     jobs, keys = [], []
-    cells = [c for c in ctx.netlists if ctx.nodes[c]]
+    cells = list(ctx.netlists)       # main() refuses a cell whose dyn is unknown
     for cell in cells:
         for v in off_vectors(cell):
             for sec in sorted({BY_ROLE[r].section for r in ctx.cfg["keeper_hold"]}):
@@ -508,7 +508,7 @@ def bench_keeper(ctx):
                     "worst (largest) over the leaky corners; I_eval_max = largest current up to which every "
                     f"vector is right and CLK->Q_N falling <= {SPEED_LIMIT:.2f} x its value at 0, worst "
                     f"(smallest) over the slow corners; {pd} points per decade",
-           "cells": {}, "skipped": [c for c in ctx.netlists if not ctx.nodes[c]]}
+           "cells": {}}
     hold, ev = {}, {}
     for key, rows in zip(keys, _run(jobs)):
         cell = key[1]
@@ -557,8 +557,6 @@ def bench_keeper(ctx):
         ms = "none" if margin is None else ("inf" if margin == math.inf else f"{margin:.3g}")
         print(f"keeper   {cell:20} I_hold_min {_fmt_a(ihw)} (leaky) I_eval_max {_fmt_a(iew)} (slow) "
               f"margin {ms} {_mark(cd['pass'])} (limit >= {KEEPER_MARGIN:.0f})")
-    for cell in out["skipped"]:
-        print(f"keeper   {cell:20} SKIPPED: dynamic node not known (--node {cell}:dyn=NAME)")
     return out
 
 
@@ -791,6 +789,10 @@ def main(argv=None):
             raise SystemExit(f"--node {item}: only dyn=NAME is known")
         for c in ([cell] if cell else netlists):
             nodes[c] = name or None
+    unknown = [c for c in netlists if not nodes[c]]
+    if unknown:     # no bench runs on a cell it cannot judge: an error, not a skip
+        raise SystemExit("dynamic node not found in " + ", ".join(f"{c} ({netlists[c]})" for c in unknown)
+                         + ": name it with --node CELL:dyn=NAME (ocsel.lsdl.nodes finds it in an extraction)")
     benches = [x for x in a.bench.split(",") if x]
     for x in benches:
         if x not in BENCHES:

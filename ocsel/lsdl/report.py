@@ -213,8 +213,6 @@ def render(data, img_rel):
             m = cd["margin"]
             L.append(f"- `{c}`: I_hold_min {t(cd['i_hold_min'], 'A')} (worst leaky), I_eval_max "
                      f"{t(cd['i_eval_max'], 'A')} (worst slow): margin {'-' if m is None else t(m, '')} -> {ok(cd['pass'])}")
-        for c in j.get("skipped", []):
-            L.append(f"- `{c}`: skipped (dynamic node unknown)")
         L.append("")
     j = sect("pulse", "7. Minimum clock pulse widths")
     if j:
