@@ -22,9 +22,19 @@ cells with their areas (`ocsel.char.libcheck`; the LSDL files the same way, and 
 and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;
 `make lib` copies that to `lib/` for committing, and once it exists `make test` also compares the two at 2 % (test_60).
 
+The test command ends by printing the list of figures the library does not yet meet, `unmet.toml` (`make unmet`;
+"unmet: none" when empty): each row names the figure, its limit, the value measured, the test that measures it and
+the issue that will close it. The tests judge their figures against it (`tests/unmet_gate.py`): a failing figure
+without its row fails, and so does a listed figure that passes again (remove the row). `make release` (tag
+`v<version>` of pyproject.toml, version stamp in the header of every `lib/*.lib`) refuses while the list holds a row.
+Under `CI=true` a skipped test counts as a failure, whatever its reason (`tests/ci_gate.py`), and no `OCSEL_TEST_*`
+variable is read; outside CI each skip prints its reason.
+
 Both create `.venv/` with the pinned Python packages (`requirements.lock`, `pyproject.toml`) on first use; the EDA
 tools (magic, netgen, klayout, ngspice, iverilog, sta, openroad) and the kit (`$PDK_ROOT/sky130A`, default
-`/opt/pdk`) are used where the machine has them. A missing tool stops the build with its name.
+`/opt/pdk`) are used where the machine has them. A missing tool stops the build with its name; the system commands the flow
+and OpenROAD-flow-scripts call (make, git, time, gawk, tcl, ...) are installed with apt-get by package name when
+missing (`make tools`, as root). Neither command needs anything from `$HOME`.
 
 | what | where |
 |---|---|
