@@ -242,3 +242,15 @@ def test_planted_fault_minder_gate_contact_fails_hold(tmp_path, built_gds):
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 3, r.stdout[-2000:] + r.stderr[-2000:]
     assert "minder response" in r.stdout and "FAIL" in r.stdout
+
+
+def test_cli_refuses_a_cell_whose_dynamic_node_is_unknown(tmp_path):
+    """No bench skips a cell it cannot judge: without --node, the extracted-style
+    netlist (generated node names) is refused, naming the cell and the option."""
+    ext = case(INVM, "extracted_style")
+    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "keeper",
+                        "--netlist", f"{INVM}={ext}", "--out", str(tmp_path / "o")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert f"dynamic node not found in {INVM}" in p.stderr and "--node CELL:dyn=NAME" in p.stderr
+    assert not (tmp_path / "o" / "keeper.json").exists()
