@@ -53,8 +53,10 @@ def test_block_signed_off(design):
             if c not in cells["no_liberty"]:
                 assert count.get(c, 0) > 0, f"{c} of the library is not in the block"
     assert set(r["sta"]) == set(cells["corners"])
-    tt = r["sta"][platform.TT]
-    assert tt["setup_wns"] >= 0 and tt["hold_wns"] >= 0
+    for corner, s in r["sta"].items():
+        assert s["setup_wns"] >= 0 and s["hold_wns"] >= 0, (corner, s)
+        assert s["slew_violations"] == s["cap_violations"] == s["fanout_violations"] == 0, (corner, s)
+        assert s["rc"] in platform.RC_CORNERS, (corner, s)
     assert os.path.exists(os.path.join(BUILD, "block", design, "block.png"))
 
 
@@ -120,26 +122,35 @@ def test_structural_netlist_must_survive():
 
 
 def test_timing_violations_fail_signoff(tmp_path):
-    """A 50 ps clock (setup), outputs held 5 ns (hold) and a 1 pF load (capacitance)."""
+    """A 50 ps clock (setup), outputs held 5 ns (hold), a 1 pF load (capacitance) and a
+    fanout limit of 1 (fanout), at every corner."""
     design, _ = _a_built_block()
     work = os.path.join(BUILD, "block", design, "signoff")
     sdc = tmp_path / "tight.sdc"
     text = open(os.path.join(flow.results_dir(BUILD, design), "6_final.sdc")).read()
     text = re.sub(r"-period\s+[\d.]+", "-period 0.05", text)
     text += ("\nset_output_delay -min -5 -clock [lindex [all_clocks] 0] [all_outputs]"
-             "\nset_load 1.0 [all_outputs]\n")
+             "\nset_load 1.0 [all_outputs]\nset_max_fanout 1 [current_design]\n")
     sdc.write_text(text)
-    for f in ("sta.v", "block.spef"):
+    for f in ["sta.v"] + [f"block_{rc}.spef" for rc in platform.RC_CORNERS]:
         shutil.copy(os.path.join(work, f), tmp_path / f)
-    lib = designs.platform_cells(BUILD)["corners"][platform.TT]
     top = designs.config(design, BUILD)["DESIGN_NAME"]
-    s = signoff.run_sta(platform.TT, lib, top, str(tmp_path), str(sdc))
-    assert s["setup_wns"] < 0 and s["hold_wns"] < 0 and s["cap_violations"] > 0, s
     r = json.load(open(os.path.join(work, "signoff.json")))
-    r["sta"] = {platform.TT: s}
-    fails = " ".join(signoff.verdict(r))
-    for k in ("setup_wns", "hold_wns", "cap_violations"):
-        assert f"sta {platform.TT}:" in fails and k in fails, fails
+    r["sta"] = {}
+    for corner, lib in designs.platform_cells(BUILD)["corners"].items():
+        s = signoff.run_sta(corner, lib, top, str(tmp_path), str(sdc))
+        assert s["setup_wns"] < 0 and s["hold_wns"] < 0 and s["cap_violations"] > 0, (corner, s)
+        assert s["fanout_violations"] > 0, (corner, s)
+        r["sta"][corner] = s
+    fails = signoff.verdict(r)
+    for corner, s in r["sta"].items():
+        for k in ("setup_wns", "hold_wns", "cap_violations", "fanout_violations"):
+            assert any(f.startswith(f"sta {corner} (rc {s['rc']}):") and k in f for f in fails), (corner, k, fails)
+    # a corner that passes everything else but fails one check alone still fails sign-off
+    ok = {"rc": "max", "setup_wns": 0.1, "hold_wns": 0.1, "slew_violations": 0, "cap_violations": 0,
+          "fanout_violations": 0}
+    r["sta"] = {platform.TT: dict(ok, rc="nom"), "ss_100C_1v60": dict(ok, hold_wns=-0.001)}
+    assert signoff.verdict(r)[-1:] == ["sta ss_100C_1v60 (rc max): hold_wns -0.001 ns"], signoff.verdict(r)
 
 
 def _build_copy(tmp_path):

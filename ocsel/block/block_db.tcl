@@ -1,17 +1,25 @@
-# openroad -no_init -exit block_db.tcl   env: ODB SDC LIB RC OUT (folder) FILLS TAP
+# openroad -no_init -exit block_db.tcl   env: ODB SDC LIB RC_DIR OUT (folder) FILLS TAP
 # Writes from the final database of a block:
-#   pg.v        netlist with power pins (write_verilog -include_pwr_gnd), for LVS
-#   sta.v       netlist without tap/fill cells, for OpenSTA
-#   block.spef  parasitics estimated from placement with the platform's setRC
-#   db.txt      die, core, rows and one line per instance: name master width height
+#   pg.v             netlist with power pins (write_verilog -include_pwr_gnd), for LVS
+#   sta.v            netlist without tap/fill cells, for OpenSTA
+#   block_<rc>.spef  parasitics estimated from placement, one per RC corner that
+#                    corners.tcl pairs with a Liberty corner, with RC_DIR/setRC_<rc>.tcl
+#   db.txt           die, core, rows and one line per instance: name master width height
+source [file join [file dirname [info script]] corners.tcl]
 read_liberty $::env(LIB)
 read_db $::env(ODB)
 read_sdc $::env(SDC)
-source $::env(RC)
 set out $::env(OUT)
 write_verilog -include_pwr_gnd $out/pg.v
 write_verilog -remove_cells [concat $::env(FILLS) $::env(TAP)] $out/sta.v
-estimate_parasitics -placement -spef_file $out/block.spef
+set rcs {}
+dict for {corner d} $ocsel_sta_corners {
+  if {[lsearch -exact $rcs [dict get $d rc]] < 0} { lappend rcs [dict get $d rc] }
+}
+foreach rc $rcs {
+  source $::env(RC_DIR)/setRC_$rc.tcl
+  estimate_parasitics -placement -spef_file $out/block_$rc.spef
+}
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set fh [open $out/db.txt w]

@@ -77,15 +77,21 @@ def section(design: str, build: str, outdir: str) -> list[str]:
           f"{'match' if lv['pass'] else 'MISMATCH: ' + _short('; '.join(lv['problems']))}"
           f"{' (' + lv['summary'] + ')' if lv.get('summary') else ''} |", ""]
     L += ["### Timing (OpenSTA, our Liberty, parasitics estimated from placement)", "",
-          "| corner | setup WNS ns | setup TNS ns | hold WNS ns | slew / cap violations | critical path | arrival ns | cells on it |",
-          "|---|---|---|---|---|---|---|---|"]
+          "Every corner is gated (setup, hold, slew, capacitance, fanout), each with the parasitics "
+          "of its RC corner (Magic extraction variant of the kit: min = (lrlc), nom = (), max = (hrhc)) "
+          "and its early/late derates (ocsel/block/corners.tcl, flow/spec.toml).", "",
+          "| corner | RC | derate early / late | setup WNS ns | setup TNS ns | hold WNS ns | "
+          "slew / cap / fanout violations | critical path | arrival ns | cells on it |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, s in so["sta"].items():
         if "error" in s:
-            L.append(f"| {corner} | {s['error']} | | | | | | |")
+            L.append(f"| {corner} | {s['error']} | | | | | | | | |")
             continue
         cp = s["critical"]
-        L.append(f"| {corner} | {_ns(s['setup_wns'])} | {_ns(s['setup_tns'])} | {_ns(s['hold_wns'])} | "
-                 f"{s['slew_violations']} / {s['cap_violations']} | {cp.get('startpoint', '?')} → "
+        L.append(f"| {corner} | {s.get('rc', '?')} | {s.get('derate_early', '?')} / {s.get('derate_late', '?')} | "
+                 f"{_ns(s['setup_wns'])} | {_ns(s['setup_tns'])} | {_ns(s['hold_wns'])} | "
+                 f"{s['slew_violations']} / {s['cap_violations']} / {s.get('fanout_violations', '?')} | "
+                 f"{cp.get('startpoint', '?')} → "
                  f"{cp.get('endpoint', '?')} | {cp.get('arrival', '?')} | {len(cp.get('cells', []))} |")
     rpt = os.path.join(d, "signoff", "tt_025C_1v80.max.rpt")
     if os.path.exists(rpt):

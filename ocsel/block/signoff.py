@@ -16,8 +16,10 @@ the same database.  Steps (independent ones run concurrently):
   cells    every instance is an Ocsel cell; the design's required cells are used;
            with OCSEL_USE_EVERY_CELL every logic cell of the library is used;
            taps and fills are placed
-  sta      OpenSTA per Liberty corner with parasitics estimated from placement;
-           setup and hold met, no slew or capacitance violation at tt
+  sta      OpenSTA per Liberty corner, each with the parasitics (estimated from
+           placement) of its RC corner and its early/late derates (corners.tcl);
+           at every corner: setup and hold met, no slew, capacitance or fanout
+           violation
 Writes OUT/signoff.json (default BUILD/block/DESIGN/signoff) and, unless
 --no-png, BUILD/block/DESIGN/block.png; exits 1 naming every failed step.
 """
@@ -90,11 +92,11 @@ def layer_check(gds: str, top: str, cells: dict) -> dict:
 
 def block_db(res: str, out: str, cells: dict, platdir: str) -> dict:
     os.makedirs(out, exist_ok=True)
-    for f in ("pg.v", "sta.v", "block.spef", "db.txt"):
+    for f in ["pg.v", "sta.v", "db.txt"] + [f"block_{rc}.spef" for rc in platform.RC_CORNERS]:
         if os.path.exists(os.path.join(out, f)):
             os.remove(os.path.join(out, f))
     env = dict(os.environ, ODB=os.path.join(res, "6_final.odb"), SDC=os.path.join(res, "6_final.sdc"),
-               LIB=cells["corners"][TT], RC=os.path.join(platdir, "setRC.tcl"), OUT=out,
+               LIB=cells["corners"][TT], RC_DIR=platdir, OUT=out,
                FILLS=" ".join(cells["fills"]), TAP=cells["tap"])
     with open(os.path.join(out, "block_db.log"), "w") as log:
         subprocess.run(["openroad", "-no_init", "-exit", os.path.join(HERE, "block_db.tcl")], env=env,
@@ -202,12 +204,14 @@ def parse_path(rpt: str) -> dict:
     return out
 
 def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
+    """One Liberty corner; sta.tcl takes its RC corner (work/block_<rc>.spef) and
+    derates from corners.tcl."""
     base = os.path.join(work, corner)
-    for ext in (".sum", ".max.rpt", ".min.rpt"):
+    for ext in (".sum", ".max.rpt", ".min.rpt", ".limits.rpt"):
         if os.path.exists(base + ext):
             os.remove(base + ext)
-    env = dict(os.environ, LIB=lib, VERILOG=os.path.join(work, "sta.v"), TOP=top, SDC=sdc,
-               SPEF=os.path.join(work, "block.spef"), OUT=base)
+    env = dict(os.environ, CORNER=corner, LIB=lib, VERILOG=os.path.join(work, "sta.v"), TOP=top,
+               SDC=sdc, SPEF_DIR=work, OUT=base)
     with open(base + ".log", "w") as log:
         subprocess.run(["sta", "-no_init", "-exit", os.path.join(HERE, "sta.tcl")], env=env,
                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=work)
@@ -216,7 +220,7 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
     r = {}
     for ln in open(base + ".sum"):
         k, v = ln.split()
-        r[k] = float(v) if "." in v or "e" in v else int(v)
+        r[k] = v if k == "rc" else float(v) if "." in v or "e" in v else int(v)
     r["critical"] = parse_path(base + ".max.rpt")
     r["critical_hold"] = parse_path(base + ".min.rpt")
     return r
@@ -238,19 +242,18 @@ def verdict(r: dict) -> list[str]:
         fails.append("cells: " + "; ".join(r["cells"]["problems"]))
     if not r.get("netlist_kept", {"pass": False, "problems": ["not checked"]})["pass"]:
         fails.append("netlist_kept: " + "; ".join(r["netlist_kept"]["problems"]))
-    tt = r["sta"].get(TT, {"error": "no result"})
-    if "error" in tt:
-        fails.append(f"sta {TT}: {tt['error']}")
-    else:
-        for k in ("setup_wns", "hold_wns"):
-            if tt[k] < 0:
-                fails.append(f"sta {TT}: {k} {tt[k]} ns")
-        for k in ("slew_violations", "cap_violations"):
-            if tt[k]:
-                fails.append(f"sta {TT}: {tt[k]} {k}")
-    for c, s in r["sta"].items():
-        if "error" in s and c != TT:
+    if TT not in r["sta"]:
+        fails.append(f"sta {TT}: no result")
+    for c, s in r["sta"].items():      # every corner gates, each with its RC corner and derates
+        if "error" in s:
             fails.append(f"sta {c}: {s['error']}")
+            continue
+        for k in ("setup_wns", "hold_wns"):
+            if s[k] < 0:
+                fails.append(f"sta {c} (rc {s.get('rc', '?')}): {k} {s[k]} ns")
+        for k in ("slew_violations", "cap_violations", "fanout_violations"):
+            if s.get(k, 1):
+                fails.append(f"sta {c} (rc {s.get('rc', '?')}): {s.get(k, 'no count of')} {k}")
     return fails
 
 
