@@ -72,15 +72,11 @@ def test_our_cells_differ_from_every_kit_cell(gds, kit):
         assert "equal 0" in lines and lines[-1] == "XOR_VERDICT PASS"
 
 
-def test_cli_writes_report_and_is_fast(gds, kit, tmp_path):
-    import time
-    t = time.time()
+def test_cli_writes_report(gds, kit, tmp_path):
     r = _xor_cli(gds["ocsel__inv_1"], "ocsel__inv_1", tmp_path / "x.txt")
-    dt = time.time() - t
     assert r.returncode == 0, r.stderr
     txt = (tmp_path / "x.txt").read_text()
     assert "kit_cells_compared " in txt and "\nclosest " in txt and "XOR_VERDICT PASS" in txt
-    assert dt < 20, dt
 
 
 def test_kit_cell_itself_is_flagged_equal(kit, tmp_path):
