@@ -329,3 +329,43 @@ def test_characterizer_refuses_wrong_netlists(tmp_path):
         else:
             with pytest.raises(RuntimeError, match="function '1' says"):
                 plan.assemble({("leak",): res}, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# the probes' ngspice pipe: bounded by counts; a hang guard that is never retried
+
+RC_DECK = """* rc
+R1 a b 1k
+C1 b 0 1p
+V1 a 0 pulse(0 1 1n 0.1n 0.1n 5n 10n)
+.end
+"""
+
+
+def test_pipe_stops_an_analysis_at_its_point_limit(tmp_path):
+    """`stop after` ends an analysis at max_points accepted time points: the command
+    fails as AnalysisFailed (which a probe retries with another step), the process
+    goes on, and an analysis within the limit runs through."""
+    need_tool("ngspice")
+    from ocsel import spice
+    from ocsel.char.pipe import AnalysisFailed, NgPipe
+    with NgPipe(RC_DECK, str(tmp_path / "p"), max_points=300) as ng:
+        with pytest.raises(AnalysisFailed, match="limit of 300 time points"):
+            ng.cmd("tran 1p 10n 0 1p")           # 1 ps max step over 10 ns: > 10000 points
+        ng.cmd("destroy all")
+        out = ng.cmd("tran 0.1n 10n 0 0.1n\nmeas tran pt_t50 when v(b)=0.5 rise=1\ndestroy all")
+        assert 1.6e-9 < spice.results(out, "pt_")["pt_t50"] < 1.9e-9, out    # 1n + 0.05n + RC ln2
+
+
+def test_pipe_hang_is_loud_and_never_retried(tmp_path):
+    """A process that never answers trips the hang guard: NgspiceHang, which is no
+    AnalysisFailed (so no probe retries it), and the process is killed."""
+    from ocsel.char.pipe import AnalysisFailed, NgPipe, NgspiceHang
+    assert not issubclass(NgspiceHang, AnalysisFailed) and not issubclass(AnalysisFailed, NgspiceHang)
+    silent = tmp_path / "silent_ngspice"
+    silent.write_text("#!/bin/sh\nexec sleep 3600\n")     # reads nothing, answers nothing
+    silent.chmod(0o755)
+    (tmp_path / "p").mkdir()
+    with pytest.raises(NgspiceHang, match="no answer in 1 s .*not retried"):
+        NgPipe(RC_DECK, str(tmp_path / "p"), ngspice=str(silent), hang_guard_s=1)
+    assert "killed (hang guard)" in (tmp_path / "p" / "deck.log").read_text()

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from .. import spice
 from .boolfn import Expr, when
+from .pipe import NgspiceHang
 from .sim import SETTLE_NS, ArcJob, Bench, LeakJob, job_dir
 
 # input slew index (20-80 %, ns): the kit's sky130_fd_sc_hd del_1_7_7 index_1
@@ -285,7 +286,8 @@ def run_jobs(jobs, n, log=None, failed=None):
     """Run [(key, job)] on n threads (each job is one ngspice process).
     failed: a dict: a job's exception is stored there under its key and the
     other jobs go on, except those whose key starts with the same two items
-    (corner, cell) as a failed one (else the first failure stops everything)."""
+    (corner, cell) as a failed one (else the first failure stops everything).
+    A hung ngspice (pipe.NgspiceHang) always stops everything."""
     t0 = time.time()
     out, took = {}, {}
 
@@ -296,8 +298,8 @@ def run_jobs(jobs, n, log=None, failed=None):
         try:
             r = j.run()
         except Exception as e:
-            if failed is None:
-                raise
+            if failed is None or isinstance(e, NgspiceHang):
+                raise               # a hung ngspice stops the run, --keep-going or not
             failed[k] = e
             r = None
             if log:

@@ -99,6 +99,10 @@ def bias_note(cell, pin, dv):
 
 
 PROBE_TMAX_FLOOR_NS = 0.005
+# a probe whose analysis fails (timestep too small, or pipe.MAX_POINTS time points
+# reached) is played again with its max step scaled by the next factor: a fixed
+# number of tries; a hung ngspice (pipe.NgspiceHang) is never retried
+PROBE_STEPS = (1, 0.93, 0.81)
 
 
 def probe_tmax(rc: float, rd: float) -> float:
@@ -400,9 +404,8 @@ class Prober:
         c, dp = self.info.clock.lower(), self.dpin.lower()
         on = node(self.out)
         dirn = "rise" if qv else "fall"
-        for attempt in range(3):
-            # a failed analysis is retried with a slightly different max step
-            tm = tmax * (1, 0.93, 0.81)[attempt]
+        for attempt, k in enumerate(PROBE_STEPS):
+            tm = tmax * k
             try:
                 out = self.ng.cmd("\n".join([
                     f"alter @vin_{c}[pwl] = [ {clk.pwl()} ]",
@@ -418,7 +421,7 @@ class Prober:
                 break
             except AnalysisFailed:
                 self.ng.cmd("destroy all")
-                if attempt == 2:
+                if attempt == len(PROBE_STEPS) - 1:
                     raise
         self.retries = getattr(self, "retries", 0) + attempt
         m = spice.results(out, "pb_")
