@@ -10,6 +10,7 @@ import json
 import os
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -210,3 +211,22 @@ def test_platform_refuses_a_gate_without_all_timing_arcs(tmp_path):
     lib.write_text(text[:j] + 'related_pin : "Z"' + text[j + len('related_pin : "A"'):])
     r = run("ocsel.block.platform", str(tmp_path))
     assert r.returncode != 0 and "ocsel__inv_1 output Y has no timing arc from A" in r.stderr, r.stderr
+
+
+@pytest.mark.parametrize("design", NAMES)
+def test_orfs_runs_with_a_fixed_router_seed(design, tmp_path):
+    """flow/designs/common.mk fixes OR_SEED (the detailed router's -or_seed): ORFS reads
+    that value for every design, also when the environment names another one."""
+    m = re.search(r"^export OR_SEED\s*=\s*(\d+)\s*$", open(os.path.join(designs.DESIGNS, "common.mk")).read(), re.M)
+    assert m, "flow/designs/common.mk sets no fixed OR_SEED (export OR_SEED = <n>)"
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not os.path.exists(os.path.join(flow_home, "Makefile")):
+        pytest.fail(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile: run through `make test`")
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["OR_SEED"] = str(int(m.group(1)) + 1)
+    p = subprocess.run(["make", "-s", "-f", os.path.join(flow_home, "Makefile"),
+                        f"DESIGN_CONFIG={os.path.join(designs.DESIGNS, design, 'config.mk')}",
+                        f"OCSEL_BUILD={BUILD}", f"WORK_HOME={tmp_path / 'orfs'}", "print-OR_SEED"],
+                       cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert f"OR_SEED: {m.group(1)}" in p.stdout.splitlines(), p.stdout + p.stderr

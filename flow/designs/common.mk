@@ -17,5 +17,8 @@ export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP          = 1
 export TNS_END_PERCENT         = 100
+# a fixed seed for the detailed router (ORFS passes it as -or_seed): no route
+# depends on a draw.  Set with `=`, so an OR_SEED in the environment cannot change it.
+export OR_SEED = 42
 # global placement with 7-8 threads is ten times slower on these machines (G2)
 export NUM_CORES ?= $(shell n=$$(nproc); echo $$(( n > 4 ? 4 : n )))
