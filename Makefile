@@ -57,7 +57,7 @@ tools:
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $$miss >/dev/null || exit 1; fi
 	@for t in $(EDA_TOOLS); do \
 	  command -v $$t >/dev/null || { echo "required tool '$$t' is not on PATH"; exit 1; }; done
-	@test -d $(PDK_ROOT)/$(PDK) || { echo "PDK_ROOT=$(PDK_ROOT) holds no $(PDK)"; exit 1; }
+	@$(PYTHON) -m ocsel.spice >/dev/null   # the kit $(PDK) in $(PDK_ROOT), or an error naming it
 
 # ---- layout: all generators in one process; a GDS is rewritten only when its
 # bytes change, so only changed cells are signed off again ---------------------

@@ -9,13 +9,14 @@ import sys
 
 import klayout.lay as lay
 
+from . import spice
+
 
 def render(gds: str, png: str, width: int = 900) -> None:
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    lyp = spice.kit_file("libs.tech/klayout/tech/{kit}.lyp", "KLayout layer properties")
     v = lay.LayoutView()
     v.load_layout(gds)
-    if os.path.exists(lyp):
-        v.load_layer_props(lyp)
+    v.load_layer_props(lyp)
     v.max_hier()
     v.zoom_fit()
     b = v.active_cellview().cell.dbbox()

@@ -20,15 +20,44 @@ CORNERS = {  # Liberty corner name -> (model section, temperature C, supply V)
 }
 
 
+KITS = ("sky130A",)    # the kits whose rules, decks and models Ocsel is written for
+
+
+def kit(env=None) -> str:
+    """The kit's name: $PDK (sky130A when unset); a name Ocsel is not written for
+    is refused by name."""
+    env = os.environ if env is None else env
+    name = env.get("PDK") or KITS[0]
+    if name not in KITS:
+        raise SystemExit(f"PDK={name}: unknown kit; Ocsel is written for {', '.join(KITS)}")
+    return name
+
+
+def kit_dir(env=None) -> str:
+    """$PDK_ROOT/$PDK, which must exist."""
+    env = os.environ if env is None else env
+    k, r = kit(env), env.get("PDK_ROOT")
+    if not r or not os.path.isdir(os.path.join(r, k)):
+        raise SystemExit(f"PDK_ROOT={r or '(not set)'} holds no {k} (the kit {k} is needed here)")
+    return os.path.join(r, k)
+
+
+def kit_file(rel: str, what: str = "kit file") -> str:
+    """The kit's file rel (below $PDK_ROOT/$PDK; "{kit}" in it stands for the kit's
+    name), which must exist."""
+    p = os.path.join(kit_dir(), rel.format(kit=kit()))
+    if not os.path.exists(p):
+        raise SystemExit(f"{what} not found: {p}")
+    return p
+
+
 def pdk_root() -> str:
-    r = os.environ.get("PDK_ROOT")
-    if not r or not os.path.isdir(os.path.join(r, "sky130A")):
-        raise SystemExit("PDK_ROOT is not set or holds no sky130A (the kit is needed for simulation)")
-    return r
+    kit_dir()
+    return os.environ["PDK_ROOT"]
 
 
 def combined_dir() -> str:
-    return os.path.join(pdk_root(), "sky130A", "libs.tech", "combined")
+    return os.path.join(kit_dir(), "libs.tech", "combined")
 
 
 def _write_if_changed(path: str, text: str):
@@ -176,3 +205,7 @@ def results(stdout: str, prefix: str) -> dict:
 def fnum(x: float) -> str:
     """Number for a SPICE deck: plain repr, deterministic."""
     return repr(float(x))
+
+
+if __name__ == "__main__":
+    print(kit_dir())      # `make tools`: the kit named by $PDK_ROOT and $PDK, or a clear error

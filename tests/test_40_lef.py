@@ -455,9 +455,11 @@ def _kit_rule_problems(tech_text: str) -> list[str]:
 
 @pytest.fixture(scope="module")
 def magic_tech():
-    p = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic", "sky130A.tech")
-    if not os.path.isfile(p):
-        pytest.fail(f"kit Magic tech file missing: {p}")
+    from ocsel import spice
+    try:
+        p = spice.kit_file("libs.tech/magic/{kit}.tech", "kit Magic tech file")
+    except SystemExit as e:
+        pytest.fail(str(e))
     return open(p).read()
 
 

@@ -18,7 +18,7 @@ HD = "sky130_fd_sc_hd"
 
 
 def hd_dir() -> str:
-    return os.path.join(spice.pdk_root(), "sky130A", "libs.ref", HD)
+    return os.path.join(spice.kit_dir(), "libs.ref", HD)
 
 
 def hd_gds() -> str:
@@ -89,8 +89,7 @@ def extract(cell: str, scratch: str) -> dict:
             "cthresh 0, extresist tolerance 10, R+C (`.rc.spice`)")
     if not fresh:
         need_tool("magic")
-        rcfile = need_file(os.path.join(spice.pdk_root(), "sky130A/libs.tech/magic/sky130A.magicrc"),
-                           "Magic rc file")
+        rcfile = spice.kit_file("libs.tech/magic/{kit}.magicrc", "Magic rc file")
         env = dict(os.environ, GDS=gds, CELL=cell, REF=ref)
         with open(os.path.join(d, "ext.log"), "w") as log:
             p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, tcl],

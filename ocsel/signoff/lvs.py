@@ -16,6 +16,8 @@ import re
 import subprocess
 import sys
 
+from .. import spice
+
 BAD_TEXT = ("Property errors were found", "Netlists do not match",
             "Top level cell failed pin matching", "pin mismatch")
 
@@ -74,7 +76,7 @@ def run(layout: str, schematic: str, cell: str, outbase: str) -> list[str]:
             raise SystemExit(f"LVS input missing: {f}")
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", open(schematic).read(), re.M | re.I):
         raise SystemExit(f"{schematic}: no .subckt {cell}")
-    setup = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/netgen/sky130A_setup.tcl")
+    setup = spice.kit_file("libs.tech/netgen/{kit}_setup.tcl", "netgen setup")
     for ext in (".out", ".json"):
         if os.path.exists(outbase + ext):
             os.remove(outbase + ext)

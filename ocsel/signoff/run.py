@@ -26,7 +26,7 @@ import subprocess
 import sys
 import time
 
-from .. import library
+from .. import library, spice
 from . import array, kdrc, lvs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -41,10 +41,7 @@ def need(tool: str) -> str:
 
 
 def magicrc() -> str:
-    p = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.magicrc")
-    if not os.path.exists(p):
-        raise SystemExit(f"Magic rc file not found: {p} (is PDK_ROOT set?)")
-    return p
+    return spice.kit_file("libs.tech/magic/{kit}.magicrc", "Magic rc file")
 
 
 def magic(script: str, cwd: str, env: dict, log: str) -> None:
@@ -70,7 +67,7 @@ def magic_drc(gds: str, top: str, out: str) -> int:
 
 def klayout_drc(gds: str, top: str, out: str) -> int:
     gds, out = os.path.abspath(gds), os.path.abspath(out)
-    deck = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
+    deck = spice.kit_file("libs.tech/klayout/drc/{kit}_mr.drc", "KLayout DRC deck")
     rep = out[:-4] + ".lyrdb"
     if os.path.exists(rep):
         os.remove(rep)

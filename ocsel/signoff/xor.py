@@ -4,7 +4,7 @@ python -m ocsel.signoff.xor GDS CELL OUT.txt
 
 Our cell's diff (65/20), poly (66/20), li1 (67/20) and met1 (68/20) are
 flattened and compared with every cell of the kit's hd library
-($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds) and of
+($PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds) and of
 the hs library ($FLOW_HOME/platforms/sky130hs/gds/*.gds), each kit cell at
 its own origin.  Our cell is compared as drawn and flipped about its
 boundary centre (left-right, top-bottom and both), since a traced copy may
@@ -26,6 +26,8 @@ import sys
 
 import klayout.db as kdb
 
+from .. import spice
+
 # kit GDS layer numbers (same numbers as ocsel.tech.LAYER; checked by the tests)
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
 BOUNDARY = (81, 4)
@@ -43,7 +45,11 @@ def kit_files(env=None) -> list[str]:
         raise XorError("PDK_ROOT is not set")
     if not flow:
         raise XorError("FLOW_HOME is not set")
-    hd = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
+    try:
+        kit = spice.kit(env)
+    except SystemExit as e:
+        raise XorError(str(e)) from None
+    hd = os.path.join(pdk, kit, "libs.ref", "sky130_fd_sc_hd", "gds", "sky130_fd_sc_hd.gds")
     if not os.path.isfile(hd):
         raise XorError(f"kit hd library missing: {hd}")
     hs = sorted(glob.glob(os.path.join(flow, "platforms", "sky130hs", "gds", "*.gds")))
