@@ -146,12 +146,13 @@ CHECKED := $(CORNERS:%=build/libcheck/ocsel__%.lib)
 # (each point: the CLK->Q runs of every data pin, a setup and a hold bisection)
 LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
 # $(1) library prefix (lib/$(1)__<corner>.lib), $(2) its folder below
-# build/libcheck ("" or "lsdl/"), $(3) corner, $(4) cell (libcopy: the cells)
+# build/libcheck ("" or "lsdl/"), $(3) corner, $(4) cell (libcopy: the cells);
+# each rule (one cell at one corner, run in parallel) works in its own folder
 define libcheck_rule
 build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
 	@mkdir -p build/libcheck/$(2)$(3)
 	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/$(1)__$(3).lib $(4) --seed $$$$s \
-	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(2)$(3) || exit 1; done > $$@.log
+	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(2)$(3)/$(4) || exit 1; done > $$@.log
 	mv $$@.log $$@
 endef
 define libcopy_rule
@@ -172,11 +173,11 @@ lib: views | $(VENV)/.stamp
 report: reports/signoff.md reports/block.md reports/adders.md | $(VENV)/.stamp
 reports/block.md: block ocsel/block/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.block.report $@.tmp && mv $@.tmp $@
-# our adders beside the kit's hd cells (kit extractions go to $TMPDIR/ocsel_kit_ext, outside the tree)
+# our adders beside the kit's hd cells (kit extractions go to build/bench/kit_ext, never committed)
 ADDERS := ocsel__fa_1 ocsel__ha_1 ocsel__cmp42_1
 reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/bench/*.py) ocsel/spice.py \
 		ocsel/char/sim.py flow/magic_ext.tcl | tools $(VENV)/.stamp
-	$(PY) -m ocsel.bench.adders --out $@
+	$(PY) -m ocsel.bench.adders --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
 reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 

@@ -93,6 +93,19 @@ def test_makefile_lists_the_table():
     assert re.search(r"^report:.*reports/adders\.md", mk, re.M)
 
 
+def test_kit_extractions_stay_out_of_the_committed_tree():
+    """The kit's extractions go to the run's folder below build/ (the default) or
+    outside the repository; a folder in the committed tree is refused before Magic runs."""
+    from ocsel.bench import kit
+    assert kit.default_scratch() == os.path.join(ROOT, "build", "bench", "kit_ext")
+    mk = open(os.path.join(ROOT, "Makefile")).read()
+    assert re.search(r"ocsel\.bench\.adders .*--scratch build/bench/kit_ext", mk), \
+        "make reports/adders.md names no run folder below build/"
+    for bad in (ROOT, os.path.join(ROOT, "cells", "kit_ext"), os.path.join(ROOT, "build")):
+        with pytest.raises(SystemExit, match="inside the repository but not below"):
+            kit.extract("sky130_fd_sc_hd__inv_1", bad)
+
+
 def case_side(name):
     e = adders.TABLE["inv_1"]
     return adders.Side(e, "ours", name, name, os.path.join(CASES, name.replace("case_", "") + ".spice"),

@@ -22,11 +22,15 @@ DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_o
 
 
 @pytest.fixture(scope="module", autouse=True)
-def need_tools():
+def need_tools(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.skip("ngspice not on PATH")
     if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A")):
         pytest.skip("PDK_ROOT holds no sky130A")
+    old = b.WORK
+    b.WORK = str(tmp_path_factory.mktemp("lsdl_work"))    # this run's own folder
+    yield
+    b.WORK = old
 
 
 def test_function_tt():
@@ -46,6 +50,16 @@ def test_function_tt():
             assert not s["fail"], f"{cell} {row['tag']}: {s['fail']}"
             assert s["glitch"] < 0.10, f"{cell} {row['tag']}: glitch {s['glitch']:.1%} of VDD"
             assert 0 < s["dfall"] < 1e-9 and 0 < s["drise"] < 1e-9
+
+
+def test_run_folder_is_named_by_the_caller():
+    """No shared default folder: a deck run without WORK set fails at once."""
+    old, b.WORK = b.WORK, None
+    try:
+        with pytest.raises(RuntimeError, match="WORK is not set"):
+            b.run_decks([("t85_nowork", "* never run\n.end\n")])
+    finally:
+        b.WORK = old
 
 
 def _ratio(path=None):

@@ -9,8 +9,8 @@ at the same corners, in one pool of ngspice processes:
 * ours: the sign-off's extracted R+C netlist build/ext/<cell>/<cell>.rc.spice, area
   from the 81/4 (areaid.standardc) box in build/gds/<cell>.gds;
 * the kit's: extracted here from the kit GDS with the same Magic script
-  (flow/magic_ext.tcl) into a scratch folder outside the repository, area
-  from its LEF SIZE.
+  (flow/magic_ext.tcl) into the run's scratch folder (build/bench/kit_ext by
+  default; below build/ or outside the repository), area from its LEF SIZE.
 
 Phase 1 (no external load) measures the input capacitances and leakage; the
 load of phase 2 is 4x the cell's mean input-pin capacitance (fan-out of 4), on
@@ -149,13 +149,13 @@ def kit_sides(entries, scratch: str, pool) -> dict:
             wrap = wrap_cmp42(base, x["rc"], scratch)
             w, h = kit.lef_size(base)
             out[e.key] = Side(e, "kit", CMP42_WRAP, f"2 x {base}", wrap,
-                              f"`{wrap}`: two instances of `{x['rc']}` wired FA1(X1,X2,X3)->s1,COUT; "
+                              f"`{kit.shown(wrap)}`: two instances of `{kit.shown(x['rc'])}` wired FA1(X1,X2,X3)->s1,COUT; "
                               f"FA2(s1,X4,CIN)->SUM,CARRY (no wire parasitics between them); {x['mode']}",
                               round(2 * w * h, 4), f"2 x LEF SIZE {w:g} x {h:g} um ({kit.hd_lef()})")
         else:
             x = ext[e.kit]
             w, h = kit.lef_size(e.kit)
-            out[e.key] = Side(e, "kit", e.kit, e.kit, x["rc"], f"`{x['rc']}`: {x['mode']}",
+            out[e.key] = Side(e, "kit", e.kit, e.kit, x["rc"], f"`{kit.shown(x['rc'])}`: {x['mode']}",
                               round(w * h, 4), f"LEF SIZE {w:g} x {h:g} um ({kit.hd_lef()})",
                               lib_cell=e.kit)
     return out
@@ -497,7 +497,8 @@ def main(argv=None):
                     help=f"rows of the table (default {','.join(DEFAULT_CELLS)}; known: {','.join(TABLE)})")
     ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     ap.add_argument("--scratch", default=kit.default_scratch(),
-                    help="folder (outside the repository) for the kit extractions [$TMPDIR/ocsel_kit_ext]")
+                    help="this run's folder for the kit extractions, below build/ or outside the "
+                         "repository [build/bench/kit_ext]")
     ap.add_argument("--workdir", default=os.path.join(spice.ROOT, "build", "bench", "adders"))
     ap.add_argument("--ext-dir", default=os.path.join(spice.ROOT, "build", "ext"))
     ap.add_argument("--gds-dir", default=os.path.join(spice.ROOT, "build", "gds"))

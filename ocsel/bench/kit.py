@@ -1,8 +1,9 @@
-"""The kit's side of a comparison: extraction of kit cells with Magic (into a
-scratch folder outside the repository), LEF sizes and Liberty figures.
+"""The kit's side of a comparison: extraction of kit cells with Magic (into the
+run's scratch folder, build/bench/kit_ext by default), LEF sizes and Liberty figures.
 
 The kit layout is measured, never copied into the repository: the extracted
-netlists live under the scratch folder only.
+netlists live under the scratch folder only, which is below build/ (ignored by
+git, never committed) or outside the repository.
 """
 from __future__ import annotations
 
@@ -47,7 +48,13 @@ from ..signoff.run import need as need_tool  # noqa: E402  (one tool check for e
 
 
 def default_scratch() -> str:
-    return os.path.join(os.environ.get("TMPDIR") or "/tmp", "ocsel_kit_ext")
+    return os.path.join(ROOT, "build", "bench", "kit_ext")
+
+
+def shown(path: str) -> str:
+    """A path as a report names it: relative to the repository when inside it."""
+    p = os.path.abspath(path)
+    return os.path.relpath(p, ROOT) if p.startswith(ROOT + os.sep) else p
 
 
 def subckt_text(netlist: str, cell: str) -> str:
@@ -72,9 +79,10 @@ def extract(cell: str, scratch: str) -> dict:
     ordered as in the kit SPICE netlist.  Returns {"rc": path, "dir": dir,
     "mode": text}.  Re-extracts when the output is older than its inputs."""
     scratch = os.path.abspath(scratch)
-    if scratch == ROOT or scratch.startswith(ROOT + os.sep):
-        raise SystemExit(f"kit scratch folder {scratch} is inside the repository; "
-                         "kit layout must stay outside it (use --scratch)")
+    build = os.path.join(ROOT, "build")
+    if (scratch == ROOT or scratch.startswith(ROOT + os.sep)) and not scratch.startswith(build + os.sep):
+        raise SystemExit(f"kit scratch folder {scratch} is inside the repository but not below "
+                         f"{build}: kit layout must stay out of the committed tree (use --scratch)")
     d = os.path.join(scratch, cell)
     os.makedirs(d, exist_ok=True)
     rc = os.path.join(d, f"{cell}.rc.spice")

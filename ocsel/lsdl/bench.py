@@ -16,7 +16,9 @@ from .. import spice
 from ..library import lsdl_cells, lsdl_params
 
 ROOT = spice.ROOT
-WORK = os.environ.get("OCSEL_LSDL_WORK", "/tmp/ocsel_lsdl")
+# the run folder (flattened models, one folder per deck): each caller names its
+# own below build/ (margins: <out>/work, size: --work, tests: a tmp_path)
+WORK = None
 MAX_PROCS = int(os.environ.get("OCSEL_LSDL_PROCS", "3"))   # the machine is shared with builds
 CLOAD = 5e-15          # load on Q_N (about an inv_4 input plus wire)
 PERIOD = 2e-9          # 500 MHz, 50 % duty
@@ -132,8 +134,14 @@ def devices(cell: str, path: str | None = None) -> dict:
     return d
 
 
+def work() -> str:
+    if not WORK:
+        raise RuntimeError("ocsel.lsdl.bench.WORK is not set: the caller names its run folder")
+    return WORK
+
+
 def _models(section: str) -> str:
-    return spice.flatten_models(section, WORK)
+    return spice.flatten_models(section, work())
 
 
 def _instance(cell: str, path: str | None) -> str:
@@ -427,7 +435,7 @@ def run_decks(jobs, workers=MAX_PROCS) -> list:
     """jobs: list of (name, deck) -> list of parsed rows per job (same order)."""
     def one(job):
         name, deck = job
-        return parse(spice.run(deck, os.path.join(WORK, "runs", name), name="deck"))
+        return parse(spice.run(deck, os.path.join(work(), "runs", name), name="deck"))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(one, jobs))
 

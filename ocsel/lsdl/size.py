@@ -18,12 +18,13 @@ Options: --grid (the 45-point corner grid behind corners.py), --candidates
 (minder and keeper size candidates behind the chosen sizes), --flavour (the
 tree's threshold flavour, nfet_01v8_lvt against nfet_01v8: off current, hold
 without the minder/keeper, the window's hold edge and the evaluate delay),
---cells a,b.
+--cells a,b, --work DIR (the run folder, default build/lsdl-size).
 """
 from __future__ import annotations
 
 import argparse
 import math
+import os
 import sys
 import time
 
@@ -278,7 +279,10 @@ def main(argv=None):
     ap.add_argument("--candidates", action="store_true")
     ap.add_argument("--flavour", action="store_true")
     ap.add_argument("--cells", default=",".join(b.CELLS))
+    ap.add_argument("--work", default=os.path.join("build", "lsdl-size"),
+                    help="run folder of this study (default build/lsdl-size)")
     a = ap.parse_args(argv)
+    b.WORK = os.path.abspath(a.work)
     t0 = time.time()
     if a.grid:
         grid()

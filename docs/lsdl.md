@@ -3,7 +3,7 @@
 The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
 
 Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
-Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
+Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most, run folder build/lsdl-size or `--work DIR`; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
 ## Topology and nodes
