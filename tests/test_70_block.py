@@ -230,3 +230,8 @@ def test_orfs_runs_with_a_fixed_router_seed(design, tmp_path):
                        cwd=tmp_path, env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     assert f"OR_SEED: {m.group(1)}" in p.stdout.splitlines(), p.stdout + p.stderr
+    # and the routed block (make block) was routed with it
+    log = os.path.join(flow.logs_dir(BUILD, design), "5_2_route.log")
+    if os.path.exists(log):
+        assert re.search(rf"^detailed_route .*-or_seed {m.group(1)}\b", open(log).read(), re.M), \
+            f"{log}: detailed_route ran without -or_seed {m.group(1)}"
