@@ -402,7 +402,7 @@ def check_kit_rc(c: Check, spec: dict, pdk_root: str):
     from .block import platform
     src = spec["rc"]["source"]
     c.same(c.spec_path, "rc.source", src, "(the platform's Magic technology file)",
-           f"$PDK_ROOT/{platform.MAGIC_TECH}")
+           f"$PDK_ROOT/{platform.magic_tech()}")
     c.same(c.spec_path, "rc.style", spec["rc"]["style"], "(the platform's extraction style)",
            "ngspice")
     path = src.replace("$PDK_ROOT", pdk_root)
