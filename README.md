@@ -30,6 +30,17 @@ without its row fails, and so does a listed figure that passes again (remove the
 Under `CI=true` a skipped test counts as a failure, whatever its reason (`tests/ci_gate.py`), and no `OCSEL_TEST_*`
 variable is read; outside CI each skip prints its reason.
 
+The values the flow must use are stated once in `flow/spec.toml`: the PVT corner of every Liberty and LSDL bench, the
+RC corner and the early/late derates each block timing corner uses (RC min/nom/max from the kit's
+`sky130A.tech` extraction variants (lrlc), (), (hrhc)), each block's SDC values and the design limits. The code keeps
+its own tables; `python -m ocsel.flowspec` (tests/test_05_spec.py) compares the SDC files, the STA corner table
+(`ocsel/block/corners.tcl`), the generated `setRC_<rc>.tcl`, the Liberty headers and limits and the corner tables in
+code with it and names each file and value that differs. Block STA runs at every corner with its own RC and derates
+and gates setup, hold, slew, capacitance and fanout at each. Results are decided by counts, never by the clock
+(ngspice's `stop after` points, fixed retries; a hang guard far above any real run fails loudly), every random draw
+has a fixed seed (ORFS: `OR_SEED = 42`), and each run writes in its own folder below `build/`. The kit is named by
+`$PDK` (default sky130A); a kit Ocsel is not written for is refused by name.
+
 Both create `.venv/` with the pinned Python packages (`requirements.lock`, `pyproject.toml`) on first use; the EDA
 tools (magic, netgen, klayout, ngspice, iverilog, sta, openroad) and the kit (`$PDK_ROOT/sky130A`, default
 `/opt/pdk`) are used where the machine has them. A missing tool stops the build with its name; the system commands the flow
