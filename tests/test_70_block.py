@@ -151,7 +151,20 @@ def test_timing_violations_fail_signoff(tmp_path):
     ok = {"rc": "max", "setup_wns": 0.1, "hold_wns": 0.1, "slew_violations": 0, "cap_violations": 0,
           "fanout_violations": 0}
     r["sta"] = {platform.TT: dict(ok, rc="nom"), "ss_100C_1v60": dict(ok, hold_wns=-0.001)}
-    assert signoff.verdict(r)[-1:] == ["sta ss_100C_1v60 (rc max): hold_wns -0.001 ns"], signoff.verdict(r)
+    r["sta"] = {c: dict(ok, rc=rc) for c, rc in zip(signoff.sta_corners(), ("nom", "max", "min"))}
+    assert signoff.sta_corners() == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+    assert not [f for f in signoff.verdict(r) if f.startswith("sta ")], signoff.verdict(r)
+    r0 = dict(r, sta={c: dict(s, setup_wns=0.0, hold_wns=0.0) for c, s in r["sta"].items()})
+    assert not [f for f in signoff.verdict(r0) if f.startswith("sta ")]     # zero slack meets
+    for c in signoff.sta_corners():
+        for k, bad in (("setup_wns", -0.001), ("hold_wns", -0.001), ("slew_violations", 1),
+                       ("cap_violations", 1), ("fanout_violations", 1)):
+            r2 = dict(r, sta=dict(r["sta"], **{c: dict(r["sta"][c], **{k: bad})}))
+            fails = [f for f in signoff.verdict(r2) if f.startswith("sta ")]
+            assert len(fails) == 1 and fails[0].startswith(f"sta {c} ") and k in fails[0], (c, k, fails)
+        # a corner that did not run fails too
+        r2 = dict(r, sta={k: v for k, v in r["sta"].items() if k != c})
+        assert [f for f in signoff.verdict(r2) if f.startswith("sta ")] == [f"sta {c}: no result"]
 
 
 def _build_copy(tmp_path):

@@ -225,6 +225,14 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
     r["critical_hold"] = parse_path(base + ".min.rpt")
     return r
 
+def sta_corners() -> list[str]:
+    """The Liberty corners of corners.tcl (the block timing corners)."""
+    text = open(os.path.join(HERE, "corners.tcl")).read()
+    body = re.search(r"set ocsel_sta_corners \{(.*?)^\}", text, re.S | re.M)
+    if not body:
+        raise SystemExit(f"{HERE}/corners.tcl: no ocsel_sta_corners table")
+    return re.findall(r"^\s*(\w+)\s*\{", body.group(1), re.M)
+
 # ---------------------------------------------------------------- all
 
 def verdict(r: dict) -> list[str]:
@@ -242,8 +250,9 @@ def verdict(r: dict) -> list[str]:
         fails.append("cells: " + "; ".join(r["cells"]["problems"]))
     if not r.get("netlist_kept", {"pass": False, "problems": ["not checked"]})["pass"]:
         fails.append("netlist_kept: " + "; ".join(r["netlist_kept"]["problems"]))
-    if TT not in r["sta"]:
-        fails.append(f"sta {TT}: no result")
+    for c in sta_corners():             # every corner of the STA table must have run
+        if c not in r["sta"]:
+            fails.append(f"sta {c}: no result")
     for c, s in r["sta"].items():      # every corner gates, each with its RC corner and derates
         if "error" in s:
             fails.append(f"sta {c}: {s['error']}")
