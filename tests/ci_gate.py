@@ -22,18 +22,48 @@ def input_env(name: str) -> str | None:
     return None if in_ci() else os.environ.get(name)
 
 
-@pytest.hookimpl(hookwrapper=True)
-def pytest_runtest_makereport(item, call):
-    outcome = yield
-    rep = outcome.get_result()
-    if not (in_ci() and rep.skipped):
-        return
-    if hasattr(rep, "wasxfail"):          # an expected failure is not a pass either
-        reason = f"xfail: {rep.wasxfail}"
-    else:
-        reason = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
-        reason = reason.removeprefix("Skipped: ")
+def _reason(rep) -> str:
+    if hasattr(rep, "wasxfail"):          # an expected failure (or pass) is not a pass either
+        return f"xfail: {rep.wasxfail}"
+    reason = rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr)
+    return reason.removeprefix("Skipped: ")
+
+
+def _fail(rep, why: str):
     rep.outcome = "failed"
     if hasattr(rep, "wasxfail"):
         del rep.wasxfail
-    rep.longrepr = f"skipped under CI=true, which counts as a failure: {reason}"
+    rep.longrepr = why
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A test skipped in any phase (pytest.skip, a skipif mark, importorskip), an
+    xfail and an xpass: failed."""
+    rep = (yield).get_result()
+    if in_ci() and (rep.skipped or hasattr(rep, "wasxfail")):
+        kind = "passed as xpass" if rep.passed else "skipped"
+        _fail(rep, f"{kind} under CI=true, which counts as a failure: {_reason(rep)}")
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_make_collect_report(collector):
+    """A whole module skipped at collection (module-level pytest.skip, importorskip): failed."""
+    rep = (yield).get_result()
+    if in_ci() and rep.skipped:
+        _fail(rep, f"collection skipped under CI=true, which counts as a failure: {_reason(rep)}")
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Last guard: under CI, a run in which anything still counts as skipped,
+    xfailed or xpassed, or in which no test ran, fails."""
+    if not in_ci():
+        return
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    stats = tr.stats if tr else {}
+    left = {k: len(stats.get(k, [])) for k in ("skipped", "xfailed", "xpassed") if stats.get(k)}
+    if left or session.testscollected == 0:
+        msg = f"CI=true: {left or 'no test ran'}: a run under CI skips nothing"
+        if tr:
+            tr.write_line(msg, red=True)
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED

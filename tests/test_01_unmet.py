@@ -152,19 +152,41 @@ def test_stamp_replaces_an_old_stamp():
 
 # ---- CI gate: a skip is a failure under CI=true ------------------------------
 
-def _inner(tmp_path, ci):
-    d = tmp_path / "inner"
-    d.mkdir(exist_ok=True)
-    (d / "test_x.py").write_text(textwrap.dedent('''\
+INNER = {
+    "test_x.py": """\
         import pytest
         def test_skips():
             pytest.skip("no frobnicator on PATH")
+        @pytest.mark.skipif(True, reason="marked to skip")
+        def test_skipif():
+            pass
         @pytest.mark.xfail(reason="known")
         def test_xfails():
             assert False
+        @pytest.mark.xfail(reason="stale mark")
+        def test_xpasses():
+            assert True
+        def test_importorskip():
+            pytest.importorskip("nokit_module_that_is_not_there")
         def test_passes():
             assert True
-        '''))
+        """,
+}
+MODULE_SKIP = {
+    "test_mod.py": """\
+        import pytest
+        pytest.skip("whole module skipped", allow_module_level=True)
+        def test_never():
+            pass
+        """,
+}
+
+
+def _inner(tmp_path, ci, files=INNER):
+    d = tmp_path / "inner"
+    d.mkdir(exist_ok=True)
+    for name, text in files.items():
+        (d / name).write_text(textwrap.dedent(text))
     env = {k: v for k, v in os.environ.items() if k != "CI"}
     if ci:
         env["CI"] = "true"
@@ -173,19 +195,38 @@ def _inner(tmp_path, ci):
                            "no:cacheprovider", str(d)], cwd=d, capture_output=True, text=True, env=env)
 
 
-def test_a_skip_fails_under_ci(tmp_path):
+def test_every_kind_of_skip_fails_under_ci(tmp_path):
     p = _inner(tmp_path, ci=True)
-    assert p.returncode == 1, p.stdout
-    assert "2 failed, 1 passed" in p.stdout, p.stdout
-    assert "skipped under CI=true, which counts as a failure: no frobnicator on PATH" in p.stdout
-    assert "xfail: known" in p.stdout
+    out = p.stdout
+    assert p.returncode == 1, out
+    assert out.splitlines()[-1].startswith("4 failed, 1 passed, 1 error in"), out   # skipif: at setup
+    for reason in ("skipped under CI=true, which counts as a failure: no frobnicator on PATH",
+                   "skipped under CI=true, which counts as a failure: marked to skip",
+                   "skipped under CI=true, which counts as a failure: xfail: known",
+                   "passed as xpass under CI=true, which counts as a failure: xfail: stale mark",
+                   "skipped under CI=true, which counts as a failure: could not import "
+                   "'nokit_module_that_is_not_there'"):
+        assert reason in out, (reason, out)
+    # a module skipped whole at collection: the run stops with the collection error
+    p = _inner(tmp_path, ci=True, files=MODULE_SKIP)
+    assert p.returncode == 2, p.stdout
+    assert "collection skipped under CI=true, which counts as a failure: whole module skipped" in p.stdout
 
 
 def test_a_skip_outside_ci_names_its_reason(tmp_path):
     p = _inner(tmp_path, ci=False)
     assert p.returncode == 0, p.stdout
-    assert "1 passed, 1 skipped, 1 xfailed" in p.stdout, p.stdout
+    assert p.stdout.splitlines()[-1].startswith("1 passed, 3 skipped, 1 xfailed, 1 xpassed in"), p.stdout
     assert "SKIPPED [1] test_x.py:3: no frobnicator on PATH" in p.stdout, p.stdout
+    p = _inner(tmp_path, ci=False, files=MODULE_SKIP)
+    assert p.returncode == 0 and "SKIPPED [1] test_mod.py:2: whole module skipped" in p.stdout, p.stdout
+
+
+def test_a_run_with_no_test_fails_under_ci(tmp_path):
+    files = {"test_none.py": "x = 1\n"}
+    assert _inner(tmp_path, ci=True, files=files).returncode != 0
+    p = _inner(tmp_path, ci=False, files=files)
+    assert p.returncode == 5, p.stdout      # pytest's own "no tests collected"
 
 
 def test_input_env_is_not_read_under_ci(monkeypatch):
