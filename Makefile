@@ -192,8 +192,8 @@ test: signoff lefviews libcheck block lsdl-margins-ci | $(VENV)/.stamp
 unmet: | $(VENV)/.stamp
 	@$(PY) -m ocsel.unmet
 
-# tag vVERSION (pyproject.toml) and stamp it into the headers of lib/*.lib and
-# lib/*.lef; refused while unmet.toml holds a row or the tree is not clean
+# tag vVERSION (pyproject.toml) and stamp it into the headers of lib/*.lib;
+# refused while unmet.toml holds a row or the tree is not clean
 release: | $(VENV)/.stamp
 	$(PY) -m ocsel.release
 

@@ -299,28 +299,11 @@ def check_sdc(c: Check, spec: dict):
 # ---------------------------------------------------------------- block STA corners
 
 
-def parse_sta_corners(path: str) -> dict:
-    """{corner: {key: value}} of `set ocsel_sta_corners {...}` in corners.tcl."""
-    text = "\n".join(ln.split("#", 1)[0] for ln in open(path).read().splitlines())
-    m = re.search(r"set\s+ocsel_sta_corners\s+\{", text)
-    if not m:
-        raise ValueError("no `set ocsel_sta_corners {...}`")
-    i, depth = m.end(), 1
-    j = i
-    while depth:
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        j += 1
-    out = {}
-    for name, body in re.findall(r"(\S+)\s*\{([^{}]*)\}", text[i:j - 1]):
-        w = body.split()
-        out[name] = dict(zip(w[0::2], w[1::2]))
-    return out
-
-
 def check_sta_corners(c: Check, spec: dict):
     path = os.path.join(c.root, STA_CORNERS)
     try:
-        have = parse_sta_corners(path)
+        from .block import platform
+        have = platform.sta_corner_table(path)
     except (OSError, ValueError) as e:
         c.fail(path, str(e))
         return

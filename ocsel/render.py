@@ -4,7 +4,6 @@ python -m ocsel.render IN.gds OUT.png [WIDTH_PX]
 """
 from __future__ import annotations
 
-import os
 import sys
 
 import klayout.lay as lay

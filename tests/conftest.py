@@ -10,13 +10,10 @@ BUILD = os.path.join(ROOT, "build")
 sys.path.insert(0, ROOT)
 
 pytest.register_assert_rewrite("ci_gate", "unmet_gate")
-from ocsel import unmet  # noqa: E402
-from ci_gate import in_ci, input_env  # noqa: E402,F401  (input_env: OCSEL_TEST_* under CI)
+from ci_gate import input_env  # noqa: E402,F401  (OCSEL_TEST_* variables, None under CI)
 from unmet_gate import Figures  # noqa: E402,F401
 
 pytest_plugins = ["ci_gate", "unmet_gate"]
-
-UNMET = unmet.load()        # the committed list (the plugin reads --unmet, by default the same)
 
 
 def run(*args, **kw):

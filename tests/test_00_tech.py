@@ -1,11 +1,11 @@
 """Tier 0: the technology tables themselves, and the kit they come from."""
-import os
 import subprocess
 import sys
 
 import pytest
 
 from ocsel import draw
+from ocsel.block.flow import make_env
 from ocsel.tech import LAYER, rules as R, row
 
 from conftest import ROOT
@@ -52,12 +52,6 @@ def test_snap_refuses_off_grid():
         draw.snap(0.1234)
 
 
-def _env(**kw):
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    env.update(kw)
-    return env
-
-
 def test_unknown_kit_is_refused_by_name(tmp_path):
     """The kit's name comes from $PDK: a name Ocsel is not written for (the made-up
     `nokit`) stops `make tools` and the Python steps with an error naming it, and so
@@ -66,17 +60,17 @@ def test_unknown_kit_is_refused_by_name(tmp_path):
     assert spice.kit({}) == "sky130A" and spice.kit({"PDK": "sky130A"}) == "sky130A"
     with pytest.raises(SystemExit, match=r"^PDK=nokit: unknown kit; Ocsel is written for sky130A$"):
         spice.kit({"PDK": "nokit"})
-    p = subprocess.run(["make", "-s", "tools"], cwd=ROOT, env=_env(PDK="nokit"), capture_output=True, text=True)
+    p = subprocess.run(["make", "-s", "tools"], cwd=ROOT, env=make_env(PDK="nokit"), capture_output=True, text=True)
     assert p.returncode != 0 and "PDK=nokit: unknown kit" in p.stdout + p.stderr, p.stdout + p.stderr
     # a Python step that needs the kit's models: a clear message, no traceback
     resim = [sys.executable, "-m", "ocsel.char.resim", "lib/ocsel__tt_025C_1v80.lib", "ocsel__inv_1",
              "--netlist-dir", "build/ext", "--work", str(tmp_path / "w")]
-    p = subprocess.run(resim, cwd=ROOT, env=_env(PDK="nokit"), capture_output=True, text=True)
+    p = subprocess.run(resim, cwd=ROOT, env=make_env(PDK="nokit"), capture_output=True, text=True)
     assert p.returncode != 0 and p.stderr.strip() == "PDK=nokit: unknown kit; Ocsel is written for sky130A", \
         p.stdout + p.stderr
     # the kit's name is right but PDK_ROOT does not hold it
     empty = tmp_path / "pdk_root"
     empty.mkdir()
-    p = subprocess.run(resim, cwd=ROOT, env=_env(PDK_ROOT=str(empty)), capture_output=True, text=True)
+    p = subprocess.run(resim, cwd=ROOT, env=make_env(PDK_ROOT=str(empty)), capture_output=True, text=True)
     assert p.returncode != 0 and p.stderr.strip().startswith(f"PDK_ROOT={empty} holds no sky130A"), \
         p.stdout + p.stderr

@@ -11,7 +11,7 @@ import textwrap
 
 import pytest
 
-from conftest import ROOT, UNMET, run
+from conftest import ROOT, run
 from ocsel import release, unmet
 
 ROW = textwrap.dedent('''\
@@ -27,9 +27,9 @@ ROW = textwrap.dedent('''\
     ''')
 
 
-def test_committed_list_is_well_formed_and_names_real_tests():
+def test_committed_list_is_well_formed_and_names_real_tests(pytestconfig):
     rows = unmet.load()
-    assert rows == UNMET
+    assert rows == pytestconfig._unmet          # the list this session judges by
     for r in rows.values():
         path, name = r["test"].split("::")
         src = open(os.path.join(ROOT, path)).read()

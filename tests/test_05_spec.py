@@ -18,7 +18,7 @@ import shutil
 
 import pytest
 
-from ocsel import flowspec
+from ocsel import flowspec, spice
 
 from conftest import BUILD, ROOT, run
 
@@ -40,8 +40,8 @@ def need_platform():
     miss = [f for f in miss + [os.path.join(ROOT, f) for f in SIGNOFF] if not os.path.exists(f)]
     if miss:
         pytest.fail(f"missing {', '.join(miss)}: run the tests through `make test`")
-    if not os.path.isdir(os.path.join(PDK_ROOT, "sky130A")):
-        pytest.fail(f"PDK_ROOT={PDK_ROOT} holds no sky130A: the RC corners are recomputed from the kit")
+    if not os.path.isdir(os.path.join(PDK_ROOT, spice.kit())):
+        pytest.fail(f"PDK_ROOT={PDK_ROOT} holds no {spice.kit()}: the RC corners are recomputed from the kit")
 
 
 def check(capsys, root, *extra):
@@ -85,7 +85,7 @@ def test_undamaged_copy_passes(copy, capsys):
 STA = flowspec.STA_CORNERS
 COUNTER = "flow/designs/counter/constraint.sdc"
 INVCHAIN = "flow/designs/invchain/constraint.sdc"
-KIT = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.tech"
+KIT = f"{PDK_ROOT}/{spice.kit()}/libs.tech/magic/{spice.kit()}.tech"
 SPEC = "flow/spec.toml"
 SS, FF, TT = "ss_100C_1v60", "ff_n40C_1v95", "tt_025C_1v80"
 

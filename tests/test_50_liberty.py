@@ -6,7 +6,6 @@ build products build/ext/<cell>/<cell>.rc.spice (and build/gds for area).
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess

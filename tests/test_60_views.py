@@ -23,7 +23,9 @@ def test_committed_lef_equals_regenerated(name):
 
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
-LIBCHECK_SEEDS = ("0", "1")          # the Makefile's LIBCHECK_SEEDS: fixed
+# the fixed seeds `make libcheck` re-simulates (the Makefile's LIBCHECK_SEEDS)
+LIBCHECK_SEEDS = tuple(re.search(r"^LIBCHECK_SEEDS \?= *(.+)$", open(os.path.join(ROOT, "Makefile")).read(),
+                                 re.M).group(1).split())
 
 
 def libcheck_problems(folder: str, lib: str, cells: list[str]) -> list[str]:
@@ -39,8 +41,6 @@ def libcheck_problems(folder: str, lib: str, cells: list[str]) -> list[str]:
         text = open(ok).read()
         seeds = re.findall(r"^resim: .*\(seed (\d+)\)$", text, re.M)
         runs = re.findall(r"^resim: ocsel__\w+ ", text, re.M)
-        if re.match(r"resim: \S+ \(no inputs\)", text):     # a tie cell: no table, one run a seed
-            seeds = LIBCHECK_SEEDS if len(runs) == len(LIBCHECK_SEEDS) else seeds
         if tuple(seeds) != LIBCHECK_SEEDS or len(runs) != len(LIBCHECK_SEEDS):
             out.append(f"{c}: seeds {seeds} in {ok}, expected {list(LIBCHECK_SEEDS)}")
         if text.count("\nresim: PASS") + text.startswith("resim: PASS") != len(LIBCHECK_SEEDS) \

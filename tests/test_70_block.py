@@ -150,7 +150,6 @@ def test_timing_violations_fail_signoff(tmp_path):
     # a corner that passes everything else but fails one check alone still fails sign-off
     ok = {"rc": "max", "setup_wns": 0.1, "hold_wns": 0.1, "slew_violations": 0, "cap_violations": 0,
           "fanout_violations": 0}
-    r["sta"] = {platform.TT: dict(ok, rc="nom"), "ss_100C_1v60": dict(ok, hold_wns=-0.001)}
     r["sta"] = {c: dict(ok, rc=rc) for c, rc in zip(signoff.sta_corners(), ("nom", "max", "min"))}
     assert signoff.sta_corners() == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
     assert not [f for f in signoff.verdict(r) if f.startswith("sta ")], signoff.verdict(r)
@@ -235,8 +234,7 @@ def test_orfs_runs_with_a_fixed_router_seed(design, tmp_path):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.exists(os.path.join(flow_home, "Makefile")):
         pytest.fail(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile: run through `make test`")
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    env["OR_SEED"] = str(int(m.group(1)) + 1)
+    env = flow.make_env(OR_SEED=str(int(m.group(1)) + 1))
     p = subprocess.run(["make", "-s", "-f", os.path.join(flow_home, "Makefile"),
                         f"DESIGN_CONFIG={os.path.join(designs.DESIGNS, design, 'config.mk')}",
                         f"OCSEL_BUILD={BUILD}", f"WORK_HOME={tmp_path / 'orfs'}", "print-OR_SEED"],
@@ -245,6 +243,6 @@ def test_orfs_runs_with_a_fixed_router_seed(design, tmp_path):
     assert f"OR_SEED: {m.group(1)}" in p.stdout.splitlines(), p.stdout + p.stderr
     # and the routed block (make block) was routed with it
     log = os.path.join(flow.logs_dir(BUILD, design), "5_2_route.log")
-    if os.path.exists(log):
-        assert re.search(rf"^detailed_route .*-or_seed {m.group(1)}\b", open(log).read(), re.M), \
-            f"{log}: detailed_route ran without -or_seed {m.group(1)}"
+    assert os.path.exists(log), f"{log} missing: run the tests through `make test` (make block)"
+    assert re.search(rf"^detailed_route .*-or_seed {m.group(1)}\b", open(log).read(), re.M), \
+        f"{log}: detailed_route ran without -or_seed {m.group(1)}"

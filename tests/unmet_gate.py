@@ -62,18 +62,8 @@ def figures(request):
         pytest.fail("the test did not call figures.done(): its figures were never judged")
 
 
-def pytest_runtest_logreport(report):
-    if report.when == "call":
-        _CONFIG._unmet_ran.add(report.nodeid.split("[")[0])
-
-
-_CONFIG = None
-
-
-@pytest.hookimpl(tryfirst=True)
-def pytest_sessionstart(session):
-    global _CONFIG
-    _CONFIG = session.config
+def pytest_runtest_call(item):
+    item.config._unmet_ran.add(item.nodeid.split("[")[0])
 
 
 def pytest_sessionfinish(session, exitstatus):

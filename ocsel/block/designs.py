@@ -94,14 +94,15 @@ def main(argv):
         return 0
     if argv[0] == "ready":
         build = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build"))
-        bad = {n: m for n in names() if (m := missing(n, build))}
+        all_ = names()
+        bad = {n: m for n in all_ if (m := missing(n, build))}
         for n, miss in bad.items():
             print(f"block {n} cannot be built: the library lacks {', '.join(miss)}", file=sys.stderr)
-        if bad or not names():
-            if not names():
-                print(f"no block design in {DESIGNS}", file=sys.stderr)
+        if not all_:
+            print(f"no block design in {DESIGNS}", file=sys.stderr)
+        if bad or not all_:
             return 1
-        print(" ".join(names()))
+        print(" ".join(all_))
         return 0
     if len(argv) < 2:
         raise SystemExit("usage: python -m ocsel.block.designs prepare NAME [BUILD_DIR]")

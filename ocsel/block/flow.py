@@ -61,6 +61,14 @@ def step_times(logdir: str, t0: float) -> dict:
     return out
 
 
+def make_env(**kw) -> dict:
+    """The environment for a make started from inside another make: without the
+    calling make's flags (its -j and jobserver), with kw set."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(kw)
+    return env
+
+
 def run(design: str, build: str, cores: int | None) -> dict:
     flow_home = os.environ.get("FLOW_HOME", "")
     if not os.path.exists(os.path.join(flow_home, "Makefile")):
@@ -75,9 +83,7 @@ def run(design: str, build: str, cores: int | None) -> dict:
     for f in ("flow.json",):
         if os.path.exists(os.path.join(work, f)):
             os.remove(os.path.join(work, f))
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    env["OCSEL_BUILD"] = build
-    env["FLOW_HOME"] = flow_home
+    env = make_env(OCSEL_BUILD=build, FLOW_HOME=flow_home)
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
            f"DESIGN_CONFIG={os.path.join(designs.DESIGNS, design, 'config.mk')}",
            f"OCSEL_BUILD={build}", f"WORK_HOME={os.path.join(work, 'orfs')}"]

@@ -279,6 +279,27 @@ add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
 # ngspice style (sky130A.tech: "style ngspice variants (),(orig),(si),(hrhc),
 # (lrhc),(hrlc),(lrlc)"): nominal, low R + low C, high R + high C
 RC_CORNERS = {"nom": "", "min": "lrlc", "max": "hrhc"}
+# the block timing corners: Liberty corner -> RC corner and derates (read by
+# block_db.tcl and sta.tcl; sta_corner_table reads it for Python)
+STA_CORNERS_TCL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "corners.tcl")
+
+
+def sta_corner_table(path: str = STA_CORNERS_TCL) -> dict:
+    """{corner: {key: value}} of `set ocsel_sta_corners {...}` in corners.tcl, in its order."""
+    text = "\n".join(ln.split("#", 1)[0] for ln in open(path).read().splitlines())
+    m = re.search(r"set\s+ocsel_sta_corners\s+\{", text)
+    if not m:
+        raise ValueError("no `set ocsel_sta_corners {...}`")
+    i, depth = m.end(), 1
+    j = i
+    while depth:
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        j += 1
+    out = {}
+    for name, body in re.findall(r"(\S+)\s*\{([^{}]*)\}", text[i:j - 1]):
+        w = body.split()
+        out[name] = dict(zip(w[0::2], w[1::2]))
+    return out
 PLANES = {"li1": "allli", "met1": "allm1", "met2": "allm2", "met3": "allm3",
           "met4": "allm4", "met5": "allm5"}
 CUT_TYPES = {"mcon": "mcon", "via": "m2c", "via2": "m3c", "via3": "via3", "via4": "via4"}

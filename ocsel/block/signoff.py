@@ -227,11 +227,7 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
 
 def sta_corners() -> list[str]:
     """The Liberty corners of corners.tcl (the block timing corners)."""
-    text = open(os.path.join(HERE, "corners.tcl")).read()
-    body = re.search(r"set ocsel_sta_corners \{(.*?)^\}", text, re.S | re.M)
-    if not body:
-        raise SystemExit(f"{HERE}/corners.tcl: no ocsel_sta_corners table")
-    return re.findall(r"^\s*(\w+)\s*\{", body.group(1), re.M)
+    return list(platform.sta_corner_table())
 
 # ---------------------------------------------------------------- all
 

@@ -109,7 +109,7 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
         return resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp,
                          vdd, tol, workdir, log, point, cons_point)
     if not spec.inputs:
-        return resim_tie(cg, spec, netlist_dir, netlist, models, corner, temp, vdd, tol,
+        return resim_tie(cg, spec, seed, netlist_dir, netlist, models, corner, temp, vdd, tol,
                          workdir, log)
     outg = rng.choice([p for p in outs if p.sub("timing")])
     out = outg.args[0]
@@ -190,13 +190,14 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
     return ok
 
 
-def resim_tie(cg, spec, netlist_dir, netlist, models, corner, temp, vdd, tol, workdir, log):
-    """Cells without inputs: DC output = function, and cell_leakage_power."""
+def resim_tie(cg, spec, seed, netlist_dir, netlist, models, corner, temp, vdd, tol, workdir, log):
+    """Cells without inputs: DC output = function, and cell_leakage_power (no table
+    point to draw; the seed is named like every run's)."""
     cell = spec.name
     plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
                           netlist=netlist)
     (_k, job), = [kj for kj in plan.jobs() if kj[0] == ("leak",)]
-    log(f"resim: {cell} (no inputs): DC output and leakage")
+    log(f"resim: {cell} (no inputs): DC output and leakage (seed {seed})")
     t0 = time.time()
     r = job.run()
     plan.check_states(r["vout"], vdd)          # raises if the output is not the constant
