@@ -11,13 +11,20 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS   := $(shell $(PYTHON) -m ocsel.library)
-TIMED   := $(shell $(PYTHON) -m ocsel.library --timed)
-LSDL    := $(shell $(PYTHON) -m ocsel.library --lsdl)
-# an empty list is an error, never a build of nothing
-$(foreach v,CELLS TIMED LSDL,$(if $(strip $($(v))),,$(error $(v) is empty: \
-  `$(PYTHON) -m ocsel.library` listed no cell (is ocsel/library.py readable by $(PYTHON)?))))
-TAP     := ocsel__tapvpwrvgnd_1
+# the cell lists come from the library (ocsel/library.py: the families' variants),
+# written by the venv's Python into build/library.mk; make reads it again once
+# it is written.  An empty list is an error, never a build of nothing.
+LIBRARY_SRC := ocsel/library.py ocsel/family.py $(wildcard ocsel/cells/*.py ocsel/structures/*.py)
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/library.mk
+endif
+build/library.mk: $(LIBRARY_SRC) | $(VENV)/.stamp
+	@mkdir -p build
+	$(PY) -m ocsel.library --make > $@.tmp && mv $@.tmp $@
+ifneq ($(wildcard build/library.mk),)
+$(foreach v,CELLS TIMED LSDL TAP,$(if $(strip $($(v))),,$(error $(v) is empty: \
+  `$(PY) -m ocsel.library --make` (build/library.mk) listed no cell)))
+endif
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -26,7 +33,7 @@ LEFS    := $(CELLS:%=build/lef/%.lef)
 LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
 LSDL_LIBS := $(CORNERS:%=build/lib/ocsel_lsdl__%.lib)
 
-PKG_SRC    := $(wildcard ocsel/tech/*.py ocsel/cells/*.py) ocsel/draw.py ocsel/build.py ocsel/library.py
+PKG_SRC    := $(wildcard ocsel/tech/*.py) $(LIBRARY_SRC) ocsel/draw.py ocsel/stack.py ocsel/build.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
 .PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools release unmet
@@ -113,7 +120,7 @@ comma := ,
 # Yosys' dfflibmap would map flip-flops onto them.  At most LSDL_JOBS ngspice.
 LSDL_JOBS ?= 3
 build/lib/.lsdl_libs.stamp: $(LSDL:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) ocsel/spice.py \
-		ocsel/library.py | $(VENV)/.stamp
+		$(LIBRARY_SRC) | $(VENV)/.stamp
 	@mkdir -p build/lib
 	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LSDL)) --netlist-dir build/ext \
 	  --lib-prefix ocsel_lsdl --jobs $(LSDL_JOBS) --work build/char_lsdl \
@@ -149,7 +156,7 @@ LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
 # build/libcheck ("" or "lsdl/"), $(3) corner, $(4) cell (libcopy: the cells);
 # each rule (one cell at one corner, run in parallel) works in its own folder
 define libcheck_rule
-build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py ocsel/library.py | $(VENV)/.stamp
+build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py $(LIBRARY_SRC) | $(VENV)/.stamp
 	@mkdir -p build/libcheck/$(2)$(3)
 	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/$(1)__$(3).lib $(4) --seed $$$$s \
 	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(2)$(3)/$(4) || exit 1; done > $$@.log

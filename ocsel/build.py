@@ -1,25 +1,16 @@
 """Write one cell's GDS: python -m ocsel.build CELL OUT.gds"""
 from __future__ import annotations
 
-import importlib
 import os
 import sys
 
 from . import library
 
 
-def component(name: str):
-    mod, fn, args = library.build_call(name)
-    return getattr(importlib.import_module(f"ocsel.cells.{mod}"), fn)(*args)
-
-
 def write(name: str, out: str) -> bool:
     """Write the cell's GDS; replace `out` only if its bytes change (so that
     make re-signs only the cells whose layout really changed)."""
-    import ocsel.tech  # noqa: F401  (activates the PDK)
-    c = component(name)
-    if c.name != name:
-        raise SystemExit(f"generator for {name} produced a cell named {c.name}")
+    c = library.spec(name).component()
     tmp = out[:-4] + f".{os.getpid()}.tmp.gds"
     c.write_gds(tmp, with_metadata=False)
     if os.path.exists(out) and open(out, "rb").read() == open(tmp, "rb").read():

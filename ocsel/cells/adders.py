@@ -34,6 +34,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..family import IN, LOGIC, OUT, Family, cell
 from ..stack import Builder, track_x
 from ..tech import LAYER, rules as R, row
 
@@ -301,29 +302,19 @@ def _pin_bar(b, sites, net, stubs, lis):
 FA_LANES = {"SB": 2, "A": 3, "B": 4, "CIN": 5, "COb": 6}
 
 
-def fa(drive: int = 1) -> gf.Component:
-    if drive != 1:
-        raise ValueError(f"fa: drive must be 1, got {drive!r}")
+def fa(name: str, sites: int) -> gf.Component:
     io = {k: k for k in ("A", "B", "CIN", "SUM", "COUT")}
     cols = _fa_cols("", io)
-    c, _ = _draw("ocsel__fa_1", SITES_FA, cols, dict(FA_LANES),
+    c, _ = _draw(name, sites, cols, dict(FA_LANES),
                  {p: p for p in ("A", "B", "CIN", "SUM", "COUT")}, {0: "L", 6: "L"})
     return c
 
 
-SITES_FA = 16
-
-
-CMP_SITES = 32
-
-
-def cmp42(drive: int = 1) -> gf.Component:
+def cmp42(name: str, sites: int) -> gf.Component:
     """4:2 compressor: FA1(X1, X2, X3) -> s1, COUT; FA2(s1, X4, CIN) -> SUM,
     CARRY.  FA1 is drawn mirrored so that its SUM end (s1, vertical met1)
     meets FA2's SUM end (li1 join) at the diffusion break between them; s1
     enters FA2 on its CIN lane (the fast input, next to the carry node)."""
-    if drive != 1:
-        raise ValueError(f"cmp42: drive must be 1, got {drive!r}")
     fa1 = _fa_cols("f1_", {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "s1", "COUT": "COUT"}, mirror=True)
     fa2 = _fa_cols("f2_", {"A": "X4", "B": "CIN", "CIN": "s1", "SUM": "SUM", "COUT": "CARRY"},
                    sum_join=True)
@@ -331,5 +322,19 @@ def cmp42(drive: int = 1) -> gf.Component:
     lanes = {"f1_SB": 2, "X1": 3, "X2": 4, "X3": 5, "f1_COb": 6,
              "f2_SB": 2, "X4": 3, "CIN": 4, "s1": 5, "f2_COb": 6}
     pins = {p: p for p in ("X1", "X2", "X3", "X4", "CIN", "SUM", "CARRY", "COUT")}
-    c, _ = _draw("ocsel__cmp42_1", CMP_SITES, cols, lanes, pins, {})
+    c, _ = _draw(name, sites, cols, lanes, pins, {})
     return c
+
+
+from .halfadder import ha  # noqa: E402  (the half adder's generator)
+
+FAMILY = Family("adders", LOGIC, [
+    cell("ocsel__fa_1", 16, fa, (IN("A"), IN("B"), IN("CIN"), OUT("COUT"), OUT("SUM")),
+         function={"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}, settle_ns=1.2),
+    cell("ocsel__cmp42_1", 32, cmp42,
+         (*map(IN, ("X1", "X2", "X3", "X4", "CIN")), *map(OUT, ("CARRY", "COUT", "SUM"))),
+         function={"COUT": "(X1&X2)|(X1&X3)|(X2&X3)", "SUM": "X1^X2^X3^X4^CIN",
+                   "CARRY": "((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN)"}, settle_ns=2.0),
+    cell("ocsel__ha_1", 10, ha, (IN("A"), IN("B"), OUT("COUT"), OUT("SUM")),
+         function={"COUT": "A&B", "SUM": "A^B"}, settle_ns=0.8),
+])

@@ -4,6 +4,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..family import FILL, IN, LOGIC, OUT, TAP, Family, cell
 from ..tech import LAYER, rules as R, row
 from .frame import frame
 
@@ -12,9 +13,9 @@ LI_RAIL_LO = row.LI_RAIL_W / 2          # top of the VGND li1 rail
 LI_RAIL_HI = H - row.LI_RAIL_W / 2      # bottom of the VPWR li1 rail
 
 
-def tap(name: str = "ocsel__tapvpwrvgnd_1") -> gf.Component:
+def tap(name: str, sites: int) -> gf.Component:
     """One-site well tap: n-tap to VPWR in the nwell, p-tap to VGND below."""
-    c = frame(name, 1, wells="tap", body_pins=False)
+    c = frame(name, sites, wells="tap", body_pins=False)
     x0 = D.snap(row.SITE_W / 2 - R.LICON / 2)
     x1 = x0 + R.LICON
     # p-tap: psdm encloses it by IMPLANT_ENC_DIFF, kept NWELL_S_PTAP from the well
@@ -34,9 +35,9 @@ def tap(name: str = "ocsel__tapvpwrvgnd_1") -> gf.Component:
     return c
 
 
-def fill(sites: int) -> gf.Component:
+def fill(name: str, sites: int) -> gf.Component:
     """Filler: rails, wells and implants only."""
-    return frame(f"ocsel__fill_{sites}", sites)
+    return frame(name, sites)
 
 
 # inverter sizing per finger (um), chosen by simulation: see docs/template.md
@@ -44,7 +45,7 @@ INV_WN = 0.74
 INV_WP = 1.08
 
 
-def inv(drive: int) -> gf.Component:
+def inv(name: str, sites: int, drive: int) -> gf.Component:
     """Inverter of `drive` parallel fingers: S G D G S ... sharing the drains.
 
     Input A on li1 at the first li1 track, output Y on li1 over the drain
@@ -53,9 +54,8 @@ def inv(drive: int) -> gf.Component:
     if drive not in (1, 2):
         raise ValueError(f"inv: drive must be 1 or 2 (inv_4 is drawn by gates.inv4), got {drive!r}")
     plan = "c" + "gc" * drive
-    sites = {1: 2, 2: 3}[drive]
     x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + 0.03}[drive]
-    c = frame(f"ocsel__inv_{drive}", sites)
+    c = frame(name, sites)
     w = sites * row.SITE_W
     cols = D.Columns(plan, x_off)
     assert cols.x1 <= w - row.DIFF_EDGE + 1e-9, "inverter does not fit its sites"
@@ -108,3 +108,11 @@ def inv(drive: int) -> gf.Component:
     D.rect(c, LAYER.li1, yx0, nl0 - R.LI_ENC_LICON_1D, yx1, pl1 + R.LI_ENC_LICON_1D)
     D.pin(c, "Y", "li1", yx0, pad_y0, yx1, pad_y1)
     return c
+
+
+FAMILY = Family("core", LOGIC, [
+    cell("ocsel__tapvpwrvgnd_1", 1, tap, kind=TAP),
+    *[cell(f"ocsel__fill_{n}", n, fill, kind=FILL) for n in (1, 2, 4, 8)],
+    cell("ocsel__inv_1", 2, inv, (IN("A"), OUT("Y")), params={"drive": 1}, function={"Y": "!A"}),
+    cell("ocsel__inv_2", 3, inv, (IN("A"), OUT("Y")), params={"drive": 2}, function={"Y": "!A"}),
+])

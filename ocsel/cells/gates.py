@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import gdsfactory as gf
 
+from ..family import IN, LOGIC, OUT, Family, cell
 from ..stack import Builder, track_x
 from ..tech import rules as R
 
@@ -18,10 +19,8 @@ def _track_pin(b: Builder, name: str, rect, k: int):
     b.pin(name, r)
 
 
-def nand2(drive: int = 1) -> gf.Component:
-    if drive != 1:
-        raise ValueError(f"nand2: drive must be 1, got {drive!r}")
-    b = Builder("ocsel__nand2_1", 3,
+def nand2(name: str, sites: int) -> gf.Component:
+    b = Builder(name, sites,
                 "c:VGND g:A - g:B c:Y",
                 "c:VPWR g:A c:Y g:B c:VPWR", wn=0.74, wp=1.0)
     b.to_rail("n", 0); b.to_rail("p", 0); b.to_rail("p", 4)
@@ -43,12 +42,10 @@ def nand2(drive: int = 1) -> gf.Component:
     return b.finish()
 
 
-def nor2(drive: int = 1) -> gf.Component:
+def nor2(name: str, sites: int) -> gf.Component:
     """Four sites: B's contact sits on the fourth li1 track, clear of Y's
     li1 join in column 4."""
-    if drive != 1:
-        raise ValueError(f"nor2: drive must be 1, got {drive!r}")
-    b = Builder("ocsel__nor2_1", 4,
+    b = Builder(name, sites,
                 "c:Y g:A c:VGND g:B c:Y",
                 "c:VPWR g:A - g:B c:Y", wn=0.64, wp=1.0)
     b.to_rail("n", 2); b.to_rail("p", 0)
@@ -113,30 +110,31 @@ def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.
     return b.finish()
 
 
-BUF = {1: (4, (0.42, 0.64), (0.74, 1.08)),
-       2: (5, (0.52, 0.80), (0.74, 1.08)),
-       4: (7, (0.74, 1.08), (0.74, 1.08))}
-CLKBUF = {2: (5, (0.42, 0.86), (0.52, 1.08)),
-          4: (7, (0.52, 1.08), (0.52, 1.08))}
+# (wn, wp) of the input and the output stage per drive
+BUF = {1: ((0.42, 0.64), (0.74, 1.08)),
+       2: ((0.52, 0.80), (0.74, 1.08)),
+       4: ((0.74, 1.08), (0.74, 1.08))}
+CLKBUF = {2: ((0.42, 0.86), (0.52, 1.08)),
+          4: ((0.52, 1.08), (0.52, 1.08))}
 
 
-def buf(drive: int) -> gf.Component:
+def buf(name: str, sites: int, drive: int) -> gf.Component:
     if drive not in BUF:
         raise ValueError(f"buf: drive must be one of {sorted(BUF)}, got {drive!r}")
-    sites, w1, w2 = BUF[drive]
-    return _two_stage(f"ocsel__buf_{drive}", sites, drive, w1, w2)
+    w1, w2 = BUF[drive]
+    return _two_stage(name, sites, drive, w1, w2)
 
 
-def clkbuf(drive: int) -> gf.Component:
+def clkbuf(name: str, sites: int, drive: int) -> gf.Component:
     """Clock buffer: p/n about 2 in both stages for equal rise and fall."""
     if drive not in CLKBUF:
         raise ValueError(f"clkbuf: drive must be one of {sorted(CLKBUF)}, got {drive!r}")
-    sites, w1, w2 = CLKBUF[drive]
-    return _two_stage(f"ocsel__clkbuf_{drive}", sites, drive, w1, w2)
+    w1, w2 = CLKBUF[drive]
+    return _two_stage(name, sites, drive, w1, w2)
 
 
-def inv4() -> gf.Component:
-    b = Builder("ocsel__inv_4", 5,
+def inv4(name: str, sites: int) -> gf.Component:
+    b = Builder(name, sites,
                 "c:VGND g:A c:Y g:A c:VGND g:A c:Y g:A c:VGND",
                 "c:VPWR g:A c:Y g:A c:VPWR g:A c:Y g:A c:VPWR", wn=0.74, wp=1.08)
     for i in (0, 4, 8):
@@ -153,14 +151,14 @@ def inv4() -> gf.Component:
     return b.finish()
 
 
-def tie(level: str) -> gf.Component:
+def tie(name: str, sites: int, level: str) -> gf.Component:
     """Tie cells: the output FET's gate is held by a diode-connected FET of the
     other type, never tied straight to a rail."""
     if level == "hi":
-        b = Builder("ocsel__tiehi_1", 2, "c:VGND g:X c:X", "c:VPWR g:X c:HI", wn=0.42, wp=0.42)
+        b = Builder(name, sites, "c:VGND g:X c:X", "c:VPWR g:X c:HI", wn=0.42, wp=0.42)
         keep, out, pin = "n", "p", "HI"
     elif level == "lo":
-        b = Builder("ocsel__tielo_1", 2, "c:VGND g:X c:LO", "c:VPWR g:X c:X", wn=0.42, wp=0.42)
+        b = Builder(name, sites, "c:VGND g:X c:LO", "c:VPWR g:X c:X", wn=0.42, wp=0.42)
         keep, out, pin = "p", "n", "LO"
     else:
         raise ValueError(f"tie: level must be 'hi' or 'lo', got {level!r}")
@@ -172,3 +170,18 @@ def tie(level: str) -> gf.Component:
     o = b.contact_li(out, 2)
     _track_pin(b, pin, o, 1)
     return b.finish()
+
+
+_A_Y = (IN("A"), OUT("Y"))
+_A_X = (IN("A"), OUT("X"))
+FAMILY = Family("gates", LOGIC, [
+    cell("ocsel__inv_4", 5, inv4, _A_Y, function={"Y": "!A"}),
+    *[cell(f"ocsel__buf_{d}", s, buf, _A_X, params={"drive": d}, function={"X": "A"})
+      for d, s in ((1, 4), (2, 5), (4, 7))],
+    *[cell(f"ocsel__clkbuf_{d}", s, clkbuf, _A_X, params={"drive": d}, function={"X": "A"})
+      for d, s in ((2, 5), (4, 7))],
+    cell("ocsel__tiehi_1", 2, tie, (OUT("HI"),), params={"level": "hi"}, function={"HI": "1"}),
+    cell("ocsel__tielo_1", 2, tie, (OUT("LO"),), params={"level": "lo"}, function={"LO": "0"}),
+    cell("ocsel__nand2_1", 3, nand2, (IN("A"), IN("B"), OUT("Y")), function={"Y": "!(A&B)"}),
+    cell("ocsel__nor2_1", 4, nor2, (IN("A"), IN("B"), OUT("Y")), function={"Y": "!(A|B)"}),
+])

@@ -38,7 +38,6 @@ PPLAN = ("c:SUM:1 g:n1:1.0 - g:COUT:1.0 c:VPWR g:n2:1.0 c:COUT x "
 WN, WP = 0.52, 0.84
 # extra space (um) before column i, beyond the rule minimum
 EXTRA = {5: 0.205, 6: 0.125, 10: 0.125, 14: 0.125}
-SITES = 10
 
 
 class _Builder(Builder):
@@ -50,10 +49,8 @@ class _Builder(Builder):
             col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
 
 
-def ha(drive: int = 1) -> gf.Component:
-    if drive != 1:
-        raise ValueError(f"ha: drive must be 1, got {drive!r}")
-    b = _Builder("ocsel__ha_1", SITES, NPLAN, PPLAN, wn=WN, wp=WP)
+def ha(name: str, sites: int) -> gf.Component:
+    b = _Builder(name, sites, NPLAN, PPLAN, wn=WN, wp=WP)
     cols = b.cols
     for i, col in enumerate(cols):
         if col.kind == "slot":

@@ -59,6 +59,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
 from ..stack import Builder, track_x
 from ..tech import LAYER, rules as R, row
 
@@ -159,22 +160,14 @@ def _plan(tree: list[tuple[str, float]], form: str):
     return " ".join(n), " ".join(p), idx
 
 
-CELL_NAMES = {("A", "m", "lvt"): "ocsel__lsdlinvm_1", ("AB", "m", "lvt"): "ocsel__lsdlnand2m_1",
-              ("A", "k", "lvt"): "ocsel__lsdlinvk_1", ("A", "m", "svt"): "ocsel__lsdlinvmsvt_1"}
-
-
-def lsdl(tree: str = "A", form: str = "m", vt: str = "lvt", sites: int = 0) -> gf.Component:
+def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt") -> gf.Component:
     """tree: 'A' (one input) or 'AB' (two in series); form 'm' minder, 'k' keeper;
     vt: the tree's threshold flavour, 'lvt' (nfet_01v8_lvt, under lvtn) or 'svt'
     (nfet_01v8: no lvtn; the same plan, so the same footprint as the lvt cell)."""
     if tree not in ("A", "AB") or form not in ("m", "k") or vt not in ("lvt", "svt"):
         raise ValueError(f"lsdl: bad tree {tree!r}, form {form!r} or vt {vt!r}")
-    name = CELL_NAMES.get((tree, form, vt))
-    if name is None:
-        raise ValueError(f"lsdl: no cell for tree {tree!r} form {form!r} vt {vt!r}")
     tw = 0.64 if tree == "A" else 0.84
     nt, pt, ix = _plan([(ch, tw) for ch in tree], form)
-    sites = sites or SITES[name]
 
     # contact-to-gate gaps that must be CG (an li1 stub or a stretched
     # contact strip passes beside the pad); all others are CG_MIN
@@ -384,4 +377,39 @@ def _finish(b, extra):
     return c
 
 
-SITES = {"ocsel__lsdlinvm_1": 11, "ocsel__lsdlnand2m_1": 12, "ocsel__lsdlinvk_1": 12, "ocsel__lsdlinvmsvt_1": 11}
+
+# The LSDL latches' operating bias, one per form: VBIAS = VPWR - delta, the
+# minder bias 0.5 V below VPWR, the keeper reference 0.7 V below (two nets in
+# a block).  Every view and bench takes it from the cell (Cell.bias): the
+# sign-off sim, the Liberty (the cells' seq "bias"), the margin benches
+# (docs/lsdl.md, "Keeper order and the operating bias", says why these values).
+BIAS_DELTA = {"m": 0.5, "k": 0.7}
+
+
+def _latch(name: str, sites: int, tree: str, form: str, vt: str = "lvt"):
+    """One LSDL latch variant.  Q_N = IQN: IQ is the latch node out_b = f, the
+    tree function (dyn = !f).  seq (ocsel/char/specs.py): VBIAS held at VPWR -
+    BIAS_DELTA[form] in every run; domino (data change only while CLK is low, a
+    rising input is held to the falling CLK edge); recharge (minder form: the
+    minder recharges a discharged dynamic node while CLK is high once the tree
+    turns off, so a falling input is held to the falling edge too).
+    liberty=False: not in the main Liberty (Yosys' dfflibmap would map
+    flip-flops onto them); their own Liberty is lib/ocsel_lsdl__<corner>.lib
+    (make lsdl-lib, docs/lsdl_liberty.md)."""
+    seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
+           "bias": {"VBIAS": -BIAS_DELTA[form]}, "next_state": "&".join(tree)}
+    if form == "m":
+        seq["recharge"] = True
+    return cell(name, sites, lsdl, (*map(IN, tree), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),
+                params={"tree": tree, "form": form, "vt": vt}, function={"Q_N": "IQN"}, seq=seq,
+                liberty=False)
+
+
+FAMILY = Family("lsdl", LSDL, [
+    _latch("ocsel__lsdlinvm_1", 11, "A", "m"),
+    _latch("ocsel__lsdlnand2m_1", 12, "AB", "m"),
+    _latch("ocsel__lsdlinvk_1", 12, "A", "k"),
+    # the one-input minder cell with an nfet_01v8 tree: the threshold-flavour
+    # pair of ocsel__lsdlinvm_1 for the leakage study (docs/lsdl.md)
+    _latch("ocsel__lsdlinvmsvt_1", 11, "A", "m", "svt"),
+])

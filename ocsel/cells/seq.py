@@ -17,6 +17,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..family import CLOCK, IN, OUT, SEQ, Family, cell
 from ..stack import Builder, track_x
 from ..tech import LAYER, rules as R, row
 
@@ -34,10 +35,8 @@ TRACK = {"m2": 1, "s2": 1, "clkn_lo": 2, "clkp_lo": 3, "m1": 4, "s1": 4,
          "clkp_hi": 5, "clkn_hi": 6}
 
 
-def dff(drive: int = 1) -> gf.Component:
-    if drive != 1:
-        raise ValueError(f"dff: drive must be 1, got {drive!r}")
-    b = Builder("ocsel__dfxtp_1", 18, NPLAN, PPLAN, wn=0.42, wp=0.42, cg=CG, gg=GG)
+def dff(name: str, sites: int) -> gf.Component:
+    b = Builder(name, sites, NPLAN, PPLAN, wn=0.42, wp=0.42, cg=CG, gg=GG)
     cols = b.cols
     ty = {k: row.track(v, "met1") for k, v in TRACK.items()}
     hits: dict[str, list[float]] = {}
@@ -116,3 +115,9 @@ def dff(drive: int = 1) -> gf.Component:
     top = P_HALF_Y + R.LICON / 2 + R.NPC_ENC_PLICON
     return b.finish(npc_extra=[(D.snap(round(x0 / R.GRID) * R.GRID), row.NPC_Y0,
                                 D.snap(round(x1 / R.GRID) * R.GRID), top)])
+
+
+FAMILY = Family("seq", SEQ, [
+    cell("ocsel__dfxtp_1", 18, dff, (CLOCK("CLK"), IN("D"), OUT("Q")), function={"Q": "IQ"},
+         seq={"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
+])
