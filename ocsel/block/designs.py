@@ -1,6 +1,8 @@
-"""The block designs in flow/designs/ and whether the library can build them.
+"""The block designs and whether the library can build them: the hand-kept designs
+of flow/designs/ and the library's test structures (library.STRUCTURES), whose
+design folders ocsel.structures.design generates into BUILD/structures/<name>/.
 
-python -m ocsel.block.designs list                 every design
+python -m ocsel.block.designs list                 every design (flow/designs, then the structures)
 python -m ocsel.block.designs ready [BUILD_DIR]    every design, when the build can make all of them;
                                                    otherwise exit 1 naming each design that cannot
                                                    be built and what it lacks (nothing is dropped)
@@ -27,21 +29,56 @@ DESIGNS = os.path.join(ROOT, "flow", "designs")
 
 
 def names() -> list[str]:
+    """The hand-kept designs of flow/designs/."""
     return sorted(d for d in os.listdir(DESIGNS) if os.path.exists(os.path.join(DESIGNS, d, "config.mk")))
 
 
-def config(name: str, build: str | None = None) -> dict:
-    """Simple `export VAR = value` lines of flow/designs/NAME/config.mk; $(OCSEL_DESIGN_DIR)
-    and $(OCSEL_BUILD) are expanded, anything else is kept as written."""
-    path = os.path.join(DESIGNS, name, "config.mk")
-    if not os.path.exists(path):
-        raise SystemExit(f"no design '{name}' (flow/designs/{name}/config.mk); designs: {' '.join(names())}")
+def structures() -> list[str]:
+    """The library's test structures (block flow), in library order."""
+    from .. import library
+    clash = sorted(set(library.STRUCTURES) & set(names()))
+    if clash:
+        raise SystemExit(f"test structures {clash} have the names of designs in flow/designs/")
+    return list(library.STRUCTURES)
+
+
+def all_names() -> list[str]:
+    """Every design the block flow builds: flow/designs/, then the test structures."""
+    return names() + structures()
+
+
+def is_structure(name: str) -> bool:
+    return not os.path.exists(os.path.join(DESIGNS, name, "config.mk")) and name in structures()
+
+
+def config_path(name: str, build: str | None = None) -> str:
+    """The design's config.mk: flow/designs/NAME/config.mk, or for a test structure
+    BUILD/structures/NAME/config.mk, written (when its text changes) from the library."""
     build = os.path.abspath(build or os.path.join(ROOT, "build"))
+    path = os.path.join(DESIGNS, name, "config.mk")
+    if os.path.exists(path):
+        return path
+    if name in structures():
+        from ..structures import design
+        return design.write(name, build)
+    raise SystemExit(f"no design '{name}' (flow/designs/{name}/config.mk, nor a test structure); "
+                     f"designs: {' '.join(all_names())}")
+
+
+def design_dir(name: str, build: str | None = None) -> str:
+    return os.path.dirname(config_path(name, build))
+
+
+def config(name: str, build: str | None = None) -> dict:
+    """Simple `export VAR = value` lines of the design's config.mk (config_path);
+    $(OCSEL_DESIGN_DIR) and $(OCSEL_BUILD) are expanded, anything else is kept as written."""
+    build = os.path.abspath(build or os.path.join(ROOT, "build"))
+    path = config_path(name, build)
     text = open(path).read().replace("\\\n", " ")
     cfg = {}
     for m in re.finditer(r"^\s*(?:export\s+)?([A-Z_][A-Z0-9_]*)\s*[:?]?=\s*(.*?)\s*$", text, re.M):
         v = m.group(2).split("#")[0].strip()
-        v = v.replace("$(OCSEL_DESIGN_DIR)", os.path.join(DESIGNS, name)).replace("$(OCSEL_BUILD)", build)
+        v = v.replace("$(OCSEL_DESIGN_DIR)", os.path.dirname(path)).replace("$(OCSEL_BUILD)", build)
         cfg[m.group(1)] = v
     cfg.setdefault("DESIGN_NAME", name)
     return cfg
@@ -90,11 +127,11 @@ def main(argv):
     if not argv or argv[0] not in ("list", "ready", "prepare"):
         raise SystemExit(__doc__)
     if argv[0] == "list":
-        print(" ".join(names()))
+        print(" ".join(all_names()))
         return 0
     if argv[0] == "ready":
         build = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build"))
-        all_ = names()
+        all_ = all_names()
         bad = {n: m for n in all_ if (m := missing(n, build))}
         for n, miss in bad.items():
             print(f"block {n} cannot be built: the library lacks {', '.join(miss)}", file=sys.stderr)

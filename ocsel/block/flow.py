@@ -4,7 +4,9 @@ python -m ocsel.block.flow DESIGN [--build DIR] [--cores N]
 
 1. ocsel.block.designs prepare: stop naming every cell the library lacks;
    write generated sources (the sampler)
-2. `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/designs/DESIGN/config.mk finish`
+2. `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<config.mk> finish`, the design's
+   config.mk being flow/designs/DESIGN/config.mk or, for a test structure of the
+   library, BUILD/structures/DESIGN/config.mk (generated, ocsel.structures.design),
    in BUILD/block/DESIGN, work tree BUILD/block/DESIGN/orfs (removed first:
    with SYNTH_NETLIST_FILES every stage target reruns from synthesis anyway,
    notes G3), log BUILD/block/DESIGN/flow.log
@@ -85,7 +87,7 @@ def run(design: str, build: str, cores: int | None) -> dict:
             os.remove(os.path.join(work, f))
     env = make_env(OCSEL_BUILD=build, FLOW_HOME=flow_home)
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
-           f"DESIGN_CONFIG={os.path.join(designs.DESIGNS, design, 'config.mk')}",
+           f"DESIGN_CONFIG={designs.config_path(design, build)}",
            f"OCSEL_BUILD={build}", f"WORK_HOME={os.path.join(work, 'orfs')}"]
     if cores:
         cmd.append(f"NUM_CORES={cores}")
