@@ -12,6 +12,10 @@ the same database.  Steps (independent ones run concurrently):
   lvs      Magic extraction of the GDS against the flow's power-pin netlist
            (write_verilog -include_pwr_gnd) with cells/<cell>/<cell>.spice as
            cell netlists, netgen, ocsel.signoff.lvs strict verdict
+  lvs_hand a test structure (library.STRUCTURES) also against its hand schematic
+           cells/DESIGN/DESIGN.spice (its rails named as the platform's global
+           connections name them, pdn.tcl): the routed block is the circuit that
+           was drawn by hand, not only the one the flow was given
   kept     a structural netlist fed in under protection comes out unchanged
   cells    every instance is an Ocsel cell; the design's required cells are used;
            with OCSEL_USE_EVERY_CELL every logic cell of the library is used;
@@ -20,6 +24,9 @@ the same database.  Steps (independent ones run concurrently):
            placement) of its RC corner and its early/late derates (corners.tcl);
            at every corner: setup and hold met, no slew, capacitance or fanout
            violation
+  loops    no combinational loop that OpenSTA breaks by itself: every arc it
+           disables as "loop" (report_disabled_edges) is disabled by the SDC
+           (set_disable_timing); the arcs the SDC disables are recorded as not timed
 Writes OUT/signoff.json (default BUILD/block/DESIGN/signoff) and, unless
 --no-png, BUILD/block/DESIGN/block.png; exits 1 naming every failed step.
 """
@@ -180,15 +187,76 @@ def run_lvs(gds: str, top: str, pg: str, out: str) -> dict:
     sch = os.path.join(out, f"{top}.schematic.spice")
     info = netlist.to_spice(pg, top, sch)
     probs = lvs.run(lay, sch, top, os.path.join(out, "lvs"))
-    summary = ""
-    txt = "".join(open(os.path.join(out, f)).read() for f in ("lvs.out", "lvs.log")
+    return {"pass": not probs, "problems": probs, "summary": _lvs_summary(out, "lvs"), "schematic": info}
+
+def global_nets(platdir: str) -> dict:
+    """{cell pin: block net} of the platform's add_global_connection lines (pdn.tcl)."""
+    out = {}
+    for m in re.finditer(r"add_global_connection\s+-net\s+\{?(\w+)\}?.*?-pin_pattern\s+\{?\^?(\w+)\$?\}?",
+                         open(os.path.join(platdir, "pdn.tcl")).read()):
+        out[m.group(2)] = m.group(1)
+    return out
+
+
+def hand_schematic(hand: str, top: str, out: str, platdir: str) -> dict:
+    """The hand schematic of a structure for netgen: the schematics of the cells
+    it instantiates, then its .subckt with the rail nets renamed as the platform
+    connects them (VPWR -> VDD, VGND -> VSS)."""
+    from ..structures import check
+    ports, insts = check.read_spice(hand, top)
+    ren = global_nets(platdir)
+    for r in ("VPWR", "VGND"):
+        if r not in ren:
+            raise SystemExit(f"{platdir}/pdn.tcl connects no {r}")
+    cells = sorted({c for c, _, _ in insts})
+    L = [f"* {top}: hand schematic {os.path.relpath(hand, designs.ROOT)}, rails renamed "
+         + ", ".join(f"{k} -> {v}" for k, v in ren.items()) + " (ocsel.block.signoff)"]
+    for c in cells:
+        L.append(open(os.path.join(designs.ROOT, "cells", c, f"{c}.spice")).read().rstrip())
+    L.append(f".subckt {top} " + " ".join(ren.get(p, p) for p in ports))
+    for c, i, pins in insts:
+        order = spice_ports(c)
+        L.append(f"X{i} " + " ".join(ren.get(pins[p], pins[p]) if pins[p] in ("VPWR", "VGND") else pins[p]
+                                     for p in order) + f" {c}")
+    L.append(".ends")
+    with open(out, "w") as f:
+        f.write("\n".join(L) + "\n")
+    return {"instances": len(insts), "cells": cells}
+
+
+def spice_ports(cell: str) -> list:
+    from ..spice import subckt_ports
+    return subckt_ports(os.path.join(designs.ROOT, "cells", cell, f"{cell}.spice"), cell)
+
+
+def run_hand_lvs(design: str, top: str, out: str, platdir: str, hand: str | None = None) -> dict:
+    """LVS of the extracted routed block (run_lvs's ext/TOP.spice) against the hand
+    schematic cells/DESIGN/DESIGN.spice (or `hand`); required for a test structure."""
+    hand = hand or os.path.join(designs.ROOT, "cells", design, f"{design}.spice")
+    if not designs.is_structure(design):
+        return {"pass": True, "checked": False, "problems": [], "why": "not a test structure"}
+    if not os.path.exists(hand):
+        return {"pass": False, "checked": False, "problems": [f"hand schematic {hand} missing"]}
+    lay = os.path.join(out, "ext", f"{top}.spice")
+    if not os.path.exists(lay):
+        return {"pass": False, "checked": False, "problems": ["no extracted layout netlist"]}
+    sch = os.path.join(out, f"{top}.hand.spice")
+    info = hand_schematic(hand, top, sch, platdir)
+    probs = lvs.run(lay, sch, top, os.path.join(out, "lvs_hand"))
+    return {"pass": not probs, "checked": True, "problems": probs, "schematic": info,
+            "summary": _lvs_summary(out, "lvs_hand")}
+
+
+def _lvs_summary(out: str, base: str) -> str:
+    txt = "".join(open(os.path.join(out, f)).read() for f in (f"{base}.out", f"{base}.log")
                   if os.path.exists(os.path.join(out, f)))
     m = re.findall(r"Circuit 1 contains (\d+) devices, Circuit 2 contains (\d+) devices\.\s*\n"
                    r"Circuit 1 contains (\d+) nets,\s+Circuit 2 contains (\d+) nets", txt)
-    if m:
-        d1, d2, n1, n2 = m[-1]
-        summary = f"{d1}/{d2} instances, {n1}/{n2} nets"
-    return {"pass": not probs, "problems": probs, "summary": summary, "schematic": info}
+    if not m:
+        return ""
+    d1, d2, n1, n2 = m[-1]
+    return f"{d1}/{d2} instances, {n1}/{n2} nets"
+
 
 # ---------------------------------------------------------------- STA
 
@@ -207,7 +275,7 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
     """One Liberty corner; sta.tcl takes its RC corner (work/block_<rc>.spef) and
     derates from corners.tcl."""
     base = os.path.join(work, corner)
-    for ext in (".sum", ".max.rpt", ".min.rpt", ".limits.rpt"):
+    for ext in (".sum", ".max.rpt", ".min.rpt", ".limits.rpt", ".disabled"):
         if os.path.exists(base + ext):
             os.remove(base + ext)
     env = dict(os.environ, CORNER=corner, LIB=lib, VERILOG=os.path.join(work, "sta.v"), TOP=top,
@@ -223,7 +291,42 @@ def run_sta(corner: str, lib: str, top: str, work: str, sdc: str) -> dict:
         r[k] = v if k == "rc" else float(v) if "." in v or "e" in v else int(v)
     r["critical"] = parse_path(base + ".max.rpt")
     r["critical_hold"] = parse_path(base + ".min.rpt")
+    if os.path.exists(base + ".disabled"):
+        r["disabled"] = parse_disabled(open(base + ".disabled").read())
     return r
+
+
+def parse_disabled(text: str) -> list[dict]:
+    """report_disabled_edges: `inst from to why[, why]` (or `inst from to why` with a
+    library cell arc) -> [{"inst", "from", "to", "why": [...]}]."""
+    out = []
+    for ln in text.splitlines():
+        t = ln.split(None, 3)
+        if len(t) == 4:
+            out.append({"inst": t[0], "from": t[1], "to": t[2],
+                        "why": [w.strip() for w in t[3].split(",") if w.strip()]})
+    return out
+
+
+def loop_check(sta: dict) -> dict:
+    """At every corner that ran: no arc disabled only by OpenSTA's loop breaking
+    (a loop the SDC does not break at a named pin).  not_timed: the arcs the SDC
+    disables (set_disable_timing)."""
+    probs, not_timed = [], set()
+    for c, s in sta.items():
+        if "error" in s:
+            continue
+        if "disabled" not in s:
+            probs.append(f"{c}: no report of disabled timing arcs")
+            continue
+        for e in s["disabled"]:
+            arc = f"{e['inst']} {e['from']}->{e['to']}"
+            if "constraint" in e["why"]:
+                not_timed.add(arc)
+            elif "loop" in e["why"]:
+                probs.append(f"{c}: OpenSTA breaks a combinational loop at {arc}, which the SDC does not "
+                             "disable (set_disable_timing)")
+    return {"pass": not probs, "problems": probs, "not_timed": sorted(not_timed)}
 
 def sta_corners() -> list[str]:
     """The Liberty corners of corners.tcl (the block timing corners)."""
@@ -242,6 +345,12 @@ def verdict(r: dict) -> list[str]:
         fails.append(f"klayout_drc: {r['klayout_drc']} errors")
     if not r["lvs"]["pass"]:
         fails.append("lvs: " + "; ".join(r["lvs"]["problems"]))
+    hand = r.get("lvs_hand", {"pass": False, "problems": ["not checked"]})
+    if not hand["pass"]:
+        fails.append("lvs_hand: " + "; ".join(hand["problems"]))
+    loops = r.get("loops", {"pass": False, "problems": ["not checked"]})
+    if not loops["pass"]:
+        fails.append("loops: " + "; ".join(loops["problems"]))
     if not r["cells"]["pass"]:
         fails.append("cells: " + "; ".join(r["cells"]["problems"]))
     if not r.get("netlist_kept", {"pass": False, "problems": ["not checked"]})["pass"]:
@@ -295,6 +404,8 @@ def signoff(design: str, build: str, gds: str | None, out: str, png: bool) -> di
         r["sta"] = {}
         for c, f in sta.items():
             r["sta"][c], r["seconds"][f"sta_{c}"] = f.result()
+    r["lvs_hand"], r["seconds"]["lvs_hand"] = _timed(run_hand_lvs, design, top, out, platdir)
+    r["loops"] = loop_check(r["sta"])
     if png:
         from ..render import render
         render(gds, os.path.join(build, "block", design, "block.png"), 900)

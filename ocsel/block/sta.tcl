@@ -22,6 +22,10 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap fano
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} \
   -digits 3 > $out.min.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out.limits.rpt
+# every timing arc not timed, with why: "constraint" (set_disable_timing of the
+# SDC), "loop" (where OpenSTA breaks a combinational loop; sign-off refuses a
+# loop the SDC does not break itself), ...
+report_disabled_edges > $out.disabled
 set fh [open $out.sum w]
 puts $fh "rc $rc"
 puts $fh "derate_early [dict get $cfg derate_early]"
