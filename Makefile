@@ -39,7 +39,7 @@ SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tc
 .PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools release unmet
 .DELETE_ON_ERROR:
 
-all: signoff views block report | $(VENV)/.stamp
+all: signoff views block structures report | $(VENV)/.stamp
 
 # ---- environment: pinned Python packages in a venv --------------------------
 $(VENV)/.stamp: pyproject.toml requirements.lock | tools
@@ -193,7 +193,7 @@ docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py |
 	$(PY) -m ocsel.gallery build/gds $@
 
 # the suite, then the list of figures not yet met, always last (unmet.toml)
-test: signoff lefviews libcheck block lsdl-margins-ci | $(VENV)/.stamp
+test: signoff lefviews libcheck block structures lsdl-margins-ci | $(VENV)/.stamp
 	@rc=0; $(PY) -m pytest -q || rc=$$?; $(PY) -m ocsel.unmet || { [ $$rc -ne 0 ] || rc=2; }; exit $$rc
 
 unmet: | $(VENV)/.stamp

@@ -5,6 +5,10 @@
 #                         place and route, then sign-off (DRC x2, LVS, STA, cell use)
 #   make block-<design>   one design; stops naming the cells the library lacks
 #   make block-report     the above, then $(BLOCK_REPORT)
+#   make structures       the library's test structures (library.STRUCTURES, built
+#                         by `make block` like the designs of flow/designs/, their
+#                         design folders generated into build/structures/<name>/):
+#                         each one's bench after extraction, then reports/structures.md
 # BLOCK_CORES=n sets ORFS's NUM_CORES (default: nproc, at most 4).
 # Products: build/platform/ (the platform ORFS reads), build/block/<design>/
 # (orfs/ work tree, flow.log, flow.json, signoff/, block.png).
@@ -12,9 +16,11 @@
 BLOCK_REPORT ?= build/block/block.md
 BLOCK_CORES  ?=
 BLOCK_PY_SRC := $(wildcard ocsel/block/*.py ocsel/block/*.tcl) ocsel/signoff/lvs.py ocsel/signoff/kdrc.py \
-                ocsel/signoff/run.py flow/magic_drc.tcl
+                ocsel/signoff/run.py flow/magic_drc.tcl ocsel/structures/check.py
+# a test structure's design folder is written from these (ocsel.structures.design)
+STRUCTURE_SRC := $(wildcard ocsel/structures/*.py) ocsel/family.py ocsel/library.py
 
-.PHONY: block block-report block-check-env
+.PHONY: block block-report block-check-env structures
 
 block-check-env:
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME='$(FLOW_HOME)' holds no OpenROAD-flow-scripts Makefile"; exit 1; }
@@ -31,11 +37,14 @@ build/platform/.stamp: build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(CHECKED) 
 # when the netlist is fed in, notes G3)
 .SECONDEXPANSION:
 build/block/%/flow.json: build/platform/.stamp $$(wildcard flow/designs/$$*/*) flow/designs/common.mk \
-                         ocsel/block/flow.py ocsel/block/designs.py ocsel/block/sampler.py | block-check-env $(VENV)/.stamp
+                         ocsel/block/flow.py ocsel/block/designs.py ocsel/block/sampler.py \
+                         $$(if $$(filter $$*,$$(STRUCTURES)),$$(STRUCTURE_SRC)) | block-check-env $(VENV)/.stamp
 	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.block.flow $* $(if $(BLOCK_CORES),--cores $(BLOCK_CORES))
 
 # sign off the routed block; signoff/signoff.json stays for the report when it fails
-build/block/%/signoff.ok: build/block/%/flow.json $(BLOCK_PY_SRC) | block-check-env $(VENV)/.stamp
+# (a test structure is also compared with its hand schematic cells/<name>/<name>.spice)
+build/block/%/signoff.ok: build/block/%/flow.json $(BLOCK_PY_SRC) $$(wildcard cells/$$*/$$*.spice) \
+                          | block-check-env $(VENV)/.stamp
 	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.block.signoff $*
 	touch $@
 
@@ -50,3 +59,22 @@ block: build/platform/.stamp | $(VENV)/.stamp
 
 block-report: block | $(VENV)/.stamp
 	$(PY) -m ocsel.block.report $(BLOCK_REPORT)
+
+# ---- test structures: the bench after extraction of each routed structure ----
+# (ocsel.structures.bench: Magic extraction with parasitic capacitance, the
+# family's bench at its corners with ngspice, one thread per run, at most 3
+# runs at a time; the Liberty estimate reads the committed lib/)
+STRUCTURE_BENCH := $(STRUCTURES:%=build/structures/%/bench/bench.json)
+build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) ocsel/block/magic_pex.tcl \
+                                     ocsel/spice.py cells/$$*/$$*.v $(wildcard lib/ocsel__*.lib) | tools $(VENV)/.stamp
+	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.structures.bench $*
+.PRECIOUS: build/structures/%/bench/bench.json
+
+reports/structures.md: $(STRUCTURE_BENCH) ocsel/structures/report.py | $(VENV)/.stamp
+	$(PY) -m ocsel.structures.report $@.tmp $(STRUCTURES) && mv $@.tmp $@
+
+structures: reports/structures.md
+ifneq ($(wildcard build/library.mk),)
+$(if $(strip $(STRUCTURES)),,$(error STRUCTURES is empty: `$(PY) -m ocsel.library --make` listed no test structure))
+endif
+

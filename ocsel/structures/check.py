@@ -231,8 +231,10 @@ def first_after_enable(ev) -> str | None:
     return later[0] if later else None
 
 
-def logic(name: str, work: str, verilog: str | None = None) -> dict:
-    """Run the model and the generated netlist; return {'problems': [...], ...}."""
+def logic(name: str, work: str, verilog: str | None = None, stages: int | None = None) -> dict:
+    """Run the model and the generated netlist (or `verilog`, a netlist of module
+    `name`, whose loop has `stages` inverters: default the variant's); return
+    {'problems': [...], ...}."""
     from . import design
     c = library.STRUCTURES[name]
     os.makedirs(work, exist_ok=True)
@@ -250,7 +252,7 @@ def logic(name: str, work: str, verilog: str | None = None) -> dict:
         open(u, "w").write(unit_delay(open(m).read()))
         umodels.append(u)
     model = os.path.join(CELL_DIR, name, f"{name}.v")
-    stages = dict(c.params)["stages"]
+    stages = stages or dict(c.params)["stages"]
     ev_model = run_iverilog([model], name, work, False, "model")
     ev_hold = run_iverilog([verilog, *models], name, work, True, "netlist_zero_delay")
     ev_unit = run_iverilog([verilog, *umodels], name, work, False, "netlist_unit_delay")

@@ -19,7 +19,7 @@ parasitic capacitance, ocsel/block/magic_pex.tcl) at each corner:
     NAND's B -> Y arc, each inverter) at its pin load (the next stage's input
     capacitance; the last stage also the buffer's), with self-consistent input
     slews; period = the sum of each stage's rise and fall delay = 2 (N + 1)
-    stage delays.  f_measured / f_estimate must lie in RATIO (0.7 .. 1.4, why:
+    stage delays.  f_measured / f_estimate must lie in RATIO (0.7 .. 1.35, why:
     below); a factor-2 error either way falls outside
 
 and the controls, which must fail the same measurement:
@@ -53,11 +53,12 @@ AMPLITUDE = 0.90               # required swing over the measured periods, of VD
 # (slower in silicon) and the table delays were characterised on the cells' R+C
 # extraction with ramp inputs, while the bench's netlist has capacitance only
 # (faster); with this placement the two nearly cancel: the measured ratio is
-# 1.05 at tt and 1.00 at ss (reports/structures.md).  0.7 .. 1.4 (a factor
-# 1.4 either way) leaves room for a longer routing and refuses any factor-2
-# error either way (ratios near 0.5 or 2.1): both edges counted as periods, half
-# or twice the loop, a stage's delay left out twice over, a time unit slip.
-RATIO = (0.7, 1.4)
+# 1.05 at tt and 1.00 at ss (reports/structures.md).  0.7 .. 1.35 leaves room
+# for longer routing (down to 0.7) and for the missing resistance (up to
+# 1.35), and spans less than a factor 2 (1.93), so that a factor-2 error of a
+# ratio anywhere in the band falls outside it: both edges counted as periods,
+# half or twice the loop, a stage's delay counted twice, a time unit slip.
+RATIO = (0.7, 1.35)
 LOAD_FACTOR, LOAD_TOL = 4, 0.02
 JOBS = 3
 LIB = os.path.join(spice.ROOT, "lib", "ocsel__{corner}.lib")
