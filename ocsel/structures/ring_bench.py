@@ -246,7 +246,6 @@ def even_inversions(netlist: str, top: str, out: str) -> str:
     lines = text.replace("\n+", " ").splitlines()
     inv_ports = spice.subckt_ports(netlist, ring.INV)
     buf_ports = spice.subckt_ports(netlist, ring.BUF)
-    rename = {"Y": "X"}
     inside, done, out_lines = False, None, []
     for ln in lines:
         t = ln.split()
@@ -255,8 +254,8 @@ def even_inversions(netlist: str, top: str, out: str) -> str:
         if inside and not done and t and t[0].upper().startswith("X") and t[-1] == ring.INV:
             conn = dict(zip(inv_ports, t[1:-1]))
             nets = []
-            for p in buf_ports:
-                q = {v: k for k, v in rename.items()}.get(p, p)
+            for p in buf_ports:                 # the buffer's X where the inverter had Y
+                q = "Y" if p == "X" else p
                 nets.append(conn[q] if q in conn else f"even_{t[0]}_{p}".replace("#", "_"))
             ln = f"{t[0]} {' '.join(nets)} {ring.BUF}"
             done = f"{t[0]} ({ring.INV} -> {ring.BUF}, its input {conn['A']}, output {conn['Y']})"
@@ -274,7 +273,7 @@ def even_inversions(netlist: str, top: str, out: str) -> str:
 def _run(job: dict) -> dict:
     """One ngspice run; returns the measurement or the NoOscillation reason, plus
     OUT's range over the whole run after EN."""
-    out = {k: job[k] for k in ("corner", "enable", "load_pf", "netlist")}
+    out = {k: job[k] for k in ("corner", "enable", "load_pf")}
     out["netlist"] = os.path.basename(job["netlist"])
     vdd = spice.CORNERS[job["corner"]][2]
     spice.run(job["deck"], job["dir"], "bench")
