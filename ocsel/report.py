@@ -38,7 +38,7 @@ def cell_width(gds: str) -> float:
 def lvs_text(r) -> str:
     if not r["lvs"]["pass"]:
         return "MISMATCH"
-    return "netgen: match" if r["kind"] in ("logic", "seq", "lsdl") else "no devices, ports equal"
+    return "netgen: match" if library.spec(r["cell"]).kind.lvs == "netgen" else "no devices, ports equal"
 
 
 def signoff(cells) -> str:
@@ -58,7 +58,7 @@ def signoff(cells) -> str:
             if k == "dc":
                 sims.append(f"DC test {'pass' if v['pass'] else 'FAIL'}")
             else:
-                if r["kind"] == "seq":
+                if library.spec(r["cell"]).kind.name == "seq":
                     what = f"{v['vectors']} clocked samples"
                 else:
                     n = len(library.spec(r["cell"]).inputs)

@@ -5,7 +5,7 @@ import os
 import klayout.db as kdb
 import pytest
 
-from ocsel import build, library
+from ocsel import build, family, library
 from ocsel.tech import LAYER, row
 
 from conftest import run
@@ -34,7 +34,7 @@ def test_cell_frame(built_gds, cell):
         assert reg.grid_check(5, 5).is_empty(), f"{cell}: off-grid shape on {ly.get_info(li)}"
 
 
-@pytest.mark.parametrize("cell", library.logic_cells())
+@pytest.mark.parametrize("cell", [n for n, c in library.CELLS.items() if c.kind is family.LOGIC])
 def test_signal_pins_on_li1_tracks(built_gds, cell):
     ly, top = load(os.path.join(built_gds, f"{cell}.gds"))
     pins = kdb.Region(top.begin_shapes_rec(ly.find_layer(67, 16)))

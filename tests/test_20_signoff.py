@@ -20,10 +20,11 @@ def test_cell_signed_off(cell):
     for k in STEPS:
         assert r[k] == 0, k
     assert r["lvs"]["pass"] and r["xor"]["pass"]
-    if library.spec(cell).kind in ("seq", "lsdl"):
+    spec = library.spec(cell)
+    if spec.clock:                  # clocked bench: the flip-flop, the LSDL latches
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         assert all(c["pass"] and c["vectors"] >= 10 for c in r["sim"].values())
-    elif library.spec(cell).kind == "logic":
+    elif spec.outputs:              # logic: every input vector
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         for corner in r["sim"].values():
             assert corner["pass"] and corner["vectors"] >= 2 ** len(library.spec(cell).inputs)

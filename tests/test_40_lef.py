@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -10,7 +11,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from ocsel import library
+from ocsel import family, library
 from ocsel.views import gds as vgds, lef, lefcheck, orcheck, rules_upper as U, techlef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -69,8 +70,10 @@ def test_every_cell_lef_passes_lefcheck(gds, lefs):
 def test_cell_lef_header_class_site_pins(lefs):
     for c, spec in library.CELLS.items():
         t = open(lefs[c]).read()
+        # the LEF class each kind must get (written out here, not taken from the code)
         cls = {"logic": "CORE", "seq": "CORE", "lsdl": "CORE", "tap": "CORE WELLTAP",
-               "fill": "CORE SPACER"}[spec.kind]
+               "fill": "CORE SPACER"}[spec.kind.name]
+        tap = spec.kind.name == "tap"
         assert f"\n  CLASS {cls} ;\n" in t
         assert "\n  ORIGIN 0.000 0.000 ;\n" in t
         assert "\n  SYMMETRY X Y ;\n" in t
@@ -78,22 +81,22 @@ def test_cell_lef_header_class_site_pins(lefs):
         m = _macro(lefs[c])[c]
         assert m["size"][1] == 3330 and m["size"][0] % 480 == 0
         want = {"VPWR", "VGND"} | set(spec.inputs) | set(spec.outputs)
-        if spec.kind != "tap":
+        if not tap:
             want |= {"VPB", "VNB"}
         assert set(m["pins"]) == want
         assert set(m["pins"]["VPWR"]) == {"met1"} and set(m["pins"]["VGND"]) == {"met1"}
-        if spec.kind != "tap":
+        if not tap:
             assert set(m["pins"]["VPB"]) == {"nwell"} and set(m["pins"]["VNB"]) == {"pwell"}
         blk = {p: re.search(rf"  PIN {p}\n(.*?)  END {p}\n", t, re.S).group(1) for p in want}
         for p in spec.inputs:
             # the LSDL minder/keeper bias: an analog input on its met2 strip
-            use = "ANALOG" if spec.kind == "lsdl" and p == "VBIAS" else "SIGNAL"
+            use = "ANALOG" if spec.kind.name == "lsdl" and p == "VBIAS" else "SIGNAL"
             assert "DIRECTION INPUT ;" in blk[p] and f"USE {use} ;" in blk[p], (c, p)
         for p in spec.outputs:
             assert "DIRECTION OUTPUT ;" in blk[p] and "USE SIGNAL ;" in blk[p]
         assert "USE POWER ;" in blk["VPWR"] and "SHAPE ABUTMENT ;" in blk["VPWR"]
         assert "USE GROUND ;" in blk["VGND"] and "SHAPE ABUTMENT ;" in blk["VGND"]
-        if spec.kind != "tap":
+        if not tap:
             assert "USE POWER ;" in blk["VPB"] and "SHAPE" not in blk["VPB"]
             assert "USE GROUND ;" in blk["VNB"] and "SHAPE" not in blk["VNB"]
 
@@ -231,10 +234,10 @@ def test_writer_refuses_non_manhattan_metal(gds, tmp_path):
         lef.cell_lef("ocsel__inv_1", d)
 
 
-def test_writer_refuses_unknown_kind(gds, monkeypatch):
-    spec = library.CELLS["ocsel__inv_1"]
-    monkeypatch.setitem(library.CELLS, "ocsel__inv_1", library.CellSpec(spec.name, "weird", spec.build))
-    with pytest.raises(vgds.ViewError, match="no LEF class for kind 'weird'"):
+def test_writer_refuses_a_kind_without_lef_class(gds, monkeypatch):
+    spec = library.ALL["ocsel__inv_1"]
+    monkeypatch.setitem(library.ALL, "ocsel__inv_1", dataclasses.replace(spec, kind=family.STRUCTURE))
+    with pytest.raises(vgds.ViewError, match="no LEF class for kind 'structure'"):
         lef.cell_lef("ocsel__inv_1", gds["ocsel__inv_1"])
 
 

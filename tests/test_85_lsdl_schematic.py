@@ -13,7 +13,6 @@ import shutil
 
 import pytest
 
-from ocsel.library import lsdl_bias
 from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
@@ -40,7 +39,7 @@ def test_function_tt():
     c = BY_ROLE["typ"]
     jobs = []
     for cell in b.CELLS:
-        pts = [(c.temp, c.vdd, c.vdd, "off"), (c.temp, c.vdd, round(c.vdd - lsdl_bias(cell), 3), "op")]
+        pts = [(c.temp, c.vdd, c.vdd, "off"), (c.temp, c.vdd, round(c.vdd - b.op_bias(cell), 3), "op")]
         jobs.append((f"t85_fn_{cell}", b.function_deck(cell, c.section, pts)))
     for (name, _), rows in zip(jobs, b.run_decks(jobs)):
         cell = name[len("t85_fn_"):]
@@ -88,7 +87,7 @@ def test_static_hold_needs_the_minder():
     within 1 ms; with the minder at the operating bias it holds."""
     c = BY_ROLE["leaky"]
     cell = "ocsel__lsdlinvm_1"
-    pt = [(c.temp, c.vdd, round(c.vdd - lsdl_bias(cell), 3), "x")]
+    pt = [(c.temp, c.vdd, round(c.vdd - b.op_bias(cell), 3), "x")]
     none, withm = b.run_decks([
         ("t85_hold_none", b.hold_deck(cell, c.section, pt, drop=b.FEEDBACK["minder"])),
         ("t85_hold_op", b.hold_deck(cell, c.section, pt)),

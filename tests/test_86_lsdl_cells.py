@@ -17,7 +17,7 @@ from ocsel.tech import LAYER, row
 from conftest import BUILD
 
 CELLS = library.lsdl_cells()
-PARAMS = {c: library.lsdl_params(c) for c in CELLS}
+PARAMS = {c: library.spec(c).param for c in CELLS}     # tree, form, vt
 TREE = {c: tuple(p["tree"]) for c, p in PARAMS.items()}
 # the tree's threshold flavour: lvt trees sit under lvtn, svt trees have none
 LVT = {c: p["vt"] == "lvt" for c, p in PARAMS.items()}
@@ -243,7 +243,7 @@ def test_vbias_never_on_a_static_cell_line(built_gds):
     """Static cells keep met2 out of the band around the bias line."""
     band = (row.MINDER_M2_Y - 0.07 - 0.14, row.MINDER_M2_Y + 0.07 + 0.14)
     for n, s in library.CELLS.items():
-        if s.kind == "lsdl":
+        if s.bias_pins:
             continue
         ly, top = load(gds(built_gds, n))
         m2 = reg(ly, top, "met2")
@@ -265,10 +265,10 @@ def test_lsdl_signoff_drc_lvs(cell):
 
 
 def check_li1_pins(path, spec):
-    """Every signal pin except VBIAS is li1 holding a full li1 track."""
+    """Every signal pin except the bias pin is li1 holding a full li1 track."""
     ly, top = load(path)
     pins = reg(ly, top, "li1_pin")
-    want = (set(spec.inputs) | set(spec.outputs)) - {"VBIAS"}
+    want = (set(spec.inputs) | set(spec.outputs)) - set(spec.bias_pins)
     t = texts(ly, top, "li1_label")
     probs = [f"li1 pin labels {sorted(t)}, expected {sorted(want)}"] if set(t) != want else []
     tracks = [row.track(k) for k in range(int(round(width(ly, top) / row.SITE_W)))]

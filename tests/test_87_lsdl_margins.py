@@ -16,7 +16,8 @@ import sys
 
 import pytest
 
-from ocsel.library import lsdl_bias, lsdl_cells
+from ocsel.library import lsdl_cells
+from ocsel.lsdl.bench import op_bias
 from ocsel.lsdl import bench as b
 from ocsel.lsdl import margins as m
 
@@ -120,7 +121,7 @@ def test_window_good_and_damaged():
     assert not nom["pass"] and nom["corners"]["leaky"]["hold_edge"] == float("inf")
     # a too-strong keeper slows evaluation beyond 10 % at the operating bias
     strong = bench("window", INVK, case(INVK, "strong_keeper"), window=("fight",), window_step=0.2)
-    assert not strong["pass"] and strong["corners"]["fight"]["speed_edge"] < lsdl_bias(INVK)
+    assert not strong["pass"] and strong["corners"]["fight"]["speed_edge"] < op_bias(INVK)
 
 
 def test_mc_good_and_damaged():

@@ -568,9 +568,9 @@ def test_resim_committed_lsdl_lib(tmp_path, cons):
         other = tmp_path / "other_bias" / f"{LIBNAME}.lib"
         other.parent.mkdir()
         from ocsel.char.seq import bias_note
-        from ocsel.library import lsdl_bias
-        note = bias_note(cell, "VBIAS", -lsdl_bias(cell))
+        from ocsel.lsdl.bench import op_bias
+        note = bias_note(cell, "VBIAS", -op_bias(cell))
         other.write_text(damage(COMMITTED.read_text(), lambda t: t.replace(
-            note, bias_note(cell, "VBIAS", -lsdl_bias(cell) + 0.1), 1)))
+            note, bias_note(cell, "VBIAS", -op_bias(cell) + 0.1), 1)))
         p = _resim(other, cell, tmp_path, "--point", "3,2", "--cons", cons)
         assert p.returncode != 0 and "another bias" in p.stderr, p.stdout + p.stderr

@@ -8,8 +8,8 @@ cells, tie cells (no inputs, constant outputs) and positive-edge D flip-flops.
     python -m ocsel.char.resim LIB CELL --netlist-dir build/ext --seed S \
         [--point I,J] [--cons I,J,V]
 
-Cell specs come from the registry (ocsel.library.CELLS) via ocsel.char.specs,
-which also holds the `seq` field flip-flops need until the registry has it.
+Cell specs come from the library (ocsel.library.CELLS, the families' variants) via ocsel.char.specs,
+which also documents the `seq` field of the sequential cells.
 Every job is one ngspice process (batch, or `ngspice -p` driven over a pipe
 for bisection, ocsel.char.pipe) with num_threads=1; all jobs of all cells and
 corners run in one pool, longest first.  Flip-flop conventions: ocsel/char/seq.py.

@@ -25,13 +25,8 @@ from . import charz, geom, liberty, seq, specs
 
 def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=None, cmax=None):
     s = specs.get(cell)
-    if s.kind == "logic":
-        return charz.CellPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
-                              cmax=cmax, netlist=netlist)
-    if s.kind in specs.SEQ_KINDS:
-        return seq.SeqPlan(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
-                           cmax=cmax, netlist=netlist)
-    raise SystemExit(f"{cell}: kind {s.kind!r} has no timing to characterize")
+    return s.kind.char_plan(s)(cell, s, netlist_dir, models, corner, temp, vdd, workdir,
+                               cmax=cmax, netlist=netlist)
 
 
 def _cost(job):
@@ -51,7 +46,7 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
     left out of that corner's library, which names it (lib["missing"])."""
     netlists, areas = netlists or {}, dict(areas or {})
     if quick:
-        other = [c for c in cells if specs.get(c).kind not in specs.SEQ_KINDS]
+        other = [c for c in cells if not specs.sequential(specs.get(c))]
         if other:
             raise SystemExit(f"--quick is for sequential cells only, not {other}")
     for c in cells:

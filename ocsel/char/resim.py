@@ -102,10 +102,10 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
                              f"!= registry {spec.function.get(p.args[0])!r}")
     rng = random.Random(seed)
     models = spice.flatten_models(corner, workdir)
-    if spec.kind == "lsdl":
+    if specs.sequential(spec) and spec.seq.get("domino"):
         return resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, models,
                             corner, temp, vdd, tol, workdir, log, point, cons_point)
-    if spec.kind == "seq":
+    if specs.sequential(spec):
         return resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, temp,
                          vdd, tol, workdir, log, point, cons_point)
     if not spec.inputs:

@@ -1,6 +1,8 @@
-"""Cell specs for characterization: the registry, ocsel.library.CELLS.
+"""Cell specs for characterization: the library's variants (ocsel.library.CELLS,
+ocsel/family.py).
 
-Sequential cells (kind "seq") carry `seq`, the state element the Liberty
+Sequential cells (kinds whose characterisation plan is ocsel.char.seq.SeqPlan:
+the flip-flop and the LSDL latches) carry `seq`, the state element the Liberty
 `ff` group is written from:
 
     seq = {"ff": ("IQ", "IQN"),      # state variable names (Liberty ff group)
@@ -22,8 +24,10 @@ Optional fields (the LSDL latches, docs/lsdl_liberty.md):
                                      # so a falling input is held to the falling CLK edge
                                      # too (hold_falling fall_constraint)
 
-The LSDL latches (kind "lsdl" in ocsel.library) carry the same `seq`; they are
-characterized like kind "seq" (ocsel.char.seq.SeqPlan) into their own Liberty.
+The LSDL latches (ocsel/cells/lsdl.py) carry the same `seq`; they are
+characterized like the flip-flop (ocsel.char.seq.SeqPlan) into their own
+Liberty (Kind.liberty).  The clock, data and bias pins are checked against the
+cell's port table.
 """
 from __future__ import annotations
 
@@ -33,13 +37,15 @@ from dataclasses import dataclass
 from .. import library
 from .boolfn import Expr
 
-SEQ_KINDS = ("seq", "lsdl")        # characterized by ocsel.char.seq.SeqPlan
+def sequential(spec) -> bool:
+    """Characterised by ocsel.char.seq.SeqPlan (a state element)."""
+    return spec.kind.char == "ocsel.char.seq:SeqPlan"
 
 
 def get(name: str):
     s = library.spec(name)
-    if s.kind in SEQ_KINDS and not s.seq:
-        raise SystemExit(f"{name}: sequential cell without a `seq` description in ocsel.library")
+    if sequential(s) and not s.seq:
+        raise SystemExit(f"{name}: sequential cell without a `seq` description in its family module")
     return s
 
 
@@ -102,6 +108,12 @@ def seq_info(spec) -> SeqInfo:
         raise SystemExit(f"{spec.name}: clocked_on {clk!r} is not an input pin "
                          "(only a plain rising-edge clock pin is supported)")
     bias = dict(s.get("bias") or {})
+    if clk != spec.clock:
+        raise SystemExit(f"{spec.name}: clocked_on {clk!r} is not the clock port of its port table "
+                         f"({spec.clock!r})")
+    if set(bias) != set(spec.bias_pins):
+        raise SystemExit(f"{spec.name}: seq bias pins {sorted(bias)} differ from the bias ports of "
+                         f"its port table {sorted(spec.bias_pins)}")
     for p, dv in bias.items():
         if p not in ins or p == clk:
             raise SystemExit(f"{spec.name}: bias pin {p!r} must be an input pin other than "

@@ -1,7 +1,6 @@
-"""LSDL (limited switch dynamic logic) latches: schematic-level benches.
-
-Schematic only (issue 5 preparation): these cells are NOT in ocsel/library.py
-and have no layout yet.  Modules:
+"""LSDL (limited switch dynamic logic) latches: their benches, on the hand
+schematics or on the extracted netlists of the cells of ocsel/cells/lsdl.py
+(the lsdl family: variants, ports, operating bias).  Modules:
 
   corners  the one corner table every LSDL bench uses
   bench    netlist loading (size overrides, tree flavour) and the decks

@@ -13,7 +13,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import spice
-from ..library import lsdl_cells, lsdl_params
+from .. import library
 
 ROOT = spice.ROOT
 # the run folder (flattened models, one folder per deck): each caller names its
@@ -28,14 +28,26 @@ SLEW = 40e-12          # clock and input edges (0-100 %)
 # floating dyn to mid-rail within a millisecond.  Keep it far below leakage.
 GMIN = 1e-15
 
+FORMS = {"m": "minder", "k": "keeper"}     # the lsdl family's `form` parameter
+
+
 def _bench_cell(cell):
-    """inputs (the series tree's gates), form, and the tree function f (dyn = !f)."""
-    p = lsdl_params(cell)
-    ins = tuple(p["tree"])
-    return dict(inputs=ins, form=p["form"], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
+    """inputs (the series tree's gates: the cell's data ports), form, and the
+    tree function f (dyn = !f)."""
+    s = library.spec(cell)
+    ins = s.data
+    return dict(inputs=ins, form=FORMS[s.param["form"]], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
 
 
-CELLS = {c: _bench_cell(c) for c in lsdl_cells()}
+def op_bias(cell: str) -> float:
+    """The cell's operating bias as VPWR - VBIAS (V), from its bias port's level."""
+    s = library.spec(cell)
+    if len(s.bias_pins) != 1:
+        raise KeyError(f"{cell!r} is not an LSDL latch with one bias pin")
+    return -s.bias[s.bias_pins[0]]
+
+
+CELLS = {c: _bench_cell(c) for c in library.lsdl_cells()}
 FEEDBACK = {"minder": ("XMIND_B", "XMIND_G"), "keeper": ("XKEEP_R", "XKEEP_F")}
 
 

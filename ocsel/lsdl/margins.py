@@ -31,13 +31,12 @@ import subprocess
 import sys
 import time
 
-from ..library import lsdl_bias
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
-# operating bias VDD - delta: per cell from the registry (library.lsdl_bias:
+# operating bias VDD - delta: per cell from its family module (bench.op_bias:
 # minder 0.5 V, keeper 0.7 V), unless --op-delta sets one for all cells
 GLITCH_LIMIT = 0.10     # fraction of VDD (the paper's limit)
 SPEED_LIMIT = 1.10      # speed side: dfall <= 1.10 x its feedback-off value
@@ -125,7 +124,7 @@ class Ctx:
     def __init__(self, netlists, nodes, mode, out, op_delta=None, seed=MC_SEED):
         self.netlists, self.nodes, self.mode, self.out = netlists, nodes, mode, out
         self.cfg = CONFIGS[mode]
-        self.op_delta = {c: (lsdl_bias(c) if op_delta is None else op_delta) for c in netlists}
+        self.op_delta = {c: (b.op_bias(c) if op_delta is None else op_delta) for c in netlists}
         self.seed = seed
         self._fn = None
 

@@ -28,11 +28,11 @@ import os
 import sys
 import time
 
-from ..library import lsdl_bias, lsdl_params
+from .. import library
 from . import bench as b
 from .corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
 
-# operating bias: each cell's from the registry (library.lsdl_bias)
+# operating bias: each cell's from its family module (bench.op_bias)
 DELTAS = [round(0.1 * i, 2) for i in range(0, 20)]
 HOLD_DELTAS = (None, 0.0, 0.1, 0.2, 0.3, 0.4)   # None: minder/keeper removed
 MINDER_CANDIDATES = {
@@ -125,7 +125,7 @@ def print_speed(cell, speed):
     print(f"\n== {cell}: function and timing (CLK->Q_N, {b.CLOAD*1e15:.0f} fF, {b.PERIOD*1e9:.0f} ns clock)")
     print(f"{'corner':11} {'VDD-bias':>8} {'func':>5} {'dfall ps':>8} {'drise ps':>8} {'glitch %':>8} {'prech ps':>8}")
     for r, s in speed.items():
-        for d in (0.0, lsdl_bias(cell), max(s)):
+        for d in (0.0, b.op_bias(cell), max(s)):
             m = s[d]
             print(f"{r:11} {d:8.2f} {'ok' if not m['fail'] else 'FAIL':>5} {ps(m['dfall']):>8} {ps(m['drise']):>8} "
                   f"{m['glitch']*100:8.2f} {ps(m['precharge']):>8}")
@@ -240,7 +240,7 @@ def flavour_study(cells):
     for cell in cells:
         for fl in FLAVOURS:
             res[("dc", cell, fl)] = dc_rows(cell, roles=LEAKY, flavour=fl)
-            res[("speed", cell, fl)] = speed_rows(cell, deltas=(0.0, lsdl_bias(cell)), flavour=fl)
+            res[("speed", cell, fl)] = speed_rows(cell, deltas=(0.0, b.op_bias(cell)), flavour=fl)
     print("\n== tree flavour: off current per um (Vgs = 0, Vds = VDD), 1/0.15 um")
     print(f"{'corner':11} {'cond':18} {'nfet_01v8':>10} {'nfet_01v8_lvt':>13} {'lvt/svt':>8}")
     dev = res[("dev", None, None)]
@@ -266,7 +266,7 @@ def flavour_study(cells):
             cols = []
             for fl in FLAVOURS:
                 sp = res[("speed", cell, fl)][r]
-                op, off = sp[lsdl_bias(cell)], sp[0.0]
+                op, off = sp[b.op_bias(cell)], sp[0.0]
                 bad = " FAIL" if op["fail"] or off["fail"] else ""
                 cols.append(f"{ps(op['dfall']):>12} {ps(off['dfall']):>8}{bad}")
             print(f"{r:11} {tag(BY_ROLE[r]):18} " + " ".join(cols))
@@ -290,7 +290,7 @@ def main(argv=None):
         candidates()
     elif a.flavour:
         # an svt cell is the flavour pair of an lvt cell: the study sets both flavours itself
-        flavour_study([c for c in a.cells.split(",") if lsdl_params(c)["vt"] == "lvt"])
+        flavour_study([c for c in a.cells.split(",") if library.spec(c).param["vt"] == "lvt"])
     else:
         for cell in a.cells.split(","):
             print(f"\n######## {cell}")

@@ -97,6 +97,9 @@ def extract(cell: str, gds: str, ref: str, extdir: str) -> dict:
 
 def signoff(cell: str, gds: str, tap_gds: str, out: str, extdir: str) -> dict:
     spec = library.spec(cell)
+    if spec.kind.flow != "cell":
+        raise SystemExit(f"{cell} is a {spec.kind.name}: it is signed off by the block flow "
+                         "(ocsel.block.signoff), not cell by cell")
     for t in ("magic", "netgen", "klayout", "ngspice", "iverilog"):
         need(t)
     gds, tap_gds = os.path.abspath(gds), os.path.abspath(tap_gds)
@@ -122,7 +125,7 @@ def signoff(cell: str, gds: str, tap_gds: str, out: str, extdir: str) -> dict:
             fut[f"klayout_drc_{kind}"] = ex.submit(klayout_drc, g, top, os.path.join(out, f"klayout_drc_{kind}.txt"))
         fut["xor"] = ex.submit(run_xor, gds, cell, os.path.join(out, "xor.txt"))
         nets = extract(cell, gds, ref, extdir)
-        if spec.kind in ("logic", "seq", "lsdl"):
+        if spec.kind.lvs == "netgen":
             probs = lvs.run(nets["lvs"], ref, cell, os.path.join(out, "lvs"))
         else:  # netgen refuses a circuit without devices ("Not checked")
             probs = lvs.compare_empty(nets["lvs"], ref, cell)
@@ -147,7 +150,7 @@ def signoff(cell: str, gds: str, tap_gds: str, out: str, extdir: str) -> dict:
             fails.append(f"sim {corner}: " + "; ".join(r["fails"]))
     if not res["xor"]["pass"]:
         fails.append("xor: " + res["xor"]["detail"])
-    res["kind"] = spec.kind
+    res["kind"] = spec.kind.name
     res["fails"] = fails
     res["pass"] = not fails
     with open(os.path.join(out, "signoff.json"), "w") as f:

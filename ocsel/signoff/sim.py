@@ -9,7 +9,7 @@ output at the end of its vector.  Pass: every output within MARGIN x VDD
 of the rail the model asks for.
 
 LSDL latches: the clocked bench of the sequential cells with VBIAS held
-at VPWR - library.lsdl_bias(cell); Q_N checked after each rising clock and again while it
+at the cell's bias (VPWR - 0.5 V minder, - 0.7 V keeper: ocsel/cells/lsdl.py); Q_N checked after each rising clock and again while it
 holds in the next clock-low phase.
 
 Cells without logic (tap, fill): a DC test on the extracted netlist:
@@ -220,15 +220,17 @@ def seq_bench(cell, netlist, clock, data, outputs, cycles, corner, bias=None, ho
     return "\n".join(lines) + "\n", vdd
 
 
-def check_seq(cell, netlist, verilog, outdir, corners, clock=None, data=None, bias=None,
-              hold=False, tag="seq"):
+def check_seq(cell, netlist, verilog, outdir, corners, hold=False, tag="seq"):
     """Clocked bench against the Verilog model: Q after each rising clock
     (k*T + 0.95T); with `hold`, again late in the following clock-low phase
-    (k*T + 0.45T, inputs already changed), where it must still hold.  `bias`:
-    {pin: volts below VPWR} held at DC."""
+    (k*T + 0.45T, inputs already changed), where it must still hold.  The pins
+    come from the cell's port table: its clock, its data inputs, and its bias
+    pins held at DC at the cell's bias (volts below VPWR)."""
     s = library.spec(cell)
+    clock, data = s.clock, list(s.data)
     if clock is None:
-        clock, data = s.inputs[0], list(s.inputs[1:])
+        raise SystemExit(f"{cell}: the clocked bench needs a clock port in the port table")
+    bias = {p: -dv for p, dv in s.bias.items()}
     cycles = seq_stimulus(data)
     want = verilog_seq(cell, verilog, clock, data, s.outputs, cycles, os.path.join(outdir, "verilog"))
     res = {}
@@ -267,12 +269,9 @@ def check_seq(cell, netlist, verilog, outdir, corners, clock=None, data=None, bi
 
 
 def check_lsdl(cell, netlist, verilog, outdir, corners):
-    """LSDL latch: check_seq with VBIAS held at VPWR - library.lsdl_bias(cell) and the
+    """LSDL latch: check_seq (its bias pin held at the cell's bias) with the
     output checked again late in the next clock-low phase."""
-    s = library.spec(cell)
-    data = [i for i in s.inputs if i not in ("CLK", "VBIAS")]
-    return check_seq(cell, netlist, verilog, outdir, corners, clock="CLK", data=data,
-                     bias={"VBIAS": library.lsdl_bias(cell)}, hold=True, tag="lsdl")
+    return check_seq(cell, netlist, verilog, outdir, corners, hold=True, tag="lsdl")
 
 
 def ext_nodes(extfile: str) -> tuple[set, str | None]:
@@ -286,7 +285,8 @@ def ext_nodes(extfile: str) -> tuple[set, str | None]:
     return nodes, sub
 
 
-def check_dc(cell, netlist, outdir):
+def check_dc(cell, netlist, verilog, outdir, corners=None):
+    """Cells without logic: a DC test (the Verilog model and corners are not used)."""
     s = library.spec(cell)
     ports = spice.subckt_ports(netlist, cell)
     probs = []
@@ -294,7 +294,7 @@ def check_dc(cell, netlist, outdir):
         probs.append("cell without logic contains devices")
     extfile = os.path.join(os.path.dirname(netlist), f"{cell}.ext")
     nodes, sub = ext_nodes(extfile)
-    if s.kind == "tap":
+    if not s.kind.wells:   # a tap: the wells belong to the rails
         if sub != "VGND":
             probs.append(f"substrate belongs to {sub!r}, not VGND: p-tap not tied")
         if nodes != {"VPWR", "VGND"}:
@@ -329,14 +329,7 @@ def main():
     ap.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
     a = ap.parse_args()
     s = library.spec(a.cell)
-    if s.kind == "logic":
-        res = check_logic(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
-    elif s.kind == "seq":
-        res = check_seq(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
-    elif s.kind == "lsdl":
-        res = check_lsdl(a.cell, a.netlist, a.verilog, a.outdir, a.corners.split(","))
-    else:
-        res = check_dc(a.cell, a.netlist, a.outdir)
+    res = s.kind.signoff_sim(s, a.netlist, a.verilog, a.outdir, a.corners.split(","))
     ok = all(r["pass"] for r in res.values())
     with open(os.path.join(a.outdir, "sim.json"), "w") as f:
         json.dump(res, f, indent=1, sort_keys=True)

@@ -3,13 +3,14 @@
 python -m ocsel.views.lef CELL GDS OUT.lef
 python -m ocsel.views.lef --merge OUT.lef A.lef B.lef ...
 
-MACRO: CLASS from the registry kind (logic, seq and lsdl CORE, tap CORE
-WELLTAP, fill CORE SPACER), ORIGIN 0 0, SIZE from the 81/4 boundary, SYMMETRY X Y, SITE
-from the row template.  PIN ports are the pin-purpose shapes of each net
-(li1/met1/met2/nwell/pwell); signal DIRECTION comes from ocsel.library.
-Power pins follow the kit's sky130_fd_sc_hs convention: DIRECTION INOUT;
-VPWR/VPB USE POWER, VGND/VNB USE GROUND; the rails also SHAPE ABUTMENT.
-The LSDL bias pin VBIAS (met2 strip, docs/template.md) is USE ANALOG.
+MACRO: CLASS from the cell's kind (Kind.lef_class: logic, seq and lsdl CORE,
+tap CORE WELLTAP, fill CORE SPACER), ORIGIN 0 0, SIZE from the 81/4 boundary,
+SYMMETRY X Y, SITE from the row template.  PIN ports are the pin-purpose shapes
+of each net (li1/met1/met2/nwell/pwell); DIRECTION and USE come from the cell's
+port table (ocsel/family.py).  Power pins follow the kit's sky130_fd_sc_hs
+convention: DIRECTION INOUT; VPWR/VPB USE POWER, VGND/VNB USE GROUND; the rails
+(roles power and ground) also SHAPE ABUTMENT.  A bias pin (the LSDL VBIAS, met2
+strip, docs/template.md) is USE ANALOG.
 OBS: every li1/met1/met2 conductor not covered by a pin shape.
 """
 from __future__ import annotations
@@ -25,49 +26,31 @@ from .gds import CONDUCTORS, ViewError, read, rects, um
 HEADER = ('VERSION 5.7 ;\n'
           'BUSBITCHARS "[]" ;\n'
           'DIVIDERCHAR "/" ;\n')
-CLASS = {"logic": "CORE", "seq": "CORE", "lsdl": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
-# signal pins that carry an analog level, not logic (LSDL minder/keeper bias)
-ANALOG = {"VBIAS"}
-POWER = {  # net -> (USE, SHAPE ABUTMENT?)
-    "VPWR": ("POWER", True),
-    "VGND": ("GROUND", True),
-    "VPB": ("POWER", False),
-    "VNB": ("GROUND", False),
-}
 LAYER_ORDER = ("li1", "met1", "met2", "nwell", "pwell")
 
 
 def macro(cell: str, gds: str) -> str:
     spec = library.spec(cell)
-    if spec.kind not in CLASS:
-        raise ViewError(f"{cell}: no LEF class for kind {spec.kind!r}")
+    if not spec.kind.lef_class:
+        raise ViewError(f"{cell}: no LEF class for kind {spec.kind.name!r}")
     v = read(gds, cell)
-    signals = list(spec.inputs) + list(spec.outputs)
-    want = set(signals) | {"VPWR", "VGND"}
-    if spec.kind != "tap":
-        want |= {"VPB", "VNB"}
+    want = spec.pin_names
     got = set(v.pins)
     if got != want:
         raise ViewError(f"{cell}: GDS pins {sorted(got)} differ from the registry's "
                         f"{sorted(want)} (missing {sorted(want - got)}, extra {sorted(got - want)})")
     L = [f"MACRO {cell}",
-         f"  CLASS {CLASS[spec.kind]} ;",
+         f"  CLASS {spec.kind.lef_class} ;",
          f"  FOREIGN {cell} ;",
          "  ORIGIN 0.000 0.000 ;",
          f"  SIZE {um(v.width)} BY {um(v.height)} ;",
          "  SYMMETRY X Y ;",
          f"  SITE {row.SITE_NAME} ;"]
     for net in sorted(v.pins):
-        L.append(f"  PIN {net}")
-        if net in POWER:
-            use, abut = POWER[net]
-            L += ["    DIRECTION INOUT ;", f"    USE {use} ;"]
-            if abut:
-                L.append("    SHAPE ABUTMENT ;")
-        else:
-            d = "INPUT" if net in spec.inputs else "OUTPUT"
-            use = "ANALOG" if net in ANALOG else "SIGNAL"
-            L += [f"    DIRECTION {d} ;", f"    USE {use} ;"]
+        p = spec.port(net)
+        L += [f"  PIN {net}", f"    DIRECTION {p.direction.upper()} ;", f"    USE {p.use} ;"]
+        if p.role in ("power", "ground"):
+            L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
         for lname in LAYER_ORDER:
             if lname in v.pins[net]:
