@@ -13,7 +13,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 # the cell lists come from the library (ocsel/library.py: the families' variants),
 # written by the venv's Python into build/library.mk; make reads it again once
-# it is written.  An empty list is an error, never a build of nothing.
+# it is written.  An empty list is an error, never a build of nothing: the
+# writer refuses it (and make stops), so a stale list is never read twice.
 LIBRARY_SRC := ocsel/library.py ocsel/family.py $(wildcard ocsel/cells/*.py ocsel/structures/*.py)
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include build/library.mk
@@ -21,10 +22,6 @@ endif
 build/library.mk: $(LIBRARY_SRC) | $(VENV)/.stamp
 	@mkdir -p build
 	$(PY) -m ocsel.library --make > $@.tmp && mv $@.tmp $@
-ifneq ($(wildcard build/library.mk),)
-$(foreach v,CELLS TIMED LSDL TAP,$(if $(strip $($(v))),,$(error $(v) is empty: \
-  `$(PY) -m ocsel.library --make` (build/library.mk) listed no cell)))
-endif
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -213,7 +210,7 @@ clean:
 # On the extracted netlists of the layouts' sign-off (build/ext/<cell>/), the
 # dynamic node found by connectivity (ocsel.lsdl.nodes).  LSDL_VIEW=schematic
 # runs the hand schematics instead (dyn by name).
-LSDL_CELLS := $(LSDL)
+LSDL_CELLS := $(MARGINS)
 LSDL_VIEW  ?= extracted
 ifeq ($(LSDL_VIEW),extracted)
 LSDL_NET    = build/ext/$(1)/$(1).rc.spice

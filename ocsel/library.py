@@ -45,13 +45,22 @@ def lsdl_cells():
     return [n for n, c in CELLS.items() if c.kind.liberty == "ocsel_lsdl"]
 
 
+def margin_cells():
+    """Cells the LSDL margin benches run on (ocsel.lsdl.margins)."""
+    return [n for n, c in CELLS.items() if c.kind.margins]
+
+
 if __name__ == "__main__":
     import sys
     arg = sys.argv[1:]
     if arg == ["--make"]:
-        print(f"CELLS := {' '.join(CELLS)}\nTIMED := {' '.join(timed_cells())}\n"
-              f"LSDL := {' '.join(lsdl_cells())}\nSTRUCTURES := {' '.join(STRUCTURES)}\n"
-              f"TAP := {TAP_CELL}")
+        lists = {"CELLS": list(CELLS), "TIMED": timed_cells(), "LSDL": lsdl_cells(),
+                 "MARGINS": margin_cells(), "STRUCTURES": list(STRUCTURES), "TAP": [TAP_CELL]}
+        empty = [k for k, v in lists.items() if not v]
+        if empty:
+            raise SystemExit(f"ocsel.library: {', '.join(empty)} empty: the library lists no such "
+                             "cell (never a build of nothing)")
+        print("\n".join(f"{k} := {' '.join(v)}" for k, v in lists.items()))
         raise SystemExit(0)
     pick = {(): list(CELLS), ("--timed",): timed_cells(), ("--lsdl",): lsdl_cells(),
             ("--structures",): list(STRUCTURES)}.get(tuple(arg))

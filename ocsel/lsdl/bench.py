@@ -158,8 +158,10 @@ def _models(section: str) -> str:
 
 def _instance(cell: str, path: str | None) -> str:
     ports = spice.subckt_ports(path or cell_path(cell), cell)
-    m = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", "Q_N": "q_n",
-         "CLK": "clk", "VBIAS": "vbias"}
+    s = library.spec(cell)
+    # the deck's nodes by port role: clock clk, bias vbias, the output q_n
+    (bias,), (out,) = s.bias_pins, s.outputs
+    m = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", out: "q_n", s.clock: "clk", bias: "vbias"}
     for p in ports:
         m.setdefault(p, "in_" + p.lower())
     return f"Xdut {' '.join(m[p] for p in ports)} {cell}\n"

@@ -4,13 +4,16 @@
 
 Magic names internal nets after their position (a_251_502), so the benches
 cannot ask for `dyn` by name.  The dynamic node is the drain of the
-precharge device: the one pfet whose gate is CLK and whose other terminal
-is VPWR.  Exactly one such device must exist, else this stops and says so.
+precharge device: the one pfet whose gate is the cell's clock port and whose
+other terminal is VPWR.  Exactly one such device must exist, else this stops
+and says so.
 """
 from __future__ import annotations
 
 import re
 import sys
+
+from .. import library
 
 
 def _base(tok: str) -> str:
@@ -24,6 +27,7 @@ def dyn_node(netlist: str, cell: str) -> str:
     if not m:
         raise SystemExit(f"{netlist}: no .subckt {cell}")
     body = m.group(1).replace("\n+", " ")
+    clock = library.spec(cell).clock
     found = []
     for ln in body.splitlines():
         t = ln.split()
@@ -33,14 +37,14 @@ def dyn_node(netlist: str, cell: str) -> str:
         if not model.startswith("sky130_fd_pr__pfet"):
             continue
         d, g, s = t[1], t[2], t[3]
-        if _base(g) != "CLK":
+        if _base(g) != clock:
             continue
         if _base(s) == "VPWR" and _base(d) != "VPWR":
             found.append(d)
         elif _base(d) == "VPWR" and _base(s) != "VPWR":
             found.append(s)
     if len(found) != 1:
-        raise SystemExit(f"{netlist}: expected one precharge pfet (gate CLK, one side VPWR), "
+        raise SystemExit(f"{netlist}: expected one precharge pfet (gate {clock}, one side VPWR), "
                          f"found {len(found)}: {found}")
     return found[0]
 
