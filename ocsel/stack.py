@@ -34,6 +34,22 @@ LI_RAIL_LO = row.LI_RAIL_W / 2
 LI_RAIL_HI = H - row.LI_RAIL_W / 2
 GATE_L = R.FET_L_MIN
 
+# spacings derived from the rules and the builder's own shapes: a gate contact's
+# poly pad is LICON + 2 POLY_ENC_LICON wide and its li1 pad LICON wide, both
+# centred on the gate (gate_contact); a contact column's li1 is LICON wide
+PAD_OVH = (R.LICON + 2 * R.POLY_ENC_LICON - GATE_L) / 2   # 0.06: poly pad past its gate, each side
+PAD_HALF = R.LICON / 2 + R.LI_ENC_LICON_1D               # 0.165: half height of a gate pad's li1
+# contact-to-gate gap where the gate's li1 (a pad or a stub on the gate, 0.01
+# past the gate) faces the contact column's li1: li.3
+CG_LI = R.LI_S + (R.LICON - GATE_L) / 2                  # 0.18
+PAD_ROW_STEP = 0.5        # layout choice: pitch of extra gate-contact rows (pad_row(k))
+
+
+def gate_gap(pads: int) -> float:
+    """Least gap between two gates when `pads` of them (0, 1 or 2) carry a poly
+    pad towards the other: poly.2 between the pads (or pad and gate)."""
+    return R.POLY_S + pads * PAD_OVH
+
 # spacing (um) from the end of one feature to the start of the next, per strip
 _SP = {
     ("c", "g"): R.LICON_S_GATE, ("g", "c"): R.LICON_S_GATE,
@@ -269,9 +285,9 @@ class Builder:
 
     def pad_row(self, k: int = 0) -> float:
         """Centre y of gate contacts: the template's row (k=0), or k rows of
-        0.5 um above it (their npc band then rises above the shared band)."""
+        PAD_ROW_STEP above it (their npc band then rises above the shared band)."""
         lo, hi = self.gap()
-        y = row.PAD_Y + 0.5 * k
+        y = row.PAD_Y + PAD_ROW_STEP * k
         ntop = max(self.yspan("n", isl[2])[1] for isl in self.islands["n"])
         if y - R.LICON / 2 - R.LI_ENC_LICON_1D < lo + R.LI_S - 1e-9 or \
                 y - R.LICON / 2 < ntop + R.PLICON_S_DIFF - 1e-9:
@@ -295,9 +311,9 @@ class Builder:
         """Run contact column i of strip s into its rail (n: VGND, p: VPWR)."""
         x0, y0, x1, y1 = self.contact_li(s, i)
         if s == "n":
-            D.rect(self.c, LAYER.li1, x0, LI_RAIL_LO - 0.01, x1, y1)
+            D.rect(self.c, LAYER.li1, x0, LI_RAIL_LO - row.LI_RAIL_TIE, x1, y1)
         else:
-            D.rect(self.c, LAYER.li1, x0, y0, x1, LI_RAIL_HI + 0.01)
+            D.rect(self.c, LAYER.li1, x0, y0, x1, LI_RAIL_HI + row.LI_RAIL_TIE)
 
     def join(self, i: int) -> tuple:
         """li1 from the n contact to the p contact of column i (a drain pair)."""

@@ -11,7 +11,8 @@ import klayout.db as kdb
 import pytest
 
 from ocsel import library
-from ocsel.views import gds as vgds, lef, lefcheck, orcheck, rules_upper as U, techlef
+from ocsel.tech import rules as U   # the rules above met2 (formerly ocsel.views.rules_upper)
+from ocsel.views import gds as vgds, lef, lefcheck, orcheck, techlef
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PY = sys.executable
@@ -418,7 +419,8 @@ def test_via_pads_meet_enclosures():
                     assert got == sorted(round(e, 4) for e in enc), (v, pad, enc)
 
 
-# rules_upper against the kit's Magic tech file: every constant is checked.
+# the rules above met2 (ocsel.tech.rules) against the kit's Magic tech file: every
+# constant is checked.
 def _kit_rule_problems(tech_text: str) -> list[str]:
     def num(pat):
         m = re.search(pat, tech_text, re.M)

@@ -35,19 +35,28 @@ import gdsfactory as gf
 
 from .. import draw as D
 from ..family import IN, LOGIC, OUT, Family, cell
-from ..stack import Builder, track_x
+import math
+
+from ..stack import CG_LI, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
 ROW_L_Y = row.PAD_Y                     # template gate-contact row (licon centre)
-ROW_H_Y = 1.98                          # second row: poly pads keep poly.2 from row L pads
-CG_JOIN = R.LICON_S_GATE + 0.125        # gate beside a drain join: pad li keeps li.3 from it
-GG = R.POLY_S + 0.06                    # gate to gate over a series node: a pad keeps poly.2
+# second row: its poly pads (LICON + 2 POLY_ENC_LICON_1D tall) keep poly.2 from row L's
+ROW_H_Y = ROW_L_Y + R.LICON + 2 * R.POLY_ENC_LICON_1D + R.POLY_S      # 1.98
+CG_JOIN = CG_LI                         # gate beside a drain join: pad li keeps li.3 from it
+GG = gate_gap(1)                        # gate to gate over a series node: a pad keeps poly.2
 HALF_M = R.MCON / 2
-# met1 lanes (mcon centres of the horizontal runs).  Lanes 2 and 6 sit 0.04
-# closer to the middle than the row's met1 tracks so that an li1 stub from a
-# gate pad to them keeps li.3 from the one-licon contact strips beside it.
-LANE = {1: row.track(1, "met1"), 2: 0.965, 3: row.track(3, "met1"), 4: row.track(4, "met1"),
-        5: row.track(5, "met1"), 6: 2.365, 7: row.track(7, "met1")}
+# met1 lanes (mcon centres of the horizontal runs).  Lanes 2 and 6 sit
+# LANE_SHIFT closer to the middle than the row's met1 tracks so that an li1
+# stub from a gate pad to them keeps li.3 from the one-licon contact strips
+# beside it.
+LANE_SHIFT = 0.04                       # layout choice (found by hand)
+LANE = {1: row.track(1, "met1"), 2: row.track(2, "met1") + LANE_SHIFT, 3: row.track(3, "met1"),
+        4: row.track(4, "met1"), 5: row.track(5, "met1"), 6: row.track(6, "met1") - LANE_SHIFT,
+        7: row.track(7, "met1")}
+EDGE_MCON_DX = 0.02                     # layout choice: an inner edge output's mcons sit this far outward
+EDGE_M1_DX = 0.03                       # layout choice: its vertical met1 starts this far past the mcon centre
+PIN_REACH = 0.7                         # layout choice: a pin bar reaches li1 tracks this far from its stub
 
 # widths (um): carry island (with the SUM inverter), sum island (with the COUT
 # inverter); chosen by ngspice on the schematic (see the cell's report)
@@ -147,7 +156,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
         if cols[i][1] not in lanes:      # an output pin only: no lane
             continue
         ln = lanes[cols[i][1]]
-        hit(cols[i][1], b.col_center(i), y=LANE[ln] + {2: -0.04, 6: 0.04}.get(ln, 0.0))
+        hit(cols[i][1], b.col_center(i), y=LANE[ln] + {2: -LANE_SHIFT, 6: LANE_SHIFT}.get(ln, 0))
     # edge outputs: mcon on lanes 1 and 7 beside the slot (outward), vertical
     # met1 joining them further out
     edge_li = {}
@@ -166,7 +175,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
         elif i == ncol - 1:
             xm = track_x(sites - 1)
         else:
-            xm = D.snap(b.col_center(i) + 0.02 * out)
+            xm = D.snap(b.col_center(i) + EDGE_MCON_DX * out)
         rects = []
         for s, ln in (("n", 1), ("p", 7)):
             li = b.contact_li(s, i)
@@ -175,7 +184,8 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
             rects.append(r)
             _mcon(b, xm, LANE[ln])
         edge_li[c[1]] = rects[0]
-        lx = (xm + 0.03, xm + 0.17) if out > 0 else (xm - 0.17, xm - 0.03)
+        lx = ((xm + EDGE_M1_DX, xm + EDGE_M1_DX + R.M1_W) if out > 0
+              else (xm - EDGE_M1_DX - R.M1_W, xm - EDGE_M1_DX))
         b.met1(lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
         edge_m1[c[1]] = (lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
         hits.setdefault(c[1], []).append((lx[0], 0, lx[1], 0))
@@ -249,9 +259,9 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
 
 
 def _rdist(a, b):
-    dx = max(0.0, b[0] - a[2], a[0] - b[2])
-    dy = max(0.0, b[1] - a[3], a[1] - b[3])
-    return (dx * dx + dy * dy) ** 0.5
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
 
 
 def _li_shapes(b, cols, joins, pads, edge_li, stubs):
@@ -261,7 +271,7 @@ def _li_shapes(b, cols, joins, pads, edge_li, stubs):
         if c[0] == "s" and c[3] in ("rail", "int", "edge", "join"):
             n, p = b.contact_li("n", i), b.contact_li("p", i)
             if c[3] == "rail":       # the ties run into the rails
-                n, p = (n[0], 0.0, n[2], n[3]), (p[0], p[1], p[2], row.ROW_H)
+                n, p = (n[0], 0, n[2], n[3]), (p[0], p[1], p[2], row.ROW_H)
             out.append((n, c[1]))
             out.append((p, c[2]))
     for i in joins:
@@ -282,7 +292,7 @@ def _pin_bar(b, sites, net, stubs, lis):
         xc = (st[0] + st[2]) / 2
         for k in range(sites):
             t = track_x(k)
-            if abs(t - xc) > 0.7:
+            if abs(t - xc) > PIN_REACH:
                 continue
             x0, x1 = D.snap(min(st[0], t - R.LI_W / 2)), D.snap(max(st[2], t + R.LI_W / 2))
             y = st[1]

@@ -43,6 +43,7 @@ def fill(name: str, sites: int) -> gf.Component:
 # inverter sizing per finger (um), chosen by simulation: see docs/template.md
 INV_WN = 0.74
 INV_WP = 1.08
+INV2_SHIFT = 0.03    # layout choice: inv_2's columns sit this far right of the diffusion edge keep-out
 
 
 def inv(name: str, sites: int, drive: int) -> gf.Component:
@@ -54,7 +55,7 @@ def inv(name: str, sites: int, drive: int) -> gf.Component:
     if drive not in (1, 2):
         raise ValueError(f"inv: drive must be 1 or 2 (inv_4 is drawn by gates.inv4), got {drive!r}")
     plan = "c" + "gc" * drive
-    x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + 0.03}[drive]
+    x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + INV2_SHIFT}[drive]
     c = frame(name, sites)
     w = sites * row.SITE_W
     cols = D.Columns(plan, x_off)
@@ -89,8 +90,8 @@ def inv(name: str, sites: int, drive: int) -> gf.Component:
     p_bot = pl0 - R.LI_ENC_LICON_1D
     for i, (a, b) in enumerate(conts):
         if i % 2 == 0:  # source
-            D.rect(c, LAYER.li1, a, LI_RAIL_LO - 0.01, b, n_top)
-            D.rect(c, LAYER.li1, a, p_bot, b, LI_RAIL_HI + 0.01)
+            D.rect(c, LAYER.li1, a, LI_RAIL_LO - row.LI_RAIL_TIE, b, n_top)
+            D.rect(c, LAYER.li1, a, p_bot, b, LI_RAIL_HI + row.LI_RAIL_TIE)
         else:           # drain
             D.rect(c, LAYER.li1, a, nl0 - R.LI_ENC_LICON_1D, b, pl1 + R.LI_ENC_LICON_1D)
     drains = [ab for i, ab in enumerate(conts) if i % 2 == 1]

@@ -5,10 +5,10 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from ..family import IN, LOGIC, OUT, Family, cell
-from ..stack import Builder, track_x
+from ..stack import PAD_HALF, Builder, track_x
 from ..tech import rules as R
 
-HALF = R.LICON / 2 + R.LI_ENC_LICON_1D     # half height of a gate-contact li1 pad
+HALF = PAD_HALF     # half height of a gate-contact li1 pad
 
 
 def _track_pin(b: Builder, name: str, rect, k: int):
@@ -95,7 +95,7 @@ def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.
     x2 = b.contact_li("n", 2)
     b.li(x2[0], xpad[1], xpad[2], xpad[3])
     if len(xg) > 1:
-        b.poly_bar(xg, y - R.POLY_W / 2 - 0.0, y + R.POLY_W / 2)
+        b.poly_bar(xg, y - R.POLY_W / 2, y + R.POLY_W / 2)
     # X: output drains joined, strapped in the gap above the contact row
     ys = [i for i in range(6, ncols, 2) if b.cols[i].n[1] == "Z"]
     for i in ys:
@@ -103,7 +103,7 @@ def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.
     if len(ys) > 1:
         s0, s1 = b.contact_li("n", ys[0]), b.contact_li("n", ys[-1])
         _, hi = b.gap()
-        b.li(s0[0], hi - R.LI_S - R.LI_W - 0.0, s1[2], hi - R.LI_S)
+        b.li(s0[0], hi - R.LI_S - R.LI_W, s1[2], hi - R.LI_S)
     first = b.contact_li("p", ys[0])
     k = min(range(sites), key=lambda t: abs(track_x(t) - b.col_center(ys[0])))
     _track_pin(b, "X", (first[0], y - HALF, first[2], y + HALF), k)

@@ -28,7 +28,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
-from ..stack import Builder, track_x
+from ..stack import PAD_HALF, Builder, track_x
 from ..tech import LAYER, rules as R, row
 
 NPLAN = ("c:VGND g:n1:0.64 c:SUM g:COUT:0.64 c:VGND g:n2:0.64 c:COUT x "
@@ -83,13 +83,13 @@ def ha(name: str, sites: int) -> gf.Component:
     x1 = max(n2s[2], track_x(1) + li_w / 2)
     b.li(n2s[0], n2s[1], x1, top)
     b.li(p0[0], p0[1], x1, top)
-    b.pin("SUM", (n2s[0], D.snap(y - 0.165), x1, D.snap(y + 0.165)))
+    b.pin("SUM", (n2s[0], D.snap(y - PAD_HALF), x1, D.snap(y + PAD_HALF)))
     # the whole riser is pin: the contact-row bar alone gives no access point
     D.rect(b.c, LAYER.li1_pin, n2s[0], n2s[1], x1, top)
 
     # COUT: drains of col 6 joined; pin widened in the contact row to track 4
     j6 = b.join(6)
-    cout_pin = (j6[0], D.snap(y - 0.165), track_x(4) + li_w / 2, D.snap(y + 0.165))
+    cout_pin = (j6[0], D.snap(y - PAD_HALF), track_x(4) + li_w / 2, D.snap(y + PAD_HALF))
     b.li(*cout_pin)
     b.pin("COUT", cout_pin)
     # the whole drain join is pin: the contact-row bar alone lies between the

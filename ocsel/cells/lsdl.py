@@ -60,21 +60,23 @@ import gdsfactory as gf
 
 from .. import draw as D
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
-from ..stack import Builder, track_x
+import math
+
+from ..stack import CG_LI, PAD_HALF, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
-CG = R.LICON_S_GATE + 0.125      # contact to gate: an li1 stub on the gate keeps li.3
-CG_MIN = 0.08                    # contact to gate elsewhere: two gate pads across a contact keep poly.2
-LVT_SD = 0.415                   # lvtn.3b: lvt FET to other FET in the S/D direction (Magic)
+CG = CG_LI                       # contact to gate: an li1 stub on the gate keeps li.3
+CG_MIN = (gate_gap(2) - R.LICON) / 2   # contact to gate elsewhere: two gate pads across a contact keep poly.2
 HALF_M = R.MCON / 2
 
 Y_HN = row.track(1, "met1")
 Y_QN = row.track(2, "met1")
-Y_DYN = 1.25
+Y_DYN = 1.25                      # layout choice: the dyn met1 run
 Y_VB = row.MINDER_M2_Y
 Y_CLK = row.track(5, "met1")
 Y_OUTB = row.track(7, "met1")
-Y_LOWPAD = 0.60                   # the VGND-gate contact in the n gap
+Y_LOWPAD = 0.60                   # layout choice: the VGND-gate contact in the n gap
+A_BAR_DY = 0.02                   # layout choice: NAND pin A's bar keeps li.3 + this from B's pad
 
 
 class _B(Builder):
@@ -191,11 +193,11 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
                     # the VBIAS pad (0.06 past its gate) keeps poly.2 from the
                     # bias pair's other gate (keeper: both have a pad in the row)
                     k = 2 if form == "k" else 1
-                    need = R.POLY_S + k * 0.06 - (x0 - cols[i - 2].x1)
+                    need = gate_gap(k) - (x0 - cols[i - 2].x1)
                 if i in ix["tree"][1:]:   # series tree: two pads side by side
-                    need = R.POLY_S + 2 * 0.06 - (x0 - cols[i - 2].x1)
+                    need = gate_gap(2) - (x0 - cols[i - 2].x1)
                 if i == ix["FOOT"]:       # lvtn.3b
-                    need = LVT_SD - (x0 - cols[i - 2].x1)
+                    need = R.LVT_SD - (x0 - cols[i - 2].x1)
                 shift = D.snap(shift + max(0.0, need))
                 col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
 
@@ -243,9 +245,12 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
     # gate contacts
     pad_out = b.gate_contact(ix["OUT"], yl)
     pad_hdr = b.gate_contact(ix["HDR"], yl)
-    # VBIAS contact: licon.14 from the dyn contact's n diffusion beside it,
-    # licon.9 from the bias device's p diffusion above
-    yvb = max(yl, D.snap(b.yspan("n", tw)[1] + 0.14 + R.LICON / 2))
+    # VBIAS contact: licon.14 from the dyn contact's n diffusion beside it
+    # (diagonally: dx across the gap, dy above the diffusion's top), licon.9
+    # from the bias device's p diffusion above
+    dx = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON - (xc(ix["VB"]) + R.LICON / 2)
+    dy = math.ceil(math.sqrt(max(0, R.PLICON_S_DIFF ** 2 - dx ** 2)) / R.GRID - 1e-9) * R.GRID
+    yvb = max(yl, D.snap(b.yspan("n", tw)[1] + dy + R.LICON / 2))
     pad_vb = b.gate_contact(ix["VB"], yvb)
     pad_fb = b.gate_contact(ix["FB"], yl)
     pad_pred = b.gate_contact(ix["PRED"], yl)
@@ -262,7 +267,7 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         if xg - R.LICON / 2 - gx0 < R.PLICON_S_DIFF - 1e-9 or gx1 - xg - R.LICON / 2 < R.PLICON_S_DIFF - 1e-9:
             raise ValueError(f"{name}: no room for the VGND gate contact in the n gap")
         pad_bg = b.gate_contact(ix["BG"], Y_LOWPAD, xc=xg)
-        b.li(pad_bg[0], LI_RAIL_LO(), pad_bg[2], pad_bg[3])
+        b.li(pad_bg[0], row.LI_RAIL_W / 2 - row.LI_RAIL_TIE, pad_bg[2], pad_bg[3])
     else:
         pad_bg = b.gate_contact(ix["BG"], yl)
 
@@ -321,7 +326,7 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         b.li(*q)
         b.pin(net, q)
 
-    track_pin("Q_N", (jq[0], D.snap(yl - 0.165), jq[2], D.snap(yl + 0.165)))
+    track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
     D.rect(c, LAYER.li1_pin, *jq)
     if len(tree) == 1:
         track_pin(tree[0], tree_pads[0])
@@ -330,7 +335,7 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         # and turns right above B's pad to the track between the two gates
         track_pin(tree[1], tree_pads[1])
         pa, pb = tree_pads
-        yb = D.snap(pb[3] + R.LI_S + 0.02)
+        yb = D.snap(pb[3] + R.LI_S + A_BAR_DY)
         k = min(t for t in range(sites) if track_x(t) - R.LI_W / 2 >= pa[2] - 1e-9)
         bar = (pa[0], yb, D.snap(track_x(k) + R.LI_W / 2), D.snap(yb + R.LI_W))
         b.li(pa[0], pa[1], pa[2], bar[3])
@@ -355,10 +360,6 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         extra.append((D.snap(pad_bg[0] - e), D.snap(Y_LOWPAD - R.LICON / 2 - e),
                       D.snap(pad_bg[2] + e), D.snap(Y_LOWPAD + R.LICON / 2 + e)))
     return _finish(b, extra)
-
-
-def LI_RAIL_LO():
-    return row.LI_RAIL_W / 2 - 0.01
 
 
 def _finish(b, extra):

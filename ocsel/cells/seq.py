@@ -18,12 +18,14 @@ import gdsfactory as gf
 
 from .. import draw as D
 from ..family import CLOCK, IN, OUT, SEQ, Family, cell
-from ..stack import Builder, track_x
+from ..stack import CG_LI, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
-CG = R.LICON_S_GATE + 0.125       # contact to gate: li stub + li.3 beside a strip
-GG = 0.33                         # gate to gate: two poly pads side by side + poly.2
-P_HALF_Y = 2.115                  # centre of the p-half gate contacts
+CG = CG_LI                        # contact to gate: li stub + li.3 beside a strip
+GG = gate_gap(2)                  # gate to gate: two poly pads side by side + poly.2
+P_HALF_Y = 2.115                  # layout choice: centre of the p-half gate contacts
+PIN_CLEAR = 0.12                  # layout choice: D/Q pins stop this far below their n strip's li1 top
+NPC_SPLIT_OVH = 0.2               # layout choice: the raised npc region past the outer split gates
 NPLAN = ("c:clkn g:CLK c:VGND g:clkn c:clkp x "
          "c:D g:clkn c:m1 g:clkp - g:m2 c:VGND g:m1 c:m2 g:clkp c:s1 g:clkn - g:s2 c:VGND g:s1 c:s2 x "
          "c:VGND g:s1:0.65 c:Q")
@@ -105,13 +107,13 @@ def dff(name: str, sites: int) -> gf.Component:
         k = min(range(18), key=lambda t: abs(track_x(t) - b.col_center(i)))
         x0, x1 = min(j[0], track_x(k) - R.LI_W / 2), max(j[2], track_x(k) + R.LI_W / 2)
         ns = b.contact_li("n", i)      # low over the n strip, clear of gate stubs
-        r = (x0, ns[1], x1, D.snap(ns[3] - 0.12))
+        r = (x0, ns[1], x1, D.snap(ns[3] - PIN_CLEAR))
         b.li(*r)
         b.pin(net, r)
     # npc: the template band everywhere, taller over the split gates
     split = [i for i, c in enumerate(cols) if c.kind == "gate" and c.n[0] == "g" and c.n[1] != c.p[1]]
-    x0 = cols[split[0]].x0 - 0.2
-    x1 = cols[split[-1]].x1 + 0.2
+    x0 = cols[split[0]].x0 - NPC_SPLIT_OVH
+    x1 = cols[split[-1]].x1 + NPC_SPLIT_OVH
     top = P_HALF_Y + R.LICON / 2 + R.NPC_ENC_PLICON
     return b.finish(npc_extra=[(D.snap(round(x0 / R.GRID) * R.GRID), row.NPC_Y0,
                                 D.snap(round(x1 / R.GRID) * R.GRID), top)])

@@ -12,12 +12,18 @@ ROW_H = 3.33
 # power rails (met1), centred on the row edges, shared with the mirrored row
 RAIL_W = 0.48
 LI_RAIL_W = 0.17          # li1 rail under each met1 rail, carries the mcons
+LI_RAIL_TIE = 0.01        # a contact strip tied to its rail runs this far into the li1 rail
 RAIL_MCON_PITCH = SITE_W  # one mcon per site, centred in the site
 
 # routing tracks: (offset, pitch); li1 and met2 vertical, met1 horizontal
 LI1_TRACK = (0.24, 0.48)
 MET1_TRACK = (0.185, 0.37)
 MET2_TRACK = (0.24, 0.48)
+# above met2 (the technology LEF and the block flow): met3 doubles the met1
+# pitch, met4 the met2 pitch, met5 runs one per row
+MET3_TRACK = (2 * MET1_TRACK[0], 2 * MET1_TRACK[1])    # (0.37, 0.74)
+MET4_TRACK = (2 * MET2_TRACK[0], 2 * MET2_TRACK[1])    # (0.48, 0.96)
+MET5_TRACK = (ROW_H / 2, ROW_H)                        # (1.665, 3.33)
 
 # wells: nwell covers the upper part, overhangs the cell by NWELL_OVH
 NWELL_Y0 = 1.665

@@ -1,9 +1,12 @@
-"""SKY130 design-rule values used by the Ocsel generators, in um.
+"""SKY130 design-rule values used by Ocsel, in um: the one rule table.
 
 Each constant carries the kit's rule name (periphery rules of the SkyWater
 SKY130 design manual, as Magic's sky130A.tech and the KLayout deck check
-them).  Generators import values from here only; no rule number appears
-anywhere else in the package.
+them).  The generators (ocsel/cells, ocsel/stack.py, ocsel/draw.py) and the
+LEF writers (ocsel/views) import values from here only; no rule number
+appears anywhere else in the package (tests/test_02_rules.py greps for
+strays).  Ocsel's own layout choices (row, tracks, pad rows) are in
+ocsel/tech/row.py, not here.
 """
 
 GRID = 0.005            # manufacturing grid (x.1 / offgrid check)
@@ -72,6 +75,36 @@ IMPLANT_S = 0.38        # nsd.2 / psd.2
 IMPLANT_ENC_DIFF = 0.125  # nsd.5a / psd.5a
 LVTN_W = 0.38           # lvtn.1a
 LVTN_ENC_GATE = 0.18    # lvtn.4b
+LVT_SD = 0.415          # lvtn.3b  lvt FET to other FET in the S/D direction (Magic)
+
+# mcon enclosure by li1 (the technology LEF's L1M1 via)
+LI_ENC_MCON = 0.0       # ct.4     li1 enclosure of mcon (may be zero)
+
+# via2..via4 / met3..met5: only the technology LEF uses these (ocsel.views.techlef;
+# tests/test_40_lef.py compares each with the kit's Magic tech file)
+VIA2 = 0.20             # via2.1a  via2 size
+VIA2_S = 0.20           # via2.2   via2 spacing
+M2_ENC_VIA2 = 0.040     # via2.4   met2 enclosure of via2
+M2_ENC_VIA2_1D = 0.085  # via2.4a  met2 enclosure of via2, one direction
+M3_ENC_VIA2 = 0.065     # met3.4   met3 enclosure of via2
+M3_W = 0.30             # met3.1
+M3_S = 0.30             # met3.2
+M3_AREA = 0.240         # met3.6
+VIA3 = 0.20             # via3.1   via3 size
+VIA3_S = 0.20           # via3.2   via3 spacing
+M3_ENC_VIA3 = 0.060     # via3.4   met3 enclosure of via3
+M3_ENC_VIA3_1D = 0.090  # via3.5   met3 enclosure of via3, one direction
+M4_ENC_VIA3 = 0.065     # met4.3   met4 enclosure of via3
+M4_W = 0.30             # met4.1
+M4_S = 0.30             # met4.2
+M4_AREA = 0.240         # met4.4a
+VIA4 = 0.80             # via4.1   via4 size
+VIA4_S = 0.80           # via4.2   via4 spacing
+M4_ENC_VIA4 = 0.190     # via4.4   met4 enclosure of via4
+M5_ENC_VIA4 = 0.310     # met5.3   met5 enclosure of via4
+M5_W = 1.60             # met5.1
+M5_S = 1.60             # met5.2
+M5_AREA = 4.000         # met5.4
 
 # latch-up: every diffusion within this distance of a tap of its well
 LU_TAP_DIST = 15.0      # LU.2 (n-diff to p-tap) / LU.3 (p-diff to n-tap)

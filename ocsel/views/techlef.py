@@ -1,9 +1,9 @@
-"""Technology LEF generated from ocsel.tech (+ rules_upper), deterministic.
+"""Technology LEF generated from ocsel.tech, deterministic.
 
 python -m ocsel.views.techlef OUT.lef
 
-li1/met1/met2 numbers come from ocsel.tech.rules and ocsel.tech.row;
-met3..met5 and via2..via4 from ocsel.views.rules_upper (kit rule values).
+Every rule value (li1..met5, mcon..via4) comes from ocsel.tech.rules, the
+site and the routing tracks from ocsel.tech.row.
 """
 from __future__ import annotations
 
@@ -11,7 +11,6 @@ import math
 import sys
 
 from ..tech import rules as R, row
-from . import rules_upper as U
 from .lef import HEADER, _write
 
 
@@ -26,17 +25,17 @@ ROUTING = [
     ("li1", "VERTICAL", row.LI1_TRACK, R.LI_W, R.LI_S, R.LI_AREA),
     ("met1", "HORIZONTAL", row.MET1_TRACK, R.M1_W, R.M1_S, R.M1_AREA),
     ("met2", "VERTICAL", row.MET2_TRACK, R.M2_W, R.M2_S, R.M2_AREA),
-    ("met3", "HORIZONTAL", U.MET3_TRACK, U.M3_W, U.M3_S, U.M3_AREA),
-    ("met4", "VERTICAL", U.MET4_TRACK, U.M4_W, U.M4_S, U.M4_AREA),
-    ("met5", "HORIZONTAL", U.MET5_TRACK, U.M5_W, U.M5_S, U.M5_AREA),
+    ("met3", "HORIZONTAL", row.MET3_TRACK, R.M3_W, R.M3_S, R.M3_AREA),
+    ("met4", "VERTICAL", row.MET4_TRACK, R.M4_W, R.M4_S, R.M4_AREA),
+    ("met5", "HORIZONTAL", row.MET5_TRACK, R.M5_W, R.M5_S, R.M5_AREA),
 ]
 # (cut, size, spacing, below layer, (enc, enc 1D) below, above layer, (enc, enc 1D) above)
 CUTS = [
-    ("mcon", R.MCON, R.MCON_S, (U.LI_ENC_MCON, U.LI_ENC_MCON), (R.M1_ENC_MCON, R.M1_ENC_MCON_1D)),
+    ("mcon", R.MCON, R.MCON_S, (R.LI_ENC_MCON, R.LI_ENC_MCON), (R.M1_ENC_MCON, R.M1_ENC_MCON_1D)),
     ("via", R.VIA, R.VIA_S, (R.M1_ENC_VIA, R.M1_ENC_VIA_1D), (R.M2_ENC_VIA, R.M2_ENC_VIA_1D)),
-    ("via2", U.VIA2, U.VIA2_S, (U.M2_ENC_VIA2, U.M2_ENC_VIA2_1D), (U.M3_ENC_VIA2, U.M3_ENC_VIA2)),
-    ("via3", U.VIA3, U.VIA3_S, (U.M3_ENC_VIA3, U.M3_ENC_VIA3_1D), (U.M4_ENC_VIA3, U.M4_ENC_VIA3)),
-    ("via4", U.VIA4, U.VIA4_S, (U.M4_ENC_VIA4, U.M4_ENC_VIA4), (U.M5_ENC_VIA4, U.M5_ENC_VIA4)),
+    ("via2", R.VIA2, R.VIA2_S, (R.M2_ENC_VIA2, R.M2_ENC_VIA2_1D), (R.M3_ENC_VIA2, R.M3_ENC_VIA2)),
+    ("via3", R.VIA3, R.VIA3_S, (R.M3_ENC_VIA3, R.M3_ENC_VIA3_1D), (R.M4_ENC_VIA3, R.M4_ENC_VIA3)),
+    ("via4", R.VIA4, R.VIA4_S, (R.M4_ENC_VIA4, R.M4_ENC_VIA4), (R.M5_ENC_VIA4, R.M5_ENC_VIA4)),
 ]
 VIA_NAMES = ["L1M1", "M1M2", "M2M3", "M3M4", "M4M5"]
 
@@ -61,7 +60,7 @@ def _fit(hx: float, hy: float, layer) -> tuple:
     name, direction, _, _, _, area = layer
     if name not in STRETCH:
         return hx, hy
-    grid = 0.005
+    grid = R.GRID
     if 4 * hx * hy >= area - 1e-12:
         return hx, hy
     if direction == "HORIZONTAL":
