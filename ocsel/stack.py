@@ -10,14 +10,19 @@ slot tokens   c:NET[:K] contact column (licons + li1 strip) on net NET;
                       K limits it to K licons at the rail end of the strip
               -       diffusion continues, no contact (series node)
               x       no diffusion here (only beside absent gates)
-gate tokens   g:NET[:W]  a gate on this strip, optional width W (um)
+gate tokens   g:NET:XDEV  a gate on this strip: device XDEV of the cell's
+                      device plan (ocsel/devices.py), which gives its width
+              g:NET[:W]  (no plan) a gate of width W (um, default wn/wp)
               x       no gate on this strip: the strip's diffusion breaks
 
 Gate x positions are the same in both strips: each gap is the largest the
 rules ask for in either strip.  The builder draws diffusion, licons, the
 li1 strips over contacts, poly (one line per column when both strips have
 the same gate net, split otherwise), and offers helpers for gate contacts,
-rail ties and wiring.  Connectivity is the author's: LVS checks it.
+rail ties and wiring.  With a device plan the builder checks each gate
+column against its device's row (polarity, gate net, body, L, the source and
+drain nets of the slots beside it; series nodes '-' agree on both sides) and
+that every row is drawn once; the wiring is the author's: LVS checks it.
 """
 from __future__ import annotations
 
@@ -63,7 +68,7 @@ _SP = {
 @dataclass
 class Col:
     kind: str            # "slot" or "gate"
-    n: tuple             # (token, net, width)
+    n: tuple             # (token, net, width or licon count, device name)
     p: tuple
     x0: float = 0.0
     x1: float = 0.0
@@ -74,21 +79,26 @@ def _parse(tok: str, is_gate: bool):
     k = parts[0]
     if is_gate:
         if k == "x":
-            return ("G", None, None)
+            return ("G", None, None, None)
         if k != "g" or len(parts) not in (2, 3):
             raise ValueError(f"bad gate token {tok!r}")
-        return ("g", parts[1], float(parts[2]) if len(parts) == 3 else None)
+        if len(parts) == 2:
+            return ("g", parts[1], None, None)
+        try:
+            return ("g", parts[1], float(parts[2]), None)
+        except ValueError:
+            return ("g", parts[1], None, parts[2])
     if k == "c" and len(parts) in (2, 3):
-        return ("c", parts[1], int(parts[2]) if len(parts) == 3 else None)
+        return ("c", parts[1], int(parts[2]) if len(parts) == 3 else None, None)
     if k in ("-", "x") and len(parts) == 1:
-        return (k, None, None)
+        return (k, None, None, None)
     raise ValueError(f"bad slot token {tok!r}")
 
 
 class Builder:
-    def __init__(self, name: str, sites: int, n: str, p: str, wn: float, wp: float,
-                 x_start: float | None = None, cg: float = R.LICON_S_GATE, gg: float = R.POLY_S,
-                 cg_at: dict | None = None):
+    def __init__(self, name: str, sites: int, n: str, p: str, wn: float | None = None,
+                 wp: float | None = None, x_start: float | None = None, cg: float = R.LICON_S_GATE,
+                 gg: float = R.POLY_S, cg_at: dict | None = None, plan=None):
         self.c = frame(name, sites)
         self.name, self.w = name, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
@@ -97,6 +107,9 @@ class Builder:
         self.cols = [Col("gate" if i % 2 else "slot", _parse(a, i % 2 == 1), _parse(b, i % 2 == 1))
                      for i, (a, b) in enumerate(zip(nt, pt))]
         self.wdef = {"n": wn, "p": wp}
+        self.plan = plan
+        if plan is not None:
+            self._bind(plan)
         # cg: contact-to-gate gap, gg: least gate-to-gate gap; cells that put
         # li1 in the gap beside every gate widen them (see seq.py)
         self.cg, self.gg = cg, gg
@@ -112,6 +125,61 @@ class Builder:
         self._draw_strips()
         self._draw_poly()
         self.pads = []
+
+    # ---- the device plan ---------------------------------------------------
+    def _bind(self, plan) -> None:
+        """Take each gate's width from its device's row and check the columns
+        against the rows (module docstring)."""
+        err = []
+        used = {}
+        series = {}     # (strip, slot index) -> candidate node names, per side
+        for i, col in enumerate(self.cols):
+            if col.kind != "gate":
+                continue
+            for s in ("n", "p"):
+                tok, net, w, dev = getattr(col, s)
+                if tok != "g":
+                    continue
+                if dev is None:
+                    err.append(f"column {i} {s}: g:{net} names no device of the plan")
+                    continue
+                if dev not in plan:
+                    err.append(f"column {i} {s}: {dev} is not in the plan")
+                    continue
+                if dev in used:
+                    err.append(f"{dev} drawn twice (columns {used[dev]} and {i})")
+                used[dev] = i
+                d = plan[dev]
+                setattr(col, s, (tok, net, d.w, dev))
+                if d.polarity != s:
+                    err.append(f"{dev} is a {d.polarity}fet, drawn on the {s} strip")
+                if d.g != net:
+                    err.append(f"{dev}: gate on {d.g} in the plan, on {net} in column {i}")
+                if abs(d.l - GATE_L) > 1e-9:
+                    err.append(f"{dev}: L {d.l} in the plan, the builder draws {GATE_L}")
+                terms = [d.d, d.s]
+                open_sides = []
+                for j in (i - 1, i + 1):
+                    stok, snet = getattr(self.cols[j], s)[:2]
+                    if stok == "c":
+                        if snet in terms:
+                            terms.remove(snet)
+                        else:
+                            err.append(f"{dev}: source/drain {d.d}, {d.s} in the plan, "
+                                       f"contact {snet} beside it in column {j}")
+                    elif stok == "-":
+                        open_sides.append(j)
+                for j in open_sides:
+                    series.setdefault((s, j), []).append(set(terms))
+        for (s, j), opts in series.items():
+            if len(opts) == 2 and not opts[0] & opts[1]:
+                err.append(f"series node in column {j} ({s}): the devices beside it share no net "
+                           f"({sorted(opts[0])} / {sorted(opts[1])})")
+        missing = [r.name for r in plan if r.name not in used]
+        if missing:
+            err.append(f"devices of the plan not drawn: {missing}")
+        if err:
+            raise ValueError(f"{self.name}: the columns do not draw the device plan: " + "; ".join(err))
 
     # ---- placement -------------------------------------------------------
     def _place(self, x: float) -> None:

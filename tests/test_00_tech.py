@@ -15,11 +15,18 @@ def on_grid(v):
     return abs(round(v / R.GRID) * R.GRID - v) < 1e-9
 
 
+# the one rule whose kit value is zero: li1 may end at the mcon's edge (ct.4)
+ZERO_RULES = {"LI_ENC_MCON"}
+
+
 def test_rule_values_on_grid_and_positive():
     vals = {k: v for k, v in vars(R).items() if k.isupper()}
     assert len(vals) > 40
     for k, v in vals.items():
-        assert v > 0, k
+        if k in ZERO_RULES:
+            assert v == 0, f"{k}={v}: the kit's rule is zero"
+        else:
+            assert v > 0, k
         if k not in ("LI_AREA", "M1_AREA", "M2_AREA"):
             assert on_grid(v), f"{k}={v} off the 5 nm grid"
 

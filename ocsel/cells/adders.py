@@ -1,5 +1,6 @@
-"""Static arithmetic cells: the 28-transistor mirror full adder ocsel__fa_1
-and the 4:2 compressor ocsel__cmp42_1 made of two of them.
+"""Static arithmetic cells: the 28-transistor mirror full adder ocsel__fa_1,
+the 4:2 compressor ocsel__cmp42_1 made of two of them, and the half adder
+ocsel__ha_1 (its own section below).
 
 Circuit (cells/ocsel__fa_1/ocsel__fa_1.spice): a carry stage makes COb =
 !(A.B + CIN.(A+B)), a sum stage SB = !(COb.(A+B+CIN) + A.B.CIN), each as a
@@ -31,13 +32,14 @@ with its nets renamed, mirrored if asked; `_draw` draws any such list.
 """
 from __future__ import annotations
 
+import math
+
 import gdsfactory as gf
 
 from .. import draw as D
+from ..devices import NFET, PFET, L, plan, plans
 from ..family import IN, LOGIC, OUT, Family, cell
-import math
-
-from ..stack import CG_LI, Builder, gate_gap, track_x
+from ..stack import CG_LI, PAD_HALF, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
 ROW_L_Y = row.PAD_Y                     # template gate-contact row (licon centre)
@@ -58,36 +60,92 @@ EDGE_MCON_DX = 0.02                     # layout choice: an inner edge output's 
 EDGE_M1_DX = 0.03                       # layout choice: its vertical met1 starts this far past the mcon centre
 PIN_REACH = 0.7                         # layout choice: a pin bar reaches li1 tracks this far from its stub
 
-# widths (um): carry island (with the SUM inverter), sum island (with the COUT
-# inverter); chosen by ngspice on the schematic (see the cell's report)
-W_CARRY = (0.74, 0.63)
-W_SUM = (0.50, 0.63)
+
+
+def _fa_devices(pre: str, io: dict) -> list:
+    """The 28 devices of one mirror full adder, as cells/ocsel__fa_1/ocsel__fa_1.spice
+    names them (cmp42: each adder's devices X<PRE>..., internal nets <pre>...).
+    Widths: the carry stage and the SUM inverter n 0.74 / p 0.63, the sum stage
+    and the COUT inverter n 0.50 / p 0.63, chosen by ngspice on the schematic
+    (see the cell's report).  io maps A, B, CIN, SUM, COUT to cell nets."""
+    def n(x):
+        return io.get(x, pre + x)
+
+    def X(base):
+        return "X" + pre.upper() + base
+    A, B, C, COb, SB = n("A"), n("B"), n("CIN"), n("COb"), n("SB")
+    return [
+        # name         model  W     L  d         g     s         b
+        # carry pull-down: A.B in series, CIN in series with (A | B)
+        (X("CN_A1"),   NFET,  0.74, L, n("n2"),  A,    "VGND",   "VNB"),
+        (X("CN_B1"),   NFET,  0.74, L, COb,      B,    n("n2"),  "VNB"),
+        (X("CN_C"),    NFET,  0.74, L, COb,      C,    n("n1"),  "VNB"),
+        (X("CN_A2"),   NFET,  0.74, L, n("n1"),  A,    "VGND",   "VNB"),
+        (X("CN_B2"),   NFET,  0.74, L, n("n1"),  B,    "VGND",   "VNB"),
+        # carry pull-up: the mirror
+        (X("CP_A1"),   PFET,  0.63, L, n("p2"),  A,    "VPWR",   "VPB"),
+        (X("CP_B1"),   PFET,  0.63, L, COb,      B,    n("p2"),  "VPB"),
+        (X("CP_C"),    PFET,  0.63, L, COb,      C,    n("p1"),  "VPB"),
+        (X("CP_A2"),   PFET,  0.63, L, n("p1"),  A,    "VPWR",   "VPB"),
+        (X("CP_B2"),   PFET,  0.63, L, n("p1"),  B,    "VPWR",   "VPB"),
+        # sum pull-down: COb in series with (A | B | CIN), and A.B.CIN in series
+        (X("SN_A1"),   NFET,  0.50, L, n("m1"),  A,    "VGND",   "VNB"),
+        (X("SN_B1"),   NFET,  0.50, L, n("m1"),  B,    "VGND",   "VNB"),
+        (X("SN_C1"),   NFET,  0.50, L, n("m1"),  C,    "VGND",   "VNB"),
+        (X("SN_CO"),   NFET,  0.50, L, SB,       COb,  n("m1"),  "VNB"),
+        (X("SN_C2"),   NFET,  0.50, L, SB,       C,    n("m3"),  "VNB"),
+        (X("SN_B2"),   NFET,  0.50, L, n("m3"),  B,    n("m2"),  "VNB"),
+        (X("SN_A2"),   NFET,  0.50, L, n("m2"),  A,    "VGND",   "VNB"),
+        # sum pull-up: the mirror
+        (X("SP_A1"),   PFET,  0.63, L, n("q1"),  A,    "VPWR",   "VPB"),
+        (X("SP_B1"),   PFET,  0.63, L, n("q1"),  B,    "VPWR",   "VPB"),
+        (X("SP_C1"),   PFET,  0.63, L, n("q1"),  C,    "VPWR",   "VPB"),
+        (X("SP_CO"),   PFET,  0.63, L, SB,       COb,  n("q1"),  "VPB"),
+        (X("SP_C2"),   PFET,  0.63, L, SB,       C,    n("q3"),  "VPB"),
+        (X("SP_B2"),   PFET,  0.63, L, n("q3"),  B,    n("q2"),  "VPB"),
+        (X("SP_A2"),   PFET,  0.63, L, n("q2"),  A,    "VPWR",   "VPB"),
+        # output inverters
+        (X("OC_N"),    NFET,  0.50, L, n("COUT"), COb, "VGND",   "VNB"),
+        (X("OC_P"),    PFET,  0.63, L, n("COUT"), COb, "VPWR",   "VPB"),
+        (X("OS_N"),    NFET,  0.74, L, n("SUM"),  SB,  "VGND",   "VNB"),
+        (X("OS_P"),    PFET,  0.63, L, n("SUM"),  SB,  "VPWR",   "VPB"),
+    ]
+
+
+# the two adders of the 4:2 compressor: FA1(X1, X2, X3) -> s1, COUT and
+# FA2(s1, X4, CIN) -> SUM, CARRY (s1 on FA2's fast carry-in input)
+CMP42_FA1 = {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "s1", "COUT": "COUT"}
+CMP42_FA2 = {"A": "X4", "B": "CIN", "CIN": "s1", "SUM": "SUM", "COUT": "CARRY"}
+FA_IO = {k: k for k in ("A", "B", "CIN", "SUM", "COUT")}
 
 
 def _fa_cols(pre: str, io: dict, mirror: bool = False, sum_join: bool = False):
     """Columns of one full adder: slots ('s', n_net, p_net, kind) and gates
-    ('g', net, wn, wp, row).  kind: 'rail', 'int' (one licon, met1 lane 1/7),
-    'join' (n/p drains joined by li1 across the gap), 'edge' (an output at an
-    end of the adder, joined by vertical met1).  io maps A, B, CIN, SUM, COUT
-    to cell nets; internal nets get the prefix `pre`.  sum_join: SUM's drains
-    joined by li1 across the gap (an adder end inside a cell, where a met1
-    lane must pass) instead of by vertical met1."""
+    ('g', net, n device, p device) of _fa_devices(pre, io).  kind: 'rail',
+    'int' (one licon, met1 lane 1/7), 'join' (n/p drains joined by li1 across
+    the gap), 'edge' (an output at an end of the adder, joined by vertical
+    met1).  io maps A, B, CIN, SUM, COUT to cell nets; internal nets get the
+    prefix `pre`.  sum_join: SUM's drains joined by li1 across the gap (an
+    adder end inside a cell, where a met1 lane must pass) instead of by
+    vertical met1."""
     def n(x):
         return io.get(x, pre + x)
-    wc, ws = W_CARRY, W_SUM
+
+    def g(net, dn, dp):
+        return ("g", n(net), "X" + pre.upper() + dn, "X" + pre.upper() + dp)
     cols = [
-        ("s", n("SUM"), n("SUM"), "join" if sum_join else "edge"), ("g", n("SB"), *wc),
-        ("s", "VGND", "VPWR", "rail"), ("g", n("A"), *wc), ("s", None, None, "-"), ("g", n("B"), *wc),
-        ("s", n("COb"), n("COb"), "join"), ("g", n("CIN"), *wc), ("s", n("n1"), n("p1"), "int"),
-        ("g", n("A"), *wc), ("s", "VGND", "VPWR", "rail"), ("g", n("B"), *wc),
-        ("s", n("n1"), n("p1"), "int"),
+        ("s", n("SUM"), n("SUM"), "join" if sum_join else "edge"), g("SB", "OS_N", "OS_P"),
+        ("s", "VGND", "VPWR", "rail"), g("A", "CN_A1", "CP_A1"), ("s", None, None, "-"),
+        g("B", "CN_B1", "CP_B1"), ("s", n("COb"), n("COb"), "join"), g("CIN", "CN_C", "CP_C"),
+        ("s", n("n1"), n("p1"), "int"), g("A", "CN_A2", "CP_A2"), ("s", "VGND", "VPWR", "rail"),
+        g("B", "CN_B2", "CP_B2"), ("s", n("n1"), n("p1"), "int"),
         ("x",),
-        ("s", "VGND", "VPWR", "rail"), ("g", n("A"), *ws), ("s", n("m1"), n("q1"), "int"),
-        ("g", n("COb"), *ws), ("s", n("SB"), n("SB"), "join"), ("g", n("CIN"), *ws),
-        ("s", None, None, "-"), ("g", n("B"), *ws), ("s", None, None, "-"), ("g", n("A"), *ws),
-        ("s", "VGND", "VPWR", "rail"), ("g", n("B"), *ws), ("s", n("m1"), n("q1"), "int"),
-        ("g", n("CIN"), *ws), ("s", "VGND", "VPWR", "rail"), ("g", n("COb"), *ws),
-        ("s", n("COUT"), n("COUT"), "edge"),
+        ("s", "VGND", "VPWR", "rail"), g("A", "SN_A1", "SP_A1"), ("s", n("m1"), n("q1"), "int"),
+        g("COb", "SN_CO", "SP_CO"), ("s", n("SB"), n("SB"), "join"), g("CIN", "SN_C2", "SP_C2"),
+        ("s", None, None, "-"), g("B", "SN_B2", "SP_B2"), ("s", None, None, "-"),
+        g("A", "SN_A2", "SP_A2"), ("s", "VGND", "VPWR", "rail"), g("B", "SN_B1", "SP_B1"),
+        ("s", n("m1"), n("q1"), "int"), g("CIN", "SN_C1", "SP_C1"), ("s", "VGND", "VPWR", "rail"),
+        g("COb", "OC_N", "OC_P"), ("s", n("COUT"), n("COUT"), "edge"),
     ]
     return cols[::-1] if mirror else cols
 
@@ -123,8 +181,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
     index in the gate order."""
     nt, pt = _tokens(cols)
     joins = [i for i, c in enumerate(cols) if c[0] == "s" and c[3] == "join"]
-    b = Builder(name, sites, nt, pt, wn=W_SUM[0], wp=W_SUM[1], gg=GG,
-                cg_at={i: CG_JOIN for i in joins})
+    b = Builder(name, sites, nt, pt, gg=GG, cg_at={i: CG_JOIN for i in joins}, plan=PLANS[name])
     yl = b.pad_row()
     hits: dict = {}          # net -> list of (x0, x1) met1 pads on its lane
     edge_m1: dict = {}       # edge output net -> its vertical met1 line
@@ -313,8 +370,7 @@ FA_LANES = {"SB": 2, "A": 3, "B": 4, "CIN": 5, "COb": 6}
 
 
 def fa(name: str, sites: int) -> gf.Component:
-    io = {k: k for k in ("A", "B", "CIN", "SUM", "COUT")}
-    cols = _fa_cols("", io)
+    cols = _fa_cols("", FA_IO)
     c, _ = _draw(name, sites, cols, dict(FA_LANES),
                  {p: p for p in ("A", "B", "CIN", "SUM", "COUT")}, {0: "L", 6: "L"})
     return c
@@ -325,18 +381,167 @@ def cmp42(name: str, sites: int) -> gf.Component:
     CARRY.  FA1 is drawn mirrored so that its SUM end (s1, vertical met1)
     meets FA2's SUM end (li1 join) at the diffusion break between them; s1
     enters FA2 on its CIN lane (the fast input, next to the carry node)."""
-    fa1 = _fa_cols("f1_", {"A": "X1", "B": "X2", "CIN": "X3", "SUM": "s1", "COUT": "COUT"}, mirror=True)
-    fa2 = _fa_cols("f2_", {"A": "X4", "B": "CIN", "CIN": "s1", "SUM": "SUM", "COUT": "CARRY"},
-                   sum_join=True)
+    fa1 = _fa_cols("fa1_", CMP42_FA1, mirror=True)
+    fa2 = _fa_cols("fa2_", CMP42_FA2, sum_join=True)
     cols = fa1 + [("x",)] + fa2
-    lanes = {"f1_SB": 2, "X1": 3, "X2": 4, "X3": 5, "f1_COb": 6,
-             "f2_SB": 2, "X4": 3, "CIN": 4, "s1": 5, "f2_COb": 6}
+    lanes = {"fa1_SB": 2, "X1": 3, "X2": 4, "X3": 5, "fa1_COb": 6,
+             "fa2_SB": 2, "X4": 3, "CIN": 4, "s1": 5, "fa2_COb": 6}
     pins = {p: p for p in ("X1", "X2", "X3", "X4", "CIN", "SUM", "CARRY", "COUT")}
     c, _ = _draw(name, sites, cols, lanes, pins, {})
     return c
 
 
-from .halfadder import ha  # noqa: E402  (the half adder's generator)
+# ---- the half adder ----------------------------------------------------------
+# Static CMOS half adder ocsel__ha_1: COUT = A & B, SUM = A ^ B.
+#
+# Topology (cells/ocsel__ha_1/ocsel__ha_1.spice), 14 devices in four stages:
+#
+#     n2   = NAND2(A, B)        COUT = INV(n2)
+#     n1   = NOR2(A, B)         SUM  = NOR2(n1, COUT) = !(!(A|B) | A&B)
+#
+# SUM reuses the AND the cell already computes instead of an AOI21 with its
+# own A.B stack: two devices and one pad-row column fewer, and no A/B gate
+# load in the SUM stage.  The price is one more stage on the A.B path to SUM.
+#
+# One column plan, two diffusion islands (left: output inverter and the SUM
+# NOR2; right: NAND2 and NOR2 sharing A and B; widths in HA_PLAN):
+#
+#     n:  c:VGND g:n1 c:SUM g:COUT c:VGND g:n2 c:COUT x c:n2   g:B - g:A c:VGND g:A c:n1 g:B c:VGND
+#     p:  c:SUM  g:n1 -     g:COUT c:VPWR g:n2 c:COUT x c:VPWR g:B c:n2 g:A c:VPWR g:A - g:B c:n1
+#
+# Wiring: one li1 riser per net that has n and p drains (SUM in column 2,
+# COUT in 6, n2 in 10, n1 in 14), one gate contact per gate in the template's
+# contact row (the two A gates share one pad through a poly bar), and three
+# straight met1 runs on the row's tracks: n1 on track 5 (y 2.035), COUT and B
+# on track 4 (y 1.665), n2 on track 3 (y 1.295).  Some gaps are widened
+# (EXTRA) so that every riser clears the pads beside it by li.3.
+
+HA_PLAN = plan(
+    "ocsel__ha_1",
+    # name           model  W     L  d       g       s       b
+    # NAND2 n2: series pull-down (A next to VGND), parallel pull-up
+    ("XMN_NAND_A",   NFET,  0.52, L, "a1",   "A",    "VGND", "VNB"),
+    ("XMN_NAND_B",   NFET,  0.52, L, "n2",   "B",    "a1",   "VNB"),
+    ("XMP_NAND_A",   PFET,  0.84, L, "n2",   "A",    "VPWR", "VPB"),
+    ("XMP_NAND_B",   PFET,  0.84, L, "n2",   "B",    "VPWR", "VPB"),
+    # NOR2 n1: parallel pull-down, series pull-up (A next to VPWR)
+    ("XMN_NOR_A",    NFET,  0.52, L, "n1",   "A",    "VGND", "VNB"),
+    ("XMN_NOR_B",    NFET,  0.52, L, "n1",   "B",    "VGND", "VNB"),
+    ("XMP_NOR_A",    PFET,  0.84, L, "b1",   "A",    "VPWR", "VPB"),
+    ("XMP_NOR_B",    PFET,  0.84, L, "n1",   "B",    "b1",   "VPB"),
+    # output inverter COUT = !n2
+    ("XMN_COUT",     NFET,  0.64, L, "COUT", "n2",   "VGND", "VNB"),
+    ("XMP_COUT",     PFET,  1.0,  L, "COUT", "n2",   "VPWR", "VPB"),
+    # SUM = NOR2(n1, COUT): parallel pull-down, series pull-up (COUT next to VPWR)
+    ("XMN_SUM_C",    NFET,  0.64, L, "SUM",  "COUT", "VGND", "VNB"),
+    ("XMN_SUM_N",    NFET,  0.64, L, "SUM",  "n1",   "VGND", "VNB"),
+    ("XMP_SUM_C",    PFET,  1.0,  L, "c1",   "COUT", "VPWR", "VPB"),
+    ("XMP_SUM_N",    PFET,  1.0,  L, "SUM",  "n1",   "c1",   "VPB"),
+)
+HA_N = ("c:VGND g:n1:XMN_SUM_N c:SUM g:COUT:XMN_SUM_C c:VGND g:n2:XMN_COUT c:COUT x "
+        "c:n2 g:B:XMN_NAND_B - g:A:XMN_NAND_A c:VGND g:A:XMN_NOR_A c:n1 g:B:XMN_NOR_B c:VGND")
+HA_P = ("c:SUM:1 g:n1:XMP_SUM_N - g:COUT:XMP_SUM_C c:VPWR g:n2:XMP_COUT c:COUT x "
+        "c:VPWR g:B:XMP_NAND_B c:n2 g:A:XMP_NAND_A c:VPWR g:A:XMP_NOR_A - g:B:XMP_NOR_B c:n1")
+# extra space (um) before column i, beyond the rule minimum
+EXTRA = {5: 0.205, 6: 0.125, 10: 0.125, 14: 0.125}
+
+
+class _Builder(Builder):
+    def _place(self, x: float) -> None:
+        super()._place(x)
+        shift = 0.0
+        for i, col in enumerate(self.cols):
+            shift += EXTRA.get(i, 0.0)
+            col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
+
+
+def ha(name: str, sites: int) -> gf.Component:
+    b = _Builder(name, sites, HA_N, HA_P, plan=PLANS[name])
+    cols = b.cols
+    for i, col in enumerate(cols):
+        if col.kind == "slot":
+            if col.n[1] == "VGND":
+                b.to_rail("n", i)
+            if col.p[1] == "VPWR":
+                b.to_rail("p", i)
+    y = b.pad_row()
+    h = R.MCON / 2
+    t3, t4, t5 = (row.track(k, "met1") for k in (3, 4, 5))
+    m_h = h + R.M1_ENC_MCON
+    m_e = h + R.M1_ENC_MCON_1D
+
+    def run(yt, xa, xb):
+        for x in (xa, xb):
+            b.mcon(x, yt)
+        b.met1(min(xa, xb) - m_e, yt - m_h, max(xa, xb) + m_e, yt + m_h)
+
+    def stub(pad, yt):
+        """li1 from a gate pad up/down to an mcon on met1 track yt."""
+        b.li(pad[0], min(pad[1], yt - h), pad[2], max(pad[3], yt + h))
+        return D.snap((pad[0] + pad[2]) / 2)
+
+    li_w = R.LI_W
+
+    # SUM: n drain (col 2) rises over the p series node and turns left to
+    # the p drain (col 0, one licon at the rail end); the riser is the pin
+    n2s, p0 = b.contact_li("n", 2), b.contact_li("p", 0)
+    top = D.snap(p0[1] + li_w)
+    x1 = max(n2s[2], track_x(1) + li_w / 2)
+    b.li(n2s[0], n2s[1], x1, top)
+    b.li(p0[0], p0[1], x1, top)
+    b.pin("SUM", (n2s[0], D.snap(y - PAD_HALF), x1, D.snap(y + PAD_HALF)))
+    # the whole riser is pin: the contact-row bar alone gives no access point
+    D.rect(b.c, LAYER.li1_pin, n2s[0], n2s[1], x1, top)
+
+    # COUT: drains of col 6 joined; pin widened in the contact row to track 4
+    j6 = b.join(6)
+    cout_pin = (j6[0], D.snap(y - PAD_HALF), track_x(4) + li_w / 2, D.snap(y + PAD_HALF))
+    b.li(*cout_pin)
+    b.pin("COUT", cout_pin)
+    # the whole drain join is pin: the contact-row bar alone lies between the
+    # n2 and COUT met1 runs, where the router finds no access point
+    D.rect(b.c, LAYER.li1_pin, *j6)
+    xj6 = b.col_center(6)
+
+    # gate pads
+    pad_n1 = b.gate_contact(1, y, xc=0.35)
+    pad_c = b.gate_contact(3, y, xc=1.06)
+    pad_n2 = b.gate_contact(5, y)
+    pad_b1 = b.gate_contact(9, y)
+    pad_a = b.gate_contact(11, y, xc=b.col_center(12), li_dx=(0.0, D.snap(track_x(7) + li_w / 2 - b.col_center(12) - h)))
+    # full pad height: a thinner bar would leave 0.005 notches beside the pad
+    ph = h + R.POLY_ENC_LICON_1D
+    b.poly_bar([11, 13], D.snap(y - ph), D.snap(y + ph))
+    pad_b2 = b.gate_contact(15, y, xc=4.28, li_dx=(0.0, D.snap(track_x(9) + li_w / 2 - 4.28 - h)))
+    b.pin("A", pad_a)
+    b.pin("B", pad_b2)
+
+    # n2: p drain (col 10) runs down over the n series node and turns left
+    # to the n drain (col 8)
+    p10, n8 = b.contact_li("p", 10), b.contact_li("n", 8)
+    b.li(p10[0], n8[1], p10[2], p10[3])
+    b.li(n8[0], n8[1], p10[2], n8[3])
+    x10 = b.col_center(10)
+    run(t3, stub(pad_n2, t3), x10)
+
+    # n1: n drain (col 14) rises over the p series node and turns right to
+    # the p drain (col 16)
+    n14, p16 = b.contact_li("n", 14), b.contact_li("p", 16)
+    b.li(n14[0], n14[1], n14[2], D.snap(p16[1] + li_w))
+    b.li(n14[0], p16[1], p16[2], D.snap(p16[1] + li_w))
+    run(t5, stub(pad_n1, t5), b.col_center(14))
+
+    # COUT to its gate (col 3), B pad to B pad, on track 4
+    run(t4, stub(pad_c, t4), xj6)
+    run(t4, stub(pad_b1, t4), stub(pad_b2, t4))
+    return b.finish()
+
+
+PLANS = plans(
+    plan("ocsel__fa_1", *_fa_devices("", FA_IO)),
+    plan("ocsel__cmp42_1", *_fa_devices("fa1_", CMP42_FA1), *_fa_devices("fa2_", CMP42_FA2)),
+    HA_PLAN,
+)
 
 FAMILY = Family("adders", LOGIC, [
     cell("ocsel__fa_1", 16, fa, (IN("A"), IN("B"), IN("CIN"), OUT("COUT"), OUT("SUM")),

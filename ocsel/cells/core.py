@@ -4,6 +4,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..devices import NFET, PFET, L, plan, plans
 from ..family import FILL, IN, LOGIC, OUT, TAP, Family, cell
 from ..tech import LAYER, rules as R, row
 from .frame import frame
@@ -40,10 +41,35 @@ def fill(name: str, sites: int) -> gf.Component:
     return frame(name, sites)
 
 
-# inverter sizing per finger (um), chosen by simulation: see docs/template.md
-INV_WN = 0.74
-INV_WP = 1.08
+# device plans (ocsel/devices.py): one row per finger, as in the hand schematics;
+# inverter sizing per finger chosen by simulation (docs/template.md)
+PLANS = plans(
+    plan("ocsel__inv_1",
+         # name   model  W     L  d    g    s       b
+         ("XMN",  NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMP",  PFET,  1.08, L, "Y", "A", "VPWR", "VPB")),
+    plan("ocsel__inv_2",
+         ("XMN0", NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMN1", NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMP0", PFET,  1.08, L, "Y", "A", "VPWR", "VPB"),
+         ("XMP1", PFET,  1.08, L, "Y", "A", "VPWR", "VPB")),
+)
 INV2_SHIFT = 0.03    # layout choice: inv_2's columns sit this far right of the diffusion edge keep-out
+
+
+def _fingers(name: str, drive: int) -> tuple:
+    """(wn, wp) of an inverter's plan: `drive` n and p fingers, each Y = !A
+    between its rail and Y, all of one width per polarity."""
+    p = PLANS[name]
+    out = []
+    for pol, rail in (("n", "VGND"), ("p", "VPWR")):
+        rows = p.select(pol)
+        bad = [r.name for r in rows if r.g != "A" or r.sd != tuple(sorted(("Y", rail))) or r.l != L]
+        if len(rows) != drive or bad:
+            raise ValueError(f"{name}: the plan needs {drive} {pol} fingers Y = !A at L {L}"
+                             f" (got {[r.name for r in rows]}, not fitting: {bad})")
+        out.append(p.width(*(r.name for r in rows)))
+    return tuple(out)
 
 
 def inv(name: str, sites: int, drive: int) -> gf.Component:
@@ -54,15 +80,16 @@ def inv(name: str, sites: int, drive: int) -> gf.Component:
     """
     if drive not in (1, 2):
         raise ValueError(f"inv: drive must be 1 or 2 (inv_4 is drawn by gates.inv4), got {drive!r}")
+    wn, wp = _fingers(name, drive)
     plan = "c" + "gc" * drive
     x_off = {1: row.DIFF_EDGE, 2: row.DIFF_EDGE + INV2_SHIFT}[drive]
     c = frame(name, sites)
     w = sites * row.SITE_W
     cols = D.Columns(plan, x_off)
     assert cols.x1 <= w - row.DIFF_EDGE + 1e-9, "inverter does not fit its sites"
-    ny0, ny1 = row.NDIFF_Y0, row.NDIFF_Y0 + INV_WN
+    ny0, ny1 = row.NDIFF_Y0, row.NDIFF_Y0 + wn
     py1 = row.PDIFF_Y1
-    py0 = py1 - INV_WP
+    py0 = py1 - wp
     assert ny1 <= row.NDIFF_Y1_MAX and py0 >= row.PDIFF_Y0_MIN
     nl0, nl1 = D.fet_strip(c, cols, ny0, ny1)
     pl0, pl1 = D.fet_strip(c, cols, py0, py1)

@@ -4,11 +4,86 @@ from __future__ import annotations
 
 import gdsfactory as gf
 
+from ..devices import NFET, PFET, L, plan, plans
 from ..family import IN, LOGIC, OUT, Family, cell
 from ..stack import PAD_HALF, Builder, track_x
 from ..tech import rules as R
 
 HALF = PAD_HALF     # half height of a gate-contact li1 pad
+
+# device plans (ocsel/devices.py), one row per device or finger as in the hand
+# schematics.  Buffers: input stage (A -> mid) and output stage (mid -> X, one
+# row per finger); clock buffers p/n about 2 in both stages for equal rise and fall.
+PLANS = plans(
+    plan("ocsel__inv_4",
+         # name    model  W     L  d    g    s       b
+         ("XMN0",  NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMN1",  NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMN2",  NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMN3",  NFET,  0.74, L, "Y", "A", "VGND", "VNB"),
+         ("XMP0",  PFET,  1.08, L, "Y", "A", "VPWR", "VPB"),
+         ("XMP1",  PFET,  1.08, L, "Y", "A", "VPWR", "VPB"),
+         ("XMP2",  PFET,  1.08, L, "Y", "A", "VPWR", "VPB"),
+         ("XMP3",  PFET,  1.08, L, "Y", "A", "VPWR", "VPB")),
+    plan("ocsel__buf_1",
+         ("XMN1",  NFET,  0.42, L, "mid", "A",   "VGND", "VNB"),
+         ("XMP1",  PFET,  0.64, L, "mid", "A",   "VPWR", "VPB"),
+         ("XMN2",  NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMP2",  PFET,  1.08, L, "X",   "mid", "VPWR", "VPB")),
+    plan("ocsel__buf_2",
+         ("XMN1",  NFET,  0.52, L, "mid", "A",   "VGND", "VNB"),
+         ("XMP1",  PFET,  0.80, L, "mid", "A",   "VPWR", "VPB"),
+         ("XMN2a", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2b", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMP2a", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2b", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB")),
+    plan("ocsel__buf_4",
+         ("XMN1",  NFET,  0.74, L, "mid", "A",   "VGND", "VNB"),
+         ("XMP1",  PFET,  1.08, L, "mid", "A",   "VPWR", "VPB"),
+         ("XMN2a", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2b", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2c", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2d", NFET,  0.74, L, "X",   "mid", "VGND", "VNB"),
+         ("XMP2a", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2b", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2c", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2d", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB")),
+    plan("ocsel__clkbuf_2",
+         ("XMN1",  NFET,  0.42, L, "mid", "A",   "VGND", "VNB"),
+         ("XMP1",  PFET,  0.86, L, "mid", "A",   "VPWR", "VPB"),
+         ("XMN2a", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2b", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMP2a", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2b", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB")),
+    plan("ocsel__clkbuf_4",
+         ("XMN1",  NFET,  0.52, L, "mid", "A",   "VGND", "VNB"),
+         ("XMP1",  PFET,  1.08, L, "mid", "A",   "VPWR", "VPB"),
+         ("XMN2a", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2b", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2c", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMN2d", NFET,  0.52, L, "X",   "mid", "VGND", "VNB"),
+         ("XMP2a", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2b", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2c", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB"),
+         ("XMP2d", PFET,  1.08, L, "X",   "mid", "VPWR", "VPB")),
+    # tie cells: the output FET's gate x is held by a diode-connected FET of the other type
+    plan("ocsel__tiehi_1",
+         ("XMN",   NFET,  0.42, L, "x",  "x", "VGND", "VNB"),
+         ("XMP",   PFET,  0.42, L, "HI", "x", "VPWR", "VPB")),
+    plan("ocsel__tielo_1",
+         ("XMP",   PFET,  0.42, L, "x",  "x", "VPWR", "VPB"),
+         ("XMN",   NFET,  0.42, L, "LO", "x", "VGND", "VNB")),
+    plan("ocsel__nand2_1",
+         ("XMNA",  NFET,  0.74, L, "x", "A", "VGND", "VNB"),
+         ("XMNB",  NFET,  0.74, L, "Y", "B", "x",    "VNB"),
+         ("XMPA",  PFET,  1.0,  L, "Y", "A", "VPWR", "VPB"),
+         ("XMPB",  PFET,  1.0,  L, "Y", "B", "VPWR", "VPB")),
+    plan("ocsel__nor2_1",
+         ("XMNA",  NFET,  0.64, L, "Y", "A", "VGND", "VNB"),
+         ("XMNB",  NFET,  0.64, L, "Y", "B", "VGND", "VNB"),
+         ("XMPA",  PFET,  1.0,  L, "x", "A", "VPWR", "VPB"),
+         ("XMPB",  PFET,  1.0,  L, "Y", "B", "x",    "VPB")),
+)
 
 
 def _track_pin(b: Builder, name: str, rect, k: int):
@@ -21,8 +96,8 @@ def _track_pin(b: Builder, name: str, rect, k: int):
 
 def nand2(name: str, sites: int) -> gf.Component:
     b = Builder(name, sites,
-                "c:VGND g:A - g:B c:Y",
-                "c:VPWR g:A c:Y g:B c:VPWR", wn=0.74, wp=1.0)
+                "c:VGND g:A:XMNA - g:B:XMNB c:Y",
+                "c:VPWR g:A:XMPA c:Y g:B:XMPB c:VPWR", plan=PLANS[name])
     b.to_rail("n", 0); b.to_rail("p", 0); b.to_rail("p", 4)
     y = b.pad_row()
     a = b.gate_contact(1, y, xc=track_x(0))
@@ -46,8 +121,8 @@ def nor2(name: str, sites: int) -> gf.Component:
     """Four sites: B's contact sits on the fourth li1 track, clear of Y's
     li1 join in column 4."""
     b = Builder(name, sites,
-                "c:Y g:A c:VGND g:B c:Y",
-                "c:VPWR g:A - g:B c:Y", wn=0.64, wp=1.0)
+                "c:Y g:A:XMNA c:VGND g:B:XMNB c:Y",
+                "c:VPWR g:A:XMPA - g:B:XMPB c:Y", plan=PLANS[name])
     b.to_rail("n", 2); b.to_rail("p", 0)
     y = b.pad_row()
     a = b.gate_contact(1, y, xc=track_x(0))
@@ -67,18 +142,29 @@ def nor2(name: str, sites: int) -> gf.Component:
     return b.finish()
 
 
-def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.Component:
-    """Buffer: a one-finger input inverter (A -> M) and an output inverter of
-    `fingers` fingers (M -> X), separated by a diffusion break.  In the
-    column plans M is the middle node and Z the output X."""
-    n1, p1 = w1
-    n2, p2 = w2
-    stage2_n = "c:VGND" + " g:M:{} c:Z g:M:{} c:VGND".format(n2, n2) * (fingers // 2)
-    stage2_p = "c:VPWR" + " g:M:{} c:Z g:M:{} c:VPWR".format(p2, p2) * (fingers // 2)
-    if fingers == 1:
-        stage2_n, stage2_p = f"c:VGND g:M:{n2} c:Z", f"c:VPWR g:M:{p2} c:Z"
-    b = Builder(name, sites, f"c:VGND g:A:{n1} c:M x " + stage2_n,
-                f"c:VPWR g:A:{p1} c:M x " + stage2_p, wn=n2, wp=p2)
+def _stage2(fingers: list, rail: str) -> str:
+    """Output-stage columns of one strip: fingers in pairs sharing the X drain
+    (rail X rail X rail ...), or one finger rail X."""
+    if len(fingers) == 1:
+        return f"c:{rail} g:mid:{fingers[0].name} c:X"
+    return f"c:{rail}" + "".join(f" g:mid:{a.name} c:X g:mid:{b.name} c:{rail}"
+                                 for a, b in zip(fingers[::2], fingers[1::2]))
+
+
+def _two_stage(name: str, sites: int, fingers: int) -> gf.Component:
+    """Buffer: a one-finger input inverter (A -> mid) and an output inverter of
+    `fingers` fingers (mid -> X), separated by a diffusion break; devices from
+    the cell's plan (the input stage gated by A, the fingers by mid)."""
+    p = PLANS[name]
+    cols = {}
+    for pol, rail in (("n", "VGND"), ("p", "VPWR")):
+        (st1,) = p.select(pol, g="A")
+        st2 = p.select(pol, g="mid")
+        if len(st2) != fingers:
+            raise ValueError(f"{name}: drive {fingers} needs {fingers} {pol} fingers in the plan, "
+                             f"got {[r.name for r in st2]}")
+        cols[pol] = f"c:{rail} g:A:{st1.name} c:mid x " + _stage2(st2, rail)
+    b = Builder(name, sites, cols["n"], cols["p"], plan=p)
     ncols = len(b.cols)
     for i in range(0, ncols, 2):
         for s in ("n", "p"):
@@ -97,7 +183,7 @@ def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.
     if len(xg) > 1:
         b.poly_bar(xg, y - R.POLY_W / 2, y + R.POLY_W / 2)
     # X: output drains joined, strapped in the gap above the contact row
-    ys = [i for i in range(6, ncols, 2) if b.cols[i].n[1] == "Z"]
+    ys = [i for i in range(6, ncols, 2) if b.cols[i].n[1] == "X"]
     for i in ys:
         b.join(i)
     if len(ys) > 1:
@@ -110,33 +196,23 @@ def _two_stage(name: str, sites: int, fingers: int, w1: tuple, w2: tuple) -> gf.
     return b.finish()
 
 
-# (wn, wp) of the input and the output stage per drive
-BUF = {1: ((0.42, 0.64), (0.74, 1.08)),
-       2: ((0.52, 0.80), (0.74, 1.08)),
-       4: ((0.74, 1.08), (0.74, 1.08))}
-CLKBUF = {2: ((0.42, 0.86), (0.52, 1.08)),
-          4: ((0.52, 1.08), (0.52, 1.08))}
-
-
 def buf(name: str, sites: int, drive: int) -> gf.Component:
-    if drive not in BUF:
-        raise ValueError(f"buf: drive must be one of {sorted(BUF)}, got {drive!r}")
-    w1, w2 = BUF[drive]
-    return _two_stage(name, sites, drive, w1, w2)
+    if drive not in (1, 2, 4):
+        raise ValueError(f"buf: drive must be one of [1, 2, 4], got {drive!r}")
+    return _two_stage(name, sites, drive)
 
 
 def clkbuf(name: str, sites: int, drive: int) -> gf.Component:
     """Clock buffer: p/n about 2 in both stages for equal rise and fall."""
-    if drive not in CLKBUF:
-        raise ValueError(f"clkbuf: drive must be one of {sorted(CLKBUF)}, got {drive!r}")
-    w1, w2 = CLKBUF[drive]
-    return _two_stage(name, sites, drive, w1, w2)
+    if drive not in (2, 4):
+        raise ValueError(f"clkbuf: drive must be one of [2, 4], got {drive!r}")
+    return _two_stage(name, sites, drive)
 
 
 def inv4(name: str, sites: int) -> gf.Component:
     b = Builder(name, sites,
-                "c:VGND g:A c:Y g:A c:VGND g:A c:Y g:A c:VGND",
-                "c:VPWR g:A c:Y g:A c:VPWR g:A c:Y g:A c:VPWR", wn=0.74, wp=1.08)
+                "c:VGND g:A:XMN0 c:Y g:A:XMN1 c:VGND g:A:XMN2 c:Y g:A:XMN3 c:VGND",
+                "c:VPWR g:A:XMP0 c:Y g:A:XMP1 c:VPWR g:A:XMP2 c:Y g:A:XMP3 c:VPWR", plan=PLANS[name])
     for i in (0, 4, 8):
         b.to_rail("n", i); b.to_rail("p", i)
     y = b.pad_row()
@@ -155,10 +231,10 @@ def tie(name: str, sites: int, level: str) -> gf.Component:
     """Tie cells: the output FET's gate is held by a diode-connected FET of the
     other type, never tied straight to a rail."""
     if level == "hi":
-        b = Builder(name, sites, "c:VGND g:X c:X", "c:VPWR g:X c:HI", wn=0.42, wp=0.42)
+        b = Builder(name, sites, "c:VGND g:x:XMN c:x", "c:VPWR g:x:XMP c:HI", plan=PLANS[name])
         keep, out, pin = "n", "p", "HI"
     elif level == "lo":
-        b = Builder(name, sites, "c:VGND g:X c:LO", "c:VPWR g:X c:X", wn=0.42, wp=0.42)
+        b = Builder(name, sites, "c:VGND g:x:XMN c:LO", "c:VPWR g:x:XMP c:x", plan=PLANS[name])
         keep, out, pin = "p", "n", "LO"
     else:
         raise ValueError(f"tie: level must be 'hi' or 'lo', got {level!r}")

@@ -59,6 +59,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..devices import NFET, NFET_LVT, PFET, L, plan, plans
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
 import math
 
@@ -68,6 +69,75 @@ from ..tech import LAYER, rules as R, row
 CG = CG_LI                       # contact to gate: an li1 stub on the gate keeps li.3
 CG_MIN = (gate_gap(2) - R.LICON) / 2   # contact to gate elsewhere: two gate pads across a contact keep poly.2
 HALF_M = R.MCON / 2
+
+# Device plans (ocsel/devices.py), as the hand schematics cells/<cell>/<cell>.spice
+# name them; sizes from python -m ocsel.lsdl.size (docs/lsdl.md).  Footed domino
+# front end (XPRE, the tree XEVAL_*, XFOOT), the minder (XMIND_B at VPWR gated
+# by VBIAS, XMIND_G at dyn gated by VGND) or the keeper (XKEEP_F at VPWR gated
+# by out_b, XKEEP_R at dyn gated by VBIAS), the latch (predriver XPRED_P/N,
+# header XHDR, feedback XFB_N, XFB_P through the cut-feedback XCUT) and the
+# output driver XOUT_P/N.
+PLANS = plans(
+    plan("ocsel__lsdlinvm_1",
+         # name      model     W     L  d        g        s       b
+         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
+         ("XEVAL_A", NFET_LVT, 0.64, L, "dyn",   "A",     "nf",   "VNB"),
+         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
+         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
+         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
+         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
+         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
+         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
+         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
+         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
+         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
+         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
+         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+    plan("ocsel__lsdlnand2m_1",
+         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
+         ("XEVAL_A", NFET_LVT, 0.84, L, "dyn",   "A",     "n1",   "VNB"),
+         ("XEVAL_B", NFET_LVT, 0.84, L, "n1",    "B",     "nf",   "VNB"),
+         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
+         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
+         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
+         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
+         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
+         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
+         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
+         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
+         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
+         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
+         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+    plan("ocsel__lsdlinvk_1",
+         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
+         ("XEVAL_A", NFET_LVT, 0.64, L, "dyn",   "A",     "nf",   "VNB"),
+         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
+         ("XKEEP_F", PFET,     0.84, L, "kp",    "out_b", "VPWR", "VPB"),
+         ("XKEEP_R", PFET,     0.84, L, "dyn",   "VBIAS", "kp",   "VPB"),
+         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
+         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
+         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
+         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
+         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
+         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
+         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
+         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+    # the threshold-flavour pair of ocsel__lsdlinvm_1: the tree is nfet_01v8
+    plan("ocsel__lsdlinvmsvt_1",
+         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
+         ("XEVAL_A", NFET,     0.64, L, "dyn",   "A",     "nf",   "VNB"),
+         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
+         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
+         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
+         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
+         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
+         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
+         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
+         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
+         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
+         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
+         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+)
 
 Y_HN = row.track(1, "met1")
 Y_QN = row.track(2, "met1")
@@ -135,26 +205,27 @@ class _B(Builder):
                         self.contact_column(s, i, *self.yspan(s, self.slot_w(s, i, i0, i1)))
 
 
-def _plan(tree: list[tuple[str, float]], form: str):
-    """Column tokens (n, p) and the index of named columns."""
+def _plan(tree: str, form: str):
+    """Column tokens (n, p) and the index of named columns; every gate names
+    its device of the cell's plan (PLANS), which gives its width."""
     # gates of the bias pair, dyn side first: minder dyn-[VGND]-mnd-[VBIAS]-VPWR,
     # keeper dyn-[VBIAS]-kp-[out_b]-VPWR (the switched device at the rail, so
     # its channel charge never reaches dyn; docs/lsdl.md)
-    g5, g7 = ("VGND", "VBIAS") if form == "m" else ("VBIAS", "out_b")
-    bw = 1.08 if form == "m" else 0.84
-    n = ["c:Q_N", "g:out_b:0.74", "c:VGND", "g:CLK:0.64", "c:hn:1", "x", "x", "x", "c:dyn"]
-    p = ["c:Q_N", "g:out_b:1.08", "c:VPWR", "g:CLK:0.42", "c:dyn", f"g:{g5}:{bw}", "-",
-         f"g:{g7}:{bw}", "c:VPWR"]
+    g5, g7 = (("VGND", "XMIND_G"), ("VBIAS", "XMIND_B")) if form == "m" else \
+        (("VBIAS", "XKEEP_R"), ("out_b", "XKEEP_F"))
+    n = ["c:Q_N", "g:out_b:XOUT_N", "c:VGND", "g:CLK:XHDR", "c:hn:1", "x", "x", "x", "c:dyn"]
+    p = ["c:Q_N", "g:out_b:XOUT_P", "c:VPWR", "g:CLK:XPRE", "c:dyn", "g:{}:{}".format(*g5), "-",
+         "g:{}:{}".format(*g7), "c:VPWR"]
     idx = {"Q_N": 0, "OUT": 1, "HDR": 3, "dynp": 4, "BG": 5, "VB": 7, "dynn": 8, "tree": []}
-    for k, (net, w) in enumerate(tree):
-        n.append(f"g:{net}:{w}")
+    for k, net in enumerate(tree):
+        n.append(f"g:{net}:XEVAL_{net}")
         p.append("x")
         idx["tree"].append(len(n) - 1)
         if k < len(tree) - 1:
             n.append("-")
             p.append("x")
-    n += ["-", "g:CLK:0.84", "c:VGND", "g:Q_N:0.42", "c:hn", "g:dyn:0.64", "c:out_b"]
-    p += ["c:out_b", "g:CLK:0.42", "-", "g:Q_N:0.42", "c:VPWR", "g:dyn:1.08", "c:out_b"]
+    n += ["-", "g:CLK:XFOOT", "c:VGND", "g:Q_N:XFB_N", "c:hn", "g:dyn:XPRED_N", "c:out_b"]
+    p += ["c:out_b", "g:CLK:XCUT", "-", "g:Q_N:XFB_P", "c:VPWR", "g:dyn:XPRED_P", "c:out_b"]
     b0 = len(n) - 7
     idx.update({"outbp": b0, "FOOT": b0 + 1, "vg": b0 + 2, "FB": b0 + 3, "hn2": b0 + 4,
                 "PRED": b0 + 5, "outb": b0 + 6})
@@ -168,8 +239,14 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
     (nfet_01v8: no lvtn; the same plan, so the same footprint as the lvt cell)."""
     if tree not in ("A", "AB") or form not in ("m", "k") or vt not in ("lvt", "svt"):
         raise ValueError(f"lsdl: bad tree {tree!r}, form {form!r} or vt {vt!r}")
-    tw = 0.64 if tree == "A" else 0.84
-    nt, pt, ix = _plan([(ch, tw) for ch in tree], form)
+    p = PLANS[name]
+    evals = [f"XEVAL_{ch}" for ch in tree]
+    model = NFET_LVT if vt == "lvt" else NFET
+    bad = [d for d in evals if d not in p or p[d].model != model]
+    if bad or {r.name for r in p if r.name.startswith("XEVAL_")} != set(evals):
+        raise ValueError(f"{name}: tree {tree!r} {vt} needs devices {evals} ({model}) in the plan")
+    tw = p.width(*evals)
+    nt, pt, ix = _plan(tree, form)
 
     # contact-to-gate gaps that must be CG (an li1 stub or a stretched
     # contact strip passes beside the pad); all others are CG_MIN
@@ -201,7 +278,7 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
                 shift = D.snap(shift + max(0.0, need))
                 col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
 
-    b = _P(name, sites, nt, pt, wn=0.64, wp=1.08, cg=CG_MIN)
+    b = _P(name, sites, nt, pt, cg=CG_MIN, plan=p)
     cols = b.cols
     c = b.c
     xc = b.col_center

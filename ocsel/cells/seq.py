@@ -17,6 +17,7 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..devices import NFET, PFET, L, plan, plans
 from ..family import CLOCK, IN, OUT, SEQ, Family, cell
 from ..stack import CG_LI, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
@@ -26,19 +27,51 @@ GG = gate_gap(2)                  # gate to gate: two poly pads side by side + p
 P_HALF_Y = 2.115                  # layout choice: centre of the p-half gate contacts
 PIN_CLEAR = 0.12                  # layout choice: D/Q pins stop this far below their n strip's li1 top
 NPC_SPLIT_OVH = 0.2               # layout choice: the raised npc region past the outer split gates
-NPLAN = ("c:clkn g:CLK c:VGND g:clkn c:clkp x "
-         "c:D g:clkn c:m1 g:clkp - g:m2 c:VGND g:m1 c:m2 g:clkp c:s1 g:clkn - g:s2 c:VGND g:s1 c:s2 x "
-         "c:VGND g:s1:0.65 c:Q")
-PPLAN = ("c:clkn g:CLK:0.64 c:VPWR g:clkn:0.64 c:clkp x "
-         "c:D g:clkp c:m1 g:clkn - g:m2 c:VPWR g:m1 c:m2 g:clkn c:s1 g:clkp - g:s2 c:VPWR g:s1 c:s2 x "
-         "c:VPWR g:s1:1.0 c:Q")
+PLANS = plans(
+    plan("ocsel__dfxtp_1",
+         # name      model  W     L  d       g       s       b
+         # clock buffering: clkn = !CLK, clkp = CLK
+         ("XCKN_N",  NFET,  0.42, L, "clkn", "CLK",  "VGND", "VNB"),
+         ("XCKN_P",  PFET,  0.64, L, "clkn", "CLK",  "VPWR", "VPB"),
+         ("XCKP_N",  NFET,  0.42, L, "clkp", "clkn", "VGND", "VNB"),
+         ("XCKP_P",  PFET,  0.64, L, "clkp", "clkn", "VPWR", "VPB"),
+         # master: input transmission gate, forward inverter, clocked keeper
+         ("XMTG_N",  NFET,  0.42, L, "m1",   "clkn", "D",    "VNB"),
+         ("XMTG_P",  PFET,  0.42, L, "m1",   "clkp", "D",    "VPB"),
+         ("XMINV_N", NFET,  0.42, L, "m2",   "m1",   "VGND", "VNB"),
+         ("XMINV_P", PFET,  0.42, L, "m2",   "m1",   "VPWR", "VPB"),
+         ("XMFB_N1", NFET,  0.42, L, "mfn",  "m2",   "VGND", "VNB"),
+         ("XMFB_N2", NFET,  0.42, L, "m1",   "clkp", "mfn",  "VNB"),
+         ("XMFB_P1", PFET,  0.42, L, "mfp",  "m2",   "VPWR", "VPB"),
+         ("XMFB_P2", PFET,  0.42, L, "m1",   "clkn", "mfp",  "VPB"),
+         # slave: transmission gate, forward inverter, clocked keeper
+         ("XSTG_N",  NFET,  0.42, L, "s1",   "clkp", "m2",   "VNB"),
+         ("XSTG_P",  PFET,  0.42, L, "s1",   "clkn", "m2",   "VPB"),
+         ("XSINV_N", NFET,  0.42, L, "s2",   "s1",   "VGND", "VNB"),
+         ("XSINV_P", PFET,  0.42, L, "s2",   "s1",   "VPWR", "VPB"),
+         ("XSFB_N1", NFET,  0.42, L, "sfn",  "s2",   "VGND", "VNB"),
+         ("XSFB_N2", NFET,  0.42, L, "s1",   "clkn", "sfn",  "VNB"),
+         ("XSFB_P1", PFET,  0.42, L, "sfp",  "s2",   "VPWR", "VPB"),
+         ("XSFB_P2", PFET,  0.42, L, "s1",   "clkp", "sfp",  "VPB"),
+         # output driver Q = !s1
+         ("XQ_N",    NFET,  0.65, L, "Q",    "s1",   "VGND", "VNB"),
+         ("XQ_P",    PFET,  1.00, L, "Q",    "s1",   "VPWR", "VPB")),
+)
+NPLAN = ("c:clkn g:CLK:XCKN_N c:VGND g:clkn:XCKP_N c:clkp x "
+         "c:D g:clkn:XMTG_N c:m1 g:clkp:XMFB_N2 - g:m2:XMFB_N1 c:VGND g:m1:XMINV_N c:m2 "
+         "g:clkp:XSTG_N c:s1 g:clkn:XSFB_N2 - g:s2:XSFB_N1 c:VGND g:s1:XSINV_N c:s2 x "
+         "c:VGND g:s1:XQ_N c:Q")
+PPLAN = ("c:clkn g:CLK:XCKN_P c:VPWR g:clkn:XCKP_P c:clkp x "
+         "c:D g:clkp:XMTG_P c:m1 g:clkn:XMFB_P2 - g:m2:XMFB_P1 c:VPWR g:m1:XMINV_P c:m2 "
+         "g:clkn:XSTG_P c:s1 g:clkp:XSFB_P2 - g:s2:XSFB_P1 c:VPWR g:s1:XSINV_P c:s2 x "
+         "c:VPWR g:s1:XQ_P c:Q")
 # met1 tracks (row.track(k, "met1")) of the horizontal nets
 TRACK = {"m2": 1, "s2": 1, "clkn_lo": 2, "clkp_lo": 3, "m1": 4, "s1": 4,
          "clkp_hi": 5, "clkn_hi": 6}
 
 
 def dff(name: str, sites: int) -> gf.Component:
-    b = Builder(name, sites, NPLAN, PPLAN, wn=0.42, wp=0.42, cg=CG, gg=GG)
+    b = Builder(name, sites, NPLAN, PPLAN, cg=CG, gg=GG, plan=PLANS[name])
     cols = b.cols
     ty = {k: row.track(v, "met1") for k, v in TRACK.items()}
     hits: dict[str, list[float]] = {}
