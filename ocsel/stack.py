@@ -95,10 +95,108 @@ def _parse(tok: str, is_gate: bool):
     raise ValueError(f"bad slot token {tok!r}")
 
 
+class Uniform:
+    """Strip policy (the default): every gate of a diffusion island has the
+    island's width; one diffusion rectangle per island, contact columns over
+    its full height."""
+
+    def island_width(self, b: "Builder", s: str, i0: int, i1: int) -> float:
+        ws = {getattr(c, s)[2] or b.wdef[s] for c in b.cols[i0:i1 + 1] if c.kind == "gate"}
+        if not ws:
+            raise ValueError(f"{b.name}: {s} island without a gate")
+        if len(ws) != 1:
+            raise ValueError(f"{b.name}: gates of one {s} island differ in width {ws}")
+        return ws.pop()
+
+    def gate_width(self, b: "Builder", s: str, i: int) -> float:
+        return b.island_of(s, i)[2]
+
+    def draw(self, b: "Builder") -> None:
+        for s in ("n", "p"):
+            for x0, x1, w, i0, i1 in b.islands[s]:
+                y0, y1 = b.yspan(s, w)
+                D.rect(b.c, LAYER.diff, x0, y0, x1, y1)
+                for i in range(i0, i1 + 1, 2):
+                    if getattr(b.cols[i], s)[0] == "c":
+                        b.contact_column(s, i, y0, y1)
+
+
+class Stepped(Uniform):
+    """Strip policy for islands whose gates differ in width (the LSDL latches):
+    each gate keeps its own width (explicit on every gate); the diffusion
+    changes height at a contact column (the taller device's diffusion stops
+    poly.7 past its gate; the contact holds licons in the shorter height) or in
+    a series node (the step sits poly.7 in front of the taller gate).  The
+    island's nominal width (Builder.islands) is its widest gate."""
+
+    def island_width(self, b: "Builder", s: str, i0: int, i1: int) -> float:
+        ws = [getattr(c, s)[2] for c in b.cols[i0:i1 + 1] if c.kind == "gate"]
+        if not ws or None in ws:
+            raise ValueError(f"{b.name}: {s} island needs explicit gate widths")
+        return max(ws)
+
+    def gate_width(self, b: "Builder", s: str, i: int) -> float:
+        return getattr(b.cols[i], s)[2]
+
+    def slot_width(self, b: "Builder", s: str, i: int, i0: int, i1: int) -> float:
+        """Height of the contact at slot i: the shorter gate beside it in its island."""
+        return min(self.gate_width(b, s, j) for j in (i - 1, i + 1)
+                   if i0 <= j <= i1 and b.cols[j].kind == "gate")
+
+    def draw(self, b: "Builder") -> None:
+        E = R.DIFF_ENC_LICON
+        cols = b.cols
+        for s in ("n", "p"):
+            for _, _, _, i0, i1 in b.islands[s]:
+                for g in range(i0 + 1, i1, 2):
+                    w = self.gate_width(b, s, g)
+                    y0, y1 = b.yspan(s, w)
+                    bounds = []
+                    for j, side in ((g - 1, 0), (g + 1, 1)):
+                        col = cols[j]
+                        o = j - 1 if side == 0 else j + 1
+                        wo = self.gate_width(b, s, o) if i0 <= o <= i1 else None
+                        gx = cols[g].x0 if side == 0 else cols[g].x1
+                        sg = -1 if side == 0 else 1
+                        if wo is not None and wo < w:
+                            # taller than the device beyond the slot: the
+                            # step sits poly.7 past this gate (a contact
+                            # there holds licons only in the lower height)
+                            bounds.append(D.snap(gx + sg * R.DIFF_EXT_GATE))
+                        elif getattr(col, s)[0] == "c":
+                            bounds.append(col.x0 - E if side == 0 else col.x1 + E)
+                        else:   # series node, shorter device: run on under the other gate
+                            bounds.append(cols[o].x1 if side == 0 else cols[o].x0)
+                    D.rect(b.c, LAYER.diff, bounds[0], y0, bounds[1], y1)
+                for i in range(i0, i1 + 1, 2):
+                    if getattr(cols[i], s)[0] == "c":
+                        b.contact_column(s, i, *b.yspan(s, self.slot_width(b, s, i, i0, i1)))
+
+
+UNIFORM, STEPPED = Uniform(), Stepped()
+
+
 class Builder:
+    """Draws a cell from its column plan in named steps: parse the columns and
+    bind them to the device plan, place them (x), find the diffusion islands,
+    draw the strips (diffusion, contacts) and the poly; the generator then
+    wires (gate_contact, to_rail, join, li, mcon, met1), pins, and calls
+    finish (poly, npc).
+
+    Public extension points, none of which needs a subclass:
+      cg, gg      least contact-to-gate and gate-to-gate gaps everywhere
+      cg_at       {slot index: gap}: a wider contact-to-gate gap on both sides of a slot
+      min_gap     {(j, i): gap}: column i starts at least `gap` after column j ends
+                  (j < i; e.g. two gate pads side by side across a slot, lvtn.3b)
+      strips      strip policy: UNIFORM (default) or STEPPED (islands whose gates
+                  differ in width), or any object with island_width, gate_width, draw
+      plan        the cell's device plan (ocsel/devices.py)
+    """
+
     def __init__(self, name: str, sites: int, n: str, p: str, wn: float | None = None,
                  wp: float | None = None, x_start: float | None = None, cg: float = R.LICON_S_GATE,
-                 gg: float = R.POLY_S, cg_at: dict | None = None, plan=None):
+                 gg: float = R.POLY_S, cg_at: dict | None = None, plan=None,
+                 min_gap: dict | None = None, strips: Uniform = UNIFORM):
         self.c = frame(name, sites)
         self.name, self.w = name, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
@@ -116,13 +214,18 @@ class Builder:
         # cg_at: {slot column index: gap}, a wider contact-to-gate gap on both
         # sides of only those slots (e.g. a drain join crossing the gap)
         self.cg_at = dict(cg_at or {})
+        self.min_gap = dict(min_gap or {})
+        for (j, i) in self.min_gap:
+            if not 0 <= j < i < len(self.cols):
+                raise ValueError(f"{name}: min_gap ({j}, {i}) is not a pair of columns left to right")
+        self.strips = strips
         self._place(row.DIFF_EDGE + R.DIFF_ENC_LICON if x_start is None else x_start)
         if self.cols[-1].x1 + R.DIFF_ENC_LICON > self.w - row.DIFF_EDGE + 1e-9:
             raise ValueError(f"{name}: columns need {self.cols[-1].x1 + R.DIFF_ENC_LICON + row.DIFF_EDGE:.3f} um,"
                              f" the cell has {self.w}")
         self.islands = {"n": self._islands("n"), "p": self._islands("p")}
         self.licon_span = {}
-        self._draw_strips()
+        self.strips.draw(self)
         self._draw_poly()
         self.pads = []
 
@@ -205,7 +308,10 @@ class Builder:
                     if brk or (prev.kind == "gate" and prev.n[0] == prev.p[0] == "G"):
                         sp = R.DIFF_ENC_LICON + R.DIFF_S / 2           # plain diffusion break
                     gap = max(gap, sp)
-                x = D.snap(round((prev.x1 + gap) / R.GRID + 0.4999) * R.GRID)
+                x = _up(prev.x1 + gap)
+                for (j, i), g in self.min_gap.items():
+                    if i == idx:
+                        x = max(x, _up(self.cols[j].x1 + g))
             col.x0, col.x1 = x, D.snap(x + width)
             prev = col
 
@@ -230,12 +336,8 @@ class Builder:
         c0, c1 = self.cols[i0], self.cols[i1]
         if getattr(c1, s)[0] != "c":
             raise ValueError(f"{self.name}: {s} diffusion must end on a contact")
-        ws = {getattr(c, s)[2] or self.wdef[s] for c in self.cols[i0:i1 + 1] if c.kind == "gate"}
-        if not ws:
-            raise ValueError(f"{self.name}: {s} island without a gate")
-        if len(ws) != 1:
-            raise ValueError(f"{self.name}: gates of one {s} island differ in width {ws}")
-        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), ws.pop(), i0, i1)
+        w = self.strips.island_width(self, s, i0, i1)
+        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), w, i0, i1)
 
     def yspan(self, s: str, w: float):
         if s == "n":
@@ -255,16 +357,6 @@ class Builder:
         return None
 
     # ---- drawing ---------------------------------------------------------
-    def _draw_strips(self) -> None:
-        c = self.c
-        for s in ("n", "p"):
-            for x0, x1, w, i0, i1 in self.islands[s]:
-                y0, y1 = self.yspan(s, w)
-                D.rect(c, LAYER.diff, x0, y0, x1, y1)
-                for i in range(i0, i1 + 1, 2):
-                    if getattr(self.cols[i], s)[0] == "c":
-                        self.contact_column(s, i, y0, y1)
-
     def contact_column(self, s: str, i: int, y0: float, y1: float) -> None:
         """Licons and their li1 in contact column i of strip s over diffusion
         y0..y1; a column that asks for K licons gets them at the rail end only."""
@@ -286,7 +378,7 @@ class Builder:
         isl = self.island_of(s, i)
         if getattr(self.cols[i], s)[0] != "g" or isl is None:
             return None
-        return self.yspan(s, isl[2])
+        return self.yspan(s, self.strips.gate_width(self, s, i))
 
     def _draw_poly(self) -> None:
         self.poly = {}
@@ -406,11 +498,26 @@ class Builder:
         D.pin(self.c, name, "li1", *rect)
 
     def finish(self, npc_extra=()) -> gf.Component:
+        """Poly lines, then npc: one band across the cell around the gate
+        contacts, and the extra regions `npc_extra` (x0, y0, x1, y1).  A region
+        that starts at the band's bottom rises above it (split gates, raised
+        contacts); raised regions closer than npc.2 are bridged at the lower
+        height.  A region below the band (a contact low in the gap) is drawn
+        on its own and its contacts stay out of the band."""
         for (i, half), (y0, y1) in self.poly.items():
             col = self.cols[i]
             D.rect(self.c, LAYER.poly, col.x0, y0, col.x1, y1)
-        if self.pads:
-            ys = [y for _, y in self.pads]
+        low = [r for r in npc_extra if r[1] < row.NPC_Y0]
+        up = [r for r in npc_extra if r[1] >= row.NPC_Y0]
+        s = sorted(up)
+        for a, c in zip(s, s[1:]):
+            if 0 < c[0] - a[2] < R.NPC_S:
+                up.append((a[2], row.NPC_Y0, c[0], min(a[3], c[3])))
+        pads = [(x, y) for x, y in self.pads
+                if not any(r[1] <= y and y + R.LICON <= r[3] and r[0] <= x and x + R.LICON <= r[2]
+                           for r in low)]
+        if pads:
+            ys = [y for _, y in pads]
             e = R.NPC_ENC_PLICON
             # one band across the whole cell: abutting cells' bands merge
             # instead of facing each other closer than npc.2 (docs/template.md)
@@ -418,12 +525,19 @@ class Builder:
             y1 = max(row.NPC_Y1, max(ys) + R.LICON + e)
             if y1 > row.NPC_Y1 + 1e-9 and y1 - row.NPC_Y1 < R.NPC_W - 1e-9:
                 raise ValueError(f"{self.name}: npc band top {y1} makes a step under npc.1 width")
-            if npc_extra:   # taller npc only where the cell asks (e.g. split gates)
+            if up:   # taller npc only where the cell asks (e.g. split gates)
                 y1 = row.NPC_Y1
-                for r in npc_extra:
+                for r in up:
                     D.rect(self.c, LAYER.npc, *r)
             D.rect(self.c, LAYER.npc, 0, y0, self.w, y1)
+        for r in low:
+            D.rect(self.c, LAYER.npc, *r)
         return self.c
+
+
+def _up(x: float) -> float:
+    """x rounded up to the grid (a hair below a grid point counts as on it)."""
+    return D.snap(round(x / R.GRID + 0.4999) * R.GRID)
 
 
 def track_x(k: int) -> float:

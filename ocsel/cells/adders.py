@@ -414,7 +414,7 @@ def cmp42(name: str, sites: int) -> gf.Component:
 # contact row (the two A gates share one pad through a poly bar), and three
 # straight met1 runs on the row's tracks: n1 on track 5 (y 2.035), COUT and B
 # on track 4 (y 1.665), n2 on track 3 (y 1.295).  Some gaps are widened
-# (EXTRA) so that every riser clears the pads beside it by li.3.
+# (HA_GAPS) so that every riser clears the pads beside it by li.3.
 
 HA_PLAN = plan(
     "ocsel__ha_1",
@@ -442,21 +442,18 @@ HA_N = ("c:VGND g:n1:XMN_SUM_N c:SUM g:COUT:XMN_SUM_C c:VGND g:n2:XMN_COUT c:COU
         "c:n2 g:B:XMN_NAND_B - g:A:XMN_NAND_A c:VGND g:A:XMN_NOR_A c:n1 g:B:XMN_NOR_B c:VGND")
 HA_P = ("c:SUM:1 g:n1:XMP_SUM_N - g:COUT:XMP_SUM_C c:VPWR g:n2:XMP_COUT c:COUT x "
         "c:VPWR g:B:XMP_NAND_B c:n2 g:A:XMP_NAND_A c:VPWR g:A:XMP_NOR_A - g:B:XMP_NOR_B c:n1")
-# extra space (um) before column i, beyond the rule minimum
-EXTRA = {5: 0.205, 6: 0.125, 10: 0.125, 14: 0.125}
-
-
-class _Builder(Builder):
-    def _place(self, x: float) -> None:
-        super()._place(x)
-        shift = 0.0
-        for i, col in enumerate(self.cols):
-            shift += EXTRA.get(i, 0.0)
-            col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
+# widened gaps (Builder min_gap: column i starts at least gap after column j):
+# the COUT, n2 and n1 risers (columns 6, 10, 14) keep li.3 from the pads of the
+# gates before them (CG_LI), and the n2 gate keeps HA_N2_GAP from the rail
+# contact before it, clear of the COUT pad moved right to HA_PAD_X[3]
+HA_N2_GAP = 0.26        # layout choice (found by hand)
+HA_GAPS = {(4, 5): HA_N2_GAP, (5, 6): CG_LI, (9, 10): CG_LI, (13, 14): CG_LI}
+# pad x of the n1 and COUT gates (left island) and of the second B gate
+HA_PAD_X = {1: 0.35, 3: 1.06, 15: 4.28}   # layout choice (found by hand)
 
 
 def ha(name: str, sites: int) -> gf.Component:
-    b = _Builder(name, sites, HA_N, HA_P, plan=PLANS[name])
+    b = Builder(name, sites, HA_N, HA_P, plan=PLANS[name], min_gap=HA_GAPS)
     cols = b.cols
     for i, col in enumerate(cols):
         if col.kind == "slot":
@@ -504,15 +501,16 @@ def ha(name: str, sites: int) -> gf.Component:
     xj6 = b.col_center(6)
 
     # gate pads
-    pad_n1 = b.gate_contact(1, y, xc=0.35)
-    pad_c = b.gate_contact(3, y, xc=1.06)
+    pad_n1 = b.gate_contact(1, y, xc=HA_PAD_X[1])
+    pad_c = b.gate_contact(3, y, xc=HA_PAD_X[3])
     pad_n2 = b.gate_contact(5, y)
     pad_b1 = b.gate_contact(9, y)
-    pad_a = b.gate_contact(11, y, xc=b.col_center(12), li_dx=(0.0, D.snap(track_x(7) + li_w / 2 - b.col_center(12) - h)))
+    pad_a = b.gate_contact(11, y, xc=b.col_center(12), li_dx=(0, D.snap(track_x(7) + li_w / 2 - b.col_center(12) - h)))
     # full pad height: a thinner bar would leave 0.005 notches beside the pad
     ph = h + R.POLY_ENC_LICON_1D
     b.poly_bar([11, 13], D.snap(y - ph), D.snap(y + ph))
-    pad_b2 = b.gate_contact(15, y, xc=4.28, li_dx=(0.0, D.snap(track_x(9) + li_w / 2 - 4.28 - h)))
+    pad_b2 = b.gate_contact(15, y, xc=HA_PAD_X[15],
+                            li_dx=(0, D.snap(track_x(9) + li_w / 2 - HA_PAD_X[15] - h)))
     b.pin("A", pad_a)
     b.pin("B", pad_b2)
 

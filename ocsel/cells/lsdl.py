@@ -63,7 +63,7 @@ from ..devices import NFET, NFET_LVT, PFET, L, plan, plans
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
 import math
 
-from ..stack import CG_LI, PAD_HALF, Builder, gate_gap, track_x
+from ..stack import CG_LI, PAD_HALF, STEPPED, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
 CG = CG_LI                       # contact to gate: an li1 stub on the gate keeps li.3
@@ -149,62 +149,6 @@ Y_LOWPAD = 0.60                   # layout choice: the VGND-gate contact in the 
 A_BAR_DY = 0.02                   # layout choice: NAND pin A's bar keeps li.3 + this from B's pad
 
 
-class _B(Builder):
-    """Builder whose islands may hold gates of different widths."""
-
-    def _island(self, s, i0, i1):
-        c0, c1 = self.cols[i0], self.cols[i1]
-        if getattr(c1, s)[0] != "c":
-            raise ValueError(f"{self.name}: {s} diffusion must end on a contact")
-        ws = [getattr(c, s)[2] for c in self.cols[i0:i1 + 1] if c.kind == "gate"]
-        if not ws or None in ws:
-            raise ValueError(f"{self.name}: {s} island needs explicit gate widths")
-        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), max(ws), i0, i1)
-
-    def gw(self, s, i):
-        return getattr(self.cols[i], s)[2]
-
-    def gate_y(self, s, i):
-        isl = self.island_of(s, i)
-        if getattr(self.cols[i], s)[0] != "g" or isl is None:
-            return None
-        return self.yspan(s, self.gw(s, i))
-
-    def slot_w(self, s, i, i0, i1):
-        """Height of the contact at slot i: the shorter gate beside it in its island."""
-        ws = [self.gw(s, j) for j in (i - 1, i + 1) if i0 <= j <= i1 and self.cols[j].kind == "gate"]
-        return min(ws)
-
-    def _draw_strips(self) -> None:
-        c = self.c
-        E = R.DIFF_ENC_LICON
-        for s in ("n", "p"):
-            for x0, x1, _, i0, i1 in self.islands[s]:
-                for g in range(i0 + 1, i1, 2):
-                    w = self.gw(s, g)
-                    y0, y1 = self.yspan(s, w)
-                    bounds = []
-                    for j, side in ((g - 1, 0), (g + 1, 1)):
-                        col = self.cols[j]
-                        o = j - 1 if side == 0 else j + 1
-                        wo = self.gw(s, o) if i0 <= o <= i1 else None
-                        gx = self.cols[g].x0 if side == 0 else self.cols[g].x1
-                        sg = -1 if side == 0 else 1
-                        if wo is not None and wo < w:
-                            # taller than the device beyond the slot: the
-                            # step sits poly.7 past this gate (a contact
-                            # there holds licons only in the lower height)
-                            bounds.append(D.snap(gx + sg * R.DIFF_EXT_GATE))
-                        elif getattr(col, s)[0] == "c":
-                            bounds.append(col.x0 - E if side == 0 else col.x1 + E)
-                        else:   # series node, shorter device: run on under the other gate
-                            bounds.append(self.cols[o].x1 if side == 0 else self.cols[o].x0)
-                    D.rect(c, LAYER.diff, bounds[0], y0, bounds[1], y1)
-                for i in range(i0, i1 + 1, 2):
-                    if getattr(self.cols[i], s)[0] == "c":
-                        self.contact_column(s, i, *self.yspan(s, self.slot_w(s, i, i0, i1)))
-
-
 def _plan(tree: str, form: str):
     """Column tokens (n, p) and the index of named columns; every gate names
     its device of the cell's plan (PLANS), which gives its width."""
@@ -236,7 +180,18 @@ def _plan(tree: str, form: str):
 def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt") -> gf.Component:
     """tree: 'A' (one input) or 'AB' (two in series); form 'm' minder, 'k' keeper;
     vt: the tree's threshold flavour, 'lvt' (nfet_01v8_lvt, under lvtn) or 'svt'
-    (nfet_01v8: no lvtn; the same plan, so the same footprint as the lvt cell)."""
+    (nfet_01v8: no lvtn; the same plan, so the same footprint as the lvt cell).
+    The device sizes are the cell's plan (PLANS[name])."""
+    p = _check(name, tree, form, vt)
+    b, ix = _place(name, sites, p, tree, form)
+    pads = _wire(b, ix, tree, form)
+    _implants(b, ix, vt)
+    _pins(b, ix, tree, pads)
+    return b.finish(npc_extra=_npc(pads, form))
+
+
+def _check(name: str, tree: str, form: str, vt: str):
+    """Plan: the cell's device table, checked against the parameters."""
     if tree not in ("A", "AB") or form not in ("m", "k") or vt not in ("lvt", "svt"):
         raise ValueError(f"lsdl: bad tree {tree!r}, form {form!r} or vt {vt!r}")
     p = PLANS[name]
@@ -245,43 +200,38 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
     bad = [d for d in evals if d not in p or p[d].model != model]
     if bad or {r.name for r in p if r.name.startswith("XEVAL_")} != set(evals):
         raise ValueError(f"{name}: tree {tree!r} {vt} needs devices {evals} ({model}) in the plan")
-    tw = p.width(*evals)
-    nt, pt, ix = _plan(tree, form)
+    p.width(*evals)      # one tree width
+    return p
 
+
+def _place(name: str, sites: int, p, tree: str, form: str):
+    """Place: the columns with the least gaps the wiring needs (min_gap), on
+    islands whose gates differ in width (STEPPED)."""
+    nt, pt, ix = _plan(tree, form)
+    gaps = {}
     # contact-to-gate gaps that must be CG (an li1 stub or a stretched
     # contact strip passes beside the pad); all others are CG_MIN
     need_l = {2, ix["dynp"], ix["dynn"], ix["hn2"], ix["outb"]}      # slot's gap to its left gate
     need_r = {0, ix["dynn"], ix["vg"]}                                # slot's gap to its right gate
     if form == "k":
         need_r.add(ix["dynp"])     # the keeper's VBIAS stub rises beside the dyn contact
+    gaps.update({(i - 1, i): CG for i in need_l})
+    gaps.update({(i, i + 1): CG for i in need_r})
+    # the VBIAS pad (PAD_OVH past its gate) keeps poly.2 from the bias pair's
+    # other gate (keeper: both have a pad in the row)
+    gaps[(ix["VB"] - 2, ix["VB"])] = gate_gap(2 if form == "k" else 1)
+    for i in ix["tree"][1:]:       # series tree: two pads side by side
+        gaps[(i - 2, i)] = gate_gap(2)
+    gaps[(ix["FOOT"] - 2, ix["FOOT"])] = R.LVT_SD      # last tree gate to the foot: lvtn.3b
+    b = Builder(name, sites, nt, pt, cg=CG_MIN, plan=p, min_gap=gaps, strips=STEPPED)
+    return b, ix
 
-    class _P(_B):
-        def _place(self, x: float) -> None:
-            super()._place(x)
-            cols = self.cols
-            shift = 0.0
-            for i in range(1, len(cols)):
-                col, prev = cols[i], cols[i - 1]
-                x0 = col.x0 + shift
-                need = 0.0
-                if col.kind == "slot" and i in need_l or col.kind == "gate" and i - 1 in need_r:
-                    need = CG - (x0 - prev.x1)
-                if i == ix["VB"]:
-                    # the VBIAS pad (0.06 past its gate) keeps poly.2 from the
-                    # bias pair's other gate (keeper: both have a pad in the row)
-                    k = 2 if form == "k" else 1
-                    need = gate_gap(k) - (x0 - cols[i - 2].x1)
-                if i in ix["tree"][1:]:   # series tree: two pads side by side
-                    need = gate_gap(2) - (x0 - cols[i - 2].x1)
-                if i == ix["FOOT"]:       # lvtn.3b
-                    need = R.LVT_SD - (x0 - cols[i - 2].x1)
-                shift = D.snap(shift + max(0.0, need))
-                col.x0, col.x1 = D.snap(col.x0 + shift), D.snap(col.x1 + shift)
 
-    b = _P(name, sites, nt, pt, cg=CG_MIN, plan=p)
-    cols = b.cols
-    c = b.c
-    xc = b.col_center
+def _wire(b: Builder, ix: dict, tree: str, form: str) -> dict:
+    """Wire: rails, drain joins, gate contacts, the met1 runs, the VBIAS strip.
+    Returns the li1 pads of the contacts the later steps use."""
+    cols, c, xc = b.cols, b.c, b.col_center
+    tw = b.plan.width(*(f"XEVAL_{ch}" for ch in tree))
 
     def mcon(x, y):
         D.rect(c, LAYER.mcon, x - HALF_M, y - HALF_M, x + HALF_M, y + HALF_M)
@@ -315,7 +265,7 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
             if col.p[0] == "c" and col.p[1] == "VPWR":
                 b.to_rail("p", i)
     # drain joins: Q_N (left edge, the output pin), out_b (right edge)
-    jq = b.join(ix["Q_N"])
+    pads = {"jq": b.join(ix["Q_N"])}
     b.join(ix["outb"])
     yl = row.PAD_Y
 
@@ -328,25 +278,26 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
     dx = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON - (xc(ix["VB"]) + R.LICON / 2)
     dy = math.ceil(math.sqrt(max(0, R.PLICON_S_DIFF ** 2 - dx ** 2)) / R.GRID - 1e-9) * R.GRID
     yvb = max(yl, D.snap(b.yspan("n", tw)[1] + dy + R.LICON / 2))
-    pad_vb = b.gate_contact(ix["VB"], yvb)
+    pads["vb"] = pad_vb = b.gate_contact(ix["VB"], yvb)
     pad_fb = b.gate_contact(ix["FB"], yl)
     pad_pred = b.gate_contact(ix["PRED"], yl)
-    pad_foot = b.gate_contact(ix["FOOT"], Y_CLK)
+    pads["foot"] = b.gate_contact(ix["FOOT"], Y_CLK)
     # tree contacts: licon.14 from the tree's n diffusion (0.84 in the
     # NAND tree rises above the template row); the p strip breaks above
     ytree = max(yl, D.snap(b.yspan("n", tw)[1] + R.PLICON_S_DIFF + R.LICON / 2))
-    tree_pads = [b.gate_contact(i, ytree) for i in ix["tree"]]
+    pads["tree"] = [b.gate_contact(i, ytree) for i in ix["tree"]]
     if form == "m":
         # VGND gate: contact low in the n gap, centred between the n islands
         gx0 = cols[ix["BG"] - 1].x1 + R.DIFF_ENC_LICON
         gx1 = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON
         xg = D.snap(round((gx0 + gx1) / 2 / R.GRID) * R.GRID)
         if xg - R.LICON / 2 - gx0 < R.PLICON_S_DIFF - 1e-9 or gx1 - xg - R.LICON / 2 < R.PLICON_S_DIFF - 1e-9:
-            raise ValueError(f"{name}: no room for the VGND gate contact in the n gap")
+            raise ValueError(f"{b.name}: no room for the VGND gate contact in the n gap")
         pad_bg = b.gate_contact(ix["BG"], Y_LOWPAD, xc=xg)
         b.li(pad_bg[0], row.LI_RAIL_W / 2 - row.LI_RAIL_TIE, pad_bg[2], pad_bg[3])
     else:
         pad_bg = b.gate_contact(ix["BG"], yl)
+    pads["bg"] = pad_bg
 
     # hn: n drain of HDR and the FB_N/PRED_N node, met1 track 1
     hit("hn", xc(ix["HDR"] + 1), Y_HN)
@@ -385,15 +336,25 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
     m2 = (0, D.snap(Y_VB - R.M2_W / 2), b.w, D.snap(Y_VB + R.M2_W / 2))
     D.rect(c, LAYER.met2, *m2)
     D.pin(c, "VBIAS", "met2", *m2)
+    return pads
 
-    # lvtn over the tree gates only (lvtn.4b enclosure 0.18); none for svt
-    if vt == "lvt":
-        t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
-        ty0, ty1 = b.yspan("n", tw)
-        D.rect(c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
-               t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
 
-    # pins on li1 tracks
+def _implants(b: Builder, ix: dict, vt: str) -> None:
+    """Implants: lvtn over the tree gates only (lvtn.4b enclosure); none for svt."""
+    if vt != "lvt":
+        return
+    cols = b.cols
+    t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
+    ty0, ty1 = b.yspan("n", b.plan.width(*(getattr(cols[i], "n")[3] for i in ix["tree"])))
+    D.rect(b.c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
+           t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
+
+
+def _pins(b: Builder, ix: dict, tree: str, pads: dict) -> None:
+    """Pins on li1 tracks: Q_N on its join, the tree inputs on their pads,
+    CLK on the foot's contact (VBIAS is the met2 strip, drawn by _wire)."""
+    sites = round(b.w / row.SITE_W)
+
     def track_pin(net, r):
         """Widen li1 rect r to hold the li1 track nearest its centre."""
         xm = (r[0] + r[2]) / 2
@@ -403,8 +364,9 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         b.li(*q)
         b.pin(net, q)
 
+    yl, jq, tree_pads = row.PAD_Y, pads["jq"], pads["tree"]
     track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
-    D.rect(c, LAYER.li1_pin, *jq)
+    D.rect(b.c, LAYER.li1_pin, *jq)
     if len(tree) == 1:
         track_pin(tree[0], tree_pads[0])
     else:
@@ -418,42 +380,27 @@ def lsdl(name: str, sites: int, tree: str = "A", form: str = "m", vt: str = "lvt
         b.li(pa[0], pa[1], pa[2], bar[3])
         b.li(*bar)
         b.pin(tree[0], bar)
-    track_pin("CLK", pad_foot)
+    track_pin("CLK", pads["foot"])
 
-    # npc: the template band, taller over the clock contacts (and low around
-    # the VGND-gate contact)
+
+def _npc(pads: dict, form: str) -> list:
+    """npc regions beyond the template band: taller over the clock contact,
+    one raised region over the contacts above the template row, and (minder)
+    a low one around the VGND-gate contact (Builder.finish draws them)."""
     e = R.NPC_ENC_PLICON
-    extra = []
-    for pad in (pad_foot,):
-        extra.append((D.snap(pad[0] - e), row.NPC_Y0, D.snap(pad[2] + e),
-                      D.snap(Y_CLK + R.LICON / 2 + e)))
+    pad_foot, pad_vb, pad_bg = pads["foot"], pads["vb"], pads["bg"]
+    extra = [(D.snap(pad_foot[0] - e), row.NPC_Y0, D.snap(pad_foot[2] + e),
+              D.snap(Y_CLK + R.LICON / 2 + e))]
     # contacts above the template row (VBIAS, tree): one raised region over
     # all of them, so that no npc notch is left between them (npc.2)
-    hi = [p for p in tree_pads + [pad_vb] if p[3] - R.LI_ENC_LICON_1D + e > row.NPC_Y1]
+    hi = [p for p in pads["tree"] + [pad_vb] if p[3] - R.LI_ENC_LICON_1D + e > row.NPC_Y1]
     if hi:
         extra.append((D.snap(min(p[0] for p in hi) - e), row.NPC_Y0, D.snap(max(p[2] for p in hi) + e),
                       D.snap(max(p[3] for p in hi) - R.LI_ENC_LICON_1D + e)))
     if form == "m":
         extra.append((D.snap(pad_bg[0] - e), D.snap(Y_LOWPAD - R.LICON / 2 - e),
                       D.snap(pad_bg[2] + e), D.snap(Y_LOWPAD + R.LICON / 2 + e)))
-    return _finish(b, extra)
-
-
-def _finish(b, extra):
-    """Builder.finish with extra npc regions, but without its low-pad check.
-    Raised regions closer than npc.2 are bridged at the lower height."""
-    up = sorted(r for r in extra if r[1] >= row.NPC_Y0)
-    for a, c in zip(up, up[1:]):
-        if 0 < c[0] - a[2] < R.NPC_S:
-            extra = list(extra) + [(a[2], row.NPC_Y0, c[0], min(a[3], c[3]))]
-    pads = b.pads
-    b.pads = [(x, y) for x, y in pads if y > 1.0]
-    c = b.finish(npc_extra=[r for r in extra if r[1] >= row.NPC_Y0])
-    for r in extra:
-        if r[1] < row.NPC_Y0:
-            D.rect(c, LAYER.npc, *r)
-    return c
-
+    return extra
 
 
 # The LSDL latches' operating bias, one per form: VBIAS = VPWR - delta, the
@@ -461,7 +408,7 @@ def _finish(b, extra):
 # a block).  Every view and bench takes it from the cell (Cell.bias): the
 # sign-off sim, the Liberty (the cells' seq "bias"), the margin benches
 # (docs/lsdl.md, "Keeper order and the operating bias", says why these values).
-BIAS_DELTA = {"m": 0.5, "k": 0.7}
+BIAS_DELTA = {"m": 0.5, "k": 0.7}          # V below VPWR, not a length
 
 
 def _latch(name: str, sites: int, tree: str, form: str, vt: str = "lvt"):
