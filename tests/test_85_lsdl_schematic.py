@@ -1,7 +1,7 @@
 """LSDL latch schematics (issue 5 preparation, schematic only): the hand
 schematics cells/ocsel__lsdl*/ simulate correctly at tt, the minder responds to
-its bias, and a damaged schematic (minder bias gate left floating,
-tests/cases/lsdl/) fails that check.  The static hold bench is shown to fail on
+its bias, and a damaged schematic (minder bias gate left floating: the edit
+gate_open of tests/cases/lsdl/damages.toml) fails that check.  The static hold bench is shown to fail on
 a latch without a minder at the leaky corner and to pass with one.
 
 Needs ngspice and PDK_ROOT; about 10 s.
@@ -17,8 +17,7 @@ from ocsel.library import lsdl_bias
 from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_open.spice")
+from schematic_edits import damaged
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -77,9 +76,10 @@ def test_minder_response_good():
         assert ratio > 10, f"minder current ratio bias 0 / bias VDD at {r}: {ratio:.2f}"
 
 
-def test_minder_response_damaged_fails():
-    assert os.path.exists(DAMAGED)
-    for r, ratio in _ratio(DAMAGED).items():
+def test_minder_response_damaged_fails(tmp_path):
+    bad = damaged("gate_open", tmp_path)
+    assert "nc_gate" in open(bad).read()
+    for r, ratio in _ratio(bad).items():
         assert ratio < 2, f"damaged minder (gate open) still responds at {r}: ratio {ratio:.2f}"
 
 

@@ -1,7 +1,9 @@
 """LSDL margin benches (python -m ocsel.lsdl.margins): every pass/fail check
-passes on the hand schematic and fails on a damaged copy (tests/cases/lsdl/,
-each file says what was damaged), at one or two corners each; plus the CLI on
-an extracted-style netlist (other port order, generated node names, parasitics).
+passes on the hand schematic and fails on a damaged one (edits of the hand
+schematic declared in tests/cases/lsdl/damages.toml, each saying what was
+damaged, written into this module's tmp folder), at one or two corners each;
+plus the CLI on an extracted-style netlist (tests/cases/lsdl/, other port
+order, generated node names, parasitics).
 
 Schematic stand-ins only (no layout yet).  Needs ngspice and PDK_ROOT; each
 test well under a minute (about 2.5 min in all with 3 ngspice processes).
@@ -20,9 +22,12 @@ from ocsel.library import lsdl_bias, lsdl_cells
 from ocsel.lsdl import bench as b
 from ocsel.lsdl import margins as m
 
+from schematic_edits import damaged, declarations
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "lsdl")
 INVM, NAND, INVK = "ocsel__lsdlinvm_1", "ocsel__lsdlnand2m_1", "ocsel__lsdlinvk_1"
+_DAMAGED = {}     # "dir": this module's folder for the damaged netlists
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -33,14 +38,20 @@ def need_tools(tmp_path_factory):
         pytest.skip("PDK_ROOT holds no sky130A")
     old = b.WORK
     b.WORK = str(tmp_path_factory.mktemp("lsdl_work"))
+    _DAMAGED["dir"] = str(tmp_path_factory.mktemp("lsdl_damaged"))
     yield
     b.WORK = old
 
 
 def case(cell, name):
-    p = os.path.join(CASES, f"{cell}.{name}.spice")
-    assert os.path.exists(p), p
-    return p
+    """The damaged netlist `name` of `cell` (declared in damages.toml, written
+    into this module's folder), or the stored extracted-style netlist."""
+    if name == "extracted_style":
+        p = os.path.join(CASES, f"{cell}.{name}.spice")
+        assert os.path.exists(p), p
+        return p
+    assert declarations()[name]["cell"] == cell, (cell, name)
+    return damaged(name, _DAMAGED["dir"])
 
 
 def bench(name, cell, path=None, dyn="dyn", **cfg):

@@ -29,6 +29,7 @@ import pytest
 from ocsel.library import lsdl_cells
 
 from conftest import input_env, scale_tables
+from schematic_edits import damaged, declarations
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
@@ -345,6 +346,18 @@ def ok_path(out, inst, pin):
 # damaged netlists: characterization fails with a clear error
 
 @pytest.fixture(scope="module")
+def case(tmp_path_factory):
+    """The damaged netlist `name` of `cell` (tests/cases/lsdl/damages.toml),
+    written into this module's own folder."""
+    d = tmp_path_factory.mktemp("lsdl_damaged")
+
+    def make(cell, name):
+        assert declarations()[name]["cell"] == cell, (cell, name)
+        return Path(damaged(name, d))
+    return make
+
+
+@pytest.fixture(scope="module")
 def plan():
     need_tool("ngspice")
     from ocsel import spice
@@ -359,23 +372,23 @@ def plan():
     return make
 
 
-def test_damaged_netlists_fail(plan):
+def test_damaged_netlists_fail(plan, case):
     from ocsel.char import charz, seq
     cell = CELLS[0]
     good = plan(cell, schematic(cell))
     r = good.arc_job(charz.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t88_good").run()
     assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
-    for case, q in (("no_tree", 0), ("no_header", 1)):
-        bad = plan(cell, CASES / f"{cell}.{case}.spice")
+    for name, q in (("no_tree", 0), ("no_header", 1)):
+        bad = plan(cell, case(cell, name))
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
                                                rf"(towards|\(want) {q}.*does not capture "
                                                r"next_state"):
-            bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{case}").run()
+            bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{name}").run()
     # the minder bias gate left open (the case of test_85): VBIAS draws no charge
     bc = seq.BiasCapJob(good.bench, good.info, "Q_N", good.loads["Q_N"][0],
                         good._dir("t88_bias_good")).run()
     assert bc["VBIAS"]["rise"] > seq.BIAS_CAP_MIN and bc["VBIAS"]["fall"] > seq.BIAS_CAP_MIN
-    bad = plan(cell, CASES / f"{cell}.gate_open.spice")
+    bad = plan(cell, case(cell, "gate_open"))
     with pytest.raises(RuntimeError, match="VBIAS draws almost no charge"):
         seq.BiasCapJob(bad.bench, bad.info, "Q_N", bad.loads["Q_N"][0],
                        bad._dir("t88_bias_open")).run()
@@ -391,9 +404,9 @@ def test_hold_falling_probe(plan):
     assert not job.probe_one("hold_falling", -0.3)     # ... 0.3 ns before: Q_N upset
 
 
-def test_slow_recovery_is_not_settled(plan):
+def test_slow_recovery_is_not_settled(plan, case):
     """The window-settling check on a node that recovers slowly: the keeper in its
-    first order (switched device at dyn, tests/cases/lsdl/...keeper_at_dyn) with
+    first order (switched device at dyn: keeper_at_dyn in tests/cases/lsdl/damages.toml) with
     VBIAS at VPWR - 0.4 V dips dyn at a capture of 0 and recovers over tens of ns,
     so the default 1 ns CLK->Q windows are refused; the cell as drawn now
     (switched device at VPWR, the library's bias) settles in the same windows
@@ -414,7 +427,7 @@ def test_slow_recovery_is_not_settled(plan):
     section, temp, vdd = spice.CORNERS[CORNER]
     work = str(REPO / "build" / "char" / "test88" / "damaged")
     bad = seq.SeqPlan(cell, weak, None, spice.flatten_models(section, work), section, temp, vdd, work,
-                      netlist=str(CASES / f"{cell}.keeper_at_dyn.spice"))
+                      netlist=str(case(cell, "keeper_at_dyn")))
     with pytest.raises(NotSettled, match="window H .*has not settled"):
         bad.arc_job(charz.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t88_keeper_at_dyn_1ns").run()
 
@@ -472,10 +485,10 @@ def test_domino_negative_delay_rule(tmp_path):
     d = r[0]["arc"]
     r_ns = charz.SLEW_INDEX[6] * seq.RAMP_PER_SLEW
     assert -r_ns / 2 < min(d["rise"]["delay"], d["fall"]["delay"]), d
-    for case, q in (("no_tree", 0), ("no_header", 1)):
+    for name, q in (("no_tree", 0), ("no_header", 1)):
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
                                                rf"(towards|\(want) {q}.*does not capture "):
-            job(CASES / f"{cell}.{case}.spice", f"t88_ff_{case}").run()
+            job(damaged(name, tmp_path), f"t88_ff_{name}").run()
     # damaged measurement: Q_N not at its old value where the CLK ramp of window C begins
     out = seen["out"]
     m = re.search(r"^\s*(m0c_vst\s*=\s*)(\S+)", out, re.M)

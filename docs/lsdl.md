@@ -164,7 +164,7 @@ worst corner leaky_warm; the dyn minimum is from 10 ns after the edge (the limit
 
 | keeper netlist | D = 0.4 | 0.5 | 0.6 | 0.7 |
 |---|---|---|---|---|
-| schematic, first order (`tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice`) | FAIL, dyn back after 1.01 us | | FAIL, 57.3 ns | |
+| schematic, first order (`keeper_at_dyn` in `tests/cases/lsdl/damages.toml`) | FAIL, dyn back after 1.01 us | | FAIL, 57.3 ns | |
 | schematic, switched device at VPWR | FAIL, 398 ns | FAIL, 92.1 ns | FAIL, 22.9 ns | pass, 1.978 V |
 | extracted, first order (reports/lsdl_latch.md at 8e97313) | FAIL, 846 ns | | | |
 | extracted, switched device at VPWR | FAIL, 145 ns | FAIL, 33 ns | pass, 1.817 V | **pass, 1.969 V** |

@@ -32,7 +32,7 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
 ## What is measured (as for the flip-flop unless said)
 
 - **CLK->Q_N** `rising_edge`, `non_unate`, 7x7 (CLK slew x load). Each data pin in turn switches while the other pins are held at their non-controlling value (1 for the AND tree). The table is the worst case over the pins. Data edges fall in the CLK low phase.
-  - **Negative delays are allowed for these cells.** With a slow CLK ramp (2.5 ns at the 1.5 ns slew point) the foot turns on near the n-FET threshold, well before CLK reaches 50 %, so Q_N may cross 50 % before CLK does. Liberty allows negative delays. What a domino cell must still satisfy: Q_N is at its old value (within 10 % of VDD) where the CLK ramp begins, it crosses 50 % only after that (the crossing is searched from there), and it ends on the right side of 50 % and settled. A wrong capture still stops the run: at ff_n40C and the slowest CLK slew, the damaged netlists `no_tree` and `no_header` (`tests/cases/lsdl/`) fail with "never crossed / wrong side of 50 % ... does not capture next_state", and a Q_N away from its old value at the ramp start gives "Q moved before the clock edge" (`tests/test_88`, `test_domino_negative_delay_rule`). The flip-flop keeps its check (delay <= 0 is an error).
+  - **Negative delays are allowed for these cells.** With a slow CLK ramp (2.5 ns at the 1.5 ns slew point) the foot turns on near the n-FET threshold, well before CLK reaches 50 %, so Q_N may cross 50 % before CLK does. Liberty allows negative delays. What a domino cell must still satisfy: Q_N is at its old value (within 10 % of VDD) where the CLK ramp begins, it crosses 50 % only after that (the crossing is searched from there), and it ends on the right side of 50 % and settled. A wrong capture still stops the run: at ff_n40C and the slowest CLK slew, the damaged netlists `no_tree` and `no_header` (`tests/cases/lsdl/damages.toml`) fail with "never crossed / wrong side of 50 % ... does not capture next_state", and a Q_N away from its old value at the ramp start gives "Q moved before the clock edge" (`tests/test_88`, `test_domino_negative_delay_rule`). The flip-flop keeps its check (delay <= 0 is an error).
   - **Window length.** When a window has not settled, the job is rerun with its windows doubled (the Q windows and, for these cells, the windows of edges that do not switch Q), up to two times; `DOMINO_SETTLE_MAX_NS` = 120 ns bounds the Q windows. A cell that still has not settled stops with an error naming the cell and the corner, and `--keep-going` leaves that cell out of that corner's file.
 - **setup_rising**: rise and fall tables for every data pin, 3x3, found by bisection. A probe passes when Q_N gets the captured value within 110 % of the reference CLK->Q_N and holds it.
 - **Hold (domino treatment).** During CLK high the dynamic node can only fall, so the two input directions are different:
@@ -56,9 +56,9 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
 - **VBIAS** (`BiasCapJob`): `direction input`, no timing, no clock attribute.
   - Capacitance = |charge of the bias source| / 0.1 V, over a 0.1 V step up and back (ramp of slew index 2, 1 ns window). It is measured in three states (CLK high after evaluating 0, CLK low holding, CLK high after evaluating 1); rise and fall are the worst state.
   - Each window must settle (less than 1 % of the charge in its last 10 %).
-  - A bias pin that draws less than 0.05 fF is an error (the bias gate is not connected). `tests/cases/lsdl/ocsel__lsdlinvm_1.gate_open.spice` shows this.
+  - A bias pin that draws less than 0.05 fF is an error (the bias gate is not connected). The damaged netlist `gate_open` (`tests/cases/lsdl/damages.toml`) shows this.
   - This small-signal capacitance is what a bias generator drives. The charge that switching internal nodes couple into VBIAS each cycle is not in the Liberty.
-- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell in its first form (below) with 1 ns windows failed this check (`tests/test_88`, `test_slow_recovery_is_not_settled`, on `tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice` at VPWR - 0.4 V); the cell as drawn now passes it.
+- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell in its first form (below) with 1 ns windows failed this check (`tests/test_88`, `test_slow_recovery_is_not_settled`, on `keeper_at_dyn` of `tests/cases/lsdl/damages.toml` at VPWR - 0.4 V); the cell as drawn now passes it.
 
 ## Limits and findings
 

@@ -102,7 +102,7 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
    Min width = the shortest tested width from which on every longer tested width gives Q_N right in every cycle
    (`<=` if the shortest tested width passed). Limit: both <= 0.5 ns (half the 1 ns phase of the 2 ns clock).
 
-## Shown to fail (tests/test_87_lsdl_margins.py, inputs in tests/cases/lsdl/)
+## Shown to fail (tests/test_87_lsdl_margins.py, inputs declared as edits of the hand schematics in tests/cases/lsdl/damages.toml)
 
 | check | damaged input | result |
 |---|---|---|
@@ -115,7 +115,7 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
 | keeper | 1 MOhm bridge dyn-VGND (`bridge`) | margin < 10 |
 | pulse | only 40/50 ps widths tested; precharge at L 2 (`weak_precharge`) | no passing width / min clock-low > 0.5 ns |
 
-The CLI is also tested on `ocsel__lsdlinvm_1.extracted_style.spice` (Magic-like port order, generated node names, dyn split by a
+The CLI is also tested on `tests/cases/lsdl/ocsel__lsdlinvm_1.extracted_style.spice` (Magic-like port order, generated node names, dyn split by a
 wire resistor, parasitic C, closing `.end`) with `--node dyn=a_112_47#`.
 
 ## Hooks for the planted faults (issue bench 8)
