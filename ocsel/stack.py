@@ -55,6 +55,7 @@ def gate_gap(pads: int) -> float:
     pad towards the other: poly.2 between the pads (or pad and gate)."""
     return R.POLY_S + pads * PAD_OVH
 
+
 # spacing (um) from the end of one feature to the start of the next, per strip
 _SP = {
     ("c", "g"): R.LICON_S_GATE, ("g", "c"): R.LICON_S_GATE,

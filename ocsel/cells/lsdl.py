@@ -49,20 +49,26 @@ else CG_MIN (0.08: two pads across a contact keep poly.2).  met1: hn 0.555
 strip), CLK 2.035 (track 5), out_b 2.775 (track 7).  Diffusion of one island
 may change width at a contact column (the taller device's diffusion stops
 poly.7 past its gate; the contact holds licons in the shorter height) or in
-a series node (the step sits poly.7 in front of the taller gate).
+a series node (the step sits poly.7 in front of the taller gate): the
+Builder's STEPPED strip policy.
+
+Device sizes: PLANS (one table per cell, ocsel/devices.py).  The generator
+is five steps on a plain Builder: _check (the plan against the parameters),
+_place (columns, min_gap, STEPPED), _wire, _implants, _pins; Builder.finish
+draws the npc regions of _npc.
 
 Widths: lsdlinvm_1 11 sites, lsdlnand2m_1 12, lsdlinvk_1 12
 (docs/lsdl_layout.md says what binds each).
 """
 from __future__ import annotations
 
+import math
+
 import gdsfactory as gf
 
 from .. import draw as D
 from ..devices import NFET, NFET_LVT, PFET, L, plan, plans
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
-import math
-
 from ..stack import CG_LI, PAD_HALF, STEPPED, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
