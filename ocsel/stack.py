@@ -10,14 +10,19 @@ slot tokens   c:NET[:K] contact column (licons + li1 strip) on net NET;
                       K limits it to K licons at the rail end of the strip
               -       diffusion continues, no contact (series node)
               x       no diffusion here (only beside absent gates)
-gate tokens   g:NET[:W]  a gate on this strip, optional width W (um)
+gate tokens   g:NET:XDEV  a gate on this strip: device XDEV of the cell's
+                      device plan (ocsel/devices.py), which gives its width
+              g:NET[:W]  (no plan) a gate of width W (um, default wn/wp)
               x       no gate on this strip: the strip's diffusion breaks
 
 Gate x positions are the same in both strips: each gap is the largest the
 rules ask for in either strip.  The builder draws diffusion, licons, the
 li1 strips over contacts, poly (one line per column when both strips have
 the same gate net, split otherwise), and offers helpers for gate contacts,
-rail ties and wiring.  Connectivity is the author's: LVS checks it.
+rail ties and wiring.  With a device plan the builder checks each gate
+column against its device's row (polarity, gate net, body, L, the source and
+drain nets of the slots beside it; series nodes '-' agree on both sides) and
+that every row is drawn once; the wiring is the author's: LVS checks it.
 """
 from __future__ import annotations
 
@@ -34,6 +39,23 @@ LI_RAIL_LO = row.LI_RAIL_W / 2
 LI_RAIL_HI = H - row.LI_RAIL_W / 2
 GATE_L = R.FET_L_MIN
 
+# spacings derived from the rules and the builder's own shapes: a gate contact's
+# poly pad is LICON + 2 POLY_ENC_LICON wide and its li1 pad LICON wide, both
+# centred on the gate (gate_contact); a contact column's li1 is LICON wide
+PAD_OVH = (R.LICON + 2 * R.POLY_ENC_LICON - GATE_L) / 2   # 0.06: poly pad past its gate, each side
+PAD_HALF = R.LICON / 2 + R.LI_ENC_LICON_1D               # 0.165: half height of a gate pad's li1
+# contact-to-gate gap where the gate's li1 (a pad or a stub on the gate, 0.01
+# past the gate) faces the contact column's li1: li.3
+CG_LI = R.LI_S + (R.LICON - GATE_L) / 2                  # 0.18
+PAD_ROW_STEP = 0.5        # layout choice: pitch of extra gate-contact rows (pad_row(k))
+
+
+def gate_gap(pads: int) -> float:
+    """Least gap between two gates when `pads` of them (0, 1 or 2) carry a poly
+    pad towards the other: poly.2 between the pads (or pad and gate)."""
+    return R.POLY_S + pads * PAD_OVH
+
+
 # spacing (um) from the end of one feature to the start of the next, per strip
 _SP = {
     ("c", "g"): R.LICON_S_GATE, ("g", "c"): R.LICON_S_GATE,
@@ -47,7 +69,7 @@ _SP = {
 @dataclass
 class Col:
     kind: str            # "slot" or "gate"
-    n: tuple             # (token, net, width)
+    n: tuple             # (token, net, width or licon count, device name)
     p: tuple
     x0: float = 0.0
     x1: float = 0.0
@@ -58,21 +80,124 @@ def _parse(tok: str, is_gate: bool):
     k = parts[0]
     if is_gate:
         if k == "x":
-            return ("G", None, None)
+            return ("G", None, None, None)
         if k != "g" or len(parts) not in (2, 3):
             raise ValueError(f"bad gate token {tok!r}")
-        return ("g", parts[1], float(parts[2]) if len(parts) == 3 else None)
+        if len(parts) == 2:
+            return ("g", parts[1], None, None)
+        try:
+            return ("g", parts[1], float(parts[2]), None)
+        except ValueError:
+            return ("g", parts[1], None, parts[2])
     if k == "c" and len(parts) in (2, 3):
-        return ("c", parts[1], int(parts[2]) if len(parts) == 3 else None)
+        return ("c", parts[1], int(parts[2]) if len(parts) == 3 else None, None)
     if k in ("-", "x") and len(parts) == 1:
-        return (k, None, None)
+        return (k, None, None, None)
     raise ValueError(f"bad slot token {tok!r}")
 
 
+class Uniform:
+    """Strip policy (the default): every gate of a diffusion island has the
+    island's width; one diffusion rectangle per island, contact columns over
+    its full height."""
+
+    def island_width(self, b: "Builder", s: str, i0: int, i1: int) -> float:
+        ws = {getattr(c, s)[2] or b.wdef[s] for c in b.cols[i0:i1 + 1] if c.kind == "gate"}
+        if not ws:
+            raise ValueError(f"{b.name}: {s} island without a gate")
+        if len(ws) != 1:
+            raise ValueError(f"{b.name}: gates of one {s} island differ in width {ws}")
+        return ws.pop()
+
+    def gate_width(self, b: "Builder", s: str, i: int) -> float:
+        return b.island_of(s, i)[2]
+
+    def draw(self, b: "Builder") -> None:
+        for s in ("n", "p"):
+            for x0, x1, w, i0, i1 in b.islands[s]:
+                y0, y1 = b.yspan(s, w)
+                D.rect(b.c, LAYER.diff, x0, y0, x1, y1)
+                for i in range(i0, i1 + 1, 2):
+                    if getattr(b.cols[i], s)[0] == "c":
+                        b.contact_column(s, i, y0, y1)
+
+
+class Stepped(Uniform):
+    """Strip policy for islands whose gates differ in width (the LSDL latches):
+    each gate keeps its own width (explicit on every gate); the diffusion
+    changes height at a contact column (the taller device's diffusion stops
+    poly.7 past its gate; the contact holds licons in the shorter height) or in
+    a series node (the step sits poly.7 in front of the taller gate).  The
+    island's nominal width (Builder.islands) is its widest gate."""
+
+    def island_width(self, b: "Builder", s: str, i0: int, i1: int) -> float:
+        ws = [getattr(c, s)[2] for c in b.cols[i0:i1 + 1] if c.kind == "gate"]
+        if not ws or None in ws:
+            raise ValueError(f"{b.name}: {s} island needs explicit gate widths")
+        return max(ws)
+
+    def gate_width(self, b: "Builder", s: str, i: int) -> float:
+        return getattr(b.cols[i], s)[2]
+
+    def slot_width(self, b: "Builder", s: str, i: int, i0: int, i1: int) -> float:
+        """Height of the contact at slot i: the shorter gate beside it in its island."""
+        return min(self.gate_width(b, s, j) for j in (i - 1, i + 1)
+                   if i0 <= j <= i1 and b.cols[j].kind == "gate")
+
+    def draw(self, b: "Builder") -> None:
+        E = R.DIFF_ENC_LICON
+        cols = b.cols
+        for s in ("n", "p"):
+            for _, _, _, i0, i1 in b.islands[s]:
+                for g in range(i0 + 1, i1, 2):
+                    w = self.gate_width(b, s, g)
+                    y0, y1 = b.yspan(s, w)
+                    bounds = []
+                    for j, side in ((g - 1, 0), (g + 1, 1)):
+                        col = cols[j]
+                        o = j - 1 if side == 0 else j + 1
+                        wo = self.gate_width(b, s, o) if i0 <= o <= i1 else None
+                        gx = cols[g].x0 if side == 0 else cols[g].x1
+                        sg = -1 if side == 0 else 1
+                        if wo is not None and wo < w:
+                            # taller than the device beyond the slot: the
+                            # step sits poly.7 past this gate (a contact
+                            # there holds licons only in the lower height)
+                            bounds.append(D.snap(gx + sg * R.DIFF_EXT_GATE))
+                        elif getattr(col, s)[0] == "c":
+                            bounds.append(col.x0 - E if side == 0 else col.x1 + E)
+                        else:   # series node, shorter device: run on under the other gate
+                            bounds.append(cols[o].x1 if side == 0 else cols[o].x0)
+                    D.rect(b.c, LAYER.diff, bounds[0], y0, bounds[1], y1)
+                for i in range(i0, i1 + 1, 2):
+                    if getattr(cols[i], s)[0] == "c":
+                        b.contact_column(s, i, *b.yspan(s, self.slot_width(b, s, i, i0, i1)))
+
+
+UNIFORM, STEPPED = Uniform(), Stepped()
+
+
 class Builder:
-    def __init__(self, name: str, sites: int, n: str, p: str, wn: float, wp: float,
-                 x_start: float | None = None, cg: float = R.LICON_S_GATE, gg: float = R.POLY_S,
-                 cg_at: dict | None = None):
+    """Draws a cell from its column plan in named steps: parse the columns and
+    bind them to the device plan, place them (x), find the diffusion islands,
+    draw the strips (diffusion, contacts) and the poly; the generator then
+    wires (gate_contact, to_rail, join, li, mcon, met1), pins, and calls
+    finish (poly, npc).
+
+    Public extension points, none of which needs a subclass:
+      cg, gg      least contact-to-gate and gate-to-gate gaps everywhere
+      cg_at       {slot index: gap}: a wider contact-to-gate gap on both sides of a slot
+      min_gap     {(j, i): gap}: column i starts at least `gap` after column j ends
+                  (j < i; e.g. two gate pads side by side across a slot, lvtn.3b)
+      strips      strip policy: UNIFORM (default) or STEPPED (islands whose gates
+                  differ in width), or any object with island_width, gate_width, draw
+      plan        the cell's device plan (ocsel/devices.py)
+    """
+
+    def __init__(self, name: str, sites: int, n: str, p: str, wn: float | None = None,
+                 wp: float | None = None, x_start: float | None = None, cg: float = R.LICON_S_GATE,
+                 gg: float = R.POLY_S, cg_at: dict | None = None, plan=None,
+                 min_gap: dict | None = None, strips: Uniform = UNIFORM):
         self.c = frame(name, sites)
         self.name, self.w = name, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
@@ -81,21 +206,84 @@ class Builder:
         self.cols = [Col("gate" if i % 2 else "slot", _parse(a, i % 2 == 1), _parse(b, i % 2 == 1))
                      for i, (a, b) in enumerate(zip(nt, pt))]
         self.wdef = {"n": wn, "p": wp}
+        self.plan = plan
+        if plan is not None:
+            self._bind(plan)
         # cg: contact-to-gate gap, gg: least gate-to-gate gap; cells that put
         # li1 in the gap beside every gate widen them (see seq.py)
         self.cg, self.gg = cg, gg
         # cg_at: {slot column index: gap}, a wider contact-to-gate gap on both
         # sides of only those slots (e.g. a drain join crossing the gap)
         self.cg_at = dict(cg_at or {})
+        self.min_gap = dict(min_gap or {})
+        for (j, i) in self.min_gap:
+            if not 0 <= j < i < len(self.cols):
+                raise ValueError(f"{name}: min_gap ({j}, {i}) is not a pair of columns left to right")
+        self.strips = strips
         self._place(row.DIFF_EDGE + R.DIFF_ENC_LICON if x_start is None else x_start)
         if self.cols[-1].x1 + R.DIFF_ENC_LICON > self.w - row.DIFF_EDGE + 1e-9:
             raise ValueError(f"{name}: columns need {self.cols[-1].x1 + R.DIFF_ENC_LICON + row.DIFF_EDGE:.3f} um,"
                              f" the cell has {self.w}")
         self.islands = {"n": self._islands("n"), "p": self._islands("p")}
         self.licon_span = {}
-        self._draw_strips()
+        self.strips.draw(self)
         self._draw_poly()
         self.pads = []
+
+    # ---- the device plan ---------------------------------------------------
+    def _bind(self, plan) -> None:
+        """Take each gate's width from its device's row and check the columns
+        against the rows (module docstring)."""
+        err = []
+        used = {}
+        series = {}     # (strip, slot index) -> candidate node names, per side
+        for i, col in enumerate(self.cols):
+            if col.kind != "gate":
+                continue
+            for s in ("n", "p"):
+                tok, net, w, dev = getattr(col, s)
+                if tok != "g":
+                    continue
+                if dev is None:
+                    err.append(f"column {i} {s}: g:{net} names no device of the plan")
+                    continue
+                if dev not in plan:
+                    err.append(f"column {i} {s}: {dev} is not in the plan")
+                    continue
+                if dev in used:
+                    err.append(f"{dev} drawn twice (columns {used[dev]} and {i})")
+                used[dev] = i
+                d = plan[dev]
+                setattr(col, s, (tok, net, d.w, dev))
+                if d.polarity != s:
+                    err.append(f"{dev} is a {d.polarity}fet, drawn on the {s} strip")
+                if d.g != net:
+                    err.append(f"{dev}: gate on {d.g} in the plan, on {net} in column {i}")
+                if abs(d.l - GATE_L) > 1e-9:
+                    err.append(f"{dev}: L {d.l} in the plan, the builder draws {GATE_L}")
+                terms = [d.d, d.s]
+                open_sides = []
+                for j in (i - 1, i + 1):
+                    stok, snet = getattr(self.cols[j], s)[:2]
+                    if stok == "c":
+                        if snet in terms:
+                            terms.remove(snet)
+                        else:
+                            err.append(f"{dev}: source/drain {d.d}, {d.s} in the plan, "
+                                       f"contact {snet} beside it in column {j}")
+                    elif stok == "-":
+                        open_sides.append(j)
+                for j in open_sides:
+                    series.setdefault((s, j), []).append(set(terms))
+        for (s, j), opts in series.items():
+            if len(opts) == 2 and not opts[0] & opts[1]:
+                err.append(f"series node in column {j} ({s}): the devices beside it share no net "
+                           f"({sorted(opts[0])} / {sorted(opts[1])})")
+        missing = [r.name for r in plan if r.name not in used]
+        if missing:
+            err.append(f"devices of the plan not drawn: {missing}")
+        if err:
+            raise ValueError(f"{self.name}: the columns do not draw the device plan: " + "; ".join(err))
 
     # ---- placement -------------------------------------------------------
     def _place(self, x: float) -> None:
@@ -121,7 +309,10 @@ class Builder:
                     if brk or (prev.kind == "gate" and prev.n[0] == prev.p[0] == "G"):
                         sp = R.DIFF_ENC_LICON + R.DIFF_S / 2           # plain diffusion break
                     gap = max(gap, sp)
-                x = D.snap(round((prev.x1 + gap) / R.GRID + 0.4999) * R.GRID)
+                x = _up(prev.x1 + gap)
+                for (j, i), g in self.min_gap.items():
+                    if i == idx:
+                        x = max(x, _up(self.cols[j].x1 + g))
             col.x0, col.x1 = x, D.snap(x + width)
             prev = col
 
@@ -146,12 +337,8 @@ class Builder:
         c0, c1 = self.cols[i0], self.cols[i1]
         if getattr(c1, s)[0] != "c":
             raise ValueError(f"{self.name}: {s} diffusion must end on a contact")
-        ws = {getattr(c, s)[2] or self.wdef[s] for c in self.cols[i0:i1 + 1] if c.kind == "gate"}
-        if not ws:
-            raise ValueError(f"{self.name}: {s} island without a gate")
-        if len(ws) != 1:
-            raise ValueError(f"{self.name}: gates of one {s} island differ in width {ws}")
-        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), ws.pop(), i0, i1)
+        w = self.strips.island_width(self, s, i0, i1)
+        return (D.snap(c0.x0 - R.DIFF_ENC_LICON), D.snap(c1.x1 + R.DIFF_ENC_LICON), w, i0, i1)
 
     def yspan(self, s: str, w: float):
         if s == "n":
@@ -171,16 +358,6 @@ class Builder:
         return None
 
     # ---- drawing ---------------------------------------------------------
-    def _draw_strips(self) -> None:
-        c = self.c
-        for s in ("n", "p"):
-            for x0, x1, w, i0, i1 in self.islands[s]:
-                y0, y1 = self.yspan(s, w)
-                D.rect(c, LAYER.diff, x0, y0, x1, y1)
-                for i in range(i0, i1 + 1, 2):
-                    if getattr(self.cols[i], s)[0] == "c":
-                        self.contact_column(s, i, y0, y1)
-
     def contact_column(self, s: str, i: int, y0: float, y1: float) -> None:
         """Licons and their li1 in contact column i of strip s over diffusion
         y0..y1; a column that asks for K licons gets them at the rail end only."""
@@ -202,7 +379,7 @@ class Builder:
         isl = self.island_of(s, i)
         if getattr(self.cols[i], s)[0] != "g" or isl is None:
             return None
-        return self.yspan(s, isl[2])
+        return self.yspan(s, self.strips.gate_width(self, s, i))
 
     def _draw_poly(self) -> None:
         self.poly = {}
@@ -269,9 +446,9 @@ class Builder:
 
     def pad_row(self, k: int = 0) -> float:
         """Centre y of gate contacts: the template's row (k=0), or k rows of
-        0.5 um above it (their npc band then rises above the shared band)."""
+        PAD_ROW_STEP above it (their npc band then rises above the shared band)."""
         lo, hi = self.gap()
-        y = row.PAD_Y + 0.5 * k
+        y = row.PAD_Y + PAD_ROW_STEP * k
         ntop = max(self.yspan("n", isl[2])[1] for isl in self.islands["n"])
         if y - R.LICON / 2 - R.LI_ENC_LICON_1D < lo + R.LI_S - 1e-9 or \
                 y - R.LICON / 2 < ntop + R.PLICON_S_DIFF - 1e-9:
@@ -295,9 +472,9 @@ class Builder:
         """Run contact column i of strip s into its rail (n: VGND, p: VPWR)."""
         x0, y0, x1, y1 = self.contact_li(s, i)
         if s == "n":
-            D.rect(self.c, LAYER.li1, x0, LI_RAIL_LO - 0.01, x1, y1)
+            D.rect(self.c, LAYER.li1, x0, LI_RAIL_LO - row.LI_RAIL_TIE, x1, y1)
         else:
-            D.rect(self.c, LAYER.li1, x0, y0, x1, LI_RAIL_HI + 0.01)
+            D.rect(self.c, LAYER.li1, x0, y0, x1, LI_RAIL_HI + row.LI_RAIL_TIE)
 
     def join(self, i: int) -> tuple:
         """li1 from the n contact to the p contact of column i (a drain pair)."""
@@ -322,11 +499,26 @@ class Builder:
         D.pin(self.c, name, "li1", *rect)
 
     def finish(self, npc_extra=()) -> gf.Component:
+        """Poly lines, then npc: one band across the cell around the gate
+        contacts, and the extra regions `npc_extra` (x0, y0, x1, y1).  A region
+        that starts at the band's bottom rises above it (split gates, raised
+        contacts); raised regions closer than npc.2 are bridged at the lower
+        height.  A region below the band (a contact low in the gap) is drawn
+        on its own and its contacts stay out of the band."""
         for (i, half), (y0, y1) in self.poly.items():
             col = self.cols[i]
             D.rect(self.c, LAYER.poly, col.x0, y0, col.x1, y1)
-        if self.pads:
-            ys = [y for _, y in self.pads]
+        low = [r for r in npc_extra if r[1] < row.NPC_Y0]
+        up = [r for r in npc_extra if r[1] >= row.NPC_Y0]
+        s = sorted(up)
+        for a, c in zip(s, s[1:]):
+            if 0 < c[0] - a[2] < R.NPC_S:
+                up.append((a[2], row.NPC_Y0, c[0], min(a[3], c[3])))
+        pads = [(x, y) for x, y in self.pads
+                if not any(r[1] <= y and y + R.LICON <= r[3] and r[0] <= x and x + R.LICON <= r[2]
+                           for r in low)]
+        if pads:
+            ys = [y for _, y in pads]
             e = R.NPC_ENC_PLICON
             # one band across the whole cell: abutting cells' bands merge
             # instead of facing each other closer than npc.2 (docs/template.md)
@@ -334,12 +526,19 @@ class Builder:
             y1 = max(row.NPC_Y1, max(ys) + R.LICON + e)
             if y1 > row.NPC_Y1 + 1e-9 and y1 - row.NPC_Y1 < R.NPC_W - 1e-9:
                 raise ValueError(f"{self.name}: npc band top {y1} makes a step under npc.1 width")
-            if npc_extra:   # taller npc only where the cell asks (e.g. split gates)
+            if up:   # taller npc only where the cell asks (e.g. split gates)
                 y1 = row.NPC_Y1
-                for r in npc_extra:
+                for r in up:
                     D.rect(self.c, LAYER.npc, *r)
             D.rect(self.c, LAYER.npc, 0, y0, self.w, y1)
+        for r in low:
+            D.rect(self.c, LAYER.npc, *r)
         return self.c
+
+
+def _up(x: float) -> float:
+    """x rounded up to the grid (a hair below a grid point counts as on it)."""
+    return D.snap(round(x / R.GRID + 0.4999) * R.GRID)
 
 
 def track_x(k: int) -> float:
