@@ -175,15 +175,15 @@ lib: views | $(VENV)/.stamp
 
 # ---- reports -----------------------------------------------------------------
 report: reports/signoff.md reports/block.md reports/adders.md | $(VENV)/.stamp
-reports/block.md: block ocsel/block/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.block.report $@.tmp && mv $@.tmp $@
+reports/block.md: block ocsel/block/summary.py | $(VENV)/.stamp
+	$(PY) -m ocsel.block.summary $@.tmp && mv $@.tmp $@
 # our adders beside the kit's hd cells (kit extractions go to build/bench/kit_ext, never committed)
 ADDERS := ocsel__fa_1 ocsel__ha_1 ocsel__cmp42_1
-reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/bench/*.py) ocsel/spice.py \
-		ocsel/char/sim.py flow/magic_ext.tcl | tools $(VENV)/.stamp
-	$(PY) -m ocsel.bench.adders --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
-reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
+reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/studies/*.py) ocsel/spice.py \
+		ocsel/char/arcs.py flow/magic_ext.tcl | tools $(VENV)/.stamp
+	$(PY) -m ocsel.studies.adders_vs_kit --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
+reports/signoff.md: $(SIGNOFF) ocsel/signoff/table.py | $(VENV)/.stamp
+	$(PY) -m ocsel.signoff.table signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 
 docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
@@ -231,11 +231,11 @@ LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/spice.py
 # exit status 3 = some bench failed: the report is still written, the target then fails
 build/lsdl/.full.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl && rm -f build/lsdl/FAILED
-	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
+	$(LSDL_PRE) $(PY) -m ocsel.studies.lsdl_margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
 	  if [ $$rc -eq 3 ]; then touch build/lsdl/FAILED; elif [ $$rc -ne 0 ]; then exit $$rc; fi
 	touch $@
-reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/lsdl/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.lsdl.report --in build/lsdl --out $@
+reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/studies/lsdl_margins_report.py | $(VENV)/.stamp
+	$(PY) -m ocsel.studies.lsdl_margins_report --in build/lsdl --out $@
 lsdl-margins: reports/lsdl_latch.md
 	@test ! -e build/lsdl/FAILED || { echo "LSDL margins: some bench FAILED (reports/lsdl_latch.md)"; exit 1; }
 
@@ -244,9 +244,9 @@ lsdl-margins: reports/lsdl_latch.md
 lsdl-margins-ci: build/lsdl-ci/.stamp
 build/lsdl-ci/.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl-ci && rm -f build/lsdl-ci/*.json
-	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci; rc=$$?; \
+	$(LSDL_PRE) $(PY) -m ocsel.studies.lsdl_margins --ci $(LSDL_ARGS) --out build/lsdl-ci; rc=$$?; \
 	  if [ $$rc -ne 0 ] && [ $$rc -ne 3 ]; then exit $$rc; fi
-	$(PY) -m ocsel.lsdl.report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
+	$(PY) -m ocsel.studies.lsdl_margins_report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
 	touch $@
 
 include flow/block.mk

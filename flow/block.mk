@@ -49,4 +49,4 @@ block: build/platform/.stamp | $(VENV)/.stamp
 	  $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) $$(for d in $$ready; do echo build/block/$$d/signoff.ok; done)
 
 block-report: block | $(VENV)/.stamp
-	$(PY) -m ocsel.block.report $(BLOCK_REPORT)
+	$(PY) -m ocsel.block.summary $(BLOCK_REPORT)

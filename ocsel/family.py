@@ -93,7 +93,7 @@ class Kind:
                (called as f(cell, netlist, verilog, outdir, corners))
     char       characterisation plan class, 'module:Class' (None: no timing)
     liberty    Liberty file prefix (lib/<liberty>__<corner>.lib), None: none
-    margins    the LSDL margin benches apply (ocsel.lsdl.margins)
+    margins    the LSDL margin benches apply (ocsel.studies.lsdl_margins)
     """
     name: str
     flow: str = "cell"
@@ -111,19 +111,19 @@ class Kind:
         return resolve(self.sim)(cell.name, netlist, verilog, outdir, corners)
 
     def char_plan(self, cell: "Cell"):
-        """The characterisation plan class of this kind (charz.CellPlan, seq.SeqPlan)."""
+        """The characterisation plan class of this kind (combinational.CellPlan, sequential.SeqPlan)."""
         if not self.char:
             raise SystemExit(f"{cell.name}: kind {self.name!r} has no timing to characterize")
         return resolve(self.char)
 
 
-LOGIC = Kind("logic", sim="ocsel.signoff.sim:check_logic", char="ocsel.char.charz:CellPlan",
+LOGIC = Kind("logic", sim="ocsel.signoff.function:check_logic", char="ocsel.char.combinational:CellPlan",
              liberty="ocsel")
-SEQ = Kind("seq", sim="ocsel.signoff.sim:check_seq", char="ocsel.char.seq:SeqPlan", liberty="ocsel")
-LSDL = Kind("lsdl", sim="ocsel.signoff.sim:check_lsdl", char="ocsel.char.seq:SeqPlan",
+SEQ = Kind("seq", sim="ocsel.signoff.function:check_seq", char="ocsel.char.sequential:SeqPlan", liberty="ocsel")
+LSDL = Kind("lsdl", sim="ocsel.signoff.function:check_lsdl", char="ocsel.char.sequential:SeqPlan",
             liberty="ocsel_lsdl", margins=True)
-TAP = Kind("tap", lef_class="CORE WELLTAP", wells=False, lvs="ports", sim="ocsel.signoff.sim:check_dc")
-FILL = Kind("fill", lef_class="CORE SPACER", lvs="ports", sim="ocsel.signoff.sim:check_dc")
+TAP = Kind("tap", lef_class="CORE WELLTAP", wells=False, lvs="ports", sim="ocsel.signoff.function:check_dc")
+FILL = Kind("fill", lef_class="CORE SPACER", lvs="ports", sim="ocsel.signoff.function:check_dc")
 STRUCTURE = Kind("structure", flow="block", lef_class=None, wells=False)
 
 
@@ -137,7 +137,7 @@ class Cell:
     the cell's inputs and outputs everywhere (LEF, benches, Liberty).
     function: Liberty function per output.  seq: the state element of a
     sequential cell (ocsel/char/specs.py).  settle_ns: characterisation window
-    for cells of several stages (ocsel.char.sim.SETTLE_NS).  liberty=False: no
+    for cells of several stages (ocsel.char.arcs.SETTLE_NS).  liberty=False: no
     view in the main Liberty.  bias: DC level of each bias pin, V relative to
     VPWR (the LSDL minder/keeper operating bias)."""
     name: str

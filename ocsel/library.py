@@ -46,7 +46,7 @@ def lsdl_cells():
 
 
 def margin_cells():
-    """Cells the LSDL margin benches run on (ocsel.lsdl.margins)."""
+    """Cells the LSDL margin benches run on (ocsel.studies.lsdl_margins)."""
     return [n for n, c in CELLS.items() if c.kind.margins]
 
 

@@ -9,11 +9,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build")
 sys.path.insert(0, ROOT)
 
-pytest.register_assert_rewrite("ci_gate", "unmet_gate")
+pytest.register_assert_rewrite("ci_gate", "unmet_gate", "tiers")
 from ci_gate import input_env  # noqa: E402,F401  (OCSEL_TEST_* variables, None under CI)
 from unmet_gate import Figures  # noqa: E402,F401
 
-pytest_plugins = ["ci_gate", "unmet_gate"]
+pytest_plugins = ["ci_gate", "unmet_gate", "tiers"]
 
 
 def run(*args, **kw):
@@ -33,7 +33,7 @@ def built_gds():
 
 def scale_tables(names, k=None, add=0.0):
     """Liberty text edit for damaged inputs: multiply by k and/or add `add` to every
-    value of the named tables (test_55, test_88)."""
+    value of the named tables (test_55, test_56)."""
     def f(t):
         for name in names:
             out, last = [], 0

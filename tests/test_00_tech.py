@@ -10,6 +10,8 @@ from ocsel.tech import LAYER, rules as R, row
 
 from conftest import ROOT
 
+TIER = "tech"      # tests/tiers.py
+
 
 def on_grid(v):
     return abs(round(v / R.GRID) * R.GRID - v) < 1e-9

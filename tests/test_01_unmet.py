@@ -14,6 +14,8 @@ import pytest
 from conftest import ROOT, run
 from ocsel import release, unmet
 
+TIER = "tech"      # tests/tiers.py
+
 ROW = textwrap.dedent('''\
     [[row]]
     id = "liberty/transition_at_max_load/ocsel__inv_1/Y"
@@ -294,3 +296,44 @@ def test_a_test_that_never_judges_its_figures_fails(tmp_path):
             figures.check("x", 1.0, True, "<= 1.5 ns")
         """)
     assert p.returncode == 1 and "never judged" in p.stdout, p.stdout
+
+
+# ---- tiers: a test file's number names its level, and its TIER says the same ----
+
+def _tiers(tmp_path, files, *args):
+    d = tmp_path / "tiers"
+    d.mkdir(exist_ok=True)
+    for name, text in files.items():
+        (d / name).write_text(textwrap.dedent(text))
+    env = {k: v for k, v in os.environ.items() if k != "CI"}
+    env["PYTHONPATH"] = os.path.join(ROOT, "tests")
+    return subprocess.run([sys.executable, "-m", "pytest", "-p", "tiers", "-q", "-p", "no:cacheprovider",
+                           *args, str(d)], cwd=d, capture_output=True, text=True, env=env)
+
+
+GOOD = {"test_02_a.py": 'TIER = "tech"\ndef test_a():\n    assert True\n',
+        "test_41_b.py": 'TIER = "views"\ndef test_b():\n    assert True\n'}
+
+
+def test_tiers_matching_labels_run_and_select(tmp_path):
+    p = _tiers(tmp_path, GOOD)
+    assert p.returncode == 0 and "2 passed" in p.stdout, p.stdout + p.stderr
+    p = _tiers(tmp_path, GOOD, "-m", "views")
+    assert p.returncode == 0 and "1 passed, 1 deselected" in p.stdout, p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("files, msg", [
+    ({"test_41_b.py": 'TIER = "liberty"\ndef test_b():\n    pass\n'},
+     "test_41_b.py: TIER = 'liberty', but its number puts it in tier 'views'"),
+    ({"test_51_b.py": 'TIER = "views"\ndef test_b():\n    pass\n'},
+     "test_51_b.py: TIER = 'views', but its number puts it in tier 'liberty'"),
+    ({"test_41_b.py": 'def test_b():\n    pass\n'},
+     "test_41_b.py: TIER = None, but its number puts it in tier 'views'"),
+    ({"test_b.py": 'TIER = "views"\ndef test_b():\n    pass\n'},
+     "test_b.py: a test file is named test_NN_<what>.py"),
+    ({"test_31_b.py": 'TIER = "views"\ndef test_b():\n    pass\n'},
+     "test_31_b.py: no tier 3x"),
+])
+def test_tiers_a_wrong_label_stops_the_collection(tmp_path, files, msg):
+    p = _tiers(tmp_path, files)
+    assert p.returncode != 0 and msg in p.stdout + p.stderr, p.stdout + p.stderr

@@ -22,6 +22,8 @@ from ocsel import flowspec, spice
 
 from conftest import BUILD, ROOT, run
 
+TIER = "tech"      # tests/tiers.py
+
 PLATFORM = os.path.join(BUILD, "platform")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 # the flow's inputs the check reads, relative to the repository
@@ -29,6 +31,7 @@ INPUTS = ["flow/spec.toml", "Makefile", "ocsel/spice.py", "ocsel/lsdl/corners.py
           *glob.glob("lib/ocsel*__*.lib", root_dir=ROOT),
           *glob.glob("flow/designs/*/config.mk", root_dir=ROOT),
           *glob.glob("flow/designs/*/constraint.sdc", root_dir=ROOT)]
+
 # block sign-off results (what block STA applied per corner)
 SIGNOFF = [f"build/block/{d}/signoff/signoff.json" for d in flowspec.load(os.path.join(ROOT, "flow", "spec.toml"))["sdc"]]
 

@@ -10,6 +10,8 @@ from ocsel.tech import LAYER, row
 
 from conftest import run
 
+TIER = "layout"      # tests/tiers.py
+
 CELLS = list(library.CELLS)
 
 
@@ -106,7 +108,7 @@ def test_edge_keepout(built_gds, cell):
 
 
 def test_edge_keepout_sees_a_poly_pad_at_the_edge(built_gds, tmp_path):
-    from ocsel.signoff import damage
+    from ocsel.signoff import cell_damage as damage
     dst = str(tmp_path / "inv.gds")
     damage.damage(os.path.join(built_gds, "ocsel__inv_1.gds"), dst, "add", ["poly"], (0.05, 1.28, 0.2, 1.6))
     assert any(v.startswith("66/20") for v in edge_violations(dst))

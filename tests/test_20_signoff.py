@@ -8,6 +8,8 @@ from ocsel import library
 
 from conftest import BUILD
 
+TIER = "signoff"      # tests/tiers.py
+
 STEPS = ("magic_drc_framed", "magic_drc_array", "klayout_drc_framed", "klayout_drc_array")
 
 
@@ -44,7 +46,7 @@ def test_mixed_abutment_sees_a_template_fault(tmp_path, built_gds):
     """An npc band pulled 0.1 um back from one cell's edge leaves a gap under
     npc.2 against its neighbour's band: each cell alone is still clean."""
     import shutil
-    from ocsel.signoff import damage
+    from ocsel.signoff import cell_damage as damage
     d = tmp_path / "gds"
     shutil.copytree(built_gds, d)
     src = d / "ocsel__nand2_1.gds"

@@ -14,6 +14,8 @@ import pytest
 from ocsel import family, library
 from ocsel.views import gds as vgds, lef, lefcheck, orcheck, rules_upper as U, techlef
 
+TIER = "views"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PY = sys.executable
 CELLS = list(library.CELLS)

@@ -16,6 +16,8 @@ import pytest
 
 from conftest import input_env
 
+TIER = "liberty"      # tests/tiers.py
+
 REPO = Path(__file__).resolve().parents[1]
 # OCSEL_TEST_LIB: check another lib file (e.g. a fresh build/lib one) the same way
 LIB = Path(input_env("OCSEL_TEST_LIB") or REPO / "lib" / "ocsel__tt_025C_1v80.lib").resolve()

@@ -28,6 +28,8 @@ import pytest
 
 from conftest import input_env, scale_tables
 
+TIER = "liberty"      # tests/tiers.py
+
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
 CASES = REPO / "tests" / "cases" / "char"
@@ -303,23 +305,23 @@ def test_resim_tie(seqlib, tmp_path, cell):
 def test_characterizer_refuses_wrong_netlists(tmp_path):
     need_tool("ngspice")
     from ocsel import spice
-    from ocsel.char import charz, seq, specs
+    from ocsel.char import combinational, sequential, specs
     section, temp, vdd = spice.CORNERS[CORNER]
     work = str(tmp_path / "w")
     models = spice.flatten_models(section, work)
     # the real flop passes one CLK->Q transient ...
-    good = seq.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
+    good = sequential.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
                        netlist=str(netlist(FLOP)))
-    r = good.arc_job(charz.SLEW_INDEX[0], [good.loads["Q"][0]], "good").run()
+    r = good.arc_job(combinational.SLEW_INDEX[0], [good.loads["Q"][0]], "good").run()
     assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
     # ... the flop with Q = !D does not
-    bad = seq.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
+    bad = sequential.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
                       netlist=str(CASES / "dfxtp_inverted_q.spice"))
     with pytest.raises(RuntimeError, match=r"Q is at .* V at the end of window .*wrong side of 50 %"):
-        bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q"][0]], "bad").run()
+        bad.arc_job(combinational.SLEW_INDEX[0], [bad.loads["Q"][0]], "bad").run()
     # a tie cell's DC output must be its constant
     for nl, ok in ((netlist(HI), True), (CASES / "tiehi_gives_0.spice", False)):
-        plan = charz.CellPlan(HI, specs.get(HI), None, models, section, temp, vdd, work,
+        plan = combinational.CellPlan(HI, specs.get(HI), None, models, section, temp, vdd, work,
                               netlist=str(nl))
         (_k, job), = plan.jobs()
         res = job.run()

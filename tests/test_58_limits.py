@@ -14,6 +14,8 @@ from conftest import ROOT, Figures, run
 from ocsel import unmet
 from ocsel.char import liberty, limits
 
+TIER = "liberty"      # tests/tiers.py
+
 LIBS = sorted(glob.glob(os.path.join(ROOT, "lib", "*.lib")))
 FIG = "liberty/transition_at_max_load/{cell}/{pin}"
 

@@ -13,6 +13,8 @@ import pytest
 
 from conftest import BUILD, ROOT, run
 
+TIER = "libcheck"      # tests/tiers.py
+
 
 @pytest.mark.parametrize("name", ["ocsel.lef", "ocsel_tech.tlef"])
 def test_committed_lef_equals_regenerated(name):

@@ -11,6 +11,8 @@ from conftest import ROOT, run
 
 from ocsel import library
 
+TIER = "libcheck"      # tests/tiers.py
+
 LIB = os.path.join(ROOT, "lib", "ocsel__tt_025C_1v80.lib")
 TIMED = library.timed_cells()
 

@@ -1,4 +1,4 @@
-"""The two-pass arc transient (coarse window + fine edges, ocsel.char.sim)
+"""The two-pass arc transient (coarse window + fine edges, ocsel.char.arcs)
 agrees with the one-pass fine reference, and the comparison sees a step
 that is too coarse."""
 import os
@@ -7,7 +7,9 @@ import pytest
 
 from conftest import BUILD
 
-from ocsel.char import refine, sim
+from ocsel.char import arcs, refine
+
+TIER = "libcheck"      # tests/tiers.py
 
 CELLS = "ocsel__inv_1,ocsel__buf_4"
 
@@ -25,6 +27,6 @@ def test_two_pass_matches_reference(tmp_path, capsys):
 
 
 def test_refine_check_sees_a_coarse_step(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(sim, "FINE_DIV", 1.0)      # pass 2 at the coarse step
+    monkeypatch.setattr(arcs, "FINE_DIV", 1.0)      # pass 2 at the coarse step
     assert refine.main(_args(tmp_path)) == 1
     assert "OVER" in capsys.readouterr().out

@@ -18,6 +18,8 @@ from ocsel.block import designs, flow, netlist, platform, signoff
 
 from conftest import BUILD, run
 
+TIER = "blocks"      # tests/tiers.py
+
 NAMES = designs.names()
 
 
@@ -73,7 +75,7 @@ def _a_built_block():
 def _signoff_damaged(tmp_path, op, *args):
     design, gds = _a_built_block()
     bad = tmp_path / "damaged.gds"
-    r = run("ocsel.block.damage", gds, str(bad), op, *map(str, args))
+    r = run("ocsel.block.block_damage", gds, str(bad), op, *map(str, args))
     assert r.returncode == 0, r.stdout + r.stderr
     r = run("ocsel.block.signoff", design, "--gds", str(bad), "--out", str(tmp_path / "so"), "--no-png")
     assert r.returncode == 1, r.stdout + r.stderr

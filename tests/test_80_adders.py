@@ -12,9 +12,11 @@ from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
-from ocsel.bench import adders, walk
+from ocsel.studies import adders_vs_kit as adders, transition_walk as walk
 
 from conftest import ROOT
+
+TIER = "studies"      # tests/tiers.py
 
 REPORT = os.path.join(ROOT, "reports", "adders.md")
 CASES = os.path.join(ROOT, "tests", "cases", "adders")
@@ -96,7 +98,7 @@ def test_makefile_lists_the_table():
 def test_kit_extractions_stay_out_of_the_committed_tree():
     """The kit's extractions go to the run's folder below build/ (the default) or
     outside the repository; a folder in the committed tree is refused before Magic runs."""
-    from ocsel.bench import kit
+    from ocsel.studies import kit_cells as kit
     assert kit.default_scratch() == os.path.join(ROOT, "build", "bench", "kit_ext")
     mk = open(os.path.join(ROOT, "Makefile")).read()
     assert re.search(r"ocsel\.bench\.adders .*--scratch build/bench/kit_ext", mk), \

@@ -16,6 +16,8 @@ import pytest
 from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
+TIER = "studies"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_open.spice")
 

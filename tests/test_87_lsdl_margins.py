@@ -1,4 +1,4 @@
-"""LSDL margin benches (python -m ocsel.lsdl.margins): every pass/fail check
+"""LSDL margin benches (python -m ocsel.studies.lsdl_margins): every pass/fail check
 passes on the hand schematic and fails on a damaged copy (tests/cases/lsdl/,
 each file says what was damaged), at one or two corners each; plus the CLI on
 an extracted-style netlist (other port order, generated node names, parasitics).
@@ -19,7 +19,9 @@ import pytest
 from ocsel.library import lsdl_cells
 from ocsel.lsdl.bench import op_bias
 from ocsel.lsdl import bench as b
-from ocsel.lsdl import margins as m
+from ocsel.studies import lsdl_margins as m
+
+TIER = "studies"      # tests/tiers.py
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "lsdl")
@@ -168,7 +170,7 @@ def test_cli_extracted_style_netlist(tmp_path):
     (exit status 3) and its JSON says why."""
     ext = case(INVM, "extracted_style")
     out = tmp_path / "ext"
-    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "function,hold",
+    p = subprocess.run([sys.executable, "-m", "ocsel.studies.lsdl_margins", "--ci", "--bench", "function,hold",
                         "--netlist", f"{INVM}={ext}", "--node", "dyn=a_112_47#", "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
@@ -176,7 +178,7 @@ def test_cli_extracted_style_netlist(tmp_path):
     assert j["pass"] and j["netlists"][INVM]["kind"] == "variant" and j["netlists"][INVM]["dyn"] == "a_112_47#"
     assert (out / "hold.png").stat().st_size > 1000
     out2 = tmp_path / "bad"
-    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "hold",
+    p = subprocess.run([sys.executable, "-m", "ocsel.studies.lsdl_margins", "--ci", "--bench", "hold",
                         "--netlist", f"{INVM}={case(INVM, 'no_minder')}", "--out", str(out2)],
                        cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 3 and "FAIL" in p.stdout, p.stdout + p.stderr
@@ -229,7 +231,7 @@ def test_planted_fault_minder_gate_contact_fails_hold(tmp_path, built_gds):
     response (the bias no longer reaches the minder); the intact cell passes
     the same bench in test_ci_sweep_on_extracted_netlists_passes."""
     from ocsel.lsdl import nodes
-    from ocsel.signoff import damage
+    from ocsel.signoff import cell_damage as damage
     from ocsel.signoff.run import extract
     d = json.load(open(os.path.join(ROOT, "tests", "cases", "damages.json")))["lsdl_minder_gate_contact"]
     cell = d["cell"]
@@ -238,7 +240,7 @@ def test_planted_fault_minder_gate_contact_fails_hold(tmp_path, built_gds):
     net = extract(cell, bad, os.path.join(ROOT, "cells", cell, f"{cell}.spice"),
                   str(tmp_path / "ext"))["rc"]
     dyn = nodes.dyn_node(net, cell)
-    r = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "hold",
+    r = subprocess.run([sys.executable, "-m", "ocsel.studies.lsdl_margins", "--ci", "--bench", "hold",
                         "--netlist", f"{cell}={net}", "--node", f"{cell}:dyn={dyn}",
                         "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 3, r.stdout[-2000:] + r.stderr[-2000:]
@@ -249,7 +251,7 @@ def test_cli_refuses_a_cell_whose_dynamic_node_is_unknown(tmp_path):
     """No bench skips a cell it cannot judge: without --node, the extracted-style
     netlist (generated node names) is refused, naming the cell and the option."""
     ext = case(INVM, "extracted_style")
-    p = subprocess.run([sys.executable, "-m", "ocsel.lsdl.margins", "--ci", "--bench", "keeper",
+    p = subprocess.run([sys.executable, "-m", "ocsel.studies.lsdl_margins", "--ci", "--bench", "keeper",
                         "--netlist", f"{INVM}={ext}", "--out", str(tmp_path / "o")],
                        cwd=ROOT, capture_output=True, text=True)
     assert p.returncode == 1, p.stdout + p.stderr

@@ -6,5 +6,5 @@
   python -m ocsel.block.designs ready|check NAME  which designs the library can build
   python -m ocsel.block.sampler OUT.v             one instance of every logic cell
   python -m ocsel.block.signoff DESIGN            DRC x2, LVS, STA, cell use of the routed block
-  python -m ocsel.block.report OUT.md DESIGN...   reports/block.md
+  python -m ocsel.block.summary OUT.md DESIGN...   reports/block.md
 """

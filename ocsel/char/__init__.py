@@ -12,7 +12,7 @@ Cell specs come from the library (ocsel.library.CELLS, the families' variants) v
 which also documents the `seq` field of the sequential cells.
 Every job is one ngspice process (batch, or `ngspice -p` driven over a pipe
 for bisection, ocsel.char.pipe) with num_threads=1; all jobs of all cells and
-corners run in one pool, longest first.  Flip-flop conventions: ocsel/char/seq.py.
+corners run in one pool, longest first.  Flip-flop conventions: ocsel/char/sequential.py.
 Tie cells: no arcs, no pin capacitance; their DC output must be the constant
 (every logic cell's DC output is checked against its function at each state).
 Leakage is quantized to the op's current tolerance (abstol * VDD).

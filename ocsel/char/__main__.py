@@ -20,7 +20,7 @@ import sys
 import time
 
 from .. import spice
-from . import charz, geom, liberty, seq, specs
+from . import combinational, geom, liberty, sequential, specs
 
 
 def make_plan(cell, netlist_dir, models, corner, temp, vdd, workdir, netlist=None, cmax=None):
@@ -35,7 +35,7 @@ def _cost(job):
     return -(est() if est else 0.0)
 
 
-QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (seq.SeqPlan.jobs)
+QUICK = {"cons_index": (0, 1), "slew_index": (2, 3)}   # --quick (sequential.SeqPlan.jobs)
 
 
 def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
@@ -63,8 +63,8 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                                                         else pl.jobs())]
     alljobs.sort(key=lambda kj: _cost(kj[1]))          # stable: longest first
     failed = {} if keep_going else None
-    res = charz.run_jobs(alljobs, jobs, log, failed=failed)
-    more = []                      # full tables of screened arcs (charz.SCREEN_MAX)
+    res = combinational.run_jobs(alljobs, jobs, log, failed=failed)
+    more = []                      # full tables of screened arcs (combinational.SCREEN_MAX)
     bad = {}                       # (ci, cell) -> first error
     for k, e in (failed or {}).items():
         bad.setdefault((k[0], k[1]), e)
@@ -76,7 +76,7 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                 {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c})]
     if more:
         more.sort(key=lambda kj: _cost(kj[1]))
-        res.update(charz.run_jobs(more, jobs, log, failed=failed))
+        res.update(combinational.run_jobs(more, jobs, log, failed=failed))
         for k, e in (failed or {}).items():
             bad.setdefault((k[0], k[1]), e)
     libs = []
@@ -89,20 +89,20 @@ def build_libs(cells, netlist_dir, gds_dir, corners, workdir, jobs, log,
                 continue
             mine = {k[2:]: v for k, v in res.items() if k[0] == ci and k[1] == c}
             out_cells.append(plans[(ci, c)].assemble(mine, areas[c]))
-        cname = charz.corner_name(corner, temp, vdd)
-        slews = list(charz.SLEW_INDEX)
+        cname = combinational.corner_name(corner, temp, vdd)
+        slews = list(combinational.SLEW_INDEX)
         if quick:
             slews = [slews[i] for i in QUICK["slew_index"]]
         notes = ["REDUCED TABLES (--quick): development and tests only"] if quick else []
         # analog bias pins: the DC level every run held them at (resim checks it)
-        notes += [seq.bias_note(c, p, dv) for c in cells
+        notes += [sequential.bias_note(c, p, dv) for c in cells
                   for p, dv in sorted(getattr(getattr(plans[(ci, c)], "info", None), "bias", None) or ())]
         if missing:
             notes.append("INCOMPLETE: characterization failed for "
                          + " ".join(c for c, _e in missing) + "; these cells are missing: "
                          + "; ".join(f"{c}: {e}".replace("*/", "* /") for c, e in missing))
         libs.append({"name": f"{prefix}__{cname}", "corner": cname, "temp": temp, "vdd": vdd,
-                     "slew_index": slews, "n_load": charz.N_LOAD,
+                     "slew_index": slews, "n_load": combinational.N_LOAD,
                      "cells": out_cells, "missing": [c for c, _e in missing],
                      **({"note": "\n   ".join(notes)} if notes else {})})
     return libs

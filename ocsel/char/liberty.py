@@ -44,7 +44,7 @@ def _ctemplate(t) -> str:
 
 
 def write(lib: dict) -> str:
-    """lib: name, corner, process, temp, vdd, slew_index, n_load, cells (see charz.assemble)."""
+    """lib: name, corner, process, temp, vdd, slew_index, n_load, cells (see combinational.assemble)."""
     n1, n2 = len(lib["slew_index"]), lib["n_load"]
     vdd, T = lib["vdd"], lib["temp"]
     placeholders1 = _q(", ".join(str(i + 1) for i in range(n1)))

@@ -50,7 +50,7 @@ class NgspiceHang(RuntimeError):
 # An analysis that takes more accepted time points than this is a runaway (the
 # step shrinking towards ngspice's floor without failing): `stop after` ends it
 # and it fails as AnalysisFailed, which a probe retries with another max step
-# (seq.PROBE_STEPS).  The longest real probes (LSDL hold_falling, 778 ns at a
+# (sequential.PROBE_STEPS).  The longest real probes (LSDL hold_falling, 778 ns at a
 # 25 ps max step) take 31,177 points: the limit is ten times that.
 MAX_POINTS = 300_000
 # Hang guard only, never a retry: the longest real command measured (make

@@ -19,7 +19,7 @@ import sys
 import time
 
 from .. import spice
-from . import charz, specs
+from . import combinational, specs
 
 
 def compare(a: dict, b: dict) -> dict:
@@ -60,7 +60,7 @@ def main(argv=None) -> int:
     slews = [int(s) for s in a.slews.split(",")]
     pairs = []
     for cell in a.cells.split(","):
-        pl = charz.CellPlan(cell, specs.get(cell), a.netlist_dir, models, corner, temp, vdd,
+        pl = combinational.CellPlan(cell, specs.get(cell), a.netlist_dir, models, corner, temp, vdd,
                             a.work)
         seen = set()
         for key, job in pl.jobs():

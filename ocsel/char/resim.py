@@ -34,7 +34,7 @@ import sys
 import time
 
 from .. import spice
-from . import charz, liberty, seq, specs
+from . import combinational, liberty, sequential, specs
 
 FLOOR = {"time": 0.001, "energy": 0.0001, "cap": 0.00001, "constraint": 0.002,
          "leak": 1e-6}
@@ -124,7 +124,7 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
         f"slew {idx1[i]} ns, load {idx2[j]} pF (seed {seed})")
 
     cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
-    plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
+    plan = combinational.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
                           netlist=netlist)
     # other outputs carry their first load index, as in characterization
     for p in outs:
@@ -132,24 +132,24 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
         if t:
             plan.loads[p.args[0]] = t[0].sub("cell_rise")[0].floats("index_2")[0]
     # the Liberty's pin capacitance is the largest over every output's arcs
-    # from this pin at (CAP_SLEW_I, CAP_LOAD_K) (charz.assemble): the cap jobs
+    # from this pin at (CAP_SLEW_I, CAP_LOAD_K) (combinational.assemble): the cap jobs
     # cover all outputs, the table point only `out`.  Arcs whose tables came
-    # from one screened side (charz.SCREEN_MAX): screen again the same way and
+    # from one screened side (combinational.SCREEN_MAX): screen again the same way and
     # keep that side only
     allj = dict(plan.jobs())
     scr = [(k, j) for k, j in allj.items()
            if k[0] != "leak" and k[1] == pin and (k[0], pin, k[3]) in plan.screened]
     keep = None
     if scr:
-        sres = charz.run_jobs(scr, min(len(scr), os.cpu_count() or 1))
+        sres = combinational.run_jobs(scr, min(len(scr), os.cpu_count() or 1))
         plan.followup(sres, only={(o, pin) for o in plan.outputs})
         keep = {(o_, sense_, sn) for (o_, p_, sense_), sn in plan.chosen.items() if p_ == pin}
         log(f"resim: screened {len(scr)} side states, kept {sorted(keep)}")
 
     def kept(o):
-        vs = charz.vectors(plan.exprs[o], plan.inputs, pin)
+        vs = combinational.vectors(plan.exprs[o], plan.inputs, pin)
         return [v for v in vs if (o, pin, v[3]) not in plan.screened
-                or (o, v[3], charz._sidename(v[0], plan.inputs)) in keep]
+                or (o, v[3], combinational._sidename(v[0], plan.inputs)) in keep]
     jobs = []
     for n, (side, f0, f1, s) in enumerate(kept(out)):
         jobs.append((("pt", n, s), plan.arc_job(out, pin, side, f0, f1, idx1[i], [idx2[j]],
@@ -157,10 +157,10 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
     for o in plan.outputs:
         for n, (side, f0, f1, s) in enumerate(kept(o)):
             jobs.append((("cap", f"{o}{n}", s), plan.arc_job(
-                o, pin, side, f0, f1, charz.SLEW_INDEX[charz.CAP_SLEW_I],
-                [plan.loads[o][charz.CAP_LOAD_K]], f"resim_{o}_{pin}_{n}_cap")))
+                o, pin, side, f0, f1, combinational.SLEW_INDEX[combinational.CAP_SLEW_I],
+                [plan.loads[o][combinational.CAP_LOAD_K]], f"resim_{o}_{pin}_{n}_cap")))
     t0 = time.time()
-    res = charz.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
+    res = combinational.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
     simv = {}
 
     def worst(name, v):
@@ -194,7 +194,7 @@ def resim_tie(cg, spec, seed, netlist_dir, netlist, models, corner, temp, vdd, t
     """Cells without inputs: DC output = function, and cell_leakage_power (no table
     point to draw; the seed is named like every run's)."""
     cell = spec.name
-    plan = charz.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
+    plan = combinational.CellPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
                           netlist=netlist)
     (_k, job), = [kj for kj in plan.jobs() if kj[0] == ("leak",)]
     log(f"resim: {cell} (no inputs): DC output and leakage (seed {seed})")
@@ -216,7 +216,7 @@ def _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, w
     group, its rising_edge timing group)."""
     cell = spec.name
     cmax = {p.args[0]: float(p.attr("max_capacitance")) for p in outs}
-    plan = seq.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
+    plan = sequential.SeqPlan(cell, spec, netlist_dir, models, corner, temp, vdd, workdir, cmax=cmax,
                        netlist=netlist)
     info, ck = plan.info, plan.info.clock
     ff = cg.sub("ff")
@@ -271,16 +271,16 @@ def resim_seq(cg, spec, outs, rng, seed, netlist_dir, netlist, models, corner, t
     log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF; "
         f"{dp} {'rising' if v else 'falling'} constraint point [{ci},{cj}] = {ck} slew "
         f"{cidx1[ci]} ns, {dp} slew {cidx2[cj]} ns (seed {seed})")
-    cap_slew = charz.SLEW_INDEX[charz.CAP_SLEW_I]
-    cap_load = idx2[charz.CAP_LOAD_K]
+    cap_slew = combinational.SLEW_INDEX[combinational.CAP_SLEW_I]
+    cap_load = idx2[combinational.CAP_LOAD_K]
     jobs = [(("pt",), plan.arc_job(idx1[i], [idx2[j]], f"resim_arc_{i}_{j}")),
             (("cap",), plan.arc_job(cap_slew, [cap_load], "resim_arc_cap")),
-            *[((w,), seq.ConsJob(plan.bench, plan.info, out, cidx1[ci], cidx2[cj],
-                                 plan.loads[out][seq.CONS_LOAD_K], v,
+            *[((w,), sequential.ConsJob(plan.bench, plan.info, out, cidx1[ci], cidx2[cj],
+                                 plan.loads[out][sequential.CONS_LOAD_K], v,
                                  plan._dir(f"resim_{w}_{ci}_{cj}_v{v}"), what=(w,)))
               for w in ("setup", "hold")]]
     t0 = time.time()
-    res = charz.run_jobs(jobs, len(jobs))
+    res = combinational.run_jobs(jobs, len(jobs))
     pt, cap = res[("pt",)][0], res[("cap",)][0]
     cr = {"setup": res[("setup",)]["setup"], "hold": res[("hold",)]["hold"],
           "probes": res[("setup",)]["probes"] + res[("hold",)]["probes"]}
@@ -330,8 +330,8 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
     cell = spec.name
     head = open(lib_path).read(4000)
     for p, dv in (spec.seq.get("bias") or {}).items():
-        if seq.bias_note(cell, p, dv) not in head:
-            raise SystemExit(f"{lib_path}: its header does not say {seq.bias_note(cell, p, dv)!r}: the "
+        if sequential.bias_note(cell, p, dv) not in head:
+            raise SystemExit(f"{lib_path}: its header does not say {sequential.bias_note(cell, p, dv)!r}: the "
                              f"Liberty was made at another bias than the registry's "
                              f"(regenerate it: make lsdl-lib)")
     plan, outg, tg = _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, workdir)
@@ -346,22 +346,22 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
     log(f"resim: {cell} {ck}->{out} point [{i},{j}] = slew {idx1[i]} ns, load {idx2[j]} pF "
         f"(data pins {' '.join(datas)}); {dp} captures {v}: setup and {hw} at [{ci},{cj}] = "
         f"{ck} slew {cidx1[ci]} ns, {dp} slew {cidx2[cj]} ns (seed {seed})")
-    cap_slew = charz.SLEW_INDEX[charz.CAP_SLEW_I]
-    cap_load = idx2[charz.CAP_LOAD_K]
+    cap_slew = combinational.SLEW_INDEX[combinational.CAP_SLEW_I]
+    cap_load = idx2[combinational.CAP_LOAD_K]
     jobs = []
     for p in datas:
         jobs.append((("pt", p), plan.arc_job(idx1[i], [idx2[j]], f"resim_arc_{p}_{i}_{j}", p)))
         jobs.append((("cap", p), plan.arc_job(cap_slew, [cap_load], f"resim_arc_{p}_cap", p)))
     for w in ("setup", hw):
-        jobs.append(((w,), seq.ConsJob(plan.bench, info, out, cidx1[ci], cidx2[cj],
-                                       plan.loads[out][seq.CONS_LOAD_K], v,
+        jobs.append(((w,), sequential.ConsJob(plan.bench, info, out, cidx1[ci], cidx2[cj],
+                                       plan.loads[out][sequential.CONS_LOAD_K], v,
                                        plan._dir(f"resim_{w}_{dp}_{ci}_{cj}_v{v}"), what=(w,),
                                        dpin=dp, side=info.side(dp))))
     if info.bias:
-        jobs.append((("biascap",), seq.BiasCapJob(plan.bench, info, out, idx2[0],
+        jobs.append((("biascap",), sequential.BiasCapJob(plan.bench, info, out, idx2[0],
                                                   plan._dir("resim_biascap"))))
     t0 = time.time()
-    res = charz.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
+    res = combinational.run_jobs(jobs, min(len(jobs), os.cpu_count() or 1))
     libv, simv = {}, {}
     for d in ("rise", "fall"):
         for q, name in (("delay", f"cell_{d}"), ("trans", f"{d}_transition")):

@@ -1,7 +1,7 @@
 """Cell specs for characterization: the library's variants (ocsel.library.CELLS,
 ocsel/family.py).
 
-Sequential cells (kinds whose characterisation plan is ocsel.char.seq.SeqPlan:
+Sequential cells (kinds whose characterisation plan is ocsel.char.sequential.SeqPlan:
 the flip-flop and the LSDL latches) carry `seq`, the state element the Liberty
 `ff` group is written from:
 
@@ -25,7 +25,7 @@ Optional fields (the LSDL latches, docs/lsdl_liberty.md):
                                      # too (hold_falling fall_constraint)
 
 The LSDL latches (ocsel/cells/lsdl.py) carry the same `seq`; they are
-characterized like the flip-flop (ocsel.char.seq.SeqPlan) into their own
+characterized like the flip-flop (ocsel.char.sequential.SeqPlan) into their own
 Liberty (Kind.liberty).  The clock, data and bias pins are checked against the
 cell's port table.
 """
@@ -38,8 +38,8 @@ from .. import library
 from .boolfn import Expr
 
 def sequential(spec) -> bool:
-    """Characterised by ocsel.char.seq.SeqPlan (a state element)."""
-    return spec.kind.char == "ocsel.char.seq:SeqPlan"
+    """Characterised by ocsel.char.sequential.SeqPlan (a state element)."""
+    return spec.kind.char == "ocsel.char.sequential:SeqPlan"
 
 
 def get(name: str):

@@ -4,8 +4,7 @@ schematics or on the extracted netlists of the cells of ocsel/cells/lsdl.py
 
   corners  the one corner table every LSDL bench uses
   bench    netlist loading (size overrides, tree flavour) and the decks
-  size     python -m ocsel.lsdl.size: the sizing bench (tables on stdout)
-  margins  python -m ocsel.lsdl.margins: benches 1-7 of the issue on any netlist
-           (schematic or extracted), JSON + plots (docs/lsdl_margins.md)
-  report   python -m ocsel.lsdl.report: reports/lsdl_latch.md from that JSON
+  nodes    the dynamic node of an extracted latch, found by connectivity
+
+The studies that run on them (sizing, margins, their report) are in ocsel/studies/.
 """

@@ -477,7 +477,7 @@ def device_deck(section, points) -> str:
     return deck + "\n".join(ctl) + "\n"
 
 
-# ---- decks of the margin benches (python -m ocsel.lsdl.margins) --------------
+# ---- decks of the margin benches (python -m ocsel.studies.lsdl_margins) --------------
 
 SETTLE = 10e-9          # long-evaluate dyn checks start this long after the clock edge
 

@@ -6,7 +6,7 @@ sections, setseed + reset per sample, toolchain.md).
 
 Why these nine and not the 45-point grid (5 sections x -40/25/125 C x
 1.62/1.8/1.98 V): the grid was simulated on ocsel__lsdlinvm_1 (first sizing,
-minder removed; `python -m ocsel.lsdl.size --grid` reruns it on the current
+minder removed; `python -m ocsel.studies.lsdl_sizing --grid` reruns it on the current
 sizing, whose absolute numbers differ but whose extremes are the same points
 except that ss/125/1.62 became slower than ss/-40/1.62), and every LSDL
 figure of merit had its extreme at one of these points:

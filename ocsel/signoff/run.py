@@ -130,7 +130,7 @@ def signoff(cell: str, gds: str, tap_gds: str, out: str, extdir: str) -> dict:
         else:  # netgen refuses a circuit without devices ("Not checked")
             probs = lvs.compare_empty(nets["lvs"], ref, cell)
         res["lvs"] = {"pass": not probs, "problems": probs}
-        sim = subprocess.run([sys.executable, "-m", "ocsel.signoff.sim", cell, nets["rc"], vlog,
+        sim = subprocess.run([sys.executable, "-m", "ocsel.signoff.function", cell, nets["rc"], vlog,
                               os.path.join(out, "sim")], capture_output=True, text=True)
         try:
             res["sim"] = json.load(open(os.path.join(out, "sim", "sim.json")))

@@ -1,8 +1,8 @@
 """Damaged copies of a routed block, to show that block sign-off catches them.
 
-python -m ocsel.block.damage IN.gds OUT.gds move LAYER DX DY
+python -m ocsel.block.block_damage IN.gds OUT.gds move LAYER DX DY
     move the longest minimum-width wire of LAYER in the top cell by (DX, DY) um
-python -m ocsel.block.damage IN.gds OUT.gds add L/D X0 Y0 X1 Y1
+python -m ocsel.block.block_damage IN.gds OUT.gds add L/D X0 Y0 X1 Y1
     draw a box on GDS layer L/D in the top cell
 LAYER is a routing layer name (met1 ... met5).  Prints what it changed.
 """

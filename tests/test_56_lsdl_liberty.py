@@ -30,6 +30,8 @@ from ocsel.library import lsdl_cells
 
 from conftest import input_env, scale_tables
 
+TIER = "liberty"      # tests/tiers.py
+
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
 CELLS = tuple(lsdl_cells())      # registry order: invm, nand2m, invk, invmsvt
@@ -348,36 +350,36 @@ def ok_path(out, inst, pin):
 def plan():
     need_tool("ngspice")
     from ocsel import spice
-    from ocsel.char import seq, specs
+    from ocsel.char import sequential, specs
     section, temp, vdd = spice.CORNERS[CORNER]
     work = str(REPO / "build" / "char" / "test88" / "damaged")
     models = spice.flatten_models(section, work)
 
     def make(cell, netlist):
-        return seq.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
+        return sequential.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
                            netlist=str(netlist))
     return make
 
 
 def test_damaged_netlists_fail(plan):
-    from ocsel.char import charz, seq
+    from ocsel.char import combinational, sequential
     cell = CELLS[0]
     good = plan(cell, schematic(cell))
-    r = good.arc_job(charz.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t88_good").run()
+    r = good.arc_job(combinational.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t88_good").run()
     assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
     for case, q in (("no_tree", 0), ("no_header", 1)):
         bad = plan(cell, CASES / f"{cell}.{case}.spice")
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
                                                rf"(towards|\(want) {q}.*does not capture "
                                                r"next_state"):
-            bad.arc_job(charz.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{case}").run()
+            bad.arc_job(combinational.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{case}").run()
     # the minder bias gate left open (the case of test_85): VBIAS draws no charge
-    bc = seq.BiasCapJob(good.bench, good.info, "Q_N", good.loads["Q_N"][0],
+    bc = sequential.BiasCapJob(good.bench, good.info, "Q_N", good.loads["Q_N"][0],
                         good._dir("t88_bias_good")).run()
-    assert bc["VBIAS"]["rise"] > seq.BIAS_CAP_MIN and bc["VBIAS"]["fall"] > seq.BIAS_CAP_MIN
+    assert bc["VBIAS"]["rise"] > sequential.BIAS_CAP_MIN and bc["VBIAS"]["fall"] > sequential.BIAS_CAP_MIN
     bad = plan(cell, CASES / f"{cell}.gate_open.spice")
     with pytest.raises(RuntimeError, match="VBIAS draws almost no charge"):
-        seq.BiasCapJob(bad.bench, bad.info, "Q_N", bad.loads["Q_N"][0],
+        sequential.BiasCapJob(bad.bench, bad.info, "Q_N", bad.loads["Q_N"][0],
                        bad._dir("t88_bias_open")).run()
 
 
@@ -399,12 +401,12 @@ def test_slow_recovery_is_not_settled(plan):
     (switched device at VPWR, the library's bias) settles in the same windows
     (docs/lsdl_liberty.md).  Also the damaged input of the
     static-current rule, which must not take a recovering current for a static one."""
-    from ocsel.char import charz, seq, specs
-    from ocsel.char.sim import NotSettled
+    from ocsel.char import combinational, sequential, specs
+    from ocsel.char.arcs import NotSettled
     cell = CELLS[2]
     assert specs.get(cell).settle_ns is None
     good = plan(cell, schematic(cell))
-    good.arc_job(charz.SLEW_INDEX[2], [good.loads["Q_N"][0]], "t88_keeper_1ns").run()
+    good.arc_job(combinational.SLEW_INDEX[2], [good.loads["Q_N"][0]], "t88_keeper_1ns").run()
     # at the library's bias the first order recovers within 1 ns at tt too; at
     # VPWR - 0.4 V (the first operating point) it takes tens of ns
     import dataclasses
@@ -413,10 +415,10 @@ def test_slow_recovery_is_not_settled(plan):
     weak = dataclasses.replace(spec, seq={**spec.seq, "bias": {"VBIAS": -0.4}})
     section, temp, vdd = spice.CORNERS[CORNER]
     work = str(REPO / "build" / "char" / "test88" / "damaged")
-    bad = seq.SeqPlan(cell, weak, None, spice.flatten_models(section, work), section, temp, vdd, work,
+    bad = sequential.SeqPlan(cell, weak, None, spice.flatten_models(section, work), section, temp, vdd, work,
                       netlist=str(CASES / f"{cell}.keeper_at_dyn.spice"))
     with pytest.raises(NotSettled, match="window H .*has not settled"):
-        bad.arc_job(charz.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t88_keeper_at_dyn_1ns").run()
+        bad.arc_job(combinational.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t88_keeper_at_dyn_1ns").run()
 
 
 def test_recharge_hold_falling_probe(plan, tmp_path):
@@ -445,7 +447,7 @@ def test_domino_negative_delay_rule(tmp_path):
     ramp begins is refused (a damaged measurement)."""
     need_tool("ngspice")
     from ocsel import spice
-    from ocsel.char import charz, seq, specs
+    from ocsel.char import combinational, sequential, specs
     corner = "ff_n40C_1v95"
     section, temp, vdd = spice.CORNERS[corner]
     work = str(REPO / "build" / "char" / "test88" / "ff")
@@ -453,9 +455,9 @@ def test_domino_negative_delay_rule(tmp_path):
     cell = CELLS[0]
 
     def job(netlist, tag):
-        pl = seq.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
+        pl = sequential.SeqPlan(cell, specs.get(cell), None, models, section, temp, vdd, work,
                          netlist=str(netlist))
-        return pl.arc_job(charz.SLEW_INDEX[6], [pl.loads["Q_N"][0]], tag)
+        return pl.arc_job(combinational.SLEW_INDEX[6], [pl.loads["Q_N"][0]], tag)
 
     good = job(schematic(cell), "t88_ff_good")
     seen = {}
@@ -464,13 +466,13 @@ def test_domino_negative_delay_rule(tmp_path):
     def keep(deck, rundir, *a, **k):
         seen["out"] = real_run(deck, rundir, *a, **k)
         return seen["out"]
-    seq.spice.run = keep
+    sequential.spice.run = keep
     try:
         r = good.run()
     finally:
-        seq.spice.run = real_run
+        sequential.spice.run = real_run
     d = r[0]["arc"]
-    r_ns = charz.SLEW_INDEX[6] * seq.RAMP_PER_SLEW
+    r_ns = combinational.SLEW_INDEX[6] * sequential.RAMP_PER_SLEW
     assert -r_ns / 2 < min(d["rise"]["delay"], d["fall"]["delay"]), d
     for case, q in (("no_tree", 0), ("no_header", 1)):
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
@@ -481,12 +483,12 @@ def test_domino_negative_delay_rule(tmp_path):
     m = re.search(r"^\s*(m0c_vst\s*=\s*)(\S+)", out, re.M)
     assert m, "no m0c_vst in the output"
     bad = out[:m.start(2)] + repr(0.5 * vdd) + out[m.end(2):]
-    seq.spice.run = lambda *a, **k: bad
+    sequential.spice.run = lambda *a, **k: bad
     try:
         with pytest.raises(RuntimeError, match="Q moved before the clock edge"):
             job(schematic(cell), "t88_ff_vst")._run_once_()
     finally:
-        seq.spice.run = real_run
+        sequential.spice.run = real_run
 
 
 FALL_REPORT = """report_checks -path_delay min -fall_to [get_pins {L}/{D}] -digits 4 \\
@@ -567,7 +569,7 @@ def test_resim_committed_lsdl_lib(tmp_path, cons):
     if cons.endswith("0"):
         other = tmp_path / "other_bias" / f"{LIBNAME}.lib"
         other.parent.mkdir()
-        from ocsel.char.seq import bias_note
+        from ocsel.char.sequential import bias_note
         from ocsel.lsdl.bench import op_bias
         note = bias_note(cell, "VBIAS", -op_bias(cell))
         other.write_text(damage(COMMITTED.read_text(), lambda t: t.replace(

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from .. import spice
 from .boolfn import Expr, when
 from .pipe import NgspiceHang
-from .sim import SETTLE_NS, ArcJob, Bench, LeakJob, job_dir
+from .arcs import SETTLE_NS, ArcJob, Bench, LeakJob, job_dir
 
 # input slew index (20-80 %, ns): the kit's sky130_fd_sc_hd del_1_7_7 index_1
 SLEW_INDEX = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)

@@ -1,11 +1,11 @@
 """Make a damaged copy of a cell's GDS, to show that sign-off catches it.
 
-python -m ocsel.signoff.damage IN.gds OUT.gds OP LAYER[,LAYER..] X0 Y0 X1 Y1
+python -m ocsel.signoff.cell_damage IN.gds OUT.gds OP LAYER[,LAYER..] X0 Y0 X1 Y1
   OP = add     draw the box on each layer
   OP = remove  cut the box out of each layer (all shapes flattened first)
 LAYER is a kit name from ocsel.tech.LAYER (li1, li1_pin, met1, licon1, ...).
 
-python -m ocsel.signoff.damage IN.gds OUT.gds swap PIN1 PIN2
+python -m ocsel.signoff.cell_damage IN.gds OUT.gds swap PIN1 PIN2
   exchange the texts of two pin labels (two inputs wired the wrong way round)
 """
 from __future__ import annotations

@@ -1,7 +1,7 @@
 """Margin benches of the LSDL latches (issue benches 1-7), on any netlist of
 the cells: the hand schematics (stand-ins) or the extracted RC netlists.
 
-  python -m ocsel.lsdl.margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME]
+  python -m ocsel.studies.lsdl_margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME]
          [--full | --ci] [--bench function,glitch,...] --out build/lsdl
 
 Benches (definitions and limits: docs/lsdl_margins.md):
@@ -16,7 +16,7 @@ Benches (definitions and limits: docs/lsdl_margins.md):
   pulse     minimum clock-high and clock-low pulse widths per corner
 
 Each bench prints PASS/FAIL per cell and corner against its limit and writes
-<out>/<bench>.json and <out>/<bench>.png.  `python -m ocsel.lsdl.report`
+<out>/<bench>.json and <out>/<bench>.png.  `python -m ocsel.studies.lsdl_margins_report`
 turns them into reports/lsdl_latch.md.  At most MAX_PROCS ngspice processes.
 Exit status 3 if any bench fails (0 if all pass; anything else: an error).
 """
@@ -31,8 +31,8 @@ import subprocess
 import sys
 import time
 
-from . import bench as b
-from .corners import BY_ROLE, CORNERS, LEAKY, tag
+from ..lsdl import bench as b
+from ..lsdl.corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
@@ -747,7 +747,7 @@ def _json_safe(x):
 
 
 def parse_args(argv):
-    ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.margins", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m ocsel.studies.lsdl_margins", description=__doc__.split("\n\n")[0])
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="netlist of a cell (repeat; default: every LSDL cell's hand schematic)")
     ap.add_argument("--node", action="append", default=[], metavar="[CELL:]dyn=NAME",

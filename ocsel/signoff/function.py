@@ -1,6 +1,6 @@
 """Post-extraction simulation of one cell against its Verilog model.
 
-python -m ocsel.signoff.sim CELL NETLIST VERILOG OUTDIR [--corners tt_025C_1v80,ss_100C_1v60]
+python -m ocsel.signoff.function CELL NETLIST VERILOG OUTDIR [--corners tt_025C_1v80,ss_100C_1v60]
 
 Logic cells: Icarus Verilog evaluates the model on every input vector;
 ngspice applies the same vectors (one session per corner) to the extracted

@@ -53,7 +53,7 @@ from dataclasses import dataclass
 from .. import spice
 from ..spice import fnum, node
 from .pipe import AnalysisFailed, NgPipe
-from .sim import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX,
+from .arcs import (LEAK_ABSTOL, RAMP_PER_SLEW, SETTLE_TOL, T0_NS, TAIL_NS_AT_CMAX,
                   Bench, NotSettled, TailRetry, leak_quantize, tmax_ns)
 
 CONS_INDEX = (0.01, 0.5, 1.5)     # constraint and pulse-width slews (the kit's vio_3_3_1)
@@ -846,7 +846,7 @@ class BiasCapJob:
 
     def plan(self):
         """[(state name, t_step_up, t_step_down)] and the waves (ns)."""
-        from .charz import CAP_SLEW_I, SLEW_INDEX
+        from .combinational import CAP_SLEW_I, SLEW_INDEX
         vdd, r = self.bench.vdd, SLEW_INDEX[CAP_SLEW_I] * RAMP_PER_SLEW
         w = r + BIAS_WIN_NS
         v0, v1 = self.info.vector(0), self.info.vector(1)
@@ -961,24 +961,24 @@ class SeqPlan:
 
     def __init__(self, cell, spec, netlist_dir, models, corner, temp, vdd, workdir,
                  cmax=None, netlist=None):
-        from . import charz
+        from . import combinational
         from .specs import seq_info
         self.cell, self.spec = cell, spec
         self.info = seq_info(spec)
         self.inputs, self.outputs = tuple(spec.inputs), tuple(spec.outputs)
         self.out = self.outputs[0]
-        netlist = charz.snapshot(netlist or charz.cell_netlist(netlist_dir, cell), workdir)
+        netlist = combinational.snapshot(netlist or combinational.cell_netlist(netlist_dir, cell), workdir)
         ports = spice.subckt_ports(netlist, cell)
         spice.port_map(ports, self.inputs, self.outputs)      # fail early
         self.bench = Bench(cell, netlist, ports, self.inputs, self.outputs, models, temp, vdd,
                            **({"settle_ns": spec.settle_ns} if spec.settle_ns else {}))
-        self.cname = charz.corner_name(corner, temp, vdd)
+        self.cname = combinational.corner_name(corner, temp, vdd)
         self.workdir = workdir
-        self.cmax = cmax or {self.out: charz.sig(charz.C_MAX_PER_DRIVE * charz.drive(cell))}
-        self.loads = {self.out: charz.load_index(self.cmax[self.out])}
+        self.cmax = cmax or {self.out: combinational.sig(combinational.C_MAX_PER_DRIVE * combinational.drive(cell))}
+        self.loads = {self.out: combinational.load_index(self.cmax[self.out])}
 
     def _dir(self, tag):
-        from .sim import job_dir
+        from .arcs import job_dir
         return job_dir(self.workdir, self.cname, self.cell, tag)
 
     def arc_job(self, slew, loads, tag, dpin=""):
@@ -1020,7 +1020,7 @@ class SeqPlan:
 
     def jobs(self, cons_index=None, slew_index=None):
         """cons_index / slew_index: reduced tables (tests); default the full ones."""
-        from .charz import SLEW_INDEX
+        from .combinational import SLEW_INDEX
         ci = range(len(CONS_INDEX)) if cons_index is None else cons_index
         si = range(len(SLEW_INDEX)) if slew_index is None else slew_index
         js = []
@@ -1047,7 +1047,7 @@ class SeqPlan:
 
     def assemble(self, res, area):
         from .boolfn import when
-        from .charz import CAP_LOAD_K, CAP_SLEW_I, SLEW_INDEX, sig
+        from .combinational import CAP_LOAD_K, CAP_SLEW_I, SLEW_INDEX, sig
         info, ck, out = self.info, self.info.clock, self.out
         # the tables present (all, or the reduced set of jobs(cons_index, slew_index))
         si = sorted({k[2] for k in res if k[0] == "arc"})

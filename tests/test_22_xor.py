@@ -10,6 +10,8 @@ import pytest
 
 from ocsel.signoff import xor
 
+TIER = "signoff"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PY = sys.executable
 OURS = ["ocsel__inv_1", "ocsel__inv_2", "ocsel__tapvpwrvgnd_1", "ocsel__fill_1"]

@@ -26,7 +26,7 @@ import numpy as np
 
 from .. import spice
 from ..spice import fnum, node
-from ..char.sim import NotSettled, TailRetry   # the characteriser's settle-and-retry loop
+from ..char.arcs import NotSettled, TailRetry   # the characteriser's settle-and-retry loop
 
 RAMP_PER_SLEW = 1 / 0.6     # 0-100 % ramp per 20-80 % slew (kit convention)
 T0_NS = 0.2                 # quiet time before the first transition

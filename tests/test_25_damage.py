@@ -10,6 +10,8 @@ import pytest
 
 from conftest import ROOT, run
 
+TIER = "signoff"      # tests/tiers.py
+
 CASES = {k: v for k, v in json.load(open(os.path.join(ROOT, "tests/cases/damages.json"))).items()
          if not k.startswith("_")}
 
@@ -20,9 +22,9 @@ def test_damage_is_caught(name, tmp_path, built_gds):
     src = os.path.join(built_gds, f"{d['cell']}.gds")
     dst = tmp_path / f"{d['cell']}.gds"
     if d["op"] == "swap":
-        r = run("ocsel.signoff.damage", src, str(dst), "swap", *d["pins"])
+        r = run("ocsel.signoff.cell_damage", src, str(dst), "swap", *d["pins"])
     else:
-        r = run("ocsel.signoff.damage", src, str(dst), d["op"], ",".join(d["layers"]), *map(str, d["box"]))
+        r = run("ocsel.signoff.cell_damage", src, str(dst), d["op"], ",".join(d["layers"]), *map(str, d["box"]))
     assert r.returncode == 0, r.stderr
     r = run("ocsel.signoff.run", d["cell"], "--gds", str(dst), "--out", str(tmp_path / "so"))
     assert r.returncode == 1, r.stdout + r.stderr
@@ -33,13 +35,13 @@ def test_damage_is_caught(name, tmp_path, built_gds):
 
 
 def test_damage_that_misses_is_refused(tmp_path, built_gds):
-    r = run("ocsel.signoff.damage", os.path.join(built_gds, "ocsel__inv_1.gds"), str(tmp_path / "x.gds"),
+    r = run("ocsel.signoff.cell_damage", os.path.join(built_gds, "ocsel__inv_1.gds"), str(tmp_path / "x.gds"),
             "remove", "met2", "0", "0", "0.1", "0.1")
     assert r.returncode != 0 and "removes nothing" in r.stderr
 
 
 def test_swap_of_an_absent_pin_is_refused(tmp_path, built_gds):
-    r = run("ocsel.signoff.damage", os.path.join(built_gds, "ocsel__nand2_1.gds"), str(tmp_path / "x.gds"),
+    r = run("ocsel.signoff.cell_damage", os.path.join(built_gds, "ocsel__nand2_1.gds"), str(tmp_path / "x.gds"),
             "swap", "A", "Q")
     assert r.returncode != 0 and "no label Q" in r.stderr
 
@@ -61,7 +63,7 @@ def test_wrong_verilog_model_fails_simulation(tmp_path):
     good = open(os.path.join(ROOT, "cells/ocsel__inv_1/ocsel__inv_1.v")).read()
     bad.write_text(good.replace("assign Y = ~A;", "assign Y = A;"))
     net = os.path.join(ROOT, "build/ext/ocsel__inv_1/ocsel__inv_1.rc.spice")
-    r = run("ocsel.signoff.sim", "ocsel__inv_1", net, str(bad), str(tmp_path / "sim"))
+    r = run("ocsel.signoff.function", "ocsel__inv_1", net, str(bad), str(tmp_path / "sim"))
     assert r.returncode == 1 and "model says" in r.stdout
 
 
@@ -70,5 +72,5 @@ def test_wrong_flop_model_fails_simulation(tmp_path):
     good = open(os.path.join(ROOT, "cells/ocsel__dfxtp_1/ocsel__dfxtp_1.v")).read()
     bad.write_text(good.replace("posedge CLK", "negedge CLK"))
     net = os.path.join(ROOT, "build/ext/ocsel__dfxtp_1/ocsel__dfxtp_1.rc.spice")
-    r = run("ocsel.signoff.sim", "ocsel__dfxtp_1", net, str(bad), str(tmp_path / "sim"))
+    r = run("ocsel.signoff.function", "ocsel__dfxtp_1", net, str(bad), str(tmp_path / "sim"))
     assert r.returncode == 1 and "model says" in r.stdout

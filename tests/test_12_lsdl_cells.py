@@ -1,7 +1,7 @@
 """LSDL latch layouts (ocsel/cells/lsdl.py, docs/lsdl_layout.md), from a build.
 
 Each geometric check runs on the built cell (must hold) and on a damaged
-copy made with ocsel.signoff.damage (must fail), so that a check that
+copy made with ocsel.signoff.cell_damage (must fail), so that a check that
 cannot fail does not pass unnoticed.
 """
 import json
@@ -11,10 +11,12 @@ import klayout.db as kdb
 import pytest
 
 from ocsel import library
-from ocsel.signoff import damage
+from ocsel.signoff import cell_damage as damage
 from ocsel.tech import LAYER, row
 
 from conftest import BUILD
+
+TIER = "layout"      # tests/tiers.py
 
 CELLS = library.lsdl_cells()
 PARAMS = {c: library.spec(c).param for c in CELLS}     # tree, form, vt

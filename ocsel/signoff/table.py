@@ -1,6 +1,6 @@
-"""Short generated reports.  python -m ocsel.report signoff CELL...
+"""reports/signoff.md, one row per cell:  python -m ocsel.signoff.table signoff CELL...
 
-Each report names the commit it was made at (with "+dirty" when the work
+The report names the commit it was made at (with "+dirty" when the work
 tree had changes), so a number can be traced to the source that made it.
 """
 from __future__ import annotations
@@ -12,9 +12,9 @@ import sys
 
 import klayout.db as kdb
 
-from . import library
+from .. import library
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
 def commit() -> str:
@@ -74,5 +74,5 @@ def signoff(cells) -> str:
 
 if __name__ == "__main__":
     if len(sys.argv) < 3 or sys.argv[1] != "signoff":
-        raise SystemExit("usage: python -m ocsel.report signoff CELL...")
+        raise SystemExit("usage: python -m ocsel.signoff.table signoff CELL...")
     sys.stdout.write(signoff(sys.argv[2:]))

@@ -1,6 +1,6 @@
 """reports/lsdl_latch.md from the JSON of the margin benches.
 
-  python -m ocsel.lsdl.report [--in build/lsdl] [--out reports/lsdl_latch.md]
+  python -m ocsel.studies.lsdl_margins_report [--in build/lsdl] [--out reports/lsdl_latch.md]
 
 Every figure per cell and corner, the limit of each bench, which netlists
 (schematic or extracted) were simulated, the sweep (--full / --ci) and the
@@ -14,7 +14,7 @@ import math
 import os
 import shutil
 
-from .margins import BENCHES, git_rev
+from .lsdl_margins import BENCHES, git_rev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -232,13 +232,13 @@ def render(data, img_rel):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.report")
+    ap = argparse.ArgumentParser(prog="python -m ocsel.studies.lsdl_margins_report")
     ap.add_argument("--in", dest="src", default=os.path.join("build", "lsdl"))
     ap.add_argument("--out", default=os.path.join("reports", "lsdl_latch.md"))
     a = ap.parse_args(argv)
     data = load(a.src)
     if not data:
-        raise SystemExit(f"no bench JSON in {a.src}: run python -m ocsel.lsdl.margins first")
+        raise SystemExit(f"no bench JSON in {a.src}: run python -m ocsel.studies.lsdl_margins first")
     img = os.path.join(os.path.dirname(a.out) or ".", "lsdl")
     os.makedirs(img, exist_ok=True)
     for b in data:

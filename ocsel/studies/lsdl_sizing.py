@@ -1,4 +1,4 @@
-"""Schematic-level sizing bench of the LSDL latches (python -m ocsel.lsdl.size).
+"""Schematic-level sizing bench of the LSDL latches (python -m ocsel.studies.lsdl_sizing).
 
 Runs on the hand schematics cells/ocsel__lsdl*/ at the corners of
 ocsel.lsdl.corners, at most 3 ngspice processes at a time, and prints:
@@ -29,8 +29,8 @@ import sys
 import time
 
 from .. import library
-from . import bench as b
-from .corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
+from ..lsdl import bench as b
+from ..lsdl.corners import BY_ROLE, CORNERS, LEAKY, SPEED, tag
 
 # operating bias: each cell's from its family module (bench.op_bias)
 DELTAS = [round(0.1 * i, 2) for i in range(0, 20)]
@@ -274,7 +274,7 @@ def flavour_study(cells):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.size")
+    ap = argparse.ArgumentParser(prog="python -m ocsel.studies.lsdl_sizing")
     ap.add_argument("--grid", action="store_true")
     ap.add_argument("--candidates", action="store_true")
     ap.add_argument("--flavour", action="store_true")

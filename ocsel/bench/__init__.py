@@ -1,1 +1,0 @@
-"""Comparison benches: our cells beside the kit's, on one testbench."""

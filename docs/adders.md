@@ -49,12 +49,12 @@ LVS and by simulation. The schematic is flat (56 devices, prefixes XFA1_ / XFA2_
 An adder's SUM is switched by each input under several side-input states (two per pin and sense in the full adder,
 eight in the compressor). Arcs with more than one sensitising side state get their Liberty tables from one side:
 every side is first simulated at the middle input slew over all loads, and the full table is built from the side
-with the largest mean delay there (`ocsel/char/charz.py`, `SCREEN_MAX`). Single-side arcs (every one-stage gate)
+with the largest mean delay there (`ocsel/char/combinational.py`, `SCREEN_MAX`). Single-side arcs (every one-stage gate)
 are simulated in full directly. `ocsel.char.resim` screens the same way before it checks a point. Multi-stage cells
 carry a longer settling window in the registry (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
 2.0 ns for the compressor) so that their arcs are not all simulated twice by the settling retry.
 
-**Transient cost.** Every arc job runs two passes (`ocsel/char/sim.py`, `ArcJob`). Pass 1 runs the whole settling
+**Transient cost.** Every arc job runs two passes (`ocsel/char/arcs.py`, `ArcJob`). Pass 1 runs the whole settling
 window of both input edges at a coarse step (4x the fine bound, at least 20 ps): it checks that every edge settled,
 finds where the output edge lies, and keeps the supply and input currents. Pass 2 reruns each edge from the DC state
 before it at the fine step (1/16 of the faster of the input ramp and the output's own 20-80 % time from pass 1), only

@@ -3,7 +3,7 @@
 The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
 
 Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
-Benches: `python -m ocsel.lsdl.size` (about 2 min, 3 ngspice processes at most, run folder build/lsdl-size or `--work DIR`; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
+Benches: `python -m ocsel.studies.lsdl_sizing` (about 2 min, 3 ngspice processes at most, run folder build/lsdl-size or `--work DIR`; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
 ## Topology and nodes
@@ -79,7 +79,7 @@ Minder size (`--candidates`): the window in VDD - bias (hold edge: DC dyn >= 0.9
 The minimum minder gives a window with no speed edge (the same as the findings). 1.08 + 1.08 gives a window bounded on both sides that can be measured at every slow or typical corner.
 Keeper: 0.42 L0.15 gave no speed edge, and L0.30 was weaker (hold edge 0.39 V). 0.84 + 0.84 gives 0.18 V .. 1.40 V.
 
-## Final results (`python -m ocsel.lsdl.size`)
+## Final results (`python -m ocsel.studies.lsdl_sizing`)
 
 | cell | typ dfall/drise | slow_hot | fight | fast | worst glitch |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Static hold (clock stopped high, tree off, 1 ms):
 Minder response (dyn low, I at bias 0 / I at bias VDD): typ 88 uA / 0.48 nA (ratio 1.8e5), leaky 6.1e3, leaky_ff 396. The damaged case (gate open) gives a ratio of 1.0.
 The hold bench alone does not catch an open minder gate at VDD-referenced biases. The response check does, so the test uses both.
 
-## Tree flavour: the leakage study (`python -m ocsel.lsdl.size --flavour`, about 1 min)
+## Tree flavour: the leakage study (`python -m ocsel.studies.lsdl_sizing --flavour`, about 1 min)
 
 The tree's flavour is a parameter of every bench deck (`flavour=` of `ocsel.lsdl.bench.load`: `lvt` = nfet_01v8_lvt,
 `svt` = nfet_01v8 on every XEVAL_*). Schematics, final sizes, operating biases (minder VDD - 0.5 V, keeper VDD - 0.7 V).
@@ -150,7 +150,7 @@ reports/lsdl_latch.md beside its lvt pair. On the extracted pair (full sweep at 
 
 The operating bias is one number per form, in the registry (`LSDL_BIAS_DELTA` and `lsdl_bias(cell)` in
 `ocsel/library.py`), and every view and bench takes it from there (the sign-off sim, the Liberty, the margin benches,
-`ocsel.lsdl.size`): **minder bias VBIAS = VPWR - 0.5 V**, **keeper reference VBIAS = VPWR - 0.7 V**. Both are inside every
+`ocsel.studies.lsdl_sizing`): **minder bias VBIAS = VPWR - 0.5 V**, **keeper reference VBIAS = VPWR - 0.7 V**. Both are inside every
 measured window of their cells; in a block the two forms' VBIAS pins go to two nets.
 
 Why the keeper cell changed. The first keeper, VPWR-XKEEP_R[VBIAS]-kp-XKEEP_F[out_b]-dyn, failed the hold bench's dyn
@@ -159,7 +159,7 @@ forms) and XKEEP_F's channel charge comes out of dyn (keeper only); the subthres
 of ns to restore dyn (docs/lsdl_liberty.md has the cause split). With the switched device at VPWR
 (VPWR-XKEEP_F[out_b]-kp-XKEEP_R[VBIAS]-dyn) XKEEP_F draws that charge from VPWR and kp, and XKEEP_R, whose gate sits at DC,
 separates kp from dyn. What is left is the predriver coupling, which a stronger reference restores faster.
-Measured with `python -m ocsel.lsdl.margins --full --bench hold --op-delta D` (1 ms evaluate, the four leaky corners),
+Measured with `python -m ocsel.studies.lsdl_margins --full --bench hold --op-delta D` (1 ms evaluate, the four leaky corners),
 worst corner leaky_warm; the dyn minimum is from 10 ns after the edge (the limit is 0.9 VDD = 1.782 V):
 
 | keeper netlist | D = 0.4 | 0.5 | 0.6 | 0.7 |
@@ -171,7 +171,7 @@ worst corner leaky_warm; the dyn minimum is from 10 ns after the edge (the limit
 
 Why two numbers and not one. A single bias of VDD - 0.6 V (tried first: it passes every hold bench on the extracted cells)
 makes the minder recharge a discharged node within a few ns at ss_100C once the tree turns off while CLK is high; the
-Liberty's setup/hold probe of a captured 1 in a minder cell (`ocsel/char/seq.py`, whose CLK high phase grows with the
+Liberty's setup/hold probe of a captured 1 in a minder cell (`ocsel/char/sequential.py`, whose CLK high phase grows with the
 bracket) then never brackets ("setup/hold of A not bracketed within +-10.50 ns", invm, ss_100C, slowest slews), and the
 hold_falling limit of a falling input (docs/lsdl_liberty.md: -9.8 ns at ss_100C and VDD - 0.5 V) would shrink to a few ns.
 The minder's strength is a hold-time trade; the keeper's reference is not (the keeper is off while out_b is high, so it

@@ -43,8 +43,8 @@ The width is the column sequence: 8 gate columns (9 in the NAND), two of them ov
 
 ## Sign-off
 
-Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/sim.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at the cell's operating bias (VPWR - 0.5 V minder, VPWR - 0.7 V keeper). Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
+Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/function.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at the cell's operating bias (VPWR - 0.5 V minder, VPWR - 0.7 V keeper). Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
 
-Tests: `tests/test_86_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the lvt tree only, no lvtn in the svt cell, li1 pins on tracks, each also run on a damaged copy that must fail; the flavour pair's width and pins equal).
+Tests: `tests/test_12_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the lvt tree only, no lvtn in the svt cell, li1 pins on tracks, each also run on a damaged copy that must fail; the flavour pair's width and pins equal).
 
 Renders: `docs/lsdl_invm_1.png`, `docs/lsdl_nand2m_1.png`, `docs/lsdl_invk_1.png`, `docs/lsdl_invmsvt_1.png` (`python -m ocsel.render build/gds/CELL.gds PNG 900`).

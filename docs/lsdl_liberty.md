@@ -1,7 +1,7 @@
 # LSDL latches: clocked Liberty view
 
 Cells: `ocsel__lsdlinvm_1` (minder), `ocsel__lsdlnand2m_1` (minder, two-input tree), `ocsel__lsdlinvk_1` (keeper), `ocsel__lsdlinvmsvt_1` (minder, nfet_01v8 tree); topology in `docs/lsdl.md`, layouts in `docs/lsdl_layout.md`.
-Characterized by the flip-flop characterizer `ocsel/char/seq.py`, generalised (the D flip-flop decks are unchanged).
+Characterized by the flip-flop characterizer `ocsel/char/sequential.py`, generalised (the D flip-flop decks are unchanged).
 
 **Their own Liberty**: `lib/ocsel_lsdl__<corner>.lib` (library `ocsel_lsdl__<corner>`), from the extracted netlists `build/ext/<cell>/<cell>.rc.spice` and the areas of `build/gds`:
 
@@ -14,7 +14,7 @@ python -m ocsel.char --cells $(python -m ocsel.library --lsdl | tr ' ' ,) --netl
 The target is outside `all` and `test`: `make test` re-simulates the committed files instead (`make libcheck`). The cells are **not** in the main Liberty (`liberty=False` in `ocsel/library.py`, so `python -m ocsel.library --timed` is unchanged): Yosys' `dfflibmap` would map flip-flops onto them.
 `--keep-going`: a cell whose characterization fails is left out of that corner's file, which names it and the error in a comment at the top (`INCOMPLETE: ...`); the run exits with status 1.
 `--quick` gives reduced tables (constraint index 0,1; slew index 2,3), marked as such in the file. It is for tests only.
-Test: `tests/test_88_lsdl_liberty.py` (the committed tt file; `OCSEL_TEST_LSDL_LIB=<lib>` tests another, `OCSEL_TEST_LSDL_QUICK=1` a `--quick` characterization of the schematics).
+Test: `tests/test_56_lsdl_liberty.py` (the committed tt file; `OCSEL_TEST_LSDL_LIB=<lib>` tests another, `OCSEL_TEST_LSDL_QUICK=1` a `--quick` characterization of the schematics).
 
 ## Spec
 
@@ -32,13 +32,13 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
 ## What is measured (as for the flip-flop unless said)
 
 - **CLK->Q_N** `rising_edge`, `non_unate`, 7x7 (CLK slew x load). Each data pin in turn switches while the other pins are held at their non-controlling value (1 for the AND tree). The table is the worst case over the pins. Data edges fall in the CLK low phase.
-  - **Negative delays are allowed for these cells.** With a slow CLK ramp (2.5 ns at the 1.5 ns slew point) the foot turns on near the n-FET threshold, well before CLK reaches 50 %, so Q_N may cross 50 % before CLK does. Liberty allows negative delays. What a domino cell must still satisfy: Q_N is at its old value (within 10 % of VDD) where the CLK ramp begins, it crosses 50 % only after that (the crossing is searched from there), and it ends on the right side of 50 % and settled. A wrong capture still stops the run: at ff_n40C and the slowest CLK slew, the damaged netlists `no_tree` and `no_header` (`tests/cases/lsdl/`) fail with "never crossed / wrong side of 50 % ... does not capture next_state", and a Q_N away from its old value at the ramp start gives "Q moved before the clock edge" (`tests/test_88`, `test_domino_negative_delay_rule`). The flip-flop keeps its check (delay <= 0 is an error).
+  - **Negative delays are allowed for these cells.** With a slow CLK ramp (2.5 ns at the 1.5 ns slew point) the foot turns on near the n-FET threshold, well before CLK reaches 50 %, so Q_N may cross 50 % before CLK does. Liberty allows negative delays. What a domino cell must still satisfy: Q_N is at its old value (within 10 % of VDD) where the CLK ramp begins, it crosses 50 % only after that (the crossing is searched from there), and it ends on the right side of 50 % and settled. A wrong capture still stops the run: at ff_n40C and the slowest CLK slew, the damaged netlists `no_tree` and `no_header` (`tests/cases/lsdl/`) fail with "never crossed / wrong side of 50 % ... does not capture next_state", and a Q_N away from its old value at the ramp start gives "Q moved before the clock edge" (`tests/test_56_lsdl_liberty.py`, `test_domino_negative_delay_rule`). The flip-flop keeps its check (delay <= 0 is an error).
   - **Window length.** When a window has not settled, the job is rerun with its windows doubled (the Q windows and, for these cells, the windows of edges that do not switch Q), up to two times; `DOMINO_SETTLE_MAX_NS` = 120 ns bounds the Q windows. A cell that still has not settled stops with an error naming the cell and the corner, and `--keep-going` leaves that cell out of that corner's file.
 - **setup_rising**: rise and fall tables for every data pin, 3x3, found by bisection. A probe passes when Q_N gets the captured value within 110 % of the reference CLK->Q_N and holds it.
 - **Hold (domino treatment).** During CLK high the dynamic node can only fall, so the two input directions are different:
   - **Falling input** (tree turning off, after a 1 was captured): `hold_rising`, `fall_constraint`. Once the node has discharged, the input no longer matters to the evaluation.
   - **Falling input, minder cells (`recharge`)**: also **`hold_falling`, `fall_constraint`**. With the tree off during CLK high, the minder recharges the discharged node, and Q_N follows the falling input after a recharge time. So a falling input is bounded by the falling CLK edge too: the input falls h after CLK falls (50 % points), and the probe passes when Q_N is captured and then never moves more than 10 % of VDD until the end of the probe (CLK low again). The result is a large negative number (the input may fall up to about the recharge time before CLK falls); that is the physics of the minder, not a numerical artefact. For the flip-flop-like STA it means: the CLK high phase after a falling input must end within |hold_falling|.
-    - The search doubles the bracket (and with it the CLK high phase of the probes) until the input falling that long before CLK falls upsets Q_N, up to 300 ns (`HF_BRACKET_MAX_NS`). If Q_N never moves, the run stops ("is the minder missing?": the damaged netlist without `XMIND_B` in `tests/test_88` shows it).
+    - The search doubles the bracket (and with it the CLK high phase of the probes) until the input falling that long before CLK falls upsets Q_N, up to 300 ns (`HF_BRACKET_MAX_NS`). If Q_N never moves, the run stops ("is the minder missing?": the damaged netlist without `XMIND_B` in `tests/test_56_lsdl_liberty.py` shows it).
     - These probes are long (up to ~300 ns), so their max time step has a 25 ps floor (`HF_TMAX_FLOOR_NS`, the floor the 0.5 / 1.5 ns slew probes have anyway). Against 5 ps it moved invm tt (slew 0.01/0.01) from -39.474 to -39.526 ns (52 ps, 0.13 %), at 1/5 of the time.
     - The `hold_rising` probes of a falling input in these cells include the falling CLK edge and the same 10 % glitch test (what counts is what Q_N holds once CLK is low): with CLK held high through the probe, the recharge itself made the probe fail at ss_100C (the earlier "not bracketed" error).
     - The keeper cell has no `hold_falling` `fall_constraint`: its keeper is off while out_b is high, so nothing recharges the node (its dynamic hold time is that of `docs/lsdl.md`).
@@ -58,7 +58,7 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
   - Each window must settle (less than 1 % of the charge in its last 10 %).
   - A bias pin that draws less than 0.05 fF is an error (the bias gate is not connected). `tests/cases/lsdl/ocsel__lsdlinvm_1.gate_open.spice` shows this.
   - This small-signal capacitance is what a bias generator drives. The charge that switching internal nodes couple into VBIAS each cycle is not in the Liberty.
-- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell in its first form (below) with 1 ns windows failed this check (`tests/test_88`, `test_slow_recovery_is_not_settled`, on `tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice` at VPWR - 0.4 V); the cell as drawn now passes it.
+- **Energy windows**: evaluating 1 draws a steady minder current, e.g. about 0.9 uA at ss_100C. If the supply current is steady over the second half of a window (within 1 %), it is taken out of the window energy from the edge's 50 % point on; it is already in leakage_power. A current that is still changing stays in the energy and must settle as before. For example, the keeper cell in its first form (below) with 1 ns windows failed this check (`tests/test_56_lsdl_liberty.py`, `test_slow_recovery_is_not_settled`, on `tests/cases/lsdl/ocsel__lsdlinvk_1.keeper_at_dyn.spice` at VPWR - 0.4 V); the cell as drawn now passes it.
 
 ## Limits and findings
 

@@ -1,11 +1,11 @@
 # LSDL latch margins: benches 1-7 (definitions and limits)
 
-`python -m ocsel.lsdl.margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME] [--full|--ci] [--bench LIST] --out DIR`
+`python -m ocsel.studies.lsdl_margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME] [--full|--ci] [--bench LIST] --out DIR`
 runs the benches on any netlist of `ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`
 (default: the hand schematics `cells/<cell>/<cell>.spice`), prints PASS/FAIL per cell and corner against the limits below,
 and writes `DIR/<bench>.json` and `DIR/<bench>.png`. Exit status 0 = all pass, 3 = a bench failed, anything else = error.
-`python -m ocsel.lsdl.report --in DIR --out reports/lsdl_latch.md` writes the report (commit, netlist kind, every figure per corner).
-Code: `ocsel/lsdl/margins.py` (benches, criteria, CLI), decks in `ocsel/lsdl/bench.py`, corners in `ocsel/lsdl/corners.py`.
+`python -m ocsel.studies.lsdl_margins_report --in DIR --out reports/lsdl_latch.md` writes the report (commit, netlist kind, every figure per corner).
+Code: `ocsel/studies/lsdl_margins.py` (benches, criteria, CLI), decks in `ocsel/lsdl/bench.py`, corners in `ocsel/lsdl/corners.py`.
 
 | make target | what |
 |---|---|
