@@ -10,7 +10,7 @@ The lib under test: $OCSEL_TEST_LSDL_LIB if set (never read under CI=true), else
 lib/ocsel_lsdl__tt_025C_1v80.lib (make lsdl-lib: extracted netlists, full
 tables), else (OCSEL_TEST_LSDL_QUICK=1, or no committed file) one characterized
 here with reduced tables (--quick, tt only) from the hand schematics into
-build/char/test88/ (a few minutes with 3 ngspice processes; reused while the
+build/char/test56/ (a few minutes with 3 ngspice processes; reused while the
 schematics and ocsel/char/ are unchanged).  Needs ngspice, PDK_ROOT and (for
 the STA tests) `sta`.
 """
@@ -68,7 +68,7 @@ def lsdl_lib():
     if COMMITTED.exists() and not input_env("OCSEL_TEST_LSDL_QUICK"):
         return COMMITTED
     need_tool("ngspice")
-    work = REPO / "build" / "char" / "test88"
+    work = REPO / "build" / "char" / "test56"
     out = work / f"{LIBNAME}.lib"
     stamp = work / "stamp.json"
     key = _stamp()
@@ -352,7 +352,7 @@ def plan():
     from ocsel import spice
     from ocsel.char import sequential, specs
     section, temp, vdd = spice.CORNERS[CORNER]
-    work = str(REPO / "build" / "char" / "test88" / "damaged")
+    work = str(REPO / "build" / "char" / "test56" / "damaged")
     models = spice.flatten_models(section, work)
 
     def make(cell, netlist):
@@ -365,29 +365,29 @@ def test_damaged_netlists_fail(plan):
     from ocsel.char import combinational, sequential
     cell = CELLS[0]
     good = plan(cell, schematic(cell))
-    r = good.arc_job(combinational.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t88_good").run()
+    r = good.arc_job(combinational.SLEW_INDEX[0], [good.loads["Q_N"][0]], "t56_good").run()
     assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
     for case, q in (("no_tree", 0), ("no_header", 1)):
         bad = plan(cell, CASES / f"{cell}.{case}.spice")
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
                                                rf"(towards|\(want) {q}.*does not capture "
                                                r"next_state"):
-            bad.arc_job(combinational.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t88_{case}").run()
+            bad.arc_job(combinational.SLEW_INDEX[0], [bad.loads["Q_N"][0]], f"t56_{case}").run()
     # the minder bias gate left open (the case of test_85): VBIAS draws no charge
     bc = sequential.BiasCapJob(good.bench, good.info, "Q_N", good.loads["Q_N"][0],
-                        good._dir("t88_bias_good")).run()
+                        good._dir("t56_bias_good")).run()
     assert bc["VBIAS"]["rise"] > sequential.BIAS_CAP_MIN and bc["VBIAS"]["fall"] > sequential.BIAS_CAP_MIN
     bad = plan(cell, CASES / f"{cell}.gate_open.spice")
     with pytest.raises(RuntimeError, match="VBIAS draws almost no charge"):
         sequential.BiasCapJob(bad.bench, bad.info, "Q_N", bad.loads["Q_N"][0],
-                       bad._dir("t88_bias_open")).run()
+                       bad._dir("t56_bias_open")).run()
 
 
 def test_hold_falling_probe(plan):
     """A rising input is harmless after the falling edge, not inside the high phase."""
     cell = CELLS[0]
     pl = plan(cell, schematic(cell))
-    job = pl.cons_job(0, 0, 0, tag="t88_hf")
+    job = pl.cons_job(0, 0, 0, tag="t56_hf")
     assert job.what == ("setup", "hold_falling")
     assert job.probe_one("hold_falling", 0.3)          # A rises 0.3 ns after CLK falls
     assert not job.probe_one("hold_falling", -0.3)     # ... 0.3 ns before: Q_N upset
@@ -406,7 +406,7 @@ def test_slow_recovery_is_not_settled(plan):
     cell = CELLS[2]
     assert specs.get(cell).settle_ns is None
     good = plan(cell, schematic(cell))
-    good.arc_job(combinational.SLEW_INDEX[2], [good.loads["Q_N"][0]], "t88_keeper_1ns").run()
+    good.arc_job(combinational.SLEW_INDEX[2], [good.loads["Q_N"][0]], "t56_keeper_1ns").run()
     # at the library's bias the first order recovers within 1 ns at tt too; at
     # VPWR - 0.4 V (the first operating point) it takes tens of ns
     import dataclasses
@@ -414,11 +414,11 @@ def test_slow_recovery_is_not_settled(plan):
     spec = specs.get(cell)
     weak = dataclasses.replace(spec, seq={**spec.seq, "bias": {"VBIAS": -0.4}})
     section, temp, vdd = spice.CORNERS[CORNER]
-    work = str(REPO / "build" / "char" / "test88" / "damaged")
+    work = str(REPO / "build" / "char" / "test56" / "damaged")
     bad = sequential.SeqPlan(cell, weak, None, spice.flatten_models(section, work), section, temp, vdd, work,
                       netlist=str(CASES / f"{cell}.keeper_at_dyn.spice"))
     with pytest.raises(NotSettled, match="window H .*has not settled"):
-        bad.arc_job(combinational.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t88_keeper_at_dyn_1ns").run()
+        bad.arc_job(combinational.SLEW_INDEX[2], [bad.loads["Q_N"][0]], "t56_keeper_at_dyn_1ns").run()
 
 
 def test_recharge_hold_falling_probe(plan, tmp_path):
@@ -428,7 +428,7 @@ def test_recharge_hold_falling_probe(plan, tmp_path):
     never recharged and the search stops with a clear error."""
     cell = CELLS[0]
     pl = plan(cell, schematic(cell))
-    job = pl.hf_job(2, 2, tag="t88_hf_fall")
+    job = pl.hf_job(2, 2, tag="t56_hf_fall")
     assert job.what == ("hold_falling",) and job.v == 1
     assert job.probe_one("hold_falling", -3.0, b=64)       # falls 3 ns before CLK falls: ok
     assert not job.probe_one("hold_falling", -60.0, b=64)  # 60 ns before: Q_N follows it
@@ -437,7 +437,7 @@ def test_recharge_hold_falling_probe(plan, tmp_path):
     bad.write_text(damage(src, lambda t: re.sub(r"^XMIND_B .*$", "", t, flags=re.M)))
     bpl = plan(cell, bad)
     with pytest.raises(RuntimeError, match="Q still holds .* is the minder missing"):
-        bpl.hf_job(2, 2, tag="t88_hf_nominder").run()
+        bpl.hf_job(2, 2, tag="t56_hf_nominder").run()
 
 
 def test_domino_negative_delay_rule(tmp_path):
@@ -450,7 +450,7 @@ def test_domino_negative_delay_rule(tmp_path):
     from ocsel.char import combinational, sequential, specs
     corner = "ff_n40C_1v95"
     section, temp, vdd = spice.CORNERS[corner]
-    work = str(REPO / "build" / "char" / "test88" / "ff")
+    work = str(REPO / "build" / "char" / "test56" / "ff")
     models = spice.flatten_models(section, work)
     cell = CELLS[0]
 
@@ -459,7 +459,7 @@ def test_domino_negative_delay_rule(tmp_path):
                          netlist=str(netlist))
         return pl.arc_job(combinational.SLEW_INDEX[6], [pl.loads["Q_N"][0]], tag)
 
-    good = job(schematic(cell), "t88_ff_good")
+    good = job(schematic(cell), "t56_ff_good")
     seen = {}
     real_run = spice.run
 
@@ -477,7 +477,7 @@ def test_domino_negative_delay_rule(tmp_path):
     for case, q in (("no_tree", 0), ("no_header", 1)):
         with pytest.raises(RuntimeError, match=rf"Q_N .*(never crossed|wrong side of) 50 % "
                                                rf"(towards|\(want) {q}.*does not capture "):
-            job(CASES / f"{cell}.{case}.spice", f"t88_ff_{case}").run()
+            job(CASES / f"{cell}.{case}.spice", f"t56_ff_{case}").run()
     # damaged measurement: Q_N not at its old value where the CLK ramp of window C begins
     out = seen["out"]
     m = re.search(r"^\s*(m0c_vst\s*=\s*)(\S+)", out, re.M)
@@ -486,7 +486,7 @@ def test_domino_negative_delay_rule(tmp_path):
     sequential.spice.run = lambda *a, **k: bad
     try:
         with pytest.raises(RuntimeError, match="Q moved before the clock edge"):
-            job(schematic(cell), "t88_ff_vst")._run_once_()
+            job(schematic(cell), "t56_ff_vst")._run_once_()
     finally:
         sequential.spice.run = real_run
 
