@@ -29,6 +29,8 @@ import pytest
 
 from ocsel.tech import rules as R
 
+TIER = "tech"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PKG = os.path.join(ROOT, "ocsel")
 LAYOUT = ("ocsel/cells/", "ocsel/stack.py", "ocsel/draw.py", "ocsel/views/")
@@ -189,7 +191,7 @@ DAMAGES = [
     ("ocsel/cells/core.py", "INV2_SHIFT = 0.03 ", "HVTP_S = 0.385  # hvtp.2\nINV2_SHIFT = 0.03 ",
      "beside kit rule hvtp.2"),
     # ... also outside the layout code (the sign-off, say)
-    ("ocsel/lsdl/size.py", None, "\nLVT_S = 0.415  # lvtn.3b\n", "beside kit rule lvtn.3b"),
+    ("ocsel/studies/lsdl_sizing.py", None, "\nLVT_S = 0.415  # lvtn.3b\n", "beside kit rule lvtn.3b"),
 ]
 
 

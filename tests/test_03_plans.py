@@ -35,6 +35,8 @@ from ocsel.tech import rules as R
 
 import schematic_edits as E
 
+TIER = "tech"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = list(library.CELLS)
 

@@ -15,6 +15,8 @@ from ocsel import family, library
 from ocsel.tech import rules as U   # the rules above met2
 from ocsel.views import gds as vgds, lef, lefcheck, orcheck, techlef
 
+TIER = "views"      # tests/tiers.py
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PY = sys.executable
 CELLS = list(library.CELLS)

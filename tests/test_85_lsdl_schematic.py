@@ -18,6 +18,8 @@ from ocsel.lsdl.corners import BY_ROLE
 
 from schematic_edits import damaged
 
+TIER = "studies"      # tests/tiers.py
+
 
 @pytest.fixture(scope="module", autouse=True)
 def need_tools(tmp_path_factory):
