@@ -13,7 +13,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 # the cell lists come from the library (ocsel/library.py: the families' variants),
 # written by the venv's Python into build/library.mk; make reads it again once
-# it is written.  An empty list is an error, never a build of nothing.
+# it is written.  An empty list is an error, never a build of nothing: the
+# writer refuses it (and make stops), so a stale list is never read twice.
 LIBRARY_SRC := ocsel/library.py ocsel/family.py $(wildcard ocsel/cells/*.py ocsel/structures/*.py)
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include build/library.mk
@@ -21,10 +22,6 @@ endif
 build/library.mk: $(LIBRARY_SRC) | $(VENV)/.stamp
 	@mkdir -p build
 	$(PY) -m ocsel.library --make > $@.tmp && mv $@.tmp $@
-ifneq ($(wildcard build/library.mk),)
-$(foreach v,CELLS TIMED LSDL TAP,$(if $(strip $($(v))),,$(error $(v) is empty: \
-  `$(PY) -m ocsel.library --make` (build/library.mk) listed no cell)))
-endif
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
 GDS     := $(CELLS:%=build/gds/%.gds)
@@ -178,15 +175,15 @@ lib: views | $(VENV)/.stamp
 
 # ---- reports -----------------------------------------------------------------
 report: reports/signoff.md reports/block.md reports/adders.md | $(VENV)/.stamp
-reports/block.md: block ocsel/block/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.block.report $@.tmp && mv $@.tmp $@
+reports/block.md: block ocsel/block/summary.py | $(VENV)/.stamp
+	$(PY) -m ocsel.block.summary $@.tmp && mv $@.tmp $@
 # our adders beside the kit's hd cells (kit extractions go to build/bench/kit_ext, never committed)
 ADDERS := ocsel__fa_1 ocsel__ha_1 ocsel__cmp42_1
-reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/bench/*.py) ocsel/spice.py \
-		ocsel/char/sim.py flow/magic_ext.tcl | tools $(VENV)/.stamp
-	$(PY) -m ocsel.bench.adders --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
-reports/signoff.md: $(SIGNOFF) ocsel/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.report signoff $(CELLS) > $@.tmp && mv $@.tmp $@
+reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/studies/*.py) ocsel/spice.py \
+		ocsel/char/arcs.py flow/magic_ext.tcl | tools $(VENV)/.stamp
+	$(PY) -m ocsel.studies.adders_vs_kit --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
+reports/signoff.md: $(SIGNOFF) ocsel/signoff/table.py | $(VENV)/.stamp
+	$(PY) -m ocsel.signoff.table signoff $(CELLS) > $@.tmp && mv $@.tmp $@
 
 docs: docs/cells.png | $(VENV)/.stamp
 docs/cells.png: $(GDS) ocsel/gallery.py ocsel/render.py ocsel/signoff/mixed.py | $(VENV)/.stamp
@@ -213,7 +210,7 @@ clean:
 # On the extracted netlists of the layouts' sign-off (build/ext/<cell>/), the
 # dynamic node found by connectivity (ocsel.lsdl.nodes).  LSDL_VIEW=schematic
 # runs the hand schematics instead (dyn by name).
-LSDL_CELLS := $(LSDL)
+LSDL_CELLS := $(MARGINS)
 LSDL_VIEW  ?= extracted
 ifeq ($(LSDL_VIEW),extracted)
 LSDL_NET    = build/ext/$(1)/$(1).rc.spice
@@ -234,11 +231,11 @@ LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/spice.py
 # exit status 3 = some bench failed: the report is still written, the target then fails
 build/lsdl/.full.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl && rm -f build/lsdl/FAILED
-	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
+	$(LSDL_PRE) $(PY) -m ocsel.studies.lsdl_margins --full $(LSDL_ARGS) --out build/lsdl; rc=$$?; \
 	  if [ $$rc -eq 3 ]; then touch build/lsdl/FAILED; elif [ $$rc -ne 0 ]; then exit $$rc; fi
 	touch $@
-reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/lsdl/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.lsdl.report --in build/lsdl --out $@
+reports/lsdl_latch.md: build/lsdl/.full.stamp ocsel/studies/lsdl_margins_report.py | $(VENV)/.stamp
+	$(PY) -m ocsel.studies.lsdl_margins_report --in build/lsdl --out $@
 lsdl-margins: reports/lsdl_latch.md
 	@test ! -e build/lsdl/FAILED || { echo "LSDL margins: some bench FAILED (reports/lsdl_latch.md)"; exit 1; }
 
@@ -247,9 +244,9 @@ lsdl-margins: reports/lsdl_latch.md
 lsdl-margins-ci: build/lsdl-ci/.stamp
 build/lsdl-ci/.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	@mkdir -p build/lsdl-ci && rm -f build/lsdl-ci/*.json
-	$(LSDL_PRE) $(PY) -m ocsel.lsdl.margins --ci $(LSDL_ARGS) --out build/lsdl-ci; rc=$$?; \
+	$(LSDL_PRE) $(PY) -m ocsel.studies.lsdl_margins --ci $(LSDL_ARGS) --out build/lsdl-ci; rc=$$?; \
 	  if [ $$rc -ne 0 ] && [ $$rc -ne 3 ]; then exit $$rc; fi
-	$(PY) -m ocsel.lsdl.report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
+	$(PY) -m ocsel.studies.lsdl_margins_report --in build/lsdl-ci --out build/lsdl-ci/lsdl_latch.md
 	touch $@
 
 include flow/block.mk

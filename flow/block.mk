@@ -58,7 +58,7 @@ block: build/platform/.stamp | $(VENV)/.stamp
 	  $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) $$(for d in $$ready; do echo build/block/$$d/signoff.ok; done)
 
 block-report: block | $(VENV)/.stamp
-	$(PY) -m ocsel.block.report $(BLOCK_REPORT)
+	$(PY) -m ocsel.block.summary $(BLOCK_REPORT)
 
 # ---- test structures: the bench after extraction of each routed structure ----
 # (ocsel.structures.bench: Magic extraction with parasitic capacitance, the
@@ -73,8 +73,6 @@ build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) o
 reports/structures.md: $(STRUCTURE_BENCH) ocsel/structures/report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.structures.report $@.tmp $(STRUCTURES) && mv $@.tmp $@
 
+# (STRUCTURES comes from build/library.mk, which `ocsel.library --make` refuses to write empty)
 structures: reports/structures.md
-ifneq ($(wildcard build/library.mk),)
-$(if $(strip $(STRUCTURES)),,$(error STRUCTURES is empty: `$(PY) -m ocsel.library --make` listed no test structure))
-endif
 

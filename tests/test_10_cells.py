@@ -5,10 +5,12 @@ import os
 import klayout.db as kdb
 import pytest
 
-from ocsel import build, library
+from ocsel import build, family, library
 from ocsel.tech import LAYER, row
 
 from conftest import run
+
+TIER = "layout"      # tests/tiers.py
 
 CELLS = list(library.CELLS)
 
@@ -34,7 +36,7 @@ def test_cell_frame(built_gds, cell):
         assert reg.grid_check(5, 5).is_empty(), f"{cell}: off-grid shape on {ly.get_info(li)}"
 
 
-@pytest.mark.parametrize("cell", library.logic_cells())
+@pytest.mark.parametrize("cell", [n for n, c in library.CELLS.items() if c.kind is family.LOGIC])
 def test_signal_pins_on_li1_tracks(built_gds, cell):
     ly, top = load(os.path.join(built_gds, f"{cell}.gds"))
     pins = kdb.Region(top.begin_shapes_rec(ly.find_layer(67, 16)))
@@ -69,7 +71,7 @@ def test_bad_parameters_are_refused():
     import ocsel.tech  # noqa: F401
     from ocsel.cells import core, frame
     with pytest.raises(ValueError, match="drive must be"):
-        core.inv(3)
+        core.inv("ocsel__inv_3", 4, 3)
     with pytest.raises(ValueError, match="whole number of sites"):
         frame.frame("ocsel__bad_1", 1.5)
 
@@ -106,7 +108,7 @@ def test_edge_keepout(built_gds, cell):
 
 
 def test_edge_keepout_sees_a_poly_pad_at_the_edge(built_gds, tmp_path):
-    from ocsel.signoff import damage
+    from ocsel.signoff import cell_damage as damage
     dst = str(tmp_path / "inv.gds")
     damage.damage(os.path.join(built_gds, "ocsel__inv_1.gds"), dst, "add", ["poly"], (0.05, 1.28, 0.2, 1.6))
     assert any(v.startswith("66/20") for v in edge_violations(dst))

@@ -8,6 +8,8 @@ from ocsel import library
 
 from conftest import BUILD
 
+TIER = "signoff"      # tests/tiers.py
+
 STEPS = ("magic_drc_framed", "magic_drc_array", "klayout_drc_framed", "klayout_drc_array")
 
 
@@ -20,10 +22,11 @@ def test_cell_signed_off(cell):
     for k in STEPS:
         assert r[k] == 0, k
     assert r["lvs"]["pass"] and r["xor"]["pass"]
-    if library.spec(cell).kind in ("seq", "lsdl"):
+    spec = library.spec(cell)
+    if spec.clock:                  # clocked bench: the flip-flop, the LSDL latches
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         assert all(c["pass"] and c["vectors"] >= 10 for c in r["sim"].values())
-    elif library.spec(cell).kind == "logic":
+    elif spec.outputs:              # logic: every input vector
         assert set(r["sim"]) == {"tt_025C_1v80", "ss_100C_1v60"}
         for corner in r["sim"].values():
             assert corner["pass"] and corner["vectors"] >= 2 ** len(library.spec(cell).inputs)
@@ -43,7 +46,7 @@ def test_mixed_abutment_sees_a_template_fault(tmp_path, built_gds):
     """An npc band pulled 0.1 um back from one cell's edge leaves a gap under
     npc.2 against its neighbour's band: each cell alone is still clean."""
     import shutil
-    from ocsel.signoff import damage
+    from ocsel.signoff import cell_damage as damage
     d = tmp_path / "gds"
     shutil.copytree(built_gds, d)
     src = d / "ocsel__nand2_1.gds"

@@ -28,6 +28,7 @@ from ocsel.structures import check, design, ring, ring_bench as rb
 
 from conftest import BUILD, ROOT
 
+TIER = "blocks"
 NAME = "ring_inv10"
 HAND = os.path.join(ROOT, "cells", NAME, f"{NAME}.spice")
 MODEL = os.path.join(ROOT, "cells", NAME, f"{NAME}.v")

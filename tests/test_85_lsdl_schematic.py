@@ -1,7 +1,7 @@
 """LSDL latch schematics (issue 5 preparation, schematic only): the hand
 schematics cells/ocsel__lsdl*/ simulate correctly at tt, the minder responds to
-its bias, and a damaged schematic (minder bias gate left floating,
-tests/cases/lsdl/) fails that check.  The static hold bench is shown to fail on
+its bias, and a damaged schematic (minder bias gate left floating: the edit
+gate_open of tests/cases/lsdl/damages.toml) fails that check.  The static hold bench is shown to fail on
 a latch without a minder at the leaky corner and to pass with one.
 
 Needs ngspice and PDK_ROOT; about 10 s.
@@ -13,12 +13,12 @@ import shutil
 
 import pytest
 
-from ocsel.library import lsdl_bias
 from ocsel.lsdl import bench as b
 from ocsel.lsdl.corners import BY_ROLE
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DAMAGED = os.path.join(ROOT, "tests", "cases", "lsdl", "ocsel__lsdlinvm_1.gate_open.spice")
+from schematic_edits import damaged
+
+TIER = "studies"      # tests/tiers.py
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -40,7 +40,7 @@ def test_function_tt():
     c = BY_ROLE["typ"]
     jobs = []
     for cell in b.CELLS:
-        pts = [(c.temp, c.vdd, c.vdd, "off"), (c.temp, c.vdd, round(c.vdd - lsdl_bias(cell), 3), "op")]
+        pts = [(c.temp, c.vdd, c.vdd, "off"), (c.temp, c.vdd, round(c.vdd - b.op_bias(cell), 3), "op")]
         jobs.append((f"t85_fn_{cell}", b.function_deck(cell, c.section, pts)))
     for (name, _), rows in zip(jobs, b.run_decks(jobs)):
         cell = name[len("t85_fn_"):]
@@ -77,9 +77,10 @@ def test_minder_response_good():
         assert ratio > 10, f"minder current ratio bias 0 / bias VDD at {r}: {ratio:.2f}"
 
 
-def test_minder_response_damaged_fails():
-    assert os.path.exists(DAMAGED)
-    for r, ratio in _ratio(DAMAGED).items():
+def test_minder_response_damaged_fails(tmp_path):
+    bad = damaged("gate_open", tmp_path)
+    assert "nc_gate" in open(bad).read()
+    for r, ratio in _ratio(bad).items():
         assert ratio < 2, f"damaged minder (gate open) still responds at {r}: ratio {ratio:.2f}"
 
 
@@ -88,7 +89,7 @@ def test_static_hold_needs_the_minder():
     within 1 ms; with the minder at the operating bias it holds."""
     c = BY_ROLE["leaky"]
     cell = "ocsel__lsdlinvm_1"
-    pt = [(c.temp, c.vdd, round(c.vdd - lsdl_bias(cell), 3), "x")]
+    pt = [(c.temp, c.vdd, round(c.vdd - b.op_bias(cell), 3), "x")]
     none, withm = b.run_decks([
         ("t85_hold_none", b.hold_deck(cell, c.section, pt, drop=b.FEEDBACK["minder"])),
         ("t85_hold_op", b.hold_deck(cell, c.section, pt)),

@@ -17,26 +17,61 @@ from __future__ import annotations
 import gdsfactory as gf
 
 from .. import draw as D
+from ..devices import NFET, PFET, L, plan, plans
 from ..family import CLOCK, IN, OUT, SEQ, Family, cell
-from ..stack import Builder, track_x
+from ..stack import CG_LI, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
-CG = R.LICON_S_GATE + 0.125       # contact to gate: li stub + li.3 beside a strip
-GG = 0.33                         # gate to gate: two poly pads side by side + poly.2
-P_HALF_Y = 2.115                  # centre of the p-half gate contacts
-NPLAN = ("c:clkn g:CLK c:VGND g:clkn c:clkp x "
-         "c:D g:clkn c:m1 g:clkp - g:m2 c:VGND g:m1 c:m2 g:clkp c:s1 g:clkn - g:s2 c:VGND g:s1 c:s2 x "
-         "c:VGND g:s1:0.65 c:Q")
-PPLAN = ("c:clkn g:CLK:0.64 c:VPWR g:clkn:0.64 c:clkp x "
-         "c:D g:clkp c:m1 g:clkn - g:m2 c:VPWR g:m1 c:m2 g:clkn c:s1 g:clkp - g:s2 c:VPWR g:s1 c:s2 x "
-         "c:VPWR g:s1:1.0 c:Q")
+CG = CG_LI                        # contact to gate: li stub + li.3 beside a strip
+GG = gate_gap(2)                  # gate to gate: two poly pads side by side + poly.2
+P_HALF_Y = 2.115                  # layout choice: centre of the p-half gate contacts
+PIN_CLEAR = 0.12                  # layout choice: D/Q pins stop this far below their n strip's li1 top
+NPC_SPLIT_OVH = 0.2               # layout choice: the raised npc region past the outer split gates
+PLANS = plans(
+    plan("ocsel__dfxtp_1",
+         # name      model  W     L  d       g       s       b
+         # clock buffering: clkn = !CLK, clkp = CLK
+         ("XCKN_N",  NFET,  0.42, L, "clkn", "CLK",  "VGND", "VNB"),
+         ("XCKN_P",  PFET,  0.64, L, "clkn", "CLK",  "VPWR", "VPB"),
+         ("XCKP_N",  NFET,  0.42, L, "clkp", "clkn", "VGND", "VNB"),
+         ("XCKP_P",  PFET,  0.64, L, "clkp", "clkn", "VPWR", "VPB"),
+         # master: input transmission gate, forward inverter, clocked keeper
+         ("XMTG_N",  NFET,  0.42, L, "m1",   "clkn", "D",    "VNB"),
+         ("XMTG_P",  PFET,  0.42, L, "m1",   "clkp", "D",    "VPB"),
+         ("XMINV_N", NFET,  0.42, L, "m2",   "m1",   "VGND", "VNB"),
+         ("XMINV_P", PFET,  0.42, L, "m2",   "m1",   "VPWR", "VPB"),
+         ("XMFB_N1", NFET,  0.42, L, "mfn",  "m2",   "VGND", "VNB"),
+         ("XMFB_N2", NFET,  0.42, L, "m1",   "clkp", "mfn",  "VNB"),
+         ("XMFB_P1", PFET,  0.42, L, "mfp",  "m2",   "VPWR", "VPB"),
+         ("XMFB_P2", PFET,  0.42, L, "m1",   "clkn", "mfp",  "VPB"),
+         # slave: transmission gate, forward inverter, clocked keeper
+         ("XSTG_N",  NFET,  0.42, L, "s1",   "clkp", "m2",   "VNB"),
+         ("XSTG_P",  PFET,  0.42, L, "s1",   "clkn", "m2",   "VPB"),
+         ("XSINV_N", NFET,  0.42, L, "s2",   "s1",   "VGND", "VNB"),
+         ("XSINV_P", PFET,  0.42, L, "s2",   "s1",   "VPWR", "VPB"),
+         ("XSFB_N1", NFET,  0.42, L, "sfn",  "s2",   "VGND", "VNB"),
+         ("XSFB_N2", NFET,  0.42, L, "s1",   "clkn", "sfn",  "VNB"),
+         ("XSFB_P1", PFET,  0.42, L, "sfp",  "s2",   "VPWR", "VPB"),
+         ("XSFB_P2", PFET,  0.42, L, "s1",   "clkp", "sfp",  "VPB"),
+         # output driver Q = !s1
+         ("XQ_N",    NFET,  0.65, L, "Q",    "s1",   "VGND", "VNB"),
+         ("XQ_P",    PFET,  1.00, L, "Q",    "s1",   "VPWR", "VPB")),
+)
+NPLAN = ("c:clkn g:CLK:XCKN_N c:VGND g:clkn:XCKP_N c:clkp x "
+         "c:D g:clkn:XMTG_N c:m1 g:clkp:XMFB_N2 - g:m2:XMFB_N1 c:VGND g:m1:XMINV_N c:m2 "
+         "g:clkp:XSTG_N c:s1 g:clkn:XSFB_N2 - g:s2:XSFB_N1 c:VGND g:s1:XSINV_N c:s2 x "
+         "c:VGND g:s1:XQ_N c:Q")
+PPLAN = ("c:clkn g:CLK:XCKN_P c:VPWR g:clkn:XCKP_P c:clkp x "
+         "c:D g:clkp:XMTG_P c:m1 g:clkn:XMFB_P2 - g:m2:XMFB_P1 c:VPWR g:m1:XMINV_P c:m2 "
+         "g:clkn:XSTG_P c:s1 g:clkp:XSFB_P2 - g:s2:XSFB_P1 c:VPWR g:s1:XSINV_P c:s2 x "
+         "c:VPWR g:s1:XQ_P c:Q")
 # met1 tracks (row.track(k, "met1")) of the horizontal nets
 TRACK = {"m2": 1, "s2": 1, "clkn_lo": 2, "clkp_lo": 3, "m1": 4, "s1": 4,
          "clkp_hi": 5, "clkn_hi": 6}
 
 
 def dff(name: str, sites: int) -> gf.Component:
-    b = Builder(name, sites, NPLAN, PPLAN, wn=0.42, wp=0.42, cg=CG, gg=GG)
+    b = Builder(name, sites, NPLAN, PPLAN, cg=CG, gg=GG, plan=PLANS[name])
     cols = b.cols
     ty = {k: row.track(v, "met1") for k, v in TRACK.items()}
     hits: dict[str, list[float]] = {}
@@ -105,13 +140,13 @@ def dff(name: str, sites: int) -> gf.Component:
         k = min(range(18), key=lambda t: abs(track_x(t) - b.col_center(i)))
         x0, x1 = min(j[0], track_x(k) - R.LI_W / 2), max(j[2], track_x(k) + R.LI_W / 2)
         ns = b.contact_li("n", i)      # low over the n strip, clear of gate stubs
-        r = (x0, ns[1], x1, D.snap(ns[3] - 0.12))
+        r = (x0, ns[1], x1, D.snap(ns[3] - PIN_CLEAR))
         b.li(*r)
         b.pin(net, r)
     # npc: the template band everywhere, taller over the split gates
     split = [i for i, c in enumerate(cols) if c.kind == "gate" and c.n[0] == "g" and c.n[1] != c.p[1]]
-    x0 = cols[split[0]].x0 - 0.2
-    x1 = cols[split[-1]].x1 + 0.2
+    x0 = cols[split[0]].x0 - NPC_SPLIT_OVH
+    x1 = cols[split[-1]].x1 + NPC_SPLIT_OVH
     top = P_HALF_Y + R.LICON / 2 + R.NPC_ENC_PLICON
     return b.finish(npc_extra=[(D.snap(round(x0 / R.GRID) * R.GRID), row.NPC_Y0,
                                 D.snap(round(x1 / R.GRID) * R.GRID), top)])

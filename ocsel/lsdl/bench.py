@@ -13,7 +13,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 from .. import spice
-from ..library import lsdl_cells, lsdl_params
+from .. import library
 
 ROOT = spice.ROOT
 # the run folder (flattened models, one folder per deck): each caller names its
@@ -28,14 +28,26 @@ SLEW = 40e-12          # clock and input edges (0-100 %)
 # floating dyn to mid-rail within a millisecond.  Keep it far below leakage.
 GMIN = 1e-15
 
+FORMS = {"m": "minder", "k": "keeper"}     # the lsdl family's `form` parameter
+
+
 def _bench_cell(cell):
-    """inputs (the series tree's gates), form, and the tree function f (dyn = !f)."""
-    p = lsdl_params(cell)
-    ins = tuple(p["tree"])
-    return dict(inputs=ins, form=p["form"], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
+    """inputs (the series tree's gates: the cell's data ports), form, and the
+    tree function f (dyn = !f)."""
+    s = library.spec(cell)
+    ins = s.data
+    return dict(inputs=ins, form=FORMS[s.param["form"]], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
 
 
-CELLS = {c: _bench_cell(c) for c in lsdl_cells()}
+def op_bias(cell: str) -> float:
+    """The cell's operating bias as VPWR - VBIAS (V), from its bias port's level."""
+    s = library.spec(cell)
+    if len(s.bias_pins) != 1:
+        raise KeyError(f"{cell!r} is not an LSDL latch with one bias pin")
+    return -s.bias[s.bias_pins[0]]
+
+
+CELLS = {c: _bench_cell(c) for c in library.lsdl_cells()}
 FEEDBACK = {"minder": ("XMIND_B", "XMIND_G"), "keeper": ("XKEEP_R", "XKEEP_F")}
 
 
@@ -146,8 +158,10 @@ def _models(section: str) -> str:
 
 def _instance(cell: str, path: str | None) -> str:
     ports = spice.subckt_ports(path or cell_path(cell), cell)
-    m = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", "Q_N": "q_n",
-         "CLK": "clk", "VBIAS": "vbias"}
+    s = library.spec(cell)
+    # the deck's nodes by port role: clock clk, bias vbias, the output q_n
+    (bias,), (out,) = s.bias_pins, s.outputs
+    m = {"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", out: "q_n", s.clock: "clk", bias: "vbias"}
     for p in ports:
         m.setdefault(p, "in_" + p.lower())
     return f"Xdut {' '.join(m[p] for p in ports)} {cell}\n"
@@ -463,7 +477,7 @@ def device_deck(section, points) -> str:
     return deck + "\n".join(ctl) + "\n"
 
 
-# ---- decks of the margin benches (python -m ocsel.lsdl.margins) --------------
+# ---- decks of the margin benches (python -m ocsel.studies.lsdl_margins) --------------
 
 SETTLE = 10e-9          # long-evaluate dyn checks start this long after the clock edge
 

@@ -17,7 +17,7 @@ import os
 import sys
 
 from .. import library
-from ..report import commit
+from ..signoff.table import commit
 from . import design
 
 

@@ -1,7 +1,7 @@
 """Margin benches of the LSDL latches (issue benches 1-7), on any netlist of
 the cells: the hand schematics (stand-ins) or the extracted RC netlists.
 
-  python -m ocsel.lsdl.margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME]
+  python -m ocsel.studies.lsdl_margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME]
          [--full | --ci] [--bench function,glitch,...] --out build/lsdl
 
 Benches (definitions and limits: docs/lsdl_margins.md):
@@ -16,7 +16,7 @@ Benches (definitions and limits: docs/lsdl_margins.md):
   pulse     minimum clock-high and clock-low pulse widths per corner
 
 Each bench prints PASS/FAIL per cell and corner against its limit and writes
-<out>/<bench>.json and <out>/<bench>.png.  `python -m ocsel.lsdl.report`
+<out>/<bench>.json and <out>/<bench>.png.  `python -m ocsel.studies.lsdl_margins_report`
 turns them into reports/lsdl_latch.md.  At most MAX_PROCS ngspice processes.
 Exit status 3 if any bench fails (0 if all pass; anything else: an error).
 """
@@ -31,13 +31,12 @@ import subprocess
 import sys
 import time
 
-from ..library import lsdl_bias
-from . import bench as b
-from .corners import BY_ROLE, CORNERS, LEAKY, tag
+from ..lsdl import bench as b
+from ..lsdl.corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
-# operating bias VDD - delta: per cell from the registry (library.lsdl_bias:
+# operating bias VDD - delta: per cell from its family module (bench.op_bias:
 # minder 0.5 V, keeper 0.7 V), unless --op-delta sets one for all cells
 GLITCH_LIMIT = 0.10     # fraction of VDD (the paper's limit)
 SPEED_LIMIT = 1.10      # speed side: dfall <= 1.10 x its feedback-off value
@@ -125,7 +124,7 @@ class Ctx:
     def __init__(self, netlists, nodes, mode, out, op_delta=None, seed=MC_SEED):
         self.netlists, self.nodes, self.mode, self.out = netlists, nodes, mode, out
         self.cfg = CONFIGS[mode]
-        self.op_delta = {c: (lsdl_bias(c) if op_delta is None else op_delta) for c in netlists}
+        self.op_delta = {c: (b.op_bias(c) if op_delta is None else op_delta) for c in netlists}
         self.seed = seed
         self._fn = None
 
@@ -748,7 +747,7 @@ def _json_safe(x):
 
 
 def parse_args(argv):
-    ap = argparse.ArgumentParser(prog="python -m ocsel.lsdl.margins", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m ocsel.studies.lsdl_margins", description=__doc__.split("\n\n")[0])
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="netlist of a cell (repeat; default: every LSDL cell's hand schematic)")
     ap.add_argument("--node", action="append", default=[], metavar="[CELL:]dyn=NAME",

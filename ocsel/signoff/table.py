@@ -1,6 +1,6 @@
-"""Short generated reports.  python -m ocsel.report signoff CELL...
+"""reports/signoff.md, one row per cell:  python -m ocsel.signoff.table signoff CELL...
 
-Each report names the commit it was made at (with "+dirty" when the work
+The report names the commit it was made at (with "+dirty" when the work
 tree had changes), so a number can be traced to the source that made it.
 """
 from __future__ import annotations
@@ -12,9 +12,9 @@ import sys
 
 import klayout.db as kdb
 
-from . import library
+from .. import library
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
 def commit() -> str:
@@ -38,7 +38,7 @@ def cell_width(gds: str) -> float:
 def lvs_text(r) -> str:
     if not r["lvs"]["pass"]:
         return "MISMATCH"
-    return "netgen: match" if r["kind"] in ("logic", "seq", "lsdl") else "no devices, ports equal"
+    return "netgen: match" if library.spec(r["cell"]).kind.lvs == "netgen" else "no devices, ports equal"
 
 
 def signoff(cells) -> str:
@@ -58,7 +58,7 @@ def signoff(cells) -> str:
             if k == "dc":
                 sims.append(f"DC test {'pass' if v['pass'] else 'FAIL'}")
             else:
-                if r["kind"] == "seq":
+                if library.spec(r["cell"]).kind.name == "seq":
                     what = f"{v['vectors']} clocked samples"
                 else:
                     n = len(library.spec(r["cell"]).inputs)
@@ -74,5 +74,5 @@ def signoff(cells) -> str:
 
 if __name__ == "__main__":
     if len(sys.argv) < 3 or sys.argv[1] != "signoff":
-        raise SystemExit("usage: python -m ocsel.report signoff CELL...")
+        raise SystemExit("usage: python -m ocsel.signoff.table signoff CELL...")
     sys.stdout.write(signoff(sys.argv[2:]))
