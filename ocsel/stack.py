@@ -48,6 +48,9 @@ PAD_HALF = R.LICON / 2 + R.LI_ENC_LICON_1D               # 0.165: half height of
 # past the gate) faces the contact column's li1: li.3
 CG_LI = R.LI_S + (R.LICON - GATE_L) / 2                  # 0.18
 PAD_ROW_STEP = 0.5        # layout choice: pitch of extra gate-contact rows (pad_row(k))
+# an mcon's met1 pad: the short enclosure (m1.4) above and below when its long
+# one (m1.5) runs along x (Builder.mcon); a met1 run as tall as its pads
+M1_PAD_HALF = R.MCON / 2 + R.M1_ENC_MCON
 
 
 def gate_gap(pads: int) -> float:
@@ -181,8 +184,16 @@ class Builder:
     """Draws a cell from its column plan in named steps: parse the columns and
     bind them to the device plan, place them (x), find the diffusion islands,
     draw the strips (diffusion, contacts) and the poly; the generator then
-    wires (gate_contact, to_rail, join, li, mcon, met1), pins, and calls
-    finish (poly, npc).
+    wires, pins, and calls finish (poly, npc).  Its wiring steps:
+
+      rails, to_rail     rail ties (every VGND n / VPWR p contact, or one)
+      join               li1 from a column's n contact to its p contact
+      gate_contact       a poly contact and its li1 pad; poly_bar joins gates
+      stub, stretch      li1 from a gate pad / a contact column to an mcon's height
+      tap, tap_pad       an mcon on li1 with its met1 pad, one tap of a net's run;
+      reach, run, runs   the horizontal met1 run of a net over its taps
+      track_pin          an li1 pin widened over its li1 track
+      li, mcon, met1, pin  plain shapes
 
     Public extension points, none of which needs a subclass:
       cg, gg      least contact-to-gate and gate-to-gate gaps everywhere
@@ -199,7 +210,7 @@ class Builder:
                  gg: float = R.POLY_S, cg_at: dict | None = None, plan=None,
                  min_gap: dict | None = None, strips: Uniform = UNIFORM):
         self.c = frame(name, sites)
-        self.name, self.w = name, D.snap(sites * row.SITE_W)
+        self.name, self.sites, self.w = name, sites, D.snap(sites * row.SITE_W)
         nt, pt = n.split(), p.split()
         if len(nt) != len(pt) or len(nt) % 2 == 0:
             raise ValueError(f"{name}: strips need the same odd number of columns (slot gate ... slot)")
@@ -229,6 +240,8 @@ class Builder:
         self.strips.draw(self)
         self._draw_poly()
         self.pads = []
+        self.taps: dict[str, list] = {}     # net -> met1 pads (x0, y0, x1, y1) of its run (tap)
+        self.tap_y: dict[str, float] = {}   # net -> height of its first tap
 
     # ---- the device plan ---------------------------------------------------
     def _bind(self, plan) -> None:
@@ -485,18 +498,99 @@ class Builder:
     def li(self, x0, y0, x1, y1):
         return D.rect(self.c, LAYER.li1, x0, y0, x1, y1)
 
-    def mcon(self, xc: float, yc: float, m1: tuple | None = None):
-        """mcon centred at (xc, yc) with its met1 pad (0.06 enclosure along x)."""
+    def mcon(self, xc: float, yc: float, along_y: bool = False) -> tuple:
+        """mcon centred at (xc, yc) with its met1 pad: the long enclosure
+        (m1.5) along x, or along y if `along_y`.  Returns the pad."""
         h = R.MCON / 2
         D.rect(self.c, LAYER.mcon, xc - h, yc - h, xc + h, yc + h)
-        D.rect(self.c, LAYER.met1, xc - h - R.M1_ENC_MCON_1D, yc - h - R.M1_ENC_MCON,
-               xc + h + R.M1_ENC_MCON_1D, yc + h + R.M1_ENC_MCON)
+        ex, ey = (R.M1_ENC_MCON, R.M1_ENC_MCON_1D) if along_y else (R.M1_ENC_MCON_1D, R.M1_ENC_MCON)
+        return D.rect(self.c, LAYER.met1, xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
 
     def met1(self, x0, y0, x1, y1):
         return D.rect(self.c, LAYER.met1, x0, y0, x1, y1)
 
     def pin(self, name: str, rect) -> None:
         D.pin(self.c, name, "li1", *rect)
+
+    # ---- wiring steps shared by the generators -----------------------------
+    def rails(self) -> None:
+        """Rail ties: every VGND contact of the n strip and every VPWR contact
+        of the p strip runs into its rail (to_rail), column by column, n first."""
+        for i, col in enumerate(self.cols):
+            if col.kind == "slot":
+                if col.n[0] == "c" and col.n[1] == "VGND":
+                    self.to_rail("n", i)
+                if col.p[0] == "c" and col.p[1] == "VPWR":
+                    self.to_rail("p", i)
+
+    def stub(self, pad, y: float) -> tuple:
+        """li1 from a gate pad (its width) straight up or down over an mcon
+        centred at height y.  Returns the li1 rect."""
+        h = R.MCON / 2
+        return self.li(pad[0], min(pad[1], y - h), pad[2], max(pad[3], y + h))
+
+    def stretch(self, s: str, i: int, y: float) -> float:
+        """Contact column i of strip s: its li1 stretched over an mcon centred
+        at height y.  Returns the mcon's x (the column's centre)."""
+        r = self.contact_li(s, i)
+        h = R.MCON / 2
+        self.li(r[0], min(r[1], y - h), r[2], max(r[3], y + h))
+        return self.col_center(i)
+
+    def tap(self, net: str, x: float, y: float, along_y: bool = False,
+            li_from: float | None = None) -> tuple:
+        """A tap of `net`'s horizontal met1 run: an mcon on li1 at (x, y) with
+        its met1 pad (mcon), kept for run(net).  li_from: also an mcon-wide li1
+        stub from that height (a gate pad's edge) to the mcon.  Returns the pad."""
+        r = self.mcon(x, y, along_y)
+        self.taps.setdefault(net, []).append(r)
+        self.tap_y.setdefault(net, y)
+        if li_from is not None:
+            h = R.MCON / 2
+            self.li(x - h, min(li_from, y - h), x + h, max(li_from, y + h))
+        return r
+
+    def tap_pad(self, net: str, pad, y: float, along_y: bool = False) -> tuple:
+        """A gate pad tapped onto `net`'s met1 run at height y: its li1 stub
+        (stub) and a tap over the pad's centre.  Returns the stub."""
+        r = self.stub(pad, y)
+        self.tap(net, mid_x(pad), y, along_y)
+        return r
+
+    def reach(self, net: str, x0: float, x1: float) -> None:
+        """Stretch `net`'s met1 run over x0..x1 without a tap (it meets a
+        met1 shape of the net drawn there)."""
+        self.taps.setdefault(net, []).append((x0, None, x1, None))
+
+    def span(self, net: str) -> tuple:
+        """(x0, x1): what the met1 run of `net` covers, its taps' pads end to end."""
+        rs = self.taps[net]
+        return min(r[0] for r in rs), max(r[2] for r in rs)
+
+    def run(self, net: str, y: float | None = None, half: float = R.M1_W / 2) -> tuple:
+        """The horizontal met1 run of `net` over its taps (span), centred at
+        height y (default: its first tap's), `half` its half height (default
+        minimum width; M1_PAD_HALF: as tall as the pads).  Returns it."""
+        x0, x1 = self.span(net)
+        y = self.tap_y[net] if y is None else y
+        return self.met1(x0, D.snap(y - half), x1, D.snap(y + half))
+
+    def runs(self, half: float = R.M1_W / 2) -> None:
+        """run(net) for every tapped net, in the order of their first taps."""
+        for net in self.taps:
+            self.run(net, half=half)
+
+    def track_pin(self, name: str, rect, k: int | None = None) -> tuple:
+        """Widen li1 `rect` to hold li1 track k (default: the track nearest its
+        centre), draw it and make it the pin `name`.  Returns the pin."""
+        if k is None:
+            xm = (rect[0] + rect[2]) / 2
+            k = min(range(self.sites), key=lambda t: abs(track_x(t) - xm))
+        t = track_x(k)
+        q = (min(rect[0], D.snap(t - R.LI_W / 2)), rect[1], max(rect[2], D.snap(t + R.LI_W / 2)), rect[3])
+        self.li(*q)
+        self.pin(name, q)
+        return q
 
     def finish(self, npc_extra=()) -> gf.Component:
         """Poly lines, then npc: one band across the cell around the gate
@@ -543,3 +637,8 @@ def _up(x: float) -> float:
 
 def track_x(k: int) -> float:
     return row.track(k, "li1")
+
+
+def mid_x(r) -> float:
+    """Centre x of a rect (x0, y0, x1, y1), on the grid."""
+    return D.snap((r[0] + r[2]) / 2)
