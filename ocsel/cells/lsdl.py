@@ -54,8 +54,9 @@ Builder's STEPPED strip policy.
 
 Device sizes: PLANS (one table per cell, ocsel/devices.py).  The generator
 is five steps on a plain Builder: _check (the plan against the parameters),
-_place (columns, min_gap, STEPPED), _wire, _implants, _pins; Builder.finish
-draws the npc regions of _npc.
+_place (columns, min_gap, STEPPED), _wire (rail ties and drain joins, then
+_contacts, _tracks: the met1 runs over the Builder's taps, _vbias: the met2
+strip), _implants, _pins; Builder.finish draws the npc regions of _npc.
 
 Widths: lsdlinvm_1 11 sites, lsdlnand2m_1 12, lsdlinvk_1 12
 (docs/lsdl_layout.md says what binds each).
@@ -69,7 +70,7 @@ import gdsfactory as gf
 from .. import draw as D
 from ..devices import NFET, NFET_LVT, PFET, L, plan, plans
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
-from ..stack import CG_LI, PAD_HALF, STEPPED, Builder, gate_gap, track_x
+from ..stack import CG_LI, PAD_HALF, STEPPED, Builder, gate_gap, mid_x, track_x
 from ..tech import LAYER, rules as R, row
 
 CG = CG_LI                       # contact to gate: an li1 stub on the gate keeps li.3
@@ -234,59 +235,35 @@ def _place(name: str, sites: int, p, tree: str, form: str):
 
 
 def _wire(b: Builder, ix: dict, tree: str, form: str) -> dict:
-    """Wire: rails, drain joins, gate contacts, the met1 runs, the VBIAS strip.
-    Returns the li1 pads of the contacts the later steps use."""
-    cols, c, xc = b.cols, b.c, b.col_center
-    tw = b.plan.width(*(f"XEVAL_{ch}" for ch in tree))
-
-    def mcon(x, y):
-        D.rect(c, LAYER.mcon, x - HALF_M, y - HALF_M, x + HALF_M, y + HALF_M)
-        return (D.snap(x - HALF_M - R.M1_ENC_MCON_1D), D.snap(y - HALF_M - R.M1_ENC_MCON),
-                D.snap(x + HALF_M + R.M1_ENC_MCON_1D), D.snap(y + HALF_M + R.M1_ENC_MCON))
-
-    runs: dict[str, list] = {}
-
-    def hit(net, x, y):
-        r = mcon(x, y)
-        D.rect(c, LAYER.met1, *r)
-        runs.setdefault(net, []).append((r, y))
-
-    def stub(pad, y):
-        """li1 from a gate pad to an mcon at height y over the pad's x."""
-        x = D.snap((pad[0] + pad[2]) / 2)
-        b.li(pad[0], min(pad[1], y - HALF_M), pad[2], max(pad[3], y + HALF_M))
-        return x
-
-    def extend(s, i, y):
-        """Contact strip i of strip s stretched to cover an mcon at height y."""
-        r = b.contact_li(s, i)
-        b.li(r[0], min(r[1], y - HALF_M), r[2], max(r[3], y + HALF_M))
-        return xc(i)
-
-    # rails
-    for i, col in enumerate(cols):
-        if col.kind == "slot":
-            if col.n[0] == "c" and col.n[1] == "VGND":
-                b.to_rail("n", i)
-            if col.p[0] == "c" and col.p[1] == "VPWR":
-                b.to_rail("p", i)
-    # drain joins: Q_N (left edge, the output pin), out_b (right edge)
+    """Wire: rail ties, the drain joins (Q_N at the left edge, the output pin;
+    out_b at the right edge), then _contacts, _tracks and _vbias.  Returns
+    the li1 pads of the contacts the later steps use."""
+    b.rails()
     pads = {"jq": b.join(ix["Q_N"])}
     b.join(ix["outb"])
-    yl = row.PAD_Y
+    pads.update(_contacts(b, ix, tree, form))
+    _tracks(b, ix, form, pads)
+    _vbias(b, form, pads)
+    return pads
 
-    # gate contacts
-    pad_out = b.gate_contact(ix["OUT"], yl)
-    pad_hdr = b.gate_contact(ix["HDR"], yl)
+
+def _contacts(b: Builder, ix: dict, tree: str, form: str) -> dict:
+    """Wire: the gate contacts, in the template row except the VBIAS, tree
+    and clock-foot contacts (raised) and the minder's VGND gate (low in the n
+    gap, on li1 into the VGND rail).  Returns their li1 pads by name."""
+    cols, xc = b.cols, b.col_center
+    tw = b.plan.width(*(f"XEVAL_{ch}" for ch in tree))
+    yl = row.PAD_Y
+    pads = {"out": b.gate_contact(ix["OUT"], yl), "hdr": b.gate_contact(ix["HDR"], yl)}
     # VBIAS contact: licon.14 from the dyn contact's n diffusion beside it
     # (diagonally: dx across the gap, dy above the diffusion's top), licon.9
     # from the bias device's p diffusion above
     dx = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON - (xc(ix["VB"]) + R.LICON / 2)
     dy = math.ceil(math.sqrt(max(0, R.PLICON_S_DIFF ** 2 - dx ** 2)) / R.GRID - 1e-9) * R.GRID
     yvb = max(yl, D.snap(b.yspan("n", tw)[1] + dy + R.LICON / 2))
-    pads["vb"] = pad_vb = b.gate_contact(ix["VB"], yvb)
-    pad_fb = b.gate_contact(ix["FB"], yl)
-    pad_pred = b.gate_contact(ix["PRED"], yl)
+    pads["vb"] = b.gate_contact(ix["VB"], yvb)
+    pads["fb"] = b.gate_contact(ix["FB"], yl)
+    pads["pred"] = b.gate_contact(ix["PRED"], yl)
     pads["foot"] = b.gate_contact(ix["FOOT"], Y_CLK)
     # tree contacts: licon.14 from the tree's n diffusion (0.84 in the
     # NAND tree rises above the template row); the p strip breaks above
@@ -304,34 +281,40 @@ def _wire(b: Builder, ix: dict, tree: str, form: str) -> dict:
     else:
         pad_bg = b.gate_contact(ix["BG"], yl)
     pads["bg"] = pad_bg
+    return pads
 
+
+def _tracks(b: Builder, ix: dict, form: str, pads: dict) -> None:
+    """Wire: the met1 tracks, each one run over its taps (Builder.tap)."""
+    xc = b.col_center
     # hn: n drain of HDR and the FB_N/PRED_N node, met1 track 1
-    hit("hn", xc(ix["HDR"] + 1), Y_HN)
-    hit("hn", xc(ix["hn2"]), Y_HN)
+    b.tap("hn", xc(ix["HDR"] + 1), Y_HN)
+    b.tap("hn", xc(ix["hn2"]), Y_HN)
     # Q_N: output join and FB gate (stub down over XFB_N), track 2
-    hit("Q_N", xc(ix["Q_N"]), Y_QN)
-    hit("Q_N", stub(pad_fb, Y_QN), Y_QN)
+    b.tap("Q_N", xc(ix["Q_N"]), Y_QN)
+    b.tap_pad("Q_N", pads["fb"], Y_QN)
     # dyn: p drain of PRE/bias pair, n drain of the tree, PRED gate
-    hit("dyn", extend("p", ix["dynp"], Y_DYN), Y_DYN)
-    hit("dyn", extend("n", ix["dynn"], Y_DYN), Y_DYN)
-    hit("dyn", stub(pad_pred, Y_DYN), Y_DYN)
+    b.tap("dyn", b.stretch("p", ix["dynp"], Y_DYN), Y_DYN)
+    b.tap("dyn", b.stretch("n", ix["dynn"], Y_DYN), Y_DYN)
+    b.tap_pad("dyn", pads["pred"], Y_DYN)
     # CLK: both clock contacts sit on track 5
-    hit("CLK", stub(pad_hdr, Y_CLK), Y_CLK)
-    hit("CLK", xc(ix["FOOT"]), Y_CLK)
-    # out_b: OUT gate (stub up over XOUT_P), CUT drain, the right join, track 6
-    hit("out_b", stub(pad_out, Y_OUTB), Y_OUTB)
-    hit("out_b", extend("p", ix["outbp"], Y_OUTB), Y_OUTB)
-    hit("out_b", xc(ix["outb"]), Y_OUTB)
+    b.tap_pad("CLK", pads["hdr"], Y_CLK)
+    b.tap("CLK", xc(ix["FOOT"]), Y_CLK)
+    # out_b: OUT gate (stub up over XOUT_P), CUT drain, the right join, track 7
+    b.tap_pad("out_b", pads["out"], Y_OUTB)
+    b.tap("out_b", b.stretch("p", ix["outbp"], Y_OUTB), Y_OUTB)
+    b.tap("out_b", xc(ix["outb"]), Y_OUTB)
     if form == "k":
-        hit("out_b", stub(pad_vb, Y_OUTB), Y_OUTB)      # XKEEP_F, the rail-side gate
-    # met1 runs
-    hw = R.M1_W / 2
-    for net, rs in runs.items():
-        y = rs[0][1]
-        b.met1(min(r[0][0] for r in rs), D.snap(y - hw), max(r[0][2] for r in rs), D.snap(y + hw))
+        b.tap_pad("out_b", pads["vb"], Y_OUTB)      # XKEEP_F, the rail-side gate
+    b.runs()
 
-    # VBIAS: li1 stub from the contact up to an mcon + via on the met2 strip
-    xv = stub(pad_vb if form == "m" else pad_bg, Y_VB)
+
+def _vbias(b: Builder, form: str, pads: dict) -> None:
+    """Wire: VBIAS, an li1 stub from its gate contact (minder XMIND_B, keeper
+    XKEEP_R) up to an mcon and a via on the met2 strip across the cell, which
+    is the VBIAS pin."""
+    c = b.c
+    xv = mid_x(b.stub(pads["vb"] if form == "m" else pads["bg"], Y_VB))
     D.rect(c, LAYER.mcon, xv - HALF_M, Y_VB - HALF_M, xv + HALF_M, Y_VB + HALF_M)
     hv = R.VIA / 2
     D.rect(c, LAYER.via, xv - hv, Y_VB - hv, xv + hv, Y_VB + hv)
@@ -342,7 +325,6 @@ def _wire(b: Builder, ix: dict, tree: str, form: str) -> dict:
     m2 = (0, D.snap(Y_VB - R.M2_W / 2), b.w, D.snap(Y_VB + R.M2_W / 2))
     D.rect(c, LAYER.met2, *m2)
     D.pin(c, "VBIAS", "met2", *m2)
-    return pads
 
 
 def _implants(b: Builder, ix: dict, vt: str) -> None:
@@ -359,34 +341,23 @@ def _implants(b: Builder, ix: dict, vt: str) -> None:
 def _pins(b: Builder, ix: dict, tree: str, pads: dict) -> None:
     """Pins on li1 tracks: Q_N on its join, the tree inputs on their pads,
     CLK on the foot's contact (VBIAS is the met2 strip, drawn by _wire)."""
-    sites = round(b.w / row.SITE_W)
-
-    def track_pin(net, r):
-        """Widen li1 rect r to hold the li1 track nearest its centre."""
-        xm = (r[0] + r[2]) / 2
-        k = min(range(sites), key=lambda t: abs(track_x(t) - xm))
-        t = track_x(k)
-        q = (min(r[0], D.snap(t - R.LI_W / 2)), r[1], max(r[2], D.snap(t + R.LI_W / 2)), r[3])
-        b.li(*q)
-        b.pin(net, q)
-
     yl, jq, tree_pads = row.PAD_Y, pads["jq"], pads["tree"]
-    track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
+    b.track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
     D.rect(b.c, LAYER.li1_pin, *jq)
     if len(tree) == 1:
-        track_pin(tree[0], tree_pads[0])
+        b.track_pin(tree[0], tree_pads[0])
     else:
         # B holds the track right of its pad; A rises over the p-strip break
         # and turns right above B's pad to the track between the two gates
-        track_pin(tree[1], tree_pads[1])
+        b.track_pin(tree[1], tree_pads[1])
         pa, pb = tree_pads
         yb = D.snap(pb[3] + R.LI_S + A_BAR_DY)
-        k = min(t for t in range(sites) if track_x(t) - R.LI_W / 2 >= pa[2] - 1e-9)
+        k = min(t for t in range(b.sites) if track_x(t) - R.LI_W / 2 >= pa[2] - 1e-9)
         bar = (pa[0], yb, D.snap(track_x(k) + R.LI_W / 2), D.snap(yb + R.LI_W))
         b.li(pa[0], pa[1], pa[2], bar[3])
         b.li(*bar)
         b.pin(tree[0], bar)
-    track_pin("CLK", pads["foot"])
+    b.track_pin("CLK", pads["foot"])
 
 
 def _npc(pads: dict, form: str) -> list:
