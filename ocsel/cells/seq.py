@@ -11,6 +11,9 @@ gap; every gate has a contact (split gates: the n half in the template's
 contact row, the p half 0.675 um higher) with a vertical li1 stub; all
 horizontal runs are on met1 tracks of the row, reached by mcons on those
 strips.  Contacts sit CG from the gates so that stubs and strips keep li.3.
+
+The generator `dff` is named steps on a plain Builder: _plan, rail ties,
+_joins, _gates, the met1 runs (Builder.tap/runs), _pins, _npc.
 """
 from __future__ import annotations
 
@@ -19,8 +22,8 @@ import gdsfactory as gf
 from .. import draw as D
 from ..devices import NFET, PFET, L, plan, plans
 from ..family import CLOCK, IN, OUT, SEQ, Family, cell
-from ..stack import CG_LI, Builder, gate_gap, track_x
-from ..tech import LAYER, rules as R, row
+from ..stack import CG_LI, M1_PAD_HALF, Builder, gate_gap
+from ..tech import rules as R, row
 
 CG = CG_LI                        # contact to gate: li stub + li.3 beside a strip
 GG = gate_gap(2)                  # gate to gate: two poly pads side by side + poly.2
@@ -68,44 +71,56 @@ PPLAN = ("c:clkn g:CLK:XCKN_P c:VPWR g:clkn:XCKP_P c:clkp x "
 # met1 tracks (row.track(k, "met1")) of the horizontal nets
 TRACK = {"m2": 1, "s2": 1, "clkn_lo": 2, "clkp_lo": 3, "m1": 4, "s1": 4,
          "clkp_hi": 5, "clkn_hi": 6}
+TRACK_Y = {k: row.track(v, "met1") for k, v in TRACK.items()}
 
 
 def dff(name: str, sites: int) -> gf.Component:
-    b = Builder(name, sites, NPLAN, PPLAN, cg=CG, gg=GG, plan=PLANS[name])
-    cols = b.cols
-    ty = {k: row.track(v, "met1") for k, v in TRACK.items()}
-    hits: dict[str, list[float]] = {}
+    """The flip-flop in steps: _plan (the Builder), rail ties, _joins, _gates,
+    the met1 runs over their taps (as tall as the mcon pads), _pins, and
+    finish with the raised npc region of _npc."""
+    b = _plan(name, sites)
+    b.rails()
+    joins = _joins(b)
+    pads = _gates(b)
+    b.runs(half=M1_PAD_HALF)
+    _pins(b, joins, pads)
+    return b.finish(npc_extra=_npc(b))
 
-    def hit(net, x, y_li=None):
-        """An mcon on li1 at (x, track of net); li1 is extended to it if needed."""
-        y = ty[net]
-        hits.setdefault(net, []).append(x)
-        b.mcon(x, y)
-        h = R.MCON / 2
-        if y_li is not None:   # li stub from a pad edge to the mcon
-            lo, hi = min(y_li, y - h), max(y_li, y + h)
-            b.li(x - h, lo, x + h, hi)
 
-    # rails
-    for i, col in enumerate(cols):
-        if col.kind == "slot":
-            if col.n[1] == "VGND":
-                b.to_rail("n", i)
-            if col.p[1] == "VPWR":
-                b.to_rail("p", i)
-    # drain joins (li1 strips across the gap) and their met1 taps
+def _plan(name: str, sites: int) -> Builder:
+    """Plan and place: the column plan NPLAN/PPLAN on the device plan, with
+    CG beside every contact and GG between gates (li1 passes in those gaps)."""
+    return Builder(name, sites, NPLAN, PPLAN, cg=CG, gg=GG, plan=PLANS[name])
+
+
+def _tap(b: Builder, track: str, x: float, li_from: float | None = None) -> None:
+    """An mcon at x on the met1 track `track` (TRACK), li1 from li_from up or down to it."""
+    b.tap(track, x, TRACK_Y[track], li_from=li_from)
+
+
+def _joins(b: Builder) -> dict:
+    """Wire: every n/p drain pair (one net on both strips, not a rail) joined
+    by li1 across the gap; the clock, master and slave joins tapped onto
+    their met1 tracks (the clocks onto both of theirs).  Returns
+    {net: (column, li1 join)}."""
     joins = {}
-    for i, col in enumerate(cols):
+    for i, col in enumerate(b.cols):
         if col.kind == "slot" and col.n[0] == "c" and col.n[1] == col.p[1] and col.n[1] not in ("VGND",):
             joins[col.n[1]] = (i, b.join(i))
     xc = {net: b.col_center(i) for net, (i, _) in joins.items()}
-    hit("clkn_lo", xc["clkn"]); hit("clkn_hi", xc["clkn"])
-    hit("clkp_lo", xc["clkp"]); hit("clkp_hi", xc["clkp"])
-    hit("m1", xc["m1"]); hit("m2", xc["m2"]); hit("s1", xc["s1"]); hit("s2", xc["s2"])
-    # gate contacts
+    for track in ("clkn_lo", "clkn_hi", "clkp_lo", "clkp_hi", "m1", "m2", "s1", "s2"):
+        _tap(b, track, xc[track.split("_")[0]])
+    return joins
+
+
+def _gates(b: Builder) -> dict:
+    """Wire: a contact on every gate, tapped onto its net's met1 track by an
+    mcon-wide li1 stub from the pad's edge; a split gate (two nets) has its n
+    half in the template row and its p half at P_HALF_Y.  Returns the pads
+    of the unsplit gates by column."""
     y0 = b.pad_row()
     pads = {}
-    for i, col in enumerate(cols):
+    for i, col in enumerate(b.cols):
         if col.kind != "gate" or col.n[0] != "g":
             continue
         x = b.col_center(i)
@@ -113,43 +128,37 @@ def dff(name: str, sites: int) -> gf.Component:
             pads[i] = b.gate_contact(i, y0)
             net = col.n[1]
             if net == "clkn":
-                hit("clkn_lo", x, pads[i][1])
+                _tap(b, "clkn_lo", x, pads[i][1])
             elif net in ("m1", "s1"):
-                hit(net, x, pads[i][3])
+                _tap(b, net, x, pads[i][3])
             elif net in ("m2", "s2"):
-                hit(net, x, pads[i][1])
+                _tap(b, net, x, pads[i][1])
         else:   # split gate: n half low, p half high
             pn = b.gate_contact(i, y0, half="n")
             pp = b.gate_contact(i, P_HALF_Y, half="p")
-            hit(col.n[1] + "_lo", x, pn[1] if col.n[1] == "clkn" else pn[3])
-            hit(col.p[1] + "_hi", x, pp[3] if col.p[1] == "clkn" else pp[1])
-    # horizontal met1 runs
-    h = R.MCON / 2 + R.M1_ENC_MCON
-    e = R.MCON / 2 + R.M1_ENC_MCON_1D
-    for net, xs in hits.items():
-        y = ty[net]
-        b.met1(min(xs) - e, y - h, max(xs) + e, y + h)
-    # pins: CLK on its gate contact, D and Q on their joins, each on a track
-    clk = pads[1]
-    k = min(range(18), key=lambda t: abs(track_x(t) - b.col_center(1)))
-    r = (min(clk[0], track_x(k) - R.LI_W / 2), clk[1], max(clk[2], track_x(k) + R.LI_W / 2), clk[3])
-    b.li(*r)
-    b.pin("CLK", r)
+            _tap(b, col.n[1] + "_lo", x, pn[1] if col.n[1] == "clkn" else pn[3])
+            _tap(b, col.p[1] + "_hi", x, pp[3] if col.p[1] == "clkn" else pp[1])
+    return pads
+
+
+def _pins(b: Builder, joins: dict, pads: dict) -> None:
+    """Pins on li1 tracks: CLK on its gate contact (column 1), D and Q on
+    their joins, low over the n strip, clear of the gate stubs."""
+    b.track_pin("CLK", pads[1])
     for net in ("D", "Q"):
-        i, j = joins[net]
-        k = min(range(18), key=lambda t: abs(track_x(t) - b.col_center(i)))
-        x0, x1 = min(j[0], track_x(k) - R.LI_W / 2), max(j[2], track_x(k) + R.LI_W / 2)
-        ns = b.contact_li("n", i)      # low over the n strip, clear of gate stubs
-        r = (x0, ns[1], x1, D.snap(ns[3] - PIN_CLEAR))
-        b.li(*r)
-        b.pin(net, r)
-    # npc: the template band everywhere, taller over the split gates
+        ns = b.contact_li("n", joins[net][0])
+        b.track_pin(net, (ns[0], ns[1], ns[2], D.snap(ns[3] - PIN_CLEAR)))
+
+
+def _npc(b: Builder) -> list:
+    """npc beyond the template band: one region over the split gates, raised
+    over their p-half contacts (Builder.finish draws it)."""
+    cols = b.cols
     split = [i for i, c in enumerate(cols) if c.kind == "gate" and c.n[0] == "g" and c.n[1] != c.p[1]]
     x0 = cols[split[0]].x0 - NPC_SPLIT_OVH
     x1 = cols[split[-1]].x1 + NPC_SPLIT_OVH
     top = P_HALF_Y + R.LICON / 2 + R.NPC_ENC_PLICON
-    return b.finish(npc_extra=[(D.snap(round(x0 / R.GRID) * R.GRID), row.NPC_Y0,
-                                D.snap(round(x1 / R.GRID) * R.GRID), top)])
+    return [(D.snap(round(x0 / R.GRID) * R.GRID), row.NPC_Y0, D.snap(round(x1 / R.GRID) * R.GRID), top)]
 
 
 FAMILY = Family("seq", SEQ, [
