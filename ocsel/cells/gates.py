@@ -1,12 +1,18 @@
 """Static CMOS gates drawn with the column builder: inv_4, buffers, clock
-buffers, NAND2, NOR2 and the tie cells."""
+buffers, NAND2, NOR2 and the tie cells.
+
+Each generator is a few named steps on a plain Builder: its plan (the
+column tokens, each gate naming its device of PLANS), the rail ties, the
+inputs (_input: a gate contact on an li1 track, its pad the pin), the
+output's wiring (_nand2_y, _nor2_y, _mid and _x, _inv4_y, _tie_gate), the
+pins (the output over the contact row on an li1 track: _row_pin), finish."""
 from __future__ import annotations
 
 import gdsfactory as gf
 
 from ..devices import NFET, PFET, L, plan, plans
 from ..family import IN, LOGIC, OUT, Family, cell
-from ..stack import PAD_HALF, Builder, track_x
+from ..stack import M1_PAD_HALF, PAD_HALF, Builder, track_x
 from ..tech import rules as R
 
 HALF = PAD_HALF     # half height of a gate-contact li1 pad
@@ -86,62 +92,85 @@ PLANS = plans(
 )
 
 
-def _track_pin(b: Builder, name: str, rect, k: int):
-    """Widen li1 `rect` so it holds li1 track k, and make it the pin."""
-    x = track_x(k)
-    r = (min(rect[0], x - R.LI_W / 2), rect[1], max(rect[2], x + R.LI_W / 2), rect[3])
-    b.li(*r)
-    b.pin(name, r)
+# ---- steps shared by the gates ---------------------------------------------------
+def _input(b: Builder, i: int, k: int) -> tuple:
+    """Wire: the contact of gate column i in the template row, moved onto li1
+    track k (a poly bridge to the gate); its li1 pad is the input pin."""
+    return b.gate_contact(i, b.pad_row(), xc=track_x(k))
 
 
+def _gang(b: Builder, cols) -> None:
+    """Wire: the gates of `cols` joined by a poly bar (POLY_W) through the
+    template contact row."""
+    y = b.pad_row()
+    b.poly_bar(cols, y - R.POLY_W / 2, y + R.POLY_W / 2)
+
+
+def _bridge(b: Builder, net: str, xs, y: float) -> None:
+    """Wire: mcons at (x, y) for x in xs, joined by one straight met1 as
+    tall as their pads."""
+    for x in xs:
+        b.tap(net, x, y)
+    b.run(net, half=M1_PAD_HALF)
+
+
+def _row_pin(b: Builder, name: str, rect, k: int | None = None) -> None:
+    """Pin: li1 across the x extent of `rect` over the template contact row,
+    widened to li1 track k (default: the nearest)."""
+    y = b.pad_row()
+    b.track_pin(name, (rect[0], y - HALF, rect[2], y + HALF), k)
+
+
+# ---- NAND2, NOR2 -------------------------------------------------------------------
 def nand2(name: str, sites: int) -> gf.Component:
+    """Steps: the plan (the Builder), rail ties, the inputs A and B on li1
+    tracks 0 and 2, _nand2_y, the pins."""
     b = Builder(name, sites,
                 "c:VGND g:A:XMNA - g:B:XMNB c:Y",
                 "c:VPWR g:A:XMPA c:Y g:B:XMPB c:VPWR", plan=PLANS[name])
     b.to_rail("n", 0); b.to_rail("p", 0); b.to_rail("p", 4)
-    y = b.pad_row()
-    a = b.gate_contact(1, y, xc=track_x(0))
-    bb = b.gate_contact(3, y, xc=track_x(2))
+    a, bb = _input(b, 1, 0), _input(b, 3, 2)
+    _nand2_y(b)
     b.pin("A", a); b.pin("B", bb)
-    # Y: the p drain strip (col 2) runs down over the series node to the n
-    # level on li1; one straight met1 joins it to the n drain (col 4)
-    n4, p2 = b.contact_li("n", 4), b.contact_li("p", 2)
-    xn, xp = b.col_center(4), b.col_center(2)
-    yn = round((n4[1] + n4[3]) / 2, 3)
-    h = R.MCON / 2
-    b.li(p2[0], yn - h, p2[2], p2[3])
-    b.mcon(xn, yn); b.mcon(xp, yn)
-    e = R.MCON / 2 + R.M1_ENC_MCON_1D
-    b.met1(xp - e, yn - h - R.M1_ENC_MCON, xn + e, yn + h + R.M1_ENC_MCON)
-    _track_pin(b, "Y", (p2[0], y - HALF, p2[2], y + HALF), 1)
+    _row_pin(b, "Y", b.contact_li("p", 2), 1)
     return b.finish()
+
+
+def _nand2_y(b: Builder) -> None:
+    """Wire Y: the p drain strip (col 2) runs down over the series node to the
+    n level on li1; one straight met1 joins it to the n drain (col 4)."""
+    n4, p2 = b.contact_li("n", 4), b.contact_li("p", 2)
+    yn = round((n4[1] + n4[3]) / 2, 3)
+    b.li(p2[0], yn - R.MCON / 2, p2[2], p2[3])
+    _bridge(b, "Y", (b.col_center(4), b.col_center(2)), yn)
 
 
 def nor2(name: str, sites: int) -> gf.Component:
     """Four sites: B's contact sits on the fourth li1 track, clear of Y's
-    li1 join in column 4."""
+    li1 join in column 4.  Steps: the plan (the Builder), rail ties, the
+    inputs A and B on li1 tracks 0 and 3, _nor2_y, the pins."""
     b = Builder(name, sites,
                 "c:Y g:A:XMNA c:VGND g:B:XMNB c:Y",
                 "c:VPWR g:A:XMPA - g:B:XMPB c:Y", plan=PLANS[name])
     b.to_rail("n", 2); b.to_rail("p", 0)
-    y = b.pad_row()
-    a = b.gate_contact(1, y, xc=track_x(0))
-    bb = b.gate_contact(3, y, xc=track_x(3))
+    a, bb = _input(b, 1, 0), _input(b, 3, 3)
+    j = _nor2_y(b)
     b.pin("A", a); b.pin("B", bb)
-    # Y: n and p drains of column 4 joined on li1 (the pin), one straight met1
-    # from there to the n drain of column 0
-    n0 = b.contact_li("n", 0)
-    j = b.join(4)
-    x0, x4 = b.col_center(0), b.col_center(4)
-    yn = round((n0[1] + n0[3]) / 2, 3)
-    b.mcon(x0, yn); b.mcon(x4, yn)
-    h = R.MCON / 2 + R.M1_ENC_MCON
-    e = R.MCON / 2 + R.M1_ENC_MCON_1D
-    b.met1(x0 - e, yn - h, x4 + e, yn + h)
-    _track_pin(b, "Y", (j[0], y - HALF, j[2], y + HALF), 2)
+    _row_pin(b, "Y", j, 2)
     return b.finish()
 
 
+def _nor2_y(b: Builder) -> tuple:
+    """Wire Y: n and p drains of column 4 joined on li1 (the pin), one
+    straight met1 from there to the n drain of column 0.  Returns the join."""
+    n0 = b.contact_li("n", 0)
+    j = b.join(4)
+    yn = round((n0[1] + n0[3]) / 2, 3)
+    _bridge(b, "Y", (b.col_center(0), b.col_center(4)), yn)
+    return j
+
+
+# ---- buffers -----------------------------------------------------------------------
 def _stage2(fingers: list, rail: str) -> str:
     """Output-stage columns of one strip: fingers in pairs sharing the X drain
     (rail X rail X rail ...), or one finger rail X."""
@@ -153,8 +182,21 @@ def _stage2(fingers: list, rail: str) -> str:
 
 def _two_stage(name: str, sites: int, fingers: int) -> gf.Component:
     """Buffer: a one-finger input inverter (A -> mid) and an output inverter of
-    `fingers` fingers (mid -> X), separated by a diffusion break; devices from
-    the cell's plan (the input stage gated by A, the fingers by mid)."""
+    `fingers` fingers (mid -> X), separated by a diffusion break.  Steps:
+    _two_stage_plan, rail ties, the input A on li1 track 0, _mid, _x, the pins."""
+    b = _two_stage_plan(name, sites, fingers)
+    b.rails()
+    a = _input(b, 1, 0)
+    _mid(b)
+    x = _x(b)
+    b.pin("A", a)
+    _row_pin(b, "X", b.contact_li("p", x))
+    return b.finish()
+
+
+def _two_stage_plan(name: str, sites: int, fingers: int) -> Builder:
+    """Plan: the columns of both stages from the cell's device plan (the input
+    stage gated by A, the fingers by mid), and the Builder."""
     p = PLANS[name]
     cols = {}
     for pol, rail in (("n", "VGND"), ("p", "VPWR")):
@@ -164,36 +206,33 @@ def _two_stage(name: str, sites: int, fingers: int) -> gf.Component:
             raise ValueError(f"{name}: drive {fingers} needs {fingers} {pol} fingers in the plan, "
                              f"got {[r.name for r in st2]}")
         cols[pol] = f"c:{rail} g:A:{st1.name} c:mid x " + _stage2(st2, rail)
-    b = Builder(name, sites, cols["n"], cols["p"], plan=p)
-    ncols = len(b.cols)
-    for i in range(0, ncols, 2):
-        for s in ("n", "p"):
-            net = getattr(b.cols[i], s)[1]
-            if net in ("VGND", "VPWR"):
-                b.to_rail(s, i)
-    y = b.pad_row()
-    a = b.gate_contact(1, y, xc=track_x(0))
-    b.pin("A", a)
-    # M: stage-1 drains joined, run right to a contact on the first X gate
+    return Builder(name, sites, cols["n"], cols["p"], plan=p)
+
+
+def _mid(b: Builder) -> None:
+    """Wire mid: the stage-1 drains joined (column 2) and run right on li1 to
+    a contact on the first output gate (over column 4); the output gates
+    ganged by a poly bar."""
     b.join(2)
-    xg = [i for i in range(5, ncols, 2)]
-    xpad = b.gate_contact(5, y, xc=b.col_center(4))
+    xpad = b.gate_contact(5, b.pad_row(), xc=b.col_center(4))
     x2 = b.contact_li("n", 2)
     b.li(x2[0], xpad[1], xpad[2], xpad[3])
+    xg = list(range(5, len(b.cols), 2))
     if len(xg) > 1:
-        b.poly_bar(xg, y - R.POLY_W / 2, y + R.POLY_W / 2)
-    # X: output drains joined, strapped in the gap above the contact row
-    ys = [i for i in range(6, ncols, 2) if b.cols[i].n[1] == "X"]
+        _gang(b, xg)
+
+
+def _x(b: Builder) -> int:
+    """Wire X: the output drains joined, strapped on li1 in the gap above the
+    contact row.  Returns the first X column (the pin's)."""
+    ys = [i for i in range(6, len(b.cols), 2) if b.cols[i].n[1] == "X"]
     for i in ys:
         b.join(i)
     if len(ys) > 1:
         s0, s1 = b.contact_li("n", ys[0]), b.contact_li("n", ys[-1])
         _, hi = b.gap()
         b.li(s0[0], hi - R.LI_S - R.LI_W, s1[2], hi - R.LI_S)
-    first = b.contact_li("p", ys[0])
-    k = min(range(sites), key=lambda t: abs(track_x(t) - b.col_center(ys[0])))
-    _track_pin(b, "X", (first[0], y - HALF, first[2], y + HALF), k)
-    return b.finish()
+    return ys[0]
 
 
 def buf(name: str, sites: int, drive: int) -> gf.Component:
@@ -209,27 +248,38 @@ def clkbuf(name: str, sites: int, drive: int) -> gf.Component:
     return _two_stage(name, sites, drive)
 
 
+# ---- inv_4, ties -------------------------------------------------------------------
 def inv4(name: str, sites: int) -> gf.Component:
+    """Four fingers sharing two drains.  Steps: the plan (the Builder), rail
+    ties, the input A on li1 track 0 with the four gates ganged, _inv4_y,
+    the pins."""
     b = Builder(name, sites,
                 "c:VGND g:A:XMN0 c:Y g:A:XMN1 c:VGND g:A:XMN2 c:Y g:A:XMN3 c:VGND",
                 "c:VPWR g:A:XMP0 c:Y g:A:XMP1 c:VPWR g:A:XMP2 c:Y g:A:XMP3 c:VPWR", plan=PLANS[name])
-    for i in (0, 4, 8):
-        b.to_rail("n", i); b.to_rail("p", i)
-    y = b.pad_row()
-    a = b.gate_contact(1, y, xc=track_x(0))
+    b.rails()
+    a = _input(b, 1, 0)
+    _gang(b, [1, 3, 5, 7])
+    y = _inv4_y(b)
     b.pin("A", a)
-    b.poly_bar([1, 3, 5, 7], y - R.POLY_W / 2, y + R.POLY_W / 2)
+    _row_pin(b, "Y", y, 1)
+    return b.finish()
+
+
+def _inv4_y(b: Builder) -> tuple:
+    """Wire Y: both drain pairs (columns 2, 6) joined, and strapped on li1
+    through the contact row.  Returns the first drain's n contact."""
     for i in (2, 6):
         b.join(i)
     s0, s1 = b.contact_li("n", 2), b.contact_li("n", 6)
+    y = b.pad_row()
     b.li(s0[0], y - HALF, s1[2], y + HALF)
-    _track_pin(b, "Y", (s0[0], y - HALF, s0[2], y + HALF), 1)
-    return b.finish()
+    return s0
 
 
 def tie(name: str, sites: int, level: str) -> gf.Component:
     """Tie cells: the output FET's gate is held by a diode-connected FET of the
-    other type, never tied straight to a rail."""
+    other type, never tied straight to a rail.  Steps: the plan (the Builder),
+    rail ties, _tie_gate, the output pin on li1 track 1."""
     if level == "hi":
         b = Builder(name, sites, "c:VGND g:x:XMN c:x", "c:VPWR g:x:XMP c:HI", plan=PLANS[name])
         keep, out, pin = "n", "p", "HI"
@@ -238,14 +288,18 @@ def tie(name: str, sites: int, level: str) -> gf.Component:
         keep, out, pin = "p", "n", "LO"
     else:
         raise ValueError(f"tie: level must be 'hi' or 'lo', got {level!r}")
-    b.to_rail("n", 0); b.to_rail("p", 0)
-    y = b.pad_row()
-    pad = b.gate_contact(1, y, xc=b.col_center(2))
+    b.rails()
+    _tie_gate(b, keep)
+    b.track_pin(pin, b.contact_li(out, 2), 1)
+    return b.finish()
+
+
+def _tie_gate(b: Builder, keep: str) -> None:
+    """Wire x: the gate's contact over column 2, where the diode-connected
+    FET's drain (strip `keep`) stretches on li1 over the pad."""
+    pad = b.gate_contact(1, b.pad_row(), xc=b.col_center(2))
     k = b.contact_li(keep, 2)
     b.li(k[0], min(k[1], pad[1]), k[2], max(k[3], pad[3]))
-    o = b.contact_li(out, 2)
-    _track_pin(b, pin, o, 1)
-    return b.finish()
 
 
 _A_Y = (IN("A"), OUT("Y"))
