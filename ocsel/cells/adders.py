@@ -33,6 +33,7 @@ with its nets renamed, mirrored if asked; `_draw` draws any such list.
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass, field
 
 import gdsfactory as gf
 
@@ -166,57 +167,97 @@ def _tokens(cols):
     return " ".join(nt), " ".join(pt)
 
 
-def _mcon(b: Builder, xc: float, yc: float, along_y: bool = False):
-    """mcon with its met1 pad: the 0.06 enclosure along x (default) or y."""
-    h = HALF_M
-    D.rect(b.c, LAYER.mcon, xc - h, yc - h, xc + h, yc + h)
-    ex, ey = (R.M1_ENC_MCON, R.M1_ENC_MCON_1D) if along_y else (R.M1_ENC_MCON_1D, R.M1_ENC_MCON)
-    return D.rect(b.c, LAYER.met1, xc - h - ex, yc - h - ey, xc + h + ex, yc + h + ey)
+@dataclass
+class _Adder:
+    """What the steps of _draw share: the Builder, the column list, the
+    lanes, and what each step draws for the later ones."""
+    b: Builder
+    cols: list
+    lanes: dict                                  # net -> met1 lane (LANE)
+    joins: list                                  # slots whose drains li1 joins across the gap
+    edge_li: dict = field(default_factory=dict)  # edge output net -> its n contact's li1 (the pin)
+    edge_m1: dict = field(default_factory=dict)  # edge output net -> its vertical met1
+    row_of: dict = field(default_factory=dict)   # gate column -> contact row, 'L' or 'H'
+    pads: dict = field(default_factory=dict)     # gate column -> li1 pad
+    stubs: dict = field(default_factory=dict)    # gate column -> li1 stub from the pad to its lane
+    runs: dict = field(default_factory=dict)     # net -> its horizontal met1 run
+
+    def lane_y(self, net: str) -> float:
+        return LANE[self.lanes[net]]
+
+    @property
+    def gates(self) -> list:
+        return [i for i, c in enumerate(self.cols) if c[0] == "g"]
 
 
-def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
+def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict) -> gf.Component:
     """Draw a column list.  lanes: net -> lane number (internal n/p nets use
     lanes 1/7 without being listed); pins: cell pin -> net; rows0: first row
     ('L' or 'H') of the gates of each island, by the island's first gate
-    index in the gate order."""
+    index in the gate order.  Steps: _plan, rail ties, _slots, _edges,
+    _gates, _runs, _pins, and finish with the npc region of _npc."""
+    a = _plan(name, sites, cols, lanes, rows0)
+    a.b.rails()
+    _slots(a)
+    _edges(a)
+    _gates(a)
+    _runs(a)
+    _pins(a, pins)
+    return a.b.finish(npc_extra=_npc(a))
+
+
+def _plan(name: str, sites: int, cols, lanes: dict, rows0: dict) -> _Adder:
+    """Plan and place: the columns as Builder tokens, CG_JOIN beside the drain
+    joins, GG over the series nodes; each gate's contact row (_rows)."""
     nt, pt = _tokens(cols)
     joins = [i for i, c in enumerate(cols) if c[0] == "s" and c[3] == "join"]
     b = Builder(name, sites, nt, pt, gg=GG, cg_at={i: CG_JOIN for i in joins}, plan=PLANS[name])
-    yl = b.pad_row()
-    hits: dict = {}          # net -> list of (x0, x1) met1 pads on its lane
-    edge_m1: dict = {}       # edge output net -> its vertical met1 line
+    a = _Adder(b, cols, lanes, joins)
+    a.row_of = _rows(a.gates, cols, rows0)
+    return a
 
-    def lane_y(net):
-        return LANE[lanes[net]]
 
-    def hit(net, xc, along_y=False, y=None):
-        r = _mcon(b, xc, lane_y(net) if y is None else y, along_y)
-        hits.setdefault(net, []).append(r)
-        return r
+def _rows(gates: list, cols, rows0: dict) -> dict:
+    """Plan: the contact row of each gate, alternating along an island (so
+    that neighbouring pads keep poly.2), each island starting in the row
+    rows0 gives its first gate (default 'L')."""
+    row_of, cur, prev_i = {}, None, None
+    for k, i in enumerate(gates):
+        if prev_i is None or any(cols[j][0] == "x" for j in range(prev_i, i)):
+            cur = rows0.get(k, "L")
+        else:
+            cur = "H" if cur == "L" else "L"
+        row_of[i] = cur
+        prev_i = i
+    return row_of
 
-    # rails
-    for i, c in enumerate(cols):
-        if c[0] == "s" and c[3] == "rail":
-            b.to_rail("n", i); b.to_rail("p", i)
-    # internal one-licon nets: mcon on lane 1 (n) / 7 (p)
+
+def _slots(a: _Adder) -> None:
+    """Wire: the internal one-licon nets tapped onto lane 1 (n) / 7 (p); the
+    drain joins li1 across the gap, tapped onto their net's lane."""
+    b, cols = a.b, a.cols
     for i, c in enumerate(cols):
         if c[0] == "s" and c[3] == "int":
             x = b.col_center(i)
-            for s, net, ln in (("n", c[1], 1), ("p", c[2], 7)):
-                lanes.setdefault(net, ln)
-                hit(net, x)
-    # drain joins: li1 across the gap, mcon on the net's lane
-    for i in joins:
+            for net, ln in ((c[1], 1), (c[2], 7)):
+                a.lanes.setdefault(net, ln)
+                b.tap(net, x, a.lane_y(net))
+    for i in a.joins:
         b.join(i)
         # on the join the mcon may sit on the row's own met1 track, further
         # from the next lane's pads at the neighbour gates
-        if cols[i][1] not in lanes:      # an output pin only: no lane
+        if cols[i][1] not in a.lanes:      # an output pin only: no lane
             continue
-        ln = lanes[cols[i][1]]
-        hit(cols[i][1], b.col_center(i), y=LANE[ln] + {2: -LANE_SHIFT, 6: LANE_SHIFT}.get(ln, 0))
-    # edge outputs: mcon on lanes 1 and 7 beside the slot (outward), vertical
-    # met1 joining them further out
-    edge_li = {}
+        ln = a.lanes[cols[i][1]]
+        b.tap(cols[i][1], b.col_center(i), LANE[ln] + {2: -LANE_SHIFT, 6: LANE_SHIFT}.get(ln, 0))
+
+
+def _edges(a: _Adder) -> None:
+    """Wire: each output at an adder end (kind 'edge'): its n and p contacts'
+    li1 widened to an mcon on lane 1 / 7 beside the slot (outward; at a cell
+    edge on the edge li1 track, the pin's), and a vertical met1 further out
+    joining the two, which a lane run of the net may reach."""
+    b, cols = a.b, a.cols
     ncol = len(cols)
     for i, c in enumerate(cols):
         if c[0] != "s" or c[3] != "edge":
@@ -230,7 +271,7 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
         if i == 0:                       # cell edge: the mcon on the edge li1 track (the pin's)
             xm = track_x(0)
         elif i == ncol - 1:
-            xm = track_x(sites - 1)
+            xm = track_x(b.sites - 1)
         else:
             xm = D.snap(b.col_center(i) + EDGE_MCON_DX * out)
         rects = []
@@ -239,80 +280,83 @@ def _draw(name: str, sites: int, cols, lanes: dict, pins: dict, rows0: dict):
             r = (min(li[0], xm - HALF_M), li[1], max(li[2], xm + HALF_M), li[3])
             b.li(*r)
             rects.append(r)
-            _mcon(b, xm, LANE[ln])
-        edge_li[c[1]] = rects[0]
+            b.mcon(xm, LANE[ln])
+        a.edge_li[c[1]] = rects[0]
         lx = ((xm + EDGE_M1_DX, xm + EDGE_M1_DX + R.M1_W) if out > 0
               else (xm - EDGE_M1_DX - R.M1_W, xm - EDGE_M1_DX))
-        b.met1(lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
-        edge_m1[c[1]] = (lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
-        hits.setdefault(c[1], []).append((lx[0], 0, lx[1], 0))
-    # gates: pads in alternating rows, li1 stub to the lane mcon
-    gate_idx = [i for i, c in enumerate(cols) if c[0] == "g"]
-    row_of, cur, prev_i = {}, None, None
-    for k, i in enumerate(gate_idx):
-        if prev_i is None or any(cols[j][0] == "x" for j in range(prev_i, i)):
-            cur = rows0.get(k, "L")
-        else:
-            cur = "H" if cur == "L" else "L"
-        row_of[i] = cur
-        prev_i = i
-    pads, stubs = {}, {}
-    for i in gate_idx:
+        m1 = (lx[0], LANE[1] - HALF_M - R.M1_ENC_MCON, lx[1], LANE[7] + HALF_M + R.M1_ENC_MCON)
+        b.met1(*m1)
+        a.edge_m1[c[1]] = m1
+        b.reach(c[1], lx[0], lx[1])
+
+
+def _gates(a: _Adder) -> None:
+    """Wire: a contact on every gate in its row (_rows), tapped onto its net's
+    lane by an li1 stub (Builder.tap_pad); beside an edge output's vertical
+    met1 the tap's long met1 enclosure is along y."""
+    b, cols = a.b, a.cols
+    yl = b.pad_row()
+    for i in a.gates:
         net = cols[i][1]
-        y = yl if row_of[i] == "L" else ROW_H_Y
-        pad = b.gate_contact(i, y)
-        pads[i] = pad
-        ly = lane_y(net)
-        lo, hi = min(pad[1], ly - HALF_M), max(pad[3], ly + HALF_M)
-        stubs[i] = b.li(pad[0], lo, pad[2], hi)
-        # beside an edge join's vertical met1 the pad's long enclosure is along y
-        near_edge = any(cols[j][0] == "s" and cols[j][3] == "edge" for j in (i - 1, i + 1) if 0 <= j < ncol)
-        hit(net, b.col_center(i), along_y=near_edge)
-    # horizontal met1 runs per net, checking lane sharing
-    h = R.M1_W / 2
+        pad = b.gate_contact(i, yl if a.row_of[i] == "L" else ROW_H_Y)
+        a.pads[i] = pad
+        near_edge = any(cols[j][0] == "s" and cols[j][3] == "edge" for j in (i - 1, i + 1) if 0 <= j < len(cols))
+        a.stubs[i] = b.tap_pad(net, pad, a.lane_y(net), along_y=near_edge)
+
+
+def _runs(a: _Adder) -> None:
+    """Wire: one horizontal met1 per laned net over its taps (none for a
+    single tap); nets sharing a lane must keep m1.2 apart."""
+    b = a.b
     spans = {}
-    for net, rs in hits.items():
-        if net not in lanes:
+    for net in b.taps:
+        if net not in a.lanes:
             continue
-        x0 = min(r[0] for r in rs)
-        x1 = max(r[2] for r in rs)
-        y = lane_y(net)
-        if len(rs) > 1:
-            b.met1(x0, y - h, x1, y + h)
-        spans.setdefault(lanes[net], []).append((x0, x1, net))
+        x0, x1 = b.span(net)
+        if len(b.taps[net]) > 1:
+            a.runs[net] = b.run(net, a.lane_y(net))
+        spans.setdefault(a.lanes[net], []).append((x0, x1, net))
     for ln, ss in spans.items():
         ss.sort()
         for (a0, a1, na), (b0, b1, nb) in zip(ss, ss[1:]):
             if b0 - a1 < R.M1_S - 1e-9:
-                raise ValueError(f"{name}: nets {na} and {nb} overlap on met1 lane {ln}")
-    # pins
-    lis = _li_shapes(b, cols, joins, pads, edge_li, stubs)
+                raise ValueError(f"{b.name}: nets {na} and {nb} overlap on met1 lane {ln}")
+
+
+def _pins(a: _Adder, pins: dict) -> None:
+    """Pins: an edge output on its contact's li1 and its vertical met1; any
+    other on an li1 bar from one of its stubs or joins to an li1 track
+    (_pin_bar), with its met1 lane run."""
+    b, cols = a.b, a.cols
+    lis = _li_shapes(a)
     for pin, net in pins.items():
-        if net in edge_li:
-            b.pin(pin, edge_li[net])
+        if net in a.edge_li:
+            b.pin(pin, a.edge_li[net])
             # the vertical met1 joining the drains is pin too (router access)
-            D.pin(b.c, pin, "met1", *edge_m1[net])
+            D.pin(b.c, pin, "met1", *a.edge_m1[net])
             continue
-        src = [stubs[i] for i in gate_idx if cols[i][1] == net]
+        src = [a.stubs[i] for i in a.gates if cols[i][1] == net]
         src += [(b.contact_li("n", i)[0], b.contact_li("n", i)[1], b.contact_li("n", i)[2],
-                 b.contact_li("p", i)[3]) for i in joins if cols[i][1] == net]
-        r = _pin_bar(b, sites, net, src, lis)
+                 b.contact_li("p", i)[3]) for i in a.joins if cols[i][1] == net]
+        r = _pin_bar(b, net, src, lis)
         b.li(*r)
         b.pin(pin, r)
         lis.append((r, net))
         # the input's met1 lane run is part of the pin too: the li1 bar alone
         # can sit between other nets' lanes where the router finds no access
-        if net in lanes and len(hits.get(net, ())) > 1:
-            rs = hits[net]
-            y = lane_y(net)
-            D.pin(b.c, pin, "met1", min(q[0] for q in rs), y - h, max(q[2] for q in rs), y + h)
-    # npc: the template band, and over the second row one region 0.54 taller
-    hx = [pads[i] for i in gate_idx if row_of[i] == "H"]
+        if net in a.runs:
+            D.pin(b.c, pin, "met1", *a.runs[net])
+
+
+def _npc(a: _Adder) -> list:
+    """npc beyond the template band: over the second row one region 0.54
+    taller (Builder.finish draws it)."""
+    hx = [a.pads[i] for i in a.gates if a.row_of[i] == "H"]
     e = R.NPC_ENC_PLICON
     top = ROW_H_Y + R.LICON / 2 + e
     xa = min(p[0] for p in hx) - e
     xb = max(p[2] for p in hx) + e
-    return b.finish(npc_extra=[(D.snap(xa), row.NPC_Y0, D.snap(xb), D.snap(top))]), b
+    return [(D.snap(xa), row.NPC_Y0, D.snap(xb), D.snap(top))]
 
 
 def _rdist(a, b):
@@ -321,8 +365,9 @@ def _rdist(a, b):
     return math.hypot(dx, dy)
 
 
-def _li_shapes(b, cols, joins, pads, edge_li, stubs):
+def _li_shapes(a: _Adder):
     """li1 of the cell with its net (rails left out: nothing comes near)."""
+    b, cols = a.b, a.cols
     out = []
     for i, c in enumerate(cols):
         if c[0] == "s" and c[3] in ("rail", "int", "edge", "join"):
@@ -331,23 +376,23 @@ def _li_shapes(b, cols, joins, pads, edge_li, stubs):
                 n, p = (n[0], 0, n[2], n[3]), (p[0], p[1], p[2], row.ROW_H)
             out.append((n, c[1]))
             out.append((p, c[2]))
-    for i in joins:
+    for i in a.joins:
         n, p = b.contact_li("n", i), b.contact_li("p", i)
         out.append(((n[0], n[1], n[2], p[3]), cols[i][1]))
-    for net, r in edge_li.items():
+    for net, r in a.edge_li.items():
         out.append((r, net))
-    for i, r in stubs.items():
+    for i, r in a.stubs.items():
         out.append((r, cols[i][1]))
     return out
 
 
-def _pin_bar(b, sites, net, stubs, lis):
+def _pin_bar(b, net, stubs, lis):
     """A horizontal li1 bar from a gate stub of `net` over the nearest li1
     track it can reach keeping li.3 from every other net."""
     best = None
     for st in stubs:
         xc = (st[0] + st[2]) / 2
-        for k in range(sites):
+        for k in range(b.sites):
             t = track_x(k)
             if abs(t - xc) > PIN_REACH:
                 continue
@@ -371,9 +416,8 @@ FA_LANES = {"SB": 2, "A": 3, "B": 4, "CIN": 5, "COb": 6}
 
 def fa(name: str, sites: int) -> gf.Component:
     cols = _fa_cols("", FA_IO)
-    c, _ = _draw(name, sites, cols, dict(FA_LANES),
+    return _draw(name, sites, cols, dict(FA_LANES),
                  {p: p for p in ("A", "B", "CIN", "SUM", "COUT")}, {0: "L", 6: "L"})
-    return c
 
 
 def cmp42(name: str, sites: int) -> gf.Component:
@@ -387,8 +431,7 @@ def cmp42(name: str, sites: int) -> gf.Component:
     lanes = {"fa1_SB": 2, "X1": 3, "X2": 4, "X3": 5, "fa1_COb": 6,
              "fa2_SB": 2, "X4": 3, "CIN": 4, "s1": 5, "fa2_COb": 6}
     pins = {p: p for p in ("X1", "X2", "X3", "X4", "CIN", "SUM", "CARRY", "COUT")}
-    c, _ = _draw(name, sites, cols, lanes, pins, {})
-    return c
+    return _draw(name, sites, cols, lanes, pins, {})
 
 
 # ---- the half adder ----------------------------------------------------------
