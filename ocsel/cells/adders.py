@@ -28,7 +28,10 @@ Wiring:
     a vertical met1 line next to the cell edge.
 
 The generator is reusable: `_fa_cols` returns the column list of one adder
-with its nets renamed, mirrored if asked; `_draw` draws any such list.
+with its nets renamed, mirrored if asked; `_draw` draws any such list in
+named steps on a plain Builder (_plan, rail ties, _slots, _edges, _gates,
+_runs, _pins, _npc) that share a small _Adder context.  The half adder `ha`
+is its own steps (_ha_*).
 """
 from __future__ import annotations
 
@@ -40,7 +43,7 @@ import gdsfactory as gf
 from .. import draw as D
 from ..devices import NFET, PFET, L, plan, plans
 from ..family import IN, LOGIC, OUT, Family, cell
-from ..stack import CG_LI, PAD_HALF, Builder, gate_gap, track_x
+from ..stack import CG_LI, M1_PAD_HALF, PAD_HALF, Builder, gate_gap, track_x
 from ..tech import LAYER, rules as R, row
 
 ROW_L_Y = row.PAD_Y                     # template gate-contact row (licon centre)
@@ -496,86 +499,103 @@ HA_PAD_X = {1: 0.35, 3: 1.06, 15: 4.28}   # layout choice (found by hand)
 
 
 def ha(name: str, sites: int) -> gf.Component:
+    """Steps: the plan (the Builder, HA_GAPS), rail ties, the outputs (_ha_sum,
+    _ha_cout: risers that are their pins), _ha_gates, the nets _ha_n2 and
+    _ha_n1, _ha_track4, the input pins, finish."""
     b = Builder(name, sites, HA_N, HA_P, plan=PLANS[name], min_gap=HA_GAPS)
-    cols = b.cols
-    for i, col in enumerate(cols):
-        if col.kind == "slot":
-            if col.n[1] == "VGND":
-                b.to_rail("n", i)
-            if col.p[1] == "VPWR":
-                b.to_rail("p", i)
+    b.rails()
+    _ha_sum(b)
+    _ha_cout(b)
+    pads = _ha_gates(b)
+    _ha_n2(b, pads)
+    _ha_n1(b, pads)
+    _ha_track4(b, pads)
+    b.pin("A", pads["A"])
+    b.pin("B", pads["B2"])
+    return b.finish()
+
+
+def _ha_sum(b: Builder) -> None:
+    """Wire SUM: the n drain (col 2) rises over the p series node and turns
+    left to the p drain (col 0, one licon at the rail end); the riser is the
+    pin, in the contact row and as a whole (the contact-row bar alone gives
+    no access point)."""
     y = b.pad_row()
-    h = R.MCON / 2
-    t3, t4, t5 = (row.track(k, "met1") for k in (3, 4, 5))
-    m_h = h + R.M1_ENC_MCON
-    m_e = h + R.M1_ENC_MCON_1D
-
-    def run(yt, xa, xb):
-        for x in (xa, xb):
-            b.mcon(x, yt)
-        b.met1(min(xa, xb) - m_e, yt - m_h, max(xa, xb) + m_e, yt + m_h)
-
-    def stub(pad, yt):
-        """li1 from a gate pad up/down to an mcon on met1 track yt."""
-        b.li(pad[0], min(pad[1], yt - h), pad[2], max(pad[3], yt + h))
-        return D.snap((pad[0] + pad[2]) / 2)
-
-    li_w = R.LI_W
-
-    # SUM: n drain (col 2) rises over the p series node and turns left to
-    # the p drain (col 0, one licon at the rail end); the riser is the pin
     n2s, p0 = b.contact_li("n", 2), b.contact_li("p", 0)
-    top = D.snap(p0[1] + li_w)
-    x1 = max(n2s[2], track_x(1) + li_w / 2)
+    top = D.snap(p0[1] + R.LI_W)
+    x1 = max(n2s[2], track_x(1) + R.LI_W / 2)
     b.li(n2s[0], n2s[1], x1, top)
     b.li(p0[0], p0[1], x1, top)
     b.pin("SUM", (n2s[0], D.snap(y - PAD_HALF), x1, D.snap(y + PAD_HALF)))
-    # the whole riser is pin: the contact-row bar alone gives no access point
     D.rect(b.c, LAYER.li1_pin, n2s[0], n2s[1], x1, top)
 
-    # COUT: drains of col 6 joined; pin widened in the contact row to track 4
+
+def _ha_cout(b: Builder) -> None:
+    """Wire COUT: the drains of col 6 joined; the pin widened in the contact
+    row to li1 track 4, and the whole drain join is pin (the contact-row bar
+    alone lies between the n2 and COUT met1 runs, where the router finds no
+    access point)."""
+    y = b.pad_row()
     j6 = b.join(6)
-    cout_pin = (j6[0], D.snap(y - PAD_HALF), track_x(4) + li_w / 2, D.snap(y + PAD_HALF))
+    cout_pin = (j6[0], D.snap(y - PAD_HALF), track_x(4) + R.LI_W / 2, D.snap(y + PAD_HALF))
     b.li(*cout_pin)
     b.pin("COUT", cout_pin)
-    # the whole drain join is pin: the contact-row bar alone lies between the
-    # n2 and COUT met1 runs, where the router finds no access point
     D.rect(b.c, LAYER.li1_pin, *j6)
-    xj6 = b.col_center(6)
 
-    # gate pads
-    pad_n1 = b.gate_contact(1, y, xc=HA_PAD_X[1])
-    pad_c = b.gate_contact(3, y, xc=HA_PAD_X[3])
-    pad_n2 = b.gate_contact(5, y)
-    pad_b1 = b.gate_contact(9, y)
-    pad_a = b.gate_contact(11, y, xc=b.col_center(12), li_dx=(0, D.snap(track_x(7) + li_w / 2 - b.col_center(12) - h)))
+
+def _ha_gates(b: Builder) -> dict:
+    """Wire: the gate contacts in the template row; n1, COUT and the second B
+    at HA_PAD_X; the A pad over col 12 reaching li1 track 7, the two A gates
+    joined by a poly bar; the second B pad reaching track 9.  Returns the
+    pads: n1, COUT, n2, B1, A, B2."""
+    y = b.pad_row()
+    h = R.MCON / 2
+    pads = {"n1": b.gate_contact(1, y, xc=HA_PAD_X[1]), "COUT": b.gate_contact(3, y, xc=HA_PAD_X[3]),
+            "n2": b.gate_contact(5, y), "B1": b.gate_contact(9, y)}
+    pads["A"] = b.gate_contact(11, y, xc=b.col_center(12),
+                               li_dx=(0, D.snap(track_x(7) + R.LI_W / 2 - b.col_center(12) - h)))
     # full pad height: a thinner bar would leave 0.005 notches beside the pad
     ph = h + R.POLY_ENC_LICON_1D
     b.poly_bar([11, 13], D.snap(y - ph), D.snap(y + ph))
-    pad_b2 = b.gate_contact(15, y, xc=HA_PAD_X[15],
-                            li_dx=(0, D.snap(track_x(9) + li_w / 2 - HA_PAD_X[15] - h)))
-    b.pin("A", pad_a)
-    b.pin("B", pad_b2)
+    pads["B2"] = b.gate_contact(15, y, xc=HA_PAD_X[15],
+                                li_dx=(0, D.snap(track_x(9) + R.LI_W / 2 - HA_PAD_X[15] - h)))
+    return pads
 
-    # n2: p drain (col 10) runs down over the n series node and turns left
-    # to the n drain (col 8)
+
+def _ha_n2(b: Builder, pads: dict) -> None:
+    """Wire n2: the p drain (col 10) runs down over the n series node and
+    turns left to the n drain (col 8); met1 track 3 from the n2 gate to it."""
+    t3 = row.track(3, "met1")
     p10, n8 = b.contact_li("p", 10), b.contact_li("n", 8)
     b.li(p10[0], n8[1], p10[2], p10[3])
     b.li(n8[0], n8[1], p10[2], n8[3])
-    x10 = b.col_center(10)
-    run(t3, stub(pad_n2, t3), x10)
+    b.tap_pad("n2", pads["n2"], t3)
+    b.tap("n2", b.col_center(10), t3)
+    b.run("n2", half=M1_PAD_HALF)
 
-    # n1: n drain (col 14) rises over the p series node and turns right to
-    # the p drain (col 16)
+
+def _ha_n1(b: Builder, pads: dict) -> None:
+    """Wire n1: the n drain (col 14) rises over the p series node and turns
+    right to the p drain (col 16); met1 track 5 from the n1 gate to it."""
+    t5 = row.track(5, "met1")
     n14, p16 = b.contact_li("n", 14), b.contact_li("p", 16)
-    b.li(n14[0], n14[1], n14[2], D.snap(p16[1] + li_w))
-    b.li(n14[0], p16[1], p16[2], D.snap(p16[1] + li_w))
-    run(t5, stub(pad_n1, t5), b.col_center(14))
+    b.li(n14[0], n14[1], n14[2], D.snap(p16[1] + R.LI_W))
+    b.li(n14[0], p16[1], p16[2], D.snap(p16[1] + R.LI_W))
+    b.tap_pad("n1", pads["n1"], t5)
+    b.tap("n1", b.col_center(14), t5)
+    b.run("n1", half=M1_PAD_HALF)
 
-    # COUT to its gate (col 3), B pad to B pad, on track 4
-    run(t4, stub(pad_c, t4), xj6)
-    run(t4, stub(pad_b1, t4), stub(pad_b2, t4))
-    return b.finish()
+
+def _ha_track4(b: Builder, pads: dict) -> None:
+    """Wire, on met1 track 4: COUT's join to its gate (col 3), and the B pad
+    to the other B pad."""
+    t4 = row.track(4, "met1")
+    b.tap_pad("COUT", pads["COUT"], t4)
+    b.tap("COUT", b.col_center(6), t4)
+    b.run("COUT", half=M1_PAD_HALF)
+    b.tap_pad("B", pads["B1"], t4)
+    b.tap_pad("B", pads["B2"], t4)
+    b.run("B", half=M1_PAD_HALF)
 
 
 PLANS = plans(
