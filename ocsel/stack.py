@@ -190,8 +190,8 @@ class Builder:
       join               li1 from a column's n contact to its p contact
       gate_contact       a poly contact and its li1 pad; poly_bar joins gates
       stub, stretch      li1 from a gate pad / a contact column to an mcon's height
-      tap, tap_pad       an mcon on li1 with its met1 pad, one tap of a net's run;
-      reach, run, runs   the horizontal met1 run of a net over its taps
+      tap, tap_pad       an mcon on li1 with its met1 pad: a tap of a net's met1 run
+      reach, span, run, runs  the horizontal met1 run of a net over its taps
       track_pin          an li1 pin widened over its li1 track
       li, mcon, met1, pin  plain shapes
 
