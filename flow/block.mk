@@ -61,17 +61,17 @@ block-report: block | $(VENV)/.stamp
 	$(PY) -m ocsel.block.summary $(BLOCK_REPORT)
 
 # ---- test structures: the bench after extraction of each routed structure ----
-# (ocsel.structures.bench: Magic extraction with parasitic capacitance, the
+# (ocsel.structures.measure: Magic extraction with parasitic capacitance, the
 # family's bench at its corners with ngspice, one thread per run, at most 3
 # runs at a time; the Liberty estimate reads the committed lib/)
 STRUCTURE_BENCH := $(STRUCTURES:%=build/structures/%/bench/bench.json)
 build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) ocsel/block/magic_pex.tcl \
                                      ocsel/spice.py cells/$$*/$$*.v $(wildcard lib/ocsel__*.lib) | tools $(VENV)/.stamp
-	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.structures.bench $*
+	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.structures.measure $*
 .PRECIOUS: build/structures/%/bench/bench.json
 
-reports/structures.md: $(STRUCTURE_BENCH) ocsel/structures/report.py | $(VENV)/.stamp
-	$(PY) -m ocsel.structures.report $@.tmp $(STRUCTURES) && mv $@.tmp $@
+reports/structures.md: $(STRUCTURE_BENCH) ocsel/structures/structure_report.py | $(VENV)/.stamp
+	$(PY) -m ocsel.structures.structure_report $@.tmp $(STRUCTURES) && mv $@.tmp $@
 
 # (STRUCTURES comes from build/library.mk, which `ocsel.library --make` refuses to write empty)
 structures: reports/structures.md

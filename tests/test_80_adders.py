@@ -101,7 +101,7 @@ def test_kit_extractions_stay_out_of_the_committed_tree():
     from ocsel.studies import kit_cells as kit
     assert kit.default_scratch() == os.path.join(ROOT, "build", "bench", "kit_ext")
     mk = open(os.path.join(ROOT, "Makefile")).read()
-    assert re.search(r"ocsel\.bench\.adders .*--scratch build/bench/kit_ext", mk), \
+    assert re.search(r"ocsel\.studies\.adders_vs_kit .*--scratch build/bench/kit_ext", mk), \
         "make reports/adders.md names no run folder below build/"
     for bad in (ROOT, os.path.join(ROOT, "cells", "kit_ext"), os.path.join(ROOT, "build")):
         with pytest.raises(SystemExit, match="inside the repository but not below"):

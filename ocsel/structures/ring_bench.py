@@ -30,7 +30,7 @@ and the controls, which must fail the same measurement:
   * load: the tt deck with LOAD_FACTOR (4) times the pin load: the frequency must
     stay within LOAD_TOL (2 %; the buffer keeps the pin off the loop)
 
-Returns the dict written as bench.json by ocsel.structures.bench.
+Returns the dict written as bench.json by ocsel.structures.measure.
 """
 from __future__ import annotations
 
@@ -363,7 +363,7 @@ def bench(name: str, netlist: str, verilog: str, outdir: str, corners) -> dict:
 
 
 def _build() -> str:
-    """The build folder: $OCSEL_BUILD (set by ocsel.structures.bench), else build/."""
+    """The build folder: $OCSEL_BUILD (set by ocsel.structures.measure), else build/."""
     return os.path.abspath(os.environ.get("OCSEL_BUILD") or os.path.join(spice.ROOT, "build"))
 
 

@@ -1,7 +1,7 @@
 """Bench of a routed test structure: extraction with parasitic capacitance, then
 the structure's own bench (its kind's sim) at the family's corners.
 
-python -m ocsel.structures.bench NAME [--build DIR]
+python -m ocsel.structures.measure NAME [--build DIR]
 
 Needs the routed, signed-off block (make block: BUILD/block/NAME/signoff/signoff.json,
 passing).  Works in BUILD/structures/NAME/bench/ (removed first: one folder per
