@@ -145,7 +145,7 @@ views: lefviews $(LIBS) | $(VENV)/.stamp
 LIBCHECK_SEEDS ?= 0 1
 CHECKED := $(CORNERS:%=build/libcheck/ocsel__%.lib)
 # the LSDL latches' Liberty (lib/ocsel_lsdl__<corner>.lib) the same way: resim
-# also checks that the file was made at the registry's bias (its BIAS header
+# also checks that the file was made at the cells' bias (its BIAS header
 # line), and libcheck that it holds exactly the LSDL cells (none missing)
 # (each point: the CLK->Q runs of every data pin, a setup and a hold bisection)
 LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)

@@ -14,8 +14,10 @@ strip, the source/drain nets beside the gate, every row drawn once).  A
 finger is a device: a cell drawn with fingers or parallel devices has one row
 per finger, as its schematic has one X line per finger (inv_2: XMN0, XMN1).
 
-tests/test_03_plans.py compares every table with the hand schematic (read
-with `read_spice`; `compare` names each difference) before any flow step.
+`python -m ocsel.devices [CELL ...]` compares every table with the hand
+schematic (read with `read_spice`; `compare` names each difference) and exits
+1 naming each; make runs it before any flow step (build/plans.ok, a
+prerequisite of the GDS), and tests/test_03_plans.py shows it failing on edits.
 """
 from __future__ import annotations
 
@@ -225,3 +227,43 @@ def compare(p: Plan | None, sch: Schematic) -> list[str]:
     for name, ln in sch.others:
         out.append(f"{cell}: element {name} in the schematic is not a device of the plan: {ln}")
     return out
+
+
+def plan_of(cell: str) -> Plan | None:
+    """The plan of a library cell: PLANS of its family module (None: no devices)."""
+    import importlib
+    from . import library
+    mod = importlib.import_module(library.spec(cell).generator.__module__)
+    return getattr(mod, "PLANS", {}).get(cell)
+
+
+def check(cells, root: str) -> list[str]:
+    """Every difference between each cell's plan and cells/<cell>/<cell>.spice."""
+    out = []
+    for cell in cells:
+        path = f"{root}/cells/{cell}/{cell}.spice"
+        try:
+            text = open(path).read()
+        except OSError as e:
+            out.append(f"{cell}: hand schematic missing: {e}")
+            continue
+        out += compare(plan_of(cell), read_spice(text, cell, path))
+    return out
+
+
+def main(argv) -> int:
+    import os
+    from . import library
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    cells = argv or list(library.CELLS)
+    probs = check(cells, root)
+    for p in probs:
+        print(p)
+    print(f"device plans: {len(cells)} cells against their hand schematics, "
+          f"{len(probs)} difference(s)")
+    return 1 if probs else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main(sys.argv[1:]))

@@ -199,6 +199,9 @@ class Cell:
         return dict(self.params)
 
     def component(self):
+        """The cell's layout (the cell flow); a structure's comes from the block flow."""
+        if self.kind.flow != "cell":
+            raise SystemExit(f"{self.name} is a {self.kind.name}: the block flow builds its layout")
         import ocsel.tech  # noqa: F401  (activates the PDK)
         c = self.generator(self.name, self.sites, **self.param)
         if c.name != self.name:
@@ -207,8 +210,9 @@ class Cell:
 
 
 def cell(name: str, sites: int, generator, ports=(), *, kind: Kind | None = None, **kw) -> Cell:
-    """A variant: params are the generator's keyword arguments (p_<name>=...)
-    given as params={...}; the rail and well ports are added by the family."""
+    """A variant: params={...} are the generator's keyword arguments beside name
+    and sites; kind: only where it is not the family's; the rail and well ports
+    are added by the family."""
     params = tuple(sorted((kw.pop("params", None) or {}).items()))
     return Cell(name, sites, generator, params, tuple(ports), kind=kind, **kw)
 
@@ -227,6 +231,7 @@ class Family:
             names = [p.name for p in ports]
             if len(set(names)) != len(names):
                 raise ValueError(f"{c.name}: a port appears twice in {names}")
+            _check_seq(c)
             out.append(Cell(c.name, c.sites, c.generator, c.params, ports, c.function, c.seq,
                             c.settle_ns, c.liberty, k, name))
         self.cells = out
@@ -236,3 +241,16 @@ class Family:
 
     def __repr__(self):
         return f"Family({self.name}: {', '.join(c.name for c in self.cells)})"
+
+
+def _check_seq(c: Cell) -> None:
+    """A sequential variant's state element names its pins by their roles."""
+    if not c.seq:
+        return
+    clocks = [p.name for p in c.ports if p.role == "clock"]
+    if [c.seq.get("clocked_on")] != clocks:
+        raise ValueError(f"{c.name}: seq clocked_on {c.seq.get('clocked_on')!r} is not its one clock port "
+                         f"{clocks}")
+    bias = sorted(p.name for p in c.ports if p.role == "bias")
+    if sorted(c.seq.get("bias") or {}) != bias:
+        raise ValueError(f"{c.name}: seq bias {sorted(c.seq.get('bias') or {})} is not its bias ports {bias}")

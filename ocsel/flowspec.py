@@ -14,6 +14,10 @@ files (so that a copy with one value changed can be checked):
                                     by drive strength
   flow/designs/<d>/constraint.sdc   clock, period, uncertainty, input/output delay,
                                     input transition, load, max fanout
+  BUILD/structures/<s>/constraint.sdc
+                                    the same for every test structure of the library
+                                    (written from its family module by make block),
+                                    against the spec table of its family
   ocsel/block/corners.tcl           block STA: RC corner and derates per Liberty corner
 BUILD (default ROOT/build) holds the generated platform/setRC_<rc>.tcl (and
 setRC.tcl = nom), compared with the spec's per-layer R and C (the same numbers
@@ -109,8 +113,9 @@ def check_spec_self(c: Check, spec: dict, path: str):
         if b["rc"] not in spec["rc"] or not isinstance(spec["rc"][b["rc"]], dict):
             c.fail(path, f"block.corners.{name}.rc = {b['rc']}, not an RC corner of the spec "
                          f"({', '.join(k for k, v in spec['rc'].items() if isinstance(v, dict))})")
-    for d, s in spec["sdc"].items():
-        c.same(path, f"sdc.{d}.max_fanout", s["max_fanout"], "limits.max_fanout", spec["limits"]["max_fanout"])
+    for key, s in [*(f"sdc.{d}", s) for d, s in spec["sdc"].items()),
+                   *((f"structure_sdc.{f}", s) for f, s in spec.get("structure_sdc", {}).items())]:
+        c.same(path, f"{key}.max_fanout", s["max_fanout"], "limits.max_fanout", spec["limits"]["max_fanout"])
 
 
 # ---------------------------------------------------------------- code tables
@@ -261,15 +266,30 @@ def parse_sdc(path: str) -> list[tuple[str, dict, list[str]]]:
     return cmds
 
 
-def check_sdc(c: Check, spec: dict):
+def sdc_tables(c: Check, spec: dict, build: str) -> list[tuple[str, str, dict]]:
+    """(design, its constraint file, its spec table, the table's key) for every block design of
+    flow/designs/ (table sdc.<design>) and every test structure of the library
+    (its generated SDC, table structure_sdc.<family>: one per family, so that a
+    new variant needs no spec edit)."""
+    from . import library
     designs = sorted(os.path.basename(os.path.dirname(p))
                      for p in glob.glob(os.path.join(c.root, "flow", "designs", "*", "config.mk")))
     c.same(os.path.join(c.root, "flow", "designs"), "designs", designs, "sdc", sorted(spec["sdc"]))
-    for d, w in spec["sdc"].items():
-        path = os.path.join(c.root, w["file"])
-        key = f"sdc.{d}"
+    out = [(d, os.path.join(c.root, w["file"]), w, f"sdc.{d}") for d, w in spec["sdc"].items()]
+    fams = spec.get("structure_sdc", {})
+    have = sorted({s.family for s in library.STRUCTURES.values()})
+    c.same(os.path.join(c.root, "ocsel", "structures"), "structure families", have, "structure_sdc", sorted(fams))
+    for name, s in library.STRUCTURES.items():
+        if s.family in fams:
+            out.append((name, os.path.join(build, "structures", name, "constraint.sdc"), fams[s.family],
+                        f"structure_sdc.{s.family}"))
+    return out
+
+
+def check_sdc(c: Check, spec: dict, build: str):
+    for d, path, w, key in sdc_tables(c, spec, build):
         if not os.path.exists(path):
-            c.fail(path, f"missing (spec {key}.file)")
+            c.fail(path, f"missing (spec {key})")
             continue
         cmds = parse_sdc(path)
         clocks = [(o, p) for k, o, p in cmds if k == "create_clock"]
@@ -323,7 +343,8 @@ def check_signoff(c: Check, spec: dict, build: str):
     """What block STA applied (signoff.json of every block, from sta.tcl's summary)."""
     import json
     want = spec["block"]["corners"]
-    for d in spec["sdc"]:
+    from . import library
+    for d in [*spec["sdc"], *library.STRUCTURES]:
         path = os.path.join(build, "block", d, "signoff", "signoff.json")
         if not os.path.exists(path):
             c.fail(path, "missing (make block)")
@@ -414,7 +435,7 @@ def check(spec_path: str, root: str, build: str, pdk_root: str) -> Check:
     check_spice(c, spec)
     check_lsdl(c, spec)
     check_liberty(c, spec)
-    check_sdc(c, spec)
+    check_sdc(c, spec, build)
     check_sta_corners(c, spec)
     check_signoff(c, spec, build)
     check_set_rc(c, spec, os.path.join(build, "platform"))

@@ -22,9 +22,10 @@ from __future__ import annotations
 
 import ast
 import collections
-import importlib
 import os
 import re
+import subprocess
+import sys
 
 import klayout.db as kdb
 import pytest
@@ -41,9 +42,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = list(library.CELLS)
 
 
-def plan_of(cell: str) -> Plan | None:
-    mod = importlib.import_module(library.spec(cell).generator.__module__)
-    return getattr(mod, "PLANS", {}).get(cell)
+plan_of = devices.plan_of
 
 
 def schematic_text(cell: str) -> str:
@@ -59,6 +58,22 @@ def problems(cell: str, text: str | None = None, p: Plan | None = None) -> list[
 @pytest.mark.parametrize("cell", CELLS)
 def test_plan_matches_the_hand_schematic(cell):
     assert problems(cell) == []
+
+
+def test_plan_check_command(tmp_path):
+    """make's step before any flow step (build/plans.ok): exit 0 on the tree; on a
+    copy whose one schematic width is off by one grid step, exit 1 naming it."""
+    assert devices.main([]) == 0
+    (tmp_path / "cells" / "ocsel__nand2_1").mkdir(parents=True)
+    text = schematic_text("ocsel__nand2_1")
+    w = re.search(r"^X\S+ .*?\bw=([0-9.]+)", text, re.M)
+    bad = text[:w.start(1)] + f"{float(w.group(1)) + 0.005:g}" + text[w.end(1):]
+    (tmp_path / "cells" / "ocsel__nand2_1" / "ocsel__nand2_1.spice").write_text(bad)
+    probs = devices.check(["ocsel__nand2_1"], str(tmp_path))
+    assert len(probs) == 1 and "W " in probs[0] and "in the plan" in probs[0], probs
+    r = subprocess.run([sys.executable, "-m", "ocsel.devices", "ocsel__nand2_1"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0 and "0 difference(s)" in r.stdout, r.stdout + r.stderr
 
 
 def test_every_cell_with_devices_has_a_plan():

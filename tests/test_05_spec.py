@@ -18,7 +18,7 @@ import shutil
 
 import pytest
 
-from ocsel import flowspec, spice
+from ocsel import flowspec, library, spice
 
 from conftest import BUILD, ROOT, run
 
@@ -33,14 +33,17 @@ INPUTS = ["flow/spec.toml", "Makefile", "ocsel/spice.py", "ocsel/lsdl/corners.py
           *glob.glob("flow/designs/*/constraint.sdc", root_dir=ROOT)]
 
 # block sign-off results (what block STA applied per corner)
-SIGNOFF = [f"build/block/{d}/signoff/signoff.json" for d in flowspec.load(os.path.join(ROOT, "flow", "spec.toml"))["sdc"]]
+SIGNOFF = [f"build/block/{d}/signoff/signoff.json"
+           for d in [*flowspec.load(os.path.join(ROOT, "flow", "spec.toml"))["sdc"], *library.STRUCTURES]]
+# the test structures' SDC files, written from their family modules into the build
+STRUCTURE_SDC = [f"build/structures/{n}/constraint.sdc" for n in library.STRUCTURES]
 
 
 def need_platform():
     """The generated setRC files and the block sign-off are build products (make block):
     missing is a failure, never a skip."""
     miss = [os.path.join(PLATFORM, f) for f in ("setRC.tcl", "setRC_min.tcl", "setRC_nom.tcl", "setRC_max.tcl")]
-    miss = [f for f in miss + [os.path.join(ROOT, f) for f in SIGNOFF] if not os.path.exists(f)]
+    miss = [f for f in miss + [os.path.join(ROOT, f) for f in SIGNOFF + STRUCTURE_SDC] if not os.path.exists(f)]
     if miss:
         pytest.fail(f"missing {', '.join(miss)}: run the tests through `make test`")
     if not os.path.isdir(os.path.join(PDK_ROOT, spice.kit())):
@@ -68,7 +71,7 @@ def copy(tmp_path):
     (tmp_path / "build" / "platform").mkdir(parents=True)
     for f in glob.glob(os.path.join(PLATFORM, "setRC*.tcl")):
         shutil.copy(f, tmp_path / "build" / "platform")
-    for f in SIGNOFF:
+    for f in SIGNOFF + STRUCTURE_SDC:
         (tmp_path / f).parent.mkdir(parents=True)
         shutil.copy(os.path.join(ROOT, f), tmp_path / f)
     return tmp_path
@@ -88,6 +91,8 @@ def test_undamaged_copy_passes(copy, capsys):
 STA = flowspec.STA_CORNERS
 COUNTER = "flow/designs/counter/constraint.sdc"
 INVCHAIN = "flow/designs/invchain/constraint.sdc"
+RING = "build/structures/ring_inv10/constraint.sdc"      # written from ocsel/structures/ring.py
+BLOCKS = ("counter", "invchain", "ring_inv10")
 KIT = f"{PDK_ROOT}/{spice.kit()}/libs.tech/magic/{spice.kit()}.tech"
 SPEC = "flow/spec.toml"
 SS, FF, TT = "ss_100C_1v60", "ff_n40C_1v95", "tt_025C_1v80"
@@ -146,21 +151,28 @@ DAMAGES = {
                          [f"Makefile: CORNERS = [{SS}, {TT}], spec liberty.corners = [{FF}, {SS}, {TT}]"], 1),
     "lsdl_bench_supply": ("ocsel/lsdl/corners.py", [('Corner("slow", "ss", -40, 1.62,', 'Corner("slow", "ss", -40, 1.60,')],
                           ["ocsel/lsdl/corners.py: slow supply = 1.6, spec lsdl_bench.slow.supply = 1.62"], 1),
+    "structure_sdc_1ps_off": (RING, [("-period 2.0", "-period 2.001")],
+                              [f"{RING}: create_clock -period (clock vclk) = 2.001, spec structure_sdc.ring.period = 2"], 1),
     "sdc_max_fanout": (INVCHAIN, [("set_max_fanout 16", "set_max_fanout 20")],
                        [f"{INVCHAIN}: set_max_fanout = 20, spec sdc.invchain.max_fanout = 16"], 1),
     # ---- the spec's side
     "spec_derate_0.01_off": (SPEC, [_block(TT, "derate_early", "0.95", "0.94")],
                              [f"{STA}: {TT} derate_early = 0.95, spec block.corners.{TT}.derate_early = 0.94",
                               *(f"build/block/{d}/signoff/signoff.json: sta {TT} derate_early = 0.95, "
-                                f"spec block.corners.{TT}.derate_early = 0.94" for d in ("counter", "invchain"))], 3),
-    "spec_clock_1ps_off": (SPEC, [("period = 2.0", "period = 1.999")],
+                                f"spec block.corners.{TT}.derate_early = 0.94" for d in BLOCKS)], 4),
+    "spec_clock_1ps_off": (SPEC, [('"flow/designs/invchain/constraint.sdc"\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
+                                   '"flow/designs/invchain/constraint.sdc"\nclock = "vclk"\nclock_port = ""\nperiod = 1.999')],
                            [f"{INVCHAIN}: create_clock -period (clock vclk) = 2, spec sdc.invchain.period = 1.999"], 1),
     "spec_rc_ss_ff_swapped": (SPEC, [_block(SS, "rc", '"max"', '"min"'), _block(FF, "rc", '"min"', '"max"')],
                               [f"{STA}: {SS} rc = max, spec block.corners.{SS}.rc = min",
                                f"{STA}: {FF} rc = min, spec block.corners.{FF}.rc = max",
                                *(f"build/block/{d}/signoff/signoff.json: sta {c} rc = {h}, spec block.corners.{c}.rc = {w}"
-                                 for d in ("counter", "invchain") for c, h, w in ((SS, "max", "min"), (FF, "min", "max")))],
-                              6),
+                                 for d in BLOCKS for c, h, w in ((SS, "max", "min"), (FF, "min", "max")))],
+                              8),
+    "spec_structure_family_period": (SPEC, [('[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
+                                             '[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.001')],
+                                     [f"{RING}: create_clock -period (clock vclk) = 2, spec structure_sdc.ring.period = 2.001"],
+                                     1),
     "spec_rc_number": (SPEC, [("layer.met1 = { r = 7.5000e-04, c = 2.6408e-04 }",
                                "layer.met1 = { r = 7.5000e-04, c = 2.6508e-04 }")],
                        ["build/platform/setRC_min.tcl: set_layer_rc met1 C (pF/um) = 0.00026408, "

@@ -39,7 +39,7 @@ def _run_many(*argss):
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    """Every registry cell built once, in one process (gdsfactory cell names are unique)."""
+    """Every library cell built once, in one process (gdsfactory cell names are unique)."""
     d = tmp_path_factory.mktemp("gds")
     code = ("import sys; from ocsel import build\n"
             "for c in sys.argv[2:]: build.write(c, f'{sys.argv[1]}/{c}.gds')\n")
@@ -188,7 +188,7 @@ def test_writer_refuses_pin_off_conductor(gds, tmp_path):
         lef.cell_lef("ocsel__inv_1", d)
 
 
-def test_writer_refuses_pins_not_in_registry(gds, tmp_path):
+def test_writer_refuses_pins_not_in_the_port_table(gds, tmp_path):
     def f(ly, c):
         _drop_texts(ly, c, 67, 5, "A")
         c.shapes(_li(ly, 67, 5)).insert(kdb.Text("B", kdb.Trans(240, 1495)))
@@ -470,7 +470,7 @@ def magic_tech():
     return open(p).read()
 
 
-def test_rules_upper_match_kit(magic_tech):
+def test_rules_above_met2_match_kit(magic_tech):
     assert _kit_rule_problems(magic_tech) == []
 
 
@@ -480,7 +480,7 @@ def test_rules_upper_match_kit(magic_tech):
     ('squares-grid 40 200 200', 'squares-grid 40 210 200', "VIA2 squares"),
     ('surround v3/m3 *m3,rm3 30 directional', 'surround v3/m3 *m3,rm3 35 directional', "via3.5-via3.4"),
 ])
-def test_rules_upper_check_sees_damage(magic_tech, old, new, key):
+def test_rules_above_met2_check_sees_damage(magic_tech, old, new, key):
     assert old in magic_tech
     probs = _kit_rule_problems(magic_tech.replace(old, new, 1))
     assert any(p.startswith(key + ":") for p in probs), probs

@@ -1,7 +1,7 @@
 """Liberty of the flip-flop and the tie cells (issue 3): OpenSTA reads it and times
 a path through the flop with our setup/hold/pulse-width tables, one arc of each
 cell re-simulates within 10 % at a point drawn with a fixed seed, and the
-characterizer refuses netlists that do not do what the registry says.
+characterizer refuses netlists that do not do what the library says.
 
 Every check is also run on a damaged input to show that it fails.
 Needs `sta` and `ngspice` on PATH.
@@ -300,7 +300,7 @@ def test_resim_tie(seqlib, tmp_path, cell):
 
 
 # ---------------------------------------------------------------------------
-# the characterizer refuses netlists that contradict the registry
+# the characterizer refuses netlists that contradict the library
 
 def test_characterizer_refuses_wrong_netlists(tmp_path):
     need_tool("ngspice")

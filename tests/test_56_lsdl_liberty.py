@@ -35,7 +35,7 @@ TIER = "liberty"      # tests/tiers.py
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
-CELLS = tuple(lsdl_cells())      # registry order: invm, nand2m, invk, invmsvt
+CELLS = tuple(lsdl_cells())      # library order: invm, nand2m, invk, invmsvt
 CORNER = "tt_025C_1v80"
 LIBNAME = f"ocsel_lsdl__{CORNER}"
 BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"

@@ -65,7 +65,7 @@ def test_committed_liberty_equals_regenerated(corner, prefix):
     from ocsel import library
     committed = os.path.join(ROOT, "lib", f"{prefix}__{corner}.lib")
     cells = library.timed_cells() if prefix == "ocsel" else library.lsdl_cells()
-    assert cells, "the registry lists no cell for this Liberty"
+    assert cells, "the library lists no cell for this Liberty"
     folder = os.path.join(BUILD, "libcheck", "" if prefix == "ocsel" else "lsdl", corner)
     probs = libcheck_problems(folder, committed, cells)
     assert not probs, "\n".join(probs)

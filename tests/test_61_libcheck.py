@@ -1,5 +1,5 @@
 """The committed Liberty is released to the block only when it holds exactly
-the registry's timed cells with their areas (ocsel.char.libcheck); the table
+the library's timed cells with their areas (ocsel.char.libcheck); the table
 values themselves are re-simulated per cell and corner by the make graph
 (ocsel.char.resim, checked in test_50 to catch halved delays)."""
 import os
@@ -39,7 +39,7 @@ def test_missing_cell_fails_and_writes_nothing(tmp_path, built_gds):
     assert not (tmp_path / "out.lib").exists()
 
 
-def test_cell_outside_registry_fails(tmp_path, built_gds):
+def test_cell_outside_the_library_fails(tmp_path, built_gds):
     r = _check(LIB, tmp_path / "out.lib", [c for c in TIMED if c != "ocsel__inv_1"])
     assert r.returncode == 1 and "ocsel__inv_1 is not a timed cell" in r.stdout
 

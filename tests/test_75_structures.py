@@ -29,7 +29,9 @@ from ocsel.structures import check, design, ring, ring_bench as rb
 from conftest import BUILD, ROOT
 
 TIER = "blocks"
-NAME = "ring_inv10"
+NAME = "ring_inv10"         # the variant the checks' damaged inputs are made from
+RINGS = [n for n, c in library.STRUCTURES.items() if c.family == "ring"]
+STAGES = {n: library.STRUCTURES[n].param["stages"] for n in RINGS}
 HAND = os.path.join(ROOT, "cells", NAME, f"{NAME}.spice")
 MODEL = os.path.join(ROOT, "cells", NAME, f"{NAME}.v")
 
@@ -42,14 +44,15 @@ def _netlist(tmp_path, text=None, stages=10):
 
 # ---------------------------------------------------------------- the library
 
-def test_ring_is_the_one_structure_and_goes_to_the_block_flow():
-    assert list(library.STRUCTURES) == [NAME]
-    c = library.STRUCTURES[NAME]
-    assert c.kind.name == "structure" and c.kind.flow == "block" and c.kind.lef_class is None
-    assert NAME not in library.CELLS and library.ALL[NAME] is c
-    assert c.inputs == ("EN",) and c.outputs == ("OUT",) and c.param == {"stages": 10}
-    assert NAME in designs.all_names() and NAME not in designs.names()
-    assert not os.path.exists(os.path.join(designs.DESIGNS, NAME)), "a hand-kept copy under flow/designs/"
+def test_rings_are_structures_and_go_to_the_block_flow():
+    assert NAME in RINGS and library.STRUCTURES[NAME].param == {"stages": 10}
+    for name in RINGS:
+        c = library.STRUCTURES[name]
+        assert c.kind.name == "structure" and c.kind.flow == "block" and c.kind.lef_class is None
+        assert name not in library.CELLS and library.ALL[name] is c
+        assert c.inputs == ("EN",) and c.outputs == ("OUT",) and c.param["stages"] % 2 == 0
+        assert name in designs.all_names() and name not in designs.names()
+        assert not os.path.exists(os.path.join(designs.DESIGNS, name)), "a hand-kept copy under flow/designs/"
 
 
 @pytest.mark.parametrize("bad", [9, 0, 1, -2, "10", 10.0])
@@ -68,8 +71,11 @@ def test_generator_follows_its_parameter():
 
 # ---------------------------------------------------------------- netlist vs hand views
 
-def test_generated_netlist_matches_the_hand_schematic(tmp_path):
-    assert check.compare(_netlist(tmp_path), NAME, HAND) == []
+@pytest.mark.parametrize("name", RINGS)
+def test_generated_netlist_matches_the_hand_schematic(tmp_path, name):
+    net = tmp_path / f"{name}.v"
+    net.write_text(ring.ring(name, 0, STAGES[name]))
+    assert check.compare(str(net), name, os.path.join(ROOT, "cells", name, f"{name}.spice")) == []
 
 
 def _damaged_hand(tmp_path, old, new):
@@ -92,8 +98,11 @@ def test_compare_catches_a_damaged_schematic(tmp_path, old, new, says):
     assert probs and any(says in p for p in probs), probs
 
 
-def test_netlist_simulates_like_the_model(tmp_path):
-    r = check.logic(NAME, str(tmp_path), _netlist(tmp_path))
+@pytest.mark.parametrize("name", RINGS)
+def test_netlist_simulates_like_the_model(tmp_path, name):
+    net = tmp_path / f"{name}.v"
+    net.write_text(ring.ring(name, 0, STAGES[name]))
+    r = check.logic(name, str(tmp_path), str(net), stages=STAGES[name])
     assert r["problems"] == [], r
     assert r["events"]["unit_delay"] > 40 and r["events"]["model"] > 40 and r["events"]["zero_delay"] == 1
 
@@ -193,17 +202,18 @@ def _need(path, what):
     return path
 
 
-def _signoff():
-    p = _need(os.path.join(BUILD, "block", NAME, "signoff", "signoff.json"), "make block")
+def _signoff(name=NAME):
+    p = _need(os.path.join(BUILD, "block", name, "signoff", "signoff.json"), "make block")
     return json.load(open(p))
 
 
-def _bench():
-    p = _need(os.path.join(BUILD, "structures", NAME, "bench", "bench.json"), "make structures")
+def _bench(name=NAME):
+    p = _need(os.path.join(BUILD, "structures", name, "bench", "bench.json"), "make structures")
     return json.load(open(p))
 
 
-def test_design_folder_is_generated_from_the_library(tmp_path):
+@pytest.mark.parametrize("NAME", RINGS)
+def test_design_folder_is_generated_from_the_library(tmp_path, NAME):
     d = os.path.join(BUILD, "structures", NAME)
     cfg = _need(os.path.join(d, "config.mk"), "make block")
     assert designs.config_path(NAME, BUILD) == cfg
@@ -216,20 +226,23 @@ def test_design_folder_is_generated_from_the_library(tmp_path):
         assert (tmp_path / "structures" / NAME / f).read_text() == open(os.path.join(d, f)).read(), f
     # the netlist the flow was fed is the generated one
     fed = os.path.join(flow.results_dir(BUILD, NAME), "1_2_yosys.v")
-    assert open(_need(fed, "make block")).read() == ring.ring(NAME, 0, 10)
+    assert open(_need(fed, "make block")).read() == ring.ring(NAME, 0, STAGES[NAME])
     sdc = open(os.path.join(flow.results_dir(BUILD, NAME), "6_final.sdc")).read()
     assert re.search(r"set_disable_timing -from \{?B\}? -to \{?Y\}? \[get_cells \{?g_en\}?\]", sdc), sdc
 
 
-def test_structure_is_signed_off_like_a_block():
-    r = _signoff()
+@pytest.mark.parametrize("NAME", RINGS)
+def test_structure_is_signed_off_like_a_block(NAME):
+    n = STAGES[NAME]
+    r = _signoff(NAME)
     gds = os.path.join(flow.results_dir(BUILD, NAME), "6_final.gds")
     assert os.path.getmtime(os.path.join(BUILD, "block", NAME, "signoff", "signoff.json")) >= os.path.getmtime(gds)
     assert r["pass"] and r["fails"] == [], r["fails"]
     assert r["magic_drc"] == 0 and r["klayout_drc"] == 0 and r["layers"]["pass"] and r["lvs"]["pass"]
     assert r["lvs_hand"]["checked"] and r["lvs_hand"]["pass"], r["lvs_hand"]
-    assert r["lvs_hand"]["summary"] == r["lvs"]["summary"] == "12/12 instances, 15/15 nets"
-    assert r["netlist_kept"]["pass"] and r["netlist_kept"]["checked"] == 12
+    # the NAND, N inverters, the buffer; EN, OUT, r0..rN and the two rails
+    assert r["lvs_hand"]["summary"] == r["lvs"]["summary"] == f"{n + 2}/{n + 2} instances, {n + 5}/{n + 5} nets"
+    assert r["netlist_kept"]["pass"] and r["netlist_kept"]["checked"] == n + 2
     assert r["loops"]["pass"] and r["loops"]["not_timed"] == ["g_en B->Y"], r["loops"]
     assert set(r["sta"]) == set(signoff.sta_corners())
     for c, s in r["sta"].items():
@@ -237,7 +250,7 @@ def test_structure_is_signed_off_like_a_block():
         assert s["slew_violations"] == s["cap_violations"] == s["fanout_violations"] == 0, (c, s)
         # EN -> OUT: one pass through the loop (the NAND's A arc, every inverter, the buffer)
         assert s["critical"]["startpoint"].startswith("EN ") and s["critical"]["endpoint"].startswith("OUT ")
-        assert s["critical"]["cells"] == ["ocsel__nand2_1"] + ["ocsel__inv_1"] * 10 + ["ocsel__buf_1"], s
+        assert s["critical"]["cells"] == ["ocsel__nand2_1"] + ["ocsel__inv_1"] * n + ["ocsel__buf_1"], s
         assert [e for e in s["disabled"] if "constraint" in e["why"]] == \
             [{"inst": "g_en", "from": "B", "to": "Y", "why": ["constraint", "loop"]}], s["disabled"]
 
@@ -288,8 +301,9 @@ def test_hand_lvs_catches_a_damaged_hand_schematic(tmp_path):
     assert any(f.startswith("lvs_hand: not checked") for f in signoff.verdict(rr))
 
 
-def test_ring_oscillates_at_tt_and_ss_after_extraction():
-    b = _bench()
+@pytest.mark.parametrize("NAME", RINGS)
+def test_ring_oscillates_at_tt_and_ss_after_extraction(NAME):
+    b = _bench(NAME)
     gds = os.path.join(flow.results_dir(BUILD, NAME), "6_final.gds")
     assert b["gds"] == gds and os.path.getmtime(
         os.path.join(BUILD, "structures", NAME, "bench", "bench.json")) >= os.path.getmtime(gds)
@@ -310,8 +324,10 @@ def test_ring_oscillates_at_tt_and_ss_after_extraction():
     assert 1.0 < b["tt_ss_ratio"] and abs(b["tt_ss_ratio"] / est - 1) < 0.15, (b["tt_ss_ratio"], est)
 
 
-def test_bench_fails_where_the_ring_cannot_oscillate():
-    b = _bench()
+@pytest.mark.parametrize("NAME", RINGS)
+def test_bench_fails_where_the_ring_cannot_oscillate(NAME):
+    n = STAGES[NAME]
+    b = _bench(NAME)
     e, d, ld = b["controls"]["en_low"], b["controls"]["even"], b["controls"]["load"]
     assert e["pass"] and not e["oscillates"] and "does not oscillate" in e["error"]
     assert e["out_min_v"] >= 0.9 * 1.8 and e["out_max_v"] <= 1.8 * 1.01          # held at VDD
@@ -320,21 +336,23 @@ def test_bench_fails_where_the_ring_cannot_oscillate():
     assert d["out_max_v"] - d["out_min_v"] < 0.1 * 1.8                               # latched
     even = open(os.path.join(BUILD, "structures", NAME, "bench", f"{NAME}.even.spice")).read()
     top = even[even.index(f".subckt {NAME}"):]
-    assert len(re.findall(r" ocsel__inv_1\s*$", top, re.M)) == 9 and len(re.findall(r" ocsel__buf_1\s*$", top, re.M)) == 2
+    assert len(re.findall(r" ocsel__inv_1\s*$", top, re.M)) == n - 1 and len(re.findall(r" ocsel__buf_1\s*$", top, re.M)) == 2
     assert ld["pass"] and ld["oscillates"] and abs(ld["change"]) <= rb.LOAD_TOL and ld["load_pf"] == 4 * rb.LOAD_PF
 
 
 def test_report_shows_the_bench():
-    b = _bench()
     rpt = _need(os.path.join(ROOT, "reports", "structures.md"), "make structures")
     text = open(rpt).read()
     assert re.search(r"at commit [0-9a-f]{7}", text)
-    for c, r in b["corners"].items():
-        assert re.search(rf"\| {c} \| {r['freq_ghz']:.4f} \|", text), c
-    assert f"{b['tt_ss_ratio']:.3f}" in text
+    for name in RINGS:
+        b = _bench(name)
+        for c, r in b["corners"].items():
+            assert re.search(rf"\| {c} \| {r['freq_ghz']:.4f} \|", text), (name, c)
+        assert f"{b['tt_ss_ratio']:.3f}" in text, name
 
 
-def test_structure_is_routed_with_the_fixed_router_seed():
+@pytest.mark.parametrize("NAME", RINGS)
+def test_structure_is_routed_with_the_fixed_router_seed(NAME):
     """The generated config.mk includes flow/designs/common.mk, whose OR_SEED the
     detailed router of the routed structure used."""
     m = re.search(r"^export OR_SEED\s*=\s*(\d+)\s*$", open(os.path.join(designs.DESIGNS, "common.mk")).read(), re.M)

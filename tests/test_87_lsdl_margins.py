@@ -221,7 +221,7 @@ BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_ci_sweep_on_extracted_netlists_passes(bench):
-    """`make lsdl-margins-ci` (in the test graph) ran every bench on the registry's
+    """`make lsdl-margins-ci` (in the test graph) ran every bench on the library's
     latches' extracted netlists with their found dynamic nodes, and each
     passed its limit at the corners of the reduced sweep (docs/lsdl_margins.md;
     the full sweep's verdicts are in reports/lsdl_latch.md)."""

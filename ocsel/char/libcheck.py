@@ -5,7 +5,7 @@
 The make graph has already re-simulated table points of every cell of LIB on
 this build's extracted netlists (ocsel.char.resim, one .ok file per cell and
 corner).  This step checks what resim cannot see: that LIB holds exactly the
-library's timed cells (a cell added to the registry but never characterised,
+library's timed cells (a cell added to the library but never characterised,
 or one left in lib/ after it was dropped, fails here), each with an area
 equal to its boundary in this build's GDS.  Then LIB is copied to OUT
 (written to OUT.tmp first, so a failed check leaves no OUT behind).
@@ -35,9 +35,9 @@ def check(lib: str, cells: list, gds_dir: str) -> list:
     have = lib_cells(text)
     probs = []
     for c in sorted(set(cells) - set(have)):
-        probs.append(f"{lib}: no cell {c} (a timed cell of the registry): run `make lib`")
+        probs.append(f"{lib}: no cell {c} (a timed cell of the library): run `make lib`")
     for c in sorted(set(have) - set(cells)):
-        probs.append(f"{lib}: cell {c} is not a timed cell of the registry: run `make lib`")
+        probs.append(f"{lib}: cell {c} is not a timed cell of the library: run `make lib`")
     for c in sorted(set(cells) & set(have)):
         g = os.path.join(gds_dir, f"{c}.gds")
         if not os.path.exists(g):

@@ -14,7 +14,7 @@ of 1 ps (times), 0.1 fJ (energies) and 0.01 fF (capacitances) so that
 near-zero entries (negative delays, energies near 0) do not make the check
 meaningless.
 
-Flip-flops (kind "seq"): the seed picks a CLK->Q table point [i, j] (cell_rise,
+Flip-flops: the seed picks a CLK->Q table point [i, j] (cell_rise,
 cell_fall, transitions, Q rise/fall_power, and CLK's and D's input power at
 slew i; pin capacitances at their own point) and a constraint point
 [i, j] and D direction: setup and hold there are found again by bisection
@@ -99,7 +99,7 @@ def resim(lib_path, cell, netlist_dir, seed, tol, workdir, log=print, netlist=No
     for p in outs:
         if p.attr("function") != spec.function.get(p.args[0]):
             raise SystemExit(f"{cell}/{p.args[0]}: Liberty function {p.attr('function')!r} "
-                             f"!= registry {spec.function.get(p.args[0])!r}")
+                             f"!= library {spec.function.get(p.args[0])!r}")
     rng = random.Random(seed)
     models = spice.flatten_models(corner, workdir)
     if specs.sequential(spec) and spec.seq.get("domino"):
@@ -332,7 +332,7 @@ def resim_domino(lib_path, cg, spec, outs, rng, seed, netlist_dir, netlist, mode
     for p, dv in (spec.seq.get("bias") or {}).items():
         if sequential.bias_note(cell, p, dv) not in head:
             raise SystemExit(f"{lib_path}: its header does not say {sequential.bias_note(cell, p, dv)!r}: the "
-                             f"Liberty was made at another bias than the registry's "
+                             f"Liberty was made at another bias than the cell's "
                              f"(regenerate it: make lsdl-lib)")
     plan, outg, tg = _seq_plan(cg, spec, outs, netlist_dir, netlist, models, corner, temp, vdd, workdir)
     info, ck, out = plan.info, plan.info.clock, plan.out

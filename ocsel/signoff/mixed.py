@@ -3,7 +3,7 @@
 python -m ocsel.signoff.mixed GDS_DIR OUTDIR
 
 Two rows, the second mirrored onto the shared VPWR rail, holding all cells
-in registry order (row 0) and in reverse order (row 1), with a tap at both
+in library order (row 0) and in reverse order (row 1), with a tap at both
 ends and wherever a run of cells would pass MAX_RUN um (so that LU.2/LU.3
 hold by the template's tap policy).  Magic full DRC and the kit's KLayout
 deck must report zero.  This catches template faults that a cell abutted

@@ -758,7 +758,7 @@ def parse_args(argv):
     ap.add_argument("--bench", default=",".join(BENCHES), help="comma list of " + ",".join(BENCHES))
     ap.add_argument("--out", default=os.path.join("build", "lsdl"))
     ap.add_argument("--op-delta", type=float, default=None,
-                    help="operating bias VDD - bias (V) for every cell (default: each cell's from the registry)")
+                    help="operating bias VDD - bias (V) for every cell (default: each cell's from its family module)")
     ap.add_argument("--seed", type=int, default=MC_SEED)
     ap.add_argument("--mc-n", type=int, default=None, help="override the Monte Carlo sample count")
     a = ap.parse_args(argv)

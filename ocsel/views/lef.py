@@ -37,7 +37,7 @@ def macro(cell: str, gds: str) -> str:
     want = spec.pin_names
     got = set(v.pins)
     if got != want:
-        raise ViewError(f"{cell}: GDS pins {sorted(got)} differ from the registry's "
+        raise ViewError(f"{cell}: GDS pins {sorted(got)} differ from the port table's "
                         f"{sorted(want)} (missing {sorted(want - got)}, extra {sorted(got - want)})")
     L = [f"MACRO {cell}",
          f"  CLASS {spec.kind.lef_class} ;",

@@ -17,8 +17,8 @@ make -j$(nproc) test     # build and sign off, check the committed Liberty, bloc
 
 The test command does not characterise the library in full (about 69500 s of ngspice, docs/adders.md): it re-simulates two
 random table points of every timed cell at every corner of the committed `lib/` Liberty on this build's extracted
-netlists, at 2 % (`make libcheck`, `ocsel.char.resim`), checks that `lib/` holds exactly the registry's timed
-cells with their areas (`ocsel.char.libcheck`; the LSDL files the same way, and that they were made at the registry's bias),
+netlists, at 2 % (`make libcheck`, `ocsel.char.resim`), checks that `lib/` holds exactly the library's timed
+cells with their areas (`ocsel.char.libcheck`; the LSDL files the same way, and that they were made at the cells' bias),
 and builds the blocks from that checked Liberty. The first command characterises in full into `build/lib/`;
 `make lib` copies that to `lib/` for committing, and once it exists `make test` also compares the two at 2 % (test_60).
 
@@ -66,15 +66,22 @@ Sign off one GDS file, for example a damaged copy: `.venv/bin/python -m ocsel.si
 
 | path | what |
 |---|---|
-| `ocsel/tech/` | layer map, design rules (kit rule names), row template |
-| `ocsel/draw.py`, `ocsel/cells/` | drawing primitives; one module per cell family |
-| `ocsel/library.py` | the cell registry every flow step iterates |
+| `ocsel/tech/` | layer map, every design-rule number (kit rule names), row template |
+| `ocsel/family.py` | what a family is: variants, typed ports (role, LEF USE), kinds (sign-off bench, LEF class, characterisation plan, Liberty file, margin benches, cell or block flow) |
+| `ocsel/cells/<family>.py` | one module per cell family (core, gates, seq, adders, lsdl): its variants, device plans (`PLANS`) and generator steps |
+| `ocsel/structures/` | test structures (a kind of their own, built by the block flow): `ring.py` the ring oscillators; design folder, checks, bench after extraction, report |
+| `ocsel/library.py` | the list of the families' variants every flow step iterates |
+| `ocsel/draw.py`, `ocsel/stack.py`, `ocsel/devices.py` | drawing primitives; the column builder generators draw on; device plans |
 | `ocsel/signoff/`, `flow/` | sign-off steps (Python and Magic Tcl) |
 | `ocsel/views/`, `ocsel/char/` | LEF writers and checks; Liberty characterisation |
 | `ocsel/block/`, `flow/platform/`, `flow/designs/`, `flow/block.mk` | OpenROAD-flow-scripts platform and the test blocks |
-| `cells/<cell>/` | hand-written schematic `<cell>.spice` and Verilog model `<cell>.v` |
+| `ocsel/lsdl/` | the LSDL benches' corners, decks and dynamic-node finder |
+| `ocsel/studies/` | studies apart from the product code: LSDL sizing and margins, our adders beside the kit's |
+| `cells/<cell>/` | hand-written schematic `<cell>.spice` and Verilog model `<cell>.v` (cells and structures) |
 | `lib/`, `reports/`, `docs/` | committed views, generated reports, the template and design notes |
-| `tests/` | tiered tests; `tests/cases/` inputs we write ourselves |
+| `tests/` | tests numbered by tier (`tests/tiers.py`: 0x tech, 1x layout, 2x signoff, 4x views, 5x liberty, 6x libcheck, 7x blocks, 8x studies; `pytest -m <tier>`); `tests/cases/` inputs we write ourselves |
+
+Adding a cell or a test structure: [docs/adding_a_cell.md](docs/adding_a_cell.md).
 
 The row template is described in [docs/template.md](docs/template.md).
 
@@ -87,7 +94,7 @@ LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md
 tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper), `ocsel__lsdlinvmsvt_1` (the one-input minder cell with an
 nfet_01v8 tree instead of nfet_01v8_lvt: the flavour pair of the leakage study); Q_N is the complement of
 the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell, operated at
-VPWR - 0.5 V (minder) and VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/library.py`, docs/lsdl.md).
+VPWR - 0.5 V (minder) and VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/cells/lsdl.py`, docs/lsdl.md).
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
 files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all four cells at every corner; `make
 libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:

@@ -51,7 +51,7 @@ eight in the compressor). Arcs with more than one sensitising side state get the
 every side is first simulated at the middle input slew over all loads, and the full table is built from the side
 with the largest mean delay there (`ocsel/char/combinational.py`, `SCREEN_MAX`). Single-side arcs (every one-stage gate)
 are simulated in full directly. `ocsel.char.resim` screens the same way before it checks a point. Multi-stage cells
-carry a longer settling window in the registry (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
+carry a longer settling window in their family module (`settle_ns`: 1.2 ns for the full adder, 0.8 ns for the half adder,
 2.0 ns for the compressor) so that their arcs are not all simulated twice by the settling retry.
 
 **Transient cost.** Every arc job runs two passes (`ocsel/char/arcs.py`, `ArcJob`). Pass 1 runs the whole settling

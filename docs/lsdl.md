@@ -2,7 +2,7 @@
 
 The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
 
-Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (registry kind `lsdl`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
+Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (the lsdl family, `ocsel/cells/lsdl.py`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
 Benches: `python -m ocsel.studies.lsdl_sizing` (about 2 min, 3 ngspice processes at most, run folder build/lsdl-size or `--work DIR`; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).
 All numbers below were measured with the combined kit models, schematic only (no parasitics), 5 fF on Q_N, 40 ps edges, 2 ns clock, `gmin=1e-15`.
 
@@ -148,8 +148,8 @@ reports/lsdl_latch.md beside its lvt pair. On the extracted pair (full sweep at 
 
 ## Keeper order and the operating bias
 
-The operating bias is one number per form, in the registry (`LSDL_BIAS_DELTA` and `lsdl_bias(cell)` in
-`ocsel/library.py`), and every view and bench takes it from there (the sign-off sim, the Liberty, the margin benches,
+The operating bias is one number per form, in the lsdl family module (`BIAS_DELTA` and each cell's `seq` bias in
+`ocsel/cells/lsdl.py`), and every view and bench takes it from there (the sign-off sim, the Liberty, the margin benches,
 `ocsel.studies.lsdl_sizing`): **minder bias VBIAS = VPWR - 0.5 V**, **keeper reference VBIAS = VPWR - 0.7 V**. Both are inside every
 measured window of their cells; in a block the two forms' VBIAS pins go to two nets.
 

@@ -1,6 +1,6 @@
 # LSDL latch layouts
 
-Generator: `ocsel/cells/lsdl.py` (`lsdl(tree, form, vt)`), registry kind `lsdl` in `ocsel/library.py`; their clocked Liberty is `lib/ocsel_lsdl__<corner>.lib` ([lsdl_liberty.md](lsdl_liberty.md)). Schematics (the LVS reference): `cells/<cell>/<cell>.spice`; the circuit is described in [lsdl.md](lsdl.md).
+Generator and family: `ocsel/cells/lsdl.py` (`lsdl(name, sites, tree, form, vt)`, the variants in its `FAMILY`, device sizes in `PLANS`); their clocked Liberty is `lib/ocsel_lsdl__<corner>.lib` ([lsdl_liberty.md](lsdl_liberty.md)). Schematics (the LVS reference): `cells/<cell>/<cell>.spice`; the circuit is described in [lsdl.md](lsdl.md).
 
 | cell | sites | width x height | area |
 |---|---|---|---|

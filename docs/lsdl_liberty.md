@@ -18,14 +18,14 @@ Test: `tests/test_56_lsdl_liberty.py` (the committed tt file; `OCSEL_TEST_LSDL_L
 
 ## Spec
 
-In the registry, `ocsel/library.py` (kind `lsdl`, `liberty=False`):
+In the lsdl family, `ocsel/cells/lsdl.py` (kind `LSDL`, `liberty=False`):
 
 ```
 seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "A&B",
        "bias": {"VBIAS": -0.5}, "domino": True, "recharge": True};   function Q_N = "IQN"
 ```
 IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
-`bias` holds VBIAS at the cell's operating bias (DC) in every run at every corner: VPWR - 0.5 V for the minder cells, VPWR - 0.7 V for the keeper cell (`LSDL_BIAS_DELTA` in `ocsel/library.py`; docs/lsdl.md says why). Each file says so in its header, one line per cell (`BIAS: ocsel__lsdlinvk_1 VBIAS held at VPWR -0.700 V (DC) in every run`); `ocsel.char.resim` refuses a file whose line differs from the registry.
+`bias` holds VBIAS at the cell's operating bias (DC) in every run at every corner: VPWR - 0.5 V for the minder cells, VPWR - 0.7 V for the keeper cell (`BIAS_DELTA` in `ocsel/cells/lsdl.py`; docs/lsdl.md says why). Each file says so in its header, one line per cell (`BIAS: ocsel__lsdlinvk_1 VBIAS held at VPWR -0.700 V (DC) in every run`); `ocsel.char.resim` refuses a file whose line differs from the registry.
 `recharge` (the two minder cells, not the keeper cell): a discharged dynamic node is recharged by the minder while CLK is high once the tree turns off (below).
 The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones, below).
 
@@ -63,7 +63,7 @@ The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones
 ## Limits and findings
 
 - **Corners** (extracted netlists, `lib/ocsel_lsdl__<corner>.lib`, all four cells at every corner, each at its
-  registry bias, named in the file's BIAS header lines): `make lsdl-lib LSDL_JOBS=6` wrote the three files in 987 s
+  cells' bias, named in the file's BIAS header lines): `make lsdl-lib LSDL_JOBS=6` wrote the three files in 987 s
   (579 ngspice processes, 5901 s of job time, on 8 cores shared with the full margin sweep; log of the run that made
   the committed files). The longest jobs are the NAND's hold_falling bisections (up to 103 s each).
 

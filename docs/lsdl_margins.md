@@ -9,7 +9,7 @@ Code: `ocsel/studies/lsdl_margins.py` (benches, criteria, CLI), decks in `ocsel/
 
 | make target | what |
 |---|---|
-| `make lsdl-margins` | `--full` on the LSDL cells of the registry -> `build/lsdl/` -> `reports/lsdl_latch.md` (the report is written even if a bench fails; the target then fails) |
+| `make lsdl-margins` | `--full` on the LSDL cells of the library -> `build/lsdl/` -> `reports/lsdl_latch.md` (the report is written even if a bench fails; the target then fails) |
 | `make reports/lsdl_latch.md` | the same report target |
 | `make lsdl-margins-ci` | `--ci` -> `build/lsdl-ci/` and `build/lsdl-ci/lsdl_latch.md` (not committed) |
 | `LSDL_VIEW=extracted` | use `build/ext/<cell>/<cell>.rc.spice` instead of the schematics; `LSDL_NODES='--node <cell>:dyn=<name>'` |
@@ -29,7 +29,7 @@ Netlists are labelled `schematic` (cells/), `extracted` (`.rc.` in the name or u
 ## Common conditions
 
 Clock 2 ns (500 MHz), 50 % duty, 40 ps edges (0-100 %); inputs switch 0.2 ns into the precharge phase; 5 fF on Q_N;
-`gmin` 1e-15 (bench.py). Operating bias: each cell's from the registry (`lsdl_bias`: minder VDD - 0.5 V, keeper VDD - 0.7 V; `--op-delta` sets one for all cells; docs/lsdl.md), used by function, glitch, hold,
+`gmin` 1e-15 (bench.py). Operating bias: each cell's from its family module (`bench.op_bias`: minder VDD - 0.5 V, keeper VDD - 0.7 V; `--op-delta` sets one for all cells; docs/lsdl.md), used by function, glitch, hold,
 Monte Carlo and pulse. Feedback off = VBIAS = VDD. Q_N "right" = within 10 % of VDD of the expected rail.
 
 ## Corners (ocsel/lsdl/corners.py, unchanged)
