@@ -63,9 +63,15 @@ tools:
 	  command -v $$t >/dev/null || { echo "required tool '$$t' is not on PATH"; exit 1; }; done
 	@$(PYTHON) -m ocsel.spice >/dev/null   # the kit $(PDK) in $(PDK_ROOT), or an error naming it
 
+# ---- device plans: every generated cell's plan (PLANS of its family module)
+# against its hand schematic, before any flow step -----------------------------
+build/plans.ok: $(LIBRARY_SRC) ocsel/devices.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice) | $(VENV)/.stamp
+	$(PY) -m ocsel.devices
+	touch $@
+
 # ---- layout: all generators in one process; a GDS is rewritten only when its
 # bytes change, so only changed cells are signed off again ---------------------
-build/gds/.stamp: $(PKG_SRC) $(VENV)/.stamp
+build/gds/.stamp: $(PKG_SRC) build/plans.ok $(VENV)/.stamp
 	$(PY) -m ocsel.build --all build/gds
 	touch $@
 $(GDS): build/gds/.stamp ;
@@ -174,7 +180,7 @@ lib: views | $(VENV)/.stamp
 	cp build/lib/ocsel.lef build/lib/ocsel_tech.tlef $(LIBS) lib/
 
 # ---- reports -----------------------------------------------------------------
-report: reports/signoff.md reports/block.md reports/adders.md | $(VENV)/.stamp
+report: reports/signoff.md reports/block.md reports/adders.md reports/structures.md | $(VENV)/.stamp
 reports/block.md: block ocsel/block/summary.py | $(VENV)/.stamp
 	$(PY) -m ocsel.block.summary $@.tmp && mv $@.tmp $@
 # our adders beside the kit's hd cells (kit extractions go to build/bench/kit_ext, never committed)

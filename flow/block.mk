@@ -70,9 +70,13 @@ build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) o
 	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.structures.measure $*
 .PRECIOUS: build/structures/%/bench/bench.json
 
-reports/structures.md: $(STRUCTURE_BENCH) ocsel/structures/structure_report.py | $(VENV)/.stamp
+# the report of this build (the test graph reads it); `make report` copies it to
+# reports/structures.md for committing
+build/structures/structures.md: $(STRUCTURE_BENCH) ocsel/structures/structure_report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.structures.structure_report $@.tmp $(STRUCTURES) && mv $@.tmp $@
+reports/structures.md: build/structures/structures.md
+	cp $< $@
 
 # (STRUCTURES comes from build/library.mk, which `ocsel.library --make` refuses to write empty)
-structures: reports/structures.md
+structures: build/structures/structures.md
 

@@ -113,7 +113,7 @@ def check_spec_self(c: Check, spec: dict, path: str):
         if b["rc"] not in spec["rc"] or not isinstance(spec["rc"][b["rc"]], dict):
             c.fail(path, f"block.corners.{name}.rc = {b['rc']}, not an RC corner of the spec "
                          f"({', '.join(k for k, v in spec['rc'].items() if isinstance(v, dict))})")
-    for key, s in [*(f"sdc.{d}", s) for d, s in spec["sdc"].items()),
+    for key, s in [*((f"sdc.{d}", s) for d, s in spec["sdc"].items()),
                    *((f"structure_sdc.{f}", s) for f, s in spec.get("structure_sdc", {}).items())]:
         c.same(path, f"{key}.max_fanout", s["max_fanout"], "limits.max_fanout", spec["limits"]["max_fanout"])
 

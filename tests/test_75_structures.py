@@ -341,7 +341,7 @@ def test_bench_fails_where_the_ring_cannot_oscillate(NAME):
 
 
 def test_report_shows_the_bench():
-    rpt = _need(os.path.join(ROOT, "reports", "structures.md"), "make structures")
+    rpt = _need(os.path.join(BUILD, "structures", "structures.md"), "make structures")
     text = open(rpt).read()
     assert re.search(r"at commit [0-9a-f]{7}", text)
     for name in RINGS:

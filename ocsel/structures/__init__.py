@@ -13,5 +13,6 @@ family's bench as its sim) and provides:
 design.py writes the design folder build/structures/<name>/ from these (there
 is no hand-kept copy under flow/designs/); check.py compares the netlist with the
 hand views cells/<name>/<name>.{spice,v}; measure.py extracts the routed block and
-runs the family's bench; structure_report.py writes reports/structures.md.
+runs the family's bench; structure_report.py writes the report (build/structures/structures.md,
+copied to reports/structures.md by make report).
 """

@@ -56,7 +56,7 @@ missing (`make tools`, as root). Neither command needs anything from `$HOME`.
 | sign-off table (one row per cell, with the commit) | `reports/signoff.md` |
 | ORFS platform (generated from `ocsel/tech` and the build) | `build/platform/` |
 | blocks placed and routed on our cells, signed off (DRC, LVS, STA at three corners) | `build/block/<design>/`, report `reports/block.md` |
-| test structures (ring oscillator): generated design folder, bench after extraction | `build/structures/<name>/`, report `reports/structures.md` (`make structures`) |
+| test structures (ring oscillators): generated design folder, bench after extraction | `build/structures/<name>/`, report `build/structures/structures.md` (`make structures`; `make report` copies it to `reports/structures.md`) |
 | picture of the cells | `docs/cells.png` (`make docs`) |
 
 Sign off one GDS file, for example a damaged copy: `.venv/bin/python -m ocsel.signoff.run CELL --gds PATH --out DIR`
