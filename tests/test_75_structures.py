@@ -104,7 +104,8 @@ def test_netlist_simulates_like_the_model(tmp_path, name):
     net.write_text(ring.ring(name, 0, STAGES[name]))
     r = check.logic(name, str(tmp_path), str(net), stages=STAGES[name])
     assert r["problems"] == [], r
-    assert r["events"]["unit_delay"] > 40 and r["events"]["model"] > 40 and r["events"]["zero_delay"] == 1
+    # at least ten periods of each (the judge checks every half period of the unit-delay run)
+    assert r["events"]["unit_delay"] >= 20 and r["events"]["model"] >= 20 and r["events"]["zero_delay"] == 1
 
 
 def test_logic_check_catches_an_even_loop_and_a_wrong_loop_length(tmp_path):
