@@ -362,3 +362,13 @@ def test_structure_is_routed_with_the_fixed_router_seed(NAME):
     assert f"include {os.path.join(designs.DESIGNS, 'common.mk')}" in cfg
     log = _need(os.path.join(flow.logs_dir(BUILD, NAME), "5_2_route.log"), "make block")
     assert re.search(rf"^detailed_route .*-or_seed {m.group(1)}\b", open(log).read(), re.M)
+
+
+def test_twice_the_stages_halve_the_frequency():
+    """ring_inv20 beside ring_inv10: the period is 2 (N + 1) stage delays, so the
+    ratio of their frequencies is 21 / 11 at every corner of the bench, within 5 %
+    (the two rings share their cells; only their wires differ)."""
+    a, b = _bench("ring_inv10"), _bench("ring_inv20")
+    for c in ring.BENCH_CORNERS:
+        r = a["corners"][c]["freq_ghz"] / b["corners"][c]["freq_ghz"]
+        assert abs(r / (21 / 11) - 1) < 0.05, (c, r)

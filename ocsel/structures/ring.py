@@ -106,4 +106,5 @@ RING = dataclasses.replace(STRUCTURE, sim="ocsel.structures.ring_bench:bench")
 
 FAMILY = Family("ring", RING, [
     cell("ring_inv10", 0, ring, (IN("EN"), OUT("OUT")), params={"stages": 10}),
+    cell("ring_inv20", 0, ring, (IN("EN"), OUT("OUT")), params={"stages": 20}),
 ])
