@@ -16,6 +16,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 # it is written.  An empty list is an error, never a build of nothing: the
 # writer refuses it (and make stops), so a stale list is never read twice.
 LIBRARY_SRC := ocsel/library.py ocsel/family.py $(wildcard ocsel/cells/*.py ocsel/structures/*.py)
+# what the cells (not the test structures) are made from: the cell flow's steps depend on this
+CELL_SRC    := ocsel/library.py ocsel/family.py ocsel/devices.py $(wildcard ocsel/cells/*.py)
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include build/library.mk
 endif
@@ -30,7 +32,7 @@ LEFS    := $(CELLS:%=build/lef/%.lef)
 LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
 LSDL_LIBS := $(CORNERS:%=build/lib/ocsel_lsdl__%.lib)
 
-PKG_SRC    := $(wildcard ocsel/tech/*.py) $(LIBRARY_SRC) ocsel/draw.py ocsel/stack.py ocsel/build.py
+PKG_SRC    := $(wildcard ocsel/tech/*.py) $(CELL_SRC) ocsel/draw.py ocsel/stack.py ocsel/build.py
 SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
 
 .PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools release unmet
@@ -65,7 +67,7 @@ tools:
 
 # ---- device plans: every generated cell's plan (PLANS of its family module)
 # against its hand schematic, before any flow step -----------------------------
-build/plans.ok: $(LIBRARY_SRC) ocsel/devices.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice) | $(VENV)/.stamp
+build/plans.ok: $(CELL_SRC) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) | $(VENV)/.stamp
 	$(PY) -m ocsel.devices
 	touch $@
 
@@ -123,7 +125,7 @@ comma := ,
 # Yosys' dfflibmap would map flip-flops onto them.  At most LSDL_JOBS ngspice.
 LSDL_JOBS ?= 3
 build/lib/.lsdl_libs.stamp: $(LSDL:%=build/signoff/%/signoff.json) $(wildcard ocsel/char/*.py) ocsel/spice.py \
-		$(LIBRARY_SRC) | $(VENV)/.stamp
+		$(CELL_SRC) | $(VENV)/.stamp
 	@mkdir -p build/lib
 	$(PY) -m ocsel.char --cells $(subst $(eval) ,$(comma),$(LSDL)) --netlist-dir build/ext \
 	  --lib-prefix ocsel_lsdl --jobs $(LSDL_JOBS) --work build/char_lsdl \
@@ -159,7 +161,7 @@ LSDL_CHECKED := $(CORNERS:%=build/libcheck/ocsel_lsdl__%.lib)
 # build/libcheck ("" or "lsdl/"), $(3) corner, $(4) cell (libcopy: the cells);
 # each rule (one cell at one corner, run in parallel) works in its own folder
 define libcheck_rule
-build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py $(LIBRARY_SRC) | $(VENV)/.stamp
+build/libcheck/$(2)$(3)/$(4).ok: build/signoff/$(4)/signoff.json lib/$(1)__$(3).lib $(wildcard ocsel/char/*.py) ocsel/spice.py $(CELL_SRC) | $(VENV)/.stamp
 	@mkdir -p build/libcheck/$(2)$(3)
 	for s in $(LIBCHECK_SEEDS); do $(PY) -m ocsel.char.resim lib/$(1)__$(3).lib $(4) --seed $$$$s \
 	  --tol 0.02 --netlist-dir build/ext --work build/libcheck/work/$(2)$(3)/$(4) || exit 1; done > $$@.log

@@ -74,9 +74,12 @@ build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) o
 # reports/structures.md for committing
 build/structures/structures.md: $(STRUCTURE_BENCH) ocsel/structures/structure_report.py | $(VENV)/.stamp
 	$(PY) -m ocsel.structures.structure_report $@.tmp $(STRUCTURES) && mv $@.tmp $@
-reports/structures.md: build/structures/structures.md
-	cp $< $@
-
+# The benches run in a make of their own once `block` (whose own make routes and
+# signs off every design, the structures among them) is done: this make never
+# builds a block's files itself, so no block is routed by two makes at once.
 # (STRUCTURES comes from build/library.mk, which `ocsel.library --make` refuses to write empty)
-structures: build/structures/structures.md
+structures: block | $(VENV)/.stamp
+	+@$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) build/structures/structures.md
+reports/structures.md: structures
+	cp build/structures/structures.md $@
 

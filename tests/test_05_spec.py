@@ -92,7 +92,8 @@ STA = flowspec.STA_CORNERS
 COUNTER = "flow/designs/counter/constraint.sdc"
 INVCHAIN = "flow/designs/invchain/constraint.sdc"
 RING = "build/structures/ring_inv10/constraint.sdc"      # written from ocsel/structures/ring.py
-BLOCKS = ("counter", "invchain", "ring_inv10")
+BLOCKS = ("counter", "invchain", *library.STRUCTURES)
+RINGS = [n for n, c in library.STRUCTURES.items() if c.family == "ring"]
 KIT = f"{PDK_ROOT}/{spice.kit()}/libs.tech/magic/{spice.kit()}.tech"
 SPEC = "flow/spec.toml"
 SS, FF, TT = "ss_100C_1v60", "ff_n40C_1v95", "tt_025C_1v80"
@@ -159,7 +160,7 @@ DAMAGES = {
     "spec_derate_0.01_off": (SPEC, [_block(TT, "derate_early", "0.95", "0.94")],
                              [f"{STA}: {TT} derate_early = 0.95, spec block.corners.{TT}.derate_early = 0.94",
                               *(f"build/block/{d}/signoff/signoff.json: sta {TT} derate_early = 0.95, "
-                                f"spec block.corners.{TT}.derate_early = 0.94" for d in BLOCKS)], 4),
+                                f"spec block.corners.{TT}.derate_early = 0.94" for d in BLOCKS)], 1 + len(BLOCKS)),
     "spec_clock_1ps_off": (SPEC, [('"flow/designs/invchain/constraint.sdc"\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
                                    '"flow/designs/invchain/constraint.sdc"\nclock = "vclk"\nclock_port = ""\nperiod = 1.999')],
                            [f"{INVCHAIN}: create_clock -period (clock vclk) = 2, spec sdc.invchain.period = 1.999"], 1),
@@ -168,11 +169,11 @@ DAMAGES = {
                                f"{STA}: {FF} rc = min, spec block.corners.{FF}.rc = max",
                                *(f"build/block/{d}/signoff/signoff.json: sta {c} rc = {h}, spec block.corners.{c}.rc = {w}"
                                  for d in BLOCKS for c, h, w in ((SS, "max", "min"), (FF, "min", "max")))],
-                              8),
+                              2 + 2 * len(BLOCKS)),
     "spec_structure_family_period": (SPEC, [('[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
                                              '[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.001')],
-                                     [f"{RING}: create_clock -period (clock vclk) = 2, spec structure_sdc.ring.period = 2.001"],
-                                     1),
+                                     [f"build/structures/{n}/constraint.sdc: create_clock -period (clock vclk) = 2, "
+                                      "spec structure_sdc.ring.period = 2.001" for n in RINGS], len(RINGS)),
     "spec_rc_number": (SPEC, [("layer.met1 = { r = 7.5000e-04, c = 2.6408e-04 }",
                                "layer.met1 = { r = 7.5000e-04, c = 2.6508e-04 }")],
                        ["build/platform/setRC_min.tcl: set_layer_rc met1 C (pF/um) = 0.00026408, "

@@ -365,10 +365,15 @@ def test_structure_is_routed_with_the_fixed_router_seed(NAME):
 
 
 def test_twice_the_stages_halve_the_frequency():
-    """ring_inv20 beside ring_inv10: the period is 2 (N + 1) stage delays, so the
-    ratio of their frequencies is 21 / 11 at every corner of the bench, within 5 %
-    (the two rings share their cells; only their wires differ)."""
+    """ring_inv20 beside ring_inv10: the period is the sum of the loop's stage delays
+    (the NAND's and N inverters', each rising and falling), so the longer ring is
+    slower by the ratio of those sums: the two rings' frequency ratio after
+    extraction must be the Liberty estimates' ratio within 5 % at every corner of
+    the bench (the rings share their cells; only their wires differ), which is
+    below the inverter-only 21 / 11 because the NAND's stage is the slowest."""
     a, b = _bench("ring_inv10"), _bench("ring_inv20")
     for c in ring.BENCH_CORNERS:
         r = a["corners"][c]["freq_ghz"] / b["corners"][c]["freq_ghz"]
-        assert abs(r / (21 / 11) - 1) < 0.05, (c, r)
+        est = a["corners"][c]["estimate"]["freq_ghz"] / b["corners"][c]["estimate"]["freq_ghz"]
+        assert 1.5 < est < 21 / 11, (c, est)
+        assert abs(r / est - 1) < 0.05, (c, r, est)
