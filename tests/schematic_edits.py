@@ -1,7 +1,7 @@
 """Damaged netlists declared as edits of a hand schematic.
 
 A damaged test input is not a copy of cells/<cell>/<cell>.spice but the name of
-its cell and a list of edits (tests/cases/lsdl/damages.toml); `damaged(name,
+its cell and a list of edits (tests/cases/lsdl/damages.toml, tests/cases/char/damages.toml); `damaged(name,
 folder)` applies them to the current hand schematic and writes the result into
 the test's own folder.  `apply(text, edits)` is the editor itself (test_03 uses
 it to show the plan check failing).

@@ -27,12 +27,13 @@ from pathlib import Path
 import pytest
 
 from conftest import input_env, scale_tables
+from schematic_edits import damaged
 
 TIER = "liberty"      # tests/tiers.py
 
 REPO = Path(__file__).resolve().parents[1]
 PY = sys.executable
-CASES = REPO / "tests" / "cases" / "char"
+CHAR_DAMAGES = REPO / "tests" / "cases" / "char" / "damages.toml"   # edits of hand schematics
 FLOP, HI, LO = "ocsel__dfxtp_1", "ocsel__tiehi_1", "ocsel__tielo_1"
 CELLS = ("ocsel__inv_1", FLOP, HI, LO)
 CORNER = "tt_025C_1v80"
@@ -316,11 +317,11 @@ def test_characterizer_refuses_wrong_netlists(tmp_path):
     assert r[0]["arc"]["rise"]["delay"] > 0 and r[0]["arc"]["fall"]["delay"] > 0
     # ... the flop with Q = !D does not
     bad = sequential.SeqPlan(FLOP, specs.get(FLOP), None, models, section, temp, vdd, work,
-                      netlist=str(CASES / "dfxtp_inverted_q.spice"))
+                      netlist=damaged("inverted_q", tmp_path, CHAR_DAMAGES))
     with pytest.raises(RuntimeError, match=r"Q is at .* V at the end of window .*wrong side of 50 %"):
         bad.arc_job(combinational.SLEW_INDEX[0], [bad.loads["Q"][0]], "bad").run()
     # a tie cell's DC output must be its constant
-    for nl, ok in ((netlist(HI), True), (CASES / "tiehi_gives_0.spice", False)):
+    for nl, ok in ((netlist(HI), True), (damaged("gives_0", tmp_path, CHAR_DAMAGES), False)):
         plan = combinational.CellPlan(HI, specs.get(HI), None, models, section, temp, vdd, work,
                               netlist=str(nl))
         (_k, job), = plan.jobs()
