@@ -187,7 +187,8 @@ reports/block.md: block ocsel/block/summary.py | $(VENV)/.stamp
 	$(PY) -m ocsel.block.summary $@.tmp && mv $@.tmp $@
 # our adders beside the kit's hd cells (kit extractions go to build/bench/kit_ext, never committed)
 ADDERS := ocsel__fa_1 ocsel__ha_1 ocsel__cmp42_1
-reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(wildcard ocsel/studies/*.py) ocsel/spice.py \
+ADDERS_SRC := ocsel/studies/adders_vs_kit.py ocsel/studies/kit_cells.py ocsel/studies/transition_walk.py
+reports/adders.md: $(ADDERS:%=build/signoff/%/signoff.json) $(ADDERS_SRC) ocsel/spice.py \
 		ocsel/char/arcs.py flow/magic_ext.tcl | tools $(VENV)/.stamp
 	$(PY) -m ocsel.studies.adders_vs_kit --out $@ --scratch build/bench/kit_ext --workdir build/bench/adders
 reports/signoff.md: $(SIGNOFF) ocsel/signoff/table.py | $(VENV)/.stamp
@@ -233,7 +234,8 @@ LSDL_NODES  =
 LSDL_PRE    =
 endif
 LSDL_ARGS   = $(foreach c,$(LSDL_CELLS),--netlist $(c)=$(call LSDL_NET,$(c))) $(LSDL_NODES)
-LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/spice.py
+LSDL_SRC   := $(wildcard ocsel/lsdl/*.py) ocsel/studies/lsdl_margins.py ocsel/studies/lsdl_margins_report.py \
+              ocsel/spice.py
 .PHONY: lsdl-margins lsdl-margins-ci
 
 # exit status 3 = some bench failed: the report is still written, the target then fails
