@@ -1,6 +1,6 @@
 # LSDL latch margins (benches 1-7)
 
-Commit bb02f11+dirty (report written); benches ran at 534d52f; sweep --full; netlists: **extracted**; operating bias `ocsel__lsdlinvm_1` VDD - 0.5 V, `ocsel__lsdlnand2m_1` VDD - 0.5 V, `ocsel__lsdlinvk_1` VDD - 0.7 V, `ocsel__lsdlinvmsvt_1` VDD - 0.5 V.
+Commit f3feef1 (report written); benches ran at 87ac826; sweep --full; netlists: **extracted**; operating bias `ocsel__lsdlinvm_1` VDD - 0.5 V, `ocsel__lsdlnand2m_1` VDD - 0.5 V, `ocsel__lsdlinvk_1` VDD - 0.7 V, `ocsel__lsdlinvmsvt_1` VDD - 0.5 V.
 
 Netlists:
 
@@ -27,13 +27,13 @@ Regenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-mar
 
 | bench | result | per cell | wall |
 |---|---|---|---|
-| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 27 s |
+| function | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 15 s |
 | glitch | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 0 s |
-| hold | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 51 s |
-| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 507 s |
-| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 1697 s |
-| keeper | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 80 s |
-| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 233 s |
+| hold | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 32 s |
+| window | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 274 s |
+| mc | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 913 s |
+| keeper | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 48 s |
+| pulse | pass | invm_1 pass, nand2m_1 pass, invk_1 pass, invmsvt_1 pass | 142 s |
 
 ## 1. Function
 
@@ -363,4 +363,4 @@ Limit: shortest clock-high and clock-low pulse (width at VDD/2, 40 ps edges) fro
 
 ## Runtimes
 
-function 27 s, glitch 0 s, hold 51 s, window 507 s, mc 1697 s, keeper 80 s, pulse 233 s; total 2594 s (at most 4 ngspice processes).
+function 15 s, glitch 0 s, hold 32 s, window 274 s, mc 913 s, keeper 48 s, pulse 142 s; total 1424 s (at most 6 ngspice processes).
