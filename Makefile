@@ -33,7 +33,9 @@ LIBS    := $(CORNERS:%=build/lib/ocsel__%.lib)
 LSDL_LIBS := $(CORNERS:%=build/lib/ocsel_lsdl__%.lib)
 
 PKG_SRC    := $(wildcard ocsel/tech/*.py) $(CELL_SRC) ocsel/draw.py ocsel/stack.py ocsel/build.py
-SIGNOFF_SRC:= $(wildcard ocsel/signoff/*.py) ocsel/spice.py $(wildcard flow/*.tcl)
+# the cell sign-off's code (not the sign-off report, nor the tests' GDS damager)
+SIGNOFF_SRC:= $(filter-out ocsel/signoff/table.py ocsel/signoff/cell_damage.py,$(wildcard ocsel/signoff/*.py)) \
+              ocsel/spice.py $(wildcard flow/*.tcl)
 
 .PHONY: all signoff signoff-gds lefviews views libcheck lib lsdl-lib report docs test clean tools release unmet
 .DELETE_ON_ERROR:

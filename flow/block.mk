@@ -65,7 +65,7 @@ block-report: block | $(VENV)/.stamp
 # family's bench at its corners with ngspice, one thread per run, at most 3
 # runs at a time; the Liberty estimate reads the committed lib/)
 STRUCTURE_BENCH := $(STRUCTURES:%=build/structures/%/bench/bench.json)
-build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) ocsel/block/magic_pex.tcl \
+build/structures/%/bench/bench.json: build/block/%/signoff.ok $(STRUCTURE_SRC) ocsel/block/magic_ext.tcl \
                                      ocsel/spice.py cells/$$*/$$*.v $(wildcard lib/ocsel__*.lib) | tools $(VENV)/.stamp
 	PDK_ROOT=$(PDK_ROOT) $(PY) -m ocsel.structures.measure $*
 .PRECIOUS: build/structures/%/bench/bench.json

@@ -231,10 +231,8 @@ def compare(p: Plan | None, sch: Schematic) -> list[str]:
 
 def plan_of(cell: str) -> Plan | None:
     """The plan of a library cell: PLANS of its family module (None: no devices)."""
-    import importlib
     from . import library
-    mod = importlib.import_module(library.spec(cell).generator.__module__)
-    return getattr(mod, "PLANS", {}).get(cell)
+    return getattr(library.spec(cell).module, "PLANS", {}).get(cell)
 
 
 def check(cells, root: str) -> list[str]:

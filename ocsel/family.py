@@ -198,6 +198,12 @@ class Cell:
     def param(self) -> dict:
         return dict(self.params)
 
+    @property
+    def module(self):
+        """The family module that declares this variant (the module of its
+        generator): its PLANS, and for a structure its sdc, DESIGN, BENCH_CORNERS."""
+        return importlib.import_module(self.generator.__module__)
+
     def component(self):
         """The cell's layout (the cell flow); a structure's comes from the block flow."""
         if self.kind.flow != "cell":

@@ -181,7 +181,8 @@ def run_lvs(gds: str, top: str, pg: str, out: str) -> dict:
     lay = os.path.join(ext, f"{top}.spice")
     if os.path.exists(lay):
         os.remove(lay)
-    cellrun.magic(os.path.join(HERE, "magic_ext.tcl"), ext, {"GDS": gds, "TOP": top, "OUT": lay}, "ext.log")
+    cellrun.magic(os.path.join(HERE, "magic_ext.tcl"), ext, {"GDS": gds, "TOP": top, "OUT": lay, "MODE": "lvs"},
+                  "ext.log")
     if not os.path.exists(lay):
         return {"pass": False, "problems": [f"Magic extraction wrote no netlist (see {ext}/ext.log)"]}
     sch = os.path.join(out, f"{top}.schematic.spice")

@@ -14,7 +14,7 @@ import os
 import shutil
 import sys
 
-from ..signoff.table import commit
+from ..stamp import commit
 from . import designs
 
 

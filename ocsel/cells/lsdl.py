@@ -84,66 +84,44 @@ HALF_M = R.MCON / 2
 # by out_b, XKEEP_R at dyn gated by VBIAS), the latch (predriver XPRED_P/N,
 # header XHDR, feedback XFB_N, XFB_P through the cut-feedback XCUT) and the
 # output driver XOUT_P/N.
+# the rows every latch shares: precharge, foot, and the latch and its driver
+_PRE = ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB")
+_FOOT = ("XFOOT",  NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB")
+_LATCH = (
+    # name      model     W     L  d        g        s       b
+    ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
+    ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
+    ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
+    ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
+    ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
+    ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
+    ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
+    ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB"))
+_MINDER = (
+    ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
+    ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"))
+_KEEPER = (
+    ("XKEEP_F", PFET,     0.84, L, "kp",    "out_b", "VPWR", "VPB"),
+    ("XKEEP_R", PFET,     0.84, L, "dyn",   "VBIAS", "kp",   "VPB"))
+
+
+def _latch_plan(name: str, tree: tuple, feedback: tuple):
+    """A latch's table: XPRE, its tree (XEVAL_*, dyn at the top, nf at the
+    foot), XFOOT, its minder or keeper pair, then the shared latch rows."""
+    return plan(name, _PRE, *tree, _FOOT, *feedback, *_LATCH)
+
+
 PLANS = plans(
-    plan("ocsel__lsdlinvm_1",
-         # name      model     W     L  d        g        s       b
-         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
-         ("XEVAL_A", NFET_LVT, 0.64, L, "dyn",   "A",     "nf",   "VNB"),
-         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
-         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
-         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
-         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
-         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
-         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
-         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
-         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
-         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
-         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
-         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
-    plan("ocsel__lsdlnand2m_1",
-         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
-         ("XEVAL_A", NFET_LVT, 0.84, L, "dyn",   "A",     "n1",   "VNB"),
-         ("XEVAL_B", NFET_LVT, 0.84, L, "n1",    "B",     "nf",   "VNB"),
-         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
-         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
-         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
-         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
-         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
-         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
-         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
-         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
-         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
-         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
-         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
-    plan("ocsel__lsdlinvk_1",
-         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
-         ("XEVAL_A", NFET_LVT, 0.64, L, "dyn",   "A",     "nf",   "VNB"),
-         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
-         ("XKEEP_F", PFET,     0.84, L, "kp",    "out_b", "VPWR", "VPB"),
-         ("XKEEP_R", PFET,     0.84, L, "dyn",   "VBIAS", "kp",   "VPB"),
-         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
-         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
-         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
-         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
-         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
-         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
-         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
-         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+    _latch_plan("ocsel__lsdlinvm_1",
+                (("XEVAL_A", NFET_LVT, 0.64, L, "dyn", "A", "nf", "VNB"),), _MINDER),
+    _latch_plan("ocsel__lsdlnand2m_1",
+                (("XEVAL_A", NFET_LVT, 0.84, L, "dyn", "A", "n1", "VNB"),
+                 ("XEVAL_B", NFET_LVT, 0.84, L, "n1",  "B", "nf", "VNB")), _MINDER),
+    _latch_plan("ocsel__lsdlinvk_1",
+                (("XEVAL_A", NFET_LVT, 0.64, L, "dyn", "A", "nf", "VNB"),), _KEEPER),
     # the threshold-flavour pair of ocsel__lsdlinvm_1: the tree is nfet_01v8
-    plan("ocsel__lsdlinvmsvt_1",
-         ("XPRE",    PFET,     0.42, L, "dyn",   "CLK",   "VPWR", "VPB"),
-         ("XEVAL_A", NFET,     0.64, L, "dyn",   "A",     "nf",   "VNB"),
-         ("XFOOT",   NFET,     0.84, L, "nf",    "CLK",   "VGND", "VNB"),
-         ("XMIND_B", PFET,     1.08, L, "mnd",   "VBIAS", "VPWR", "VPB"),
-         ("XMIND_G", PFET,     1.08, L, "dyn",   "VGND",  "mnd",  "VPB"),
-         ("XPRED_P", PFET,     1.08, L, "out_b", "dyn",   "VPWR", "VPB"),
-         ("XPRED_N", NFET,     0.64, L, "out_b", "dyn",   "hn",   "VNB"),
-         ("XHDR",    NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"),
-         ("XFB_N",   NFET,     0.42, L, "hn",    "Q_N",   "VGND", "VNB"),
-         ("XFB_P",   PFET,     0.42, L, "fp",    "Q_N",   "VPWR", "VPB"),
-         ("XCUT",    PFET,     0.42, L, "out_b", "CLK",   "fp",   "VPB"),
-         ("XOUT_N",  NFET,     0.74, L, "Q_N",   "out_b", "VGND", "VNB"),
-         ("XOUT_P",  PFET,     1.08, L, "Q_N",   "out_b", "VPWR", "VPB")),
+    _latch_plan("ocsel__lsdlinvmsvt_1",
+                (("XEVAL_A", NFET,     0.64, L, "dyn", "A", "nf", "VNB"),), _MINDER),
 )
 
 Y_HN = row.track(1, "met1")

@@ -15,7 +15,6 @@ variant is the module of its generator.
 """
 from __future__ import annotations
 
-import importlib
 import os
 import sys
 
@@ -24,10 +23,6 @@ from .. import library
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 COMMON_MK = os.path.join(ROOT, "flow", "designs", "common.mk")
 
-
-def family_module(c):
-    """The module that declares variant c (the module of its generator)."""
-    return importlib.import_module(c.generator.__module__)
 
 
 def folder(name: str, build: str) -> str:
@@ -65,7 +60,7 @@ def write(name: str, build: str) -> str:
         raise SystemExit(f"'{name}' is not a test structure of the library; structures: "
                          f"{' '.join(library.STRUCTURES) or '(none)'}")
     c = library.STRUCTURES[name]
-    mod = family_module(c)
+    mod = c.module
     d = folder(name, build)
     os.makedirs(d, exist_ok=True)
     v = netlist_text(c)

@@ -5,7 +5,7 @@ python -m ocsel.structures.measure NAME [--build DIR]
 
 Needs the routed, signed-off block (make block: BUILD/block/NAME/signoff/signoff.json,
 passing).  Works in BUILD/structures/NAME/bench/ (removed first: one folder per
-run): ext/NAME.c.spice from the routed GDS (Magic, ocsel/block/magic_pex.tcl:
+run): ext/NAME.c.spice from the routed GDS (Magic, ocsel/block/magic_ext.tcl MODE pex:
 devices, capacitance to substrate and coupling, no resistance), then
 kind.signoff_sim(cell, netlist, cells/NAME/NAME.v, folder, BENCH_CORNERS of the
 family module).  Writes bench.json there (with the run times); exit 1 naming
@@ -33,7 +33,8 @@ def extract(gds: str, top: str, outdir: str) -> str:
     ext = os.path.join(outdir, "ext")
     os.makedirs(ext, exist_ok=True)
     out = os.path.join(ext, f"{top}.c.spice")
-    cellrun.magic(os.path.join(HERE, "magic_pex.tcl"), ext, {"GDS": gds, "TOP": top, "OUT": out}, "ext.log")
+    cellrun.magic(os.path.join(HERE, "magic_ext.tcl"), ext, {"GDS": gds, "TOP": top, "OUT": out, "MODE": "pex"},
+                  "ext.log")
     if not os.path.exists(out):
         raise SystemExit(f"Magic extraction of {gds} wrote no netlist (see {ext}/ext.log)")
     return out
@@ -45,7 +46,7 @@ def run(name: str, build: str) -> dict:
     for t in ("magic", "ngspice"):
         cellrun.need(t)
     c = library.STRUCTURES[name]
-    mod = design.family_module(c)
+    mod = c.module
     gds = os.path.join(flow.results_dir(build, name), "6_final.gds")
     so = os.path.join(build, "block", name, "signoff", "signoff.json")
     if not (os.path.exists(gds) and os.path.exists(so)):

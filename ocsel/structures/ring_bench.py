@@ -2,7 +2,7 @@
 
 bench(name, netlist, verilog, outdir, corners) runs ngspice (one thread each,
 at most JOBS at a time) on the extracted netlist of the routed block (devices and
-parasitic capacitance, ocsel/block/magic_pex.tcl) at each corner:
+parasitic capacitance, ocsel/block/magic_ext.tcl MODE pex) at each corner:
 
   * EN = 0 from t = 0 (the DC operating point holds the ring), EN rises at
     EN_AT estimated periods; the transient runs a fixed STOP estimated periods
@@ -36,7 +36,6 @@ from __future__ import annotations
 
 import bisect
 import concurrent.futures as cf
-import math
 import os
 import re
 

@@ -17,7 +17,7 @@ import os
 import sys
 
 from .. import library
-from ..signoff.table import commit
+from ..stamp import commit
 from . import design
 
 
@@ -31,7 +31,7 @@ def section(name: str, build: str) -> list[str]:
     so = _load(os.path.join(build, "block", name, "signoff", "signoff.json"))
     be = _load(os.path.join(build, "structures", name, "bench", "bench.json"))
     L = [f"## {name}", "",
-         f"Family `{c.family}` ({design.family_module(c).__name__}), params "
+         f"Family `{c.family}` ({c.module.__name__}), params "
          + ", ".join(f"{k} = {v}" for k, v in c.params) + "; hand views `cells/" + name + "/`.", ""]
     if not (fl and so and be):
         return L + ["Not built (run `make structures`).", ""]
@@ -72,7 +72,7 @@ def section(name: str, build: str) -> list[str]:
         L += ["Failures: " + "; ".join(be["fails"]), ""]
     L += ["| corner | frequency GHz | period ps | swing V | Liberty estimate GHz (stage delay ps) | "
           "measured / estimate |", "|---|---|---|---|---|---|"]
-    for corner in design.family_module(c).BENCH_CORNERS:
+    for corner in c.module.BENCH_CORNERS:
         r = be["corners"][corner]
         e = r["estimate"]
         if not r["oscillates"]:

@@ -27,11 +27,11 @@ import itertools
 import json
 import math
 import os
-import subprocess
 import sys
 import time
 
 from ..lsdl import bench as b
+from ..stamp import commit
 from ..lsdl.corners import BY_ROLE, CORNERS, LEAKY, tag
 
 ROOT = b.ROOT
@@ -722,15 +722,6 @@ def plot(name, data, path):
 
 # ---- CLI ----------------------------------------------------------------------------------
 
-def git_rev():
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        return h + ("+dirty" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def _json_safe(x):
@@ -803,7 +794,7 @@ def main(argv=None):
         ctx.cfg = dict(ctx.cfg, mc_n=a.mc_n)
     kinds = {c: kind(c, p) for c, p in netlists.items()}
     label = "/".join(sorted(set(kinds.values()))) + f" netlists, --{a.mode}"
-    rev = git_rev()     # once, at the start: the code that ran
+    rev = commit()     # once, at the start: the code that ran
     print(f"LSDL margins ({label}); commit {rev}; operating bias {ctx.op_text()}")
     for c in netlists:
         print(f"  {c}: {kinds[c]} {os.path.relpath(netlists[c], ROOT)} dyn={nodes[c] or '(unknown: judged from Q_N)'}")

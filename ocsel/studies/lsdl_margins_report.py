@@ -14,7 +14,8 @@ import math
 import os
 import shutil
 
-from .lsdl_margins import BENCHES, git_rev
+from ..stamp import commit
+from .lsdl_margins import BENCHES
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -98,7 +99,7 @@ def render(data, img_rel):
     commits = sorted({j["commit"] for j in data.values()})
     modes = sorted({j["mode"] for j in data.values()})
     L = [f"# LSDL latch margins (benches 1-7)\n",
-         f"Commit {git_rev()} (report written); benches ran at {', '.join(commits)}; "
+         f"Commit {commit()} (report written); benches ran at {', '.join(commits)}; "
          f"sweep --{'/'.join(modes)}; netlists: **{', '.join(kinds)}**; operating bias {_op(any_j['op_delta'])}.\n"]
     if "extracted" not in kinds:
         L.append("> **Draft on the hand schematics (no parasitics), not on extracted layouts.** "
