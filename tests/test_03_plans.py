@@ -67,10 +67,11 @@ def test_plan_check_command(tmp_path):
     (tmp_path / "cells" / "ocsel__nand2_1").mkdir(parents=True)
     text = schematic_text("ocsel__nand2_1")
     w = re.search(r"^X\S+ .*?\bw=([0-9.]+)", text, re.M)
-    bad = text[:w.start(1)] + f"{float(w.group(1)) + 0.005:g}" + text[w.end(1):]
-    (tmp_path / "cells" / "ocsel__nand2_1" / "ocsel__nand2_1.spice").write_text(bad)
-    probs = devices.check(["ocsel__nand2_1"], str(tmp_path))
-    assert len(probs) == 1 and "W " in probs[0] and "in the plan" in probs[0], probs
+    for step in (0.005, -0.005):            # one grid step either way
+        bad = text[:w.start(1)] + f"{float(w.group(1)) + step:g}" + text[w.end(1):]
+        (tmp_path / "cells" / "ocsel__nand2_1" / "ocsel__nand2_1.spice").write_text(bad)
+        probs = devices.check(["ocsel__nand2_1"], str(tmp_path))
+        assert len(probs) == 1 and "W " in probs[0] and "in the plan" in probs[0], (step, probs)
     r = subprocess.run([sys.executable, "-m", "ocsel.devices", "ocsel__nand2_1"], cwd=ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 0 and "0 difference(s)" in r.stdout, r.stdout + r.stderr

@@ -80,3 +80,17 @@ def test_a_kind_decides_and_refuses_by_name():
 def test_unknown_cell_is_named():
     with pytest.raises(SystemExit, match="unknown cell 'nokit_cell'"):
         library.spec("nokit_cell")
+
+
+def test_characteriser_reads_clock_and_bias_from_the_port_table():
+    """ocsel.char.specs.seq_info takes the flop's clock and the latch's bias from
+    the port roles, and refuses a seq that names other pins."""
+    from ocsel.char import specs
+    flop, latch = library.spec("ocsel__dfxtp_1"), library.spec("ocsel__lsdlinvm_1")
+    assert specs.seq_info(flop).clock == "CLK" and specs.seq_info(latch).bias == (("VBIAS", -0.5),)
+    odd = dataclasses.replace(flop, seq={**flop.seq, "clocked_on": "D", "next_state": "CLK"})
+    with pytest.raises(SystemExit, match="is not the clock port of its port table"):
+        specs.seq_info(odd)
+    odd = dataclasses.replace(latch, seq={k: v for k, v in latch.seq.items() if k != "bias"})
+    with pytest.raises(SystemExit, match="differ from the bias ports of its port table"):
+        specs.seq_info(odd)

@@ -154,6 +154,8 @@ DAMAGES = {
                           ["ocsel/lsdl/corners.py: slow supply = 1.6, spec lsdl_bench.slow.supply = 1.62"], 1),
     "structure_sdc_1ps_off": (RING, [("-period 2.0", "-period 2.001")],
                               [f"{RING}: create_clock -period (clock vclk) = 2.001, spec structure_sdc.ring.period = 2"], 1),
+    "structure_sdc_1ps_under": (RING, [("-period 2.0", "-period 1.999")],
+                                [f"{RING}: create_clock -period (clock vclk) = 1.999, spec structure_sdc.ring.period = 2"], 1),
     "sdc_max_fanout": (INVCHAIN, [("set_max_fanout 16", "set_max_fanout 20")],
                        [f"{INVCHAIN}: set_max_fanout = 20, spec sdc.invchain.max_fanout = 16"], 1),
     # ---- the spec's side
@@ -170,6 +172,10 @@ DAMAGES = {
                                *(f"build/block/{d}/signoff/signoff.json: sta {c} rc = {h}, spec block.corners.{c}.rc = {w}"
                                  for d in BLOCKS for c, h, w in ((SS, "max", "min"), (FF, "min", "max")))],
                               2 + 2 * len(BLOCKS)),
+    "spec_structure_family_period_under": (SPEC, [('[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
+                                                   '[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 1.999')],
+                                           [f"build/structures/{n}/constraint.sdc: create_clock -period (clock vclk) = 2, "
+                                            "spec structure_sdc.ring.period = 1.999" for n in RINGS], len(RINGS)),
     "spec_structure_family_period": (SPEC, [('[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.0',
                                              '[structure_sdc.ring]\nclock = "vclk"\nclock_port = ""\nperiod = 2.001')],
                                      [f"build/structures/{n}/constraint.sdc: create_clock -period (clock vclk) = 2, "

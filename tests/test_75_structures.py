@@ -104,8 +104,10 @@ def test_netlist_simulates_like_the_model(tmp_path, name):
     net.write_text(ring.ring(name, 0, STAGES[name]))
     r = check.logic(name, str(tmp_path), str(net), stages=STAGES[name])
     assert r["problems"] == [], r
-    # at least ten periods of each (the judge checks every half period of the unit-delay run)
-    assert r["events"]["unit_delay"] >= 20 and r["events"]["model"] >= 20 and r["events"]["zero_delay"] == 1
+    # every half period of the EN = 1 window seen in the unit-delay run (the judge checks
+    # each one's length), the model toggling throughout, the zero-delay run held
+    half_periods = (check.EN_FALL_NS - check.EN_RISE_NS) // (STAGES[name] + 1)
+    assert r["events"]["unit_delay"] >= half_periods and r["events"]["model"] > 40 and r["events"]["zero_delay"] == 1
 
 
 def test_logic_check_catches_an_even_loop_and_a_wrong_loop_length(tmp_path):
@@ -373,7 +375,16 @@ def test_twice_the_stages_halve_the_frequency():
     below the inverter-only 21 / 11 because the NAND's stage is the slowest."""
     a, b = _bench("ring_inv10"), _bench("ring_inv20")
     for c in ring.BENCH_CORNERS:
-        r = a["corners"][c]["freq_ghz"] / b["corners"][c]["freq_ghz"]
-        est = a["corners"][c]["estimate"]["freq_ghz"] / b["corners"][c]["estimate"]["freq_ghz"]
-        assert 1.5 < est < 21 / 11, (c, est)
-        assert abs(r / est - 1) < 0.05, (c, r, est)
+        fa, fb = a["corners"][c]["freq_ghz"], b["corners"][c]["freq_ghz"]
+        ea, eb = a["corners"][c]["estimate"]["freq_ghz"], b["corners"][c]["estimate"]["freq_ghz"]
+        assert 1.5 < ea / eb < 21 / 11, (c, ea / eb)
+        assert rb.length_ratio_ok(fa, fb, ea, eb), (c, fa / fb, ea / eb)
+
+
+def test_length_ratio_at_its_limits():
+    """5 % either way of the estimates' ratio: 4.9 % passes, 5.1 % fails, on each
+    side; a factor 2 fails."""
+    est = (1.2, 0.65)
+    for k, ok in ((1.049, True), (1.051, False), (0.951, True), (0.949, False), (2.0, False), (0.5, False)):
+        assert rb.length_ratio_ok(1.2 * k, 0.65, *est) is ok, k
+        assert rb.length_ratio_ok(1.2, 0.65 / k, *est) is ok, k

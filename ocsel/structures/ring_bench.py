@@ -233,6 +233,18 @@ def ratio_ok(measured_ghz: float, estimate_ghz: float, band=RATIO) -> bool:
     return band[0] <= r <= band[1]
 
 
+# two rings of the family side by side: their frequency ratio after extraction
+# against their Liberty estimates' ratio (the rings share their cells; only
+# their wires differ, so the ratio is much tighter than RATIO)
+LENGTH_TOL = 0.05
+
+
+def length_ratio_ok(f_a: float, f_b: float, est_a: float, est_b: float, tol: float = LENGTH_TOL) -> bool:
+    """Ring a's frequency over ring b's, against the same ratio of their
+    estimates: within tol (relative), either way."""
+    return abs((f_a / f_b) / (est_a / est_b) - 1) < tol
+
+
 # ---------------------------------------------------------------- damaged netlist
 
 
