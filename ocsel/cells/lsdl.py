@@ -124,6 +124,54 @@ PLANS = plans(
                 (("XEVAL_A", NFET,     0.64, L, "dyn", "A", "nf", "VNB"),), _MINDER),
 )
 
+
+# The complex-output latches (docs/lsdl_complex.md): two domino front ends,
+# each with its own precharge, tree and foot (suffix 1: the A-B tree on dyn1,
+# suffix 2: the C tree on dyn2), its own minder or keeper pair, and the NAND
+# (out='nand': p in parallel, n in series above the header) or the NOR
+# (out='nor': p in series, n in parallel) of dyn1 and dyn2 built into the
+# latch's predriver.
+def _front(k: int, tree: tuple, fb: tuple) -> tuple:
+    """Front end k (1, 2): XPREk, the tree rows (dyn -> dynk, nf -> nfk),
+    XFOOTk and the minder or keeper pair (suffix k, mnd/kp -> mndk/kpk)."""
+    ren = {"dyn": f"dyn{k}", "nf": f"nf{k}", "mnd": f"mnd{k}", "kp": f"kp{k}"}
+
+    def r(row, suffix=True):
+        name, model, w, l_, d, g, s_, bd = row
+        return (name + (str(k) if suffix else ""), model, w, l_, ren.get(d, d), g, ren.get(s_, s_), bd)
+    return (r(_PRE), *(r(t, False) for t in tree), r(_FOOT), *(r(x) for x in fb))
+
+
+_TREE_AB = (("XEVAL_A", NFET_LVT, 0.84, L, "dyn", "A", "n1", "VNB"),
+            ("XEVAL_B", NFET_LVT, 0.84, L, "n1",  "B", "nf", "VNB"))
+_TREE_C = (("XEVAL_C", NFET_LVT, 0.64, L, "dyn", "C", "nf", "VNB"),)
+_PRED_NAND = (
+    ("XPRED_P1", PFET,     1.08, L, "out_b", "dyn1",  "VPWR", "VPB"),
+    ("XPRED_P2", PFET,     1.08, L, "out_b", "dyn2",  "VPWR", "VPB"),
+    ("XPRED_N1", NFET,     0.84, L, "out_b", "dyn1",  "pn",   "VNB"),
+    ("XPRED_N2", NFET,     0.84, L, "pn",    "dyn2",  "hn",   "VNB"),
+    ("XHDR",     NFET,     0.84, L, "hn",    "CLK",   "VGND", "VNB"))
+_PRED_NOR = (
+    ("XPRED_P1", PFET,     1.08, L, "pp",    "dyn1",  "VPWR", "VPB"),
+    ("XPRED_P2", PFET,     1.08, L, "out_b", "dyn2",  "pp",   "VPB"),
+    ("XPRED_N1", NFET,     0.64, L, "out_b", "dyn1",  "hn",   "VNB"),
+    ("XPRED_N2", NFET,     0.64, L, "out_b", "dyn2",  "hn",   "VNB"),
+    ("XHDR",     NFET,     0.64, L, "hn",    "CLK",   "VGND", "VNB"))
+# the basic latch's rows after the predriver and header: feedback, cut, driver
+_LATCH_TAIL = tuple(r for r in _LATCH if r[0] not in ("XPRED_P", "XPRED_N", "XHDR"))
+
+
+def _complex_plan(name: str, out: str, feedback: tuple):
+    pred = {"nand": _PRED_NAND, "nor": _PRED_NOR}[out]
+    return plan(name, *_front(1, _TREE_AB, feedback), *_front(2, _TREE_C, feedback), *pred, *_LATCH_TAIL)
+
+
+PLANS.update(plans(
+    _complex_plan("ocsel__lsdlaoi21m_1", "nand", _MINDER),
+    _complex_plan("ocsel__lsdlnand3m_1", "nor", _MINDER),
+    _complex_plan("ocsel__lsdlnand3k_1", "nor", _KEEPER),
+))
+
 Y_HN = row.track(1, "met1")
 Y_QN = row.track(2, "met1")
 Y_DYN = 1.25                      # layout choice: the dyn met1 run
@@ -385,6 +433,30 @@ def _latch(name: str, sites: int, tree: str, form: str, vt: str = "lvt"):
                 liberty=False)
 
 
+def lsdl2(name: str, sites: int, out: str = "nand", form: str = "m") -> gf.Component:
+    """The complex-output latches: two front ends (the A-B tree on dyn1, the C
+    tree on dyn2) and the NAND (out='nand') or NOR (out='nor') of the two
+    dynamic nodes in the predriver; form 'm' minder, 'k' keeper.  Device
+    sizes: PLANS[name]."""
+    raise NotImplementedError(f"{name}: the complex-output layout is not drawn yet")
+
+
+# Q_N = !out_b; out_b = NAND(dyn1, dyn2) = f1 | f2 or NOR(dyn1, dyn2) = f1 & f2,
+# with f1 = A & B (dyn1 = !f1) and f2 = C (dyn2 = !f2)
+COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
+
+
+def _complex(name: str, sites: int, out: str, form: str):
+    """One complex-output latch variant: as _latch, with next_state the NAND
+    or NOR of the two trees' dynamic nodes (COMPLEX_NEXT)."""
+    seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
+           "bias": {"VBIAS": -BIAS_DELTA[form]}, "next_state": COMPLEX_NEXT[out]}
+    if form == "m":
+        seq["recharge"] = True
+    return cell(name, sites, lsdl2, (IN("A"), IN("B"), IN("C"), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),
+                params={"out": out, "form": form}, function={"Q_N": "IQN"}, seq=seq, liberty=False)
+
+
 FAMILY = Family("lsdl", LSDL, [
     _latch("ocsel__lsdlinvm_1", 11, "A", "m"),
     _latch("ocsel__lsdlnand2m_1", 12, "AB", "m"),
@@ -392,4 +464,9 @@ FAMILY = Family("lsdl", LSDL, [
     # the one-input minder cell with an nfet_01v8 tree: the threshold-flavour
     # pair of ocsel__lsdlinvm_1 for the leakage study (docs/lsdl.md)
     _latch("ocsel__lsdlinvmsvt_1", 11, "A", "m", "svt"),
+    # complex-output latches (docs/lsdl_complex.md): NAND form (Q_N = !((A&B)|C)),
+    # NOR form (Q_N = !(A&B&C)) with minders, and the NOR form with keepers
+    _complex("ocsel__lsdlaoi21m_1", 20, "nand", "m"),
+    _complex("ocsel__lsdlnand3m_1", 20, "nor", "m"),
+    _complex("ocsel__lsdlnand3k_1", 20, "nor", "k"),
 ])
