@@ -24,8 +24,8 @@ XMIND_G2 dyn2 VGND mnd2 VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
 * latch: NAND predriver (p in parallel, n in series), header below the n stack
 XPRED_P1 out_b dyn1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
 XPRED_P2 out_b dyn2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.08 l=0.15
-XPRED_N1 out_b dyn1 pn VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-XPRED_N2 pn dyn2 hn VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XPRED_N1 out_b dyn1 pn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XPRED_N2 pn dyn2 hn VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XHDR hn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * feedback n (parallel to the header), feedback p through the cut-feedback device
 XFB_N hn Q_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -148,8 +148,8 @@ _TREE_C = (("XEVAL_C", NFET_LVT, 0.64, L, "dyn", "C", "nf", "VNB"),)
 _PRED_NAND = (
     ("XPRED_P1", PFET,     1.08, L, "out_b", "dyn1",  "VPWR", "VPB"),
     ("XPRED_P2", PFET,     1.08, L, "out_b", "dyn2",  "VPWR", "VPB"),
-    ("XPRED_N1", NFET,     0.84, L, "out_b", "dyn1",  "pn",   "VNB"),
-    ("XPRED_N2", NFET,     0.84, L, "pn",    "dyn2",  "hn",   "VNB"),
+    ("XPRED_N1", NFET,     0.64, L, "out_b", "dyn1",  "pn",   "VNB"),
+    ("XPRED_N2", NFET,     0.64, L, "pn",    "dyn2",  "hn",   "VNB"),
     ("XHDR",     NFET,     0.84, L, "hn",    "CLK",   "VGND", "VNB"))
 _PRED_NOR = (
     ("XPRED_P1", PFET,     1.08, L, "pp",    "dyn1",  "VPWR", "VPB"),
@@ -441,16 +441,37 @@ def lsdl2(name: str, sites: int, out: str = "nand", form: str = "m") -> gf.Compo
     raise NotImplementedError(f"{name}: the complex-output layout is not drawn yet")
 
 
+def dyn_trees(params: dict) -> tuple:
+    """The tree function of each dynamic node of a latch with these family
+    parameters, in node order: ('A',) or ('A&B',) for the basic latch (node
+    dyn), ('A&B', 'C') for the complex-output latches (dyn1, dyn2).  dyn_k
+    falls in an evaluate exactly when its function is 1."""
+    if "out" in params:
+        return ("A&B", "C")
+    return ("&".join(params["tree"]),)
+
+
 # Q_N = !out_b; out_b = NAND(dyn1, dyn2) = f1 | f2 or NOR(dyn1, dyn2) = f1 & f2,
 # with f1 = A & B (dyn1 = !f1) and f2 = C (dyn2 = !f2)
 COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
 
 
+# Their operating bias, VBIAS = VPWR - delta: the minder 0.6 V below VPWR (the
+# basic latch's 0.5 V left both nodes below 0.9 VDD for 16-67 ns after the
+# clock edge at sf/25C/1.98V: out_b falling through the predriver couples
+# them down and the minder at 0.5 V refills them too slowly; at 0.6 V they
+# are back within 15 ns, at 0.7 V within 3.4 ns; python -m
+# ocsel.studies.lsdl_complex --size), the keeper reference 0.7 V below as in
+# the basic keeper latch.
+COMPLEX_DELTA = {"m": 0.6, "k": 0.7}       # V below VPWR, not a length
+
+
 def _complex(name: str, sites: int, out: str, form: str):
     """One complex-output latch variant: as _latch, with next_state the NAND
-    or NOR of the two trees' dynamic nodes (COMPLEX_NEXT)."""
+    or NOR of the two trees' dynamic nodes (COMPLEX_NEXT) and the bias of
+    COMPLEX_DELTA."""
     seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
-           "bias": {"VBIAS": -BIAS_DELTA[form]}, "next_state": COMPLEX_NEXT[out]}
+           "bias": {"VBIAS": -COMPLEX_DELTA[form]}, "next_state": COMPLEX_NEXT[out]}
     if form == "m":
         seq["recharge"] = True
     return cell(name, sites, lsdl2, (IN("A"), IN("B"), IN("C"), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),

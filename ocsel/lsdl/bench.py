@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .. import spice
 from .. import library
+from ..cells.lsdl import dyn_trees
+from ..char.boolfn import Expr
 
 ROOT = spice.ROOT
 # the run folder (flattened models, one folder per deck): each caller names its
@@ -32,11 +34,17 @@ FORMS = {"m": "minder", "k": "keeper"}     # the lsdl family's `form` parameter
 
 
 def _bench_cell(cell):
-    """inputs (the series tree's gates: the cell's data ports), form, and the
-    tree function f (dyn = !f)."""
+    """inputs (the trees' gates: the cell's data ports), form, the latch
+    function f (Q_N = !f: the cell's next_state), and per dynamic node its
+    tree function (`trees`: that node falls in an evaluate exactly when its
+    function is 1) and its label (`labels`: dyn, or dyn1, dyn2)."""
     s = library.spec(cell)
     ins = s.data
-    return dict(inputs=ins, form=FORMS[s.param["form"]], fn=lambda v, ins=ins: int(all(v[i] for i in ins)))
+    fx = Expr(s.seq["next_state"])
+    trees = tuple(Expr(t) for t in dyn_trees(s.param))
+    labels = ("dyn",) if len(trees) == 1 else tuple(f"dyn{k + 1}" for k in range(len(trees)))
+    return dict(inputs=ins, form=FORMS[s.param["form"]], fn=lambda v, fx=fx: int(bool(fx(v))),
+                trees=tuple((lambda v, t=t: int(bool(t(v)))) for t in trees), labels=labels)
 
 
 def op_bias(cell: str) -> float:
@@ -57,12 +65,12 @@ def cell_path(cell: str) -> str:
 
 def load(cell: str, path: str | None = None, sizes: dict | None = None,
          flavour: str = "lvt", drop=(), rename: str | None = None,
-         expose: str | None = None) -> str:
+         expose=None) -> str:
     """Subckt text of `cell` (from `path`, default cells/<cell>/<cell>.spice) with
     device sizes overridden ({'XFOOT': (w, l)} or {'XFOOT': w}), the tree flavour
     set ('lvt' -> nfet_01v8_lvt, 'svt' -> nfet_01v8 on every XEVAL_*), devices in
     `drop` removed, the subckt renamed to `rename` if given, and the internal
-    node `expose` appended to the port list of `.subckt <cell>` (so a bench can
+    node(s) `expose` (a name or a tuple) appended to the port list of `.subckt <cell>` (so a bench can
     probe it or inject into it whatever it is called: extracted netlists have
     no `dyn`).  A bare `.end` (extracted netlists end with one) is dropped.
     Size overrides and the flavour apply by device name, i.e. to the hand
@@ -70,8 +78,8 @@ def load(cell: str, path: str | None = None, sizes: dict | None = None,
     with open(path or cell_path(cell)) as f:
         lines = f.read().splitlines()
     lines = [ln for ln in lines if ln.strip().lower() != ".end"]
-    if expose:
-        _expose(lines, cell, expose, path or cell_path(cell))
+    for node in dyns(expose):
+        _expose(lines, cell, node, path or cell_path(cell))
     sizes = dict(sizes or {})
     out, seen = [], set()
     for ln in lines:
@@ -112,7 +120,7 @@ def _expose(lines, cell, node, src):
                     break
                 body.append(ln2)
             if not any(node in ln2.split() for ln2 in body if not ln2.startswith("*")):
-                raise SystemExit(f"{src}: no node '{node}' in .subckt {cell} (give it with --node dyn=NAME)")
+                raise SystemExit(f"{src}: no node '{node}' in .subckt {cell} (give it with --node CELL:dyn=NAME)")
             ports = " ".join(ln2 for ln2 in lines[i:j + 1]).split()
             if node in ports:
                 raise SystemExit(f"{src}: '{node}' is already a port of {cell}")
@@ -121,16 +129,31 @@ def _expose(lines, cell, node, src):
     raise SystemExit(f"{src}: no '.subckt {cell}'")
 
 
-DYNP = "dynp"          # top-level node the exposed dynamic node is wired to
+DYNP = "dynp"          # top-level node the exposed (first) dynamic node is wired to
+
+
+def dynp(j: int) -> str:
+    """Top-level node of the cell's dynamic node j (0: DYNP, 1: dynp2, ...)."""
+    return DYNP if j == 0 else f"{DYNP}{j + 1}"
+
+
+def dyns(dyn) -> tuple:
+    """The dynamic nodes' netlist names as a tuple (dyn: None, a name, or a
+    sequence of names in node order)."""
+    if not dyn:
+        return ()
+    return (dyn,) if isinstance(dyn, str) else tuple(dyn)
 
 
 def dut(cell, path=None, dyn="dyn", **load_kw):
-    """(subckt text, instance line) of the device under test; with `dyn` given,
-    that internal node is exposed as an extra port wired to node DYNP."""
-    sub = load(cell, path, expose=dyn, **load_kw)
+    """(subckt text, instance line) of the device under test; with `dyn` given
+    (a name or a tuple of names in node order), each such internal node is
+    exposed as an extra port wired to node dynp(j)."""
+    names = dyns(dyn)
+    sub = load(cell, path, expose=names, **load_kw)
     inst = _instance(cell, path)
-    if dyn:
-        inst = inst.replace(f" {cell}\n", f" {DYNP} {cell}\n")
+    if names:
+        inst = inst.replace(f" {cell}\n", " " + " ".join(dynp(j) for j in range(len(names))) + f" {cell}\n")
     return sub, inst
 
 
@@ -204,9 +227,15 @@ def vectors(cell: str) -> list:
     if len(ins) == 1:
         seq = [0, 1, 1, 0, 0, 1, 0, 1, 1]
         return [{"A": a} for a in seq]
-    # two inputs: every vector, both transitions into and out of A&B=1
-    seq = [(0, 0), (1, 1), (1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 1)]
-    return [{"A": a, "B": b} for a, b in seq]
+    if len(ins) == 2:
+        # every vector, both transitions into and out of A&B=1
+        seq = [(0, 0), (1, 1), (1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (1, 1), (0, 0), (1, 0), (0, 1)]
+        return [{"A": a, "B": b} for a, b in seq]
+    # three inputs (the complex-output latches: trees A-B and C): every vector,
+    # each tree evaluating alone and both together, after and before each other
+    seq = [(0, 0, 0), (1, 1, 1), (1, 1, 1), (1, 1, 0), (0, 0, 1), (0, 0, 1), (1, 0, 0), (0, 1, 1),
+           (1, 1, 1), (0, 0, 0), (0, 1, 0), (1, 1, 0), (1, 0, 1), (0, 0, 0)]
+    return [dict(zip(ins, v)) for v in seq]
 
 
 def _points(points):
@@ -252,8 +281,10 @@ def cycle_meas(cell, vec, vdd, dyn="dyn"):
     the names they define: q<k>/h<k> (Q_N at the end of evaluate / of the next
     precharge), dfall<k>/drise<k> (CLK->Q_N where Q_N moves, -1 if it does
     not), g<k> (glitch of a held Q_N, fraction of VDD), pre<k> (CLK fall -> dyn
-    at 0.9 VDD after dyn fell; only with dyn), qvdd (supply charge)."""
-    fn = CELLS[cell]["fn"]
+    at 0.9 VDD after dyn fell; only with dyn; pre<k>_<j> for node j > 0 of
+    several), qvdd (supply charge)."""
+    fn, trees = CELLS[cell]["fn"], CELLS[cell]["trees"]
+    names_dyn = dyns(dyn)
     T, n = PERIOD, len(vec)
     tstop = (n + 0.5) * T
     h = vdd / 2
@@ -276,12 +307,15 @@ def cycle_meas(cell, vec, vdd, dyn="dyn"):
             ctl.append(f"meas tran gx{k} {mm} v(q_n) FROM={te!r} TO={te + T!r}")
             ctl.append(f"let g{k} = {'gx%d/%r' % (k, vdd) if exp == 0 else '(%r-gx%d)/%r' % (vdd, k, vdd)}")
             names.append(f"g{k}")
-        if fn(vec[k]) and dyn:           # dyn fell: time to precharge it again
-            tf = te + T / 2
-            ctl.append(f"let pre{k}=-1")
-            ctl.append(f"meas tran pre{k} TRIG v(clk) VAL={h!r} TD={tf - 0.1e-9!r} FALL=1 "
-                       f"TARG v({DYNP}) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
-            names.append(f"pre{k}")
+        for j in range(len(names_dyn)):
+            if not trees[j](vec[k]):
+                continue
+            # node j fell: time to precharge it again
+            tf, pk = te + T / 2, f"pre{k}" + (f"_{j}" if j else "")
+            ctl.append(f"let {pk}=-1")
+            ctl.append(f"meas tran {pk} TRIG v(clk) VAL={h!r} TD={tf - 0.1e-9!r} FALL=1 "
+                       f"TARG v({dynp(j)}) VAL={0.9*vdd!r} TD={tf - 0.1e-9!r} RISE=1")
+            names.append(pk)
     ctl.append(f"meas tran qvdd INTEG i(vvpwr) FROM={T/2!r} TO={tstop!r}")
     names.append("qvdd")
     return ctl, names
@@ -363,34 +397,43 @@ def hold_deck(cell, section, points, tmax=1e-3, vec=None, path=None, dyn="dyn", 
         ctl.append("meas tran q0 FIND v(q_n) AT=3e-9")
         ctl.append("let hold=-1")
         ctl.append(f"meas tran hold WHEN v(q_n)={vdd/2!r} TD=2e-9 FALL=1")
-        if dyn:
-            ctl.append(f"meas tran dynend FIND v({DYNP}) AT={tmax*0.999!r}")
-            ctl.append(f"meas tran dynmin MIN v({DYNP}) FROM=2e-9 TO={tmax!r}")
+        extra = ""
+        for j in range(len(dyns(dyn))):
+            sfx = str(j + 1) if j else ""
+            if j:
+                ctl.append(f"let dynend{sfx}=-1\nlet dynmin{sfx}=-1")
+                extra += f" dynend{sfx}=$&dynend{sfx} dynmin{sfx}=$&dynmin{sfx}"
+            ctl.append(f"meas tran dynend{sfx} FIND v({dynp(j)}) AT={tmax*0.999!r}")
+            ctl.append(f"meas tran dynmin{sfx} MIN v({dynp(j)}) FROM=2e-9 TO={tmax!r}")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tmax={tmax!r} "
-                   "q0=$&q0 hold=$&hold dynend=$&dynend dynmin=$&dynmin\"")
+                   "q0=$&q0 hold=$&hold dynend=$&dynend dynmin=$&dynmin" + extra + "\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
 
 
 def dc_deck(cell, section, points, vec=None, step=0.01, path=None, dyn="dyn", **load_kw) -> str:
-    """Static (clock stopped high, tree off, infinite time) operating point of dyn
-    and Q_N against VBIAS swept 0..VDD; per point prints the highest bias at which
-    dyn stays >= 0.9 VDD (`vbmax`, -1 if none) and dyn/Q_N at bias 0 and VDD.
-    With dyn=None the criterion is Q_N >= 0.9 VDD instead (dyn_* print -1).
-    `vb` of the points is ignored."""
+    """Static (clock stopped high, `vec` (default all inputs 0), infinite time)
+    operating point of the dynamic nodes and Q_N against VBIAS swept 0..VDD;
+    per point prints the highest bias at which every dynamic node whose tree is
+    off in `vec` stays >= 0.9 VDD (`vbmax`, -1 if none) and the first node and
+    Q_N at bias 0 and VDD.  With dyn=None the criterion is Q_N >= 0.9 VDD
+    instead (dyn_* print -1).  `vb` of the points is ignored."""
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
     src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
     src.append("Vclk clk 0 {vdd}")
     sub, inst = dut(cell, path, dyn, **load_kw)
-    probe = f"v({DYNP})" if dyn else "v(q_n)"
-    ns = f".nodeset v(q_n)=1.8{f' v({DYNP})=1.8' if dyn else ''}\n"
+    held = [j for j in range(len(dyns(dyn))) if not CELLS[cell]["trees"][j](vec)]
+    if dyn and not held:
+        raise ValueError(f"{cell}: every tree is on at {vec}: no dynamic node to hold")
+    ns = ".nodeset v(q_n)=1.8" + "".join(f" v({dynp(j)})=1.8" for j in held) + "\n"
     deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0, extra=ns)
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"dc vvbias 0 {vdd!r} {step!r}")
-        ctl.append(f"let ok = {probe} ge {0.9*vdd!r}")
+        ctl.append("let ok = " + (" & ".join(f"(v({dynp(j)}) ge {0.9*vdd!r})" for j in held)
+                                  if dyn else f"v(q_n) ge {0.9*vdd!r}"))
         ctl.append("let vbmax = -1")
         ctl.append("let j = 0")
         ctl.append("while j < length(ok)")
@@ -400,8 +443,8 @@ def dc_deck(cell, section, points, vec=None, step=0.01, path=None, dyn="dyn", **
         ctl.append("  let j = j + 1")
         ctl.append("end")
         ctl.append("let n1 = length(ok) - 1")
-        ctl.append(f"let dyn0 = {'v(%s)[0]' % DYNP if dyn else '-1'}")
-        ctl.append(f"let dyn1 = {'v(%s)[n1]' % DYNP if dyn else '-1'}")
+        ctl.append(f"let dyn0 = {'v(%s)[0]' % dynp(held[0]) if dyn else '-1'}")
+        ctl.append(f"let dyn1 = {'v(%s)[n1]' % dynp(held[0]) if dyn else '-1'}")
         ctl.append("let qn0 = v(q_n)[0]")
         ctl.append("let qn1 = v(q_n)[n1]")
         ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} "
@@ -489,15 +532,19 @@ def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn",
     default all inputs 0), then two ordinary cycles of PERIOD: the first with
     `vec` (Q_N must stay high), the second with every input 1 (Q_N must fall:
     the latch still evaluates after the long hold).
-    Per point: qflip (first time Q_N falls through VDD/2, seconds after
-    the start of the long evaluate; compare with tlong), dyndrop (first time dyn
-    falls through 0.9 VDD from SETTLE into the evaluate on, ditto; negative:
-    never; only with dyn), dynrec (first time dyn rises through 0.9 VDD after
-    the edge: the end of the coupling dip; ditto), dynmin over the long
-    evaluate from SETTLE on, dynend,
-    q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
+    Per point: qflip (first time Q_N crosses VDD/2 away from its expected
+    level !f(vec) (falls; rises where f(vec) = 1, a complex-output latch with
+    one tree on), seconds after the start of the long evaluate; compare with
+    tlong), and per watched dynamic node (every node whose tree is off in
+    `vec`; suffix _<j> for node j): dyndrop (first time it falls through 0.9
+    VDD from SETTLE into the evaluate on, ditto; negative: never; only with
+    dyn), dynrec (first time it rises through 0.9 VDD after the edge: the end
+    of the coupling dip; ditto), dynmin over the long evaluate from SETTLE on,
+    dynend; q1 (Q_N at its end), qa / qb (Q_N at the end of the two cycles)."""
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
+    low = CELLS[cell]["fn"](vec)           # Q_N expected low through the long evaluate
+    watched = [j for j in range(len(dyns(dyn))) if not CELLS[cell]["trees"][j](vec)]
     T = PERIOD
     tp = 1e-9                              # rising CLK of the all-1 cycle
     t0 = tp + T                            # rising CLK of the long evaluate
@@ -522,22 +569,32 @@ def long_eval_deck(cell, section, points, tlong, vec=None, path=None, dyn="dyn",
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         ctl.append(f"tran 1p {tend!r} 0 {min(tlong / 200, 20e-9)!r}")
-        ctl.append("let qf=-1\nlet dd=-1\nlet dynmin=-1\nlet dyndrop=-1\nlet dynend=-1\nlet dynrec=-1")
-        ctl.append(f"meas tran qf WHEN v(q_n)={vdd/2!r} TD={t0!r} FALL=1")
+        ctl.append("let qf=-1")
+        # Q_N crossing away from its expected level; when it is low from the
+        # all-1 cycle on (f(vec) = 1), from SETTLE on (the clock edge's glitch)
+        ctl.append(f"meas tran qf WHEN v(q_n)={vdd/2!r} TD={t0 + (SETTLE if low else 0)!r} "
+                   f"{'RISE' if low else 'FALL'}=1")
         ctl.append(f"let qflip = qf - {t0 + SLEW / 2!r}")
-        if dyn:   # from SETTLE on: the first ns is charge sharing and clock coupling
-            ctl.append(f"meas tran dd WHEN v({DYNP})={0.9*vdd!r} TD={t0 + SETTLE!r} FALL=1")
-            ctl.append(f"let dyndrop = dd - {t0 + SLEW / 2!r}")
-            ctl.append(f"meas tran dynmin MIN v({DYNP}) FROM={t0 + SETTLE!r} TO={t1!r}")
-            ctl.append(f"meas tran dynend FIND v({DYNP}) AT={t1 - 1e-12!r}")
-            ctl.append("let dr=-1")
-            ctl.append(f"meas tran dr WHEN v({DYNP})={0.9*vdd!r} TD={t0 + 2 * SLEW!r} RISE=1")
-            ctl.append(f"let dynrec = dr - {t0 + SLEW / 2!r}")
+        dnames = []
+        for j in watched:   # from SETTLE on: the first ns is charge sharing and clock coupling
+            x, sfx = dynp(j), (f"_{j}" if j else "")
+            ctl.append(f"let dd{sfx}=-1\nlet dynmin{sfx}=-1\nlet dyndrop{sfx}=-1\nlet dynend{sfx}=-1\n"
+                       f"let dynrec{sfx}=-1\nlet dr{sfx}=-1")
+            ctl.append(f"meas tran dd{sfx} WHEN v({x})={0.9*vdd!r} TD={t0 + SETTLE!r} FALL=1")
+            ctl.append(f"let dyndrop{sfx} = dd{sfx} - {t0 + SLEW / 2!r}")
+            ctl.append(f"meas tran dynmin{sfx} MIN v({x}) FROM={t0 + SETTLE!r} TO={t1!r}")
+            ctl.append(f"meas tran dynend{sfx} FIND v({x}) AT={t1 - 1e-12!r}")
+            ctl.append(f"meas tran dr{sfx} WHEN v({x})={0.9*vdd!r} TD={t0 + 2 * SLEW!r} RISE=1")
+            ctl.append(f"let dynrec{sfx} = dr{sfx} - {t0 + SLEW / 2!r}")
+            dnames += [f"{k}{sfx}" for k in ("dyndrop", "dynrec", "dynmin", "dynend")]
+        if not watched:
+            ctl.append("let dynmin=-1\nlet dyndrop=-1\nlet dynend=-1\nlet dynrec=-1")
+            dnames = ["dyndrop", "dynrec", "dynmin", "dynend"]
         ctl.append(f"meas tran q1 FIND v(q_n) AT={t1 - 1e-12!r}")
         ctl.append(f"meas tran qa FIND v(q_n) AT={t4 - 0.05e-9!r}")
         ctl.append(f"meas tran qb FIND v(q_n) AT={tend - 0.05e-9!r}")
-        ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tlong={tlong!r} "
-                   "qflip=$&qflip dyndrop=$&dyndrop dynrec=$&dynrec dynmin=$&dynmin dynend=$&dynend q1=$&q1 qa=$&qa qb=$&qb\"")
+        ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} tlong={tlong!r} qflip=$&qflip "
+                   + " ".join(f"{k}=$&{k}" for k in dnames) + " q1=$&q1 qa=$&qa qb=$&qb\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
 
@@ -547,14 +604,14 @@ def mc_deck(cell, section_mm, temp, vdd, vb, n, seed, vec, hold_vecs, path=None,
     """Mismatch Monte Carlo in one ngspice process: `setseed seed`, then per
     sample a `reset` (fresh per-instance draw of the `<section>_mm` models) and,
     on that same draw: the clocked run over `vec` with the feedback off
-    (bias VDD, part=off) and at bias `vb` (part=op), then per tree-off vector of
-    `hold_vecs` the static hold at `vb` (clock forced high, op: dyn and Q_N;
-    part=hold<i>)."""
+    (bias VDD, part=off) and at bias `vb` (part=op), then per vector of
+    `hold_vecs` the static hold at `vb` (clock forced high, op: every dynamic
+    node (dyn, dyn_1, ...) and Q_N; part=hold<i>)."""
     ins = CELLS[cell]["inputs"]
     tstop = (len(vec) + 0.5) * PERIOD
     src = cycle_sources(ins, vec, series_dc=True)
     sub, inst = dut(cell, path, dyn, **load_kw)
-    ns = f".nodeset v(q_n)={vdd!r}{f' v({DYNP})={vdd!r}' if dyn else ''}\n"
+    ns = f".nodeset v(q_n)={vdd!r}" + "".join(f" v({dynp(j)})={vdd!r}" for j in range(len(dyns(dyn)))) + "\n"
     deck = _header(section_mm, sub + "\n".join(src), inst, vdd, vdd, extra=ns)
     m, names = cycle_meas(cell, vec, vdd, dyn)
     ctl = [".control", "set noaskquit", f"setseed {int(seed)}",
@@ -571,33 +628,40 @@ def mc_deck(cell, section_mm, temp, vdd, vb, n, seed, vec, hold_vecs, path=None,
         ctl.append("op")
         ctl.append(f"let hd = {'v(%s)' % DYNP if dyn else '-1'}")
         ctl.append("let hq = v(q_n)")
-        ctl.append("echo \"R " + f"part=hold{i} k=$&k dyn=$&hd qn=$&hq\"")
+        more = ""
+        for j in range(1, len(dyns(dyn))):
+            ctl.append(f"let hd_{j} = v({dynp(j)})")
+            more += f" dyn_{j}=$&hd_{j}"
+        ctl.append("echo \"R " + f"part=hold{i} k=$&k dyn=$&hd{more} qn=$&hq\"")
     ctl += [f"alter vdc_clk dc=0"] + [f"alter vdc_{p.lower()} dc=0" for p in ins]
     ctl += ["let k = k + 1", "end", "quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"
 
 
-def inject_dc_deck(cell, section, points, currents, vec=None, path=None, dyn="dyn", **load_kw) -> str:
+def inject_dc_deck(cell, section, points, currents, vec=None, path=None, dyn="dyn", node=0,
+                   **load_kw) -> str:
     """Clock stopped high, tree off (`vec`), bias per point, an ideal current
-    `I` from VPWR into the dynamic node; op per current of `currents`:
-    prints dyn and Q_N (keeper-strength bench, hold side)."""
+    `I` from VPWR into dynamic node `node` (index in node order); op per
+    current of `currents`: prints that node (dyn) and Q_N (keeper-strength
+    bench, hold side)."""
     if not dyn:
         raise SystemExit(f"{cell}: the current-injection bench needs the dynamic node (--node)")
     ins = CELLS[cell]["inputs"]
     vec = vec or {p: 0 for p in ins}
     src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
     src.append("Vclk clk 0 {vdd}")
-    src.append(f"Iinj vpwr {DYNP} DC 0")
+    src.append(f"Iinj vpwr {dynp(node)} DC 0")
     sub, inst = dut(cell, path, dyn, **load_kw)
+    held = [j for j in range(len(dyns(dyn))) if not CELLS[cell]["trees"][j](vec)]
     deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
-                   extra=f".nodeset v(q_n)=1.8 v({DYNP})=1.8\n")
+                   extra=".nodeset v(q_n)=1.8" + "".join(f" v({dynp(j)})=1.8" for j in held) + "\n")
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         ctl.append(pro)
         for j, i in enumerate(currents):
             ctl.append(f"alter iinj dc={i!r}")
             ctl.append("op")
-            ctl.append(f"let d = v({DYNP})")
+            ctl.append(f"let d = v({dynp(node)})")
             ctl.append("let q = v(q_n)")
             ctl.append("echo \"R " + f"tag={tag} temp={temp} vdd={vdd} vb={vb} j={j} i={i!r} dyn=$&d qn=$&q\"")
     ctl += ["quit", ".endc", ".end"]
@@ -640,7 +704,8 @@ def pulse_deck(cell, section, points, widths, mode, vec=None, path=None, dyn="dy
     src.append(".param tw=1e-9")
     sub, inst = dut(cell, path, dyn, **load_kw)
     deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
-                   extra=f".ic v(q_n)=1.8{f' v({DYNP})=1.8' if dyn else ''}\n" if mode == "low" else "")
+                   extra=(".ic v(q_n)=1.8" + "".join(f" v({dynp(j)})=1.8" for j in range(len(dyns(dyn))))
+                          + "\n") if mode == "low" else "")
     ctl = [".control", "set noaskquit"]
     for temp, vdd, vb, tag, pro in _points(points):
         for w in widths:

@@ -1,12 +1,16 @@
-"""The dynamic node of an extracted LSDL latch, found by connectivity.
+"""The dynamic node(s) of an extracted LSDL latch, found by connectivity.
 
     python -m ocsel.lsdl.nodes CELL=NETLIST ...      ->  --node CELL:dyn=NAME ...
+                                                         (--node CELL:dyn1=NAME --node CELL:dyn2=NAME
+                                                          for a latch with two dynamic nodes)
 
 Magic names internal nets after their position (a_251_502), so the benches
-cannot ask for `dyn` by name.  The dynamic node is the drain of the
-precharge device: the one pfet whose gate is the cell's clock port and whose
-other terminal is VPWR.  Exactly one such device must exist, else this stops
-and says so.
+cannot ask for `dyn` by name.  A dynamic node is the drain of a precharge
+device: a pfet whose gate is the cell's clock port and whose other terminal
+is VPWR.  The cell has as many as it has trees (ocsel.cells.lsdl.dyn_trees);
+each is told apart by the tree it tops: an nfet on that node is gated by an
+input of that tree (dyn1: the A-B tree, dyn2: the C tree).  Any other count
+or an ambiguous node stops with what was found.
 """
 from __future__ import annotations
 
@@ -14,6 +18,8 @@ import re
 import sys
 
 from .. import library
+from ..cells.lsdl import dyn_trees
+from ..char.boolfn import Expr
 
 
 def _base(tok: str) -> str:
@@ -21,15 +27,19 @@ def _base(tok: str) -> str:
     return re.sub(r"\.t\d+$", "", re.sub(r"\.n\d+$", "", tok))
 
 
-def dyn_node(netlist: str, cell: str) -> str:
+def _body(netlist: str, cell: str) -> list:
     text = open(netlist).read()
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
         raise SystemExit(f"{netlist}: no .subckt {cell}")
-    body = m.group(1).replace("\n+", " ")
+    return m.group(1).replace("\n+", " ").splitlines()
+
+
+def _precharged(netlist: str, cell: str) -> list:
+    """Drains of the precharge pfets (gate the clock, other side VPWR)."""
     clock = library.spec(cell).clock
     found = []
-    for ln in body.splitlines():
+    for ln in _body(netlist, cell):
         t = ln.split()
         if len(t) < 6 or not t[0].upper().startswith("X"):
             continue
@@ -43,9 +53,46 @@ def dyn_node(netlist: str, cell: str) -> str:
             found.append(d)
         elif _base(d) == "VPWR" and _base(s) != "VPWR":
             found.append(s)
+    return found
+
+
+def dyn_nodes(netlist: str, cell: str) -> tuple:
+    """The cell's dynamic nodes in node order (one per tree)."""
+    found = _precharged(netlist, cell)
+    pins = [set(Expr(t).pins) for t in dyn_trees(library.spec(cell).param)]
+    if len(found) != len(pins):
+        raise SystemExit(f"{netlist}: expected {len(pins)} precharge pfet(s) (gate {library.spec(cell).clock}, "
+                         f"one side VPWR), found {len(found)}: {found}")
+    if len(pins) == 1:
+        return tuple(found)
+    gates = {f: set() for f in found}
+    for ln in _body(netlist, cell):
+        t = ln.split()
+        if len(t) < 6 or not t[0].upper().startswith("X"):
+            continue
+        model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), "")
+        if not model.startswith("sky130_fd_pr__nfet"):
+            continue
+        for f in found:
+            if _base(f) in (_base(t[1]), _base(t[3])):
+                gates[f].add(_base(t[2]))
+    order = []
+    for j, ps in enumerate(pins):
+        hit = [f for f in found if gates[f] & ps]
+        if len(hit) != 1:
+            raise SystemExit(f"{netlist}: tree {j + 1} (inputs {sorted(ps)}) tops {len(hit)} of the precharged "
+                             f"nodes {found} (nfet gates on them: {gates})")
+        order.append(hit[0])
+    if len(set(order)) != len(order):
+        raise SystemExit(f"{netlist}: one precharged node tops two trees: {order}")
+    return tuple(order)
+
+
+def dyn_node(netlist: str, cell: str) -> str:
+    """The dynamic node of a latch with one."""
+    found = dyn_nodes(netlist, cell)
     if len(found) != 1:
-        raise SystemExit(f"{netlist}: expected one precharge pfet (gate {clock}, one side VPWR), "
-                         f"found {len(found)}: {found}")
+        raise SystemExit(f"{netlist}: {cell} has {len(found)} dynamic nodes {found}: use dyn_nodes")
     return found[0]
 
 
@@ -58,7 +105,9 @@ def main(argv=None) -> int:
         cell, _, path = a.partition("=")
         if not path:
             raise SystemExit(f"want CELL=NETLIST, got {a!r}")
-        out.append(f"--node {cell}:dyn={dyn_node(path, cell)}")
+        names = dyn_nodes(path, cell)
+        labels = ("dyn",) if len(names) == 1 else tuple(f"dyn{k + 1}" for k in range(len(names)))
+        out += [f"--node {cell}:{lab}={n}" for lab, n in zip(labels, names)]
     print(" ".join(out))
     return 0
 

@@ -97,10 +97,15 @@ def all_pairs(cell):
 
 def short_vectors(cell):
     """Short sequence for the Monte Carlo and keeper runs: both output
-    transitions, a held low Q_N, and (2 inputs) the one-device-off vectors."""
-    if len(b.CELLS[cell]["inputs"]) == 1:
+    transitions, a held low Q_N, and (2 inputs) the one-device-off vectors;
+    (3 inputs, two trees) each tree evaluating alone and both together."""
+    ins = b.CELLS[cell]["inputs"]
+    if len(ins) == 1:
         return [{"A": a} for a in (0, 1, 1, 0, 1)]
-    return [{"A": x, "B": y} for x, y in ((0, 0), (1, 1), (1, 0), (1, 1), (0, 1), (1, 1))]
+    if len(ins) == 2:
+        return [{"A": x, "B": y} for x, y in ((0, 0), (1, 1), (1, 0), (1, 1), (0, 1), (1, 1))]
+    return [dict(zip(ins, v)) for v in ((0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 1, 0), (0, 0, 0), (0, 0, 1),
+                                        (0, 1, 0), (1, 1, 1), (1, 1, 1))]
 
 
 def off_vectors(cell):
@@ -110,6 +115,25 @@ def off_vectors(cell):
     fn = b.CELLS[cell]["fn"]
     return [dict(zip(ins, v)) for v in itertools.product((0, 1), repeat=len(ins))
             if not fn(dict(zip(ins, v)))]
+
+
+def hold_vectors(cell):
+    """Input vectors with at least one tree off: the nodes of those trees must
+    hold (held_nodes).  One tree: the tree-off vectors (off_vectors).  Two
+    trees: also the vectors where the other tree evaluates (the complex-output
+    latches; in the NAND form Q_N then falls, in the NOR form it stays high)."""
+    ins = b.CELLS[cell]["inputs"]
+    out = []
+    for v in itertools.product((0, 1), repeat=len(ins)):
+        d = dict(zip(ins, v))
+        if held_nodes(cell, d):
+            out.append(d)
+    return out
+
+
+def held_nodes(cell, v):
+    """Indices of the dynamic nodes whose tree is off at input vector v."""
+    return [j for j, t in enumerate(b.CELLS[cell]["trees"]) if not t(v)]
 
 
 def vs(v):
@@ -241,13 +265,13 @@ def bench_hold(ctx):
     tl = ctx.cfg["tlong"]
     jobs, keys = [], []
     for cell in ctx.netlists:
-        for v in off_vectors(cell):
+        for v in hold_vectors(cell):
             for sec in sorted({BY_ROLE[r].section for r in ctx.cfg["hold"]}):
                 pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, ctx.vb(BY_ROLE[r], cell), r)
                        for r in ctx.cfg["hold"] if BY_ROLE[r].section == sec]
                 jobs.append((f"hold_{cell}_{vs(v)}_{sec}",
                              b.long_eval_deck(cell, sec, pts, tl, vec=v, **ctx.kw(cell))))
-                keys.append((cell, vs(v)))
+                keys.append((cell, v))
     resp_jobs, resp_keys = [], []
     for cell in ctx.netlists:
         if b.CELLS[cell]["form"] != "minder":
@@ -258,42 +282,57 @@ def bench_hold(ctx):
                                                                    **ctx.kw(cell))))
             resp_keys.append(cell)
     allrows = _run(jobs + resp_jobs)
-    out = {"limit": f"evaluate phase of {_fmt_s(tl)} with the tree off at the operating bias: Q_N never "
-                    f"crosses VDD/2, Q_N >= 0.9 VDD at its end, dyn >= 0.9 VDD from {b.SETTLE*1e9:.0f} ns "
-                    "into it to its end (when the dynamic node is known), and the next two cycles right "
-                    "(tree off: Q_N high; all inputs 1: Q_N low); minder cells also: supply current with dyn "
-                    f"low at bias 0 / bias VDD > {RESPONSE_LIMIT:.0f} (typ, leaky, leaky_ff)",
+    out = {"limit": f"evaluate phase of {_fmt_s(tl)} at the operating bias with a tree off (every input vector "
+                    "that leaves a tree off): Q_N never crosses VDD/2 away from !f, Q_N within 10 % of VDD of !f "
+                    f"at its end, every dynamic node whose tree is off >= 0.9 VDD from {b.SETTLE*1e9:.0f} ns "
+                    "into it to its end (each node watched on its own), and the next two cycles right "
+                    "(the same vector; all inputs 1: Q_N low); minder cells also: supply current with the dynamic "
+                    f"nodes low at bias 0 / bias VDD > {RESPONSE_LIMIT:.0f} (typ, leaky, leaky_ff)",
            "tlong": tl, "cells": {}}
     for (cell, v), rows in zip(keys, allrows[:len(jobs)]):
-        cd = out["cells"].setdefault(cell, {"corners": {}, "dyn_known": bool(ctx.nodes[cell])})
+        labels = b.CELLS[cell]["labels"]
+        cd = out["cells"].setdefault(cell, {"corners": {}, "dyn_known": bool(ctx.nodes[cell]),
+                                            "nodes": list(labels)})
+        low = b.CELLS[cell]["fn"](v)
+        watched = held_nodes(cell, v) if ctx.nodes[cell] else []
         for row in rows:
             vdd = row["vdd"]
             flip = row["qflip"] if 0 < row["qflip"] < tl else None
             fails = []
             if flip is not None:
-                fails.append(f"Q_N flipped after {_fmt_s(flip)}")
-            dyn_fail = None
-            if ctx.nodes[cell]:
-                if 0 < row["dyndrop"] < tl:
-                    dyn_fail = row["dyndrop"]
-                    fails.append(f"dyn fell below 0.9 VDD after {_fmt_s(dyn_fail)}")
-                elif row["dynmin"] < HOLD_LEVEL * vdd:
+                fails.append(f"Q_N {'rose' if low else 'fell'} through VDD/2 after {_fmt_s(flip)}")
+            per = {}
+            for j in watched:
+                sfx, lab = (f"_{j}" if j else ""), labels[j]
+                dyn_fail = None
+                if 0 < row[f"dyndrop{sfx}"] < tl:
+                    dyn_fail = row[f"dyndrop{sfx}"]
+                    fails.append(f"{lab} fell below 0.9 VDD after {_fmt_s(dyn_fail)}")
+                elif row[f"dynmin{sfx}"] < HOLD_LEVEL * vdd:
                     # below 0.9 VDD already SETTLE after the edge: the coupling dip
-                    rec = row["dynrec"]
+                    rec = row[f"dynrec{sfx}"]
                     dyn_fail = b.SETTLE
-                    fails.append(f"dyn below 0.9 VDD from the clock edge "
+                    fails.append(f"{lab} below 0.9 VDD from the clock edge "
                                  + (f"until {_fmt_s(rec)} (recovered)" if 0 < rec < tl else "on (never recovered)"))
-            if row["q1"] < HOLD_LEVEL * vdd:
-                fails.append(f"Q_N {row['q1']:.2f} V at the end of the long evaluate")
-            if row["qa"] < HOLD_LEVEL * vdd:
-                fails.append(f"next cycle (tree off) Q_N {row['qa']:.2f} V")
+                rec = row[f"dynrec{sfx}"]
+                per[lab] = dict(dyn_fail=dyn_fail, dynrec=rec if 0 < rec < tl else None,
+                                dynmin=row[f"dynmin{sfx}"], dynend=row[f"dynend{sfx}"])
+            want_hi = not low
+            for key, what in (("q1", "at the end of the long evaluate"), ("qa", "next cycle (same inputs)")):
+                q = row[key]
+                if (q < HOLD_LEVEL * vdd) if want_hi else (q > (1 - HOLD_LEVEL) * vdd):
+                    fails.append(f"Q_N {q:.2f} V {what}, want {'high' if want_hi else 'low'}")
             if row["qb"] > (1 - HOLD_LEVEL) * vdd:
                 fails.append(f"cycle after (all 1) Q_N {row['qb']:.2f} V")
-            cd["corners"].setdefault(row["tag"], {})[v] = dict(
+            # the worst watched node in the cell-level fields (the report's columns)
+            worst = min(per.values(), key=lambda x: x["dynmin"]) if per else None
+            cd["corners"].setdefault(row["tag"], {})[vs(v)] = dict(
                 pass_=not fails, fails=fails, hold=flip if flip is not None else tl, held_full=flip is None,
-                dyn_fail=dyn_fail, dynrec=row["dynrec"] if ctx.nodes[cell] and 0 < row["dynrec"] < tl else None,
-                dynmin=row["dynmin"] if ctx.nodes[cell] else None,
-                dynend=row["dynend"] if ctx.nodes[cell] else None, q1=row["q1"])
+                qn_expected="low" if low else "high", nodes=per,
+                dyn_fail=next((x["dyn_fail"] for x in per.values() if x["dyn_fail"] is not None), None),
+                dynrec=max((x["dynrec"] for x in per.values() if x["dynrec"] is not None), default=None),
+                dynmin=worst["dynmin"] if worst else None,
+                dynend=min(x["dynend"] for x in per.values()) if per else None, q1=row["q1"])
     rr = {}
     for cell, rows in zip(resp_keys, allrows[len(jobs):]):
         rr.setdefault(cell, {}).update(b.responses(rows))
@@ -303,7 +342,7 @@ def bench_hold(ctx):
             for v, x in per.items():
                 ok &= x["pass_"]
                 hs = "Q_N " + (">= " if x["held_full"] else "") + _fmt_s(x["hold"])
-                dm = "" if x["dynmin"] is None else f" dyn min {x['dynmin']:.3f} V"
+                dm = "".join(f" {lab} min {y['dynmin']:.3f} V" for lab, y in x["nodes"].items())
                 print(f"hold     {cell:20} {r:10} {tag(BY_ROLE[r]):18} in={v} {_mark(x['pass_'])}  held {hs}{dm}"
                       + ("" if x["pass_"] else f"  {x['fails']}"))
         if cell in rr:
@@ -339,7 +378,7 @@ def window_rows(ctx, roles, step):
             pts = [(c.temp, c.vdd, round(c.vdd - d, 4), f"{d!r}") for d in _deltas(c.vdd, step)]
             jobs.append((f"win_sp_{cell}_{r}", b.function_deck(cell, c.section, pts, **ctx.kw(cell))))
             keys.append(("speed", cell, None))
-        for v in off_vectors(cell):
+        for v in hold_vectors(cell):
             for sec in sorted({BY_ROLE[r].section for r in roles}):
                 pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, 0.0, r) for r in roles if BY_ROLE[r].section == sec]
                 jobs.append((f"win_dc_{cell}_{vs(v)}_{sec}", b.dc_deck(cell, sec, pts, vec=v, **ctx.kw(cell))))
@@ -434,10 +473,10 @@ def bench_mc(ctx):
             c = BY_ROLE[r]
             seed = ctx.seed + 1000 * list(b.CELLS).index(cell) + ALL.index(r)
             jobs.append((f"mc_{cell}_{r}", b.mc_deck(cell, c.section + "_mm", c.temp, c.vdd, ctx.vb(c, cell), n, seed,
-                                                     short_vectors(cell), off_vectors(cell), **ctx.kw(cell))))
+                                                     short_vectors(cell), hold_vectors(cell), **ctx.kw(cell))))
             keys.append((cell, r, seed))
     out = {"limit": "every sample passes both window sides at the operating bias: hold = static dyn (Q_N) >= "
-                    "0.9 VDD with CLK high for every tree-off vector; speed = every vector right and CLK->Q_N "
+                    "0.9 VDD with CLK high for every vector that leaves a tree off (each node whose tree is off); speed = every vector right and CLK->Q_N "
                     f"falling <= {SPEED_LIMIT:.2f} x the same sample's feedback-off value; per-instance "
                     "mismatch (<section>_mm), fresh draw per sample",
            "n": n, "cells": {}}
@@ -450,8 +489,8 @@ def bench_mc(ctx):
         n_hold = n_speed = n_both = 0
         slow = []
         for k, p in sorted(smp.items()):
-            hs = [p[f"hold{i}"] for i in range(len(off_vectors(cell)))]
-            hold_ok = all((h["dyn"] if ctx.nodes[cell] else h["qn"]) >= HOLD_LEVEL * c.vdd for h in hs)
+            hold_ok = all(_mc_held(cell, hv, p[f"hold{i}"], ctx.nodes[cell], c.vdd)
+                          for i, hv in enumerate(hold_vectors(cell)))
             off = b.summarize(cell, dict(p["off"], vdd=c.vdd), vec)
             op = b.summarize(cell, dict(p["op"], vdd=c.vdd), vec)
             sp_ok = (not op["fail"] and finite(op["dfall"]) and finite(off["dfall"])
@@ -474,6 +513,14 @@ def bench_mc(ctx):
     return out
 
 
+def _mc_held(cell, v, h, known, vdd):
+    """One Monte Carlo sample's static hold at vector v: every node whose
+    tree is off >= 0.9 VDD (Q_N, expected high, when the nodes are unknown)."""
+    if not known:
+        return h["qn"] >= HOLD_LEVEL * vdd
+    return all(h["dyn" if j == 0 else f"dyn_{j}"] >= HOLD_LEVEL * vdd for j in held_nodes(cell, v))
+
+
 # ---- 6: keeper strength ----------------------------------------------------------------
 
 def _logspace(lo, hi, per_decade):
@@ -488,56 +535,76 @@ def bench_keeper(ctx):
     jobs, keys = [], []
     cells = list(ctx.netlists)       # main() refuses a cell whose dyn is unknown
     for cell in cells:
-        for v in off_vectors(cell):
-            for sec in sorted({BY_ROLE[r].section for r in ctx.cfg["keeper_hold"]}):
-                pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, BY_ROLE[r].vdd, r)
-                       for r in ctx.cfg["keeper_hold"] if BY_ROLE[r].section == sec]
-                jobs.append((f"kh_{cell}_{vs(v)}_{sec}",
-                             b.inject_dc_deck(cell, sec, pts, i_hold, vec=v, **ctx.kw(cell))))
-                keys.append(("hold", cell))
-        for r in ctx.cfg["keeper_eval"]:
-            c = BY_ROLE[r]
-            pts = [(c.temp, c.vdd, c.vdd, f"{i!r}", f"alter iinj dc={i!r}") for i in i_eval]
-            jobs.append((f"ke_{cell}_{r}", b.function_deck(cell, c.section, pts, vec=short_vectors(cell),
-                                                           extra=f"Iinj vpwr {b.DYNP} DC 0\n", **ctx.kw(cell))))
-            keys.append(("eval", cell, r))
+        for j, lab in enumerate(b.CELLS[cell]["labels"]):
+            # node j: hold with its tree off (every such vector), evaluate against the current
+            for v in hold_vectors(cell):
+                if j not in held_nodes(cell, v):
+                    continue
+                for sec in sorted({BY_ROLE[r].section for r in ctx.cfg["keeper_hold"]}):
+                    pts = [(BY_ROLE[r].temp, BY_ROLE[r].vdd, BY_ROLE[r].vdd, r)
+                           for r in ctx.cfg["keeper_hold"] if BY_ROLE[r].section == sec]
+                    jobs.append((f"kh_{cell}_{lab}_{vs(v)}_{sec}",
+                                 b.inject_dc_deck(cell, sec, pts, i_hold, vec=v, node=j, **ctx.kw(cell))))
+                    keys.append(("hold", cell, lab))
+            for r in ctx.cfg["keeper_eval"]:
+                c = BY_ROLE[r]
+                pts = [(c.temp, c.vdd, c.vdd, f"{i!r}", f"alter iinj dc={i!r}") for i in i_eval]
+                jobs.append((f"ke_{cell}_{lab}_{r}", b.function_deck(
+                    cell, c.section, pts, vec=short_vectors(cell), extra=f"Iinj vpwr {b.dynp(j)} DC 0\n",
+                    **ctx.kw(cell))))
+                keys.append(("eval", cell, lab, r))
     out = {"limit": f"I_eval_max / I_hold_min >= {KEEPER_MARGIN:.0f}, with the cell's own feedback off "
-                    "(bias = VDD) and an ideal current source from VPWR into dyn: I_hold_min = smallest current "
-                    "with which the stopped latch (CLK high, every tree-off vector, DC) keeps dyn >= 0.9 VDD, "
-                    "worst (largest) over the leaky corners; I_eval_max = largest current up to which every "
+                    "(bias = VDD) and an ideal current source from VPWR into one dynamic node (each in turn): I_hold_min = smallest current "
+                    "with which the stopped latch (CLK high, every vector with that node's tree off, DC) keeps "
+                    "it >= 0.9 VDD, worst (largest) over the leaky corners and the nodes; I_eval_max = largest current up to which every "
                     f"vector is right and CLK->Q_N falling <= {SPEED_LIMIT:.2f} x its value at 0, worst "
-                    f"(smallest) over the slow corners; {pd} points per decade",
+                    f"(smallest) over the slow corners and the nodes; {pd} points per decade",
            "cells": {}}
     hold, ev = {}, {}
     for key, rows in zip(keys, _run(jobs)):
-        cell = key[1]
+        cell, lab = key[1], key[2]
         if key[0] == "hold":
             for row in rows:
-                hold.setdefault(cell, {}).setdefault(row["tag"], {}).setdefault(row["i"], []).append(
-                    row["dyn"] >= HOLD_LEVEL * row["vdd"])
+                hold.setdefault(cell, {}).setdefault(lab, {}).setdefault(row["tag"], {}).setdefault(
+                    row["i"], []).append(row["dyn"] >= HOLD_LEVEL * row["vdd"])
         else:
-            ev.setdefault(cell, {})[key[2]] = {float(row["tag"]): b.summarize(cell, row, short_vectors(cell))
-                                               for row in rows}
+            ev.setdefault(cell, {}).setdefault(lab, {})[key[3]] = {
+                float(row["tag"]): b.summarize(cell, row, short_vectors(cell)) for row in rows}
     for cell in cells:
-        cd = {"corners": {}}
-        for r, per in hold[cell].items():
-            ihm = None      # smallest current from which on every larger one holds
-            for i in sorted(per, reverse=True):
-                if all(per[i]):
-                    ihm = i
-                else:
-                    break
-            cd["corners"][r] = dict(i_hold_min=ihm)
-        for r, per in ev[cell].items():
-            ref = per[0.0]["dfall"]
-            iem = None
-            for i in sorted(per):
-                m = per[i]
-                if not m["fail"] and finite(m["dfall"]) and finite(ref) and m["dfall"] <= SPEED_LIMIT * ref:
-                    iem = i
-                else:
-                    break
-            cd["corners"].setdefault(r, {})["i_eval_max"] = iem
+        cd = {"corners": {}, "nodes": {}}
+        for lab in b.CELLS[cell]["labels"]:
+            nd = cd["nodes"].setdefault(lab, {})
+            for r, per in hold[cell][lab].items():
+                ihm = None      # smallest current from which on every larger one holds
+                for i in sorted(per, reverse=True):
+                    if all(per[i]):
+                        ihm = i
+                    else:
+                        break
+                nd.setdefault(r, {})["i_hold_min"] = ihm
+            for r, per in ev[cell][lab].items():
+                ref = per[0.0]["dfall"]
+                iem = None
+                for i in sorted(per):
+                    m = per[i]
+                    if not m["fail"] and finite(m["dfall"]) and finite(ref) and m["dfall"] <= SPEED_LIMIT * ref:
+                        iem = i
+                    else:
+                        break
+                nd.setdefault(r, {})["i_eval_max"] = iem
+        # per corner the worst node: the largest I_hold_min, the smallest I_eval_max
+        for lab, nd in cd["nodes"].items():
+            for r, x in nd.items():
+                cc = cd["corners"].setdefault(r, {})
+                for k, worse in (("i_hold_min", max), ("i_eval_max", min)):
+                    if k not in x:
+                        continue
+                    if k not in cc:
+                        cc[k] = x[k]
+                    elif cc[k] is None or x[k] is None:
+                        cc[k] = None
+                    else:
+                        cc[k] = worse(cc[k], x[k])
         ih = [x["i_hold_min"] for r, x in cd["corners"].items() if "i_hold_min" in x]
         ie = [x["i_eval_max"] for r, x in cd["corners"].items() if "i_eval_max" in x]
         ihw = None if any(x is None for x in ih) else max(ih)
@@ -742,7 +809,8 @@ def parse_args(argv):
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="netlist of a cell (repeat; default: every LSDL cell's hand schematic)")
     ap.add_argument("--node", action="append", default=[], metavar="[CELL:]dyn=NAME",
-                    help="name of the dynamic node in the netlist (empty NAME: unknown, judge from Q_N)")
+                    help="name of the dynamic node in the netlist (dyn1=, dyn2= for a latch with two; "
+                         "empty NAME: unknown, judge from Q_N)")
     g = ap.add_mutually_exclusive_group()
     g.add_argument("--full", action="store_const", dest="mode", const="full")
     g.add_argument("--ci", action="store_const", dest="mode", const="ci")
@@ -769,16 +837,29 @@ def main(argv=None):
         netlists[cell] = os.path.abspath(path)
     nodes = {}
     for cell, path in netlists.items():
-        text = open(path).read()
-        nodes[cell] = "dyn" if any("dyn" in ln.split() for ln in text.splitlines()
-                                   if ln.startswith(("X", "x"))) else None
+        # by name (the hand schematics: dyn, or dyn1, dyn2), else unknown
+        labels = b.CELLS[cell]["labels"]
+        words = {w for ln in open(path).read().splitlines() if ln.startswith(("X", "x")) for w in ln.split()}
+        nodes[cell] = labels if set(labels) <= words else None
+    given = {}
     for item in a.node:
         lhs, _, name = item.partition("=")
         cell, _, key = lhs.rpartition(":")
-        if key != "dyn":
-            raise SystemExit(f"--node {item}: only dyn=NAME is known")
         for c in ([cell] if cell else netlists):
-            nodes[c] = name or None
+            if c not in netlists:
+                raise SystemExit(f"--node {item}: no netlist given for {c}")
+            if key not in b.CELLS[c]["labels"]:
+                raise SystemExit(f"--node {item}: {c} has the dynamic node(s) "
+                                 + ", ".join(b.CELLS[c]["labels"]) + f", not {key!r}")
+            given.setdefault(c, {})[key] = name or None
+    for c, kv in given.items():
+        labels = b.CELLS[c]["labels"]
+        if any(v is None for v in kv.values()):
+            nodes[c] = None
+        elif set(kv) != set(labels):
+            raise SystemExit(f"{c}: name every dynamic node ({', '.join(labels)}), got {', '.join(kv)}")
+        else:
+            nodes[c] = tuple(kv[k] for k in labels)
     unknown = [c for c in netlists if not nodes[c]]
     if unknown:     # no bench runs on a cell it cannot judge: an error, not a skip
         raise SystemExit("dynamic node not found in " + ", ".join(f"{c} ({netlists[c]})" for c in unknown)
@@ -797,14 +878,18 @@ def main(argv=None):
     rev = commit()     # once, at the start: the code that ran
     print(f"LSDL margins ({label}); commit {rev}; operating bias {ctx.op_text()}")
     for c in netlists:
-        print(f"  {c}: {kinds[c]} {os.path.relpath(netlists[c], ROOT)} dyn={nodes[c] or '(unknown: judged from Q_N)'}")
+        print(f"  {c}: {kinds[c]} {os.path.relpath(netlists[c], ROOT)} "
+              + (" ".join(f"{k}={n}" for k, n in zip(b.CELLS[c]["labels"], nodes[c])) if nodes[c]
+                 else "dyn=(unknown: judged from Q_N)"))
     allok = True
     for name in benches:
         t0 = time.time()
         res = globals()[f"bench_{name}"](ctx)
         res.update(bench=name, mode=a.mode, commit=rev, op_delta=ctx.op_delta, label=label, procs=b.MAX_PROCS,
                    wall_s=round(time.time() - t0, 1),
-                   netlists={c: dict(path=os.path.relpath(p, ROOT), kind=kinds[c], dyn=nodes[c])
+                   netlists={c: dict(path=os.path.relpath(p, ROOT), kind=kinds[c],
+                                     dyn=nodes[c][0] if nodes[c] and len(nodes[c]) == 1 else
+                                     (dict(zip(b.CELLS[c]["labels"], nodes[c])) if nodes[c] else None))
                              for c, p in netlists.items()},
                    corners={r: dict(section=BY_ROLE[r].section, temp=BY_ROLE[r].temp, vdd=BY_ROLE[r].vdd,
                                     why=BY_ROLE[r].why) for r in ALL})

@@ -106,8 +106,10 @@ def render(data, img_rel):
                  "Rerun on build/ext/<cell>/<cell>.rc.spice when the layouts exist (docs/lsdl_margins.md).\n")
     L.append("Netlists:\n")
     for c, n in any_j["netlists"].items():
-        L.append(f"- `{c}`: {n['kind']} `{n['path']}`, dynamic node "
-                 f"{'`' + n['dyn'] + '`' if n['dyn'] else 'unknown (judged from Q_N)'}")
+        d = n["dyn"]
+        L.append(f"- `{c}`: {n['kind']} `{n['path']}`, "
+                 + ("dynamic nodes " + ", ".join(f"{k} `{v}`" for k, v in d.items()) if isinstance(d, dict)
+                    else "dynamic node " + (f"`{d}`" if d else "unknown (judged from Q_N)")))
     L.append("\nRegenerate: `make lsdl-margins` (full sweep, then this report) or `make lsdl-margins-ci`. "
              "Definitions, limits and why: docs/lsdl_margins.md. Corners (ocsel/lsdl/corners.py):\n")
     L.append(table(["role", "condition", "why"],
