@@ -197,23 +197,45 @@ def test_cli_extracted_style_netlist(tmp_path):
 
 
 def test_dynamic_node_found_in_extracted_netlists(tmp_path):
-    """ocsel.lsdl.nodes finds exactly one precharge drain in each extracted
-    latch, and refuses a netlist without one (precharge device removed)."""
+    """ocsel.lsdl.nodes finds one precharge drain per tree in each extracted
+    latch, each on the tree it tops, and refuses a netlist with a precharge
+    device removed."""
     from ocsel.lsdl import nodes
     for cell in lsdl_cells():
         net = os.path.join(ROOT, "build", "ext", cell, f"{cell}.rc.spice")
         if not os.path.exists(net):
             pytest.fail(f"{net} missing: run the tests through `make test`")
-        name = nodes.dyn_node(net, cell)
-        assert name.split(".")[0] not in ("VPWR", "VGND", "CLK", "Q_N")
+        found = nodes.dyn_nodes(net, cell)
+        assert len(found) == len(b.CELLS[cell]["labels"]) and len(set(found)) == len(found), found
+        assert all(n.split(".")[0] not in ("VPWR", "VGND", "CLK", "Q_N") for n in found)
         text = open(net).read()
         pre = [ln for ln in text.splitlines() if ln.startswith("X") and "pfet" in ln
                and ln.split()[2].startswith("CLK.") and "VPWR" in " ".join(ln.split()[1:4:2])]
-        assert len(pre) == 1, pre
+        assert len(pre) == len(found), pre
         bad = tmp_path / f"{cell}.spice"
         bad.write_text(text.replace(pre[0] + "\n", ""))
-        with pytest.raises(SystemExit, match="expected one precharge pfet"):
-            nodes.dyn_node(str(bad), cell)
+        with pytest.raises(SystemExit, match=f"expected {len(found)} precharge pfet"):
+            nodes.dyn_nodes(str(bad), cell)
+        if len(found) == 1:
+            assert nodes.dyn_node(net, cell) == found[0]
+        else:
+            with pytest.raises(SystemExit, match="use dyn_nodes"):
+                nodes.dyn_node(net, cell)
+
+
+def test_dynamic_nodes_told_apart_by_their_trees(tmp_path):
+    """In a two-node latch dyn1 is the node the A-B tree tops and dyn2 the C
+    tree's, whatever the netlist calls them; a node that tops no tree stops."""
+    from ocsel.lsdl import nodes
+    src = open(b.cell_path(AOI)).read()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(src.replace("dyn1", "zz").replace("dyn2", "dyn1").replace("zz", "dyn2"))
+    assert nodes.dyn_nodes(b.cell_path(AOI), AOI) == ("dyn1", "dyn2")
+    assert nodes.dyn_nodes(str(swapped), AOI) == ("dyn2", "dyn1")
+    cut = tmp_path / "cut.spice"
+    cut.write_text(src.replace("XEVAL_C dyn2 C nf2", "XEVAL_C xx C nf2"))
+    with pytest.raises(SystemExit, match="tree 2"):
+        nodes.dyn_nodes(str(cut), AOI)
 
 
 BENCHES = ("function", "glitch", "hold", "window", "mc", "keeper", "pulse")
@@ -268,3 +290,53 @@ def test_cli_refuses_a_cell_whose_dynamic_node_is_unknown(tmp_path):
     assert p.returncode == 1, p.stdout + p.stderr
     assert f"dynamic node not found in {INVM}" in p.stderr and "--node CELL:dyn=NAME" in p.stderr
     assert not (tmp_path / "o" / "keeper.json").exists()
+
+
+# ---- latches with two dynamic nodes (the complex-output latches) ----------------
+
+AOI, NAND3M, NAND3K = "ocsel__lsdlaoi21m_1", "ocsel__lsdlnand3m_1", "ocsel__lsdlnand3k_1"
+TWO = ("dyn1", "dyn2")
+
+
+def test_two_node_cells_pass_function_and_hold_on_their_schematics():
+    for cell in (AOI, NAND3M, NAND3K):
+        assert b.CELLS[cell]["labels"] == TWO
+        assert bench("function", cell, dyn=TWO, function=("typ",))["pass"], cell
+        r = bench("hold", cell, dyn=TWO, hold=("leaky_warm",))
+        assert r["pass"], (cell, r)
+        # every vector that leaves a tree off is run, each off node watched
+        per = r["corners"]["leaky_warm"]
+        assert set(per) == {m.vs(v) for v in m.hold_vectors(cell)} and len(per) == 7
+        for v, x in per.items():
+            want = {TWO[j] for j in m.held_nodes(cell, dict(zip("ABC", map(int, v))))}
+            assert set(x["nodes"]) == want, (cell, v, x["nodes"])
+
+
+def test_hold_watches_each_dynamic_node():
+    """dyn2 without its minder: the hold bench fails on dyn2, and only there:
+    every check on dyn1 passes, so a bench that watched dyn1 alone would pass."""
+    r = bench("hold", AOI, case(AOI, "no_minder2"), dyn=TWO, hold=("leaky",))
+    assert not r["pass"]
+    per = r["corners"]["leaky"]
+    assert any(x["nodes"].get("dyn2", {}).get("dyn_fail") for x in per.values()), per
+    assert all(x["nodes"]["dyn1"]["dyn_fail"] is None for x in per.values() if "dyn1" in x["nodes"]), per
+    assert any("dyn2 fell" in f for x in per.values() for f in x["fails"])
+    assert not any("dyn1" in f for x in per.values() for f in x["fails"])
+
+
+def test_static_hold_needs_every_off_node():
+    """The window's static hold (dc_deck) at a vector where tree 1 evaluates and
+    tree 2 is off asks dyn2 alone to hold; with every tree on it refuses."""
+    deck = b.dc_deck(AOI, "tt", [(25, 1.8, 0.0, "t")], vec={"A": 1, "B": 1, "C": 0}, dyn=TWO)
+    assert f"v({b.dynp(1)}) ge" in deck and f"v({b.dynp(0)}) ge" not in deck
+    with pytest.raises(ValueError, match="every tree is on"):
+        b.dc_deck(AOI, "tt", [(25, 1.8, 0.0, "t")], vec={"A": 1, "B": 1, "C": 1}, dyn=TWO)
+
+
+def test_keeper_margin_fails_on_a_bridge_on_the_second_node():
+    r = bench("keeper", NAND3K, case(NAND3K, "bridge2"), dyn=TWO, keeper_hold=("leaky",),
+              keeper_eval=("fight",), keeper_per_decade=2)
+    assert not r["pass"]
+    nodes = r["nodes"]
+    assert nodes["dyn2"]["leaky"]["i_hold_min"] is None or \
+        nodes["dyn2"]["leaky"]["i_hold_min"] > 100 * (nodes["dyn1"]["leaky"]["i_hold_min"] or 1e-12), nodes

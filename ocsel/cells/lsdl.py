@@ -464,6 +464,11 @@ COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
 # ocsel.studies.lsdl_complex --size), the keeper reference 0.7 V below as in
 # the basic keeper latch.
 COMPLEX_DELTA = {"m": 0.6, "k": 0.7}       # V below VPWR, not a length
+# characterisation window after the clock edge (ns): the supply current of
+# an evaluate keeps changing for longer than the basic latch's 1 ns while
+# the node that did not evaluate recovers from the clock edge's coupling
+# (docs/lsdl_liberty.md)
+COMPLEX_SETTLE_NS = 10.0
 
 
 def _complex(name: str, sites: int, out: str, form: str):
@@ -475,7 +480,8 @@ def _complex(name: str, sites: int, out: str, form: str):
     if form == "m":
         seq["recharge"] = True
     return cell(name, sites, lsdl2, (IN("A"), IN("B"), IN("C"), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),
-                params={"out": out, "form": form}, function={"Q_N": "IQN"}, seq=seq, liberty=False)
+                params={"out": out, "form": form}, function={"Q_N": "IQN"}, seq=seq, liberty=False,
+                settle_ns=COMPLEX_SETTLE_NS)
 
 
 FAMILY = Family("lsdl", LSDL, [

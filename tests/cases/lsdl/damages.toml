@@ -133,3 +133,16 @@ to = "kp"
 [[keeper_at_dyn.edits]]
 move = "XKEEP_R"
 before = "XKEEP_F"
+
+[no_minder2]
+cell = "ocsel__lsdlaoi21m_1"
+note = ["DAMAGED on purpose (tests/test_87_lsdl_margins.py):",
+        "the second dynamic node's minder removed (XMIND_B2, XMIND_G2): the hold of dyn2 must fail",
+        "at the leaky corner while dyn1's own check passes."]
+edits = [{ drop = "XMIND_B2" }, { drop = "XMIND_G2" }]
+
+[bridge2]
+cell = "ocsel__lsdlnand3k_1"
+note = ["DAMAGED on purpose (tests/test_87_lsdl_margins.py):",
+        "1 MOhm resistive bridge from dyn2 to VGND: the keeper-strength margin of dyn2 must fail."]
+edits = [{ add = "Rbridge dyn2 VGND 1Meg" }]

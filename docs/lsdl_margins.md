@@ -16,15 +16,26 @@ Code: `ocsel/studies/lsdl_margins.py` (benches, criteria, CLI), decks in `ocsel/
 
 None of them is in `all` or `test` yet.
 
-## Netlists and the dynamic node
+## Netlists and the dynamic nodes
 
-The cell is instantiated by its port names (any port order). Internal node names are used only where a bench needs the dynamic node:
-`--node dyn=NAME` (all cells) or `--node CELL:dyn=NAME`; the default is `dyn` when the netlist has a device on a node `dyn`, else unknown.
-The named node is appended to the subckt's port list, so any name (`a_112_47#`) works. With the node unknown:
-hold is judged from Q_N alone (never crosses VDD/2, right at the end and in the next two cycles), the window's hold edge uses
-Q_N >= 0.9 VDD instead of dyn (weaker: on the schematic Q_N held everywhere in DC even with the feedback off), the precharge time
-is not measured, and the keeper bench is skipped. Size overrides and tree-flavour switches (`bench.load`) work on the schematics only.
+The cell is instantiated by its port names (any port order). Internal node names are used only where a bench needs a dynamic node.
+A basic latch has one, `dyn`; a complex-output latch (docs/lsdl_complex.md) has one per tree, `dyn1` (the A-B tree) and `dyn2`
+(the C tree); `ocsel.cells.lsdl.dyn_trees` gives each node's tree function (the node falls in an evaluate exactly when it is 1)
+and the cell's `next_state` the latch function f (Q_N = !f). Name them with `--node dyn=NAME` (all cells) or
+`--node CELL:dyn=NAME`, `--node CELL:dyn1=NAME --node CELL:dyn2=NAME`; the default is the node names when the netlist has devices on
+them (the hand schematics), else unknown. `python -m ocsel.lsdl.nodes CELL=NETLIST` finds them in an extraction by connectivity
+(the drains of the precharge p-FETs, each told apart by the tree input gating an n-FET on it) and prints the options.
+The named nodes are appended to the subckt's port list, so any name (`a_112_47#`) works. A netlist whose nodes are unknown is
+refused by the CLI; the Python benches (tests) still judge such a cell from Q_N alone: hold never crosses VDD/2, the window's hold edge
+uses Q_N >= 0.9 VDD instead of dyn (weaker: on the schematic Q_N held everywhere in DC even with the feedback off), the precharge time
+is not measured. Size overrides and tree-flavour switches (`bench.load`) work on the schematics only.
 Netlists are labelled `schematic` (cells/), `extracted` (`.rc.` in the name or under `ext/`) or `variant` (anything else).
+
+Every node is watched on its own. The hold vectors are every input vector that leaves at least one tree off; at each, every node
+whose tree is off must hold (in the NOR form a vector with the A-B tree on and C off asks dyn2 alone to hold while dyn1 is
+discharged and Q_N stays high; in the NAND form the same vector makes Q_N fall and still asks dyn2 to hold), and Q_N must stay at
+!f. The precharge time is measured for each node that fell. The keeper bench injects into each node in turn (with its tree off
+for the hold side) and reports the worse node per corner.
 
 ## Common conditions
 
@@ -67,7 +78,7 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
    shortest over corners and vectors, or the run length (reported `>=`) if it always held; the time dyn needs to come back
    above 0.9 VDD after the edge is reported beside it.
 4. **window**: per corner, VBIAS swept as VDD - bias = 0 .. VDD.
-   - hold side (leakage): DC operating point (infinite hold time) of the stopped latch (CLK high, every tree-off vector; dyn and
+   - hold side (leakage): DC operating point (infinite hold time) of the stopped latch (CLK high, every hold vector, each node whose tree is off; dyn and
      Q_N initialised high): dyn >= 0.9 VDD. Hold edge = smallest VDD - bias that holds (resolution 0.01 V).
    - speed side: the clocked run over the vectors of `bench.vectors` at each bias; every vector right and CLK->Q_N falling
      <= 1.10 x its value with the feedback off at the same corner. Speed edge = largest VDD - bias up to which (from 0) every
@@ -84,13 +95,13 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
 5. **mc**: per cell and corner one ngspice process with the `<section>_mm` models: `setseed <seed>` once, then per sample
    `reset` (a fresh per-instance mismatch draw), and on that draw the clocked run over a short sequence (both transitions, a
    held low Q_N, the one-device-off vectors) with the feedback off and at the operating bias, then the static hold (clock forced
-   high through a series DC source, every tree-off vector, `op`). A sample passes if the static dyn (Q_N if unknown) >= 0.9 VDD
+   high through a series DC source, every hold vector, `op`). A sample passes if the static dyn (Q_N if unknown) >= 0.9 VDD
    and every vector is right and CLK->Q_N falling <= 1.10 x the same sample's feedback-off value. Limit: every sample passes
    (100 samples with no failure bound the failure rate to about 3 % at 95 % confidence; this is a short run, not a yield
    estimate at ppm level). Seeds: `--seed` (default 20240501) + 1000 x cell index + corner index, recorded in the JSON;
    the same seed reproduces the same samples (tested).
 6. **keeper**: the cell's own feedback off (bias VDD) and an ideal current source from VPWR into dyn. I_hold_min = the smallest
-   current from which on (log grid, 8 points per decade) the stopped latch (DC, every tree-off vector) keeps dyn >= 0.9 VDD,
+   current from which on (log grid, 8 points per decade) the stopped latch (DC, every vector with that node's tree off) keeps that node >= 0.9 VDD,
    worst = largest over the leaky corners. I_eval_max = the largest current up to which every vector is right and CLK->Q_N
    falling <= 1.10 x its value at zero current, worst = smallest over the slow corners. Limit: margin = I_eval_max / I_hold_min
    >= 10 (a decade: the feedback current at a fixed bias spreads by about 10x between corners, docs/lsdl.md minder currents).
