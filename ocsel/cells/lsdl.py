@@ -70,7 +70,7 @@ import gdsfactory as gf
 from .. import draw as D
 from ..devices import NFET, NFET_LVT, PFET, L, plan, plans
 from ..family import BIAS, CLOCK, IN, LSDL, OUT, Family, cell
-from ..stack import CG_LI, PAD_HALF, STEPPED, Builder, gate_gap, mid_x, track_x
+from ..stack import CG_LI, GATE_L, PAD_HALF, STEPPED, Builder, gate_gap, mid_x, track_x
 from ..tech import LAYER, rules as R, row
 
 CG = CG_LI                       # contact to gate: an li1 stub on the gate keeps li.3
@@ -177,6 +177,7 @@ Y_QN = row.track(2, "met1")
 Y_DYN = 1.25                      # layout choice: the dyn met1 run
 Y_VB = row.MINDER_M2_Y
 Y_CLK = row.track(5, "met1")
+Y_DYN1 = row.track(6, "met1")     # the complex latches' dyn1 run
 Y_OUTB = row.track(7, "met1")
 Y_LOWPAD = 0.60                   # layout choice: the VGND-gate contact in the n gap
 A_BAR_DY = 0.02                   # layout choice: NAND pin A's bar keeps li.3 + this from B's pad
@@ -277,37 +278,64 @@ def _contacts(b: Builder, ix: dict, tree: str, form: str) -> dict:
     """Wire: the gate contacts, in the template row except the VBIAS, tree
     and clock-foot contacts (raised) and the minder's VGND gate (low in the n
     gap, on li1 into the VGND rail).  Returns their li1 pads by name."""
-    cols, xc = b.cols, b.col_center
     tw = b.plan.width(*(f"XEVAL_{ch}" for ch in tree))
     yl = row.PAD_Y
     pads = {"out": b.gate_contact(ix["OUT"], yl), "hdr": b.gate_contact(ix["HDR"], yl)}
     # VBIAS contact: licon.14 from the dyn contact's n diffusion beside it
     # (diagonally: dx across the gap, dy above the diffusion's top), licon.9
     # from the bias device's p diffusion above
-    dx = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON - (xc(ix["VB"]) + R.LICON / 2)
-    dy = math.ceil(math.sqrt(max(0, R.PLICON_S_DIFF ** 2 - dx ** 2)) / R.GRID - 1e-9) * R.GRID
-    yvb = max(yl, D.snap(b.yspan("n", tw)[1] + dy + R.LICON / 2))
-    pads["vb"] = b.gate_contact(ix["VB"], yvb)
+    pads["vb"] = b.gate_contact(ix["VB"], _clear_y(b, ix["VB"], ix["dynn"], tw))
     pads["fb"] = b.gate_contact(ix["FB"], yl)
     pads["pred"] = b.gate_contact(ix["PRED"], yl)
     pads["foot"] = b.gate_contact(ix["FOOT"], Y_CLK)
     # tree contacts: licon.14 from the tree's n diffusion (0.84 in the
     # NAND tree rises above the template row); the p strip breaks above
-    ytree = max(yl, D.snap(b.yspan("n", tw)[1] + R.PLICON_S_DIFF + R.LICON / 2))
-    pads["tree"] = [b.gate_contact(i, ytree) for i in ix["tree"]]
+    pads["tree"] = [b.gate_contact(i, _tree_y(b, tw)) for i in ix["tree"]]
     if form == "m":
         # VGND gate: contact low in the n gap, centred between the n islands
-        gx0 = cols[ix["BG"] - 1].x1 + R.DIFF_ENC_LICON
-        gx1 = cols[ix["dynn"]].x0 - R.DIFF_ENC_LICON
-        xg = D.snap(round((gx0 + gx1) / 2 / R.GRID) * R.GRID)
-        if xg - R.LICON / 2 - gx0 < R.PLICON_S_DIFF - 1e-9 or gx1 - xg - R.LICON / 2 < R.PLICON_S_DIFF - 1e-9:
-            raise ValueError(f"{b.name}: no room for the VGND gate contact in the n gap")
-        pad_bg = b.gate_contact(ix["BG"], Y_LOWPAD, xc=xg)
+        pad_bg = _low_contact(b, ix["BG"], ix["BG"] - 1, ix["dynn"], "VGND")
         b.li(pad_bg[0], row.LI_RAIL_W / 2 - row.LI_RAIL_TIE, pad_bg[2], pad_bg[3])
     else:
         pad_bg = b.gate_contact(ix["BG"], yl)
     pads["bg"] = pad_bg
     return pads
+
+
+def _tree_y(b: Builder, w: float) -> float:
+    """Centre height of a tree gate's contact: licon.14 from its own n
+    diffusion (width w) below, at least the template row."""
+    return max(row.PAD_Y, D.snap(b.yspan("n", w)[1] + R.PLICON_S_DIFF + R.LICON / 2))
+
+
+def _clear_y(b: Builder, g: int, slot: int, w: float) -> float:
+    """Centre height of a gate contact on column g beside contact column
+    `slot` (an n diffusion of width w): the template row, or raised until the
+    licon keeps licon.14 from that diffusion diagonally (dx across the gap,
+    dy above the diffusion's top)."""
+    cols, xc = b.cols, b.col_center
+    if slot > g:
+        dx = cols[slot].x0 - R.DIFF_ENC_LICON - (xc(g) + R.LICON / 2)
+    else:
+        dx = (xc(g) - R.LICON / 2) - (cols[slot].x1 + R.DIFF_ENC_LICON)
+    dy = math.ceil(math.sqrt(max(0, R.PLICON_S_DIFF ** 2 - dx ** 2)) / R.GRID - 1e-9) * R.GRID
+    return max(row.PAD_Y, D.snap(b.yspan("n", w)[1] + dy + R.LICON / 2))
+
+
+def _low_contact(b: Builder, g: int, s0: int, s1: int, what: str, left: bool = False) -> tuple:
+    """Gate contact of p-only column g low in the n gap between the n
+    contact columns s0 and s1 (licon.14 from both islands), centred in the
+    gap (left: as far left as licon.14 lets it) and joined to its gate by a
+    poly bridge.  Returns its li1 pad."""
+    cols = b.cols
+    gx0 = cols[s0].x1 + R.DIFF_ENC_LICON
+    gx1 = cols[s1].x0 - R.DIFF_ENC_LICON
+    if left:
+        xg = D.snap(gx0 + R.PLICON_S_DIFF + R.LICON / 2)
+    else:
+        xg = D.snap(round((gx0 + gx1) / 2 / R.GRID) * R.GRID)
+    if xg - R.LICON / 2 - gx0 < R.PLICON_S_DIFF - 1e-9 or gx1 - xg - R.LICON / 2 < R.PLICON_S_DIFF - 1e-9:
+        raise ValueError(f"{b.name}: no room for the {what} gate contact in the n gap")
+    return b.gate_contact(g, Y_LOWPAD, xc=xg)
 
 
 def _tracks(b: Builder, ix: dict, form: str, pads: dict) -> None:
@@ -339,8 +367,14 @@ def _vbias(b: Builder, form: str, pads: dict) -> None:
     """Wire: VBIAS, an li1 stub from its gate contact (minder XMIND_B, keeper
     XKEEP_R) up to an mcon and a via on the met2 strip across the cell, which
     is the VBIAS pin."""
+    _vbias_tap(b, pads["vb"] if form == "m" else pads["bg"])
+    _vbias_strip(b)
+
+
+def _vbias_tap(b: Builder, pad) -> None:
+    """An li1 stub from a VBIAS gate pad to an mcon and a via onto the strip."""
     c = b.c
-    xv = mid_x(b.stub(pads["vb"] if form == "m" else pads["bg"], Y_VB))
+    xv = mid_x(b.stub(pad, Y_VB))
     D.rect(c, LAYER.mcon, xv - HALF_M, Y_VB - HALF_M, xv + HALF_M, Y_VB + HALF_M)
     hv = R.VIA / 2
     D.rect(c, LAYER.via, xv - hv, Y_VB - hv, xv + hv, Y_VB + hv)
@@ -348,18 +382,27 @@ def _vbias(b: Builder, form: str, pads: dict) -> None:
            xv + hv + R.M1_ENC_VIA_1D, Y_VB + hv + R.M1_ENC_VIA)
     D.rect(c, LAYER.met2, xv - hv - R.M2_ENC_VIA_1D, Y_VB - hv - R.M2_ENC_VIA,
            xv + hv + R.M2_ENC_VIA_1D, Y_VB + hv + R.M2_ENC_VIA)
+
+
+def _vbias_strip(b: Builder) -> None:
+    """The met2 bias strip across the cell (y row.MINDER_M2_Y), the VBIAS pin."""
     m2 = (0, D.snap(Y_VB - R.M2_W / 2), b.w, D.snap(Y_VB + R.M2_W / 2))
-    D.rect(c, LAYER.met2, *m2)
-    D.pin(c, "VBIAS", "met2", *m2)
+    D.rect(b.c, LAYER.met2, *m2)
+    D.pin(b.c, "VBIAS", "met2", *m2)
 
 
 def _implants(b: Builder, ix: dict, vt: str) -> None:
     """Implants: lvtn over the tree gates only (lvtn.4b enclosure); none for svt."""
     if vt != "lvt":
         return
+    _lvtn(b, ix["tree"])
+
+
+def _lvtn(b: Builder, tree: list) -> None:
+    """lvtn over one tree's gates (columns `tree`, one width), lvtn.4b past them."""
     cols = b.cols
-    t0, t1 = cols[ix["tree"][0]], cols[ix["tree"][-1]]
-    ty0, ty1 = b.yspan("n", b.plan.width(*(getattr(cols[i], "n")[3] for i in ix["tree"])))
+    t0, t1 = cols[tree[0]], cols[tree[-1]]
+    ty0, ty1 = b.yspan("n", b.plan.width(*(getattr(cols[i], "n")[3] for i in tree)))
     D.rect(b.c, LAYER.lvtn, t0.x0 - R.LVTN_ENC_GATE, ty0 - R.LVTN_ENC_GATE,
            t1.x1 + R.LVTN_ENC_GATE, ty1 + R.LVTN_ENC_GATE)
 
@@ -367,9 +410,8 @@ def _implants(b: Builder, ix: dict, vt: str) -> None:
 def _pins(b: Builder, ix: dict, tree: str, pads: dict) -> None:
     """Pins on li1 tracks: Q_N on its join, the tree inputs on their pads,
     CLK on the foot's contact (VBIAS is the met2 strip, drawn by _wire)."""
-    yl, jq, tree_pads = row.PAD_Y, pads["jq"], pads["tree"]
-    b.track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
-    D.rect(b.c, LAYER.li1_pin, *jq)
+    tree_pads = pads["tree"]
+    _qn_pin(b, pads["jq"])
     if len(tree) == 1:
         b.track_pin(tree[0], tree_pads[0])
     else:
@@ -384,6 +426,13 @@ def _pins(b: Builder, ix: dict, tree: str, pads: dict) -> None:
         b.li(*bar)
         b.pin(tree[0], bar)
     b.track_pin("CLK", pads["foot"])
+
+
+def _qn_pin(b: Builder, jq) -> None:
+    """Q_N: the left drain join, its track held in the template row."""
+    yl = row.PAD_Y
+    b.track_pin("Q_N", (jq[0], D.snap(yl - PAD_HALF), jq[2], D.snap(yl + PAD_HALF)))
+    D.rect(b.c, LAYER.li1_pin, *jq)
 
 
 def _npc(pads: dict, form: str) -> list:
@@ -437,8 +486,259 @@ def lsdl2(name: str, sites: int, out: str = "nand", form: str = "m") -> gf.Compo
     """The complex-output latches: two front ends (the A-B tree on dyn1, the C
     tree on dyn2) and the NAND (out='nand') or NOR (out='nor') of the two
     dynamic nodes in the predriver; form 'm' minder, 'k' keeper.  Device
-    sizes: PLANS[name]."""
-    raise NotImplementedError(f"{name}: the complex-output layout is not drawn yet")
+    sizes: PLANS[name].  Column plan and wiring: _plan2 (docs/lsdl_layout.md).
+    The same five steps as lsdl: check, place, wire, implants, pins."""
+    _check2(name, out, form)
+    b, ix = _place2(name, sites, out, form)
+    pads = _wire2(b, ix, out, form)
+    _lvtn(b, [ix["C"]])
+    _lvtn(b, [ix["B"], ix["A"]])
+    _pins2(b, ix, pads)
+    return b.finish(npc_extra=_npc2(b, ix, pads, form))
+
+
+def _plan2(out: str, form: str):
+    """Column tokens (n, p) of a complex-output latch and the index of named
+    columns.  The output driver at the left edge (Q_N join); the second front
+    end (bias pair over an n break, the C tree under a p break); the two feet
+    under the two precharge devices (one VGND / VPWR column between them);
+    the A-B tree (p break); the first bias pair (n break); the feedback,
+    header/cut and the predriver pair at the right edge:
+
+        n: Q_N [out_b] VGND [x]  x  [x]  dyn2 [C] -    [CLK] VGND [CLK] -    [B] - [A] dyn1 [x]  x  [x]  hn   [Q_N] VGND [CLK] hn    [dyn2] P26 [dyn1] P28
+        p: Q_N [out_b] VPWR [b2] m2 [g2] dyn2 [x] dyn2 [CLK] VPWR [CLK] dyn1 [x] x [x] dyn1 [g1] m1 [b1] VPWR [Q_N] -    [CLK] out_b [dyn2] P26 [dyn1] P28
+           OUT_N/P          bias pair 2        EVAL_C FOOT2/PRE2 FOOT1/PRE1 EVAL_B,A   bias pair 1       FB_N/P    HDR/CUT      PRED_*2     PRED_*1
+
+    P26/P28: NAND (n series, p parallel) n '-' / p VPWR, n out_b / p out_b;
+    NOR (n parallel, p series) n out_b / p '-', n hn / p VPWR.  The bias
+    pairs: minder VPWR-[VBIAS]-mnd-[VGND]-dyn (b = XMIND_B, g = XMIND_G),
+    keeper VPWR-[out_b]-kp-[VBIAS]-dyn (b = XKEEP_F, g = XKEEP_R)."""
+    if form == "m":
+        b2, g2, b1, g1 = ("g:VBIAS:XMIND_B2", "g:VGND:XMIND_G2", "g:VBIAS:XMIND_B1", "g:VGND:XMIND_G1")
+    else:
+        b2, g2, b1, g1 = ("g:out_b:XKEEP_F2", "g:VBIAS:XKEEP_R2", "g:out_b:XKEEP_F1", "g:VBIAS:XKEEP_R1")
+    n = ["c:Q_N", "g:out_b:XOUT_N", "c:VGND", "x", "x", "x", "c:dyn2", "g:C:XEVAL_C", "-", "g:CLK:XFOOT2",
+         "c:VGND", "g:CLK:XFOOT1", "-", "g:B:XEVAL_B", "-", "g:A:XEVAL_A", "c:dyn1", "x", "x", "x",
+         "c:hn", "g:Q_N:XFB_N", "c:VGND", "g:CLK:XHDR", "c:hn", "g:dyn2:XPRED_N2"]
+    p = ["c:Q_N", "g:out_b:XOUT_P", "c:VPWR", b2, "-", g2, "c:dyn2", "x", "c:dyn2", "g:CLK:XPRE2",
+         "c:VPWR", "g:CLK:XPRE1", "c:dyn1", "x", "x", "x", "c:dyn1", g1, "-", b1,
+         "c:VPWR", "g:Q_N:XFB_P", "-", "g:CLK:XCUT", "c:out_b", "g:dyn2:XPRED_P2"]
+    if out == "nand":
+        n += ["-", "g:dyn1:XPRED_N1", "c:out_b"]
+        p += ["c:VPWR", "g:dyn1:XPRED_P1", "c:out_b"]
+    else:
+        n += ["c:out_b", "g:dyn1:XPRED_N1", "c:hn"]
+        p += ["-", "g:dyn1:XPRED_P1", "c:VPWR"]
+    ix = {"Q_N": 0, "OUT": 1, "vs2": 2, "B2": 3, "G2": 5, "dyn2": 6, "C": 7, "pre2": 8, "FOOT2": 9,
+          "vs": 10, "FOOT1": 11, "pre1": 12, "B": 13, "A": 15, "dyn1": 16, "G1": 17, "B1": 19,
+          "hn": 20, "FB": 21, "vg": 22, "HDR": 23, "hn2": 24, "PRED2": 25, "mid": 26, "PRED1": 27,
+          "end": 28}
+    return " ".join(n), " ".join(p), ix
+
+
+def _check2(name: str, out: str, form: str):
+    """Plan: the cell's device table, checked against the parameters."""
+    if out not in ("nand", "nor") or form not in ("m", "k"):
+        raise ValueError(f"lsdl2: bad out {out!r} or form {form!r}")
+    p = PLANS[name]
+    bad = [d for d in ("XEVAL_A", "XEVAL_B", "XEVAL_C") if d not in p or p[d].model != NFET_LVT]
+    if bad:
+        raise ValueError(f"{name}: the trees need {bad} ({NFET_LVT}) in the plan")
+    p.width("XEVAL_A", "XEVAL_B")      # one A-B tree width
+    return p
+
+
+def _place2(name: str, sites: int, out: str, form: str):
+    """Place: the least gaps the wiring needs (min_gap), STEPPED islands.
+    CG where an li1 stub or a stretched contact passes beside a gate pad,
+    CG_MIN elsewhere; lvtn.3b from each tree to its foot; two facing poly
+    pads (the A-B tree; the keeper's bias pair) keep poly.2."""
+    nt, pt, ix = _plan2(out, form)
+    cg = [(ix["Q_N"], ix["OUT"]), (ix["OUT"], ix["vs2"]),          # Q_N join, the out_b stub
+          (ix["dyn2"], ix["C"]),                                     # the dyn2 join beside C's pad
+          (ix["FOOT1"], ix["pre1"]),                                 # dyn1 stretched below the p contact
+          (ix["A"], ix["dyn1"]),                                     # the dyn1 join beside A's pad
+          (ix["B1"], ix["hn"]),                                      # the VBIAS (out_b) stub
+          (ix["hn"], ix["FB"]), (ix["FB"], ix["vg"]),                # Q_N stub down over XFB_N
+          (ix["hn2"], ix["PRED2"]),                                  # dyn2 stub down over XPRED_N2
+          (ix["mid"], ix["PRED1"]), (ix["PRED1"], ix["end"])]        # dyn1 stub up over XPRED_P1
+    if form == "m":
+        cg.append((ix["vs2"], ix["B2"]))                             # the minder's VBIAS stub
+    if out == "nor":
+        cg.append((ix["PRED2"], ix["mid"]))                          # out_b stretched through pp
+    gaps = {k: CG for k in cg}
+    gaps[(ix["C"], ix["FOOT2"])] = R.LVT_SD
+    gaps[(ix["FOOT1"], ix["B"])] = R.LVT_SD
+    gaps[(ix["B"], ix["A"])] = gate_gap(2)
+    # the VBIAS (minder) / out_b (keeper) pad faces the other gate of its pair
+    # on the right pair; on the left pair the minder's VBIAS pad does, the
+    # keeper's out_b gate has no pad (a poly bar joins it to the driver)
+    gaps[(ix["G1"], ix["B1"])] = gate_gap(1)
+    if form == "m":
+        gaps[(ix["B2"], ix["G2"])] = gate_gap(1)
+    else:
+        # keeper 1: the VBIAS stub rises from its low contact (as far left
+        # as licon.14 lets it) and keeps li.3 from the out_b pad on its right
+        gaps[(ix["dyn1"], ix["B1"])] = (R.DIFF_ENC_LICON + R.PLICON_S_DIFF + R.LICON + R.LI_S
+                                         + (R.LICON - GATE_L) / 2)
+    b = Builder(name, sites, nt, pt, cg=CG_MIN, plan=PLANS[name], min_gap=gaps, strips=STEPPED)
+    return b, ix
+
+
+def _wire2(b: Builder, ix: dict, out: str, form: str) -> dict:
+    """Wire: rail ties, the drain joins, the gate contacts, the met1 tracks
+    and the VBIAS taps and strip.  Returns the li1 pads the later steps use."""
+    b.rails()
+    pads = {"jq": b.join(ix["Q_N"])}
+    b.join(ix["dyn2"])
+    b.join(ix["dyn1"])
+    if out == "nand":
+        b.join(ix["end"])
+    pads.update(_contacts2(b, ix, form))
+    _tracks2(b, ix, out, form, pads)
+    for pad in pads["vbias"]:
+        _vbias_tap(b, pad)
+    _vbias_strip(b)
+    return pads
+
+
+def _contacts2(b: Builder, ix: dict, form: str) -> dict:
+    """Wire: the gate contacts.  Template row: the driver, feedback and
+    predriver gates, C and the pads beside the bias pairs' rail contacts;
+    Y_CLK: the three clock columns (over the 0.84 feet and header); raised:
+    the A-B tree (licon.14); low in the n gaps: the minders' VGND gates (on
+    li1 into the VGND rail) or the keepers' VBIAS gates."""
+    yl = row.PAD_Y
+    w_ab, w_c = b.plan.width("XEVAL_A", "XEVAL_B"), b.plan.width("XEVAL_C")
+    pads = {"out": b.gate_contact(ix["OUT"], yl)}
+    pads["c"] = b.gate_contact(ix["C"], _tree_y(b, w_c))
+    pads["clk"] = [b.gate_contact(ix[k], Y_CLK) for k in ("FOOT2", "FOOT1")]
+    pads["tree"] = [b.gate_contact(ix[k], _tree_y(b, w_ab)) for k in ("B", "A")]
+    pads["fb"] = b.gate_contact(ix["FB"], yl)
+    # the header (the cut's 1.08 neighbour XPRED_P2 steps out under Y_CLK)
+    # and the predriver pads: in the template row, or raised over a 0.84 n
+    # device (licon.14); licon.9 keeps them under the 1.08 p diffusion
+    pads["hdr"] = b.gate_contact(ix["HDR"], _tree_y(b, b.plan.width("XHDR")))
+    pads["pred2"] = b.gate_contact(ix["PRED2"], _tree_y(b, b.plan.width("XPRED_N2")))
+    pads["pred1"] = b.gate_contact(ix["PRED1"], _tree_y(b, b.plan.width("XPRED_N1")))
+    w1 = b.strips.slot_width(b, "n", ix["hn"], ix["hn"], ix["end"])
+    low = [_low_contact(b, ix["G2"], ix["vs2"], ix["dyn2"], "bias pair"),
+           _low_contact(b, ix["G1"], ix["dyn1"], ix["hn"], "bias pair", left=form == "k")]
+    pads["low"] = low
+    pad_b1 = b.gate_contact(ix["B1"], _clear_y(b, ix["B1"], ix["hn"], w1))
+    if form == "m":
+        w2 = b.strips.slot_width(b, "n", ix["vs2"], ix["Q_N"], ix["vs2"])
+        pad_b2 = b.gate_contact(ix["B2"], _clear_y(b, ix["B2"], ix["vs2"], w2))
+        for pad in low:          # XMIND_G: VGND gates on li1 into the rail
+            b.li(pad[0], row.LI_RAIL_W / 2 - row.LI_RAIL_TIE, pad[2], pad[3])
+        pads["vbias"] = [pad_b2, pad_b1]
+        pads["keep_f"] = []
+    else:
+        # XKEEP_F2 (out_b): its gate joins the driver's out_b gate by a poly
+        # bar across the rail contacts in the template row
+        b.poly_bar([ix["OUT"], ix["B2"]], D.snap(yl - R.POLY_W / 2), D.snap(yl + R.POLY_W / 2))
+        pads["vbias"] = low
+        pads["keep_f"] = [pad_b1]
+    return pads
+
+
+def _tracks2(b: Builder, ix: dict, out: str, form: str, pads: dict) -> None:
+    """Wire: li1 joins and the met1 tracks.  hn 0.555, Q_N 0.925, dyn2 1.25,
+    CLK 2.035, dyn1 2.405, out_b 2.775 (VBIAS local at 1.665, under the met2
+    strip).  The two p dyn contacts beside each tree's p break join on li1
+    over it (dyn2); the precharge's dyn1 contact is stretched down to the
+    dyn1 run."""
+    xc = b.col_center
+    cl = b.contact_li
+    # dyn2: the precharge's contact and the joined dyn2 column meet on li1
+    # above the C tree (no p diffusion there)
+    a, c = cl("p", ix["dyn2"]), cl("p", ix["pre2"])
+    b.li(a[0], c[1], c[2], D.snap(c[1] + R.LI_W))
+    # the two foot clock pads on one li1 bar (the CLK pin)
+    f2, f1 = pads["clk"][:2]
+    pads["clkbar"] = b.li(f2[0], f2[1], f1[2], f1[3])
+    # hn: header drain, feedback node (and NOR's second predriver source), track 1
+    b.tap("hn", b.stretch("n", ix["hn"], Y_HN), Y_HN)
+    b.tap("hn", b.stretch("n", ix["hn2"], Y_HN), Y_HN)
+    if out == "nor":
+        b.tap("hn", b.stretch("n", ix["end"], Y_HN), Y_HN)
+    # Q_N: the output join and the feedback gate (stub down over XFB_N), track 2
+    b.tap("Q_N", xc(ix["Q_N"]), Y_QN)
+    b.tap_pad("Q_N", pads["fb"], Y_QN)
+    # dyn2: the joined column and the second predriver gate (stub down)
+    b.tap("dyn2", xc(ix["dyn2"]), Y_DYN)
+    b.tap_pad("dyn2", pads["pred2"], Y_DYN)
+    # CLK: the foot pads' bar and the header/cut pad (stub up), track 5
+    b.tap("CLK", mid_x(pads["clk"][0]), Y_CLK)
+    b.tap("CLK", mid_x(pads["clk"][1]), Y_CLK)
+    b.tap_pad("CLK", pads["hdr"], Y_CLK)
+    # dyn1: the precharge's contact (stretched down), the joined column and
+    # the first predriver gate (stub up), track 6
+    b.tap("dyn1", b.stretch("p", ix["pre1"], Y_DYN1), Y_DYN1)
+    b.tap("dyn1", xc(ix["dyn1"]), Y_DYN1)
+    b.tap_pad("dyn1", pads["pred1"], Y_DYN1)
+    # out_b: the driver gate (stub up), the cut drain, the predriver drains
+    # (NAND: the right join; NOR: the n contact stretched up through the
+    # p series node), the keepers' switched gates; track 7
+    b.tap_pad("out_b", pads["out"], Y_OUTB)
+    b.tap("out_b", b.stretch("p", ix["hn2"], Y_OUTB), Y_OUTB)
+    if out == "nand":
+        b.tap("out_b", xc(ix["end"]), Y_OUTB)
+    else:
+        b.tap("out_b", b.stretch("n", ix["mid"], Y_OUTB), Y_OUTB)
+    for pad in pads["keep_f"]:
+        b.tap_pad("out_b", pad, Y_OUTB)
+    b.runs()
+
+
+def _pins2(b: Builder, ix: dict, pads: dict) -> None:
+    """Pins on li1 tracks: Q_N on its join, C on its pad (the track right of
+    it), B on its pad (the nearest free track), A risen over the p break to
+    the next track, CLK on the foot pads' bar."""
+    _qn_pin(b, pads["jq"])
+    cols = b.cols
+    # C: the joined dyn2 column is on its left
+    b.track_pin("C", pads["c"], _track_right(b, pads["c"], cols[ix["dyn2"]].x1 + R.LI_S))
+    # B holds the track at or left of its pad; A rises above B's pad and
+    # turns left to the next track (the joined dyn1 column is on its right)
+    pb, pa = pads["tree"]
+    kb = max(t for t in range(b.sites) if track_x(t) <= mid_x(pb) + 1e-9)
+    b.track_pin("B", pb, kb)
+    ka = kb + 1
+    yb = D.snap(pb[3] + R.LI_S + A_BAR_DY)
+    bar = (min(pa[0], D.snap(track_x(ka) - R.LI_W / 2)), yb,
+           max(pa[2], D.snap(track_x(ka) + R.LI_W / 2)), D.snap(yb + R.LI_W))
+    if bar[2] > cols[ix["dyn1"]].x0 - R.LI_S + 1e-9:
+        raise ValueError(f"{b.name}: no room for pin A's bar")
+    b.li(pa[0], pa[1], pa[2], bar[3])
+    b.li(*bar)
+    b.pin("A", bar)
+    b.track_pin("CLK", pads["clkbar"])
+
+
+def _track_right(b: Builder, pad, x_min: float) -> int:
+    """The li1 track nearest to `pad` whose left edge is at least x_min."""
+    ok = [t for t in range(b.sites) if track_x(t) - R.LI_W / 2 >= x_min - 1e-9]
+    return min(ok, key=lambda t: abs(track_x(t) - mid_x(pad)))
+
+
+def _npc2(b: Builder, ix: dict, pads: dict, form: str) -> list:
+    """npc regions beyond the template band: over the clock pads (one over
+    both feet), over the raised A-B pads, and around each low contact."""
+    e = R.NPC_ENC_PLICON
+    top = D.snap(Y_CLK + R.LICON / 2 + e)
+    f2, f1 = pads["clk"]
+    extra = [(D.snap(f2[0] - e), row.NPC_Y0, D.snap(f1[2] + e), top)]
+    hi = [p for p in pads["tree"] + [pads["c"], pads["hdr"], pads["pred2"], pads["pred1"]]
+          + pads["vbias"] + pads["keep_f"]
+          if p[3] - R.LI_ENC_LICON_1D + e > row.NPC_Y1 and p[1] > Y_LOWPAD]
+    if hi:
+        extra.append((D.snap(min(p[0] for p in hi) - e), row.NPC_Y0, D.snap(max(p[2] for p in hi) + e),
+                      D.snap(max(p[3] for p in hi) - R.LI_ENC_LICON_1D + e)))
+    for pad in pads["low"]:
+        extra.append((D.snap(pad[0] - e), D.snap(Y_LOWPAD - R.LICON / 2 - e),
+                      D.snap(pad[2] + e), D.snap(Y_LOWPAD + R.LICON / 2 + e)))
+    return extra
 
 
 # Q_N = !out_b; out_b = NAND(dyn1, dyn2) = f1 | f2 or NOR(dyn1, dyn2) = f1 & f2,
@@ -466,7 +766,7 @@ FAMILY = Family("lsdl", LSDL, [
     _latch("ocsel__lsdlinvmsvt_1", 11, "A", "m", "svt"),
     # complex-output latches (docs/lsdl_complex.md): NAND form (Q_N = !((A&B)|C)),
     # NOR form (Q_N = !(A&B&C)) with minders, and the NOR form with keepers
-    _complex("ocsel__lsdlaoi21m_1", 20, "nand", "m"),
-    _complex("ocsel__lsdlnand3m_1", 20, "nor", "m"),
-    _complex("ocsel__lsdlnand3k_1", 20, "nor", "k"),
+    _complex("ocsel__lsdlaoi21m_1", 18, "nand", "m"),
+    _complex("ocsel__lsdlnand3m_1", 18, "nor", "m"),
+    _complex("ocsel__lsdlnand3k_1", 18, "nor", "k"),
 ])
