@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from ocsel import library
+from ocsel.devices import plan_of
 from ocsel.signoff import cell_damage as damage
 from ocsel.tech import LAYER, row
 
@@ -19,10 +20,15 @@ from conftest import BUILD
 TIER = "layout"      # tests/tiers.py
 
 CELLS = library.lsdl_cells()
-PARAMS = {c: library.spec(c).param for c in CELLS}     # tree, form, vt
-TREE = {c: tuple(p["tree"]) for c, p in PARAMS.items()}
+PARAMS = {c: library.spec(c).param for c in CELLS}     # tree, form, vt (basic); out, form (complex)
+# the tree inputs: the basic latches' one tree, the complex latches' two (A-B and C)
+TREE = {c: tuple(p["tree"]) if "tree" in p else ("A", "B", "C") for c, p in PARAMS.items()}
 # the tree's threshold flavour: lvt trees sit under lvtn, svt trees have none
-LVT = {c: p["vt"] == "lvt" for c, p in PARAMS.items()}
+# (the complex latches' trees are lvt)
+LVT = {c: p.get("vt", "lvt") == "lvt" for c, p in PARAMS.items()}
+# the gates on VBIAS: the bias device of each minder / the reference device of
+# each keeper (one per dynamic node), from the cell's device plan
+VBIAS_GATES = {c: len(plan_of(c).select(g="VBIAS")) for c in CELLS}
 
 
 def load(path):
@@ -109,9 +115,10 @@ def check_vbias_strip(path):
     return probs
 
 
-def check_vbias_isolated(path):
-    """VBIAS is its own net: not on VPWR or VGND, and it ends on exactly one
-    gate, of a p device (the bias device of the minder / keeper)."""
+def check_vbias_isolated(path, n_gates=1):
+    """VBIAS is its own net: not on VPWR or VGND, and it ends on exactly
+    n_gates gates, all of p devices (the bias device of each minder / the
+    reference device of each keeper)."""
     n = Nets(path)
     w = width(n.ly, n.top)
     vb = n.net("met2", w / 2, row.MINDER_M2_Y)
@@ -128,10 +135,10 @@ def check_vbias_isolated(path):
     poly = n.shapes(vb, "poly")
     gates = poly & reg(n.ly, n.top, "diff")
     nw = reg(n.ly, n.top, "nwell")
-    if gates.count() != 1:
-        probs.append(f"VBIAS drives {gates.count()} gates, expected 1")
+    if gates.count() != n_gates:
+        probs.append(f"VBIAS drives {gates.count()} gates, expected {n_gates}")
     elif not (gates - nw).is_empty():
-        probs.append("the VBIAS gate is not a p device")
+        probs.append("a VBIAS gate is not a p device")
     return probs
 
 
@@ -167,8 +174,10 @@ def gds(built_gds, cell):
 
 
 def via_x(path):
+    """x of the (first) VBIAS via: the complex latches have one per bias pair."""
     ly, top = load(path)
-    return reg(ly, top, "via").bbox().to_dtype(ly.dbu).center().x
+    vias = sorted(p.bbox().to_dtype(ly.dbu).center().x for p in reg(ly, top, "via").each())
+    return vias[0]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -186,12 +195,24 @@ def test_vbias_met2_strip(built_gds, cell, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_vbias_not_tied_to_rails(built_gds, cell, tmp_path):
     src = gds(built_gds, cell)
-    assert check_vbias_isolated(src) == []
+    assert check_vbias_isolated(src, VBIAS_GATES[cell]) == []
     # damaged: a met1 strap from the VBIAS via up to the VPWR rail
     x = via_x(src)
     bad = str(tmp_path / "short.gds")
     damage.damage(src, bad, "add", ["met1"], (x - 0.07, 1.6, x + 0.07, row.ROW_H))
-    assert any("same net as VPWR" in p for p in check_vbias_isolated(bad))
+    assert any("same net as VPWR" in p for p in check_vbias_isolated(bad, VBIAS_GATES[cell]))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if VBIAS_GATES[c] > 1])
+def test_one_vbias_strip_feeds_every_bias_gate(built_gds, cell, tmp_path):
+    """The complex latches: one strip, one via per bias pair; a pair whose via
+    is missing is not on VBIAS."""
+    src = gds(built_gds, cell)
+    assert check_vbias_isolated(src, VBIAS_GATES[cell]) == []
+    x = via_x(src)
+    bad = str(tmp_path / "novia.gds")
+    damage.damage(src, bad, "remove", ["via"], (x - 0.2, 1.4, x + 0.2, 1.9))
+    assert any("expected" in p for p in check_vbias_isolated(bad, VBIAS_GATES[cell]))
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if LVT[c]])
@@ -233,7 +254,8 @@ def test_svt_cell_has_no_lvtn(built_gds, cell, tmp_path):
 def test_flavour_pair_shares_the_footprint(built_gds):
     """The svt cell is the lvt cell's pair: same width, same pins."""
     pairs = [(c, l) for c in CELLS if not LVT[c] for l in CELLS
-             if LVT[l] and (PARAMS[l]["tree"], PARAMS[l]["form"]) == (PARAMS[c]["tree"], PARAMS[c]["form"])]
+             if LVT[l] and "tree" in PARAMS[l]
+             and (PARAMS[l]["tree"], PARAMS[l]["form"]) == (PARAMS[c]["tree"], PARAMS[c]["form"])]
     assert pairs, "no svt cell with an lvt pair"
     for c, lvt in pairs:
         (la, ta), (lb, tb) = load(gds(built_gds, c)), load(gds(built_gds, lvt))
