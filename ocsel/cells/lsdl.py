@@ -58,7 +58,8 @@ _place (columns, min_gap, STEPPED), _wire (rail ties and drain joins, then
 _contacts, _tracks: the met1 runs over the Builder's taps, _vbias: the met2
 strip), _implants, _pins; Builder.finish draws the npc regions of _npc.
 
-Widths: lsdlinvm_1 11 sites, lsdlnand2m_1 12, lsdlinvk_1 12
+Widths: lsdlinvm_1 11 sites, lsdlnand2m_1 12, lsdlinvk_1 12; the complex-output
+latches (lsdl2: lsdlaoi21m_1, lsdlnand3m_1, lsdlnand3k_1) 18 each
 (docs/lsdl_layout.md says what binds each).
 """
 from __future__ import annotations

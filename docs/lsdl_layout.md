@@ -8,6 +8,9 @@ Generator and family: `ocsel/cells/lsdl.py` (`lsdl(name, sites, tree, form, vt)`
 | `ocsel__lsdlnand2m_1` (two-input series tree, minder) | 12 | 5.76 x 3.33 um | 19.18 um2 |
 | `ocsel__lsdlinvk_1` (one input, keeper) | 12 | 5.76 x 3.33 um | 19.18 um2 |
 | `ocsel__lsdlinvmsvt_1` (one input, minder, nfet_01v8 tree) | 11 | 5.28 x 3.33 um | 17.58 um2 |
+| `ocsel__lsdlaoi21m_1` (complex output, NAND form, minders) | 18 | 8.64 x 3.33 um | 28.77 um2 |
+| `ocsel__lsdlnand3m_1` (complex output, NOR form, minders) | 18 | 8.64 x 3.33 um | 28.77 um2 |
+| `ocsel__lsdlnand3k_1` (complex output, NOR form, keepers) | 18 | 8.64 x 3.33 um | 28.77 um2 |
 
 Every device of the schematics is drawn at its schematic W/L (single fingers, L 0.15); no schematic was changed.
 
@@ -41,10 +44,73 @@ The width is the column sequence: 8 gate columns (9 in the NAND), two of them ov
 - nand2m: the columns need 5.70 um, so 12 sites.
 - invk: the columns need 5.345 um, 0.065 over 11 sites. Both keeper gates need a pad (0.33 apart instead of 0.27) and each a stub beside a contact column (0.18). Reaching 11 sites would take a different place for the keeper gate contact; it is not tried yet.
 
+## Complex-output latches (`lsdl2`)
+
+`lsdl2(name, sites, out, form)` draws the three complex-output latches: two domino front ends (the A-B tree on dyn1,
+the C tree on dyn2), a minder (`form='m'`) or keeper (`'k'`) pair on each dynamic node, and the NAND (`out='nand'`,
+p in parallel, n in series over the header) or NOR (`'nor'`, p in series, n in parallel) of dyn1 and dyn2 in the
+latch's predriver. One column plan serves all three (`_plan2`); only the two predriver slots and the bias pairs' gates
+differ. It shares the basic generator's pieces (raised and low gate contacts, VBIAS tap and strip, lvtn, the Q_N pin).
+
+```
+    (b2/g2, b1/g1: XMIND_B/XMIND_G (minder) or XKEEP_F/XKEEP_R (keeper); P26, P28 below)
+n:  Q_N [out_b] VGND [x]  x  [x]  dyn2 [C] -    [CLK] VGND [CLK] -    [B] - [A] dyn1 [x]  x  [x]  hn   [Q_N] VGND [CLK] hn    [dyn2] P26 [dyn1] P28
+p:  Q_N [out_b] VPWR [b2] m2 [g2] dyn2 [x] dyn2 [CLK] VPWR [CLK] dyn1 [x] x [x] dyn1 [g1] m1 [b1] VPWR [Q_N] fp   [CLK] out_b [dyn2] P26 [dyn1] P28
+    OUT_N/P          bias pair 2       EVAL_C FOOT2/PRE2 FOOT1/PRE1 EVAL_B,A   bias pair 1        FB_N/P     HDR/CUT      PRED_*2      PRED_*1
+
+NAND (aoi21m): P26 = n pn (series) / p VPWR,   P28 = n out_b / p out_b (joined at the right edge)
+NOR (nand3m/k): P26 = n out_b / p pp (series),  P28 = n hn / p VPWR
+```
+
+- 14 gate columns and no diffusion-break column. The output driver sits at the left edge (Q_N is a dead end on both
+  strips), the NOR predriver's out_b p end at the right edge. Seven poly lines are shared by both strips: the driver,
+  both feet under both precharge devices (one VGND/VPWR column between them), the header under the cut-feedback
+  device, the feedback pair and both predriver pairs. The three tree gates are n only (p break over them). The four
+  bias-pair gates are p only (n break under them).
+- Each tree's dyn n contact sits under the p contact of its bias pair's dyn end, joined on li1. The precharge devices'
+  dyn2 contact joins it on li1 over the C tree's p break. The precharge devices' dyn1 contact is stretched down to the
+  dyn1 run.
+- One VBIAS met2 strip (y 1.665, edge to edge, the pin) with one via per bias pair. Minders: each VBIAS pad in the
+  template row beside its pair's VPWR contact, with an li1 stub up to the via. Each VGND gate is contacted low in its
+  n gap and runs on li1 into the VGND rail, as in the basic latch. Keepers: both VBIAS (reference) gates are contacted
+  low in the n gaps, with an li1 stub up to the via. Pair 1's contact sits as far left as licon.14 lets it, so that its
+  stub keeps li.3 from the XKEEP_F1 pad. XKEEP_F2's out_b gate has no contact of its own: a poly bar in the template
+  row joins it to the driver's out_b gate, across the rail contact column. XKEEP_F1's pad rises on li1 to the out_b run.
+- met1: hn 0.555, Q_N 0.925, dyn2 1.25, CLK 2.035, dyn1 2.405, out_b 2.775. The dyn runs overlap between the
+  predriver columns, so they use two heights. The NOR form's out_b n contact (between the predriver gates) is stretched
+  on li1 up through the p series node to the out_b run.
+- Gate contacts are in the template row, or raised for licon.14 above a 0.84 n device: the A-B tree at 1.515, the
+  NAND form's header and predriver pads, each kept under their 1.08 p neighbour by licon.9. The header/cut pad cannot
+  sit at 2.035 like the feet's pads: the 1.08 XPRED_P2 diffusion steps out under it, 0.25 before its gate.
+- lvtn: two shapes, over C and over B-A, each 0.18 past its gates. Each tree keeps 0.415 from its foot (lvtn.3b). The
+  A-B tree's far side is its dyn1 contact and the n break.
+- Pins on li1 tracks: Q_N on the left join, C on its pad (the track to its right), B on its pad (the track at or left
+  of it), A risen above B's pad and turned left to the next track, CLK on an li1 bar joining the two foot pads.
+
+### What binds the width
+
+The 14 gate columns with 12 contact columns. The NAND form needs 8.51 um, the NOR minder form 8.61 um and the keeper
+form 8.53 um, so all three take 18 sites (8.64 um). 17 sites (8.16 um) would need 0.35 to 0.45 um less, about one
+gate column with its contact. The largest gaps are the two tree-to-foot gaps (0.415, lvtn.3b). Then come the CG gaps
+(0.18) where an li1 stub or a stretched contact passes a gate pad: the driver, both dyn joins beside C and A, the dyn1
+stretch beside the first foot, the bias stubs beside the rail contacts, the feedback stub, and the predriver stubs on
+both sides (and, in the NOR form, both sides of the stretched out_b contact). The NOR minder cell is the widest for
+that reason.
+
+The keeper form would take 19 sites with the basic latch's keeper wiring (a pad on each keeper gate, 0.33 apart, with
+CG beside both dyn joins). The low VBIAS contacts and the poly bar for XKEEP_F2 bring it to 18.
+
+Not tried: splitting a p bias gate and an n tree gate into one column. Their two gate contacts do not fit one above the
+other between a 1.08 p device and a 0.64 or 0.84 n device (licon.14/licon.9 and poly.2).
+
+Every device of the three schematics is drawn at its schematic W/L. No schematic or plan was changed.
+
 ## Sign-off
 
 Per-cell `python -m ocsel.signoff.run` reports Magic and KLayout DRC 0 / 0 (framed and array) and strict netgen LVS clean (including `sky130_fd_pr__nfet_01v8_lvt` for the tree). The `sim` step for kind `lsdl` (`check_lsdl` in `ocsel/signoff/function.py`) runs a clocked bench on the RC netlist at tt and ss, with VBIAS at the cell's operating bias (VPWR - 0.5 V minder, VPWR - 0.7 V keeper). Inputs change while the clock is low. Q_N is compared with the Verilog model after each rising clock, and again late in the next clock-low phase, where it must still hold. The mixed-abutment rows (`python -m ocsel.signoff.mixed`) with the LSDL cells included are clean in Magic and KLayout.
 
-Tests: `tests/test_12_lsdl_cells.py` (VBIAS strip, VBIAS isolation, lvtn on the lvt tree only, no lvtn in the svt cell, li1 pins on tracks, each also run on a damaged copy that must fail; the flavour pair's width and pins equal).
+The three complex-output latches sign off the same way: Magic and KLayout DRC 0 / 0 (framed and array), strict LVS clean, and `sim` passing at tt and ss (23 vectors each). The mixed-abutment rows with all 28 cells are clean.
 
-Renders: `docs/lsdl_invm_1.png`, `docs/lsdl_nand2m_1.png`, `docs/lsdl_invk_1.png`, `docs/lsdl_invmsvt_1.png` (`python -m ocsel.render build/gds/CELL.gds PNG 900`).
+Tests: `tests/test_12_lsdl_cells.py` (VBIAS strip, VBIAS isolation (one gate per bias pair; for the complex cells, a missing via must fail), lvtn on the lvt tree only, no lvtn in the svt cell, li1 pins on tracks, each also run on a damaged copy that must fail; the flavour pair's width and pins equal).
+
+Renders: `docs/lsdl_invm_1.png`, `docs/lsdl_nand2m_1.png`, `docs/lsdl_invk_1.png`, `docs/lsdl_invmsvt_1.png`, `docs/lsdl_aoi21m_1.png`, `docs/lsdl_nand3m_1.png`, `docs/lsdl_nand3k_1.png` (`python -m ocsel.render build/gds/CELL.gds PNG 900`).
