@@ -320,7 +320,7 @@ def test_hold_watches_each_dynamic_node():
     per = r["corners"]["leaky"]
     assert any(x["nodes"].get("dyn2", {}).get("dyn_fail") for x in per.values()), per
     assert all(x["nodes"]["dyn1"]["dyn_fail"] is None for x in per.values() if "dyn1" in x["nodes"]), per
-    assert any("dyn2 fell" in f for x in per.values() for f in x["fails"])
+    assert any(f.startswith("dyn2 ") for x in per.values() for f in x["fails"])
     assert not any("dyn1" in f for x in per.values() for f in x["fails"])
 
 
@@ -340,3 +340,33 @@ def test_keeper_margin_fails_on_a_bridge_on_the_second_node():
     nodes = r["nodes"]
     assert nodes["dyn2"]["leaky"]["i_hold_min"] is None or \
         nodes["dyn2"]["leaky"]["i_hold_min"] > 100 * (nodes["dyn1"]["leaky"]["i_hold_min"] or 1e-12), nodes
+
+
+def test_planted_fault_second_minder_gate_contact_fails_that_node_alone(tmp_path, built_gds):
+    """Planted fault 1 of issue 13, on the layout: the VBIAS gate contact of
+    dyn2's minder removed (tests/cases/damages.json), the copy extracted, its
+    two dynamic nodes found, and the hold bench (reduced sweep) run on it: it
+    fails, on dyn2's minder response alone; every check of dyn1 (its response,
+    its hold in every vector) passes, so a bench that watched dyn1 alone would
+    have passed this copy.  (With the gate floating the simulator leaves the
+    minder on, so the long evaluate itself holds: the response check is the
+    one that sees a minder deaf to its bias, as for the basic latch.)"""
+    from ocsel.lsdl import nodes
+    from ocsel.signoff import cell_damage as damage
+    from ocsel.signoff.run import extract
+    d = json.load(open(os.path.join(ROOT, "tests", "cases", "damages.json")))["lsdl_complex_minder2_gate_contact"]
+    cell = d["cell"]
+    bad = str(tmp_path / f"{cell}.gds")
+    damage.damage(os.path.join(built_gds, f"{cell}.gds"), bad, d["op"], d["layers"], tuple(d["box"]))
+    net = extract(cell, bad, os.path.join(ROOT, "cells", cell, f"{cell}.spice"), str(tmp_path / "ext"))["rc"]
+    d1, d2 = nodes.dyn_nodes(net, cell)
+    r = subprocess.run([sys.executable, "-m", "ocsel.studies.lsdl_margins", "--ci", "--bench", "hold",
+                        "--netlist", f"{cell}={net}", "--node", f"{cell}:dyn1={d1}", "--node", f"{cell}:dyn2={d2}",
+                        "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 3, r.stdout[-2000:] + r.stderr[-2000:]
+    j = json.load(open(tmp_path / "out" / "hold.json"))["cells"][cell]
+    resp = j["response_nodes"]
+    assert all(not x["pass"] for x in resp["dyn2"].values()), resp
+    assert all(x["pass"] and x["ratio"] > 100 for x in resp["dyn1"].values()), resp
+    fails = [f for per in j["corners"].values() for x in per.values() for f in x["fails"]]
+    assert not any(f.startswith("dyn1") for f in fails), fails

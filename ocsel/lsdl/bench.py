@@ -453,12 +453,25 @@ def dc_deck(cell, section, points, vec=None, step=0.01, path=None, dyn="dyn", **
     return deck + "\n".join(ctl) + "\n"
 
 
-def response_deck(cell, section, points, path=None, dyn="dyn", **load_kw) -> str:
-    """Minder response: CLK high, tree on (all inputs 1) so dyn is low; supply
-    current at VBIAS = 0 and VBIAS = VDD (op).  A working minder: ratio >> 10;
-    a minder whose gate does not follow VBIAS: ratio ~ 1."""
+def response_vector(cell, node=0) -> dict:
+    """The input vector that discharges dynamic node `node` alone: its tree's
+    inputs 1, every other input 0 (one tree: all inputs 1)."""
+    pins = set(Expr(dyn_trees(library.spec(cell).param)[node]).pins)
+    v = {p: int(p in pins) for p in CELLS[cell]["inputs"]}
+    trees = CELLS[cell]["trees"]
+    if not trees[node](v) or any(t(v) for j, t in enumerate(trees) if j != node):
+        raise ValueError(f"{cell}: no vector discharges node {node} alone")
+    return v
+
+
+def response_deck(cell, section, points, path=None, dyn="dyn", node=0, **load_kw) -> str:
+    """Minder response of dynamic node `node`: CLK high, its tree on and every
+    other tree off (response_vector) so that node alone is low; supply current
+    at VBIAS = 0 and VBIAS = VDD (op).  A working minder: ratio >> 10; a
+    minder whose gate does not follow VBIAS: ratio ~ 1."""
     ins = CELLS[cell]["inputs"]
-    src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd}}" for p in ins]
+    vec = response_vector(cell, node)
+    src = [f"V{p.lower()} in_{p.lower()} 0 {{vdd*{vec[p]}}}" for p in ins]
     src.append("Vclk clk 0 {vdd}")
     sub, inst = dut(cell, path, dyn, **load_kw)
     deck = _header(section, sub + "\n".join(src), inst, 1.8, 0.0,
@@ -470,7 +483,7 @@ def response_deck(cell, section, points, path=None, dyn="dyn", **load_kw) -> str
             ctl.append(f"alter vvbias dc={v!r}")
             ctl.append("op")
             ctl.append("let i = -i(vvpwr)")
-            ctl.append(f"let d = {'v(%s)' % DYNP if dyn else '-1'}")
+            ctl.append(f"let d = {'v(%s)' % dynp(node) if dyns(dyn) else '-1'}")
             ctl.append("echo \"R " + f"tag={tag} part={part} temp={temp} vdd={vdd} i=$&i dyn=$&d\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n"

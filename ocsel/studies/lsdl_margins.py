@@ -276,18 +276,20 @@ def bench_hold(ctx):
     for cell in ctx.netlists:
         if b.CELLS[cell]["form"] != "minder":
             continue
-        for r in ("typ", "leaky", "leaky_ff"):
-            c = BY_ROLE[r]
-            resp_jobs.append((f"resp_{cell}_{r}", b.response_deck(cell, c.section, [(c.temp, c.vdd, 0, r)],
-                                                                   **ctx.kw(cell))))
-            resp_keys.append(cell)
+        for j, lab in enumerate(b.CELLS[cell]["labels"]):
+            # each node's minder on its own: that node alone discharged
+            for r in ("typ", "leaky", "leaky_ff"):
+                c = BY_ROLE[r]
+                resp_jobs.append((f"resp_{cell}_{lab}_{r}", b.response_deck(
+                    cell, c.section, [(c.temp, c.vdd, 0, r)], node=j, **ctx.kw(cell))))
+                resp_keys.append((cell, lab))
     allrows = _run(jobs + resp_jobs)
     out = {"limit": f"evaluate phase of {_fmt_s(tl)} at the operating bias with a tree off (every input vector "
                     "that leaves a tree off): Q_N never crosses VDD/2 away from !f, Q_N within 10 % of VDD of !f "
                     f"at its end, every dynamic node whose tree is off >= 0.9 VDD from {b.SETTLE*1e9:.0f} ns "
                     "into it to its end (each node watched on its own), and the next two cycles right "
-                    "(the same vector; all inputs 1: Q_N low); minder cells also: supply current with the dynamic "
-                    f"nodes low at bias 0 / bias VDD > {RESPONSE_LIMIT:.0f} (typ, leaky, leaky_ff)",
+                    "(the same vector; all inputs 1: Q_N low); minder cells also: supply current with each dynamic "
+                    f"node alone low (each node in turn) at bias 0 / bias VDD > {RESPONSE_LIMIT:.0f} (typ, leaky, leaky_ff)",
            "tlong": tl, "cells": {}}
     for (cell, v), rows in zip(keys, allrows[:len(jobs)]):
         labels = b.CELLS[cell]["labels"]
@@ -334,8 +336,8 @@ def bench_hold(ctx):
                 dynmin=worst["dynmin"] if worst else None,
                 dynend=min(x["dynend"] for x in per.values()) if per else None, q1=row["q1"])
     rr = {}
-    for cell, rows in zip(resp_keys, allrows[len(jobs):]):
-        rr.setdefault(cell, {}).update(b.responses(rows))
+    for (cell, lab), rows in zip(resp_keys, allrows[len(jobs):]):
+        rr.setdefault(cell, {}).setdefault(lab, {}).update(b.responses(rows))
     for cell, cd in out["cells"].items():
         ok = True
         for r, per in cd["corners"].items():
@@ -346,12 +348,18 @@ def bench_hold(ctx):
                 print(f"hold     {cell:20} {r:10} {tag(BY_ROLE[r]):18} in={v} {_mark(x['pass_'])}  held {hs}{dm}"
                       + ("" if x["pass_"] else f"  {x['fails']}"))
         if cell in rr:
-            cd["response"] = {r: dict(i_b0=x["i_b0"], i_bvdd=x["i_bvdd"], ratio=x["ratio"],
-                                      pass_=x["ratio"] > RESPONSE_LIMIT) for r, x in rr[cell].items()}
-            for r, x in cd["response"].items():
-                ok &= x["pass_"]
-                print(f"hold     {cell:20} {r:10} minder response I(b=0)/I(b=VDD) = {x['ratio']:.3g} "
-                      f"{_mark(x['pass_'])} (limit > {RESPONSE_LIMIT:.0f})")
+            # per node (the cell-level `response`: the worse node per corner)
+            cd["response_nodes"] = {lab: {r: dict(i_b0=x["i_b0"], i_bvdd=x["i_bvdd"], ratio=x["ratio"],
+                                                  pass_=x["ratio"] > RESPONSE_LIMIT) for r, x in per.items()}
+                                    for lab, per in rr[cell].items()}
+            cd["response"] = {r: min((per[r] for per in cd["response_nodes"].values()), key=lambda x: x["ratio"])
+                              for r in next(iter(cd["response_nodes"].values()))}
+            for lab, per in cd["response_nodes"].items():
+                for r, x in per.items():
+                    ok &= x["pass_"]
+                    who = "" if len(cd["response_nodes"]) == 1 else f" {lab}"
+                    print(f"hold     {cell:20} {r:10} minder response{who} I(b=0)/I(b=VDD) = {x['ratio']:.3g} "
+                          f"{_mark(x['pass_'])} (limit > {RESPONSE_LIMIT:.0f})")
         # Q_N kept its state this long at every corner and vector (the run length if it always held)
         cd["longest_hold"] = min(x["hold"] for per in cd["corners"].values() for x in per.values())
         cd["longest_hold_full"] = all(x["held_full"] for per in cd["corners"].values() for x in per.values())
