@@ -765,10 +765,10 @@ COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
 # ocsel.studies.lsdl_complex --size), the keeper reference 0.7 V below as in
 # the basic keeper latch.
 COMPLEX_DELTA = {"m": 0.6, "k": 0.7}       # V below VPWR, not a length
-# characterisation window after the clock edge (ns): the supply current of
-# an evaluate keeps changing for longer than the basic latch's 1 ns while
-# the node that did not evaluate recovers from the clock edge's coupling
-# (docs/lsdl_liberty.md)
+# characterisation window after a clock edge that switches Q (ns; the basic
+# latch's is 1 ns): the node that did not evaluate, coupled by out_b's edge,
+# relaxes back to VPWR through its minder or keeper, a supply current that
+# changes for several ns after the edge (docs/lsdl_liberty.md)
 COMPLEX_SETTLE_NS = 10.0
 
 

@@ -67,13 +67,21 @@ class SeqInfo:
 
     def side(self, pin) -> dict:
         """Values of the other data pins at which next_state follows pin (for a
-        domino tree: the non-controlling values); the first such vector."""
+        domino tree: the non-controlling values); of several such vectors the
+        one with the fewest pins at 1, the first in order of that count (in a
+        complex-output latch, pin C of (A&B)|C: A = B = 0, not A = 1, B = 0,
+        which leaves the A-B tree half on: its inner node then charges through
+        the on device below threshold for tens of ns, a supply current no
+        CLK->Q window sees settle; docs/lsdl_liberty.md)."""
         others = [p for p in self.datas if p != pin]
+        cands = []
         for bits in itertools.product((1, 0), repeat=len(others)):
             s = dict(zip(others, bits))
             if self.f({**s, pin: 0}) != self.f({**s, pin: 1}):
-                return s
-        raise SystemExit(f"next_state {self.next_state!r} does not depend on {pin}")
+                cands.append(s)
+        if not cands:
+            raise SystemExit(f"next_state {self.next_state!r} does not depend on {pin}")
+        return min(cands, key=lambda s: sum(s.values()))
 
     def vector(self, iq) -> dict:
         """A data vector at which next_state is iq (the first, all-ones first)."""

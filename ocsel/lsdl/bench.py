@@ -681,13 +681,20 @@ def inject_dc_deck(cell, section, points, currents, vec=None, path=None, dyn="dy
     return deck + "\n".join(ctl) + "\n"
 
 
-PULSE_SLOT = 1.5e-9     # one clock cycle of the pulse-width bench
 PULSE_TD = 0.5e-9       # clock edge offset inside the slot
+PULSE_PHASE = 1.0e-9    # the other phase after the pulse: half the 2 ns clock
+
+
+def pulse_slot(tw: float) -> float:
+    """One cycle of the pulse-width bench: PULSE_TD, the pulse, PULSE_PHASE."""
+    return PULSE_TD + tw + PULSE_PHASE
 
 
 def pulse_deck(cell, section, points, widths, mode, vec=None, path=None, dyn="dyn", **load_kw) -> str:
-    """Minimum clock pulse width.  Cycles of PULSE_SLOT; the pulse under test
-    has width `tw` at 50 % of VDD (flat top tw - SLEW, SLEW edges, so tw >= SLEW):
+    """Minimum clock pulse width.  Cycles of pulse_slot(tw): the pulse under
+    test starts PULSE_TD into the slot and has width `tw` at 50 % of VDD (flat
+    top tw - SLEW, SLEW edges, so tw >= SLEW); the other phase after it is
+    PULSE_PHASE whatever tw is, so a longer pulse never shortens it:
       mode 'high': CLK low, rising PULSE_TD into the slot, high for tw (the
                    evaluate pulse); inputs change at the start of the slot
                    (setup PULSE_TD); Q_N sampled at the end of the slot (held);
@@ -697,20 +704,22 @@ def pulse_deck(cell, section, points, widths, mode, vec=None, path=None, dyn="dy
     Per point and width: q<k> for every cycle k >= 1."""
     vec = vec or vectors(cell)
     ins = CELLS[cell]["inputs"]
-    S, n = PULSE_SLOT, len(vec)
+    n = len(vec)
+    slot = f"({PULSE_TD!r}+tw+{PULSE_PHASE!r})"      # pulse_slot(tw) as a deck expression
     src = []
     for p in ins:
-        pts = [(0.0, f"{{vdd*{vec[0][p]}}}")]
+        pts = [("0", f"{{vdd*{vec[0][p]}}}")]
         for k in range(1, n):
             if vec[k][p] != vec[k - 1][p]:
-                tc = k * S + (0.05e-9 if mode == "high" else PULSE_TD + SLEW / 2)
-                pts += [(tc, f"{{vdd*{vec[k-1][p]}}}"), (tc + SLEW, f"{{vdd*{vec[k][p]}}}")]
-        src.append(f"V{p.lower()} in_{p.lower()} 0 {_pwl(pts)}")
+                off = 0.05e-9 if mode == "high" else PULSE_TD + SLEW / 2
+                pts += [(f"{{{k}*{slot}+{off!r}}}", f"{{vdd*{vec[k-1][p]}}}"),
+                        (f"{{{k}*{slot}+{off + SLEW!r}}}", f"{{vdd*{vec[k][p]}}}")]
+        src.append(f"V{p.lower()} in_{p.lower()} 0 PWL(" + " ".join(f"{t} {v}" for t, v in pts) + ")")
     if mode == "high":
-        src.append(f"Vclk clk 0 PULSE(0 {{vdd}} {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {S!r})")
+        src.append(f"Vclk clk 0 PULSE(0 {{vdd}} {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {{{slot}}})")
     elif mode == "low":
         # starts high: cycle 0 evaluates with the precharge of the initial state
-        src.append(f"Vclk clk 0 PULSE({{vdd}} 0 {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {S!r})")
+        src.append(f"Vclk clk 0 PULSE({{vdd}} 0 {PULSE_TD!r} {SLEW!r} {SLEW!r} {{tw-{SLEW!r}}} {{{slot}}})")
     else:
         raise ValueError(mode)
     src.append(f"Cl q_n 0 {CLOAD!r}")
@@ -723,6 +732,7 @@ def pulse_deck(cell, section, points, widths, mode, vec=None, path=None, dyn="dy
     for temp, vdd, vb, tag, pro in _points(points):
         for w in widths:
             ctl.append(pro.replace("reset\n", f"alterparam tw={w!r}\nreset\n"))
+            S = pulse_slot(w)
             ctl.append(f"tran 2p {n * S!r}")
             names = []
             for k in range(1, n):

@@ -150,19 +150,29 @@ def render(data, img_rel):
         for c, cd in j["cells"].items():
             for r, per in cd["corners"].items():
                 for v, x in per.items():
-                    rows.append([c, r, cond(j, r), v, (">= " if x["held_full"] else "") + t(x["hold"]),
-                                 t(x["dynrec"]) if x.get("dynrec") and x["dynrec"] < j["tlong"] else "-",
-                                 "-" if x["dynmin"] is None else f"{x['dynmin']:.3f}",
-                                 "-" if x["dynend"] is None else f"{x['dynend']:.3f}",
-                                 ok(x["pass"]) + ("" if x["pass"] else " " + "; ".join(x["fails"]))])
-        L.append(table(["cell", "corner", "condition", "inputs", "Q_N held", "dyn back at 0.9 VDD after",
-                        "dyn min from 10 ns (V)",
-                        "dyn at end (V)", "result"], rows))
-        rows = [[c, r, t(x["i_b0"], "A"), t(x["i_bvdd"], "A"), f"{x['ratio']:.3g}", ok(x["pass"])]
-                for c, cd in j["cells"].items() for r, x in cd.get("response", {}).items()]
+                    # one row per watched node (a basic latch: its one node, dyn)
+                    nodes = x.get("nodes") or {"dyn": dict(dynrec=x["dynrec"], dynmin=x["dynmin"],
+                                                           dynend=x["dynend"])}
+                    for k, (lab, y) in enumerate(nodes.items()):
+                        first = k == 0
+                        rows.append([c, r, cond(j, r), v, lab,
+                                     ((">= " if x["held_full"] else "") + t(x["hold"])) if first else "",
+                                     t(y["dynrec"]) if y.get("dynrec") and y["dynrec"] < j["tlong"] else "-",
+                                     "-" if y["dynmin"] is None else f"{y['dynmin']:.3f}",
+                                     "-" if y["dynend"] is None else f"{y['dynend']:.3f}",
+                                     (ok(x["pass"]) + ("" if x["pass"] else " " + "; ".join(x["fails"])))
+                                     if first else ""])
+        L.append(table(["cell", "corner", "condition", "inputs", "node", "Q_N held", "node back at 0.9 VDD after",
+                        "node min from 10 ns (V)", "node at end (V)", "result"], rows))
+        rows = []
+        for c, cd in j["cells"].items():
+            per_node = cd.get("response_nodes") or ({"dyn": cd["response"]} if cd.get("response") else {})
+            for lab, per in per_node.items():
+                rows += [[c, lab, r, t(x["i_b0"], "A"), t(x["i_bvdd"], "A"), f"{x['ratio']:.3g}", ok(x["pass"])]
+                         for r, x in per.items()]
         if rows:
-            L.append("Minder response (CLK high, tree on, dyn low):\n")
-            L.append(table(["cell", "corner", "I(bias 0)", "I(bias VDD)", "ratio", "result"], rows))
+            L.append("Minder response (CLK high, that node's tree on and every other tree off, so that node alone is low):\n")
+            L.append(table(["cell", "node", "corner", "I(bias 0)", "I(bias VDD)", "ratio", "result"], rows))
         L.append("Longest hold measured (Q_N kept its state; shortest over corners and vectors; `>=` = held for "
                  "the whole run): " + ", ".join(f"{c} {'>= ' if cd.get('longest_hold_full') else ''}"
                                                 f"{t(cd['longest_hold'])}" for c, cd in j["cells"].items())
@@ -204,14 +214,16 @@ def render(data, img_rel):
                 for c, cd in j["cells"].items() for r, x in cd["corners"].items()]
         L.append(table(["cell", "corner", "condition", "models", "samples", "seed", "yield", "hold ok",
                         "speed ok", "worst fall op/off", "result"], rows))
-    j = sect("keeper", "6. Keeper strength (current injected into dyn)")
+    j = sect("keeper", "6. Keeper strength (current injected into each dynamic node)")
     if j:
         rows = []
         for c, cd in j["cells"].items():
-            for r, x in cd["corners"].items():
-                rows.append([c, r, cond(j, r), t(x.get("i_hold_min"), "A") if "i_hold_min" in x else "",
-                             t(x.get("i_eval_max"), "A") if "i_eval_max" in x else ""])
-        L.append(table(["cell", "corner", "condition", "I_hold_min", "I_eval_max"], rows))
+            per_node = cd.get("nodes") or {"dyn": cd["corners"]}
+            for lab, nd in per_node.items():
+                for r, x in nd.items():
+                    rows.append([c, lab, r, cond(j, r), t(x.get("i_hold_min"), "A") if "i_hold_min" in x else "",
+                                 t(x.get("i_eval_max"), "A") if "i_eval_max" in x else ""])
+        L.append(table(["cell", "node", "corner", "condition", "I_hold_min", "I_eval_max"], rows))
         for c, cd in j["cells"].items():
             m = cd["margin"]
             L.append(f"- `{c}`: I_hold_min {t(cd['i_hold_min'], 'A')} (worst leaky), I_eval_max "

@@ -92,10 +92,14 @@ static arithmetic: `ocsel__fa_1` (28-transistor mirror full adder), `ocsel__ha_1
 [reports/adders.md](reports/adders.md) (design notes: [docs/adders.md](docs/adders.md));
 LSDL latches (footed domino front end + latch, docs/lsdl.md, docs/lsdl_layout.md): `ocsel__lsdlinvm_1` (one-input
 tree, minder), `ocsel__lsdlnand2m_1` (two-input tree, minder), `ocsel__lsdlinvk_1` (keeper), `ocsel__lsdlinvmsvt_1` (the one-input minder cell with an
-nfet_01v8 tree instead of nfet_01v8_lvt: the flavour pair of the leakage study); Q_N is the complement of
-the tree function sampled at the rising clock; the minder/keeper bias VBIAS is a met2 pin across the cell, operated at
-VPWR - 0.5 V (minder) and VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/cells/lsdl.py`, docs/lsdl.md).
+nfet_01v8 tree instead of nfet_01v8_lvt: the flavour pair of the leakage study); the complex-output latches (two dynamic
+nodes, an A-B tree and a C tree, with the NAND or NOR of the two built into the latch's predriver; docs/lsdl_complex.md,
+measured beside a basic latch pair and a static gate in reports/lsdl_complex.md): `ocsel__lsdlaoi21m_1` (NAND form,
+Q_N = !((A&B)|C), minders), `ocsel__lsdlnand3m_1` (NOR form, Q_N = !(A&B&C), minders), `ocsel__lsdlnand3k_1` (NOR form,
+keepers); Q_N is the complement of the latch function sampled at the rising clock; the minder/keeper bias VBIAS is a met2
+pin across the cell, operated at VPWR - 0.5 V (basic minder latches), VPWR - 0.6 V (complex-output minder latches) and
+VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/cells/lsdl.py`, docs/lsdl.md).
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
-files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all four cells at every corner; `make
+files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; every LSDL cell at every corner; `make
 libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
 `make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.

@@ -28,7 +28,7 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 `bias` holds VBIAS at the cell's operating bias (DC) in every run at every corner: VPWR - 0.5 V for the minder cells, VPWR - 0.7 V for the keeper cell (`BIAS_DELTA` in `ocsel/cells/lsdl.py`; docs/lsdl.md says why). Each file says so in its header, one line per cell (`BIAS: ocsel__lsdlinvk_1 VBIAS held at VPWR -0.700 V (DC) in every run`); `ocsel.char.resim` refuses a file whose line differs from the registry.
 `recharge` (the two minder cells, not the keeper cell): a discharged dynamic node is recharged by the minder while CLK is high once the tree turns off (below).
 The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones, below).
-The complex-output latches (ocsel__lsdlaoi21m_1, ocsel__lsdlnand3m_1, ocsel__lsdlnand3k_1; docs/lsdl_complex.md) are held at their own bias (`COMPLEX_DELTA`: VPWR - 0.6 V minder, - 0.7 V keeper) and have 10 ns windows (`COMPLEX_SETTLE_NS`, the cells' `settle_ns`) for the CLK->Q edges and, unlike the basic latches, for the edges that do not switch Q as well: after a clock edge the node that did not evaluate recovers from the edge's coupling on the minder's current, and with the basic latch's 0.6 ns edge windows (2.4 ns after two doublings) ocsel__lsdlaoi21m_1 stopped at tt (pin C, window E: 4 % of its energy in its last 10 %). Each data pin switches with the others at a value where next_state follows it (A: B = 1, C = 0; C: A = 0 or B = 0).
+The complex-output latches (ocsel__lsdlaoi21m_1, ocsel__lsdlnand3m_1, ocsel__lsdlnand3k_1; docs/lsdl_complex.md) are held at their own bias (`COMPLEX_DELTA` in `ocsel/cells/lsdl.py`: VPWR - 0.6 V minder, - 0.7 V keeper) and have the default windows. Each data pin switches with the other data pins where next_state follows it; where several such values exist (pin C of (A&B)|C: A = B = 0, A = 0 with B = 1, A = 1 with B = 0) the one with the fewest pins at 1 (`SeqInfo.side`). The first order (all-ones first) took A = 1, B = 0 for pin C: the half-on A-B tree's inner node then charges from dyn1 through XEVAL_A below threshold, and the supply current still rose from 0.507 to 0.554 uA between 1.2 and 4.2 ns after the edge at tt (schematic, window E), and the run stopped unsettled at tt both with the default windows (window C, 4 ns after two doublings) and with 10 ns Q windows (window E, 2.4 ns). Every other cell has one such value per pin, so its runs are unchanged.
 
 ## What is measured (as for the flip-flop unless said)
 

@@ -107,9 +107,13 @@ leaky sf/125/1.62, leaky_hv sf/125/1.98, leaky_warm sf/25/1.98. Why each (measur
    >= 10 (a decade: the feedback current at a fixed bias spreads by about 10x between corners, docs/lsdl.md minder currents).
    A constant current is harder on evaluation than a keeper, which turns off once out_b rises; it is the device-independent
    measure of what the dynamic node tolerates, for any feedback. Needs the dynamic node.
-7. **pulse**: cycles of 1.5 ns; the pulse under test has width w at VDD/2 (flat top w - 40 ps, so w >= 40 ps).
-   Clock-high: inputs change 0.45 ns before the rising edge, Q_N sampled at the end of the following long low phase.
-   Clock-low: inputs change at the falling edge (VDD/2), Q_N sampled at the end of the following long high phase.
+7. **pulse**: cycles of 0.5 ns + w + 1 ns: the pulse under test starts 0.5 ns into the cycle and has width w at VDD/2 (flat
+   top w - 40 ps, so w >= 40 ps); the other phase after it is 1 ns (half the 2 ns clock) whatever w is.
+   Clock-high: inputs change 0.45 ns before the rising edge, Q_N sampled at the end of the following 1 ns low phase.
+   Clock-low: inputs change at the falling edge (VDD/2), Q_N sampled at the end of the following 1 ns high phase.
+   (The first form had 1.5 ns cycles, so a longer pulse left less of the other phase: a 0.5 ns clock-low pulse left 0.47 ns
+   of evaluate, less than ocsel__lsdlnand3k_1's extracted CLK->Q_N at ss/-40C/1.62V, and its clock-low check failed at every
+   width from 0.5 ns up for want of evaluate time, not of precharge time.)
    Min width = the shortest tested width from which on every longer tested width gives Q_N right in every cycle
    (`<=` if the shortest tested width passed). Limit: both <= 0.5 ns (half the 1 ns phase of the 2 ns clock).
 
