@@ -138,7 +138,8 @@ class Cell:
     function: Liberty function per output.  seq: the state element of a
     sequential cell (ocsel/char/specs.py).  settle_ns: characterisation window
     for cells of several stages (ocsel.char.arcs.SETTLE_NS).  liberty=False: no
-    view in the main Liberty.  bias: DC level of each bias pin, V relative to
+    view in its kind's Liberty (Kind.liberty: the main one, or the LSDL
+    latches' own).  bias: DC level of each bias pin, V relative to
     VPWR (the LSDL minder/keeper operating bias)."""
     name: str
     sites: int

@@ -41,8 +41,14 @@ def timed_cells():
 
 
 def lsdl_cells():
-    """The LSDL latches: characterised into their own Liberty (make lsdl-lib)."""
+    """The LSDL latches (kind LSDL: their own Liberty, the LSDL benches)."""
     return [n for n, c in CELLS.items() if c.kind.liberty == "ocsel_lsdl"]
+
+
+def lsdl_lib_cells():
+    """The LSDL latches characterised into their own Liberty (make lsdl-lib);
+    a latch with liberty=False is not yet (unmet.toml says why)."""
+    return [n for n in lsdl_cells() if CELLS[n].liberty]
 
 
 def margin_cells():
@@ -54,7 +60,7 @@ if __name__ == "__main__":
     import sys
     arg = sys.argv[1:]
     if arg == ["--make"]:
-        lists = {"CELLS": list(CELLS), "TIMED": timed_cells(), "LSDL": lsdl_cells(),
+        lists = {"CELLS": list(CELLS), "TIMED": timed_cells(), "LSDL": lsdl_lib_cells(),
                  "MARGINS": margin_cells(), "STRUCTURES": list(STRUCTURES), "TAP": [TAP_CELL]}
         empty = [k for k, v in lists.items() if not v]
         if empty:
@@ -62,7 +68,7 @@ if __name__ == "__main__":
                              "cell (never a build of nothing)")
         print("\n".join(f"{k} := {' '.join(v)}" for k, v in lists.items()))
         raise SystemExit(0)
-    pick = {(): list(CELLS), ("--timed",): timed_cells(), ("--lsdl",): lsdl_cells(),
+    pick = {(): list(CELLS), ("--timed",): timed_cells(), ("--lsdl",): lsdl_lib_cells(),
             ("--structures",): list(STRUCTURES)}.get(tuple(arg))
     if pick is None:
         raise SystemExit("usage: python -m ocsel.library [--timed | --lsdl | --structures]")

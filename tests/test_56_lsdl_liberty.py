@@ -26,7 +26,7 @@ from pathlib import Path
 
 import pytest
 
-from ocsel.library import lsdl_cells
+from ocsel.library import lsdl_cells, lsdl_lib_cells
 
 from conftest import input_env, scale_tables
 from schematic_edits import damaged, declarations
@@ -35,7 +35,7 @@ TIER = "liberty"      # tests/tiers.py
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "lsdl"
-CELLS = tuple(lsdl_cells())      # library order: invm, nand2m, invk, invmsvt
+CELLS = tuple(lsdl_lib_cells())  # library order: invm, nand2m, invk, invmsvt
 CORNER = "tt_025C_1v80"
 LIBNAME = f"ocsel_lsdl__{CORNER}"
 BASE_LIB = REPO / "lib" / f"ocsel__{CORNER}.lib"
@@ -589,3 +589,22 @@ def test_resim_committed_lsdl_lib(tmp_path, cons):
             note, bias_note(cell, "VBIAS", -op_bias(cell) + 0.1), 1)))
         p = _resim(other, cell, tmp_path, "--point", "3,2", "--cons", cons)
         assert p.returncode != 0 and "another bias" in p.stderr, p.stdout + p.stderr
+
+
+def test_every_lsdl_latch_characterised(figures):
+    """Every LSDL latch of the library (ocsel.library.lsdl_cells) has its cell
+    group in the committed lib/ocsel_lsdl__<corner>.lib at every corner of the
+    Makefile's CORNERS; the ones that do not yet are rows of unmet.toml (the
+    complex-output latches, docs/lsdl_liberty.md), and the family says so
+    (liberty=False) exactly for those."""
+    corners = re.search(r"^CORNERS := (.+)$", (REPO / "Makefile").read_text(), re.M).group(1).split()
+    assert corners
+    groups = {c: set(re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', (REPO / "lib" / f"ocsel_lsdl__{c}.lib")
+                                .read_text(), re.M)) for c in corners}
+    assert set().union(*groups.values()) <= set(lsdl_cells()), groups
+    for cell in lsdl_cells():
+        have = sum(cell in g for g in groups.values())
+        assert (have == len(corners)) == (cell in lsdl_lib_cells()), (cell, have)
+        figures.check(f"liberty/lsdl/{cell}", have, have == len(corners),
+                      f"= {len(corners)} corners", "corners")
+    figures.done()

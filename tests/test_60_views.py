@@ -64,7 +64,7 @@ def test_committed_liberty_equals_regenerated(corner, prefix):
     all passed, for every cell of the file, after the file was last changed."""
     from ocsel import library
     committed = os.path.join(ROOT, "lib", f"{prefix}__{corner}.lib")
-    cells = library.timed_cells() if prefix == "ocsel" else library.lsdl_cells()
+    cells = library.timed_cells() if prefix == "ocsel" else library.lsdl_lib_cells()
     assert cells, "the library lists no cell for this Liberty"
     folder = os.path.join(BUILD, "libcheck", "" if prefix == "ocsel" else "lsdl", corner)
     probs = libcheck_problems(folder, committed, cells)

@@ -471,16 +471,15 @@ def _latch(name: str, sites: int, tree: str, form: str, vt: str = "lvt"):
     rising input is held to the falling CLK edge); recharge (minder form: the
     minder recharges a discharged dynamic node while CLK is high once the tree
     turns off, so a falling input is held to the falling edge too).
-    liberty=False: not in the main Liberty (Yosys' dfflibmap would map
-    flip-flops onto them); their own Liberty is lib/ocsel_lsdl__<corner>.lib
-    (make lsdl-lib, docs/lsdl_liberty.md)."""
+    Not in the main Liberty (Yosys' dfflibmap would map flip-flops onto
+    them): their kind's own Liberty is lib/ocsel_lsdl__<corner>.lib (make
+    lsdl-lib, docs/lsdl_liberty.md)."""
     seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
            "bias": {"VBIAS": -BIAS_DELTA[form]}, "next_state": "&".join(tree)}
     if form == "m":
         seq["recharge"] = True
     return cell(name, sites, lsdl, (*map(IN, tree), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),
-                params={"tree": tree, "form": form, "vt": vt}, function={"Q_N": "IQN"}, seq=seq,
-                liberty=False)
+                params={"tree": tree, "form": form, "vt": vt}, function={"Q_N": "IQN"}, seq=seq)
 
 
 def lsdl2(name: str, sites: int, out: str = "nand", form: str = "m") -> gf.Component:
@@ -765,24 +764,21 @@ COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
 # ocsel.studies.lsdl_complex --size), the keeper reference 0.7 V below as in
 # the basic keeper latch.
 COMPLEX_DELTA = {"m": 0.6, "k": 0.7}       # V below VPWR, not a length
-# characterisation window after a clock edge that switches Q (ns; the basic
-# latch's is 1 ns): the node that did not evaluate, coupled by out_b's edge,
-# relaxes back to VPWR through its minder or keeper, a supply current that
-# changes for several ns after the edge (docs/lsdl_liberty.md)
-COMPLEX_SETTLE_NS = 10.0
 
 
 def _complex(name: str, sites: int, out: str, form: str):
     """One complex-output latch variant: as _latch, with next_state the NAND
     or NOR of the two trees' dynamic nodes (COMPLEX_NEXT) and the bias of
-    COMPLEX_DELTA."""
+    COMPLEX_DELTA.  liberty=False: not characterised yet (unmet.toml,
+    docs/lsdl_liberty.md: the node that did not evaluate relaxes for ~20 ns
+    after each clock edge, and CLK->Q windows that long cost about 25 h of
+    ngspice for the three cells at the three corners)."""
     seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
            "bias": {"VBIAS": -COMPLEX_DELTA[form]}, "next_state": COMPLEX_NEXT[out]}
     if form == "m":
         seq["recharge"] = True
     return cell(name, sites, lsdl2, (IN("A"), IN("B"), IN("C"), CLOCK("CLK"), BIAS("VBIAS"), OUT("Q_N")),
-                params={"out": out, "form": form}, function={"Q_N": "IQN"}, seq=seq, liberty=False,
-                settle_ns=COMPLEX_SETTLE_NS)
+                params={"out": out, "form": form}, function={"Q_N": "IQN"}, seq=seq, liberty=False)
 
 
 FAMILY = Family("lsdl", LSDL, [

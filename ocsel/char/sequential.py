@@ -206,12 +206,8 @@ class SeqArcJob(TailRetry):
             settle *= self.tail_scale
         wq = r + settle + self.tail_scale * TAIL_NS_AT_CMAX * c / self.cmax
         # domino: slow charge sharing in the tree (an input rising while CLK is
-        # low) also lengthens the windows of edges that do not switch Q, and a
-        # cell's own settle_ns sets them too (a complex-output latch: the node
-        # that did not evaluate recovers from the clock edge's coupling on the
-        # minder's current, docs/lsdl_liberty.md)
-        edge = max(EDGE_SETTLE_NS, self.bench.settle_ns) if self.info.domino else EDGE_SETTLE_NS
-        wi = r + edge * (self.tail_scale if self.info.domino else 1)
+        # low) also lengthens the windows of edges that do not switch Q
+        wi = r + EDGE_SETTLE_NS * (self.tail_scale if self.info.domino else 1)
         t, out = T0_NS, []
         for name, pin, v, iq, sw in self.seq(full):
             w = wq if sw is not False else wi
