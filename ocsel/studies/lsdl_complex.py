@@ -438,9 +438,13 @@ def sizing(cells=SIZE_CELLS, glitch=True):
             per = {}
             for j, lab in enumerate(b.CELLS[cell]["labels"]):
                 sfx = f"_{j}" if j else ""
-                rec = row.get(f"dynrec{sfx}")
-                per[lab] = dict(dynrec=rec if isinstance(rec, float) and rec > 0 else None,
-                                dynmin=row.get(f"dynmin{sfx}"))
+                rec, dmin = row.get(f"dynrec{sfx}"), row.get(f"dynmin{sfx}")
+                # the first rise through 0.9 VDD after the edge; one after the
+                # long evaluate (the next cycles') means the node never dipped
+                # (its minimum from SETTLE on still >= 0.9 VDD) or never recovered
+                if not isinstance(rec, float) or rec <= 0 or rec > SIZE_TLONG:
+                    rec = 0.0 if dmin >= m.HOLD_LEVEL * row["vdd"] else None
+                per[lab] = dict(dynrec=rec, dynmin=dmin)
             q_ok = row["q1"] >= 0.9 * row["vdd"] and row["qa"] >= 0.9 * row["vdd"]
             out["rows"].append(dict(cell=cell, variant=vn, vec=v, delta=float(row["tag"]), nodes=per,
                                     q_ok=q_ok, vdd=row["vdd"]))
@@ -657,17 +661,21 @@ def m_table(head, rows):
     return "\n".join(s) + "\n"
 
 
+def _rec(x):
+    return "never" if x is None else ("no dip" if x == 0 else _t(x))
+
+
 def _report_size(j):
     L = ["## 2. Sizing record", "",
          f"Run at commit {j['commit']} ({j['wall_s']:.0f} s), hand schematics with size overrides "
          f"(bench.load sizes=). Long-evaluate hold deck (bench.long_eval_deck, {j['tlong'] * 1e9:.0f} ns evaluate "
          f"after an all-1 cycle), {j['corner']} {tag(BY_ROLE[j['corner']])}: per node the recovery time to 0.9 VDD "
-         "after the clock edge (lsdl_margins' hold bench counts a node still below 0.9 VDD "
+         "after the clock edge (no dip: it stayed above; lsdl_margins' hold bench counts a node still below 0.9 VDD "
          f"{b.SETTLE * 1e9:.0f} ns after the edge as lost) and its minimum from {b.SETTLE * 1e9:.0f} ns on.", ""]
     rows = []
     for x in j["rows"]:
         rows.append([x["cell"].replace("ocsel__", ""), x["variant"], x["vec"], f"{x['delta']:.1f}"]
-                    + [f"{_t(y['dynrec'])} / {y['dynmin']:.3f} V" for y in x["nodes"].values()]
+                    + [f"{_rec(y['dynrec'])} / {y['dynmin']:.3f} V" for y in x["nodes"].values()]
                     + ["ok" if x["q_ok"] else "**FAIL**"])
     L.append(m_table(["cell", "variant", "ABC", "VDD - bias", "dyn1 recovery / min", "dyn2 recovery / min",
                       "Q_N"], rows))
@@ -694,7 +702,8 @@ def _report_keepers(j):
         L += [f"**{run['label']}** (`{run['path']}`, {run['kind']}):", ""]
         rows = []
         for x in run["rows"]:
-            nd = [("held" if y["held"] else f"lost {_t(y['lost_after'])}") + f" (min {y['dynmin']:.2f} V)"
+            nd = [("held" if y["held"] else "below 0.9 VDD from the edge on" if y["lost_after"] == b.SETTLE
+                   else f"lost after {_t(y['lost_after'])}") + f" (min {y['dynmin']:.2f} V)"
                   for y in x["nodes"].values()]
             labs = list(x["nodes"])
             rows.append([x["corner"], x["vec"], ", ".join(f"{lab}: {n}" for lab, n in zip(labs, nd)) or "-",
