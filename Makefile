@@ -262,3 +262,39 @@ build/lsdl-ci/.stamp: $(LSDL_SRC) $(LSDL_FILES) | $(VENV)/.stamp
 	touch $@
 
 include flow/block.mk
+
+# ---- LSDL complex-output latches beside a basic latch pair + static gate (issue 13) --
+#   make lsdl-complex   -> build/lsdl-complex/{compare,size,keepers}.json -> reports/lsdl_complex.md
+# A study (docs/lsdl_complex.md): not in `all` or `test`.  Each part is its own
+# target, rerun only when its inputs change; the parts run one after the other
+# (order-only chain), each with at most OCSEL_LSDL_PROCS ngspice processes.
+# On the extracted netlists of every cell involved (the dynamic nodes found by
+# connectivity by the study itself); LSDL_VIEW=schematic: the hand schematics.
+LSDL_COMPLEX       := ocsel__lsdlaoi21m_1 ocsel__lsdlnand3m_1 ocsel__lsdlnand3k_1
+LSDL_COMPLEX_CELLS := $(LSDL_COMPLEX) ocsel__lsdlnand2m_1 ocsel__lsdlinvm_1 ocsel__nand2_1 ocsel__nor2_1 ocsel__inv_1
+LSDL_COMPLEX_SRC   := ocsel/studies/lsdl_complex.py ocsel/studies/lsdl_margins.py $(wildcard ocsel/lsdl/*.py) \
+                      ocsel/spice.py ocsel/cells/lsdl.py
+LSDL_COMPLEX_SCHEM  = $(foreach c,$(1),cells/$(c)/$(c).spice)
+ifeq ($(LSDL_VIEW),extracted)
+LSDL_COMPLEX_NET    = build/ext/$(1)/$(1).rc.spice
+LSDL_COMPLEX_DEP    = $(foreach c,$(1),build/signoff/$(c)/signoff.json)
+else
+LSDL_COMPLEX_NET    = cells/$(1)/$(1).spice
+LSDL_COMPLEX_DEP    = $(call LSDL_COMPLEX_SCHEM,$(1))
+endif
+LSDL_COMPLEX_RUN    = $(PY) -m ocsel.studies.lsdl_complex --out build/lsdl-complex --report none \
+                      $(foreach c,$(LSDL_COMPLEX_CELLS),--netlist $(c)=$(call LSDL_COMPLEX_NET,$(c)))
+.PHONY: lsdl-complex
+lsdl-complex: reports/lsdl_complex.md
+build/lsdl-complex/compare.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_DEP,$(LSDL_COMPLEX_CELLS)) | $(VENV)/.stamp
+	@mkdir -p build/lsdl-complex
+	$(LSDL_COMPLEX_RUN) --compare
+build/lsdl-complex/size.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_SCHEM,ocsel__lsdlaoi21m_1 ocsel__lsdlnand3m_1) \
+                              | build/lsdl-complex/compare.json $(VENV)/.stamp
+	$(LSDL_COMPLEX_RUN) --size
+build/lsdl-complex/keepers.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_SCHEM,ocsel__lsdlaoi21m_1 ocsel__lsdlnand3k_1) \
+                                 $(call LSDL_COMPLEX_DEP,ocsel__lsdlnand3k_1) | build/lsdl-complex/size.json $(VENV)/.stamp
+	$(LSDL_COMPLEX_RUN) --keepers
+reports/lsdl_complex.md: build/lsdl-complex/compare.json build/lsdl-complex/size.json \
+                         build/lsdl-complex/keepers.json ocsel/studies/lsdl_complex.py | $(VENV)/.stamp
+	$(PY) -m ocsel.studies.lsdl_complex --out build/lsdl-complex --report-only --report $@

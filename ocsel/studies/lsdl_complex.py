@@ -148,6 +148,60 @@ def connections(text):
     return out
 
 
+def wiring(text, nets):
+    """Instance name -> (cell, {port: node}) of a composed netlist (ports by
+    name from each cell's netlist)."""
+    out = {}
+    for name, (cell, nds) in connections(text).items():
+        ports = spice.subckt_ports(nets[cell], cell)
+        if len(ports) != len(nds):
+            raise ValueError(f"{name}: {len(nds)} nodes for the {len(ports)} ports of {cell}")
+        out[name] = (cell, dict(zip(ports, nds)))
+    return out
+
+
+def pair_problems(text, nets, gate, inv):
+    """What is wrong with a composed pair netlist: the two latches (nand2m on
+    A, B; invm on C) must drive the gate's two inputs with their Q_N and
+    nothing else; the gate (then inv_1 if `inv`) drives q_n."""
+    w = wiring(text, nets)
+    bad = []
+    by_cell = {}
+    for name, (cell, conn) in w.items():
+        by_cell.setdefault(cell, []).append(conn)
+    want = [LATCH2, LATCH1, gate] + ([INV] if inv else [])
+    if sorted(by_cell) != sorted(want) or any(len(v) != 1 for v in by_cell.values()):
+        return [f"cells {sorted(by_cell)}, want one each of {sorted(want)}"]
+    l2, l1, g = by_cell[LATCH2][0], by_cell[LATCH1][0], by_cell[gate][0]
+    if (l2["A"], l2["B"], l1["A"]) != ("in_a", "in_b", "in_c"):
+        bad.append(f"latch inputs {l2['A']}, {l2['B']}, {l1['A']}: want in_a, in_b, in_c")
+    if l2["CLK"] != "clk" or l1["CLK"] != "clk":
+        bad.append("the latches are not clocked together by clk")
+    if {g["A"], g["B"]} != {l2["Q_N"], l1["Q_N"]} or l2["Q_N"] == l1["Q_N"]:
+        bad.append(f"gate inputs {g['A']}, {g['B']} are not the latches' Q_N {l2['Q_N']}, {l1['Q_N']}")
+    for q in (l2["Q_N"], l1["Q_N"]):
+        loads = [(n, p) for n, (c, conn) in w.items() for p, x in conn.items() if x == q]
+        if len(loads) != 2:        # the latch's own Q_N and one gate input
+            bad.append(f"{q} has {len(loads) - 1} loads besides its latch: {loads}")
+    fin = by_cell[INV][0] if inv else g
+    if fin["Y"] != "q_n" or (inv and fin["A"] != g["Y"]):
+        bad.append("the final output q_n is not driven by the " + ("inv_1 after the gate" if inv else "gate"))
+    return bad
+
+
+def agrees(x, ref, tol=DELAY_TOL):
+    """A delay of the study against an independent bench's: within tol."""
+    return isinstance(x, float) and isinstance(ref, float) and ref > 0 and abs(x / ref - 1) <= tol
+
+
+def includes_clock(summary):
+    """Energy per cycle counts the clock pins: the total is the sum of its
+    parts and exceeds the total without the clock's share."""
+    parts = summary["e_vpwr"] + summary["e_clk"] + summary["e_vb"]
+    return (summary["e_clk"] > 0 and abs(summary["energy"] - parts) <= 1e-3 * abs(parts)
+            and summary["energy"] - summary["e_clk"] < summary["energy"])
+
+
 # ---- the comparison decks -------------------------------------------------------------
 
 def _sources(d, cell, vdd_sym="{vdd}"):
@@ -527,7 +581,12 @@ def _fj(x):
 
 
 def _na(x):
-    return "-" if x is None or math.isnan(x) else (f"{x * 1e9:.3g}")
+    if x is None or math.isnan(x):
+        return "-"
+    for u, f in (("uA", 1e-6), ("nA", 1e-9), ("pA", 1e-12)):
+        if abs(x) >= f:
+            return f"{x / f:.3g} {u}"
+    return f"{x / 1e-15:.3g} fA"
 
 
 def _edge(x):
@@ -597,10 +656,11 @@ def _report_compare(j):
         "Window: VDD - bias, common [hold edge, speed edge] of lsdl_margins' window bench over the three "
         f"corners (step {j['step']} V; a pair: the intersection of its two latches' windows).", ""]
     head = ["design", "cells", "area um2", "corner", "out rise ps", "out fall ps", "E/cycle fJ (clock)",
-            "leak mean / worst nA", "glitch % VDD", "function"]
+            "leak mean / worst", "glitch % VDD", "function"]
     by_cell = {}
-    for key, dd in j["designs"].items():
-        by_cell.setdefault(dd["cell"], []).append((key, dd))
+    for cell in [k for k in j["designs"] if k in COMPLEX]:
+        by_cell[cell] = [(cell, j["designs"][cell])] + [
+            (k, d) for k, d in j["designs"].items() if k.startswith(f"pair_{form_of(cell)}")]
     for cell, ds in by_cell.items():
         L += [f"### {cell}", ""]
         rows = []
@@ -672,13 +732,22 @@ def _report_size(j):
          f"after an all-1 cycle), {j['corner']} {tag(BY_ROLE[j['corner']])}: per node the recovery time to 0.9 VDD "
          "after the clock edge (no dip: it stayed above; lsdl_margins' hold bench counts a node still below 0.9 VDD "
          f"{b.SETTLE * 1e9:.0f} ns after the edge as lost) and its minimum from {b.SETTLE * 1e9:.0f} ns on.", ""]
-    rows = []
+    groups = {}
     for x in j["rows"]:
-        rows.append([x["cell"].replace("ocsel__", ""), x["variant"], x["vec"], f"{x['delta']:.1f}"]
-                    + [f"{_rec(y['dynrec'])} / {y['dynmin']:.3f} V" for y in x["nodes"].values()]
-                    + ["ok" if x["q_ok"] else "**FAIL**"])
-    L.append(m_table(["cell", "variant", "ABC", "VDD - bias", "dyn1 recovery / min", "dyn2 recovery / min",
-                      "Q_N"], rows))
+        groups.setdefault((x["cell"], x["variant"], x["vec"]), {})[x["delta"]] = x
+    deltas = sorted({x["delta"] for x in j["rows"]})
+    rows = []
+    for (cell, vn, v), per in groups.items():
+        cols = []
+        for dl in deltas:
+            x = per[dl]
+            labs = list(x["nodes"])
+            cols.append(" / ".join(_rec(x["nodes"][k]["dynrec"]) for k in labs)
+                        + f" (min {min(y['dynmin'] for y in x['nodes'].values()):.2f} V)"
+                        + ("" if x["q_ok"] else " **Q_N wrong**"))
+        rows.append([cell.replace("ocsel__", ""), vn, v] + cols)
+    L.append(m_table(["cell", "variant", "ABC"] + [f"VDD - bias {dl:.1f} V: dyn1 / dyn2 recovery (min)"
+                                                 for dl in deltas], rows))
     if "glitch" in j:
         L += [f"Glitch of the drawn sizes (lsdl_margins function/glitch, every ordered vector pair; op / "
               f"feedback off, % of VDD; limit {100 * j['glitch_limit']:.0f} %):", ""]
@@ -697,18 +766,31 @@ def _report_keepers(j):
          f"{', '.join(j['corners'])}), keeper reference VDD - {j['op_delta']} V. The NAND-form variant is "
          "lsdlaoi21m_1's schematic with its four XMIND_* rows replaced by lsdlnand3k_1's four XKEEP_* rows "
          "(built in the run folder); its minder-response check is not applied (it is for minders). "
-         "Per node: held (>= 0.9 VDD from 10 ns after the edge to the end) or when it was lost.", ""]
+         "Watched: the nodes whose tree is off; held = >= 0.9 VDD from 10 ns after the edge to the end; Q_N: its "
+         "expected level.", ""]
     for run in j["runs"]:
         L += [f"**{run['label']}** (`{run['path']}`, {run['kind']}):", ""]
-        rows = []
+        corners = list(dict.fromkeys(x["corner"] for x in run["rows"]))
+        per = {}
         for x in run["rows"]:
-            nd = [("held" if y["held"] else "below 0.9 VDD from the edge on" if y["lost_after"] == b.SETTLE
-                   else f"lost after {_t(y['lost_after'])}") + f" (min {y['dynmin']:.2f} V)"
-                  for y in x["nodes"].values()]
-            labs = list(x["nodes"])
-            rows.append([x["corner"], x["vec"], ", ".join(f"{lab}: {n}" for lab, n in zip(labs, nd)) or "-",
-                         f"{x['q_expected']}: " + ("right" if x["q_ok"] else "**wrong**")])
-        L.append(m_table(["corner", "ABC", "watched nodes", "Q_N"], rows))
+            per.setdefault(x["vec"], {})[x["corner"]] = x
+        rows = []
+        for v, pc in per.items():
+            cols = []
+            for r in corners:
+                x = pc[r]
+                lost = [(lab, y) for lab, y in x["nodes"].items() if not y["held"]]
+                txt = "held" if not lost else "; ".join(
+                    f"{lab} " + ("below 0.9 VDD from the edge on" if y["lost_after"] == b.SETTLE
+                                 else f"lost after {_t(y['lost_after'])}") + f" (min {y['dynmin']:.2f} V)"
+                    for lab, y in lost)
+                cols.append(txt + ("" if x["q_ok"] else ", **Q_N wrong**"))
+            first = next(iter(pc.values()))
+            rows.append([v, ", ".join(first["nodes"]), f"{first['q_expected']}"] + cols)
+        L.append(m_table(["ABC", "watched", "Q_N"] + corners, rows))
+        L.append("Q_N stayed right in every row." if all(x["q_ok"] for x in run["rows"]) else
+                 "**Q_N went wrong** where marked.")
+        L.append("")
     return L + [""]
 
 
@@ -726,9 +808,11 @@ def parse_args(argv):
     ap.add_argument("--step", type=float, default=WINDOW_STEP, help="bias window resolution (V)")
     ap.add_argument("--hold-mode", default="full", choices=("ci", "full"), help="lsdl_margins hold configuration")
     ap.add_argument("--out", default=os.path.join("build", "lsdl-complex"))
-    ap.add_argument("--report", default=os.path.join("reports", "lsdl_complex.md"))
+    ap.add_argument("--report", default=os.path.join("reports", "lsdl_complex.md"),
+                    help="the report, written from every part's JSON in --out ('none': not written)")
+    ap.add_argument("--report-only", action="store_true", help="only write the report from the JSON in --out")
     a = ap.parse_args(argv)
-    if not (a.compare or a.size or a.keepers):
+    if not (a.compare or a.size or a.keepers or a.report_only):
         a.compare = a.size = a.keepers = True
     return a
 
@@ -739,11 +823,20 @@ def _safe(x):
 
 def main(argv=None):
     a = parse_args(argv)
+    if a.report_only:
+        report(a.out, a.report)
+        print(f"wrote {a.report}")
+        return 0
     cells = [c for c in a.cells.split(",") if c]
     for c in cells:
         if c not in COMPLEX:
             raise SystemExit(f"--cells: {c} is not a complex-output latch ({', '.join(COMPLEX)})")
-    need = sorted({x for c in cells for _, d in designs_for(c) for x in design_cells(d)})
+    need = set()
+    if a.compare:
+        need |= {x for c in cells for _, d in designs_for(c) for x in design_cells(d)}
+    if a.keepers:
+        need.add("ocsel__lsdlnand3k_1")
+    need = sorted(need)
     nets, dyn = resolve(a.netlist, a.node, need)
     os.makedirs(a.out, exist_ok=True)
     b.WORK = os.path.abspath(os.path.join(a.out, "work"))
@@ -772,8 +865,9 @@ def main(argv=None):
         with open(os.path.join(a.out, f"{name}.json"), "w") as f:
             json.dump(_safe(res), f, indent=1)
         print(f"== {name}: {res['wall_s']:.0f} s", flush=True)
-    report(a.out, a.report)
-    print(f"wrote {a.report}")
+    if a.report != "none":
+        report(a.out, a.report)
+        print(f"wrote {a.report}")
     return 0
 
 
