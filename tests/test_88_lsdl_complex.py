@@ -111,8 +111,11 @@ def test_delay_against_margins_bench(study_typ):
         ref = _reference(w["pair"])[key]
         got[edge] = (w["delay"], ref)
         assert lc.agrees(w["delay"], ref), (edge, w, ref)
-        # the same comparison fails a delay off by a factor 2 either way
+        # the same comparison fails a delay off by a factor 2 either way, and
+        # one just past the 5 % limit (just inside passes)
         assert not lc.agrees(2 * w["delay"], ref) and not lc.agrees(w["delay"] / 2, ref)
+        assert lc.agrees(ref * 1.049, ref) and lc.agrees(ref * 0.951, ref)
+        assert not lc.agrees(ref * 1.051, ref) and not lc.agrees(ref * 0.949, ref)
     # and the other edge's delay (a swapped edge)
     assert not lc.agrees(got["fall"][0], got["rise"][1]), got
     assert not lc.agrees(got["rise"][0], got["fall"][1]), got
@@ -126,6 +129,8 @@ def test_energy_counts_the_clock(study_typ):
     assert 1e-15 < c_clk < 20e-15, c_clk
     assert not lc.includes_clock(dict(s, energy=s["e_vpwr"] + s["e_vb"]))
     assert not lc.includes_clock(dict(s, e_clk=0.0))
+    # a total 0.2 % off the sum of its parts (the check allows 0.1 %)
+    assert not lc.includes_clock(dict(s, energy=s["energy"] * 1.002))
 
 
 def test_leakage_states(study_typ):
@@ -152,3 +157,19 @@ def test_keeper_variant(tmp_path):
         {k: v for k, v in orig.items() if not k.startswith("XMIND_")}
     from ocsel import spice
     assert spice.subckt_ports(p, AOI) == spice.subckt_ports(SCHEM[AOI], AOI)
+
+
+def test_pair_leakage_states(work):
+    """The pair's leakage copies: every latch holds !tree of its own inputs and
+    the final output its level; the same row with one latch flipped fails."""
+    d = design(NAND3M, "pair_nor_inv")
+    c = BY_ROLE["typ"]
+    deck, vecs, sfx = lc.leak_deck(NAND3M, d, SCHEM, c.section, [(c.temp, c.vdd, "typ")])
+    row = b.run_decks([("t88_leak_pair", deck)])[0][0]
+    lk = lc.leak_summary(NAND3M, d, row, vecs, sfx)
+    assert lk["state_fail"] == [], lk["state_fail"]
+    key = "lXl1" + sfx[0]                  # invm's Q_N in the copy of vector 000
+    assert key in row
+    flipped = dict(row, **{key: c.vdd - row[key]})
+    assert any("Xl1 Q_N" in f for f in lc.leak_summary(NAND3M, d, flipped, vecs, sfx)["state_fail"])
+    assert lk["mean"] > 0

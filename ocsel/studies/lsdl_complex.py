@@ -30,14 +30,13 @@ import itertools
 import json
 import math
 import os
-import re
 import sys
 import time
 
 from .. import library, spice
 from ..lsdl import bench as b
 from ..lsdl import nodes as lsdl_nodes
-from ..lsdl.corners import BY_ROLE, CORNERS, LEAKY, tag
+from ..lsdl.corners import BY_ROLE, CORNERS, tag
 from ..stamp import commit
 from . import lsdl_margins as m
 
@@ -49,7 +48,6 @@ LATCH2, LATCH1 = "ocsel__lsdlnand2m_1", "ocsel__lsdlinvm_1"
 NAND2, NOR2, INV = "ocsel__nand2_1", "ocsel__nor2_1", "ocsel__inv_1"
 GATE = {"nand": NAND2, "nor": NOR2}
 ALL_CELLS = COMPLEX + (LATCH2, LATCH1, NAND2, NOR2, INV)
-LEAK_SETTLE = "op"                  # leakage: DC operating point (infinite settling time)
 WINDOW_STEP = 0.05                  # V, the bias window's resolution
 DELAY_TOL = 0.05                    # the test's agreement with lsdl_margins' function bench
 
@@ -204,7 +202,7 @@ def includes_clock(summary):
 
 # ---- the comparison decks -------------------------------------------------------------
 
-def _sources(d, cell, vdd_sym="{vdd}"):
+def _sources(d, cell):
     """VBIAS sources of the design's latches (each at its own operating bias)."""
     out = []
     for lc, node in d["latches"]:
@@ -338,6 +336,10 @@ def leak_deck(cell, d, netlists, section, points):
         for s in sfx:
             ctl.append(f"let i{s} = -i(vvpwr{s})\nlet o{s} = v(q_n{s})")
             parts.append(f"i{s}=$&i{s} o{s}=$&o{s}")
+            for name, c, conn in d["insts"]:
+                if c in b.CELLS and conn["Q_N"] != "q_n":     # a pair's latch outputs too
+                    ctl.append(f"let l{name}{s} = v({conn['Q_N']}{s})")
+                    parts.append(f"l{name}{s}=$&l{name}{s}")
         ctl.append("echo \"R " + f"tag={tg} temp={temp} vdd={vdd} " + " ".join(parts) + "\"")
     ctl += ["quit", ".endc", ".end"]
     return deck + "\n".join(ctl) + "\n", vecs, sfx
@@ -351,6 +353,12 @@ def leak_summary(cell, d, row, vecs, sfx):
         want = d["fn"](v) * vdd
         if abs(row[f"o{s}"] - want) > 0.1 * vdd:
             bad.append(f"in={m.vs(v)} out {row[f'o{s}']:.2f} V want {want:.2f}")
+        for name, c, conn in d["insts"]:
+            if f"l{name}{s}" in row:       # each latch of a pair holds !tree of its own inputs
+                lv = {p: v[{"in_a": "A", "in_b": "B", "in_c": "C"}[conn[p]]] for p in b.CELLS[c]["inputs"]}
+                wl = (1 - b.CELLS[c]["fn"](lv)) * vdd
+                if abs(row[f"l{name}{s}"] - wl) > 0.1 * vdd:
+                    bad.append(f"in={m.vs(v)} {name} Q_N {row[f'l{name}{s}']:.2f} V want {wl:.2f}")
     return dict(mean=sum(cur.values()) / len(cur), worst=max(cur.values()),
                 worst_vec=max(cur, key=cur.get), per_vector=cur, state_fail=bad)
 
@@ -395,8 +403,8 @@ def resolve(netlist_args, node_args, cells):
 
 
 def kinds(nets):
-    return {c: m.kind(c, p) if c in b.CELLS else ("schematic" if os.path.realpath(p) == os.path.realpath(
-        b.cell_path(c)) else m.kind(c, p)) for c, p in nets.items()}
+    """cell -> schematic / extracted / variant (lsdl_margins.kind: by path)."""
+    return {c: m.kind(c, p) for c, p in nets.items()}
 
 
 # ---- part 1: the comparison ------------------------------------------------------------------
