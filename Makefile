@@ -289,7 +289,7 @@ lsdl-complex: reports/lsdl_complex.md
 build/lsdl-complex/compare.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_DEP,$(LSDL_COMPLEX_CELLS)) | $(VENV)/.stamp
 	@mkdir -p build/lsdl-complex
 	$(LSDL_COMPLEX_RUN) --compare
-build/lsdl-complex/size.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_SCHEM,ocsel__lsdlaoi21m_1 ocsel__lsdlnand3m_1) \
+build/lsdl-complex/size.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_SCHEM,$(LSDL_COMPLEX)) \
                               | build/lsdl-complex/compare.json $(VENV)/.stamp
 	$(LSDL_COMPLEX_RUN) --size
 build/lsdl-complex/keepers.json: $(LSDL_COMPLEX_SRC) $(call LSDL_COMPLEX_SCHEM,ocsel__lsdlaoi21m_1 ocsel__lsdlnand3k_1) \

@@ -481,9 +481,10 @@ SIZE_TLONG = 200e-9
 SIZE_VECS = ({"A": 0, "B": 0, "C": 0}, {"A": 1, "B": 0, "C": 0})
 
 
-def sizing(cells=SIZE_CELLS, glitch=True):
+def sizing(cells=SIZE_CELLS, glitch=COMPLEX):
     """Long-evaluate recovery of each node at leaky_warm per variant and bias,
-    on the schematics; the glitch of the drawn sizes at every corner."""
+    on the schematics of `cells`; the glitch of the drawn sizes at every corner
+    for the cells of `glitch` (the keeper cell has the same predriver)."""
     c = BY_ROLE["leaky_warm"]
     jobs, keys = [], []
     for cell in cells:
@@ -511,7 +512,7 @@ def sizing(cells=SIZE_CELLS, glitch=True):
             out["rows"].append(dict(cell=cell, variant=vn, vec=v, delta=float(row["tag"]), nodes=per,
                                     q_ok=q_ok, vdd=row["vdd"]))
     if glitch:
-        ctx = m.Ctx({x: b.cell_path(x) for x in cells}, {x: b.CELLS[x]["labels"] for x in cells}, "full",
+        ctx = m.Ctx({x: b.cell_path(x) for x in glitch}, {x: b.CELLS[x]["labels"] for x in glitch}, "full",
                     os.path.join(b.work(), "glitch"))
         g = m.bench_glitch(ctx)
         out["glitch"] = {cell: {r: dict(op=x["glitch_op"], off=x["glitch_off"]) for r, x in cd["corners"].items()}

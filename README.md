@@ -99,3 +99,5 @@ Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latch
 files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; all four cells at every corner; `make
 libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
 `make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.
+The complex-output latches beside a basic latch pair + static nand2_1/nor2_1: `make lsdl-complex` (a study, not in
+`all`/`test`; reports/lsdl_complex.md, docs/lsdl_complex.md).

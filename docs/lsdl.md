@@ -1,6 +1,6 @@
 # LSDL latches: circuit and sizing
 
-The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md).
+The other notes: layouts [lsdl_layout.md](lsdl_layout.md), clocked Liberty [lsdl_liberty.md](lsdl_liberty.md), margin benches [lsdl_margins.md](lsdl_margins.md) (report: reports/lsdl_latch.md), complex-output latches beside a basic latch pair + static gate [lsdl_complex.md](lsdl_complex.md) (report: reports/lsdl_complex.md).
 
 Schematics: `cells/ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`, `ocsel__lsdlinvmsvt_1` (`.spice` + `.v`). The layouts (the lsdl family, `ocsel/cells/lsdl.py`) are described in [lsdl_layout.md](lsdl_layout.md); the numbers below are from the schematics.
 Benches: `python -m ocsel.studies.lsdl_sizing` (about 2 min, 3 ngspice processes at most, run folder build/lsdl-size or `--work DIR`; `--grid` reprints the 45-point corner grid, `--candidates` the minder/keeper size comparison). Test: `tests/test_85_lsdl_schematic.py` (about 6 s).

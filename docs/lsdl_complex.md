@@ -55,7 +55,7 @@ ABC = 000 and 100, variants {as drawn, XPRED_N1/N2 0.84, XPRED_P1/P2 0.84} x VDD
 nand3m_1: each node's recovery time to 0.9 VDD after the clock edge (`dynrec`; "no dip" if it never went below,
 "never" if it did not come back) and its minimum from 10 ns on. lsdl_margins' hold bench counts a node still below
 0.9 VDD 10 ns after the edge as lost. Plus the glitch of the drawn sizes (lsdl_margins function/glitch, every ordered
-vector pair, every corner of the table).
+vector pair, every corner of the table) of all three complex cells (the keeper cell has the same predriver).
 
 ## 3. Keeper forms (`--keepers`)
 
@@ -69,4 +69,7 @@ variant's minder-response check is not applied (it is for minders).
 Why: each keeper's switched device is gated by out_b. In the NOR form out_b rises only when both trees evaluate, so when
 one node falls alone out_b stays low and the other node's keeper stays on. In the NAND form out_b rises as soon as either
 node falls, which turns off the keeper of the node that must hold: that node is left to its precharge device's off
-current against its tree's leakage, which at sf/125 C loses it (the report's table).
+current against its tree's leakage, which at sf/125 C loses it (the report's table). Q_N stays right all the same: a
+node lost while the other node is low does not change the NAND (out_b is already high); what fails is the hold bench's
+node criterion, and a keeper that is off in every vector where one node must hold does nothing there. So the keeper form
+is built in the NOR form only (`ocsel__lsdlnand3k_1`), and the NAND form has minders, which do not depend on out_b.
