@@ -5,7 +5,7 @@
 * Predriver n stack: XPRED_N1 (dyn1) over XPRED_N2 (dyn2) over the header XHDR: one
 * device more than the basic latch, only in the two-transition case (both dyn stay high).
 * Minders: one per dynamic node, both gated by the one VBIAS.
-* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex_size (docs/lsdl_complex.md).
+* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex --size (reports/lsdl_complex.md).
 .subckt ocsel__lsdlaoi21m_1 A B C CLK VBIAS VGND VNB VPB VPWR Q_N
 * domino front end 1: precharge, tree A-B, foot
 XPRE1 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

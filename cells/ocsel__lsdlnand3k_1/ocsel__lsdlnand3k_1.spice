@@ -8,7 +8,7 @@
 * the reference) -> dyni.  In the NOR form out_b stays low through the evaluation unless both
 * trees evaluate, so each keeper holds its node whenever the other node falls alone
 * (docs/lsdl_complex.md; the NAND form's keepers would both turn off once one node falls).
-* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex_size (docs/lsdl_complex.md).
+* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex --size (reports/lsdl_complex.md).
 .subckt ocsel__lsdlnand3k_1 A B C CLK VBIAS VGND VNB VPB VPWR Q_N
 * domino front end 1: precharge, tree A-B, foot
 XPRE1 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

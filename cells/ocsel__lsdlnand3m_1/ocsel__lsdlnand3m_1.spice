@@ -5,7 +5,7 @@
 * Predriver p stack: XPRED_P1 (dyn1) over XPRED_P2 (dyn2): one p-FET more than the basic
 * latch, in the three-transition path (both dyn fall, out_b rises, Q_N falls).
 * Minders: one per dynamic node, both gated by the one VBIAS.
-* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex_size (docs/lsdl_complex.md).
+* Hand-written schematic; sizes from python -m ocsel.studies.lsdl_complex --size (reports/lsdl_complex.md).
 .subckt ocsel__lsdlnand3m_1 A B C CLK VBIAS VGND VNB VPB VPWR Q_N
 * domino front end 1: precharge, tree A-B, foot
 XPRE1 dyn1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -756,13 +756,15 @@ def dyn_trees(params: dict) -> tuple:
 COMPLEX_NEXT = {"nand": "(A&B)|C", "nor": "A&B&C"}
 
 
-# Their operating bias, VBIAS = VPWR - delta: the minder 0.6 V below VPWR (the
-# basic latch's 0.5 V left both nodes below 0.9 VDD for 16-67 ns after the
-# clock edge at sf/25C/1.98V: out_b falling through the predriver couples
-# them down and the minder at 0.5 V refills them too slowly; at 0.6 V they
-# are back within 15 ns, at 0.7 V within 3.4 ns; python -m
-# ocsel.studies.lsdl_complex --size), the keeper reference 0.7 V below as in
-# the basic keeper latch.
+# Their operating bias, VBIAS = VPWR - delta: the minder 0.6 V below VPWR, the
+# keeper reference 0.7 V below as in the basic keeper latch.  Why not the
+# basic minder latch's 0.5 V: out_b falling through the predriver at the
+# clock edge couples the dynamic nodes down, and at sf/25C/1.98V the minder at
+# 0.5 V refills them only after 17-23 ns (the margin benches count a node
+# still below 0.9 VDD 10 ns after the edge as lost); at 0.6 V they are back
+# within about 5 ns (sizing record in reports/lsdl_complex.md, python -m
+# ocsel.studies.lsdl_complex --size; the same run shows why the NAND form's
+# predriver n is 0.64 and not 0.84 um).
 COMPLEX_DELTA = {"m": 0.6, "k": 0.7}       # V below VPWR, not a length
 
 
@@ -770,9 +772,9 @@ def _complex(name: str, sites: int, out: str, form: str):
     """One complex-output latch variant: as _latch, with next_state the NAND
     or NOR of the two trees' dynamic nodes (COMPLEX_NEXT) and the bias of
     COMPLEX_DELTA.  liberty=False: not characterised yet (unmet.toml,
-    docs/lsdl_liberty.md: the node that did not evaluate relaxes for ~20 ns
-    after each clock edge, and CLK->Q windows that long cost about 25 h of
-    ngspice for the three cells at the three corners)."""
+    docs/lsdl_liberty.md: after each clock edge the supply current takes
+    about 20 ns to settle, and CLK->Q windows that long are beyond this
+    session's characterisation run)."""
     seq = {"ff": ("IQ", "IQN"), "clocked_on": "CLK", "domino": True,
            "bias": {"VBIAS": -COMPLEX_DELTA[form]}, "next_state": COMPLEX_NEXT[out]}
     if form == "m":
