@@ -1,9 +1,51 @@
-# LSDL complex-output latches: the study
+# LSDL complex-output latches: circuit and study
 
-The cells: `ocsel__lsdlaoi21m_1` (NAND form: dyn1 = !(A&B), dyn2 = !C, out_b = NAND(dyn1, dyn2),
-Q_N = !((A&B)|C), minders), `ocsel__lsdlnand3m_1` (NOR form, Q_N = !(A&B&C), minders), `ocsel__lsdlnand3k_1`
-(NOR form, keepers); schematics in `cells/<cell>/`, family entries in `ocsel/cells/lsdl.py` (operating bias VDD - 0.6 V
-for the minder cells, VDD - 0.7 V keeper). Report: [reports/lsdl_complex.md](../reports/lsdl_complex.md).
+The seed's "Complex output gate LSDL circuits": two dynamic nodes, each with its own footed tree, and a NAND or NOR of the
+two built into the latch's predriver, so that a gate's worth of logic overlaps the latching.
+
+| cell | form | trees | Q_N | feedback | bias (VBIAS) | sites | area |
+|---|---|---|---|---|---|---|---|
+| `ocsel__lsdlaoi21m_1` | NAND: out_b = NAND(dyn1, dyn2) | dyn1: A-B (series), dyn2: C | !((A&B)\|C) | minders | VDD - 0.6 V | 18 | 28.77 um2 |
+| `ocsel__lsdlnand3m_1` | NOR: out_b = NOR(dyn1, dyn2) | the same | !(A&B&C) | minders | VDD - 0.6 V | 18 | 28.77 um2 |
+| `ocsel__lsdlnand3k_1` | NOR | the same | !(A&B&C) | keepers | VDD - 0.7 V | 18 | 28.77 um2 |
+
+Schematics (the LVS reference, every device named by role): `cells/<cell>/<cell>.spice`; device tables, generator
+(`lsdl2`) and family entries: `ocsel/cells/lsdl.py`; layout: [lsdl_layout.md](lsdl_layout.md).
+
+- **Front ends** (suffix 1: the A-B tree on dyn1, suffix 2: the C tree on dyn2): precharge XPREk (pfet 0.42, gate CLK),
+  tree XEVAL_A, XEVAL_B (nfet_01v8_lvt 0.84, in series) or XEVAL_C (nfet_01v8_lvt 0.64), foot XFOOTk (nfet 0.84, gate CLK);
+  per node its own minder XMIND_Bk (gate VBIAS, at VPWR) + XMIND_Gk (gate VGND, at dynk), 1.08 each, both fed by the one
+  VBIAS met2 strip; or its own keeper XKEEP_Fk (gate out_b, at VPWR) + XKEEP_Rk (gate VBIAS, at dynk), 0.84 each.
+- **NAND predriver**: XPRED_P1 (dyn1) and XPRED_P2 (dyn2) in parallel from VPWR to out_b (1.08 each); XPRED_N1 (dyn1) over
+  XPRED_N2 (dyn2) over the header XHDR (CLK) in series (0.64, 0.64, 0.84): the n stack is one device taller than the basic
+  latch's, and it only works in the two-transition case (both nodes stay high, out_b falls, Q_N rises).
+- **NOR predriver**: XPRED_P1 over XPRED_P2 in series (1.08 each), in the three-transition path (both nodes fall, out_b
+  rises, Q_N falls); XPRED_N1 and XPRED_N2 in parallel over XHDR (0.64 each).
+- **Latch and driver** as the basic latch: XFB_N (Q_N) beside the header, XFB_P (Q_N) through the cut-feedback XCUT (CLK)
+  to out_b, driver XOUT_N/P (0.74 / 1.08).
+- **Sizes and bias by simulation** (section 2 below): glitch below 10 % of VDD at every corner of the table was the paper's
+  sizing constraint and holds with these sizes; what bound the sizing was the hold of the node that does not evaluate: out_b
+  falling at the clock edge couples both nodes down, and the margin benches count a node still below 0.9 VDD 10 ns after
+  the edge as lost. The NAND form's predriver n went from 0.84 to 0.64 and the minder bias from VDD - 0.5 V to VDD - 0.6 V.
+- **Keeper form only in the NOR form**: section 3.
+
+Views and checks: sign-off (Magic and KLayout DRC framed, in arrays and in the mixed rows, strict LVS, post-extraction
+simulation at tt and ss) in [reports/signoff.md](../reports/signoff.md); the margin benches 1-7 on the extracted
+netlists with both nodes watched in [reports/lsdl_latch.md](../reports/lsdl_latch.md) (docs/lsdl_margins.md: hold
+vectors, per-node response and keeper injection); LEF as every cell. **No Liberty yet**: docs/lsdl_liberty.md says why, and
+unmet.toml holds the three rows.
+
+Planted faults (damaged copies of the layout, extracted and simulated; `tests/cases/damages.json`):
+
+| fault | what fails | test |
+|---|---|---|
+| aoi21m_1: the VBIAS gate contact of dyn2's minder (XMIND_B2) removed | LVS; the hold bench's minder response of dyn2 (ratio 1: the floating gate no longer follows VBIAS), and only that: every check of dyn1 passes, so a bench that watched dyn1 alone would pass the copy | test_25 (LVS), test_87 `test_planted_fault_second_minder_gate_contact_fails_that_node_alone` |
+| nand3m_1: the cut-feedback device's only contact (its out_b drain, a column it shares with XPRED_P2's drain) removed | LVS and the post-extraction simulation (out_b never rises) | test_25 |
+
+Found while planting them: with XMIND_G2's gate contact (its VGND gate) removed instead, the floating gate stays low in
+the simulation and the minder still works, so no bench fails; LVS does.
+
+## The study
 
 ```sh
 make lsdl-complex                                     # extracted netlists of every cell involved (a study: not in all/test)

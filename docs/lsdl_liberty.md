@@ -28,7 +28,7 @@ IQ is the latch node out_b = f (the tree function), and Q_N = IQN.
 `bias` holds VBIAS at the cell's operating bias (DC) in every run at every corner: VPWR - 0.5 V for the minder cells, VPWR - 0.7 V for the keeper cell (`BIAS_DELTA` in `ocsel/cells/lsdl.py`; docs/lsdl.md says why). Each file says so in its header, one line per cell (`BIAS: ocsel__lsdlinvk_1 VBIAS held at VPWR -0.700 V (DC) in every run`); `ocsel.char.resim` refuses a file whose line differs from the registry.
 `recharge` (the two minder cells, not the keeper cell): a discharged dynamic node is recharged by the minder while CLK is high once the tree turns off (below).
 The keeper cell has the default CLK->Q windows (its first form needed 30 ns ones, below).
-The complex-output latches (ocsel__lsdlaoi21m_1, ocsel__lsdlnand3m_1, ocsel__lsdlnand3k_1; docs/lsdl_complex.md) are held at their own bias (`COMPLEX_DELTA` in `ocsel/cells/lsdl.py`: VPWR - 0.6 V minder, - 0.7 V keeper) and have the default windows. Each data pin switches with the other data pins where next_state follows it; where several such values exist (pin C of (A&B)|C: A = B = 0, A = 0 with B = 1, A = 1 with B = 0) the one with the fewest pins at 1 (`SeqInfo.side`). The first order (all-ones first) took A = 1, B = 0 for pin C: the half-on A-B tree's inner node then charges from dyn1 through XEVAL_A below threshold, and the supply current still rose from 0.507 to 0.554 uA between 1.2 and 4.2 ns after the edge at tt (schematic, window E), and the run stopped unsettled at tt both with the default windows (window C, 4 ns after two doublings) and with 10 ns Q windows (window E, 2.4 ns). Every other cell has one such value per pin, so its runs are unchanged.
+**The complex-output latches (ocsel__lsdlaoi21m_1, ocsel__lsdlnand3m_1, ocsel__lsdlnand3k_1; docs/lsdl_complex.md) are not in these files yet** (`liberty=False` in `ocsel/cells/lsdl.py`, `ocsel.library.lsdl_lib_cells`; three rows of unmet.toml, judged by `tests/test_56_lsdl_liberty.py::test_every_lsdl_latch_characterised`). Their CLK->Q runs do not settle in the basic latch's windows: after a clock edge that evaluates one node, the supply current still changes for about 20 ns (the CLK->Q deck of `python -m ocsel.char --cells ocsel__lsdlnand3m_1 --corner-name tt_025C_1v80`, slew index 0, pin A, window K, rerun with the current printed: 0.34 uA 0.2 ns after the edge, 0.53 uA at 2 ns, 0.546 uA at 6 ns, 0.556 uA from 15 ns on), the static minder current approached slowly while the node that did not evaluate settles; the window's static-current test (1 %) and tail test (1 % of the window's energy + 1e-4 pJ) both need windows of about 20 ns, where the basic latch's are 1 ns (at most 4 ns after two doublings). What was changed for them: each data pin switches with the other data pins at a value where next_state follows it, and where several exist (pin C of (A&B)|C) the one with the fewest pins at 1 (`SeqInfo.side`; every other cell has one such value per pin, so its runs are unchanged). The first order took A = 1, B = 0 for pin C, which leaves the A-B tree half on: its inner node charges from dyn1 through XEVAL_A below threshold, another slow supply current.
 
 ## What is measured (as for the flip-flop unless said)
 

@@ -1,7 +1,7 @@
 # LSDL latch margins: benches 1-7 (definitions and limits)
 
 `python -m ocsel.studies.lsdl_margins --netlist CELL=PATH ... [--node [CELL:]dyn=NAME] [--full|--ci] [--bench LIST] --out DIR`
-runs the benches on any netlist of `ocsel__lsdlinvm_1`, `ocsel__lsdlnand2m_1`, `ocsel__lsdlinvk_1`
+runs the benches on any netlist of the LSDL latches (`ocsel.library.lsdl_cells`: the basic latches and the complex-output latches of docs/lsdl_complex.md)
 (default: the hand schematics `cells/<cell>/<cell>.spice`), prints PASS/FAIL per cell and corner against the limits below,
 and writes `DIR/<bench>.json` and `DIR/<bench>.png`. Exit status 0 = all pass, 3 = a bench failed, anything else = error.
 `python -m ocsel.studies.lsdl_margins_report --in DIR --out reports/lsdl_latch.md` writes the report (commit, netlist kind, every figure per corner).
