@@ -100,7 +100,8 @@ keepers); Q_N is the complement of the latch function sampled at the rising cloc
 pin across the cell, operated at VPWR - 0.5 V (basic minder latches), VPWR - 0.6 V (complex-output minder latches) and
 VPWR - 0.7 V (keeper reference) by every view and bench (`ocsel/cells/lsdl.py`, docs/lsdl.md).
 Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 in `lib/`; the LSDL latches' clocked view is in its own
-files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; every LSDL cell at every corner; `make
+files `lib/ocsel_lsdl__<corner>.lib` (`make lsdl-lib`, docs/lsdl_liberty.md; the basic latches at every corner, the complex-output latches not yet: three rows of
+unmet.toml; `make
 libcheck` re-simulates them as it does the main Liberty), kept apart so that synthesis never maps a flip-flop onto a latch. Their margin benches:
 `make lsdl-margins` (full sweep, reports/lsdl_latch.md; docs/lsdl_margins.md), a reduced sweep runs in `make test`.
 The complex-output latches beside a basic latch pair + static nand2_1/nor2_1: `make lsdl-complex` (a study, not in
