@@ -35,13 +35,14 @@ def need_tools(tmp_path_factory):
 
 def test_function_tt():
     """Every cell, every vector of its sequence (1-input: all four transitions
-    0->1, 1->1, 1->0, 0->0; AND2: all four input vectors), feedback off and at the
+    0->1, 1->1, 1->0, 0->0; AND2: all four input vectors; three inputs: bench.vectors), feedback off and at the
     operating bias: Q_N right at the end of evaluate and of the next precharge."""
     c = BY_ROLE["typ"]
     jobs = []
     for cell in b.CELLS:
         pts = [(c.temp, c.vdd, c.vdd, "off"), (c.temp, c.vdd, round(c.vdd - b.op_bias(cell), 3), "op")]
-        jobs.append((f"t85_fn_{cell}", b.function_deck(cell, c.section, pts)))
+        # the schematic's dynamic nodes by name (dyn, or dyn1 and dyn2)
+        jobs.append((f"t85_fn_{cell}", b.function_deck(cell, c.section, pts, dyn=b.CELLS[cell]["labels"])))
     for (name, _), rows in zip(jobs, b.run_decks(jobs)):
         cell = name[len("t85_fn_"):]
         assert len(rows) == 2, f"{cell}: ngspice printed {len(rows)} result rows"

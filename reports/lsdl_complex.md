@@ -1,10 +1,10 @@
 # LSDL complex-output latches beside a basic latch pair + static gate
 
-Written by `python -m ocsel.studies.lsdl_complex` (`make lsdl-complex`) at commit 8d1f4d8; definitions in docs/lsdl_complex.md. Each section gives the commit and netlists it ran on.
+Written by `python -m ocsel.studies.lsdl_complex` (`make lsdl-complex`) at commit 0f8d4b7; definitions in docs/lsdl_complex.md. Each section gives the commit and netlists it ran on.
 
 ## 1. Comparison
 
-Run at commit 8953302+dirty (777 s, 3 ngspice processes). Netlists (extracted):
+Run at commit 0f8d4b7 (1032 s, 2 ngspice processes). Netlists (extracted):
 
 - `ocsel__inv_1`: extracted `build/ext/ocsel__inv_1/ocsel__inv_1.rc.spice`
 - `ocsel__lsdlaoi21m_1`: extracted `build/ext/ocsel__lsdlaoi21m_1/ocsel__lsdlaoi21m_1.rc.spice`, dynamic nodes a_687_502.t0, a_355_370.t0
@@ -96,7 +96,7 @@ Speed claim (the complex cell against the basic latch + static gate; worst of th
 
 ## 2. Sizing record
 
-Run at commit 8d1f4d8 (206 s), hand schematics with size overrides (bench.load sizes=). Long-evaluate hold deck (bench.long_eval_deck, 200 ns evaluate after an all-1 cycle), leaky_warm sf_25C_1.98V: per node the recovery time to 0.9 VDD after the clock edge (no dip: it stayed above; lsdl_margins' hold bench counts a node still below 0.9 VDD 10 ns after the edge as lost) and its minimum from 10 ns on.
+Run at commit 0f8d4b7 (253 s), hand schematics with size overrides (bench.load sizes=). Long-evaluate hold deck (bench.long_eval_deck, 200 ns evaluate after an all-1 cycle), leaky_warm sf_25C_1.98V: per node the recovery time to 0.9 VDD after the clock edge (no dip: it stayed above; lsdl_margins' hold bench counts a node still below 0.9 VDD 10 ns after the edge as lost) and its minimum from 10 ns on.
 
 | cell | variant | ABC | VDD - bias 0.5 V: dyn1 / dyn2 recovery (min) | VDD - bias 0.6 V: dyn1 / dyn2 recovery (min) | VDD - bias 0.7 V: dyn1 / dyn2 recovery (min) |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Glitch of the drawn sizes (lsdl_margins function/glitch, every ordered vector pa
 
 ## 3. Keeper forms
 
-Run at commit 8d1f4d8 (310 s). lsdl_margins' hold bench (bench_hold via Ctx, --full: 1 ms evaluate with the vector's trees off, after an all-1 cycle; corners leaky_ff, leaky, leaky_hv, leaky_warm), keeper reference VDD - 0.7 V. The NAND-form variant is lsdlaoi21m_1's schematic with its four XMIND_* rows replaced by lsdlnand3k_1's four XKEEP_* rows (built in the run folder); its minder-response check is not applied (it is for minders). Watched: the nodes whose tree is off; held = >= 0.9 VDD from 10 ns after the edge to the end; Q_N: its expected level.
+Run at commit 0f8d4b7 (363 s). lsdl_margins' hold bench (bench_hold via Ctx, --full: 1 ms evaluate with the vector's trees off, after an all-1 cycle; corners leaky_ff, leaky, leaky_hv, leaky_warm), keeper reference VDD - 0.7 V. The NAND-form variant is lsdlaoi21m_1's schematic with its four XMIND_* rows replaced by lsdlnand3k_1's four XKEEP_* rows (built in the run folder); its minder-response check is not applied (it is for minders). Watched: the nodes whose tree is off; held = >= 0.9 VDD from 10 ns after the edge to the end; Q_N: its expected level.
 
 **aoi21 + keepers (variant)** (`build/lsdl-complex/work/variant/ocsel__lsdlaoi21m_1.keeper.spice`, variant):
 
