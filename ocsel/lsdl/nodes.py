@@ -27,26 +27,26 @@ def _base(tok: str) -> str:
     return re.sub(r"\.t\d+$", "", re.sub(r"\.n\d+$", "", tok))
 
 
-def _body(netlist: str, cell: str) -> list:
+def _fets(netlist: str, cell: str, kind: str):
+    """(d, g, s) of every `kind` ('pfet' or 'nfet') device of `.subckt cell`."""
     text = open(netlist).read()
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
         raise SystemExit(f"{netlist}: no .subckt {cell}")
-    return m.group(1).replace("\n+", " ").splitlines()
+    for ln in m.group(1).replace("\n+", " ").splitlines():
+        t = ln.split()
+        if len(t) < 6 or not t[0].upper().startswith("X"):
+            continue
+        model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), "")
+        if model.startswith(f"sky130_fd_pr__{kind}"):
+            yield t[1], t[2], t[3]
 
 
 def _precharged(netlist: str, cell: str) -> list:
     """Drains of the precharge pfets (gate the clock, other side VPWR)."""
     clock = library.spec(cell).clock
     found = []
-    for ln in _body(netlist, cell):
-        t = ln.split()
-        if len(t) < 6 or not t[0].upper().startswith("X"):
-            continue
-        model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), "")
-        if not model.startswith("sky130_fd_pr__pfet"):
-            continue
-        d, g, s = t[1], t[2], t[3]
+    for d, g, s in _fets(netlist, cell, "pfet"):
         if _base(g) != clock:
             continue
         if _base(s) == "VPWR" and _base(d) != "VPWR":
@@ -66,16 +66,10 @@ def dyn_nodes(netlist: str, cell: str) -> tuple:
     if len(pins) == 1:
         return tuple(found)
     gates = {f: set() for f in found}
-    for ln in _body(netlist, cell):
-        t = ln.split()
-        if len(t) < 6 or not t[0].upper().startswith("X"):
-            continue
-        model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), "")
-        if not model.startswith("sky130_fd_pr__nfet"):
-            continue
+    for d, g, s in _fets(netlist, cell, "nfet"):
         for f in found:
-            if _base(f) in (_base(t[1]), _base(t[3])):
-                gates[f].add(_base(t[2]))
+            if _base(f) in (_base(d), _base(s)):
+                gates[f].add(_base(g))
     order = []
     for j, ps in enumerate(pins):
         hit = [f for f in found if gates[f] & ps]

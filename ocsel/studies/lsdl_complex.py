@@ -39,6 +39,7 @@ from ..lsdl import nodes as lsdl_nodes
 from ..lsdl.corners import BY_ROLE, CORNERS, tag
 from ..stamp import commit
 from . import lsdl_margins as m
+from .lsdl_margins_report import table
 
 ROOT = b.ROOT
 SITE_W, ROW_H = 0.48, 3.33          # um
@@ -377,27 +378,11 @@ def resolve(netlist_args, node_args, cells):
         if not os.path.exists(nets[c]):
             raise SystemExit(f"{c}: no netlist {nets[c]} (give one with --netlist {c}=PATH)")
         nets[c] = os.path.abspath(nets[c])
-    given = {}
-    for item in node_args:
-        lhs, _, name = item.partition("=")
-        c, _, key = lhs.rpartition(":")
-        if c not in b.CELLS or key not in b.CELLS[c]["labels"]:
-            raise SystemExit(f"--node {item}: want CELL:LABEL=NAME with LABEL one of the cell's dynamic nodes")
-        given.setdefault(c, {})[key] = name
-    dyn = {}
-    for c in cells:
-        if c not in b.CELLS:
-            continue
-        labels = b.CELLS[c]["labels"]
-        if c in given:
-            if set(given[c]) != set(labels):
-                raise SystemExit(f"{c}: name every dynamic node ({', '.join(labels)})")
-            dyn[c] = tuple(given[c][k] for k in labels)
-            continue
-        words = {w for ln in open(nets[c]).read().splitlines() if ln[:1] in "Xx" for w in ln.split()}
-        if set(labels) <= words:
-            dyn[c] = labels
-        else:
+    # --node or by name (lsdl_margins.named_nodes), else found in the extraction
+    latches = {c: nets[c] for c in cells if c in b.CELLS}
+    dyn = m.named_nodes(latches, node_args)
+    for c, d in dyn.items():
+        if d is None:
             dyn[c] = lsdl_nodes.dyn_nodes(nets[c], c)
     return nets, dyn
 
@@ -689,7 +674,7 @@ def _report_compare(j):
                              f"{_fj(x['energy'])} ({_fj(x['e_clk'])})",
                              f"{_na(lk['mean'])} / {_na(lk['worst'])}",
                              "-" if math.isnan(x["glitch"]) else f"{100 * x['glitch']:.2f}", fn])
-        L.append(m_table(head, rows))
+        L.append(table(head, rows))
         if any("window" in dd for _, dd in ds):
             wrows = []
             for key, dd in ds:
@@ -700,7 +685,7 @@ def _report_compare(j):
                 wrows.append([name, f"{_edge(w['lo'])} .. {_edge(w['hi'])}", per,
                               ", ".join(f"{c.replace('ocsel__', '')} {d}" for c, d in w["op"].items()),
                               "yes" if w["op_inside"] else "**no**"])
-            L.append(m_table(["design", "common window VDD-bias (V)", "per corner", "operating VDD-bias",
+            L.append(table(["design", "common window VDD-bias (V)", "per corner", "operating VDD-bias",
                               "inside"], wrows))
         L.append("")
     L += _speed_lines(j)
@@ -722,12 +707,6 @@ def _speed_lines(j):
                     alts.append(f"{k2} {_ps(o)} ps ({100 * (own / o - 1):+.0f} %)")
             L.append(f"- {key.replace('ocsel__', '')} {r}: {_ps(own)} ps against " + ", ".join(alts))
     return L + [""]
-
-
-def m_table(head, rows):
-    s = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    s += ["| " + " | ".join(str(x) for x in r) + " |" for r in rows]
-    return "\n".join(s) + "\n"
 
 
 def _rec(x):
@@ -755,7 +734,7 @@ def _report_size(j):
                         + f" (min {min(y['dynmin'] for y in x['nodes'].values()):.2f} V)"
                         + ("" if x["q_ok"] else " **Q_N wrong**"))
         rows.append([cell.replace("ocsel__", ""), vn, v] + cols)
-    L.append(m_table(["cell", "variant", "ABC"] + [f"VDD - bias {dl:.1f} V: dyn1 / dyn2 recovery (min)"
+    L.append(table(["cell", "variant", "ABC"] + [f"VDD - bias {dl:.1f} V: dyn1 / dyn2 recovery (min)"
                                                  for dl in deltas], rows))
     if "glitch" in j:
         L += [f"Glitch of the drawn sizes (lsdl_margins function/glitch, every ordered vector pair; op / "
@@ -764,7 +743,7 @@ def _report_size(j):
         roles = [c.role for c in CORNERS]
         rows = [[r] + [f"{100 * j['glitch'][c][r]['op']:.2f} / {100 * j['glitch'][c][r]['off']:.2f}"
                        for c in cells] for r in roles if all(r in j["glitch"][c] for c in cells)]
-        L.append(m_table(["corner"] + [c.replace("ocsel__", "") for c in cells], rows))
+        L.append(table(["corner"] + [c.replace("ocsel__", "") for c in cells], rows))
     return L + [""]
 
 
@@ -796,7 +775,7 @@ def _report_keepers(j):
                 cols.append(txt + ("" if x["q_ok"] else ", **Q_N wrong**"))
             first = next(iter(pc.values()))
             rows.append([v, ", ".join(first["nodes"]), f"{first['q_expected']}"] + cols)
-        L.append(m_table(["ABC", "watched", "Q_N"] + corners, rows))
+        L.append(table(["ABC", "watched", "Q_N"] + corners, rows))
         L.append("Q_N stayed right in every row." if all(x["q_ok"] for x in run["rows"]) else
                  "**Q_N went wrong** where marked.")
         L.append("")
@@ -824,10 +803,6 @@ def parse_args(argv):
     if not (a.compare or a.size or a.keepers or a.report_only):
         a.compare = a.size = a.keepers = True
     return a
-
-
-def _safe(x):
-    return m._json_safe(x)
 
 
 def main(argv=None):
@@ -872,7 +847,7 @@ def main(argv=None):
         if name == "compare":
             res["op"] = {c: b.op_bias(c) for c in need if c in b.CELLS}
         with open(os.path.join(a.out, f"{name}.json"), "w") as f:
-            json.dump(_safe(res), f, indent=1)
+            json.dump(m._json_safe(res), f, indent=1)
         print(f"== {name}: {res['wall_s']:.0f} s", flush=True)
     if a.report != "none":
         report(a.out, a.report)

@@ -833,16 +833,11 @@ def parse_args(argv):
     return a
 
 
-def main(argv=None):
-    a = parse_args(argv)
-    netlists = {}
-    for item in a.netlist or [f"{c}={b.cell_path(c)}" for c in b.CELLS]:
-        cell, _, path = item.partition("=")
-        if cell not in b.CELLS:
-            raise SystemExit(f"unknown cell {cell} (known: {', '.join(b.CELLS)})")
-        if not os.path.exists(path):
-            raise SystemExit(f"{cell}: no netlist {path}")
-        netlists[cell] = os.path.abspath(path)
+def named_nodes(netlists, node_args):
+    """cell -> its dynamic nodes' netlist names in node order (a tuple), or
+    None when unknown: given with --node (CELL:dyn=NAME, CELL:dyn1=NAME ...;
+    an empty NAME: unknown), else by name where the netlist has devices on
+    them (the hand schematics)."""
     nodes = {}
     for cell, path in netlists.items():
         # by name (the hand schematics: dyn, or dyn1, dyn2), else unknown
@@ -850,7 +845,7 @@ def main(argv=None):
         words = {w for ln in open(path).read().splitlines() if ln.startswith(("X", "x")) for w in ln.split()}
         nodes[cell] = labels if set(labels) <= words else None
     given = {}
-    for item in a.node:
+    for item in node_args:
         lhs, _, name = item.partition("=")
         cell, _, key = lhs.rpartition(":")
         for c in ([cell] if cell else netlists):
@@ -868,6 +863,20 @@ def main(argv=None):
             raise SystemExit(f"{c}: name every dynamic node ({', '.join(labels)}), got {', '.join(kv)}")
         else:
             nodes[c] = tuple(kv[k] for k in labels)
+    return nodes
+
+
+def main(argv=None):
+    a = parse_args(argv)
+    netlists = {}
+    for item in a.netlist or [f"{c}={b.cell_path(c)}" for c in b.CELLS]:
+        cell, _, path = item.partition("=")
+        if cell not in b.CELLS:
+            raise SystemExit(f"unknown cell {cell} (known: {', '.join(b.CELLS)})")
+        if not os.path.exists(path):
+            raise SystemExit(f"{cell}: no netlist {path}")
+        netlists[cell] = os.path.abspath(path)
+    nodes = named_nodes(netlists, a.node)
     unknown = [c for c in netlists if not nodes[c]]
     if unknown:     # no bench runs on a cell it cannot judge: an error, not a skip
         raise SystemExit("dynamic node not found in " + ", ".join(f"{c} ({netlists[c]})" for c in unknown)
